@@ -109,3 +109,32 @@ def kvco(control, freq, target):
     slope = (freq[index] - freq[index - 1]) / (control[index] - control[index - 1])
     voltage = control[index - 1] + (target - freq[index - 1]) / slope
     return float(voltage), float(slope)
+
+
+def mean(t, y, start, stop):
+    """Time average of y over [start, stop], trapezoidal."""
+    t, y = _waveform(t, y)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
+def transition_times(t, v, low, high, edge="rise", start=0.0):
+    """Durations of each edge between the low and high levels (e.g. 20 % and 80 %)."""
+    if not low < high:
+        raise MeasureError("the low level must lie below the high level")
+    first, last = (low, high) if edge == "rise" else (high, low)
+    begins = crossings(t, v, first, edge)
+    ends = crossings(t, v, last, edge)
+    begins = begins[begins >= start]
+    durations = []
+    for begin in begins:
+        later = ends[ends > begin]
+        if later.size:
+            durations.append(later[0] - begin)
+    if not durations:
+        raise MeasureError(f"no {edge} edge after {start:g} s")
+    return np.array(durations)

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -110,16 +109,18 @@ def run(deck, name, directory, raw=True):
     if raw_path.exists():
         raw_path.unlink()
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_path = directory / f"{name}.log"
     try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=directory,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        with open(log_path, "w") as log_file:
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=directory,
+                                    stdout=log_file, stderr=subprocess.STDOUT)
+            # wait4 gives this child's own CPU time, also when runs go side by side
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SimError("ngspice is not installed") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = proc.stdout
-    (directory / f"{name}.log").write_text(log)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
 
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exited with {proc.returncode}; see {directory / name}.log")

@@ -1,0 +1,46 @@
+"""The logic as ngspice sees it: the compiled RTL in d_cosim, with its bridges"""
+
+import subprocess
+from pathlib import Path
+
+from spice import ROOT, SimError
+
+RTL = ["telduty_cosim.sv", "telduty_logic.sv", "pwcl.sv", "lock_det.sv", "clock_div.sv"]
+
+# Bit order of the wrapper's vectors, most significant first
+INPUTS = ["ref", "rst_n", "wide"] + [f"q{i}" for i in range(47, -1, -1)]
+OUTPUTS = (["clk75", "clr", "sel"] + [f"m{i}" for i in range(5, -1, -1)]
+           + ["b3", "b2", "b1", "b0", "icp1", "icp0", "s1", "s0", "preset", "en", "rstb",
+              "flock", "dlock", "cal_fail"])
+
+
+def compile_rtl(directory):
+    """Build the co-simulation image from the RTL sources."""
+    target = Path(directory) / "telduty.vvp"
+    sources = [str(ROOT / "rtl" / name) for name in RTL]
+    try:
+        proc = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + sources,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SimError("iverilog is not installed") from None
+    if proc.returncode != 0:
+        raise SimError("iverilog failed:\n" + proc.stdout)
+    return target
+
+
+def block(image, vdd, presets, nodes=None, delay=30e-12, edge=15e-12):
+    """Netlist lines that connect the logic; nodes maps a port name to the circuit's net."""
+    nodes = nodes or {}
+    net = lambda name: nodes.get(name, name)
+    args = " ".join(f'"+{key}={value}"' for key, value in presets.items())
+    lines = [
+        "* logic, co-simulated",
+        f"Alogic_in [{' '.join(net(n) for n in INPUTS)}] [{' '.join('d_' + n for n in INPUTS)}] logic_in",
+        f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
+        f"Alogic [{' '.join('d_' + n for n in INPUTS)}] [{' '.join('d_' + n for n in OUTPUTS)}] logic_core",
+        f'.model logic_core d_cosim simulation="ivlng" sim_args=["{image}" {args}] delay={delay}',
+        f"Alogic_out [{' '.join('d_' + n for n in OUTPUTS)}] [{' '.join(net(n) for n in OUTPUTS)}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
+        f"t_rise={edge} t_fall={edge}",
+    ]
+    return "\n".join(lines)

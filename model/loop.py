@@ -1,0 +1,613 @@
+#!/usr/bin/env python3
+"""Closed-loop runs"""
+
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import ROOT, SimError  # noqa: E402
+
+RATIO = 12
+DUTY_CODE = 32
+PHASE_STEP = 20e-12
+HOLD = 30e-9
+SETTLE_LIMIT = 450e-9
+CELLS = ["pfd", "cp", "lf", "ldo", "ring", "div", "pwm", "obuf", "pwc"]
+QBITS = [f"q{i}" for i in range(47, -1, -1)]
+CODE_BITS = [f"m{i}" for i in range(5, -1, -1)]
+
+
+class Setup:
+    """What every run of one corner shares: the corner, its folder and the built models."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.directory = corner.directory
+        self.vdd = corner.vdd
+        self.half = corner.vdd / 2
+        self.fref = corner.params["fref"]
+        self.fout = RATIO * self.fref
+        self.window = (0.25, corner.vdd - 0.15)
+        self.osdi = {}
+        for name in ("osc", "cp", "ldo"):
+            self.osdi[name] = compile_va(ROOT / "model" / "va" / f"{name}.va", self.directory)
+        self.image = logic.compile_rtl(self.directory)
+
+    def head(self, title):
+        lines = [f"* {title}", f".include {self.corner.header}", self.corner.cells(CELLS),
+                 f".include {ROOT / 'blocks' / 'telduty.sp'}", BENCH_BUFFER]
+        return "\n".join(lines)
+
+
+def compile_va(source, directory):
+    target = Path(directory) / (source.stem + ".osdi")
+    try:
+        proc = subprocess.run(["openvaf", str(source), "-o", str(target)],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SimError("openvaf is not installed") from None
+    if proc.returncode != 0 or not target.is_file():
+        raise SimError(f"openvaf failed on {source.name}:\n{proc.stdout}")
+    return target
+
+
+# Two kit inverters between a bench source and a block input, for real edges
+BENCH_BUFFER = """.subckt bench_buffer in out vdd vss
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=4
+Nn1 mid in vss vss nmos_lvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=8
+Nn2 out mid vss vss nmos_lvt l=20n nfin=4
+Cmid mid vss {cwire}
+.ends bench_buffer"""
+
+
+def ring_kick(vring):
+    """Initial conditions that start the ring with one side high and the other low."""
+    lines = []
+    for stage in range(4):
+        high = stage % 2 == 0
+        lines.append(f"v(xring.p{stage})={vring if high else 0} v(xring.n{stage})={0 if high else vring}")
+    return ".ic " + " ".join(lines)
+
+
+def band_sources(band, vdd):
+    return "\n".join(f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(4))
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"Vm{bit} m{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
+
+
+# Ring and regulator on transistors at one band and control voltage
+def ring_point(setup, band, vctrl, tag):
+    vdd = setup.vdd
+    deck = f"""{setup.head('ring point')}
+Vdd vdd 0 {vdd}
+Vctrl vctrl 0 {vctrl}
+Ven en 0 {vdd}
+{band_sources(band, vdd)}
+Xldo vctrl en vring_out vdd 0 ldo
+Vmeter vring_out vring 0
+Xring vring b3 b2 b1 b0 outp outn vdd 0 ring
+Xdiv outp s1 s0 vdd fb vdd 0 div
+Vs1 s1 0 {vdd}
+Vs0 s0 0 0
+Xpwm outp m5 m4 m3 m2 m1 m0 shaped vdd 0 pwm
+{code_sources(DUTY_CODE, vdd)}
+{ring_kick(vctrl)} v(vring)={vctrl} v(vring_out)={vctrl}
+.tran 1p 4n
+.control
+run
+rusage all
+write {tag}.raw v(outp) v(vring) i(vmeter)
+.endc
+.end
+"""
+    result = spice.run(deck, tag, setup.directory)
+    t = result["time"]
+    start, stop = 2e-9, t[-1]
+    outp = result["outp"]
+    rise = measure.transition_times(t, outp, 0.2 * vdd, 0.8 * vdd, "rise", start)
+    fall = measure.transition_times(t, outp, 0.2 * vdd, 0.8 * vdd, "fall", start)
+    _, duties = measure.duty_cycles(t, outp, setup.half, start)
+    point = {
+        "band": band,
+        "vctrl": vctrl,
+        "vring": measure.mean(t, result["vring"], start, stop),
+        "freq": measure.frequency(t, outp, setup.half, start),
+        "current": measure.mean(t, result["i(vmeter)"], start, stop),
+        "duty": float(np.mean(duties)),
+        "edge": float(np.mean(np.concatenate((rise, fall)))),
+    }
+    print(f"  band {band:2d} vctrl {vctrl:.3f} V: vring {point['vring']:.3f} V, "
+          f"{point['freq'] / 1e9:.3f} GHz, {point['current'] * 1e3:.2f} mA, "
+          f"duty {point['duty'] * 100:.1f} %, edge {point['edge'] * 1e12:.1f} ps")
+    print("  " + result.report())
+    return point
+
+
+def characterise_ring(setup):
+    """Band for the rate as band search finds it, then the tuning around its lock point."""
+    low, high = setup.window
+    middle = (low + high) / 2
+    print(f"ring at {setup.corner.name}: band search at vctrl {middle:.3f} V for {setup.fout / 1e9:.2f} GHz")
+    band = 0
+    for bit in range(3, -1, -1):
+        trial = band | 1 << bit
+        if ring_point(setup, trial, middle, f"ring_b{trial}")["freq"] <= setup.fout:
+            band = trial
+    points = [ring_point(setup, band, v, f"ring_b{band}_v{index}")
+              for index, v in enumerate(np.linspace(middle - 0.03, high, 5))]
+    vrings = np.array([p["vring"] for p in points])
+    freqs = np.array([p["freq"] for p in points])
+    currents = np.array([p["current"] for p in points])
+    f_fit = np.polyfit(vrings, freqs, 2)
+    i_fit = np.polyfit(vrings, currents, 2)
+    if freqs.max() < setup.fout:
+        raise SimError(f"band {band} does not reach {setup.fout / 1e9:.2f} GHz in the window")
+    lock = measure.kvco([p["vctrl"] for p in points], freqs, setup.fout)
+    nearest = points[int(np.argmin(np.abs(freqs - setup.fout)))]
+    ring = {
+        "band": band,
+        "f_fit": f_fit[::-1],
+        "i_fit": i_fit[::-1],
+        "vctrl_lock": lock[0],
+        "kvco": lock[1],
+        "duty": nearest["duty"],
+        "edge": nearest["edge"],
+    }
+    print(f"  lock band {band}, vctrl {lock[0]:.4f} V, Kvco {lock[1] / 1e9:.2f} GHz/V, "
+          f"f(vring) = {f_fit[2]:.4g} + {f_fit[1]:.4g} v + {f_fit[0]:.4g} v^2")
+    return ring
+
+
+def oscillator_model(setup, ring, first_fb):
+    f0, f1, f2 = ring["f_fit"]
+    i0, i1, i2 = ring["i_fit"]
+    return (f".model ring_model ring_osc f0={f0:.6g} f1={f1:.6g} f2={f2:.6g} "
+            f"i0={i0:.6g} i1={i1:.6g} i2={i2:.6g} fnom={setup.fout:.6g} ratio={RATIO} "
+            f"duty={ring['duty']:.4f} edge_time={ring['edge']:.4g} fb_edge_time={ring['edge']:.4g} "
+            f"first_fb={first_fb:.6g}")
+
+
+# Code at which clk_out is nearest 50 %, with the fitted ring driving the modulator
+def balance_code(setup, ring):
+    code = 0
+    for bit in range(5, -1, -1):
+        trial = code | 1 << bit
+        duty = clock_duty(setup, ring, trial)
+        print(f"  code {trial:2d}: clk_out duty {duty * 100:.2f} %")
+        if duty <= 0.5:
+            code = trial
+    below, above = clock_duty(setup, ring, code), clock_duty(setup, ring, min(code + 1, 63))
+    if abs(above - 0.5) < abs(below - 0.5):
+        code = min(code + 1, 63)
+    return code
+
+
+def clock_duty(setup, ring, code):
+    vdd = setup.vdd
+    tag = f"duty_m{code}"
+    deck = f"""{setup.head('modulator preset')}
+Vdd vdd 0 {vdd}
+Vring vring 0 {ring['vring_lock']}
+Nosc vring vdd 0 outp outn fb excess ring_model
+{oscillator_model(setup, ring, 1e-9)}
+Cexcess excess 0 1f
+Rexcess excess 0 1e12
+Xpwm outp m5 m4 m3 m2 m1 m0 shaped vdd 0 pwm
+Xobuf shaped clk_out vdd 0 obuf
+Cload clk_out 0 {{cload}}
+Xpwc clk_out sel {' '.join(QBITS)} vdd 0 pwc
+Vsel sel 0 0
+{code_sources(code, vdd)}
+.ic v(excess)=0
+.tran 1p 2.5n
+.control
+pre_osdi {setup.osdi['osc']}
+run
+rusage all
+write {tag}.raw v(clk_out)
+.endc
+.end
+"""
+    result = spice.run(deck, tag, setup.directory)
+    _, duties = measure.duty_cycles(result["time"], result["clk_out"], setup.half, 1.2e-9)
+    return float(np.mean(duties))
+
+
+def vring_at(ring, freq):
+    """Supply voltage at which the fitted ring runs at freq."""
+    f0, f1, f2 = ring["f_fit"]
+    roots = np.roots([f2, f1, f0 - freq])
+    real = [r.real for r in roots if abs(r.imag) < 1e-12 and 0.1 < r.real < 0.8]
+    if not real:
+        raise SimError(f"the ring's fit never reaches {freq / 1e9:.2f} GHz")
+    return min(real, key=lambda v: abs(v - 0.45))
+
+
+def logic_presets(band, code, fast_start=1):
+    return {"duty": DUTY_CODE, "rate": 2, "band": band, "code": code, "fast_start": fast_start}
+
+
+def ref_source(setup, first_edge):
+    period = 1 / setup.fref
+    return (f"Vref refsrc 0 pulse(0 {setup.vdd} {first_edge:.6g} 10p 10p "
+            f"{period / 2 - 10e-12:.6g} {period:.6g})\n"
+            "Xrefbuf refsrc ref vbench 0 bench_buffer")
+
+
+def buffer_delay(setup):
+    """Delay of the bench's ref buffer, so the phase step lands where it should."""
+    deck = f"""{setup.head('ref buffer delay')}
+Vbench vbench 0 {setup.vdd}
+Vin in 0 pulse(0 {setup.vdd} 100p 10p 10p 500p 1n)
+Xbuf in out vbench 0 bench_buffer
+Xpfd out 0 0 up upb dn dnb wide vbench 0 pfd
+.tran 0.5p 400p
+.control
+run
+write refbuf.raw v(in) v(out)
+.endc
+.end
+"""
+    result = spice.run(deck, "refbuf", setup.directory)
+    t = result["time"]
+    return float(measure.crossings(t, result["out"], setup.half)[0]
+                 - measure.crossings(t, result["in"], setup.half)[0])
+
+
+# Run until both flags, read from the logic, have held for HOLD; give up at SETTLE_LIMIT
+def hold_control(half, step, saves, tag, osdi):
+    return f""".control
+pre_osdi {osdi}
+save {saves}
+stop when v(both) > {half}
+tran {step} {SETTLE_LIMIT} 0 {step}
+let done = 0
+while done = 0
+  let tnow = time[length(time) - 1]
+  if tnow > {SETTLE_LIMIT * 0.999}
+    let done = 1
+  else
+    delete all
+    let thold = tnow + {HOLD}
+    stop when time > $&thold
+    stop when v(both) < {half}
+    resume
+    let tend = time[length(time) - 1]
+    delete all
+    if tend >= thold
+      let done = 1
+    else
+      stop when v(both) > {half}
+      resume
+    end
+  end
+end
+rusage all
+write {tag}.raw {saves}
+.endc
+.end
+"""
+
+
+def settling_deck(setup, ring, code):
+    """Fitted ring and divider, every other block on transistors, preset one code off and 20 ps early."""
+    vdd = setup.vdd
+    period = 1 / setup.fref
+    vring = ring["vring_lock"]
+    vctrl = ring["vctrl_lock"]
+
+    # fb edges land at first_fb + k/fref; ref at the PFD comes PHASE_STEP later, so fb leads
+    first_fb = 1.0e-9
+    ref_edge = first_fb + PHASE_STEP - setup.ref_delay
+    saves = ("v(ref) v(fb) v(clk_out) v(vring) v(xcore.vctrl) v(flock) v(dlock) v(both) v(sel) "
+             "v(wide) v(clr) v(clk75) " + " ".join(f"v({b})" for b in CODE_BITS) + " i(vdd)")
+    presets = logic_presets(ring["band"], code)
+    nodes = {"rst_n": "rst_n", "ref": "ref"}
+    return f"""{setup.head('settling run')}
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+{ref_source(setup, ref_edge)}
+Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
+Xcore ref fb outp vring clk_out wide clr sel {' '.join(CODE_BITS)} icp1 icp0 preset en
++ {' '.join(QBITS)} vdd 0 telduty_core
+Nosc vring vdd 0 outp outn fb excess ring_model
+{oscillator_model(setup, ring, first_fb)}
+Cexcess excess 0 1f
+Rexcess excess 0 1e12
+Cload clk_out 0 {{cload}}
+{logic.block(setup.image, vdd, presets, nodes)}
+Aboth [d_flock d_dlock] d_both both_gate
+.model both_gate d_and rise_delay=1e-12 fall_delay=1e-12
+Aboth_out [d_both] [both] both_out
+.model both_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
+Rboth both 0 1meg
+.ic v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl} v(vring)={vring} v(excess)=0
+.options method=trap
+{hold_control(setup.half, "2p", saves, "settling", setup.osdi['osc'])}"""
+
+
+def top_instance():
+    return (f"Xtop ref clk_out wide clr sel {' '.join(CODE_BITS)} b3 b2 b1 b0 icp1 icp0 s1 s0 "
+            f"preset en rstb\n+ {' '.join(QBITS)} vdd 0 telduty")
+
+
+def top_ic(ring):
+    vctrl = ring["vctrl_lock"]
+    kick = ring_kick(ring["vring_lock"]).replace("xring.", "xtop.xring.")
+    return (f"{kick}\n.ic v(xtop.xcore.vctrl)={vctrl} v(xtop.xcore.xlf.zero)={vctrl} "
+            f"v(xtop.vring)={ring['vring_lock']}")
+
+
+def first_fb_edges(setup, ring, code):
+    """Where fb rises when the transistor run starts, from ring, regulator, divider and logic alone."""
+    vdd = setup.vdd
+    presets = logic_presets(ring["band"], code)
+    deck = f"""{setup.head('fb timing')}
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+{ref_source(setup, 2e-9)}
+Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
+Vctrl vctrl 0 {ring['vctrl_lock']}
+Xldo vctrl en vring vdd 0 ldo
+Xring vring b3 b2 b1 b0 outp outn vdd 0 ring
+Xdiv outp s1 s0 rstb fb vdd 0 div
+Xpwm outp {' '.join(CODE_BITS)} shaped vdd 0 pwm
+Vwide wide 0 0
+{chr(10).join(f'V{q} {q} 0 0' for q in QBITS)}
+{logic.block(setup.image, vdd, presets, {})}
+{ring_kick(ring['vring_lock'])} v(vring)={ring['vring_lock']}
+.tran 1p 8n
+.control
+run
+rusage all
+write fbtime.raw v(fb)
+.endc
+.end
+"""
+    result = spice.run(deck, "fbtime", setup.directory)
+    edges = measure.crossings(result["time"], result["fb"], setup.half)
+    print("  " + result.report())
+    if edges.size < 2:
+        raise SimError("fb did not rise twice in the timing run")
+    return edges
+
+
+def transistor_deck(setup, ring, code, ref_edge):
+    vdd = setup.vdd
+    saves = ("v(ref) v(xtop.fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.vring) v(clk75) "
+             "v(sel) " + " ".join(f"v({b})" for b in CODE_BITS) + " "
+             + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
+    presets = logic_presets(ring["band"], code)
+    return f"""{setup.head('transistor run')}
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+{ref_source(setup, ref_edge)}
+Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
+{top_instance()}
+Cload clk_out 0 {{cload}}
+{logic.block(setup.image, vdd, presets, {})}
+{top_ic(ring)}
+.options method=trap
+.tran 1p {ref_edge + 10.25 / setup.fref:.6g} 0 1p
+.control
+save {saves}
+run
+rusage all
+write transistor.raw {saves}
+.endc
+.end
+"""
+
+
+def settle(setup, ring, code):
+    print(f"settling run: band {ring['band']}, code {code}, fb leads by {PHASE_STEP * 1e12:.0f} ps")
+    result = spice.run(settling_deck(setup, ring, code), "settling", setup.directory)
+    return result
+
+
+def transistors(setup, ring, code):
+    edges = first_fb_edges(setup, ring, code)
+    fb_edge = edges[edges > 0.8e-9][0]
+    # ref at the PFD leads fb by 30 ps, so the pump must raise vctrl
+    ref_edge = fb_edge - 30e-12 - setup.ref_delay
+    print(f"transistor run: fb first rises at {fb_edge * 1e9:.3f} ns, ref source at {ref_edge * 1e9:.3f} ns")
+    return spice.run(transistor_deck(setup, ring, code, ref_edge), "transistor", setup.directory)
+
+
+def code_at(result, times, half):
+    t = result["time"]
+    codes = []
+    for moment in np.atleast_1d(times):
+        value = 0
+        for bit in CODE_BITS:
+            value = value * 2 + int(np.interp(moment, t, result[bit]) > half)
+        codes.append(value)
+    return np.array(codes)
+
+
+def rises(result, name, half):
+    return measure.crossings(result["time"], result[name], half, "rise")
+
+
+def settling_figures(setup, result):
+    t = result["time"]
+    half = setup.half
+    end = t[-1]
+    flock_rises = rises(result, "flock", half)
+    dlock_rises = rises(result, "dlock", half)
+    both = result["both"]
+    held = end < SETTLE_LIMIT * 0.999 and np.all(both[t >= end - HOLD] > half)
+    figures = {"locked": int(bool(held))}
+    print(f"settling run ended at {end * 1e9:.1f} ns")
+    print("  " + result.report())
+    for name, edges in (("flock", flock_rises), ("dlock", dlock_rises)):
+        if edges.size:
+            print(f"  {name} rises at {edges[0] * 1e9:.1f} ns ({edges.size} rise(s))")
+            figures[f"{name}_ns"] = edges[0] * 1e9
+        else:
+            print(f"  {name} never rises")
+
+    # Phase error at the PFD, first cycles and last HOLD
+    edges, errors = measure.phase_errors(t, result["ref"], result["fb"], half)
+    print(f"  phase error at start {errors[0] * 1e12:.1f} ps (positive: fb lags)")
+    tail = errors[edges >= end - HOLD]
+    if tail.size:
+        figures["phase_err_ps"] = float(np.mean(tail) * 1e12)
+
+    # Code at each logic clock, and its moves once duty lock is set
+    clocks = rises(result, "clk75", half)
+    codes = code_at(result, clocks + 1e-9, half)
+    print("  code at each logic clock: " + " ".join(str(c) for c in codes))
+    if dlock_rises.size:
+        after = codes[clocks > dlock_rises[0]]
+        figures["code_moves_after_lock"] = int(np.count_nonzero(np.diff(after))) if after.size > 1 else 0
+
+    if held:
+        worst = measure.worst_duty_error(t, result["clk_out"], half, 0.5, end - HOLD)
+        figures["duty_err_pct"] = abs(worst) * 100
+    return figures
+
+
+def transistor_figures(setup, result):
+    t = result["time"]
+    half = setup.half
+    print("transistor run")
+    print("  " + result.report())
+
+    # Divider: ring edges per fb cycle
+    fb = rises(result, "xtop.fb", half)
+    ring_edges = rises(result, "xtop.outp", half)
+    counts = [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b))) for a, b in zip(fb[:-1], fb[1:])]
+    divider_ok = len(counts) >= 5 and all(c == RATIO for c in counts)
+    print(f"  ring cycles per fb cycle: {counts}")
+
+    # Charge pump: vctrl moves the way the phase error asks, cycle by cycle
+    vctrl = result["xtop.xcore.vctrl"]
+    ref_edges, errors = measure.phase_errors(t, result["ref"], result["xtop.fb"], half)
+    checked = wrong = 0
+    for edge, error in zip(ref_edges, errors):
+        if abs(error) < 10e-12 or edge + error + 300e-12 > t[-1]:
+            continue
+        before = np.interp(min(edge, edge + error) - 30e-12, t, vctrl)
+        after = np.interp(max(edge, edge + error) + 300e-12, t, vctrl)
+        checked += 1
+        if np.sign(after - before) != np.sign(error):
+            wrong += 1
+        print(f"  ref at {edge * 1e9:6.3f} ns: fb {'lags' if error > 0 else 'leads'} by "
+              f"{abs(error) * 1e12:5.1f} ps, vctrl moves {(after - before) * 1e3:+.3f} mV")
+    pump_ok = checked >= 3 and wrong == 0
+
+    # Converter words at the logic clock edges, and the code step after the low phase
+    clocks = rises(result, "clk75", half)
+    words = []
+    for edge in clocks:
+        words.append(sum(int(np.interp(edge - 20e-12, t, result[q]) > half) for q in QBITS))
+    print(f"  logic clock edges at {[round(c * 1e9, 2) for c in clocks]} ns, words read {words}")
+    converter_ok = step_ok = False
+    if len(clocks) >= 3:
+        high, low = words[1], words[2]
+        converter_ok = 0 < high < 48 and 0 < low < 48 and abs(high - low) <= 6
+        before = int(code_at(result, clocks[2] - 20e-12, half)[0])
+        after = int(code_at(result, min(clocks[2] + 300e-12, t[-1]), half)[0])
+        lengthen = high * (64 - DUTY_CODE) <= low * DUTY_CODE
+        step_ok = after - before == (1 if lengthen else -1)
+        print(f"  high count {high}, low count {low}: {'lengthen' if lengthen else 'shorten'}; "
+              f"code {before} -> {after} at {clocks[2] * 1e9:.2f} ns")
+    else:
+        print("  fewer than three logic clock edges: no duty update in the run")
+
+    start = 1e-9
+    power = -measure.mean(t, result["i(vdd)"], start, t[-1]) * setup.vdd * 1e3
+    print(f"  divider {'ok' if divider_ok else 'wrong'}, pump sign {'ok' if pump_ok else 'wrong'} "
+          f"({checked} cycles checked), converter {'ok' if converter_ok else 'wrong'}, "
+          f"code step {'ok' if step_ok else 'wrong'}")
+    return {"cycles_ok": int(divider_ok and pump_ok and converter_ok and step_ok), "power_mw": power}
+
+
+def plot_lock(setup, result, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = result["time"]
+    half = setup.half
+    edges, errors = measure.phase_errors(t, result["ref"], result["fb"], half)
+    clocks = rises(result, "clk75", half)
+    codes = code_at(result, clocks + 1e-9, half)
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.4))
+    axes[0].plot(t * 1e9, result["xcore.vctrl"] * 1e3)
+    axes[0].set_ylabel("vctrl (mV)")
+    axes[1].plot(edges * 1e9, errors * 1e12, ".")
+    axes[1].set_ylabel("phase error (ps)")
+    axes[2].step(clocks * 1e9, codes, where="post")
+    axes[2].set_ylabel("code M")
+    axes[3].plot(t * 1e9, result["flock"] / setup.vdd, label="flock")
+    axes[3].plot(t * 1e9, result["dlock"] / setup.vdd * 0.9, label="dlock")
+    axes[3].set_ylabel("flags")
+    axes[3].legend(loc="lower right")
+    axes[3].set_xlabel("time (ns)")
+    figure.suptitle(f"Settling run at {setup.corner.name} (transistors, fitted ring)")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    print(f"wrote {path}")
+
+
+def wholeloop(runs):
+    corner = spice.Corner()
+    setup = Setup(corner)
+    ring = characterise_ring(setup)
+    ring["vring_lock"] = vring_at(ring, setup.fout)
+    setup.ref_delay = buffer_delay(setup)
+    print(f"bench ref buffer delay {setup.ref_delay * 1e12:.1f} ps")
+    print(f"modulator code for 50 % at clk_out, fitted ring at vring {ring['vring_lock']:.4f} V")
+    balance = balance_code(setup, ring)
+    code = min(balance + 1, 63)
+    print(f"  balance near code {balance}; runs start at code {code}")
+
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        if "settling" in runs:
+            jobs["settling"] = pool.submit(settle, setup, ring, code)
+        if "transistor" in runs:
+            jobs["transistor"] = pool.submit(transistors, setup, ring, code)
+    figures = {}
+    if "settling" in jobs:
+        result = jobs["settling"].result()
+        figures.update(settling_figures(setup, result))
+        if os.environ.get("WHOLELOOP_PLOT"):
+            plot_lock(setup, result, os.environ["WHOLELOOP_PLOT"])
+    if "transistor" in jobs:
+        figures.update(transistor_figures(setup, jobs["transistor"].result()))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["wholeloop"])
+    args = parser.parse_args()
+    runs = os.environ.get("WHOLELOOP_RUNS", "settling,transistor").split(",")
+    try:
+        if args.mode == "wholeloop":
+            wholeloop(runs)
+    except (SimError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

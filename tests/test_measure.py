@@ -1,0 +1,174 @@
+"""Known-answer tests of the waveform measurements"""
+
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import measure  # noqa: E402
+
+
+def clock(frequency, duty, cycles, delay=0.0, edge=5e-12, points=400):
+    """A trapezoidal clock with exact edges: duty counts from the 50 % points."""
+    period = 1.0 / frequency
+    t = np.linspace(0.0, cycles * period, int(cycles * points) + 1)
+    phase = np.mod(t - delay, period)
+    high = duty * period
+    v = np.where(phase < high, 1.0, 0.0)
+    # ramps centred on each 50 % crossing
+    rise = np.clip((phase + edge / 2) / edge, 0, 1)
+    fall = np.clip((high + edge / 2 - phase) / edge, 0, 1)
+    wrapped = np.clip((phase - period + edge / 2) / edge, 0, 1)
+    v = np.minimum(np.maximum(rise, wrapped), np.maximum(fall, wrapped))
+    return t, v
+
+
+class Crossings(unittest.TestCase):
+    def test_rise_and_fall_are_not_swapped(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0])
+        v = np.array([0.0, 1.0, 1.0, 0.0])
+        self.assertTrue(np.allclose(measure.crossings(t, v, 0.5, "rise"), [0.5]))
+        self.assertTrue(np.allclose(measure.crossings(t, v, 0.5, "fall"), [2.5]))
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0, 1, 2], [0, 1], 0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0, 1, 2], [0, float("nan"), 0], 0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([], [], 0.5)
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0, 1], [0, 1], 0.5, edge="both")
+
+
+class Frequency(unittest.TestCase):
+    def test_known_frequency(self):
+        t, v = clock(3.6e9, 0.5, 20)
+        self.assertAlmostEqual(measure.frequency(t, v, 0.5) / 3.6e9, 1.0, places=4)
+
+    def test_half_frequency_is_not_mistaken(self):
+        t, v = clock(1.8e9, 0.5, 20)
+        self.assertAlmostEqual(measure.frequency(t, v, 0.5) / 1.8e9, 1.0, places=4)
+
+    def test_flat_waveform_fails(self):
+        t = np.linspace(0, 1e-9, 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.frequency(t, np.zeros_like(t), 0.5)
+
+
+class Duty(unittest.TestCase):
+    def test_known_duty(self):
+        for duty in (0.3, 0.5, 0.62):
+            t, v = clock(3.6e9, duty, 10)
+            _, duties = measure.duty_cycles(t, v, 0.5)
+            self.assertTrue(np.allclose(duties, duty, atol=2e-3), (duty, duties))
+
+    def test_inverted_clock_gives_complement(self):
+        t, v = clock(3.6e9, 0.3, 10)
+        _, duties = measure.duty_cycles(t, 1.0 - v, 0.5)
+        self.assertTrue(np.allclose(duties, 0.7, atol=2e-3))
+
+    def test_worst_cycle_in_either_order(self):
+        period = 1 / 3.6e9
+        cases = [((0.47, 0.55), 0.05), ((0.55, 0.47), 0.05), ((0.45, 0.52), -0.05), ((0.52, 0.45), -0.05)]
+        for (first, second), expected in cases:
+            edges = []
+            time = 0.0
+            for duty in (0.5, first, 0.5, second, 0.5):
+                edges.append((time, time + duty * period))
+                time += period
+            t = [0.0]
+            v = [0.0]
+            for rise, fall in edges:
+                t += [rise + 1e-13, rise + 2e-13, fall + 1e-13, fall + 2e-13]
+                v += [0.0, 1.0, 1.0, 0.0]
+            t += [time + 1e-13, time + 2e-13]
+            v += [0.0, 1.0]
+            worst = measure.worst_duty_error(np.array(t), np.array(v), 0.5, 0.5)
+            self.assertAlmostEqual(worst, expected, places=3, msg=(first, second))
+
+    def test_start_excludes_early_cycles(self):
+        t, v = clock(1e9, 0.5, 10)
+        times, _ = measure.duty_cycles(t, v, 0.5, start=5e-9)
+        self.assertTrue(np.all(times >= 5e-9))
+
+    def test_no_whole_cycle_fails(self):
+        t = np.array([0.0, 1.0, 2.0])
+        v = np.array([0.0, 1.0, 1.0])
+        with self.assertRaises(measure.MeasureError):
+            measure.duty_cycles(t, v, 0.5)
+
+
+class PhaseError(unittest.TestCase):
+    def test_sign_follows_lag(self):
+        for shift in (20e-12, -20e-12, 150e-12, -150e-12):
+            t, ref = clock(300e6, 0.5, 6, delay=1e-9, points=20000)
+            _, fb = clock(300e6, 0.5, 6, delay=1e-9 + shift, points=20000)
+            _, errors = measure.phase_errors(t, ref, fb, 0.5)
+            self.assertTrue(np.allclose(errors, shift, atol=0.5e-12), (shift, errors))
+
+    def test_missing_feedback_fails(self):
+        t, ref = clock(300e6, 0.5, 4)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_errors(t, ref, np.zeros_like(ref), 0.5)
+
+
+class Kvco(unittest.TestCase):
+    def test_linear_curve(self):
+        control = np.linspace(0.25, 0.55, 7)
+        freq = 2.0e9 + 9e9 * (control - 0.25)
+        voltage, slope = measure.kvco(control, freq, 3.6e9)
+        self.assertAlmostEqual(slope / 9e9, 1.0, places=6)
+        self.assertAlmostEqual(voltage, 0.25 + 1.6 / 9, places=6)
+
+    def test_order_of_points_does_not_matter(self):
+        control = np.array([0.55, 0.25, 0.4])
+        freq = 1e9 + 4e9 * control
+        voltage, slope = measure.kvco(control, freq, 2.6e9)
+        self.assertAlmostEqual(slope / 4e9, 1.0, places=6)
+        self.assertAlmostEqual(voltage, 0.4, places=6)
+
+    def test_falling_curve_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.kvco([0.3, 0.4], [3e9, 2e9], 2.5e9)
+
+    def test_target_outside_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.kvco([0.3, 0.4], [2e9, 3e9], 3.5e9)
+
+
+class Mean(unittest.TestCase):
+    def test_known_average(self):
+        t = np.linspace(0, 1, 101)
+        self.assertAlmostEqual(measure.mean(t, 2 * t, 0.0, 1.0), 1.0, places=9)
+        self.assertAlmostEqual(measure.mean(t, 2 * t, 0.5, 1.0), 1.5, places=9)
+
+    def test_window_outside_fails(self):
+        t = np.linspace(0, 1, 11)
+        with self.assertRaises(measure.MeasureError):
+            measure.mean(t, t, 0.5, 2.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.mean(t, t, 0.8, 0.2)
+
+
+class Transitions(unittest.TestCase):
+    def test_known_edges(self):
+        # rises over 10 ps and falls over 20 ps, 0 to 1
+        t = np.array([0, 10, 20, 50, 70, 100]) * 1e-12
+        v = np.array([0, 0, 1, 1, 0, 0.0])
+        rise = measure.transition_times(t, v, 0.2, 0.8, "rise")
+        fall = measure.transition_times(t, v, 0.2, 0.8, "fall")
+        self.assertTrue(np.allclose(rise, 6e-12))
+        self.assertTrue(np.allclose(fall, 12e-12))
+
+    def test_levels_in_wrong_order_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.transition_times([0, 1], [0, 1], 0.8, 0.2)
+
+
+if __name__ == "__main__":
+    unittest.main()
