@@ -5,6 +5,7 @@ from pathlib import Path
 
 from spice import ROOT, SimError
 
+# The flat input list fills the wrapper's ports in order, most significant bit first
 RTL = ["telduty_cosim.sv", "telduty_logic.sv", "pwcl.sv", "lock_det.sv", "clock_div.sv"]
 
 # Bit order of the wrapper's vectors, most significant first
@@ -28,10 +29,18 @@ def compile_rtl(directory):
     return target
 
 
-def block(image, vdd, presets, nodes=None, delay=30e-12, edge=15e-12):
-    """Netlist lines that connect the logic; nodes maps a port name to the circuit's net."""
+def block(image, vdd, presets, nodes=None, high_at_start=(), delay=30e-12, edge=15e-12):
+    """Netlist lines that connect the logic; nodes maps a port name to the circuit's net.
+
+    The bridge starts every output at 0 and passes nothing until the logic first runs, so the
+    operating point would see the regulator off and band 0. Outputs named in high_at_start are
+    held high through the operating point and the first 100 ps, as the logic's registers hold
+    them once it runs.
+    """
     nodes = nodes or {}
     net = lambda name: nodes.get(name, name)
+    held = [name for name in OUTPUTS if name in high_at_start]
+    driven = lambda name: ("h_" if name in held else "d_") + name
     args = " ".join(f'"+{key}={value}"' for key, value in presets.items())
     lines = [
         "* logic, co-simulated",
@@ -39,8 +48,14 @@ def block(image, vdd, presets, nodes=None, delay=30e-12, edge=15e-12):
         f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
         f"Alogic [{' '.join('d_' + n for n in INPUTS)}] [{' '.join('d_' + n for n in OUTPUTS)}] logic_core",
         f'.model logic_core d_cosim simulation="ivlng" sim_args=["{image}" {args}] delay={delay}',
-        f"Alogic_out [{' '.join('d_' + n for n in OUTPUTS)}] [{' '.join(net(n) for n in OUTPUTS)}] logic_out",
-        f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
-        f"t_rise={edge} t_fall={edge}",
+        f"Alogic_out [{' '.join(driven(n) for n in OUTPUTS)}] [{' '.join(net(n) for n in OUTPUTS)}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise={edge} t_fall={edge}",
     ]
+    if held:
+        lines += [
+            f"Vlogic_start logic_start 0 pwl(0 {vdd} 100p {vdd} 110p 0)",
+            "Alogic_start [logic_start] [d_logic_start] logic_in",
+            ".model logic_hold d_or rise_delay=1e-12 fall_delay=1e-12",
+        ]
+        lines += [f"Ahold_{name} [d_{name} d_logic_start] h_{name} logic_hold" for name in held]
     return "\n".join(lines)

@@ -21,6 +21,7 @@ DUTY_CODE = 32
 PHASE_STEP = 20e-12
 HOLD = 30e-9
 SETTLE_LIMIT = 450e-9
+STEP = "4p"
 CELLS = ["pfd", "cp", "lf", "ldo", "ring", "div", "pwm", "obuf", "pwc"]
 QBITS = [f"q{i}" for i in range(47, -1, -1)]
 CODE_BITS = [f"m{i}" for i in range(5, -1, -1)]
@@ -43,8 +44,10 @@ class Setup:
         self.image = logic.compile_rtl(self.directory)
 
     def head(self, title):
+        # A 1 GOhm shunt on every node and source stepping alone let the latches find an operating point
         lines = [f"* {title}", f".include {self.corner.header}", self.corner.cells(CELLS),
-                 f".include {ROOT / 'blocks' / 'telduty.sp'}", BENCH_BUFFER]
+                 f".include {ROOT / 'blocks' / 'telduty.sp'}", BENCH_BUFFER,
+                 ".options rshunt=1e9 gminsteps=0"]
         return "\n".join(lines)
 
 
@@ -88,8 +91,17 @@ def code_sources(code, vdd):
 
 
 # Ring and regulator on transistors at one band and control voltage
-def ring_point(setup, band, vctrl, tag):
+def ring_point(setup, band, vctrl, tag, loaded=False, stop=3e-9):
+    """Frequency, supply and current; with the divider and modulator as loads, also duty and edges."""
     vdd = setup.vdd
+    loads = ""
+    if loaded:
+        loads = f"""Xdiv outp s1 s0 vdd fb vdd 0 div
+Vs1 s1 0 {vdd}
+Vs0 s0 0 0
+Xpwm outp m5 m4 m3 m2 m1 m0 shaped vdd 0 pwm
+{code_sources(DUTY_CODE, vdd)}"""
+    start = 1e-9
     deck = f"""{setup.head('ring point')}
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 {vctrl}
@@ -98,13 +110,9 @@ Ven en 0 {vdd}
 Xldo vctrl en vring_out vdd 0 ldo
 Vmeter vring_out vring 0
 Xring vring b3 b2 b1 b0 outp outn vdd 0 ring
-Xdiv outp s1 s0 vdd fb vdd 0 div
-Vs1 s1 0 {vdd}
-Vs0 s0 0 0
-Xpwm outp m5 m4 m3 m2 m1 m0 shaped vdd 0 pwm
-{code_sources(DUTY_CODE, vdd)}
-{ring_kick(vctrl)} v(vring)={vctrl} v(vring_out)={vctrl}
-.tran 1p 4n
+{loads}
+{ring_kick(vctrl)}
+.tran 1p {stop}
 .control
 run
 rusage all
@@ -114,23 +122,29 @@ write {tag}.raw v(outp) v(vring) i(vmeter)
 """
     result = spice.run(deck, tag, setup.directory)
     t = result["time"]
-    start, stop = 2e-9, t[-1]
     outp = result["outp"]
-    rise = measure.transition_times(t, outp, 0.2 * vdd, 0.8 * vdd, "rise", start)
-    fall = measure.transition_times(t, outp, 0.2 * vdd, 0.8 * vdd, "fall", start)
-    _, duties = measure.duty_cycles(t, outp, setup.half, start)
+
+    # Run a slow band again for long enough to count three edges
+    edges = measure.crossings(t, outp, setup.half)
+    if np.count_nonzero(edges >= start) < 3 and stop < 10e-9:
+        return ring_point(setup, band, vctrl, tag, loaded, stop=10e-9)
     point = {
         "band": band,
         "vctrl": vctrl,
-        "vring": measure.mean(t, result["vring"], start, stop),
+        "vring": measure.mean(t, result["vring"], start, t[-1]),
         "freq": measure.frequency(t, outp, setup.half, start),
-        "current": measure.mean(t, result["i(vmeter)"], start, stop),
-        "duty": float(np.mean(duties)),
-        "edge": float(np.mean(np.concatenate((rise, fall)))),
+        "current": measure.mean(t, result["i(vmeter)"], start, t[-1]),
     }
-    print(f"  band {band:2d} vctrl {vctrl:.3f} V: vring {point['vring']:.3f} V, "
-          f"{point['freq'] / 1e9:.3f} GHz, {point['current'] * 1e3:.2f} mA, "
-          f"duty {point['duty'] * 100:.1f} %, edge {point['edge'] * 1e12:.1f} ps")
+    text = (f"  band {band:2d} vctrl {vctrl:.3f} V: vring {point['vring']:.3f} V, "
+            f"{point['freq'] / 1e9:.3f} GHz, {point['current'] * 1e3:.2f} mA")
+    if loaded:
+        rise = measure.transition_times(t, outp, 0.2 * vdd, 0.8 * vdd, "rise", start)
+        fall = measure.transition_times(t, outp, 0.2 * vdd, 0.8 * vdd, "fall", start)
+        _, duties = measure.duty_cycles(t, outp, setup.half, start)
+        point["duty"] = float(np.mean(duties))
+        point["edge"] = float(np.mean(np.concatenate((rise, fall))))
+        text += f", duty {point['duty'] * 100:.1f} %, edge {point['edge'] * 1e12:.1f} ps (loaded)"
+    print(text)
     print("  " + result.report())
     return point
 
@@ -155,15 +169,15 @@ def characterise_ring(setup):
     if freqs.max() < setup.fout:
         raise SimError(f"band {band} does not reach {setup.fout / 1e9:.2f} GHz in the window")
     lock = measure.kvco([p["vctrl"] for p in points], freqs, setup.fout)
-    nearest = points[int(np.argmin(np.abs(freqs - setup.fout)))]
+    shape = ring_point(setup, band, lock[0], f"ring_b{band}_lock", loaded=True)
     ring = {
         "band": band,
         "f_fit": f_fit[::-1],
         "i_fit": i_fit[::-1],
         "vctrl_lock": lock[0],
         "kvco": lock[1],
-        "duty": nearest["duty"],
-        "edge": nearest["edge"],
+        "duty": shape["duty"],
+        "edge": shape["edge"],
     }
     print(f"  lock band {band}, vctrl {lock[0]:.4f} V, Kvco {lock[1] / 1e9:.2f} GHz/V, "
           f"f(vring) = {f_fit[2]:.4g} + {f_fit[1]:.4g} v + {f_fit[0]:.4g} v^2")
@@ -179,50 +193,63 @@ def oscillator_model(setup, ring, first_fb):
             f"first_fb={first_fb:.6g}")
 
 
-# Code at which clk_out is nearest 50 %, with the fitted ring driving the modulator
-def balance_code(setup, ring):
-    code = 0
-    for bit in range(5, -1, -1):
-        trial = code | 1 << bit
-        duty = clock_duty(setup, ring, trial)
-        print(f"  code {trial:2d}: clk_out duty {duty * 100:.2f} %")
-        if duty <= 0.5:
-            code = trial
-    below, above = clock_duty(setup, ring, code), clock_duty(setup, ring, min(code + 1, 63))
-    if abs(above - 0.5) < abs(below - 0.5):
-        code = min(code + 1, 63)
-    return code
-
-
-def clock_duty(setup, ring, code):
+# Converter words with the fitted ring driving the modulator: where does the comparison flip?
+def converter_words(setup, ring, code):
+    """High and low counts of one window each at a fixed code."""
     vdd = setup.vdd
-    tag = f"duty_m{code}"
-    deck = f"""{setup.head('modulator preset')}
+    tag = f"words_m{code}"
+    opens, swaps, ends = 0.1e-9, 0.9e-9, 1.7e-9
+    deck = f"""{setup.head('converter words')}
 Vdd vdd 0 {vdd}
 Vring vring 0 {ring['vring_lock']}
 Nosc vring vdd 0 outp outn fb excess ring_model
 {oscillator_model(setup, ring, 1e-9)}
-Cexcess excess 0 1f
+Cexcess excess 0 1p
 Rexcess excess 0 1e12
-Xpwm outp m5 m4 m3 m2 m1 m0 shaped vdd 0 pwm
+Xpwm outp {' '.join(CODE_BITS)} shaped vdd 0 pwm
 Xobuf shaped clk_out vdd 0 obuf
 Cload clk_out 0 {{cload}}
 Xpwc clk_out sel {' '.join(QBITS)} vdd 0 pwc
-Vsel sel 0 0
+Vsel sel 0 pwl(0 {vdd} {opens} {vdd} {opens + 10e-12} 0 {swaps} 0 {swaps + 10e-12} {vdd})
 {code_sources(code, vdd)}
 .ic v(excess)=0
-.tran 1p 2.5n
+.tran 2p {ends}
 .control
 pre_osdi {setup.osdi['osc']}
 run
 rusage all
-write {tag}.raw v(clk_out)
+write {tag}.raw v(clk_out) {' '.join(f'v({q})' for q in QBITS)}
 .endc
 .end
 """
     result = spice.run(deck, tag, setup.directory)
-    _, duties = measure.duty_cycles(result["time"], result["clk_out"], setup.half, 1.2e-9)
-    return float(np.mean(duties))
+    t = result["time"]
+    high = sum(int(np.interp(swaps - 20e-12, t, result[q]) > setup.half) for q in QBITS)
+    low = sum(int(np.interp(ends - 20e-12, t, result[q]) > setup.half) for q in QBITS)
+    print(f"  code {code:2d}: high count {high}, low count {low}; {result.report()}")
+    return high, low
+
+
+def flip_code(setup, ring):
+    """Lowest code at which the comparison asks to shorten, for a 50 % duty code."""
+    shortens = {}
+
+    def shorten(code):
+        if code not in shortens:
+            high, low = converter_words(setup, ring, code)
+            shortens[code] = high * (64 - DUTY_CODE) > low * DUTY_CODE
+        return shortens[code]
+
+    # Walk from the middle in steps of two codes, then settle the code between
+    code = DUTY_CODE
+    direction = -2 if shorten(code) else 2
+    while 0 <= code + direction <= 63 and shorten(code + direction) == shorten(code):
+        code += direction
+    if not 0 <= code + direction <= 63:
+        raise SimError("the converter's comparison does not flip over the code range")
+    low, high = sorted((code, code + direction))
+    middle = low + 1
+    return middle if shorten(middle) else high
 
 
 def vring_at(ring, freq):
@@ -237,6 +264,11 @@ def vring_at(ring, freq):
 
 def logic_presets(band, code, fast_start=1):
     return {"duty": DUTY_CODE, "rate": 2, "band": band, "code": code, "fast_start": fast_start}
+
+
+def high_at_start(band):
+    """Logic outputs that are high once the logic runs: regulator on, pump code 1, N = 12, the band."""
+    return ["en", "icp0", "s1"] + [f"b{bit}" for bit in range(4) if band >> bit & 1]
 
 
 def ref_source(setup, first_edge):
@@ -324,18 +356,18 @@ Xcore ref fb outp vring clk_out wide clr sel {' '.join(CODE_BITS)} icp1 icp0 pre
 + {' '.join(QBITS)} vdd 0 telduty_core
 Nosc vring vdd 0 outp outn fb excess ring_model
 {oscillator_model(setup, ring, first_fb)}
-Cexcess excess 0 1f
+Cexcess excess 0 1p
 Rexcess excess 0 1e12
 Cload clk_out 0 {{cload}}
-{logic.block(setup.image, vdd, presets, nodes)}
+{logic.block(setup.image, vdd, presets, nodes, high_at_start(ring["band"]))}
 Aboth [d_flock d_dlock] d_both both_gate
 .model both_gate d_and rise_delay=1e-12 fall_delay=1e-12
 Aboth_out [d_both] [both] both_out
 .model both_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 Rboth both 0 1meg
-.ic v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl} v(vring)={vring} v(excess)=0
-.options method=trap
-{hold_control(setup.half, "2p", saves, "settling", setup.osdi['osc'])}"""
+.ic v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl} v(excess)=0
+.options method=trap klu
+{hold_control(setup.half, STEP, saves, "settling", setup.osdi["osc"])}"""
 
 
 def top_instance():
@@ -346,8 +378,7 @@ def top_instance():
 def top_ic(ring):
     vctrl = ring["vctrl_lock"]
     kick = ring_kick(ring["vring_lock"]).replace("xring.", "xtop.xring.")
-    return (f"{kick}\n.ic v(xtop.xcore.vctrl)={vctrl} v(xtop.xcore.xlf.zero)={vctrl} "
-            f"v(xtop.vring)={ring['vring_lock']}")
+    return f"{kick}\n.ic v(xtop.xcore.vctrl)={vctrl} v(xtop.xcore.xlf.zero)={vctrl}"
 
 
 def first_fb_edges(setup, ring, code):
@@ -366,8 +397,8 @@ Xdiv outp s1 s0 rstb fb vdd 0 div
 Xpwm outp {' '.join(CODE_BITS)} shaped vdd 0 pwm
 Vwide wide 0 0
 {chr(10).join(f'V{q} {q} 0 0' for q in QBITS)}
-{logic.block(setup.image, vdd, presets, {})}
-{ring_kick(ring['vring_lock'])} v(vring)={ring['vring_lock']}
+{logic.block(setup.image, vdd, presets, {}, high_at_start(ring["band"]))}
+{ring_kick(ring['vring_lock'])}
 .tran 1p 8n
 .control
 run
@@ -397,9 +428,9 @@ Vbench vbench 0 {vdd}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
 {top_instance()}
 Cload clk_out 0 {{cload}}
-{logic.block(setup.image, vdd, presets, {})}
+{logic.block(setup.image, vdd, presets, {}, high_at_start(ring["band"]))}
 {top_ic(ring)}
-.options method=trap
+.options method=trap klu
 .tran 1p {ref_edge + 10.25 / setup.fref:.6g} 0 1p
 .control
 save {saves}
@@ -572,10 +603,10 @@ def wholeloop(runs):
     ring["vring_lock"] = vring_at(ring, setup.fout)
     setup.ref_delay = buffer_delay(setup)
     print(f"bench ref buffer delay {setup.ref_delay * 1e12:.1f} ps")
-    print(f"modulator code for 50 % at clk_out, fitted ring at vring {ring['vring_lock']:.4f} V")
-    balance = balance_code(setup, ring)
-    code = min(balance + 1, 63)
-    print(f"  balance near code {balance}; runs start at code {code}")
+    print(f"converter words with the fitted ring at vring {ring['vring_lock']:.4f} V")
+    flip = flip_code(setup, ring)
+    code = min(flip + 1, 63)
+    print(f"  the loop dithers over codes {flip - 1} and {flip}; runs start one step off, at {code}")
 
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -1,8 +1,11 @@
 // Co-simulation wrapper for ngspice's d_cosim
 `timescale 1ps/1ps
 
+// Icarus's bridge garbles ports wider than 32 bits, so the converter word comes in two halves
 module telduty_cosim (
-  input  logic [50:0] inputs,
+  input  logic [2:0]  control,
+  input  logic [23:0] word_high,
+  input  logic [23:0] word_low,
   output logic [22:0] outputs
 );
   logic [5:0] duty;
@@ -14,6 +17,13 @@ module telduty_cosim (
   logic [5:0] code;
   logic [3:0] band;
   logic [1:0] icp, div_sel;
+  logic       power_on;
+
+  // Power-on reset: an edge at time zero, so the flops reset although rst_n starts low
+  initial begin
+    power_on = 1'b0;
+    #1 power_on = 1'b1;
+  end
 
   // Take the register presets from the command line
   initial begin
@@ -31,10 +41,10 @@ module telduty_cosim (
   end
 
   telduty_logic logic_core (
-    .ref_clk     (inputs[50]),
-    .rst_n       (inputs[49]),
-    .wide        (inputs[48]),
-    .word        (inputs[47:0]),
+    .ref_clk     (control[2]),
+    .rst_n       (control[1] && power_on),
+    .wide        (control[0]),
+    .word        ({word_high, word_low}),
     .duty        (duty),
     .rate        (rate),
     .band_preset (band_preset),

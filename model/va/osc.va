@@ -27,8 +27,8 @@ module ring_osc(vring, vdd, vss, outp, outn, fb, excess);
     v = V(vring, vss);
     f = f0 + f1*v + f2*v*v;
 
-    // Excess phase in cycles on a 1 fF capacitor outside; it holds only the departure from fnom
-    I(vss, excess) <+ 1e-15*(f - fnom);
+    // Excess phase in cycles on a 1 pF capacitor outside; it holds only the departure from fnom
+    I(vss, excess) <+ 1e-12*(f - fnom);
     cycles = fnom*($abstime - first_fb) + V(excess);
 
     // Outputs: tanh of a sine, slope from the 20-80 % edge time, offset from the duty
