@@ -29,33 +29,53 @@ def compile_rtl(directory):
     return target
 
 
+def held(vdd, nodes=None, high_at_start=()):
+    """The logic's outputs as the operating point sees them, as plain sources.
+
+    Decks use this in place of the co-simulation to find partial operating points, because
+    ngspice finds no operating point with the co-simulation in the deck.
+    """
+    nodes = nodes or {}
+    return "\n".join(f"Vlogic_{name} {nodes.get(name, name)} 0 {vdd if name in high_at_start else 0}"
+                     for name in OUTPUTS)
+
+
 def block(image, vdd, presets, nodes=None, high_at_start=(), delay=30e-12, edge=15e-12):
     """Netlist lines that connect the logic; nodes maps a port name to the circuit's net.
 
-    The bridge starts every output at 0 and passes nothing until the logic first runs, so the
-    operating point would see the regulator off and band 0. Outputs named in high_at_start are
-    held high through the operating point and the first 100 ps, as the logic's registers hold
-    them once it runs.
+    The deck must run in the folder that holds the image.
+
+    The bridge starts every output at 0 and passes nothing until the logic first runs, so a
+    run would start with the regulator off and band 0. Outputs named in high_at_start are
+    held high for the first 100 ps, as the logic's registers hold them once it runs, and
+    their bridge rises within 1 ps so the regulator sees no gap at the start.
     """
     nodes = nodes or {}
     net = lambda name: nodes.get(name, name)
     held = [name for name in OUTPUTS if name in high_at_start]
-    driven = lambda name: ("h_" if name in held else "d_") + name
+    driven = [name for name in OUTPUTS if name not in held]
     args = " ".join(f'"+{key}={value}"' for key, value in presets.items())
+
+    # ngspice lowercases the model line, so the image goes by its name in the run's folder
+    image = Path(image)
+    if image.name != image.name.lower():
+        raise SimError(f"the logic image's name {image.name} must be lower case")
     lines = [
         "* logic, co-simulated",
         f"Alogic_in [{' '.join(net(n) for n in INPUTS)}] [{' '.join('d_' + n for n in INPUTS)}] logic_in",
         f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
         f"Alogic [{' '.join('d_' + n for n in INPUTS)}] [{' '.join('d_' + n for n in OUTPUTS)}] logic_core",
-        f'.model logic_core d_cosim simulation="ivlng" sim_args=["{image}" {args}] delay={delay}',
-        f"Alogic_out [{' '.join(driven(n) for n in OUTPUTS)}] [{' '.join(net(n) for n in OUTPUTS)}] logic_out",
-        f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise={edge} t_fall={edge}",
+        f'.model logic_core d_cosim simulation="ivlng" sim_args=["{image.name}" {args}] delay={delay}',
+        f"Alogic_out [{' '.join('d_' + n for n in driven)}] [{' '.join(net(n) for n in driven)}] logic_out",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={edge} t_fall={edge}",
     ]
     if held:
         lines += [
             f"Vlogic_start logic_start 0 pwl(0 {vdd} 100p {vdd} 110p 0)",
             "Alogic_start [logic_start] [d_logic_start] logic_in",
             ".model logic_hold d_or rise_delay=1e-12 fall_delay=1e-12",
+            f"Alogic_held [{' '.join('h_' + n for n in held)}] [{' '.join(net(n) for n in held)}] logic_held",
+            f".model logic_held dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1e-12 t_fall={edge}",
         ]
         lines += [f"Ahold_{name} [d_{name} d_logic_start] h_{name} logic_hold" for name in held]
     return "\n".join(lines)

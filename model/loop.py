@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -43,12 +44,23 @@ class Setup:
             self.osdi[name] = compile_va(ROOT / "model" / "va" / f"{name}.va", self.directory)
         self.image = logic.compile_rtl(self.directory)
 
-    def head(self, title):
-        # A 1 GOhm shunt on every node and source stepping alone let the latches find an operating point
-        lines = [f"* {title}", f".include {self.corner.header}", self.corner.cells(CELLS),
-                 f".include {ROOT / 'blocks' / 'telduty.sp'}", BENCH_BUFFER,
-                 ".options rshunt=1e9 gminsteps=0"]
+    def head(self, title, stubs=()):
+        """Deck header; cells named in stubs are replaced by empty subcircuits."""
+        # A 1 GOhm shunt on every node lets the latches find an operating point
+        cells = [cell for cell in CELLS if cell not in stubs]
+        lines = [f"* {title}", f".include {self.corner.header}", self.corner.cells(cells)]
+        lines += [f".subckt {cell} {' '.join(self.ports(cell))}\n.ends {cell}" for cell in stubs]
+        lines += [f".include {ROOT / 'blocks' / 'telduty.sp'}", BENCH_BUFFER, ".options rshunt=1e9"]
         return "\n".join(lines)
+
+    def ports(self, cell):
+        """A cell's ports, from the netlist signoff gave or from blocks/."""
+        for path in (self.corner.netlist, ROOT / "blocks" / f"{cell}.sp"):
+            text = re.sub(r"\n\+", " ", Path(path).read_text())
+            match = re.search(rf"(?im)^\s*\.subckt\s+{cell}\s+([^\n]*)", text)
+            if match:
+                return [field for field in match.group(1).split() if "=" not in field]
+        raise SimError(f"no subcircuit {cell} to stub")
 
 
 def compile_va(source, directory):
@@ -162,6 +174,7 @@ def characterise_ring(setup):
     points = [ring_point(setup, band, v, f"ring_b{band}_v{index}")
               for index, v in enumerate(np.linspace(middle - 0.03, high, 5))]
     vrings = np.array([p["vring"] for p in points])
+    v_low = float(vrings.min())
     freqs = np.array([p["freq"] for p in points])
     currents = np.array([p["current"] for p in points])
     f_fit = np.polyfit(vrings, freqs, 2)
@@ -174,6 +187,7 @@ def characterise_ring(setup):
         "band": band,
         "f_fit": f_fit[::-1],
         "i_fit": i_fit[::-1],
+        "v_low": v_low,
         "vctrl_lock": lock[0],
         "kvco": lock[1],
         "duty": shape["duty"],
@@ -188,7 +202,8 @@ def oscillator_model(setup, ring, first_fb):
     f0, f1, f2 = ring["f_fit"]
     i0, i1, i2 = ring["i_fit"]
     return (f".model ring_model ring_osc f0={f0:.6g} f1={f1:.6g} f2={f2:.6g} "
-            f"i0={i0:.6g} i1={i1:.6g} i2={i2:.6g} fnom={setup.fout:.6g} ratio={RATIO} "
+            f"i0={i0:.6g} i1={i1:.6g} i2={i2:.6g} v_low={ring['v_low']:.4f} "
+            f"fnom={setup.fout:.6g} ratio={RATIO} "
             f"duty={ring['duty']:.4f} edge_time={ring['edge']:.4g} fb_edge_time={ring['edge']:.4g} "
             f"first_fb={first_fb:.6g}")
 
@@ -202,17 +217,14 @@ def converter_words(setup, ring, code):
     deck = f"""{setup.head('converter words')}
 Vdd vdd 0 {vdd}
 Vring vring 0 {ring['vring_lock']}
-Nosc vring vdd 0 outp outn fb excess ring_model
+Nosc vring vdd 0 outp outn fb ring_model
 {oscillator_model(setup, ring, 1e-9)}
-Cexcess excess 0 1p
-Rexcess excess 0 1e12
 Xpwm outp {' '.join(CODE_BITS)} shaped vdd 0 pwm
 Xobuf shaped clk_out vdd 0 obuf
 Cload clk_out 0 {{cload}}
 Xpwc clk_out sel {' '.join(QBITS)} vdd 0 pwc
 Vsel sel 0 pwl(0 {vdd} {opens} {vdd} {opens + 10e-12} 0 {swaps} 0 {swaps + 10e-12} {vdd})
 {code_sources(code, vdd)}
-.ic v(excess)=0
 .tran 2p {ends}
 .control
 pre_osdi {setup.osdi['osc']}
@@ -252,6 +264,50 @@ def flip_code(setup, ring):
     return middle if shorten(middle) else high
 
 
+def operating_point(setup, netlist, tag, osdi=()):
+    """Node voltages at the start of a netlist's transient, its .ic nodes held, by hierarchical name."""
+    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    deck = f"""{netlist}
+.control
+{loads}
+tran 1p 1p
+write {tag}.raw all
+.endc
+.end
+"""
+    result = spice.run(deck, tag, setup.directory)
+    return {name: float(values[0]) for name, values in result.vectors.items()
+            if not name.startswith(("v(", "i(")) and "#" not in name and name != "time"}
+
+
+# ngspice finds no operating point for the whole deck once the co-simulated logic is in it
+# (Newton ends in NaN, whatever nodesets it is given), although each half of it converges
+# with the logic's outputs held at their start values: the loop with the duty path stubbed
+# out, and the duty path with detector and pump stubbed. The whole deck therefore starts,
+# with uic, from the two halves' solutions, each node taken from the half that holds its
+# driver. Device-internal nodes, which take no .ic, settle within the first picoseconds.
+PARTS = [
+    (("pwm", "obuf", "pwc"), {"shaped", "clk_out"} | set(QBITS)),
+    (("pfd", "cp"), {"up", "upb", "dn", "dnb", "wide"}),
+]
+
+
+def start_state(setup, netlist, osdi, tag):
+    """.ic lines for every node, from the partial solutions of a netlist builder that takes stubs."""
+    values = {}
+    for index, (stubs, untrusted) in enumerate(PARTS):
+        nodes = operating_point(setup, netlist(stubs), f"{tag}_op{index}", osdi)
+        for name, value in nodes.items():
+            parts = name.split(".")
+            if any(f"x{stub}" in parts for stub in stubs) or parts[-1] in untrusted:
+                continue
+            values.setdefault(name, value)
+    if not values:
+        raise SimError(f"{tag}: the partial operating points gave no node voltages")
+    items = [f"v({name})={value:.6g}" for name, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6))
+
+
 def vring_at(ring, freq):
     """Supply voltage at which the fitted ring runs at freq."""
     f0, f1, f2 = ring["f_fit"]
@@ -260,6 +316,34 @@ def vring_at(ring, freq):
     if not real:
         raise SimError(f"the ring's fit never reaches {freq / 1e9:.2f} GHz")
     return min(real, key=lambda v: abs(v - 0.45))
+
+
+def model_lock_vctrl(setup, ring):
+    """vctrl at which the regulator holds the fitted ring exactly at the output frequency.
+
+    The filter's zero node must start within about 0.1 mV of this: 1 mV off leaves some
+    40 ps of phase error that decays only with the zero's time constant (R·C1, 120 ns).
+    """
+    def vring(vctrl, index):
+        deck = f"""{setup.head('regulator and fitted ring')}
+Vdd vdd 0 {setup.vdd}
+Vctrl vctrl 0 {vctrl:.8g}
+Ven en 0 {setup.vdd}
+Xldo vctrl en vring vdd 0 ldo
+Nosc vring vdd 0 outp outn fb ring_model
+{oscillator_model(setup, ring, 1e-9)}
+Cp outp 0 {{cload}}
+Cn outn 0 {{cload}}
+Cfb fb 0 {{cload}}"""
+        return operating_point(setup, deck, f"lock_vctrl{index}", [setup.osdi["osc"]])["vring"]
+
+    target = ring["vring_lock"]
+    vctrl = ring["vctrl_lock"]
+    for index in range(2):
+        vctrl += target - vring(vctrl, index)
+    print(f"  lock vctrl with the fitted ring {vctrl:.5f} V "
+          f"(from the ring's own tuning {ring['vctrl_lock']:.5f} V)")
+    return vctrl
 
 
 def logic_presets(band, code, fast_start=1):
@@ -278,6 +362,12 @@ def ref_source(setup, first_edge):
             "Xrefbuf refsrc ref vbench 0 bench_buffer")
 
 
+def detector_reset(setup, prefix):
+    """The detector starts reset, as its own testbench starts it."""
+    nodes = ("up_bar", "dn_bar", "up_flag_b", "dn_flag_b")
+    return ".ic " + " ".join(f"v({prefix}xpfd.{node})={setup.vdd}" for node in nodes)
+
+
 def buffer_delay(setup):
     """Delay of the bench's ref buffer, so the phase step lands where it should."""
     deck = f"""{setup.head('ref buffer delay')}
@@ -285,6 +375,7 @@ Vbench vbench 0 {setup.vdd}
 Vin in 0 pulse(0 {setup.vdd} 100p 10p 10p 500p 1n)
 Xbuf in out vbench 0 bench_buffer
 Xpfd out 0 0 up upb dn dnb wide vbench 0 pfd
+{detector_reset(setup, '')}
 .tran 0.5p 400p
 .control
 run
@@ -304,9 +395,11 @@ def hold_control(half, step, saves, tag, osdi):
 pre_osdi {osdi}
 save {saves}
 stop when v(both) > {half}
-tran {step} {SETTLE_LIMIT} 0 {step}
+tran {step} {SETTLE_LIMIT} 0 {step} uic
 let done = 0
+let tries = 0
 while done = 0
+  let tries = tries + 1
   let tnow = time[length(time) - 1]
   if tnow > {SETTLE_LIMIT * 0.999}
     let done = 1
@@ -325,6 +418,9 @@ while done = 0
       resume
     end
   end
+  if tries > 8
+    let done = 1
+  end
 end
 rusage all
 write {tag}.raw {saves}
@@ -333,110 +429,85 @@ write {tag}.raw {saves}
 """
 
 
-def settling_deck(setup, ring, code):
+def logic_or_held(setup, ring, presets, stubs):
+    """The co-simulated logic, or, for a partial operating point (stubs given), its start values."""
+    high = high_at_start(ring["band"])
+    if stubs:
+        return logic.held(setup.vdd, {}, high)
+    return f"""{logic.block(setup.image, setup.vdd, presets, {}, high)}
+Aboth [d_flock d_dlock] d_both both_gate
+.model both_gate d_and rise_delay=1e-12 fall_delay=1e-12
+Aboth_out [d_both] [both] both_out
+.model both_out dac_bridge out_low=0 out_high={setup.vdd} t_rise=10p t_fall=10p
+Rboth both 0 1meg"""
+
+
+def settling_netlist(setup, ring, code, stubs=()):
     """Fitted ring and divider, every other block on transistors, preset one code off and 20 ps early."""
     vdd = setup.vdd
-    period = 1 / setup.fref
-    vring = ring["vring_lock"]
-    vctrl = ring["vctrl_lock"]
+    vctrl = ring["vctrl_model"]
 
     # fb edges land at first_fb + k/fref; ref at the PFD comes PHASE_STEP later, so fb leads
     first_fb = 1.0e-9
     ref_edge = first_fb + PHASE_STEP - setup.ref_delay
-    saves = ("v(ref) v(fb) v(clk_out) v(vring) v(xcore.vctrl) v(flock) v(dlock) v(both) v(sel) "
-             "v(wide) v(clr) v(clk75) " + " ".join(f"v({b})" for b in CODE_BITS) + " i(vdd)")
     presets = logic_presets(ring["band"], code)
-    nodes = {"rst_n": "rst_n", "ref": "ref"}
-    return f"""{setup.head('settling run')}
+    return f"""{setup.head('settling run', stubs)}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 {ref_source(setup, ref_edge)}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
 Xcore ref fb outp vring clk_out wide clr sel {' '.join(CODE_BITS)} icp1 icp0 preset en
 + {' '.join(QBITS)} vdd 0 telduty_core
-Nosc vring vdd 0 outp outn fb excess ring_model
+Nosc vring vdd 0 outp outn fb ring_model
 {oscillator_model(setup, ring, first_fb)}
-Cexcess excess 0 1p
-Rexcess excess 0 1e12
 Cload clk_out 0 {{cload}}
-{logic.block(setup.image, vdd, presets, nodes, high_at_start(ring["band"]))}
-Aboth [d_flock d_dlock] d_both both_gate
-.model both_gate d_and rise_delay=1e-12 fall_delay=1e-12
-Aboth_out [d_both] [both] both_out
-.model both_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
-Rboth both 0 1meg
-.ic v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl} v(excess)=0
+{logic_or_held(setup, ring, presets, stubs)}
+.ic v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl}
+{detector_reset(setup, 'xcore.')}"""
+
+
+def settling_deck(setup, ring, code):
+    saves = ("v(ref) v(fb) v(clk_out) v(vring) v(xcore.vctrl) v(flock) v(dlock) v(both) v(sel) "
+             "v(wide) v(clr) v(clk75) " + " ".join(f"v({b})" for b in CODE_BITS) + " i(vdd)")
+    osdi = [setup.osdi["osc"]]
+    starts = start_state(setup, lambda stubs: settling_netlist(setup, ring, code, stubs), osdi, "settling")
+    return f"""{settling_netlist(setup, ring, code)}
+{starts}
 .options method=trap klu
-{hold_control(setup.half, STEP, saves, "settling", setup.osdi["osc"])}"""
+{hold_control(setup.half, STEP, saves, "settling", osdi[0])}"""
 
 
-def top_instance():
-    return (f"Xtop ref clk_out wide clr sel {' '.join(CODE_BITS)} b3 b2 b1 b0 icp1 icp0 s1 s0 "
-            f"preset en rstb\n+ {' '.join(QBITS)} vdd 0 telduty")
-
-
-def top_ic(ring):
+def transistor_netlist(setup, ring, code, ref_edge, stubs=()):
+    vdd = setup.vdd
     vctrl = ring["vctrl_lock"]
+    presets = logic_presets(ring["band"], code)
     kick = ring_kick(ring["vring_lock"]).replace("xring.", "xtop.xring.")
-    return f"{kick}\n.ic v(xtop.xcore.vctrl)={vctrl} v(xtop.xcore.xlf.zero)={vctrl}"
-
-
-def first_fb_edges(setup, ring, code):
-    """Where fb rises when the transistor run starts, from ring, regulator, divider and logic alone."""
-    vdd = setup.vdd
-    presets = logic_presets(ring["band"], code)
-    deck = f"""{setup.head('fb timing')}
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-{ref_source(setup, 2e-9)}
-Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
-Vctrl vctrl 0 {ring['vctrl_lock']}
-Xldo vctrl en vring vdd 0 ldo
-Xring vring b3 b2 b1 b0 outp outn vdd 0 ring
-Xdiv outp s1 s0 rstb fb vdd 0 div
-Xpwm outp {' '.join(CODE_BITS)} shaped vdd 0 pwm
-Vwide wide 0 0
-{chr(10).join(f'V{q} {q} 0 0' for q in QBITS)}
-{logic.block(setup.image, vdd, presets, {}, high_at_start(ring["band"]))}
-{ring_kick(ring['vring_lock'])}
-.tran 1p 8n
-.control
-run
-rusage all
-write fbtime.raw v(fb)
-.endc
-.end
-"""
-    result = spice.run(deck, "fbtime", setup.directory)
-    edges = measure.crossings(result["time"], result["fb"], setup.half)
-    print("  " + result.report())
-    if edges.size < 2:
-        raise SimError("fb did not rise twice in the timing run")
-    return edges
-
-
-def transistor_deck(setup, ring, code, ref_edge):
-    vdd = setup.vdd
-    saves = ("v(ref) v(xtop.fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.vring) v(clk75) "
-             "v(sel) " + " ".join(f"v({b})" for b in CODE_BITS) + " "
-             + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
-    presets = logic_presets(ring["band"], code)
-    return f"""{setup.head('transistor run')}
+    return f"""{setup.head('transistor run', stubs)}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 {ref_source(setup, ref_edge)}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
-{top_instance()}
+Xtop ref clk_out wide clr sel {' '.join(CODE_BITS)} b3 b2 b1 b0 icp1 icp0 s1 s0 preset en rstb
++ {' '.join(QBITS)} vdd 0 telduty
 Cload clk_out 0 {{cload}}
-{logic.block(setup.image, vdd, presets, {}, high_at_start(ring["band"]))}
-{top_ic(ring)}
+{logic_or_held(setup, ring, presets, stubs)}
+{kick}
+.ic v(xtop.xcore.vctrl)={vctrl} v(xtop.xcore.xlf.zero)={vctrl}
+{detector_reset(setup, 'xtop.xcore.')}"""
+
+
+def transistor_deck(setup, ring, code, ref_edge, starts, stop, tag):
+    saves = ("v(ref) v(xtop.fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.vring) v(clk75) "
+             "v(sel) " + " ".join(f"v({b})" for b in CODE_BITS) + " "
+             + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
+    return f"""{transistor_netlist(setup, ring, code, ref_edge)}
+{starts}
 .options method=trap klu
-.tran 1p {ref_edge + 10.25 / setup.fref:.6g} 0 1p
 .control
 save {saves}
-run
+tran 2p {stop:.6g} 0 2p uic
 rusage all
-write transistor.raw {saves}
+write {tag}.raw {saves}
 .endc
 .end
 """
@@ -444,17 +515,29 @@ write transistor.raw {saves}
 
 def settle(setup, ring, code):
     print(f"settling run: band {ring['band']}, code {code}, fb leads by {PHASE_STEP * 1e12:.0f} ps")
-    result = spice.run(settling_deck(setup, ring, code), "settling", setup.directory)
-    return result
+    return spice.run(settling_deck(setup, ring, code), "settling", setup.directory)
 
 
 def transistors(setup, ring, code):
-    edges = first_fb_edges(setup, ring, code)
-    fb_edge = edges[edges > 0.8e-9][0]
+    """Ten reference cycles on transistors from lock, with ref 30 ps ahead of fb."""
+    late = 5e-9
+    starts = start_state(setup, lambda stubs: transistor_netlist(setup, ring, code, late, stubs), (),
+                      "transistor")
+
+    # Find where fb first rises, with ref held back, from the same start
+    timing = spice.run(transistor_deck(setup, ring, code, late, starts, 2e-9, "fbtime"),
+                       "fbtime", setup.directory)
+    edges = measure.crossings(timing["time"], timing["xtop.fb"], setup.half)
+    print("  " + timing.report())
+    if edges.size < 1 or edges[0] < 0.2e-9:
+        raise SimError("fb did not rise in the timing run, or rose too early for the ref buffer")
+
     # ref at the PFD leads fb by 30 ps, so the pump must raise vctrl
-    ref_edge = fb_edge - 30e-12 - setup.ref_delay
-    print(f"transistor run: fb first rises at {fb_edge * 1e9:.3f} ns, ref source at {ref_edge * 1e9:.3f} ns")
-    return spice.run(transistor_deck(setup, ring, code, ref_edge), "transistor", setup.directory)
+    ref_edge = edges[0] - 30e-12 - setup.ref_delay
+    print(f"transistor run: fb first rises at {edges[0] * 1e9:.3f} ns, ref source at {ref_edge * 1e9:.3f} ns")
+    stop = ref_edge + 10.25 / setup.fref
+    return spice.run(transistor_deck(setup, ring, code, ref_edge, starts, stop, "transistor"),
+                     "transistor", setup.directory)
 
 
 def code_at(result, times, half):
@@ -547,6 +630,7 @@ def transistor_figures(setup, result):
         words.append(sum(int(np.interp(edge - 20e-12, t, result[q]) > half) for q in QBITS))
     print(f"  logic clock edges at {[round(c * 1e9, 2) for c in clocks]} ns, words read {words}")
     converter_ok = step_ok = False
+    figures = {}
     if len(clocks) >= 3:
         high, low = words[1], words[2]
         converter_ok = 0 < high < 48 and 0 < low < 48 and abs(high - low) <= 6
@@ -556,6 +640,8 @@ def transistor_figures(setup, result):
         step_ok = after - before == (1 if lengthen else -1)
         print(f"  high count {high}, low count {low}: {'lengthen' if lengthen else 'shorten'}; "
               f"code {before} -> {after} at {clocks[2] * 1e9:.2f} ns")
+        figures["code_step_ns"] = clocks[2] * 1e9
+        figures["code_step"] = after - before
     else:
         print("  fewer than three logic clock edges: no duty update in the run")
 
@@ -564,7 +650,9 @@ def transistor_figures(setup, result):
     print(f"  divider {'ok' if divider_ok else 'wrong'}, pump sign {'ok' if pump_ok else 'wrong'} "
           f"({checked} cycles checked), converter {'ok' if converter_ok else 'wrong'}, "
           f"code step {'ok' if step_ok else 'wrong'}")
-    return {"cycles_ok": int(divider_ok and pump_ok and converter_ok and step_ok), "power_mw": power}
+    figures["cycles_ok"] = int(divider_ok and pump_ok and converter_ok and step_ok)
+    figures["power_mw"] = power
+    return figures
 
 
 def plot_lock(setup, result, path):
@@ -601,6 +689,7 @@ def wholeloop(runs):
     setup = Setup(corner)
     ring = characterise_ring(setup)
     ring["vring_lock"] = vring_at(ring, setup.fout)
+    ring["vctrl_model"] = model_lock_vctrl(setup, ring)
     setup.ref_delay = buffer_delay(setup)
     print(f"bench ref buffer delay {setup.ref_delay * 1e12:.1f} ps")
     print(f"converter words with the fitted ring at vring {ring['vring_lock']:.4f} V")

@@ -10,6 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# The leaf cells of the IP
+CELL_NAMES = {"pfd", "cp", "lf", "ldo", "ring", "div", "pwm", "obuf", "pwc"}
+
+
 class SimError(RuntimeError):
     """A simulation that could not run or did not finish cleanly."""
 
@@ -25,6 +29,8 @@ FATAL = [
     r"Unable to find definition",
     r"could not be found",
     r"^\s*Fatal",
+    r"Unable to open input file",
+    r"mismatched XSPICE/co-simulator",
 ]
 
 
@@ -55,11 +61,23 @@ class Corner:
             if not path.is_file():
                 raise SimError(f"{path} is missing")
 
-    def cells(self, names):
-        """Include lines for the named cells: signoff's netlist first, blocks/ for the rest."""
+    def cells(self, names, directory=None):
+        """Include lines for the named cells: signoff's netlist first, blocks/ for the rest.
+
+        A cell of signoff's netlist that is not named is left out, through a trimmed copy
+        written to directory, so that a deck can put a stub in its place.
+        """
         text = self.netlist.read_text()
         defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-        lines = [f".include {self.netlist}"]
+        wanted = {name.lower() for name in names}
+        netlist = self.netlist
+        if any(name in CELL_NAMES and name not in wanted for name in defined):
+            text = re.sub(r"(?ims)^\s*\.subckt\s+(\S+)\b.*?^\s*\.ends\b[^\n]*\n",
+                          lambda block: block.group(0) if block.group(1).lower() not in CELL_NAMES
+                          or block.group(1).lower() in wanted else "", text)
+            netlist = Path(directory or self.directory) / ("cells_" + "_".join(sorted(wanted)) + ".spice")
+            netlist.write_text(text)
+        lines = [f".include {netlist}"]
         for name in names:
             if name.lower() in defined:
                 continue

@@ -2,8 +2,8 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module ring_osc(vring, vdd, vss, outp, outn, fb, excess);
-  inout vring, vdd, vss, outp, outn, fb, excess;
+module ring_osc(vring, vdd, vss, outp, outn, fb);
+  inout vring, vdd, vss, outp, outn, fb;
   electrical vring, vdd, vss, outp, outn, fb, excess;
 
   // Tuning and supply current, fitted to the transistor ring: f = f0 + f1 v + f2 v^2
@@ -13,6 +13,7 @@ module ring_osc(vring, vdd, vss, outp, outn, fb, excess);
   parameter real i0 = 0;
   parameter real i1 = 0;
   parameter real i2 = 0;
+  parameter real v_low = 0.3 from (0:inf);
   parameter real fnom = 3.6e9;
   parameter real ratio = 12 from [1:inf);
   parameter real duty = 0.5 from (0:1);
@@ -21,14 +22,14 @@ module ring_osc(vring, vdd, vss, outp, outn, fb, excess);
   parameter real first_fb = 1e-9;
   parameter real rout = 100 from (0:inf);
 
-  real v, f, cycles, slope, offset, ring, divided, level;
+  real v, f, cycles, slope, offset, ring, divided, level, current;
 
   analog begin
     v = V(vring, vss);
     f = f0 + f1*v + f2*v*v;
 
-    // Excess phase in cycles on a 1 pF capacitor outside; it holds only the departure from fnom
-    I(vss, excess) <+ 1e-12*(f - fnom);
+    // Excess phase in cycles: only the departure from fnom is integrated, so it stays small
+    V(excess, vss) <+ idt(f - fnom, 0);
     cycles = fnom*($abstime - first_fb) + V(excess);
 
     // Outputs: tanh of a sine, slope from the 20-80 % edge time, offset from the duty
@@ -41,7 +42,11 @@ module ring_osc(vring, vdd, vss, outp, outn, fb, excess);
     divided = tanh(1.3863*ratio/(`M_TWO_PI*fnom*fb_edge_time)*sin(`M_TWO_PI*cycles/ratio));
     I(fb, vss) <+ (V(fb, vss) - 0.5*level*(1 + divided))/rout;
 
-    // Supply current of ring and level shifter
-    I(vring, vss) <+ i0 + i1*v + i2*v*v;
+    // Supply current of ring and level shifter; below the fitted range it falls to zero with v
+    if (v > v_low)
+      current = i0 + i1*v + i2*v*v;
+    else
+      current = (i0 + i1*v_low + i2*v_low*v_low)*v*abs(v)/(v_low*v_low);
+    I(vring, vss) <+ current;
   end
 endmodule
