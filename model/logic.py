@@ -48,7 +48,7 @@ def block(image, vdd, presets, nodes=None, high_at_start=(), delay=30e-12, edge=
     The bridge starts every output at 0 and passes nothing until the logic first runs, so a
     run would start with the regulator off and band 0. Outputs named in high_at_start are
     held high for the first 100 ps, as the logic's registers hold them once it runs, and
-    their bridge rises within 1 ps so the regulator sees no gap at the start.
+    their bridge rises within 1 ps of the start.
     """
     nodes = nodes or {}
     net = lambda name: nodes.get(name, name)

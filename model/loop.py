@@ -21,7 +21,7 @@ RATIO = 12
 DUTY_CODE = 32
 PHASE_STEP = 20e-12
 HOLD = 30e-9
-SETTLE_LIMIT = 450e-9
+SETTLE_LIMIT = 240e-9
 STEP = "4p"
 CELLS = ["pfd", "cp", "lf", "ldo", "ring", "div", "pwm", "obuf", "pwc"]
 QBITS = [f"q{i}" for i in range(47, -1, -1)]
@@ -497,7 +497,8 @@ Cload clk_out 0 {{cload}}
 
 
 def transistor_deck(setup, ring, code, ref_edge, starts, stop, tag):
-    saves = ("v(ref) v(xtop.fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.vring) v(clk75) "
+    saves = ("v(ref) v(xtop.fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.xcore.xlf.zero) "
+             "v(xtop.vring) v(clk75) "
              "v(sel) " + " ".join(f"v({b})" for b in CODE_BITS) + " "
              + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
     return f"""{transistor_netlist(setup, ring, code, ref_edge)}
@@ -594,6 +595,16 @@ def settling_figures(setup, result):
     return figures
 
 
+def filter_capacitors():
+    """Nominal C1 and C2 of the loop filter, from its subcircuit's defaults."""
+    text = (ROOT / "blocks" / "lf.sp").read_text()
+    match = re.search(r"(?im)^\.subckt\s+lf\b([^\n]*)", text)
+    values = dict(re.findall(r"(\w+)=([\d.]+)p\b", match.group(1))) if match else {}
+    if not {"c1", "c2"} <= values.keys():
+        raise SimError("blocks/lf.sp gives no c1 and c2 in picofarads")
+    return float(values["c1"]) * 1e-12, float(values["c2"]) * 1e-12
+
+
 def transistor_figures(setup, result):
     t = result["time"]
     half = setup.half
@@ -607,20 +618,24 @@ def transistor_figures(setup, result):
     divider_ok = len(counts) >= 5 and all(c == RATIO for c in counts)
     print(f"  ring cycles per fb cycle: {counts}")
 
-    # Charge pump: vctrl moves the way the phase error asks, cycle by cycle
-    vctrl = result["xtop.xcore.vctrl"]
+    # Charge pump: the filter's charge moves the way the phase error asks, cycle by cycle. The
+    # charge on both capacitors is used, not vctrl, because the uic start leaves C2 off its
+    # balance with C1, and their exchange through R would mask the pump's own step.
+    c1, c2 = filter_capacitors()
+    charge = c1 * result["xtop.xcore.xlf.zero"] + c2 * result["xtop.xcore.vctrl"]
     ref_edges, errors = measure.phase_errors(t, result["ref"], result["xtop.fb"], half)
     checked = wrong = 0
     for edge, error in zip(ref_edges, errors):
         if abs(error) < 10e-12 or edge + error + 300e-12 > t[-1]:
             continue
-        before = np.interp(min(edge, edge + error) - 30e-12, t, vctrl)
-        after = np.interp(max(edge, edge + error) + 300e-12, t, vctrl)
+        before = np.interp(min(edge, edge + error) - 30e-12, t, charge)
+        after = np.interp(max(edge, edge + error) + 300e-12, t, charge)
         checked += 1
         if np.sign(after - before) != np.sign(error):
             wrong += 1
         print(f"  ref at {edge * 1e9:6.3f} ns: fb {'lags' if error > 0 else 'leads'} by "
-              f"{abs(error) * 1e12:5.1f} ps, vctrl moves {(after - before) * 1e3:+.3f} mV")
+              f"{abs(error) * 1e12:5.1f} ps, filter charge moves {(after - before) * 1e15:+.3f} fC "
+              f"at nominal capacitors")
     pump_ok = checked >= 3 and wrong == 0
 
     # Converter words at the logic clock edges, and the code step after the low phase

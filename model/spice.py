@@ -24,7 +24,7 @@ FATAL = [
     r"^\s*Error\b",
     r"[Tt]imestep too small",
     r"simulation\(s\) aborted",
-    r"doAnalyses:",
+    r"doAnalyses:(?! pause requested)",
     r"incomplete or empty netlist",
     r"Unable to find definition",
     r"could not be found",
