@@ -214,8 +214,10 @@ def converter_words(setup, ring, code):
     vdd = setup.vdd
     tag = f"words_m{code}"
     opens, swaps, ends = 0.1e-9, 0.9e-9, 1.7e-9
+    # Power up from zero, as the converter's own bench does: ngspice finds no operating point
+    # for converter and modulator at ff
     deck = f"""{setup.head('converter words')}
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 10p {vdd})
 Vring vring 0 {ring['vring_lock']}
 Nosc vring vdd 0 outp outn fb ring_model
 {oscillator_model(setup, ring, 1e-9)}
@@ -225,10 +227,9 @@ Cload clk_out 0 {{cload}}
 Xpwc clk_out sel {' '.join(QBITS)} vdd 0 pwc
 Vsel sel 0 pwl(0 {vdd} {opens} {vdd} {opens + 10e-12} 0 {swaps} 0 {swaps + 10e-12} {vdd})
 {code_sources(code, vdd)}
-.tran 2p {ends}
 .control
 pre_osdi {setup.osdi['osc']}
-run
+tran 2p {ends} 0 2p uic
 rusage all
 write {tag}.raw v(clk_out) {' '.join(f'v({q})' for q in QBITS)}
 .endc

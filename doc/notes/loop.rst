@@ -78,3 +78,18 @@ Filter zero node off its lock voltage
   stayed set and frequency lock never came in 60 ns. The run now finds that
   vctrl from the regulator and the fitted oscillator alone (two operating
   points) and starts both filter nodes there.
+
+No operating point for the converter words at ff
+  The short run that reads the converter's words at fixed codes found no
+  operating point at ff (singular matrix at a modulator load device). It now
+  powers the supply up from zero in 10 ps with ``uic``, as the converter's own
+  testbench does. At tt the words are the same as with the operating point.
+
+Settling run at ff stops after 0.13 ns (open)
+  At ff the settling run stops with a time step too small 0.13 ns after the
+  start, with a singular matrix reported at the internal nodes of converter and
+  modulator devices whose source and drain are one net (the dummy gate and the
+  switched loads). Tying the dummy gate as an inverter moved the failure to the
+  modulator's loads, and starting the converter's select line and code at their
+  reset values moved it to 0.25 ns. The corner stays open in
+  ``signoff/pending``.

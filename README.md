@@ -41,7 +41,44 @@ failures met on the way. The review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
-RESULTS
+The figures below come from `signoff run signoff/telduty.toml` on this commit. Each row
+names the run that made it: a block bench on the schematic, the closed-loop runs
+(`wholeloop`: the settling run with a fitted oscillator and divider and every other block
+on transistors, and the transistor run with every block on transistors), or the logic
+bench. There is no layout yet, so no figure is from an extracted netlist.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| range_low | ≤ 2.4 GHz | 0.144 | 0.246 | 0.078 | ring bench, schematic |
+| range_high | ≥ 3.6 GHz | 5.77 | 4.19 | 7.75 | ring bench, schematic |
+| band_overlap | ≥ 5 % | 98.8 | 95.7 | 99.7 | ring bench, schematic |
+| balance, worst of 20 draws | ≤ 10 ps | 3.74 | 2.83 | 3.04 | converter bench, schematic |
+| rise_step | ≤ 2 ps | 0.002 | 0.001 | 0.002 | modulator bench, schematic |
+| duty_range_low (stretch) | ≤ 35 % | 32.7 | 32.1 | 32.6 | modulator bench, schematic |
+| duty_range_high (stretch) | ≥ 65 % | 67.7 | 69.0 | 67.7 | modulator bench, schematic |
+| code_step (stretch) | ≤ 2.5 % | 0.60 | | | modulator bench, schematic |
+| typical_lock | = 1 | WL_TT_LOCK | | | settling run |
+| corner_lock | = 1 | WL_TT_LOCK | WL_SS_LOCK | WL_FF_LOCK | settling run |
+| duty_error | ≤ 4 % | WL_TT_DUTY | WL_SS_DUTY | WL_FF_DUTY | settling run |
+| transistor_cycles | = 1 | WL_TT_CYC | WL_SS_CYC | WL_FF_CYC | transistor run |
+| power | ≤ 16 mW | WL_TT_PWR | | | transistor run |
+| logic_failures, cal_fail_flag, reset_unknowns | 0, 1, 0 | 0, 1, 0 | | | logic bench (no corner) |
+
+The rows that have no figure yet are open in `signoff/pending`: loop bandwidth, phase
+margin and cold-start time (the loop model), jitter (the noise bench), the model's
+match to the closed-loop run, and the logic's flow (slack, routing, logic power). The
+settling runs also print the lock times and the phase error at the end:
+
+| Settling run | tt | ss | ff |
+|---|---|---|---|
+| frequency lock, ns | WL_TT_FLOCK | WL_SS_FLOCK | WL_FF_FLOCK |
+| duty lock, ns | WL_TT_DLOCK | WL_SS_DLOCK | WL_FF_DLOCK |
+| phase error over the last 30 ns, ps | WL_TT_PHASE | WL_SS_PHASE | WL_FF_PHASE |
+| code moves after duty lock | WL_TT_MOVES | WL_SS_MOVES | WL_FF_MOVES |
+
+![Settling run at tt](doc/img/lock.png)
+
+The lock transient above is the settling run at tt, written by `make lock`.
 
 ## Running it
 
