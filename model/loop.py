@@ -719,16 +719,26 @@ def wholeloop(runs):
             jobs["settling"] = pool.submit(settle, setup, ring, code)
         if "transistor" in runs:
             jobs["transistor"] = pool.submit(transistors, setup, ring, code)
+
+    # Report each run that worked before failing on one that did not
     figures = {}
-    if "settling" in jobs:
-        result = jobs["settling"].result()
-        figures.update(settling_figures(setup, result))
-        if os.environ.get("WHOLELOOP_PLOT"):
-            plot_lock(setup, result, os.environ["WHOLELOOP_PLOT"])
-    if "transistor" in jobs:
-        figures.update(transistor_figures(setup, jobs["transistor"].result()))
+    failures = []
+    for name, job in jobs.items():
+        try:
+            result = job.result()
+            if name == "settling":
+                figures.update(settling_figures(setup, result))
+                if os.environ.get("WHOLELOOP_PLOT"):
+                    plot_lock(setup, result, os.environ["WHOLELOOP_PLOT"])
+            else:
+                figures.update(transistor_figures(setup, result))
+        except (SimError, measure.MeasureError) as error:
+            print(f"{name} run failed: {error}")
+            failures.append(name)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if failures:
+        raise SimError(f"the {' and '.join(failures)} run failed")
 
 
 def main():

@@ -57,24 +57,31 @@ bench. There is no layout yet, so no figure is from an extracted netlist.
 | duty_range_low (stretch) | ≤ 35 % | 32.7 | 32.1 | 32.6 | modulator bench, schematic |
 | duty_range_high (stretch) | ≥ 65 % | 67.7 | 69.0 | 67.7 | modulator bench, schematic |
 | code_step (stretch) | ≤ 2.5 % | 0.60 | | | modulator bench, schematic |
-| typical_lock | = 1 | WL_TT_LOCK | | | settling run |
-| corner_lock | = 1 | WL_TT_LOCK | WL_SS_LOCK | WL_FF_LOCK | settling run |
-| duty_error | ≤ 4 % | WL_TT_DUTY | WL_SS_DUTY | WL_FF_DUTY | settling run |
-| transistor_cycles | = 1 | WL_TT_CYC | WL_SS_CYC | WL_FF_CYC | transistor run |
-| power | ≤ 16 mW | WL_TT_PWR | | | transistor run |
+| typical_lock | = 1 | 1 | | | settling run |
+| corner_lock | = 1 | 1 | 1 | stops at 0.13 ns | settling run |
+| duty_error | ≤ 4 % | 0.36 | 1.47 | none | settling run |
+| transistor_cycles | = 1 | 1 | 1 | none | transistor run |
+| power | ≤ 16 mW | 0.93 | | | transistor run |
 | logic_failures, cal_fail_flag, reset_unknowns | 0, 1, 0 | 0, 1, 0 | | | logic bench (no corner) |
 
-The rows that have no figure yet are open in `signoff/pending`: loop bandwidth, phase
-margin and cold-start time (the loop model), jitter (the noise bench), the model's
-match to the closed-loop run, and the logic's flow (slack, routing, logic power). The
-settling runs also print the lock times and the phase error at the end:
+At ff the settling run stops 0.13 ns after its start (ngspice finds no time step in the
+converter and modulator), so the bench gives no figure at that corner and its rows are
+open there (`doc/notes/loop.rst`). Power is the analog blocks' share of the 16 mW
+budget; the logic's share will come from its flow. The rows with no figure yet are open in
+`signoff/pending`: loop bandwidth, phase margin and cold-start time (the loop model),
+jitter (the noise bench), the model's match to the closed-loop run, and the logic's flow
+(slack, routing and logic power).
 
-| Settling run | tt | ss | ff |
-|---|---|---|---|
-| frequency lock, ns | WL_TT_FLOCK | WL_SS_FLOCK | WL_FF_FLOCK |
-| duty lock, ns | WL_TT_DLOCK | WL_SS_DLOCK | WL_FF_DLOCK |
-| phase error over the last 30 ns, ps | WL_TT_PHASE | WL_SS_PHASE | WL_FF_PHASE |
-| code moves after duty lock | WL_TT_MOVES | WL_SS_MOVES | WL_FF_MOVES |
+The settling runs also print the lock times and the phase error at the end (negative when
+fb leads):
+
+| Settling run | tt | ss |
+|---|---|---|
+| frequency lock, ns | 111 | 124 |
+| duty lock, ns | 164 | 164 |
+| phase error over the last 30 ns, ps | −1.4 | −1.5 |
+| code moves after duty lock | 0 | 0 |
+| CPU time, s | 1862 | 1546 |
 
 ![Settling run at tt](doc/img/lock.png)
 
