@@ -213,9 +213,11 @@ def converter_words(setup, ring, code):
     """High and low counts of one window each at a fixed code."""
     vdd = setup.vdd
     tag = f"words_m{code}"
-    opens, swaps, ends = 0.1e-9, 0.9e-9, 1.7e-9
     # Power up from zero, as the converter's own bench does: ngspice finds no operating point
-    # for converter and modulator at ff
+    # for converter and modulator at ff. The windows wait one more output period, because at
+    # ss the first high phase after power-up still read 44 cells.
+    settle = 1 / setup.fout
+    opens, swaps, ends = 0.1e-9 + settle, 0.9e-9 + settle, 1.7e-9 + settle
     deck = f"""{setup.head('converter words')}
 Vdd vdd 0 pwl(0 0 10p {vdd})
 Vring vring 0 {ring['vring_lock']}

@@ -40,6 +40,15 @@ reference 20 ps after fb at the detector. The detector starts reset. The logic
 starts from the presets given as plusargs (duty code, rate, band, modulator
 code, fast start), so the duty loop begins in tracking.
 
+The ``uic`` start is not quiet. Device-internal nodes take no ``.ic`` and begin
+at zero, and the logic's bridges begin low, so vctrl jumps by about 10 mV in
+the first step and the ring runs fast for a few nanoseconds. At tt fb then
+leads by up to 210 ps, and the loop takes about 25 ns to bring it back to
+the 20 ps step. The filter's zero node moves by less than 0.1 mV, so the
+slow tail stays small. The transistor run checks the pump's sign on the charge of both
+filter capacitors, which the exchange between C2 and C1 through R does not
+change.
+
 Design failures
 ---------------
 
@@ -83,7 +92,10 @@ No operating point for the converter words at ff
   The short run that reads the converter's words at fixed codes found no
   operating point at ff (singular matrix at a modulator load device). It now
   powers the supply up from zero in 10 ps with ``uic``, as the converter's own
-  testbench does. At tt the words are the same as with the operating point.
+  testbench does. With the windows where they were, the first high window at ss
+  still saw the power-up and read 44 cells, so the flip came out one code low.
+  The windows now open one output period later, and the words at tt, ss and ff
+  are those of the operating-point runs.
 
 Settling run at ff stops after 0.13 ns (open)
   At ff the settling run stops with a time step too small 0.13 ns after the

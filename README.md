@@ -85,7 +85,10 @@ fb leads):
 
 ![Settling run at tt](doc/img/lock.png)
 
-The lock transient above is the settling run at tt, written by `make lock`.
+The lock transient above is the settling run at tt, written by `make lock`. In its first
+25 ns the run recovers from its own start: device-internal nodes begin at zero under
+`uic`, which lifts vctrl by 10 to 20 mV for a few nanoseconds, so fb runs up to 210 ps
+ahead before the loop pulls it back.
 
 ## Running it
 
