@@ -81,7 +81,6 @@ fb leads):
 | duty lock, ns | 164 | 164 |
 | phase error over the last 30 ns, ps | −1.4 | −1.5 |
 | code moves after duty lock | 0 | 0 |
-| CPU time, s | 1862 | 1546 |
 
 ![Settling run at tt](doc/img/lock.png)
 
