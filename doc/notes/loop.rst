@@ -103,5 +103,9 @@ Settling run at ff stops after 0.13 ns (open)
   modulator devices whose source and drain are one net (the dummy gate and the
   switched loads). Tying the dummy gate as an inverter moved the failure to the
   modulator's loads, and starting the converter's select line and code at their
-  reset values moved it to 0.25 ns. The corner stays open in
+  reset values moved it to 0.25 ns. With 3 ps steps in place of 4 ps the run
+  passed the start but stopped at 1.7 ns on the modulator's b5 line. The
+  modulator's own testbench uses steps of at most 1 ps, so its switched loads
+  at ff likely need steps that the settling run cannot afford (at 4 ps it
+  already takes about 32 CPU minutes). The corner stays open in
   ``signoff/pending``.
