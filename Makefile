@@ -16,10 +16,14 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
 	touch $@
 
-# Settling run at tt: lock times, duty, phase error and the lock-transient plot
+# Settling run at tt: lock times, duty and phase error and the lock-transient plot. signoff
+# sim exits non-zero here, because the rows of the transistor run and of the model go
+# unmeasured, so the target checks that the settling run itself finished and plotted.
 lock: setup
-	WHOLELOOP_RUNS=settling WHOLELOOP_PLOT=$(CURDIR)/doc/img/lock.png \
+	@mkdir -p build && touch build/lock.start
+	-WHOLELOOP_RUNS=settling WHOLELOOP_PLOT=$(CURDIR)/doc/img/lock.png \
 	  signoff sim signoff/telduty.toml wholeloop --corner tt
+	@test doc/img/lock.png -nt build/lock.start || { echo "the settling run did not finish"; exit 1; }
 
 unit: setup
 	python3 -m unittest discover -s tests -v

@@ -100,9 +100,9 @@ installs into `build/venv`.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the settling run at tt: prints the lock times, duty error and phase error, and writes `doc/img/lock.png` |
+| `make lock` | the settling run at tt: prints the lock times, duty error and phase error, and writes `doc/img/lock.png`; the rows that the settling run does not measure (power, transistor_cycles, model_match) show as not measured |
 | `make test` | the project's own tests, `signoff lock` and the whole `signoff run signoff/telduty.toml` |
 
-`make test` takes up to an hour on 8 cores, and `make lock` about half an hour on one.
+`make test` takes about 40 minutes on 8 cores, and `make lock` about 40 minutes on one.
 To run one bench at one corner while you work, use
 `signoff sim signoff/telduty.toml BENCH --corner tt`.
