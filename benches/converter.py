@@ -18,7 +18,7 @@ EDGE = 15e-12
 SEEDS = [f"pwc-{index:02d}" for index in range(1, 21)]
 
 # Run plan: power up, clear on a falling sel, time one high phase, raise sel,
-# time one low phase. The lead-in covers the power-up and the first clear at ss.
+# time one low phase. The start-up time covers the power-up and the first clear at ss.
 SEL_FALL = 25e-12
 FIRST_RISE = 130e-12
 TOGGLE_AFTER = 120e-12

@@ -23,7 +23,7 @@ PHASE_STEP = 20e-12
 HOLD = 30e-9
 SETTLE_LIMIT = 240e-9
 STEP = "4p"
-CELLS = ["pfd", "cp", "lf", "ldo", "ring", "div", "pwm", "obuf", "pwc"]
+CELLS = list(spice.CELL_NAMES)
 QBITS = [f"q{i}" for i in range(47, -1, -1)]
 CODE_BITS = [f"m{i}" for i in range(5, -1, -1)]
 

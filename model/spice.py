@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 # The leaf cells of the IP
-CELL_NAMES = {"pfd", "cp", "lf", "ldo", "ring", "div", "pwm", "obuf", "pwc"}
+CELL_NAMES = ("pfd", "cp", "lf", "ldo", "ring", "div", "pwm", "obuf", "pwc")
 
 
 class SimError(RuntimeError):
