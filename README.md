@@ -41,7 +41,9 @@ failures met on the way. The review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
-The figures below come from `signoff run signoff/telduty.toml` on this commit. Each row
+The figures below come from `signoff run signoff/telduty.toml`, run by `.ci/run` on a clean
+clone of commit 9729bed. The commits after it changed documents, the `lock` target and
+the loop script's list of cells, not the circuits or the benches. Each row
 names the run that made it: a block bench on the schematic, the closed-loop runs
 (`wholeloop`: the settling run with a fitted oscillator and divider and every other block
 on transistors, and the transistor run with every block on transistors), or the logic
