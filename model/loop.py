@@ -12,16 +12,30 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import coldstart  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
+import pll  # noqa: E402
+import response  # noqa: E402
 import spice  # noqa: E402
 from spice import ROOT, SimError  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import ring as ring_bench  # noqa: E402
 
 RATIO = 12
 DUTY_CODE = 32
 PHASE_STEP = 20e-12
+RELEASE = 6e-9
+STEP_AT = 26e-9
+RESPONSE = 150e-9
 HOLD = 30e-9
-SETTLE_LIMIT = 240e-9
+SETTLE_LIMIT = 260e-9
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_ERROR = 30e-12
+WIDE = 10e-12
+FLIP_OFFSET = 3
 STEP = "4p"
 CELLS = list(spice.CELL_NAMES)
 QBITS = [f"q{i}" for i in range(47, -1, -1)]
@@ -42,7 +56,7 @@ class Setup:
         self.osdi = {}
         for name in ("osc", "cp", "ldo"):
             self.osdi[name] = compile_va(ROOT / "model" / "va" / f"{name}.va", self.directory)
-        self.image = logic.compile_rtl(self.directory)
+        self.image = None
 
     def head(self, title, stubs=()):
         """Deck header; cells named in stubs are replaced by empty subcircuits."""
@@ -198,14 +212,25 @@ def characterise_ring(setup):
     return ring
 
 
-def oscillator_model(setup, ring, first_fb):
-    f0, f1, f2 = ring["f_fit"]
-    i0, i1, i2 = ring["i_fit"]
-    return (f".model ring_model ring_osc f0={f0:.6g} f1={f1:.6g} f2={f2:.6g} "
-            f"i0={i0:.6g} i1={i1:.6g} i2={i2:.6g} v_low={ring['v_low']:.4f} "
-            f"fnom={setup.fout:.6g} ratio={RATIO} "
-            f"duty={ring['duty']:.4f} edge_time={ring['edge']:.4g} fb_edge_time={ring['edge']:.4g} "
-            f"first_fb={first_fb:.6g}")
+def oscillator_model(setup, ring, first_fb, fb_start=-1):
+    """The fitted oscillator's model card for the closed-loop runs."""
+    return coldstart.oscillator_line(ring, setup.fout, first_fb, fb_start)
+
+
+def ring_fit(setup):
+    """The 3.6 GHz band as band search finds it, its fit, and the output's shape under its real loads."""
+    lock = ring_bench.characterise(setup.corner, [setup.fout])[setup.fout]
+    ring = fit_oscillator(lock)
+    ring["band"] = lock["band"]
+    ring["vctrl_lock"] = lock["vctrl"]
+    shape = ring_point(setup, lock["band"], lock["vctrl"], f"ring_b{lock['band']}_lock", loaded=True,
+                       stop=2e-9)
+    ring["duty"] = shape["duty"]
+    ring["edge"] = shape["edge"]
+    ring["vring_lock"] = vring_at(ring, setup.fout)
+    print(f"  lock band {ring['band']}, vctrl {ring['vctrl_lock']:.4f} V, Kvco/f {lock['kvco_per_v']:.2f} /V, "
+          f"vring at {setup.fout / 1e9:.2f} GHz by the fit {ring['vring_lock']:.4f} V")
+    return ring
 
 
 # Converter words with the fitted ring driving the modulator: where does the comparison flip?
@@ -221,7 +246,10 @@ def converter_words(setup, ring, code):
     deck = f"""{setup.head('converter words')}
 Vdd vdd 0 pwl(0 0 10p {vdd})
 Vring vring 0 {ring['vring_lock']}
-Nosc vring vdd 0 outp outn fb ring_model
+{band_sources(ring['band'], vdd)}
+Vs1 s1 0 {vdd}
+Vs0 s0 0 0
+Nosc vring vdd 0 b3 b2 b1 b0 s1 s0 outp outn fb ring_model
 {oscillator_model(setup, ring, 1e-9)}
 Xpwm outp {' '.join(CODE_BITS)} shaped vdd 0 pwm
 Xobuf shaped clk_out vdd 0 obuf
@@ -333,7 +361,10 @@ Vdd vdd 0 {setup.vdd}
 Vctrl vctrl 0 {vctrl:.8g}
 Ven en 0 {setup.vdd}
 Xldo vctrl en vring vdd 0 ldo
-Nosc vring vdd 0 outp outn fb ring_model
+{band_sources(ring['band'], setup.vdd)}
+Vs1 s1 0 {setup.vdd}
+Vs0 s0 0 0
+Nosc vring vdd 0 b3 b2 b1 b0 s1 s0 outp outn fb ring_model
 {oscillator_model(setup, ring, 1e-9)}
 Cp outp 0 {{cload}}
 Cn outn 0 {{cload}}
@@ -349,8 +380,9 @@ Cfb fb 0 {{cload}}"""
     return vctrl
 
 
-def logic_presets(band, code, fast_start=1):
-    return {"duty": DUTY_CODE, "rate": 2, "band": band, "code": code, "fast_start": fast_start}
+def logic_presets(band, code):
+    """Register reset values for a closed-loop run: preset start in the band, the code and N = 12."""
+    return {"rate": 2, "duty": DUTY_CODE, "preset_start": 1, "band": band, "code": code}
 
 
 def high_at_start(band):
@@ -358,11 +390,22 @@ def high_at_start(band):
     return ["en", "icp0", "s1"] + [f"b{bit}" for bit in range(4) if band >> bit & 1]
 
 
-def ref_source(setup, first_edge):
+def ref_sources(setup, detector_edges, stop):
+    """The reference: to the detector through the bench buffer from its first edge on, to the logic
+    on the same edges from the start of the run.
+
+    The detector sees no edge before its first one, so it stays reset while the device-internal
+    nodes settle after the uic start, and the logic already runs on the reference.
+    """
     period = 1 / setup.fref
-    return (f"Vref refsrc 0 pulse(0 {setup.vdd} {first_edge:.6g} 10p 10p "
-            f"{period / 2 - 10e-12:.6g} {period:.6g})\n"
-            "Xrefbuf refsrc ref vbench 0 bench_buffer")
+    first = detector_edges[0]
+    earlier = first - period * np.arange(int(np.floor((first - 0.5e-9) / period)), 0, -1)
+    logic_edges = np.concatenate((earlier, detector_edges)) + setup.ref_delay
+    return "\n".join([
+        response.pwl_clock("Vrefsrc", "refsrc", detector_edges, period, setup.vdd),
+        "Xrefbuf refsrc ref vbench 0 bench_buffer",
+        response.pwl_clock("Vref_logic", "ref_logic", logic_edges, period, setup.vdd),
+    ])
 
 
 def detector_reset(setup, prefix):
@@ -392,36 +435,41 @@ write refbuf.raw v(in) v(out)
                  - measure.crossings(t, result["in"], setup.half)[0])
 
 
-# Run until both flags, read from the logic, have held for HOLD; give up at SETTLE_LIMIT
-def hold_control(half, step, saves, tag, osdi):
+# Run until both flags, read from the logic, have held for HOLD, and at least to min_stop; give
+# up at the limit
+def hold_control(half, saves, tag, osdi, limit, step, max_step, min_stop=0.0):
+    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
     return f""".control
-pre_osdi {osdi}
+{loads}
 save {saves}
-stop when v(both) > {half}
-tran {step} {SETTLE_LIMIT} 0 {step} uic
+stop when time > {max(min_stop, 1e-12):.6g}
+tran {step} {limit:.6g} 0 {max_step} uic
 let done = 0
 let tries = 0
 while done = 0
   let tries = tries + 1
   let tnow = time[length(time) - 1]
-  if tnow > {SETTLE_LIMIT * 0.999}
+  let bnow = v(both)[length(time) - 1]
+  delete all
+  if tnow > {limit * 0.999:.6g}
     let done = 1
   else
-    delete all
-    let thold = tnow + {HOLD}
-    stop when time > $&thold
-    stop when v(both) < {half}
-    resume
-    let tend = time[length(time) - 1]
-    delete all
-    if tend >= thold
-      let done = 1
+    if bnow > {half}
+      let thold = tnow + {HOLD}
+      stop when time > $&thold
+      stop when v(both) < {half}
+      resume
+      let tend = time[length(time) - 1]
+      delete all
+      if tend >= thold
+        let done = 1
+      end
     else
       stop when v(both) > {half}
       resume
     end
   end
-  if tries > 8
+  if tries > 12
     let done = 1
   end
 end
@@ -432,12 +480,13 @@ write {tag}.raw {saves}
 """
 
 
-def logic_or_held(setup, ring, presets, stubs):
+def logic_or_held(setup, ring, image, stubs):
     """The co-simulated logic, or, for a partial operating point (stubs given), its start values."""
     high = high_at_start(ring["band"])
+    nodes = {"ref": "ref_logic"}
     if stubs:
-        return logic.held(setup.vdd, {}, high)
-    return f"""{logic.block(setup.image, setup.vdd, presets, {}, high)}
+        return logic.held(setup.vdd, nodes, high)
+    return f"""{logic.block(image, setup.vdd, nodes, high)}
 Aboth [d_flock d_dlock] d_both both_gate
 .model both_gate d_and rise_delay=1e-12 fall_delay=1e-12
 Aboth_out [d_both] [both] both_out
@@ -445,102 +494,116 @@ Aboth_out [d_both] [both] both_out
 Rboth both 0 1meg"""
 
 
-def settling_netlist(setup, ring, code, stubs=()):
-    """Fitted ring and divider, every other block on transistors, preset one code off and 20 ps early."""
+def settling_edges(setup, stop):
+    """Reference edges at the detector: aligned with fb from RELEASE on, PHASE_STEP later from STEP_AT."""
+    first = RELEASE - setup.ref_delay
+    return response.reference_edges(first, 1 / setup.fref, stop, STEP_AT - setup.ref_delay, PHASE_STEP)
+
+
+def settling_netlist(setup, ring, code, image, stubs=()):
+    """Fitted ring and divider, every other block on transistors, preset one code off, then a phase step."""
     vdd = setup.vdd
     vctrl = ring["vctrl_model"]
-
-    # fb edges land at first_fb + k/fref; ref at the PFD comes PHASE_STEP later, so fb leads
-    first_fb = 1.0e-9
-    ref_edge = first_fb + PHASE_STEP - setup.ref_delay
-    presets = logic_presets(ring["band"], code)
+    period = 1 / setup.fout
     return f"""{setup.head('settling run', stubs)}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
-{ref_source(setup, ref_edge)}
+{ref_sources(setup, settling_edges(setup, SETTLE_LIMIT), SETTLE_LIMIT)}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
 Xcore ref fb outp vring clk_out wide clr sel {' '.join(CODE_BITS)} icp1 icp0 preset en
 + {' '.join(QBITS)} vdd 0 telduty_core
-Nosc vring vdd 0 outp outn fb ring_model
-{oscillator_model(setup, ring, first_fb)}
+Nosc vring vdd 0 b3 b2 b1 b0 s1 s0 outp outn fb ring_model
+{oscillator_model(setup, ring, RELEASE, RELEASE - RATIO * period / 4)}
 Cload clk_out 0 {{cload}}
-{logic_or_held(setup, ring, presets, stubs)}
+{logic_or_held(setup, ring, image, stubs)}
 .ic v(xcore.vctrl)={vctrl} v(xcore.xlf.zero)={vctrl}
 {detector_reset(setup, 'xcore.')}"""
 
 
-def settling_deck(setup, ring, code):
-    saves = ("v(ref) v(fb) v(clk_out) v(vring) v(xcore.vctrl) v(flock) v(dlock) v(both) v(sel) "
-             "v(wide) v(clr) v(clk75) " + " ".join(f"v({b})" for b in CODE_BITS) + " i(vdd)")
+SETTLING_SAVES = ("v(ref) v(fb) v(clk_out) v(vring) v(xcore.vctrl) v(flock) v(dlock) v(both) v(sel) "
+                  "v(wide) v(clr) v(clk75) " + " ".join(f"v({b})" for b in CODE_BITS) + " i(vdd)")
+
+
+def settling_deck(setup, ring, code, image):
     osdi = [setup.osdi["osc"]]
-    starts = start_state(setup, lambda stubs: settling_netlist(setup, ring, code, stubs), osdi, "settling")
-    return f"""{settling_netlist(setup, ring, code)}
+    starts = start_state(setup, lambda stubs: settling_netlist(setup, ring, code, image, stubs), osdi,
+                         "settling")
+    return f"""{settling_netlist(setup, ring, code, image)}
 {starts}
 .options method=trap klu
-{hold_control(setup.half, STEP, saves, "settling", osdi[0])}"""
+{hold_control(setup.half, SETTLING_SAVES, "settling", osdi, SETTLE_LIMIT, STEP, STEP,
+              STEP_AT + RESPONSE)}"""
 
 
-def transistor_netlist(setup, ring, code, ref_edge, stubs=()):
+def transistor_netlist(setup, ring, code, image, edges, stubs=()):
     vdd = setup.vdd
     vctrl = ring["vctrl_lock"]
-    presets = logic_presets(ring["band"], code)
     kick = ring_kick(ring["vring_lock"]).replace("xring.", "xtop.xring.")
     return f"""{setup.head('transistor run', stubs)}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
-{ref_source(setup, ref_edge)}
+{ref_sources(setup, edges, edges[-1] + 1 / setup.fref)}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
-Xtop ref clk_out wide clr sel {' '.join(CODE_BITS)} b3 b2 b1 b0 icp1 icp0 s1 s0 preset en rstb
+Xtop ref fb clk_out wide clr sel {' '.join(CODE_BITS)} b3 b2 b1 b0 icp1 icp0 s1 s0 preset en rstb
 + {' '.join(QBITS)} vdd 0 telduty
 Cload clk_out 0 {{cload}}
-{logic_or_held(setup, ring, presets, stubs)}
+{logic_or_held(setup, ring, image, stubs)}
 {kick}
 .ic v(xtop.xcore.vctrl)={vctrl} v(xtop.xcore.xlf.zero)={vctrl}
 {detector_reset(setup, 'xtop.xcore.')}"""
 
 
-def transistor_deck(setup, ring, code, ref_edge, starts, stop, tag):
-    saves = ("v(ref) v(xtop.fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.xcore.xlf.zero) "
-             "v(xtop.vring) v(clk75) "
-             "v(sel) " + " ".join(f"v({b})" for b in CODE_BITS) + " "
-             + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
-    return f"""{transistor_netlist(setup, ring, code, ref_edge)}
+TRANSISTOR_SAVES = ("v(ref) v(fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.xcore.xlf.zero) "
+                    "v(xtop.vring) v(clk75) v(sel) " + " ".join(f"v({b})" for b in CODE_BITS) + " "
+                    + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
+
+
+def transistor_deck(setup, ring, code, image, edges, starts, stop, tag):
+    return f"""{transistor_netlist(setup, ring, code, image, edges)}
 {starts}
 .options method=trap klu
 .control
-save {saves}
+save {TRANSISTOR_SAVES}
 tran 2p {stop:.6g} 0 2p uic
 rusage all
-write {tag}.raw {saves}
+write {tag}.raw {TRANSISTOR_SAVES}
 .endc
 .end
 """
 
 
 def settle(setup, ring, code):
-    print(f"settling run: band {ring['band']}, code {code}, fb leads by {PHASE_STEP * 1e12:.0f} ps")
-    return spice.run(settling_deck(setup, ring, code), "settling", setup.directory)
+    image = logic.compile_rtl(setup.directory, logic_presets(ring["band"], code), name="settling")
+    print(f"settling run: band {ring['band']}, code {code}, detector released at {RELEASE * 1e9:.1f} ns, "
+          f"reference {PHASE_STEP * 1e12:.0f} ps later from {STEP_AT * 1e9:.1f} ns")
+    return spice.run(settling_deck(setup, ring, code, image), "settling", setup.directory)
 
 
 def transistors(setup, ring, code):
-    """Ten reference cycles on transistors from lock, with ref 30 ps ahead of fb."""
-    late = 5e-9
-    starts = start_state(setup, lambda stubs: transistor_netlist(setup, ring, code, late, stubs), (),
-                      "transistor")
+    """Ten reference cycles on transistors from lock: ref ahead of fb, then behind it."""
+    image = logic.compile_rtl(setup.directory, logic_presets(ring["band"], code), name="transistor")
+    period = 1 / setup.fref
+    late = response.reference_edges(5e-9, period, 5e-9 + 10 * period)
+    starts = start_state(setup, lambda stubs: transistor_netlist(setup, ring, code, image, late, stubs),
+                         (), "transistor")
 
-    # Find where fb first rises, with ref held back, from the same start
-    timing = spice.run(transistor_deck(setup, ring, code, late, starts, 2e-9, "fbtime"),
+    # Find where fb first rises, with the detector's reference held back, from the same start
+    timing = spice.run(transistor_deck(setup, ring, code, image, late, starts, 2e-9, "fbtime"),
                        "fbtime", setup.directory)
-    edges = measure.crossings(timing["time"], timing["xtop.fb"], setup.half)
+    edges = measure.crossings(timing["time"], timing["fb"], setup.half)
     print("  " + timing.report())
-    if edges.size < 1 or edges[0] < 0.2e-9:
+    if edges.size < 1 or edges[0] < 0.6e-9:
         raise SimError("fb did not rise in the timing run, or rose too early for the ref buffer")
 
-    # ref at the PFD leads fb by 30 ps, so the pump must raise vctrl
-    ref_edge = edges[0] - 30e-12 - setup.ref_delay
-    print(f"transistor run: fb first rises at {edges[0] * 1e9:.3f} ns, ref source at {ref_edge * 1e9:.3f} ns")
-    stop = ref_edge + 10.25 / setup.fref
-    return spice.run(transistor_deck(setup, ring, code, ref_edge, starts, stop, "transistor"),
+    # ref at the detector leads fb by TRANSISTOR_ERROR, then lags it by as much, so both pump halves act
+    first = edges[0] - TRANSISTOR_ERROR - setup.ref_delay
+    step_at = first + (TRANSISTOR_CYCLES // 2) * period
+    detector_edges = response.reference_edges(first, period, first + TRANSISTOR_CYCLES * period,
+                                               step_at - period / 4, 2 * TRANSISTOR_ERROR)
+    print(f"transistor run: fb first rises at {edges[0] * 1e9:.3f} ns, ref source at {first * 1e9:.3f} ns, "
+          f"{2 * TRANSISTOR_ERROR * 1e12:.0f} ps later from {step_at * 1e9:.2f} ns")
+    stop = detector_edges[-1] + 0.25 * period
+    return spice.run(transistor_deck(setup, ring, code, image, detector_edges, starts, stop, "transistor"),
                      "transistor", setup.directory)
 
 
@@ -563,13 +626,18 @@ def settling_figures(setup, result):
     t = result["time"]
     half = setup.half
     end = t[-1]
-    flock_rises = rises(result, "flock", half)
-    dlock_rises = rises(result, "dlock", half)
-    both = result["both"]
-    held = end < SETTLE_LIMIT * 0.999 and np.all(both[t >= end - HOLD] > half)
-    figures = {"locked": int(bool(held))}
     print(f"settling run ended at {end * 1e9:.1f} ns")
     print("  " + result.report())
+    figures = {}
+
+    # Quiet start: vctrl before the detector sees its first edge
+    before = t <= RELEASE
+    kick = float(np.max(np.abs(result["xcore.vctrl"][before] - result["xcore.vctrl"][0])))
+    figures["quiet_mv"] = kick * 1e3
+    print(f"  vctrl moved {kick * 1e3:.3f} mV before the detector's first edge at {RELEASE * 1e9:.1f} ns")
+
+    flock_rises = rises(result, "flock", half)
+    dlock_rises = rises(result, "dlock", half)
     for name, edges in (("flock", flock_rises), ("dlock", dlock_rises)):
         if edges.size:
             print(f"  {name} rises at {edges[0] * 1e9:.1f} ns ({edges.size} rise(s))")
@@ -577,12 +645,13 @@ def settling_figures(setup, result):
         else:
             print(f"  {name} never rises")
 
-    # Phase error at the PFD, first cycles and last HOLD
+    # Phase error at the detector, the step's response, and the last HOLD
     edges, errors = measure.phase_errors(t, result["ref"], result["fb"], half)
-    print(f"  phase error at start {errors[0] * 1e12:.1f} ps (positive: fb lags)")
-    tail = errors[edges >= end - HOLD]
-    if tail.size:
-        figures["phase_err_ps"] = float(np.mean(tail) * 1e12)
+    print(f"  phase error before the step {np.mean(errors[(edges > STEP_AT - 10e-9) & (edges < STEP_AT)]) * 1e12:.1f} ps, "
+          f"after it {np.min(errors[edges >= STEP_AT][:3]) * 1e12:.1f} ps (negative: fb leads)")
+    tail = edges >= end - HOLD
+    if np.any(tail):
+        figures["phase_err_ps"] = float(np.mean(errors[tail]) * 1e12)
 
     # Code at each logic clock, and its moves once duty lock is set
     clocks = rises(result, "clk75", half)
@@ -592,88 +661,106 @@ def settling_figures(setup, result):
         after = codes[clocks > dlock_rises[0]]
         figures["code_moves_after_lock"] = int(np.count_nonzero(np.diff(after))) if after.size > 1 else 0
 
+    # Held: both flags, wide low, the phase inside the wide threshold and the code still, over the last HOLD
+    window = t >= end - HOLD
+    last_codes = codes[clocks >= end - HOLD]
+    checks = {
+        "the run stopped before its limit": end < SETTLE_LIMIT * 0.999,
+        "both flags set": bool(np.all(result["both"][window] > half)),
+        "wide low": bool(np.all(result["wide"][window] < half)),
+        "phase inside the wide threshold": bool(np.any(tail)) and bool(np.all(np.abs(errors[tail]) < WIDE)),
+        "code still": last_codes.size > 0 and bool(np.all(last_codes == last_codes[0])),
+    }
+    for name, ok in checks.items():
+        print(f"  over the last {HOLD * 1e9:.0f} ns, {name}: {'yes' if ok else 'no'}")
+    held = all(checks.values())
+    figures["locked"] = int(held)
     if held:
         worst = measure.worst_duty_error(t, result["clk_out"], half, 0.5, end - HOLD)
         figures["duty_err_pct"] = abs(worst) * 100
-    return figures
+    return figures, (edges, errors)
 
 
 def filter_capacitors():
     """Nominal C1 and C2 of the loop filter, from its subcircuit's defaults."""
-    text = (ROOT / "blocks" / "lf.sp").read_text()
-    match = re.search(r"(?im)^\.subckt\s+lf\b([^\n]*)", text)
-    values = dict(re.findall(r"(\w+)=([\d.]+)p\b", match.group(1))) if match else {}
-    if not {"c1", "c2"} <= values.keys():
-        raise SimError("blocks/lf.sp gives no c1 and c2 in picofarads")
-    return float(values["c1"]) * 1e-12, float(values["c2"]) * 1e-12
+    _, c1, c2 = filter_values()
+    return c1, c2
 
 
-def transistor_figures(setup, result):
+def transistor_figures(setup, result, cell, code):
     t = result["time"]
     half = setup.half
     print("transistor run")
     print("  " + result.report())
 
     # Divider: ring edges per fb cycle
-    fb = rises(result, "xtop.fb", half)
+    fb = rises(result, "fb", half)
     ring_edges = rises(result, "xtop.outp", half)
     counts = [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b))) for a, b in zip(fb[:-1], fb[1:])]
     divider_ok = len(counts) >= 5 and all(c == RATIO for c in counts)
     print(f"  ring cycles per fb cycle: {counts}")
 
-    # Charge pump: the filter's charge moves the way the phase error asks, cycle by cycle. The
-    # charge on both capacitors is used, not vctrl, because the uic start leaves C2 off its
-    # balance with C1, and their exchange through R would mask the pump's own step.
+    # Charge pump: the filter's charge moves the way the phase error asks, for either sign. The
+    # charge on both capacitors is used, not vctrl, because it moves only with the pump's current.
     c1, c2 = filter_capacitors()
     charge = c1 * result["xtop.xcore.xlf.zero"] + c2 * result["xtop.xcore.vctrl"]
-    ref_edges, errors = measure.phase_errors(t, result["ref"], result["xtop.fb"], half)
-    checked = wrong = 0
+    ref_edges, errors = measure.phase_errors(t, result["ref"], result["fb"], half)
+    checked = {1: 0, -1: 0}
+    wrong = 0
     for edge, error in zip(ref_edges, errors):
         if abs(error) < 10e-12 or edge + error + 300e-12 > t[-1]:
             continue
         before = np.interp(min(edge, edge + error) - 30e-12, t, charge)
         after = np.interp(max(edge, edge + error) + 300e-12, t, charge)
-        checked += 1
+        checked[int(np.sign(error))] += 1
         if np.sign(after - before) != np.sign(error):
             wrong += 1
         print(f"  ref at {edge * 1e9:6.3f} ns: fb {'lags' if error > 0 else 'leads'} by "
               f"{abs(error) * 1e12:5.1f} ps, filter charge moves {(after - before) * 1e15:+.3f} fC "
               f"at nominal capacitors")
-    pump_ok = checked >= 3 and wrong == 0
+    pump_ok = checked[1] >= 2 and checked[-1] >= 2 and wrong == 0
 
-    # Converter words at the logic clock edges, and the code step after the low phase
+    # Converter words against the high and low times on the pin, and the code step's known sign
     clocks = rises(result, "clk75", half)
-    words = []
-    for edge in clocks:
+    period = 1 / setup.fout
+    words, phases = [], []
+    for previous, edge in zip(clocks[:-1], clocks[1:]):
         words.append(sum(int(np.interp(edge - 20e-12, t, result[q]) > half) for q in QBITS))
-    print(f"  logic clock edges at {[round(c * 1e9, 2) for c in clocks]} ns, words read {words}")
+        phases.append(int(np.interp(edge - 1e-9, t, result["sel"]) > half))
+    print(f"  logic clock edges at {[round(c * 1e9, 2) for c in clocks]} ns, words read {words}, "
+          f"sel in each window {phases}")
     converter_ok = step_ok = False
     figures = {}
-    if len(clocks) >= 3:
-        high, low = words[1], words[2]
-        converter_ok = 0 < high < 48 and 0 < low < 48 and abs(high - low) <= 6
-        before = int(code_at(result, clocks[2] - 20e-12, half)[0])
-        after = int(code_at(result, min(clocks[2] + 300e-12, t[-1]), half)[0])
-        lengthen = high * (64 - DUTY_CODE) <= low * DUTY_CODE
-        step_ok = after - before == (1 if lengthen else -1)
-        print(f"  high count {high}, low count {low}: {'lengthen' if lengthen else 'shorten'}; "
-              f"code {before} -> {after} at {clocks[2] * 1e9:.2f} ns")
-        figures["code_step_ns"] = clocks[2] * 1e9
+    if 0 in phases and 1 in phases:
+        high = words[phases.index(0)]
+        low = words[phases.index(1)]
+        _, duties = measure.duty_cycles(t, result["clk_out"], half, clocks[0])
+        high_time = float(np.mean(duties)) * period
+        converter_ok = response.words_agree(high, low, high_time, period - high_time, cell)
+        print(f"  high count {high}, low count {low}; on the pin {high_time * 1e12:.1f} ps high and "
+              f"{(period - high_time) * 1e12:.1f} ps low, {cell * 1e12:.2f} ps a cell")
+        update = clocks[1 + max(phases.index(0), phases.index(1))]
+        before = int(code_at(result, update - 20e-12, half)[0])
+        after = int(code_at(result, min(update + 300e-12, t[-1]), half)[0])
+        step_ok = before == code and after == code - 1
+        print(f"  code {before} -> {after} at {update * 1e9:.2f} ns; the preset {code} lies above the "
+              f"converter's flip, so the step must be -1")
+        figures["code_step_ns"] = update * 1e9
         figures["code_step"] = after - before
     else:
-        print("  fewer than three logic clock edges: no duty update in the run")
+        print("  no high and low window in the run: no duty update")
 
     start = 1e-9
     power = -measure.mean(t, result["i(vdd)"], start, t[-1]) * setup.vdd * 1e3
-    print(f"  divider {'ok' if divider_ok else 'wrong'}, pump sign {'ok' if pump_ok else 'wrong'} "
-          f"({checked} cycles checked), converter {'ok' if converter_ok else 'wrong'}, "
-          f"code step {'ok' if step_ok else 'wrong'}")
+    print(f"  divider {'ok' if divider_ok else 'wrong'}, pump {'ok' if pump_ok else 'wrong'} "
+          f"({checked[1]} cycles up, {checked[-1]} down, {wrong} wrong), "
+          f"converter {'ok' if converter_ok else 'wrong'}, code step {'ok' if step_ok else 'wrong'}")
     figures["cycles_ok"] = int(divider_ok and pump_ok and converter_ok and step_ok)
     figures["power_mw"] = power
     return figures
 
 
-def plot_lock(setup, result, path):
+def plot_lock(setup, result, path, model=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -686,8 +773,11 @@ def plot_lock(setup, result, path):
     figure, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.4))
     axes[0].plot(t * 1e9, result["xcore.vctrl"] * 1e3)
     axes[0].set_ylabel("vctrl (mV)")
-    axes[1].plot(edges * 1e9, errors * 1e12, ".")
-    axes[1].set_ylabel("phase error (ps)")
+    axes[1].plot(edges * 1e9, errors * 1e12, ".", markersize=3, label="transistors")
+    if model is not None:
+        axes[1].plot(model[0] * 1e9, model[1] * 1e12, "-", linewidth=1, label="model")
+        axes[1].legend(loc="lower right")
+    axes[1].set_ylabel("fb - ref (ps)")
     axes[2].step(clocks * 1e9, codes, where="post")
     axes[2].set_ylabel("code M")
     axes[3].plot(t * 1e9, result["flock"] / setup.vdd, label="flock")
@@ -702,25 +792,168 @@ def plot_lock(setup, result, path):
     print(f"wrote {path}")
 
 
+RATES = {8: 2.4e9, 10: 3.0e9, 12: 3.6e9}
+COLD_LIMIT = 7e-6
+
+
+def filter_values():
+    """Nominal R, C1 and C2 of the loop filter, from its subcircuit's defaults."""
+    text = (ROOT / "blocks" / "lf.sp").read_text()
+    match = re.search(r"(?im)^\.subckt\s+lf\b([^\n]*)", text)
+    scale = {"": 1.0, "k": 1e3, "p": 1e-12, "f": 1e-15}
+    values = {key: float(number) * scale[unit]
+              for key, number, unit in re.findall(r"(\w+)=([\d.]+)(k|p|f|)\b", match.group(1))} if match else {}
+    if not {"r", "c1", "c2"} <= values.keys():
+        raise SimError("blocks/lf.sp gives no r, c1 and c2 defaults")
+    return values["r"], values["c1"], values["c2"]
+
+
+def fit_oscillator(lock):
+    """Quadratic fits of the chosen band's frequency and current against vring, and every band's scale.
+
+    The scales are each band's frequency at the band-search preset over the chosen band's, so the
+    model's bands are copies of the chosen one, as linear band capacitors make them.
+    """
+    points = lock["points"]
+    vring = np.array([point["vring"] for point in points])
+    freq = np.array([point["freq"] for point in points])
+    current = np.array([point["current"] for point in points])
+    if vring.size < 3:
+        raise SimError(f"{vring.size} tuning points in the chosen band; a quadratic needs three")
+    f_fit = np.polyfit(vring, freq, 2)[::-1]
+    i_fit = np.polyfit(vring, current, 2)[::-1]
+    residual = np.max(np.abs(np.polyval(f_fit[::-1], vring) / freq - 1))
+    if residual > 0.01:
+        raise SimError(f"the quadratic misses a tuning point by {residual * 100:.1f} %")
+    at_preset = lock["band_freqs"]
+    scales = [value / at_preset[lock["band"]] for value in at_preset]
+    # The model's outp and outn drive nothing in the behavioural loop
+    return {"f_fit": f_fit, "i_fit": i_fit, "v_low": float(vring.min()), "scales": scales,
+            "duty": 0.5, "edge": 10e-12}
+
+
+def loop_figures(setup):
+    """Block figures at this corner, the linear model for each rate, then the cold starts."""
+    corner = setup.corner
+    print(f"loop bench at {corner.name}: block runs", flush=True)
+    locks = ring_bench.characterise(corner, list(RATES.values()))
+    pump = blocks.pump(setup, [locks[rate]["vctrl"] for rate in RATES.values()])
+    detector, reset = blocks.detector_delay(setup)
+    divider = blocks.divider_delay(setup)
+    cell = blocks.converter_cell(setup)
+    step, offset = blocks.modulator_steps(setup)
+    r, c1, c2 = filter_values()
+    r *= corner.params["rfac"]
+    c1 *= corner.params["cfac"]
+    c2 *= corner.params["cfac"]
+    delay = 0.5 / setup.fref + detector + divider
+    print(f"  filter R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; "
+          f"loop delay {delay * 1e9:.3f} ns")
+
+    # Linear model, one rate at a time
+    poles = {}
+    for index, (ratio, rate) in enumerate(RATES.items()):
+        lock = locks[rate]
+        poles[ratio] = blocks.regulator_pole(setup, lock["band"], lock["vctrl"], f"pole_n{ratio}")
+        icp = float(pump["icp"][index])
+        kvco = lock["kvco_per_v"] * rate
+        model = pll.Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=ratio, fref=setup.fref,
+                         reg_pole=poles[ratio], delay=delay)
+        fc, margin = model.crossover()
+        bandwidth = model.bandwidth()
+        print(f"N = {ratio}: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, Kvco/f {lock['kvco_per_v']:.2f} /V, "
+              f"Icp {icp * 1e6:.2f} uA, Icp*R*Kvco/f {icp * r * lock['kvco_per_v']:.3f}, "
+              f"fc {fc / 1e6:.2f} MHz, -3 dB {bandwidth / 1e6:.2f} MHz, margin {margin:.1f} deg", flush=True)
+        print(f"bw_mhz = {bandwidth / 1e6:.4f}")
+        print(f"pm_deg = {margin:.3f}")
+
+    # Cold start of the behavioural loop, one rate at a time
+    for index, (ratio, rate) in enumerate(RATES.items()):
+        lock = locks[rate]
+        fit = fit_oscillator(lock)
+        figures = {"icp": float(pump["icp"][index]), "v_preset": pump["v_preset"],
+                   "r_preset": pump["r_preset"], "reg_pole": poles[ratio], "fnom": rate,
+                   "first_fb": 0.0, "delay": detector}
+        image = coldstart.compile_model(setup.directory, f"cold_n{ratio}",
+                                        {"RATE": coldstart.RATE_CODES[ratio], "CELL_PS": cell * 1e12,
+                                         "MOD_STEP_PS": step * 1e12, "OFFSET_PS": offset * 1e12})
+        period = 1 / setup.fref
+        reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 10p 10p {period / 2 - 10e-12:.6g} {period:.6g})"
+        tag = f"cold_n{ratio}"
+        deck = (coldstart.netlist(setup, fit, figures, image, reference, title=f"cold start N={ratio}")
+                + "\n" + hold_control(setup.half, coldstart.SAVES, tag,
+                                       [setup.osdi[name] for name in ("osc", "cp", "ldo")],
+                                       COLD_LIMIT, "10p", "40p"))
+        result = spice.run(deck, tag, setup.directory)
+        locked_at = coldstart.lock_time(setup, result, HOLD)
+        print(f"  cold start N = {ratio}: {result.report()}")
+        if locked_at is None:
+            print(f"  cold start N = {ratio}: both flags did not hold within {COLD_LIMIT * 1e6:.1f} us")
+            continue
+        print(f"  cold start N = {ratio}: both flags set at {locked_at * 1e6:.3f} us and held")
+        print(f"lock_us = {locked_at * 1e6:.4f}")
+        if os.environ.get("LOOP_PLOT") and corner.name == "ss" and ratio == 12:
+            coldstart.plot(setup, result, os.environ["LOOP_PLOT"])
+
+
+def model_step(setup, ring, code, duty_path):
+    """The behavioural loop from the settling run's start, with the same reference and phase step."""
+    lock = ring["vctrl_lock"]
+    pump = blocks.pump(setup, [lock])
+    detector, _ = blocks.detector_delay(setup)
+    pole = blocks.regulator_pole(setup, ring["band"], lock, "pole_lock")
+    figures = {"icp": float(pump["icp"][0]), "v_preset": pump["v_preset"], "r_preset": pump["r_preset"],
+               "reg_pole": pole, "fnom": setup.fout, "first_fb": RELEASE, "delay": detector,
+               "fb_start": RELEASE - RATIO / setup.fout / 4}
+    cell, step, offset = duty_path
+    parameters = {"RATE": 2, "DUTY": DUTY_CODE, "PRESET_START": 1, "BAND_PRESET": ring["band"],
+                  "CODE_PRESET": code, "CELL_PS": cell * 1e12, "MOD_STEP_PS": step * 1e12,
+                  "OFFSET_PS": offset * 1e12}
+    image = coldstart.compile_model(setup.directory, "model_step", parameters)
+    stop = STEP_AT + RESPONSE + 10e-9
+    edges = settling_edges(setup, stop) + setup.ref_delay
+    reference = response.pwl_clock("Vref", "ref", edges, 1 / setup.fref, setup.vdd)
+    start = (ring["vring_lock"], ring["vring_lock"])
+    deck = (coldstart.netlist(setup, ring, figures, image, reference, start=start, title="model step")
+            + f"""
+.control
+{chr(10).join(f"pre_osdi {setup.osdi[name]}" for name in ("osc", "cp", "ldo"))}
+save v(ref) v(fb) v(vctrl)
+tran 10p {stop:.6g} 0 20p uic
+rusage all
+write model_step.raw v(ref) v(fb) v(vctrl)
+.endc
+.end
+""")
+    result = spice.run(deck, "model_step", setup.directory)
+    print(f"  model from the settling run's start: {result.report()}")
+    return measure.phase_errors(result["time"], result["ref"], result["fb"], setup.half)
+
+
 def wholeloop(runs):
     corner = spice.Corner()
     setup = Setup(corner)
-    ring = characterise_ring(setup)
-    ring["vring_lock"] = vring_at(ring, setup.fout)
+    print(f"closed-loop runs at {corner.name}")
+    ring = ring_fit(setup)
     ring["vctrl_model"] = model_lock_vctrl(setup, ring)
     setup.ref_delay = buffer_delay(setup)
     print(f"bench ref buffer delay {setup.ref_delay * 1e12:.1f} ps")
     print(f"converter words with the fitted ring at vring {ring['vring_lock']:.4f} V")
     flip = flip_code(setup, ring)
-    code = min(flip + 1, 63)
-    print(f"  the loop dithers over codes {flip - 1} and {flip}; runs start one step off, at {code}")
+    settle_code = min(flip + 1, 63)
+    transistor_code = min(flip + FLIP_OFFSET, 63)
+    print(f"  the loop dithers over codes {flip - 1} and {flip}; the settling run starts at {settle_code}, "
+          f"the transistor run at {transistor_code}")
+    cell = blocks.converter_cell(setup)
+    duty_path = (cell,) + blocks.modulator_steps(setup)
 
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         if "settling" in runs:
-            jobs["settling"] = pool.submit(settle, setup, ring, code)
+            jobs["settling"] = pool.submit(settle, setup, ring, settle_code)
         if "transistor" in runs:
-            jobs["transistor"] = pool.submit(transistors, setup, ring, code)
+            jobs["transistor"] = pool.submit(transistors, setup, ring, transistor_code)
+        model = model_step(setup, ring, settle_code, duty_path) if "settling" in runs else None
 
     # Report each run that worked before failing on one that did not
     figures = {}
@@ -729,11 +962,16 @@ def wholeloop(runs):
         try:
             result = job.result()
             if name == "settling":
-                figures.update(settling_figures(setup, result))
+                found, steps = settling_figures(setup, result)
+                figures.update(found)
+                difference = response.step_difference(steps, model, STEP_AT, PHASE_STEP, RESPONSE)
+                print(f"  model against the settling run over {RESPONSE * 1e9:.0f} ns after the step: "
+                      f"largest difference {difference:.1f} % of the step")
+                figures["step_diff_pct"] = difference
                 if os.environ.get("WHOLELOOP_PLOT"):
-                    plot_lock(setup, result, os.environ["WHOLELOOP_PLOT"])
+                    plot_lock(setup, result, os.environ["WHOLELOOP_PLOT"], model)
             else:
-                figures.update(transistor_figures(setup, result))
+                figures.update(transistor_figures(setup, result, cell, transistor_code))
         except (SimError, measure.MeasureError) as error:
             print(f"{name} run failed: {error}")
             failures.append(name)
@@ -745,11 +983,13 @@ def wholeloop(runs):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["wholeloop"])
+    parser.add_argument("mode", choices=["loop", "wholeloop"])
     args = parser.parse_args()
     runs = os.environ.get("WHOLELOOP_RUNS", "settling,transistor").split(",")
     try:
-        if args.mode == "wholeloop":
+        if args.mode == "loop":
+            loop_figures(Setup(spice.Corner()))
+        elif args.mode == "wholeloop":
             wholeloop(runs)
     except (SimError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

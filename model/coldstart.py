@@ -1,0 +1,138 @@
+"""The behavioural loop: fitted ring, pump and regulator models, the real filter and the logic"""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import logic
+import measure
+from spice import ROOT, SimError
+
+# The model top's output vector, most significant bit first
+INPUTS = ["ref", "rst_n", "fb"]
+OUTPUTS = (["up", "dn", "b3", "b2", "b1", "b0", "s1", "s0", "preset", "en", "flock", "dlock",
+            "cal_fail"] + [f"m{bit}" for bit in range(5, -1, -1)] + ["clk75", "wide", "sel"])
+SOURCES = (["model/sv/telduty_model.sv", "model/sv/pfd_model.sv", "model/sv/duty_model.sv"]
+           + [f"rtl/{name}" for name in logic.RTL if name != "telduty_cosim.sv"])
+RATE_BITS = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
+RATE_CODES = {8: 0, 10: 1, 12: 2}
+
+
+def compile_model(directory, name, parameters):
+    """Build the logic and its behavioural surroundings with the run's parameters."""
+    if name != name.lower():
+        raise SimError(f"the model image's name {name} must be lower case")
+    target = Path(directory) / f"{name}.vvp"
+    flags = [f"-Ptelduty_model.{key}={value}" for key, value in parameters.items()]
+    command = (["iverilog", "-g2012", "-s", "telduty_model", "-o", str(target)] + flags
+               + [str(ROOT / source) for source in SOURCES])
+    try:
+        proc = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise SimError("iverilog is not installed") from None
+    if proc.returncode != 0 or not target.is_file():
+        raise SimError("iverilog failed on the model:\n" + proc.stdout)
+    return target
+
+
+def oscillator_line(fit, fnom, first_fb, fb_start=-1):
+    """The fitted oscillator's model card."""
+    f0, f1, f2 = fit["f_fit"]
+    i0, i1, i2 = fit["i_fit"]
+    scales = " ".join(f"scale{band}={value:.6g}" for band, value in enumerate(fit["scales"]))
+    return (f".model ring_model ring_osc f0={f0:.6g} f1={f1:.6g} f2={f2:.6g} "
+            f"i0={i0:.6g} i1={i1:.6g} i2={i2:.6g} v_low={fit['v_low']:.4f} {scales} "
+            f"fnom={fnom:.6g} duty={fit['duty']:.4f} edge_time={fit['edge']:.4g} "
+            f"fb_edge_time={fit['edge']:.4g} first_fb={first_fb:.6g} fb_start={fb_start:.6g}")
+
+
+def netlist(setup, fit, figures, image, reference, start=None, title="behavioural loop"):
+    """The behavioural loop, from power-up or from a given filter state; reference is a source line."""
+    vdd = setup.vdd
+    nets = " ".join(OUTPUTS)
+    digital = " ".join(f"d_{name}" for name in OUTPUTS)
+    vctrl, zero = start if start else (0.0, 0.0)
+    return f"""* {title}
+.include {setup.corner.header}
+{setup.corner.cells(['lf'])}
+Vdd vdd 0 {vdd}
+Xlf vctrl preset vdd 0 lf
+Npump up dn preset vctrl vdd 0 pump_model
+.model pump_model charge_pump icp={figures['icp']:.6g} v_preset={figures['v_preset']:.5f} r_preset={figures['r_preset']:.5g}
+Nreg vctrl en vring vdd 0 regulator_model
+.model regulator_model regulator pole={figures['reg_pole']:.5g}
+Nosc vring vdd 0 b3 b2 b1 b0 s1 s0 outp outn fb ring_model
+{oscillator_line(fit, figures['fnom'], figures['first_fb'], figures.get('fb_start', -1))}
+Cfb fb 0 2f
+{reference}
+Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
+Ain [ref rst_n fb] [d_ref d_rst_n d_fb] model_in
+.model model_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+Amodel [d_ref d_rst_n d_fb] [{digital}] model_top
+.model model_top d_cosim simulation="ivlng" sim_args=["{image.name}"] delay={figures['delay']:.4g}
+Aout [{digital}] [{nets}] model_out
+.model model_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=5p t_fall=5p
+Aboth [d_flock d_dlock] d_both both_gate
+.model both_gate d_and rise_delay=1e-12 fall_delay=1e-12
+Aboth_out [d_both] [both] model_out
+.ic v(vctrl)={vctrl:.6g} v(xlf.zero)={zero:.6g}
+.options method=trap"""
+
+
+SAVES = ("v(vctrl) v(vring) v(fb) v(ref) v(flock) v(dlock) v(both) v(en) v(preset) v(b3) v(b2) v(b1) "
+         "v(b0) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(clk75) v(wide)")
+
+
+def lock_time(setup, result, hold):
+    """Time at which both flags rise for the last time, provided that they then hold to the end."""
+    t = result["time"]
+    both = result["both"]
+    rises = measure.crossings(t, both, setup.half, "rise")
+    falls = measure.crossings(t, both, setup.half, "fall")
+    if rises.size == 0:
+        return None
+    last = rises[-1]
+    if falls[falls > last].size or t[-1] - last < hold:
+        return None
+    return float(last)
+
+
+def band_at(result, times, half):
+    """Band code at each time, from the logic's band outputs."""
+    t = result["time"]
+    bands = np.zeros(len(times), dtype=int)
+    for bit in range(4):
+        bands += (np.interp(times, t, result[f"b{bit}"]) > half).astype(int) << bit
+    return bands
+
+
+def plot(setup, result, path):
+    """vctrl, band, phase error and flags of one cold start."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = result["time"]
+    half = setup.half
+    grid = np.linspace(t[0], t[-1], 2000)
+    edges, errors = measure.phase_errors(t, result["ref"], result["fb"], half)
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.4))
+    axes[0].plot(t * 1e6, result["vctrl"], label="vctrl")
+    axes[0].plot(t * 1e6, result["vring"], label="vring")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="lower right")
+    axes[1].step(grid * 1e6, band_at(result, grid, half), where="post")
+    axes[1].set_ylabel("band")
+    axes[2].plot(edges * 1e6, np.clip(errors * 1e12, -400, 400), ".", markersize=2)
+    axes[2].set_ylabel("fb - ref (ps)")
+    axes[3].plot(t * 1e6, result["flock"] / setup.vdd, label="flock")
+    axes[3].plot(t * 1e6, result["dlock"] / setup.vdd * 0.9, label="dlock")
+    axes[3].set_ylabel("flags")
+    axes[3].set_xlabel("time (us)")
+    axes[3].legend(loc="lower right")
+    figure.suptitle(f"Cold start of the behavioural loop at {setup.corner.name}")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    print(f"wrote {path}")
