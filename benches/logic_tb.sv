@@ -1,234 +1,574 @@
 // Logic testbench around a behavioural loop
-`timescale 1ps/1ps
+`timescale 1ps/100fs
 
 module logic_tb;
-  localparam real REF_PERIOD = 3333.333;
-  localparam real OUT_PERIOD = REF_PERIOD / 12.0;
+  parameter int COSIM        = 0;
+  parameter int RATE         = 2;
+  parameter int DUTY         = 32;
+  parameter int PRESET_START = 0;
+  parameter int BAND_PRESET  = 8;
+  parameter int CODE_PRESET  = 32;
+
+  localparam real REF_PERIOD = 3334.0;
+  localparam real STEP_NS    = 4.0 * REF_PERIOD / 1000.0;
+
+  // The closed-loop decks start the reference about 1 ns in
+  localparam real REF_START  = COSIM ? 1020.0 : REF_PERIOD / 2.0;
+
+  // Register map
+  localparam logic [2:0] RATE_ADDR        = 3'd0;
+  localparam logic [2:0] DUTY_ADDR        = 3'd1;
+  localparam logic [2:0] CONTROL_ADDR     = 3'd2;
+  localparam logic [2:0] BAND_PRESET_ADDR = 3'd3;
+  localparam logic [2:0] CODE_PRESET_ADDR = 3'd4;
+  localparam logic [2:0] STATUS_ADDR      = 3'd5;
+  localparam logic [2:0] BAND_ADDR        = 3'd6;
+  localparam logic [2:0] CODE_ADDR        = 3'd7;
+
+  // Sequencer states
+  localparam int START = 0, REGULATOR = 1, SEARCH = 2, ACQUIRE = 3, DUTY_LOOP = 4, READY = 5;
 
   logic        ref_clk = 1'b0;
-  logic        rst_n;
-  logic        wide = 1'b1;
-  logic [47:0] word = '0;
-  logic [5:0]  duty = 6'd32;
-  logic [1:0]  rate = 2'd2;
-  logic [3:0]  band_preset = 4'd8;
-  logic [5:0]  code_preset = 6'd32;
-  logic        fast_start = 1'b1;
-  logic        clk75, clr, sel, cp_preset, ldo_en, div_rst_n, flock, dlock, cal_fail;
-  logic [5:0]  code;
-  logic [3:0]  band;
-  logic [1:0]  icp, div_sel;
+  logic        rst_n = 1'b0;
+  logic        reg_write = 1'b0;
+  logic [2:0]  reg_addr = '0;
+  logic [7:0]  reg_wdata = '0;
+  wire         wide, fb;
+  wire  [47:0] word;
+  wire         clk75, clr, sel, cp_preset, ldo_en, div_rst_n, flock, dlock, cal_fail, ready;
+  wire  [5:0]  code;
+  wire  [3:0]  band;
+  wire  [1:0]  icp, div_sel;
+  wire  [7:0]  reg_rdata;
+  wire  [2:0]  state;
+  wire         logic_rst_n;
+  wire  [1:0]  duty_mode;
 
-  telduty_logic dut (.*);
-
-  // Loop model: phase error per reference cycle, duty through a quantised converter
-  real phase_err = 0.0;
-  real pull = 0.15;
-  real drift = 0.0;
-  real cell_delay = 9.0;
-  real code_step = 1.05;
-  real offset = 0.0;
-  real worst_locked_err = 0.0;
-  real drift_cases[4] = '{33.3, -33.3, 100.0, -100.0};
   integer failures = 0;
   integer checks = 0;
-  integer calfail_raised = 0;
+  integer mismatches = 0;
+  integer compared = 0;
   integer unknown_outputs = 0;
+  integer calfail_raised = 0;
+  real    lock_ns_max = 0.0;
+  real    release_time = 0.0;
+  bit     ref_running = 1'b0;
 
-  always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
+  generate
+    if (COSIM) begin : cosim
+      wire [23:0] outputs;
 
-  // Set wide 40 ps after a reference edge whose error exceeds 10 ps, as the PFD's samplers do
-  always @(posedge ref_clk) begin
-    phase_err = phase_err * (1.0 - pull) + drift;
-    while (phase_err > REF_PERIOD / 2) phase_err = phase_err - REF_PERIOD;
-    while (phase_err < -REF_PERIOD / 2) phase_err = phase_err + REF_PERIOD;
-    if (phase_err > 10.0 || phase_err < -10.0) #40 wide = 1'b1;
-  end
+      telduty_cosim #(
+        .RATE         (RATE),
+        .DUTY         (DUTY),
+        .PRESET_START (PRESET_START),
+        .BAND_PRESET  (BAND_PRESET),
+        .CODE_PRESET  (CODE_PRESET)
+      ) dut (
+        .control   ({ref_clk, rst_n, wide, fb}),
+        .word_high (word[47:24]),
+        .word_low  (word[23:0]),
+        .outputs   (outputs)
+      );
 
-  // Clear wide shortly after each clr edge
-  always @(clr) #10 wide = 1'b0;
+      assign {clk75, clr, sel, code, band, icp, div_sel, cp_preset, ldo_en, div_rst_n,
+              flock, dlock, cal_fail, ready} = outputs;
+      assign reg_rdata = dut.logic_core.reg_rdata;
+      assign state = dut.logic_core.sequencer.state;
+      assign logic_rst_n = dut.rst_n;
+      assign duty_mode = dut.logic_core.duty_loop.mode;
+    end else begin : direct
+      telduty_logic #(
+        .RATE         (2'(RATE)),
+        .DUTY         (6'(DUTY)),
+        .PRESET_START (1'(PRESET_START)),
+        .BAND_PRESET  (4'(BAND_PRESET)),
+        .CODE_PRESET  (6'(CODE_PRESET))
+      ) dut (.*);
 
-  function automatic real high_time(input logic [5:0] m);
-    return OUT_PERIOD / 2.0 + offset + code_step * (real'(m) - 32.0);
-  endfunction
+      assign state = dut.sequencer.state;
+      assign logic_rst_n = rst_n;
+      assign duty_mode = dut.duty_loop.mode;
+    end
+  endgenerate
 
-  function automatic logic [47:0] thermometer(input real span);
-    integer count;
-    count = $floor(span / cell_delay);
-    if (count < 0) count = 0;
-    if (count > 48) count = 48;
-    return count == 0 ? 48'd0 : (48'hFFFF_FFFF_FFFF >> (48 - count));
-  endfunction
+  logic_plant #(.REF_PERIOD(REF_PERIOD)) plant (.*);
 
-  // Converter: the word follows sel and the code after a few output cycles
-  always @(sel or code) begin
-    #1000;
-    word = sel ? thermometer(OUT_PERIOD - high_time(code)) : thermometer(high_time(code));
-  end
+  logic_model #(
+    .RATE         (RATE),
+    .DUTY         (DUTY),
+    .PRESET_START (PRESET_START),
+    .BAND_PRESET  (BAND_PRESET),
+    .CODE_PRESET  (CODE_PRESET)
+  ) model (
+    .rst_n (logic_rst_n),
+    .*
+  );
 
-  // Worst duty error while duty lock is set
-  always @(posedge clk75) begin
-    real error;
-    error = high_time(code) - OUT_PERIOD * real'(duty) / 64.0;
-    if (dlock && duty == 6'd32) begin
-      if (error > worst_locked_err) worst_locked_err = error;
-      if (-error > worst_locked_err) worst_locked_err = -error;
+  // Reference clock: integer picosecond edges, where the plant never puts an event
+  initial begin
+    #(REF_START);
+    ref_running = 1'b1;
+    forever begin
+      ref_clk = 1'b1;
+      #(REF_PERIOD / 2.0);
+      ref_clk = 1'b0;
+      #(REF_PERIOD / 2.0);
     end
   end
 
-  // Lowest code at which the converter says shorten, for D = 32
-  function automatic logic [5:0] flip_code();
-    for (int m = 0; m < 64; m++)
-      if ($floor(high_time(6'(m)) / cell_delay) > $floor((OUT_PERIOD - high_time(6'(m))) / cell_delay))
-        return 6'(m);
-    return 6'd63;
-  endfunction
-
   task automatic check(input bit ok, input string name);
-    checks = checks + 1;
+    checks++;
     if (ok) $display("PASS %s", name);
     else begin
-      failures = failures + 1;
+      failures++;
       $display("FAIL %s", name);
     end
   endtask
 
-  task automatic restart(input real start_err, input real start_offset, input logic [5:0] start_code);
-    rst_n = 1'b0;
-    phase_err = start_err;
-    drift = 0.0;
-    offset = start_offset;
-    duty = 6'd32;
-    code_preset = start_code;
-    #(REF_PERIOD * 2);
-    @(negedge ref_clk);
-    rst_n = 1'b1;
+  // Compare the design with the model after every reference edge
+  task automatic compare(input string when);
+    string wrong;
+    if (!model.valid) return;
+    compared++;
+    wrong = "";
+    if (clk75 !== model.e_clk75) wrong = {wrong, " clk75"};
+    if (clr !== model.e_clr) wrong = {wrong, " clr"};
+    if (sel !== model.e_sel) wrong = {wrong, " sel"};
+    if (code !== model.e_code) wrong = {wrong, $sformatf(" code %0d/%0d", code, model.e_code)};
+    if (band !== model.e_band) wrong = {wrong, $sformatf(" band %0d/%0d", band, model.e_band)};
+    if (state !== model.e_state) wrong = {wrong, $sformatf(" state %0d/%0d", state, model.e_state)};
+    if (cp_preset !== model.e_cp_preset) wrong = {wrong, " cp_preset"};
+    if (ldo_en !== model.e_ldo_en) wrong = {wrong, " ldo_en"};
+    if (flock !== model.e_flock) wrong = {wrong, " flock"};
+    if (dlock !== model.e_dlock) wrong = {wrong, " dlock"};
+    if (cal_fail !== model.e_cal_fail) wrong = {wrong, " cal_fail"};
+    if (ready !== model.e_ready) wrong = {wrong, " ready"};
+    if (div_sel !== model.e_div_sel) wrong = {wrong, " div_sel"};
+    if (icp !== 2'b01) wrong = {wrong, " icp"};
+    if (div_rst_n !== logic_rst_n) wrong = {wrong, " div_rst_n"};
+    if (reg_rdata !== model.e_rdata) wrong = {wrong, $sformatf(" rdata %0d/%0d", reg_rdata, model.e_rdata)};
+    if (wrong != "") begin
+      mismatches++;
+      if (mismatches <= 20)
+        $display("mismatch at %0.3f ns (%s):%s", $realtime / 1000.0, when, wrong);
+    end
   endtask
 
-  // Time at which both flags are first set, or -1
-  task automatic wait_lock(input real limit_ns, output real at_ns);
+  // Outputs with an unknown bit
+  task automatic count_unknowns(input string when);
+    logic [31:0] outputs;
+    integer found;
+    outputs = {clk75, clr, sel, code, band, icp, div_sel, cp_preset, ldo_en, div_rst_n,
+               flock, dlock, cal_fail, ready, reg_rdata};
+    found = 0;
+    foreach (outputs[i]) if ($isunknown(outputs[i])) found++;
+    if (found) begin
+      if (unknown_outputs < 20) $display("unknown outputs at %0.3f ns (%s): %b", $realtime / 1000.0, when, outputs);
+      unknown_outputs += found;
+    end
+  endtask
+
+  // Once the reset has met a reference edge, every output is known at every edge
+  integer ref_edges_in_reset = 0;
+  always @(ref_clk) begin
+    if (!rst_n) ref_edges_in_reset++;
+    #100;
+    if (rst_n || ref_edges_in_reset >= 2) count_unknowns(ref_clk ? "rising edge" : "falling edge");
+    compare(ref_clk ? "rising edge" : "falling edge");
+  end
+
+  always @(negedge rst_n) begin
+    #1;
+    compare("reset asserted");
+  end
+
+  // Duty lock may rise only in tracking
+  localparam logic [1:0] TRACKING = 2'd2;
+  integer locks_outside_tracking = 0;
+  always @(posedge dlock) if (duty_mode !== TRACKING) locks_outside_tracking++;
+
+  // Steps of the control logic since release, and the time of each code move
+  integer steps = 0;
+  integer first_move_step = -1;
+  always @(posedge clk75) steps++;
+  always @(code) #1 if (rst_n && first_move_step < 0 && steps > 0) first_move_step = steps;
+
+  task automatic reset_pulse(input real hold_ns);
+    @(negedge ref_clk);
+    #500;
+    rst_n = 1'b0;
+    #(hold_ns * 1000.0);
+    @(posedge ref_clk);
+    #500;
+    rst_n = 1'b1;
+    release_time = $realtime;
+    steps = 0;
+    first_move_step = -1;
+  endtask
+
+  task automatic write_reg(input logic [2:0] addr, input logic [7:0] value);
+    @(posedge ref_clk);
+    #300;
+    reg_write = 1'b1;
+    reg_addr = addr;
+    reg_wdata = value;
+    @(posedge ref_clk);
+    #300;
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [2:0] addr, output logic [7:0] value);
+    @(posedge ref_clk);
+    #300;
+    reg_addr = addr;
+    @(posedge ref_clk);
+    #300;
+    value = reg_rdata;
+  endtask
+
+  // Time from now until a condition holds, or -1 at the limit
+  task automatic wait_both(input real limit_ns, output real at_ns);
     real start;
     start = $realtime;
     at_ns = -1.0;
-    while (($realtime - start) < limit_ns * 1000.0) begin
-      @(posedge clk75);
-      #1;
-      if (flock && dlock) begin
+    while ($realtime - start < limit_ns * 1000.0) begin
+      @(negedge ref_clk);
+      #200;
+      if (flock === 1'b1 && dlock === 1'b1) begin
         at_ns = ($realtime - start) / 1000.0;
         return;
       end
     end
   endtask
 
-  task automatic hold_check(input real ns, output bit held);
+  task automatic wait_state(input int wanted, input real limit_ns, output real at_ns);
     real start;
     start = $realtime;
-    held = 1'b1;
-    while (($realtime - start) < ns * 1000.0) begin
-      @(posedge clk75);
-      if (!(flock && dlock)) held = 1'b0;
+    at_ns = -1.0;
+    while ($realtime - start < limit_ns * 1000.0) begin
+      @(negedge ref_clk);
+      #200;
+      if (state === wanted) begin
+        at_ns = ($realtime - start) / 1000.0;
+        return;
+      end
     end
   endtask
 
-  // Outputs with an unknown bit
-  function automatic integer unknown_count();
-    logic [22:0] outputs;
-    outputs = {clk75, clr, sel, code, band, icp, div_sel, cp_preset, ldo_en, div_rst_n,
-               flock, dlock, cal_fail};
-    unknown_count = 0;
-    for (int i = 0; i < 23; i++) if ($isunknown(outputs[i])) unknown_count++;
+  localparam int FLOCK = 0, DLOCK = 1, CAL_FAIL = 2;
+
+  function automatic logic flag_value(input int which);
+    case (which)
+      FLOCK:   return flock;
+      DLOCK:   return dlock;
+      default: return cal_fail;
+    endcase
   endfunction
 
-  initial begin
-    real at_ns, start;
+  task automatic wait_flag(input int which, input bit wanted, input real limit_ns, output real at_ns);
+    real start;
+    start = $realtime;
+    at_ns = -1.0;
+    while ($realtime - start < limit_ns * 1000.0) begin
+      @(negedge ref_clk);
+      #200;
+      if (flag_value(which) === wanted) begin
+        at_ns = ($realtime - start) / 1000.0;
+        return;
+      end
+    end
+  endtask
+
+  // Both flags set throughout, and the code still
+  task automatic hold_check(input real ns, output bit held, output integer moves);
+    real start;
+    logic [5:0] last;
+    start = $realtime;
+    held = 1'b1;
+    moves = 0;
+    last = code;
+    while ($realtime - start < ns * 1000.0) begin
+      @(posedge clk75);
+      #200;
+      if (!(flock === 1'b1 && dlock === 1'b1)) held = 1'b0;
+      if (code !== last) moves++;
+      last = code;
+    end
+  endtask
+
+  // Worst distance of the high time from the programmed duty while duty lock is set
+  task automatic worst_locked_error(input real ns, input integer duty_code, output real worst);
+    real start, error;
+    start = $realtime;
+    worst = 0.0;
+    while ($realtime - start < ns * 1000.0) begin
+      @(posedge clk75);
+      #200;
+      if (dlock === 1'b1) begin
+        error = plant.high_time(code) - plant.out_period() * duty_code / 64.0;
+        if (error < 0.0) error = -error;
+        if (error > worst) worst = error;
+      end
+    end
+  endtask
+
+  // Start the ring at its lock point in a band, with fb early by the given time
+  task automatic preset_plant(input integer b, input integer n, input real lead_ps);
+    plant.vint = plant.lock_voltage(b, n);
+    plant.vprop = 0.0;
+    plant.first_rise = REF_START - lead_ps;
+  endtask
+
+  task automatic clear_faults();
+    plant.freq_error = 0.0;
+    plant.pump_on = 1'b1;
+    plant.wide_stuck = 1'b0;
+  endtask
+
+  // Cold start from reset at one ratio: regulator, search, lock, duty
+  task automatic cold_start(input integer n, input logic [1:0] rate_code);
+    real regulator_ns, search_ns, at_ns, start;
+    integer expected;
     bit held;
     integer moves;
-    logic [5:0] last_code;
+    clear_faults();
+    plant.offset = -11.5;
+    plant.cell_delay = 9.0;
+    reset_pulse(50.0);
+    start = $realtime;
 
-    // Reset: every output known once reset is asserted, before any clock edge counts
-    #1 rst_n = 1'b0;
-    #1 unknown_outputs = unknown_count();
-    check(unknown_outputs == 0, "outputs known in reset");
+    // The bus works from the second rising edge after release
+    repeat (2) @(posedge ref_clk);
+    if (rate_code != 2'd2) write_reg(RATE_ADDR, {6'd0, rate_code});
+    wait_state(SEARCH, 400.0, regulator_ns);
+    regulator_ns = ($realtime - start) / 1000.0;
+    wait_state(ACQUIRE, 2000.0, search_ns);
+    expected = plant.expected_band(n);
+    $display("N = %0d: regulator wait ends at %0.1f ns, band search takes %0.1f ns, band %0d (model %0d)",
+             n, regulator_ns, search_ns, band, expected);
+    check(regulator_ns > 195.0 && regulator_ns <= 215.0, $sformatf("N = %0d: regulator wait of 200 ns", n));
+    check(search_ns > 0.0 && search_ns <= 1400.0, $sformatf("N = %0d: band search within 1.4 us", n));
+    check(band == expected, $sformatf("N = %0d: band search picks band %0d", n, expected));
+    wait_both(6000.0, at_ns);
+    at_ns = ($realtime - start) / 1000.0;
+    $display("N = %0d: both flags at %0.1f ns from reset release", n, at_ns);
+    if (at_ns > lock_ns_max) lock_ns_max = at_ns;
+    check(flock === 1'b1 && dlock === 1'b1 && at_ns <= 4200.0,
+          $sformatf("N = %0d: cold start to both flags within 4.2 us", n));
+    hold_check(400.0, held, moves);
+    $display("N = %0d: %0d code moves in 400 ns of lock, code %0d", n, moves, code);
+    check(held && moves <= 1 && ready === 1'b1, $sformatf("N = %0d: flags and ready hold for 400 ns, code moves once at most", n));
+  endtask
 
-    // Preset start: fb 20 ps early, code one step above the converter's dither pair; both flags by 170 ns
-    offset = -0.4;
-    restart(-20.0, -0.4, flip_code() + 6'd1);
-    wait_lock(400.0, at_ns);
-    $display("both flags at %0.1f ns from preset", at_ns);
-    check(at_ns > 0.0 && at_ns <= 170.0, "preset start locks both by 170 ns");
-    hold_check(30.0, held);
-    check(held, "both flags hold for 30 ns");
+  initial begin
+    real at_ns, start, worst;
+    bit held;
+    integer moves, flip;
+    logic [7:0] value;
 
-    // Code holds once duty lock is set
-    last_code = code;
-    moves = 0;
-    repeat (24) begin
-      @(posedge clk75);
-      if (code != last_code) moves++;
-      last_code = code;
-    end
-    check(moves <= 1, "code holds in duty lock");
+    if (COSIM) begin
+      // Start as the closed-loop decks do: reset released at 60 ps, fb 20 ps early
+      preset_plant(BAND_PRESET, 12, 19.5);
+      plant.offset = -11.5;
+      #10;
+      count_unknowns("power-on");
+      check(ldo_en === 1'b1 && band == BAND_PRESET && code == CODE_PRESET && sel === 1'b1,
+            "presets on the outputs before the first reference edge");
+      #50;
+      rst_n = 1'b1;
+      release_time = $realtime;
+      flip = plant.flip_code();
+      $display("flip code %0d, band %0d expected %0d", flip, BAND_PRESET, plant.expected_band(12));
+      check(BAND_PRESET == plant.expected_band(12) && CODE_PRESET == flip + 1,
+            "presets match the plant (band found by search, one code above the flip)");
 
-    // Tie counts as lengthen: balance exactly on a code still dithers to a reversal
-    restart(0.0, 0.0, 6'd32);
-    wait_lock(600.0, at_ns);
-    check(at_ns > 0.0, "duty lock sets with a tie at the balance code");
+      wait_both(400.0, at_ns);
+      at_ns = ($realtime - release_time) / 1000.0;
+      $display("both flags at %0.1f ns from reset release; first code move at step %0d", at_ns, first_move_step);
+      check(at_ns <= 170.0, "preset start: both flags within 170 ns");
+      check(first_move_step == 3, "preset start: first code move on the third step");
+      hold_check(30.0, held, moves);
+      check(held && moves == 0, "preset start: flags and code hold for 30 ns");
 
-    // A 9 ps converter swept over one cell: lock sets and the error stays in budget
-    for (int i = 0; i < 6; i++) begin
-      worst_locked_err = 0.0;
-      restart(0.0, -4.5 + 1.5 * i, 6'd32);
-      wait_lock(800.0, at_ns);
-      hold_check(200.0, held);
-      $display("offset %0.1f ps: lock at %0.1f ns, worst locked error %0.2f ps",
-               offset, at_ns, worst_locked_err);
-      check(at_ns > 0.0 && worst_locked_err <= 9.5, $sformatf("cell sweep offset %0.1f ps", offset));
-    end
+      // Reset held with the reference running; the divider restarts at any phase
+      reset_pulse(100.0);
+      wait_both(2000.0, at_ns);
+      at_ns = ($realtime - release_time) / 1000.0;
+      $display("after a 100 ns reset: both flags at %0.1f ns", at_ns);
+      check(at_ns > 0.0 && at_ns <= 1000.0, "preset start after a long reset: both flags within 1 us");
+      hold_check(100.0, held, moves);
+      check(held && moves == 0, "flags and code hold for 100 ns after the long reset");
 
-    // Frequency lock is lost with the oscillator held 1 % and 3 % off, either side
-    foreach (drift_cases[i]) begin
-      restart(0.0, 0.0, 6'd32);
-      wait_lock(600.0, at_ns);
-      drift = drift_cases[i];
-      pull = 0.0;
+    end else begin
+      // Reset from time zero with the reference running
+      #(10 * REF_PERIOD);
+      check(unknown_outputs == 0 && ldo_en === 1'b0 && flock === 1'b0 && clk75 === 1'b0,
+            "outputs known and at reset values in reset");
+
+      // Cold starts at each ratio
+      cold_start(12, 2'd2);
+      cold_start(8, 2'd0);
+      cold_start(10, 2'd1);
+
+      // Register read-back
+      read_reg(STATUS_ADDR, value);
+      check(value == {1'b0, 3'(READY), 4'b1011}, $sformatf("status reads %02h in lock", value));
+      read_reg(BAND_ADDR, value);
+      check(value == {4'd0, band}, "band reads back");
+      read_reg(CODE_ADDR, value);
+      check(value == {2'd0, code}, "code reads back");
+      write_reg(CODE_PRESET_ADDR, 8'h2a);
+      read_reg(CODE_PRESET_ADDR, value);
+      check(value == 8'h2a, "code preset writes and reads back");
+
+      // Rate change while locked: search again and lock at the new ratio
+      write_reg(RATE_ADDR, 8'd2);
+      wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      check(at_ns >= 0.0 && state === SEARCH && ldo_en === 1'b1, "rate write clears frequency lock and searches again");
+      wait_both(4000.0, at_ns);
+      check(at_ns > 0.0 && band == plant.expected_band(12), "locks again at N = 12 after the rate write");
+
+      // Loss of frequency lock by wide, the ring held 3 % fast and then 1 % slow
+      for (int i = 0; i < 2; i++) begin
+        real fault;
+        fault = i == 0 ? 0.03 : -0.01;
+        plant.pump_on = 1'b0;
+        plant.freq_error = fault;
+        start = $realtime;
+        wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
+        $display("ring %0.0f %% off: frequency lock lost after %0.1f ns", fault * 100.0, at_ns);
+        check(at_ns > 150.0 && at_ns < 300.0 && ldo_en === 1'b1,
+              $sformatf("loss of frequency lock by wide, ring %0.0f %% off", fault * 100.0));
+        wait_state(SEARCH, 3 * STEP_NS, at_ns);
+        check(at_ns >= 0.0, "back to band search after the loss");
+        clear_faults();
+        wait_both(4000.0, at_ns);
+        check(at_ns > 0.0, "locks again after the loss");
+      end
+
+      // Loss by count with wide stuck clear: 8 % off fails, 2 % off (an error of 1) holds
+      plant.wide_stuck = 1'b1;
+      plant.pump_on = 1'b0;
+      plant.freq_error = 0.08;
+      wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
+      $display("ring 8 %% off, wide stuck clear: frequency lock lost after %0.1f ns", at_ns);
+      check(at_ns > 0.0 && at_ns < 450.0, "loss of frequency lock by count, error of 2 or more");
+      clear_faults();
+      wait_both(4000.0, at_ns);
+      check(at_ns > 0.0, "locks again after the loss by count");
+      #(400 * 1000.0);
+      plant.wide_stuck = 1'b1;
+      plant.pump_on = 1'b0;
+      plant.freq_error = 0.02;
+      wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
+      check(at_ns < 0.0, "frequency lock holds with a count error of 1 after the first windows");
+
+      // An error of 1 just after lock loses it
+      clear_faults();
+      write_reg(RATE_ADDR, 8'd2);
+      wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      wait_flag(FLOCK, 1'b1, 4000.0, at_ns);
+      plant.wide_stuck = 1'b1;
+      plant.pump_on = 1'b0;
+      plant.freq_error = 0.02;
+      wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
+      $display("ring 2 %% off from lock: frequency lock lost after %0.1f ns", at_ns);
+      check(at_ns > 0.0 && at_ns < 400.0, "loss of frequency lock by a count error of 1 in the first windows");
+      clear_faults();
+      wait_both(4000.0, at_ns);
+      check(at_ns > 0.0, "locks again after the first-window loss");
+
+      // A new duty code clears duty lock and the loop locks to it
+      write_reg(DUTY_ADDR, 8'd36);
+      wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      check(at_ns >= 0.0, "duty lock clears on a new duty code");
+      wait_both(1000.0, at_ns);
+      worst_locked_error(200.0, 36, worst);
+      $display("duty code 36: both flags after %0.1f ns, worst locked error %0.2f ps", at_ns, worst);
+      check(at_ns > 0.0 && worst <= 9.5, "locks to the new duty code");
+
+      // Duty codes beyond reach at both ends
+      write_reg(DUTY_ADDR, 8'd60);
+      wait_flag(CAL_FAIL, 1'b1, 2000.0, at_ns);
+      $display("duty code 60: cal_fail after %0.1f ns", at_ns);
+      check(at_ns > 0.0 && code == 6'd63 && dlock === 1'b0 && ready === 1'b0, "cal_fail at the top end");
+      calfail_raised = at_ns > 0.0;
+      write_reg(DUTY_ADDR, 8'd4);
+      wait_flag(CAL_FAIL, 1'b0, 3 * STEP_NS, at_ns);
+      check(at_ns >= 0.0, "cal_fail clears on a new duty code");
+      wait_flag(CAL_FAIL, 1'b1, 2000.0, at_ns);
+      $display("duty code 4: cal_fail after %0.1f ns", at_ns);
+      check(at_ns > 0.0 && code == 6'd0 && dlock === 1'b0 && ready === 1'b0, "cal_fail at the bottom end");
+      calfail_raised = calfail_raised && at_ns > 0.0;
+      write_reg(DUTY_ADDR, 8'd32);
+      wait_both(1000.0, at_ns);
+      check(at_ns > 0.0 && cal_fail === 1'b0, "cal_fail clears and both flags return at a duty code in reach");
+
+      // Preset start from the bus, and a 9 ps cell swept over one whole cell
+      write_reg(BAND_PRESET_ADDR, {4'd0, band});
+      write_reg(CODE_PRESET_ADDR, 8'd32);
+      for (int i = 0; i < 7; i++) begin
+        plant.offset = -4.5 + 1.5 * i;
+        write_reg(CONTROL_ADDR, 8'd1);
+        wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+        wait_both(1000.0, at_ns);
+        worst_locked_error(200.0, 32, worst);
+        $display("offset %0.1f ps: both flags after %0.1f ns, worst locked error %0.2f ps",
+                 plant.offset, at_ns, worst);
+        check(at_ns > 0.0 && worst <= 9.5, $sformatf("cell sweep, offset %0.1f ps", plant.offset));
+      end
+
+      // A tie at the balance code still dithers to duty lock
+      plant.offset = 0.0;
+      plant.cell_delay = 6.0;
+      write_reg(CONTROL_ADDR, 8'd1);
+      wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      wait_both(1000.0, at_ns);
+      check(at_ns > 0.0, "duty lock sets with a tie at the balance code");
+
+      // A steady drift moves the held code twice the same way and clears duty lock
+      plant.cell_delay = 9.0;
+      write_reg(CONTROL_ADDR, 8'd1);
+      wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      wait_both(1000.0, at_ns);
       start = $realtime;
-      while (flock && ($realtime - start) < 600000.0) @(posedge clk75);
-      $display("drift %0.1f ps a cycle: flock %s after %0.1f ns", drift, flock ? "still set" : "cleared",
-               ($realtime - start) / 1000.0);
-      check(!flock, $sformatf("loss of frequency lock at %0.1f ps a cycle", drift));
-      pull = 0.15;
+      while (dlock === 1'b1 && $realtime - start < 2000000.0) begin
+        @(posedge clk75);
+        plant.offset = plant.offset + 0.25;
+      end
+      check(dlock === 1'b0 && flock === 1'b1, "duty lock clears on a steady drift");
+
+      // Reset asserted between edges acts at once
+      @(negedge ref_clk);
+      #700;
+      rst_n = 1'b0;
+      #1;
+      check(flock === 1'b0 && dlock === 1'b0 && ldo_en === 1'b0 && clk75 === 1'b0 && sel === 1'b1 &&
+            band == 4'd8 && code == 6'd32 && div_rst_n === 1'b0, "reset acts before the next edge");
+      #(100 * 1000.0);
     end
 
-    // Duty lock clears on a new duty code and the search restarts
-    restart(0.0, 0.0, 6'd32);
-    wait_lock(600.0, at_ns);
-    duty = 6'd36;
-    repeat (3) @(posedge clk75);
-    check(!dlock, "duty lock clears when the duty code changes");
-
-    // A duty code out of reach raises calibration failed and clears duty lock
-    duty = 6'd60;
-    start = $realtime;
-    while (!cal_fail && ($realtime - start) < 2000000.0) @(posedge clk75);
-    calfail_raised = cal_fail;
-    check(cal_fail === 1'b1, "calibration failed on a duty code out of reach");
-    check(!dlock, "duty lock clear while calibration fails");
-
-    // Duty drifting past the held code clears duty lock
-    restart(0.0, 0.0, 6'd32);
-    wait_lock(600.0, at_ns);
-    start = $realtime;
-    while (dlock && ($realtime - start) < 2000000.0) begin
-      @(posedge clk75);
-      offset = offset + 0.25;
-    end
-    check(!dlock, "duty lock clears on a steady drift");
-
+    check(plant.hidden_ref_samples == 0, "no reference sample falls inside a clear");
+    check(locks_outside_tracking == 0, "duty lock rises only in tracking");
+    check(mismatches == 0, $sformatf("design matches the model at %0d edges", compared));
+    check(unknown_outputs == 0, "no unknown output in reset or after");
+    failures = failures + mismatches;
     $display("checks = %0d", checks);
+    $display("mismatches = %0d", mismatches);
     $display("failures = %0d", failures);
-    $display("calfail_raised = %0d", calfail_raised);
+    if (!COSIM) begin
+      $display("calfail_raised = %0d", calfail_raised);
+      $display("lock_ns_max = %0.1f", lock_ns_max);
+    end
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
 
+  // Stop a run that hangs
+  initial begin
+    #(400.0 * 1.0e6);
+    $display("FAIL testbench ran past 400 us");
+    $finish;
+  end
 endmodule
