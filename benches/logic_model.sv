@@ -31,7 +31,7 @@ module logic_model #(
     int  window_base, window_steps, window_count;
     bit  window_done;
     // sequencer
-    int  state, regulator_steps;
+    int  state, regulator_steps, acquire_steps;
     bit  presets_in_use, search_begin, band_from_preset, duty_begin;
     // band search
     int  band, trial_bit, settle_steps;
@@ -149,6 +149,7 @@ module logic_model #(
     end
 
     // Sequencer
+    n.acquire_steps = s.state == ACQUIRE ? (s.acquire_steps + 1) % 256 : 0;
     n.search_begin = 1'b0;
     n.band_from_preset = 1'b0;
     n.duty_begin = 1'b0;
@@ -182,8 +183,15 @@ module logic_model #(
         end
         SEARCH:
           if (s.search_done && !s.search_begin) n.state = ACQUIRE;
-        ACQUIRE:
+        ACQUIRE: begin
+          // Acquisition gives up after 2 us
           if (s.flock) n.state = DUTY_LOOP;
+          else if (s.acquire_steps == 149) begin
+            n.state = SEARCH;
+            n.presets_in_use = 1'b0;
+            n.search_begin = 1'b1;
+          end
+        end
         default:
           if (!s.flock) begin
             n.state = SEARCH;

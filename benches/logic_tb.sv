@@ -447,13 +447,13 @@ module logic_tb;
         check(at_ns > 0.0, "locks again after the loss");
       end
 
-      // Loss by count with wide stuck clear: 8 % off fails, 2 % off (an error of 1) holds
+      // Loss by count with wide stuck clear: an error of 2 fails, an error of 1 holds
       plant.wide_stuck = 1'b1;
       plant.pump_on = 1'b0;
-      plant.freq_error = 0.08;
+      plant.freq_error = 2.0 / 32.0;
       wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
-      $display("ring 8 %% off, wide stuck clear: frequency lock lost after %0.1f ns", at_ns);
-      check(at_ns > 0.0 && at_ns < 450.0, "loss of frequency lock by count, error of 2 or more");
+      $display("ring 6.25 %% off, wide stuck clear: frequency lock lost after %0.1f ns", at_ns);
+      check(at_ns > 0.0 && at_ns < 450.0, "loss of frequency lock by count, error of 2 in two windows");
       clear_faults();
       wait_both(4000.0, at_ns);
       check(at_ns > 0.0, "locks again after the loss by count");
@@ -478,6 +478,32 @@ module logic_tb;
       clear_faults();
       wait_both(4000.0, at_ns);
       check(at_ns > 0.0, "locks again after the first-window loss");
+
+      // Acquisition that finds no lock in 2 us searches again
+      plant.pump_on = 1'b0;
+      plant.freq_error = 0.05;
+      write_reg(RATE_ADDR, 8'd2);
+      wait_state(ACQUIRE, 2000.0, at_ns);
+      wait_state(SEARCH, 3000.0, at_ns);
+      $display("acquisition with the pump off gives up after %0.1f ns", at_ns);
+      check(at_ns > 1990.0 && at_ns < 2020.0 && flock === 1'b0, "acquisition gives up after 2 us");
+      clear_faults();
+      wait_both(4000.0, at_ns);
+      check(at_ns > 0.0 && band == plant.expected_band(12), "locks after acquisition gave up");
+
+      // A rate write at any of the last steps of a search starts it again for the new rate
+      for (int k = 58; k <= 62; k++) begin
+        write_reg(RATE_ADDR, 8'd0);
+        wait_state(SEARCH, 3 * STEP_NS, at_ns);
+        repeat (k) @(posedge clk75);
+        start = $realtime;
+        write_reg(RATE_ADDR, 8'd2);
+        wait_both(4000.0, at_ns);
+        at_ns = ($realtime - start) / 1000.0;
+        $display("rate write %0d steps into a search: both flags %0.1f ns later, band %0d", k + 1, at_ns, band);
+        check(at_ns < 2000.0 && band == plant.expected_band(12),
+              $sformatf("rate write %0d steps into a search", k + 1));
+      end
 
       // A new duty code clears duty lock and the loop locks to it
       write_reg(DUTY_ADDR, 8'd36);
@@ -504,6 +530,24 @@ module logic_tb;
       write_reg(DUTY_ADDR, 8'd32);
       wait_both(1000.0, at_ns);
       check(at_ns > 0.0 && cal_fail === 1'b0, "cal_fail clears and both flags return at a duty code in reach");
+
+      // A calibration failure from duty lock clears it: lock with the flip at code 63, then
+      // move the duty out of reach while the code is held
+      write_reg(BAND_PRESET_ADDR, {4'd0, band});
+      write_reg(CODE_PRESET_ADDR, 8'd63);
+      plant.offset = -41.5;
+      write_reg(CONTROL_ADDR, 8'd1);
+      wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      wait_both(1000.0, at_ns);
+      check(at_ns > 0.0 && code >= 6'd62, "locks with the flip at the top code");
+      plant.offset = -53.5;
+      wait_flag(CAL_FAIL, 1'b1, 2000.0, at_ns);
+      $display("duty out of reach in lock: cal_fail after %0.1f ns", at_ns);
+      @(posedge clk75);
+      #200;
+      check(at_ns > 0.0 && dlock === 1'b0, "cal_fail from duty lock clears it on the next step");
+      wait_flag(DLOCK, 1'b1, 200.0, at_ns);
+      check(at_ns < 0.0 && cal_fail === 1'b1, "duty lock stays clear while cal_fail holds");
 
       // Preset start from the bus, and a 9 ps cell swept over one whole cell
       write_reg(BAND_PRESET_ADDR, {4'd0, band});

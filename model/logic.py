@@ -5,22 +5,34 @@ from pathlib import Path
 
 from spice import ROOT, SimError
 
-# The flat input list fills the wrapper's ports in order, most significant bit first
-RTL = ["telduty_cosim.sv", "telduty_logic.sv", "pwcl.sv", "lock_det.sv", "clock_div.sv"]
+RTL = ["telduty_cosim.sv", "telduty_logic.sv", "regs.sv", "seq.sv", "band_search.sv", "fb_count.sv",
+       "lock_det.sv", "pwcl.sv", "clock_div.sv", "reset_sync.sv"]
 
-# Bit order of the wrapper's vectors, most significant first
-INPUTS = ["ref", "rst_n", "wide"] + [f"q{i}" for i in range(47, -1, -1)]
+# Bit order of the wrapper's vectors, most significant first. The flat input list fills the
+# wrapper's ports in order.
+INPUTS = ["ref", "rst_n", "wide", "fb"] + [f"q{i}" for i in range(47, -1, -1)]
 OUTPUTS = (["clk75", "clr", "sel"] + [f"m{i}" for i in range(5, -1, -1)]
            + ["b3", "b2", "b1", "b0", "icp1", "icp0", "s1", "s0", "preset", "en", "rstb",
-              "flock", "dlock", "cal_fail"])
+              "flock", "dlock", "cal_fail", "ready"])
+
+# Register reset values that a run may preset, by key, and the top's parameter for each
+PRESETS = {"rate": "RATE", "duty": "DUTY", "preset_start": "PRESET_START", "band": "BAND_PRESET",
+           "code": "CODE_PRESET"}
 
 
-def compile_rtl(directory):
-    """Build the co-simulation image from the RTL sources."""
+def compile_rtl(directory, presets=None):
+    """Build the co-simulation image, with the register reset values given in presets."""
     target = Path(directory) / "telduty.vvp"
+    options = []
+    for key, value in (presets or {}).items():
+        if key not in PRESETS:
+            raise SimError(f"no logic preset {key}; the presets are {', '.join(PRESETS)}")
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise SimError(f"logic preset {key} must be a whole number, not {value!r}")
+        options.append(f"-Ptelduty_cosim.{PRESETS[key]}={value}")
     sources = [str(ROOT / "rtl" / name) for name in RTL]
     try:
-        proc = subprocess.run(["iverilog", "-g2012", "-o", str(target)] + sources,
+        proc = subprocess.run(["iverilog", "-g2012", "-s", "telduty_cosim", "-o", str(target)] + options + sources,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise SimError("iverilog is not installed") from None
@@ -40,10 +52,11 @@ def held(vdd, nodes=None, high_at_start=()):
                      for name in OUTPUTS)
 
 
-def block(image, vdd, presets, nodes=None, high_at_start=(), delay=30e-12, edge=15e-12):
+def block(image, vdd, nodes=None, high_at_start=(), delay=30e-12, edge=15e-12):
     """Netlist lines that connect the logic; nodes maps a port name to the circuit's net.
 
-    The deck must run in the folder that holds the image.
+    The deck must run in the folder that holds the image. The presets are compiled into the
+    image (compile_rtl).
 
     The bridge starts every output at 0 and passes nothing until the logic first runs, so a
     run would start with the regulator off and band 0. Outputs named in high_at_start are
@@ -54,7 +67,6 @@ def block(image, vdd, presets, nodes=None, high_at_start=(), delay=30e-12, edge=
     net = lambda name: nodes.get(name, name)
     held = [name for name in OUTPUTS if name in high_at_start]
     driven = [name for name in OUTPUTS if name not in held]
-    args = " ".join(f'"+{key}={value}"' for key, value in presets.items())
 
     # ngspice lowercases the model line, so the image goes by its name in the run's folder
     image = Path(image)
@@ -65,7 +77,7 @@ def block(image, vdd, presets, nodes=None, high_at_start=(), delay=30e-12, edge=
         f"Alogic_in [{' '.join(net(n) for n in INPUTS)}] [{' '.join('d_' + n for n in INPUTS)}] logic_in",
         f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
         f"Alogic [{' '.join('d_' + n for n in INPUTS)}] [{' '.join('d_' + n for n in OUTPUTS)}] logic_core",
-        f'.model logic_core d_cosim simulation="ivlng" sim_args=["{image.name}" {args}] delay={delay}',
+        f'.model logic_core d_cosim simulation="ivlng" sim_args=["{image.name}"] delay={delay}',
         f"Alogic_out [{' '.join('d_' + n for n in driven)}] [{' '.join(net(n) for n in driven)}] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={edge} t_fall={edge}",
     ]

@@ -28,10 +28,12 @@ module seq (
   localparam logic [2:0] DUTY      = 3'd4;
   localparam logic [2:0] READY     = 3'd5;
 
-  // Steps of the regulator wait: 15 steps of 13.3 ns are 200 ns
+  // Steps of the regulator wait (200 ns) and of acquisition before the search runs again (2 us)
   localparam logic [3:0] REGULATOR_STEPS = 4'd15;
+  localparam logic [7:0] ACQUIRE_STEPS   = 8'd150;
 
   logic [3:0] wait_count;
+  logic [7:0] acquire_count;
   logic       from_presets;
   logic       preset_now;
 
@@ -48,16 +50,18 @@ module seq (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= START;
-      wait_count   <= '0;
+      state         <= START;
+      wait_count    <= '0;
+      acquire_count <= '0;
       from_presets <= 1'b0;
       search_start <= 1'b0;
       band_load    <= 1'b0;
       duty_start   <= 1'b0;
     end else if (tick) begin
-      search_start <= 1'b0;
-      band_load    <= 1'b0;
-      duty_start   <= 1'b0;
+      search_start  <= 1'b0;
+      band_load     <= 1'b0;
+      duty_start    <= 1'b0;
+      acquire_count <= state == ACQUIRE ? acquire_count + 8'd1 : 8'd0;
 
       if (restart && preset_start && state != START) begin
         // Start again from the presets
@@ -97,7 +101,13 @@ module seq (
             if (band_done && !search_start) state <= ACQUIRE;
 
           ACQUIRE:
-            if (flock) state <= DUTY;
+            if (flock) begin
+              state <= DUTY;
+            end else if (acquire_count == ACQUIRE_STEPS - 8'd1) begin
+              state        <= SEARCH;
+              from_presets <= 1'b0;
+              search_start <= 1'b1;
+            end
 
           DUTY, READY:
             if (!flock) begin
