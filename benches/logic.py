@@ -17,7 +17,7 @@ RTL = ["telduty_cosim.sv", "telduty_logic.sv", "regs.sv", "seq.sv", "band_search
 # co-simulation top started from presets as the closed-loop runs start it (band 9 is the
 # plant's band at N = 12, and code 44 one above the plant's flip)
 RUNS = {
-    "logic": {"parameters": {}, "checks": 63,
+    "logic": {"parameters": {}, "checks": 66,
               "figures": ["failures", "calfail_raised", "unknown_outputs", "lock_ns_max"]},
     "cosim": {"parameters": {"COSIM": 1, "PRESET_START": 1, "BAND_PRESET": 9, "CODE_PRESET": 44},
               "checks": 11, "figures": ["failures", "unknown_outputs"]},
@@ -58,7 +58,7 @@ def run(name, setup, rtl, work):
     sources = [str(ROOT / s) for s in BENCH] + [str(Path(rtl) / s) for s in RTL]
     options = [f"-Plogic_tb.{key}={value}" for key, value in setup["parameters"].items()]
     print(f"compiling the {name} run")
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + options + sources,
+    build = subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(image)] + options + sources,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed on the {name} run:\n{build.stdout}")

@@ -328,7 +328,7 @@ module logic_tb;
 
   // Cold start from reset at one ratio: regulator, search, lock, duty
   task automatic cold_start(input integer n, input logic [1:0] rate_code);
-    real regulator_ns, search_ns, at_ns, start;
+    real regulator_ns, search_ns, acquire_ns, duty_ns, at_ns, start;
     integer expected;
     bit held;
     integer moves;
@@ -350,9 +350,12 @@ module logic_tb;
     check(regulator_ns > 195.0 && regulator_ns <= 215.0, $sformatf("N = %0d: regulator wait of 200 ns", n));
     check(search_ns > 0.0 && search_ns <= 1400.0, $sformatf("N = %0d: band search within 1.4 us", n));
     check(band == expected, $sformatf("N = %0d: band search picks band %0d", n, expected));
-    wait_both(6000.0, at_ns);
+    wait_state(DUTY_LOOP, 3000.0, acquire_ns);
+    check(acquire_ns > 0.0 && acquire_ns <= 2000.0, $sformatf("N = %0d: frequency lock within 2 us of the search", n));
+    wait_both(6000.0, duty_ns);
     at_ns = ($realtime - start) / 1000.0;
-    $display("N = %0d: both flags at %0.1f ns from reset release", n, at_ns);
+    $display("N = %0d: acquisition %0.1f ns, duty loop %0.1f ns, both flags at %0.1f ns from reset release",
+             n, acquire_ns, duty_ns, at_ns);
     if (at_ns > lock_ns_max) lock_ns_max = at_ns;
     check(flock === 1'b1 && dlock === 1'b1 && at_ns <= 4200.0,
           $sformatf("N = %0d: cold start to both flags within 4.2 us", n));

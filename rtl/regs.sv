@@ -17,7 +17,7 @@ module regs #(
   input  logic [6:0] status,
   input  logic [3:0] band,
   input  logic [5:0] code,
-  output logic [1:0] rate,
+  output logic [1:0] div_sel,
   output logic [5:0] duty,
   output logic       preset_start,
   output logic [3:0] band_preset,
@@ -33,19 +33,33 @@ module regs #(
   localparam logic [2:0] BAND_ADDR        = 3'd6;
   localparam logic [2:0] CODE_ADDR        = 3'd7;
 
+  logic [1:0] rate;
   logic [7:0] read_value;
+
+  // Divider select: N = 8, 10, 12, and 12 for the spare code
+  function automatic logic [1:0] select(input logic [1:0] value);
+    case (value)
+      2'd0:    return 2'b00;
+      2'd1:    return 2'b01;
+      default: return 2'b10;
+    endcase
+  endfunction
 
   // Writable registers
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       rate         <= RATE;
+      div_sel      <= select(RATE);
       duty         <= DUTY;
       preset_start <= PRESET_START;
       band_preset  <= BAND_PRESET;
       code_preset  <= CODE_PRESET;
     end else if (write) begin
       case (addr)
-        RATE_ADDR:        rate         <= wdata[1:0];
+        RATE_ADDR: begin
+          rate    <= wdata[1:0];
+          div_sel <= select(wdata[1:0]);
+        end
         DUTY_ADDR:        duty         <= wdata[5:0];
         CONTROL_ADDR:     preset_start <= wdata[0];
         BAND_PRESET_ADDR: band_preset  <= wdata[3:0];

@@ -37,7 +37,6 @@ module telduty_logic #(
   logic       stepped;
   logic       wide_meta;
   logic       wide_seen;
-  logic [1:0] rate;
   logic [5:0] duty;
   logic       preset_start;
   logic [3:0] band_preset;
@@ -113,7 +112,7 @@ module telduty_logic #(
     .status       ({state, ready, cal_fail, dlock, flock}),
     .band         (band),
     .code         (code),
-    .rate         (rate),
+    .div_sel      (div_sel),
     .duty         (duty),
     .preset_start (preset_start),
     .band_preset  (band_preset),
@@ -211,16 +210,8 @@ module telduty_logic #(
     .dlock        (dlock)
   );
 
-  // Rate decode: N = 8, 10, 12; the charge pump runs at its nominal code at every rate
-  always_comb begin
-    case (rate)
-      2'd0:    div_sel = 2'b00;
-      2'd1:    div_sel = 2'b01;
-      default: div_sel = 2'b10;
-    endcase
-  end
-
-  // The divider follows the reset pin, so fb runs as soon as the ring does
+  // The charge pump runs at its nominal code at every rate, and the divider follows the reset
+  // pin, so fb runs as soon as the ring does
   assign icp       = 2'b01;
   assign div_rst_n = rst_n;
 endmodule

@@ -61,7 +61,7 @@ MUTATIONS = [
     ("band_search.sv", "SETTLE = 3'd5;", "SETTLE = 3'd3;", "band search settles two steps less"),
     ("telduty_logic.sv", "wide_meta <= wide;\n      wide_seen <= wide_meta;",
      "wide_meta <= wide;\n      wide_seen <= wide;", "wide taken through one flop"),
-    ("seq.sv", "if (band_done && !search_start) state <= ACQUIRE;", "if (band_done) state <= ACQUIRE;",
+    ("seq.sv", "if (band_done && !search_start) next_state = ACQUIRE;", "if (band_done) next_state = ACQUIRE;",
      "a search restarted on its last step ends at once"),
     ("seq.sv", "ACQUIRE_STEPS   = 8'd150;", "ACQUIRE_STEPS   = 8'd100;", "acquisition gives up after 1.3 us"),
     ("lock_det.sv", "if (held_run && moved_up == last_lengthen) begin", "if (1'b0) begin",
