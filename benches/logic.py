@@ -17,10 +17,10 @@ RTL = ["telduty_cosim.sv", "telduty_logic.sv", "regs.sv", "seq.sv", "band_search
 # co-simulation top started from presets as the closed-loop runs start it (band 9 is the
 # plant's band at N = 12, and code 44 one above the plant's flip)
 RUNS = {
-    "logic": {"parameters": {}, "checks": 66,
+    "logic": {"parameters": {}, "checks": 71,
               "figures": ["failures", "calfail_raised", "unknown_outputs", "lock_ns_max"]},
     "cosim": {"parameters": {"COSIM": 1, "PRESET_START": 1, "BAND_PRESET": 9, "CODE_PRESET": 44},
-              "checks": 11, "figures": ["failures", "unknown_outputs"]},
+              "checks": 13, "figures": ["failures", "unknown_outputs"]},
 }
 
 

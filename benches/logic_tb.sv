@@ -52,7 +52,6 @@ module logic_tb;
   integer calfail_raised = 0;
   real    lock_ns_max = 0.0;
   real    release_time = 0.0;
-  bit     ref_running = 1'b0;
 
   generate
     if (COSIM) begin : cosim
@@ -108,7 +107,6 @@ module logic_tb;
   // Reference clock: integer picosecond edges, where the plant never puts an event
   initial begin
     #(REF_START);
-    ref_running = 1'b1;
     forever begin
       ref_clk = 1'b1;
       #(REF_PERIOD / 2.0);
@@ -191,8 +189,24 @@ module logic_tb;
   // Steps of the control logic since release, and the time of each code move
   integer steps = 0;
   integer first_move_step = -1;
-  always @(posedge clk75) steps++;
+  integer last_wide_step = -1;
+  integer wide_run_start = -1;
+  bit     wide_before = 1'b0;
+  integer flock_delay = -1;
+  integer loss_delay = -1;
+  always @(posedge clk75) begin
+    steps++;
+    if (wide === 1'b1) begin
+      last_wide_step = steps;
+      if (!wide_before) wide_run_start = steps;
+    end
+    wide_before = wide === 1'b1;
+  end
+  always @(posedge flock) #1 flock_delay = steps - last_wide_step;
+  always @(negedge flock) #1 loss_delay = steps - wide_run_start;
+  integer dlock_step = -1;
   always @(code) #1 if (rst_n && first_move_step < 0 && steps > 0) first_move_step = steps;
+  always @(posedge dlock) #1 if (dlock_step < 0) dlock_step = steps;
 
   task automatic reset_pulse(input real hold_ns);
     @(negedge ref_clk);
@@ -205,6 +219,7 @@ module logic_tb;
     release_time = $realtime;
     steps = 0;
     first_move_step = -1;
+    dlock_step = -1;
   endtask
 
   task automatic write_reg(input logic [2:0] addr, input logic [7:0] value);
@@ -320,6 +335,22 @@ module logic_tb;
     plant.first_rise = REF_START - lead_ps;
   endtask
 
+  // Steps from the code first reading a value to cal_fail
+  task automatic steps_to_cal_fail(input logic [5:0] end_code, output integer count);
+    integer first;
+    first = -1;
+    count = -1;
+    repeat (200) begin
+      @(posedge clk75);
+      #200;
+      if (first < 0 && code == end_code) first = steps;
+      if (cal_fail === 1'b1) begin
+        if (first >= 0) count = steps - first;
+        return;
+      end
+    end
+  endtask
+
   task automatic clear_faults();
     plant.freq_error = 0.0;
     plant.pump_on = 1'b1;
@@ -352,6 +383,7 @@ module logic_tb;
     check(band == expected, $sformatf("N = %0d: band search picks band %0d", n, expected));
     wait_state(DUTY_LOOP, 3000.0, acquire_ns);
     check(acquire_ns > 0.0 && acquire_ns <= 2000.0, $sformatf("N = %0d: frequency lock within 2 us of the search", n));
+    check(flock_delay == 6, $sformatf("N = %0d: frequency lock 6 steps after the last wide sample (%0d)", n, flock_delay));
     wait_both(6000.0, duty_ns);
     at_ns = ($realtime - start) / 1000.0;
     $display("N = %0d: acquisition %0.1f ns, duty loop %0.1f ns, both flags at %0.1f ns from reset release",
@@ -367,7 +399,7 @@ module logic_tb;
   initial begin
     real at_ns, start, worst;
     bit held;
-    integer moves, flip;
+    integer moves, flip, pushes;
     logic [7:0] value;
 
     if (COSIM) begin
@@ -391,6 +423,8 @@ module logic_tb;
       $display("both flags at %0.1f ns from reset release; first code move at step %0d", at_ns, first_move_step);
       check(at_ns <= 170.0, "preset start: both flags within 170 ns");
       check(first_move_step == 3, "preset start: first code move on the third step");
+      check(flock_delay == 6, $sformatf("preset start: frequency lock 6 steps after the last wide sample (%0d)", flock_delay));
+      check(dlock_step == 13, $sformatf("preset start: duty lock on step 13 after four reversals (step %0d)", dlock_step));
       hold_check(30.0, held, moves);
       check(held && moves == 0, "preset start: flags and code hold for 30 ns");
 
@@ -440,9 +474,10 @@ module logic_tb;
         plant.freq_error = fault;
         start = $realtime;
         wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
-        $display("ring %0.0f %% off: frequency lock lost after %0.1f ns", fault * 100.0, at_ns);
-        check(at_ns > 150.0 && at_ns < 300.0 && ldo_en === 1'b1,
-              $sformatf("loss of frequency lock by wide, ring %0.0f %% off", fault * 100.0));
+        $display("ring %0.0f %% off: frequency lock lost after %0.1f ns, %0d steps after wide was first sampled",
+                 fault * 100.0, at_ns, loss_delay);
+        check(loss_delay == 17 && ldo_en === 1'b1,
+              $sformatf("loss of frequency lock by wide after 16 set windows, ring %0.0f %% off", fault * 100.0));
         wait_state(SEARCH, 3 * STEP_NS, at_ns);
         check(at_ns >= 0.0, "back to band search after the loss");
         clear_faults();
@@ -519,15 +554,21 @@ module logic_tb;
 
       // Duty codes beyond reach at both ends
       write_reg(DUTY_ADDR, 8'd60);
-      wait_flag(CAL_FAIL, 1'b1, 2000.0, at_ns);
-      $display("duty code 60: cal_fail after %0.1f ns", at_ns);
+      start = $realtime;
+      steps_to_cal_fail(6'd63, pushes);
+      at_ns = cal_fail === 1'b1 ? ($realtime - start) / 1000.0 : -1.0;
+      $display("duty code 60: cal_fail after %0.1f ns, %0d steps after the code first reads 63", at_ns, pushes);
+      check(pushes == 18, "cal_fail on the eighth push at the top end (two SAR steps, then 8 comparisons)");
       check(at_ns > 0.0 && code == 6'd63 && dlock === 1'b0 && ready === 1'b0, "cal_fail at the top end");
       calfail_raised = at_ns > 0.0;
       write_reg(DUTY_ADDR, 8'd4);
       wait_flag(CAL_FAIL, 1'b0, 3 * STEP_NS, at_ns);
       check(at_ns >= 0.0, "cal_fail clears on a new duty code");
-      wait_flag(CAL_FAIL, 1'b1, 2000.0, at_ns);
-      $display("duty code 4: cal_fail after %0.1f ns", at_ns);
+      start = $realtime;
+      steps_to_cal_fail(6'd0, pushes);
+      at_ns = cal_fail === 1'b1 ? ($realtime - start) / 1000.0 : -1.0;
+      $display("duty code 4: cal_fail after %0.1f ns, %0d steps after the code first reads 0", at_ns, pushes);
+      check(pushes == 16, "cal_fail on the eighth push at the bottom end (8 comparisons)");
       check(at_ns > 0.0 && code == 6'd0 && dlock === 1'b0 && ready === 1'b0, "cal_fail at the bottom end");
       calfail_raised = calfail_raised && at_ns > 0.0;
       write_reg(DUTY_ADDR, 8'd32);

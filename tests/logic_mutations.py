@@ -100,9 +100,7 @@ def main():
             verdict = caught(proc.stdout, proc.returncode)
             if not verdict:
                 missed.append(about)
-            detail = f"{len(failing)} failed checks, model mismatches {'+'.join(mismatch) or 'none'}"
-            if failing:
-                detail += f" (first: {failing[0]})"
+            detail = f"model mismatches {'+'.join(mismatch) or 'none'}; failed: {'; '.join(failing) or 'none'}"
             print(f"{'caught' if verdict else 'MISSED'}: {about}: {detail}", flush=True)
     print(f"{len(MUTATIONS) - len(missed)} of {len(MUTATIONS)} bugs caught")
     return 1 if missed else 0

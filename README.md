@@ -16,7 +16,7 @@ ref 300 MHz -> PFD -> CP -> LF --vctrl--> LDO --vring--> RING + level shifter -+
                 ^                                         ^ band                |     ^ code          |
                 +---------------- fb <-- DIV /2 (4|5|6) <-+-----------------------+     |               v
 LOGIC (clk75 = ref / 4) <-------------- count words <--------------------- PWC (converter) senses clk_out
-  lock detectors, pulsewidth loop --> band, rate, icp, preset, code M, sel
+  sequencer, band search, lock detectors, pulsewidth loop, registers --> band, rate, icp, preset, code M, sel
 ```
 
 The divider taps the ring ahead of the modulator, so the duty correction never enters
@@ -34,7 +34,7 @@ pin, so the output buffer's own duty error is inside the loop.
 | Converter | `blocks/pwc.sp` | 48 gated delay cells and 48 capture flops |
 | Modulator | `blocks/pwm.sp` | coarse stages and switched-load fine steps |
 | Output buffer | `blocks/obuf.sp` | tapered inverter chain |
-| Logic | `rtl/*.sv` | ÷4 clock, pulsewidth loop, lock detectors |
+| Logic | `rtl/*.sv` | start-up sequencer, band search, fb counter, lock detectors, pulsewidth loop, registers |
 
 Each block has a note in `doc/notes/` with its design, testbench, figures and the design
 failures met on the way. The review of the plan is in `doc/design_review.rst`.
@@ -43,7 +43,9 @@ failures met on the way. The review of the plan is in `doc/design_review.rst`.
 
 The figures below come from `signoff run signoff/telduty.toml`, run by `.ci/run` on a clean
 clone of commit 9729bed. The commits after it changed documents, the `lock` target and
-the loop script's list of cells, not the circuits or the benches. Each row
+the loop script's list of cells, and rebuilt the logic and its testbench. The logic row
+comes from `python3 benches/logic.py` on the rebuilt logic. The closed-loop runs in the
+table used the earlier logic and have not been run with the new one. Each row
 names the run that made it: a block bench on the schematic, the closed-loop runs
 (`wholeloop`: the settling run with a fitted oscillator and divider and every other block
 on transistors, and the transistor run with every block on transistors), or the logic
@@ -90,6 +92,26 @@ The lock transient above is the settling run at tt, written by `make lock`. In i
 25 ns the run recovers from its own start: device-internal nodes begin at zero under
 `uic`, which lifts vctrl by 10 to 20 mV for a few nanoseconds, so fb runs up to 210 ps
 ahead before the loop pulls it back.
+
+## Registers
+
+The logic has a register block on a simple bus, synchronous to the rising reference edge
+(`reg_write`, `reg_addr[2:0]`, `reg_wdata[7:0]`, `reg_rdata[7:0]`, read data one edge after
+the address). Bits that are not listed read 0. The reset values below are the silicon's, a
+cold start at N = 12 and D = 32. They are parameters of `telduty_logic`, so that the
+co-simulation top can start a run from presets. `doc/notes/logic.rst` describes the
+sequence that the writes start.
+
+| Address | Name | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0 | RATE | [1:0] | 2 | RW | divider ratio: 0 N = 8, 1 N = 10, 2 and 3 N = 12; a write starts a new band search |
+| 1 | DUTY | [5:0] | 32 | RW | duty code D, duty D/64 |
+| 2 | CONTROL | [0] | 0 | RW | preset start; a write restarts the sequencer, from the presets when the bit is set |
+| 3 | BAND_PRESET | [3:0] | 8 | RW | band of a preset start |
+| 4 | CODE_PRESET | [5:0] | 32 | RW | modulator code of a preset start and of the idle duty loop |
+| 5 | STATUS | [6:0] | 0 | RO | [0] flock, [1] dlock, [2] cal_fail, [3] ready, [6:4] sequencer state |
+| 6 | BAND | [3:0] | 8 | RO | band in use |
+| 7 | CODE | [5:0] | 32 | RO | modulator code M in use |
 
 ## Running it
 
