@@ -80,7 +80,7 @@ module telduty_logic #(
     .stepped (stepped)
   );
 
-  // Toggle clr once a window; the clear then lands between rising reference edges
+  // Toggle clr once a window, halfway between rising reference edges
   always_ff @(posedge step_clk or negedge ref_rst_n)
     if (!ref_rst_n) clr <= 1'b0;
     else if (tick)  clr <= ~clr;

@@ -2,6 +2,7 @@
 
 import importlib.util
 import re
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -71,6 +72,17 @@ class Compile(unittest.TestCase):
         self.assertIn('sim_args=["telduty.vvp"]', lines)
         self.assertIn(" d_fb ", lines)
         self.assertIn(" d_ready]", lines)
+
+
+class Synthesis(unittest.TestCase):
+    def test_every_flop_has_a_reset_and_no_latch(self):
+        sources = " ".join(str(ROOT / "rtl" / name) for name in logic.RTL if name != "telduty_cosim.sv")
+        script = (f"read_slang {sources} --top telduty_logic; hierarchy -top telduty_logic; proc; flatten; "
+                  "opt_dff; select -assert-none t:$dff t:$dffe t:$sdff t:$sdffe t:$sdffce t:$aldff t:$aldffe "
+                  "t:$dffsr t:$dffsre t:$dlatch t:$adlatch t:$dlatchsr; select -assert-min 60 t:$adff t:$adffe")
+        proc = subprocess.run(["yosys", "-q", "-p", script], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True)
+        self.assertEqual(proc.returncode, 0, proc.stdout)
 
 
 LOG = """PASS one
