@@ -29,33 +29,33 @@ Module             Function
 Ports
 -----
 
-=================  =========  ================================================
-Port               Direction  Function
-=================  =========  ================================================
-``ref_clk``        in         300 MHz reference, runs in reset
-``rst_n``          in         reset, active low, asynchronous
-``wide``           in         the detector's phase-error flag
-``fb``             in         divider output, counted on its rising edges
-``word[47:0]``     in         converter thermometer word
-``reg_write``      in         bus write strobe, sampled on the rising edge
-``reg_addr[2:0]``  in         bus address
-``reg_wdata[7:0]`` in         bus write data
-``reg_rdata[7:0]`` out        read data, one cycle after the address
-``clk75``          out        reference ÷4, rises on each step
-``clr``            out        toggles once a step to clear ``wide``
-``sel``            out        converter phase: 0 times high, 1 times low
-``code[5:0]``      out        modulator code M
-``band[3:0]``      out        ring band, 15 is the fastest
-``icp[1:0]``       out        pump code, 01 at every rate
-``div_sel[1:0]``   out        divider ratio: 00 N = 8, 01 N = 10, 10 N = 12
-``cp_preset``      out        holds vctrl at its preset
-``ldo_en``         out        regulator enable
-``div_rst_n``      out        divider reset, follows ``rst_n``
-``flock``          out        frequency lock
-``dlock``          out        duty lock
-``cal_fail``       out        duty code out of the modulator's reach
-``ready``          out        both locks, sequence done
-=================  =========  ================================================
+==================  =========  ================================================
+Port                Direction  Function
+==================  =========  ================================================
+``ref_clk``         in         300 MHz reference, runs in reset
+``rst_n``           in         reset, active low, asynchronous
+``wide``            in         the detector's phase-error flag
+``fb``              in         divider output, counted on its rising edges
+``word[47:0]``      in         converter thermometer word
+``reg_write``       in         bus write strobe, sampled on the rising edge
+``reg_addr[2:0]``   in         bus address
+``reg_wdata[7:0]``  in         bus write data
+``reg_rdata[7:0]``  out        read data, one cycle after the address
+``clk75``           out        reference ÷4, rises on each step
+``clr``             out        toggles once a step to clear ``wide``
+``sel``             out        converter phase: 0 times high, 1 times low
+``code[5:0]``       out        modulator code M
+``band[3:0]``       out        ring band, 15 is the fastest
+``icp[1:0]``        out        pump code, 01 at every rate
+``div_sel[1:0]``    out        divider ratio: 00 N = 8, 01 N = 10, 10 N = 12
+``cp_preset``       out        holds vctrl at its preset
+``ldo_en``          out        regulator enable
+``div_rst_n``       out        divider reset, follows ``rst_n``
+``flock``           out        frequency lock
+``dlock``           out        duty lock
+``cal_fail``        out        duty code out of the modulator's reach
+``ready``           out        both locks, sequence done
+==================  =========  ================================================
 
 Every output but ``div_rst_n``, ``icp`` and ``ldo_en`` comes straight from a
 flop. ``ldo_en`` decodes the start state alone, which the sequencer leaves
@@ -180,10 +180,10 @@ the code always dithers over two values.
 
 A cold start searches M bit by bit from 32 (SAR, six comparisons) and then
 tracks by single steps. Once duty lock is set the code holds, and a comparison
-pushes only when it is off by one count or more (|H·(64 − D) − L·D| ≥ 64). The
-fourth push in a row in one direction moves the code. ``cal_fail`` is raised
-when eight tracking comparisons in a row push beyond code 0 or 63, and clears
-on the first comparison that does not.
+pushes only when it is off by one count or more (H·(64 − D) and L·D differ
+by 64 or more). The fourth push in a row in one direction moves the code.
+``cal_fail`` is raised when eight tracking comparisons in a row push beyond
+code 0 or 63, and clears on the first comparison that does not.
 
 Registers
 ---------
