@@ -20,9 +20,14 @@ PRESETS = {"rate": "RATE", "duty": "DUTY", "preset_start": "PRESET_START", "band
            "code": "CODE_PRESET"}
 
 
-def compile_rtl(directory, presets=None):
-    """Build the co-simulation image, with the register reset values given in presets."""
-    target = Path(directory) / "telduty.vvp"
+def compile_rtl(directory, presets=None, name="telduty"):
+    """Build the co-simulation image, with the register reset values given in presets.
+
+    Runs that go side by side in one folder give their images names of their own.
+    """
+    if name != name.lower():
+        raise SimError(f"the logic image's name {name} must be lower case")
+    target = Path(directory) / f"{name}.vvp"
     options = []
     for key, value in (presets or {}).items():
         if key not in PRESETS:

@@ -56,7 +56,6 @@ class Setup:
         self.osdi = {}
         for name in ("osc", "cp", "ldo"):
             self.osdi[name] = compile_va(ROOT / "model" / "va" / f"{name}.va", self.directory)
-        self.image = None
 
     def head(self, title, stubs=()):
         """Deck header; cells named in stubs are replaced by empty subcircuits."""
@@ -544,7 +543,7 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 {ref_sources(setup, edges, edges[-1] + 1 / setup.fref)}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
-Xtop ref fb clk_out wide clr sel {' '.join(CODE_BITS)} b3 b2 b1 b0 icp1 icp0 s1 s0 preset en rstb
+Xtop ref clk_out wide clr sel {' '.join(CODE_BITS)} b3 b2 b1 b0 icp1 icp0 s1 s0 preset en rstb fb
 + {' '.join(QBITS)} vdd 0 telduty
 Cload clk_out 0 {{cload}}
 {logic_or_held(setup, ring, image, stubs)}
