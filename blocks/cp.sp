@@ -8,76 +8,83 @@ Nicp1_b_p icp1_b icp1 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Nicp1_b_n icp1_b icp1 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 
 * tail bias for the amplifiers
-Rtail vdd tail_n {300k*rfac} $ about 1 uA for the amplifier tails
-Ntail_n tail_n tail_n vss vss nmos_lvt l=80n nfin=1 $ long, about 1 uA with the resistor
+Rtail vdd tail_n {300k*rfac} $ about 1.3 uA
+Ntail_n tail_n tail_n vss vss nmos_lvt l=80n nfin=1 $ long, sets the bias with the resistor
 
-* unit current from a divider voltage across a resistor
-Rset_top vdd vset {30k*rfac} $ vdd - vset = 15/56 of vdd
-Rset_bottom vset vss {82k*rfac} $ a ratio, so free of rfac
-Nset_tail set_tail tail_n vss vss nmos_lvt l=80n nfin=1 $ tail from the bias
-Nset_in_a set_a vset set_tail vss nmos_lvt l=40n nfin=2 $ nmos pair, input near 0.5 V
-Nset_in_b set_b vsense set_tail vss nmos_lvt l=40n nfin=2 $ nmos pair, input near 0.5 V
-Nset_load_a set_a set_a vdd vdd pmos_lvt l=80n nfin=1 $ long
-Nset_load_b set_b set_b vdd vdd pmos_lvt l=80n nfin=1 $ long
-Nset_out_p set_gate set_a vdd vdd pmos_lvt l=80n nfin=1 $ output swing free of the input level
-Nset_copy_p set_copy set_b vdd vdd pmos_lvt l=80n nfin=1 $ to the nmos mirror
-Nset_copy_n set_copy set_copy vss vss nmos_lvt l=80n nfin=1 $ long
-Nset_out_n set_gate set_copy vss vss nmos_lvt l=80n nfin=1 $ long
-Cset set_gate vss {20f*cfac} $ dominant pole of the current loop
-Rsense vdd vsense {102k*rfac} $ one unit, 1.87 uA at 0.7 V; rfac cancels against the filter
+* reference voltage, 0.28 of vdd below the supply
+Rset_top vdd vset {80k*rfac} $ a ratio, so free of rfac
+Rset_bottom vset vss {205k*rfac} $ 2.5 uA
+
+* Five units of the filter resistor carry the reference current. Change them
+* with the filter's r, so that Icp times R stays V/5.
+Rsense1 vdd sense1 {2.2k*rfac} $ filter unit
+Rsense2 sense1 sense2 {2.2k*rfac} $ filter unit
+Rsense3 sense2 sense3 {2.2k*rfac} $ filter unit
+Rsense4 sense3 sense4 {2.2k*rfac} $ filter unit
+Rsense5 sense4 vsense {2.2k*rfac} $ filter unit, 18 uA at tt
+
+* reference amplifier, two stages
+Nset_tail set_tail tail_n vss vss nmos_lvt l=80n nfin=2 $ twice the bias
+Nset_in_a set_a vsense set_tail vss nmos_lvt l=40n nfin=32 $ wide for matching
+Nset_in_b set_b vset set_tail vss nmos_lvt l=40n nfin=32 $ wide for matching
+Nset_load_a set_a set_a vdd vdd pmos_lvt l=160n nfin=16 $ long and wide for matching
+Nset_load_b set_b set_a vdd vdd pmos_lvt l=160n nfin=16 $ long and wide for matching
+Nset_out_p set_gate set_b vdd vdd pmos_lvt l=160n nfin=32 $ two loads, as it carries twice their current
+Nset_out_n set_gate tail_n vss vss nmos_lvt l=80n nfin=2 $ twice the bias
+Cset set_b set_gate {20f*cfac} $ Miller capacitor, dominant pole
 Nset_follower nbias set_gate vsense vdd pmos_lvt l=20n nfin=8 $ wide, low gate drive
-Nnbias nbias nbias nbias_s vss nmos_lvt l=80n nfin=2 $ same as the nmos unit
-Nnbias_sw nbias_s vdd vss vss nmos_lvt l=20n nfin=2 $ same as the rate switch
+Nnbias nbias nbias nbias_s vss nmos_lvt l=160n nfin=40 $ four nmos units
+Nnbias_sw nbias_s vdd vss vss nmos_lvt l=20n nfin=20 $ four rate switches
 
 * pmos units
-Nup_sw1 up_s1 vss vdd vdd pmos_lvt l=20n nfin=2 $ rate switch, small drop
-Nup_unit1 source_up pbias up_s1 vdd pmos_lvt l=80n nfin=3 $ long for output resistance
-Nup_sw2 up_s2 vss vdd vdd pmos_lvt l=20n nfin=2 $ rate switch, small drop
-Nup_unit2 source_up pbias up_s2 vdd pmos_lvt l=80n nfin=3 $ long for output resistance
-Nup_sw3 up_s3 vss vdd vdd pmos_lvt l=20n nfin=2 $ rate switch, small drop
-Nup_unit3 source_up pbias up_s3 vdd pmos_lvt l=80n nfin=3 $ long for output resistance
-Nup_sw4 up_s4 icp0_b vdd vdd pmos_lvt l=20n nfin=2 $ rate switch, small drop
-Nup_unit4 source_up pbias up_s4 vdd pmos_lvt l=80n nfin=3 $ long for output resistance
-Nup_sw5 up_s5 icp1_b vdd vdd pmos_lvt l=20n nfin=2 $ rate switch, small drop
-Nup_unit5 source_up pbias up_s5 vdd pmos_lvt l=80n nfin=3 $ long for output resistance
-Nup_sw6 up_s6 icp1_b vdd vdd pmos_lvt l=20n nfin=2 $ rate switch, small drop
-Nup_unit6 source_up pbias up_s6 vdd pmos_lvt l=80n nfin=3 $ long for output resistance
+Nup_sw1 up_s1 vss vdd vdd pmos_lvt l=20n nfin=5 $ rate switch, small drop
+Nup_unit1 source_up pbias up_s1 vdd pmos_lvt l=160n nfin=16 $ long for output resistance and matching
+Nup_sw2 up_s2 vss vdd vdd pmos_lvt l=20n nfin=5 $ rate switch, small drop
+Nup_unit2 source_up pbias up_s2 vdd pmos_lvt l=160n nfin=16 $ long for output resistance and matching
+Nup_sw3 up_s3 vss vdd vdd pmos_lvt l=20n nfin=5 $ rate switch, small drop
+Nup_unit3 source_up pbias up_s3 vdd pmos_lvt l=160n nfin=16 $ long for output resistance and matching
+Nup_sw4 up_s4 icp0_b vdd vdd pmos_lvt l=20n nfin=5 $ rate switch, small drop
+Nup_unit4 source_up pbias up_s4 vdd pmos_lvt l=160n nfin=16 $ long for output resistance and matching
+Nup_sw5 up_s5 icp1_b vdd vdd pmos_lvt l=20n nfin=5 $ rate switch, small drop
+Nup_unit5 source_up pbias up_s5 vdd pmos_lvt l=160n nfin=16 $ long for output resistance and matching
+Nup_sw6 up_s6 icp1_b vdd vdd pmos_lvt l=20n nfin=5 $ rate switch, small drop
+Nup_unit6 source_up pbias up_s6 vdd pmos_lvt l=160n nfin=16 $ long for output resistance and matching
 
 * nmos units
-Ndn_sw1 dn_s1 vdd vss vss nmos_lvt l=20n nfin=2 $ rate switch, small drop
-Ndn_unit1 source_dn nbias dn_s1 vss nmos_lvt l=80n nfin=2 $ long for output resistance
-Ndn_sw2 dn_s2 vdd vss vss nmos_lvt l=20n nfin=2 $ rate switch, small drop
-Ndn_unit2 source_dn nbias dn_s2 vss nmos_lvt l=80n nfin=2 $ long for output resistance
-Ndn_sw3 dn_s3 vdd vss vss nmos_lvt l=20n nfin=2 $ rate switch, small drop
-Ndn_unit3 source_dn nbias dn_s3 vss nmos_lvt l=80n nfin=2 $ long for output resistance
-Ndn_sw4 dn_s4 icp0 vss vss nmos_lvt l=20n nfin=2 $ rate switch, small drop
-Ndn_unit4 source_dn nbias dn_s4 vss nmos_lvt l=80n nfin=2 $ long for output resistance
-Ndn_sw5 dn_s5 icp1 vss vss nmos_lvt l=20n nfin=2 $ rate switch, small drop
-Ndn_unit5 source_dn nbias dn_s5 vss nmos_lvt l=80n nfin=2 $ long for output resistance
-Ndn_sw6 dn_s6 icp1 vss vss nmos_lvt l=20n nfin=2 $ rate switch, small drop
-Ndn_unit6 source_dn nbias dn_s6 vss nmos_lvt l=80n nfin=2 $ long for output resistance
+Ndn_sw1 dn_s1 vdd vss vss nmos_lvt l=20n nfin=5 $ rate switch, small drop
+Ndn_unit1 source_dn nbias dn_s1 vss nmos_lvt l=160n nfin=10 $ long for output resistance and matching
+Ndn_sw2 dn_s2 vdd vss vss nmos_lvt l=20n nfin=5 $ rate switch, small drop
+Ndn_unit2 source_dn nbias dn_s2 vss nmos_lvt l=160n nfin=10 $ long for output resistance and matching
+Ndn_sw3 dn_s3 vdd vss vss nmos_lvt l=20n nfin=5 $ rate switch, small drop
+Ndn_unit3 source_dn nbias dn_s3 vss nmos_lvt l=160n nfin=10 $ long for output resistance and matching
+Ndn_sw4 dn_s4 icp0 vss vss nmos_lvt l=20n nfin=5 $ rate switch, small drop
+Ndn_unit4 source_dn nbias dn_s4 vss nmos_lvt l=160n nfin=10 $ long for output resistance and matching
+Ndn_sw5 dn_s5 icp1 vss vss nmos_lvt l=20n nfin=5 $ rate switch, small drop
+Ndn_unit5 source_dn nbias dn_s5 vss nmos_lvt l=160n nfin=10 $ long for output resistance and matching
+Ndn_sw6 dn_s6 icp1 vss vss nmos_lvt l=20n nfin=5 $ rate switch, small drop
+Ndn_unit6 source_dn nbias dn_s6 vss nmos_lvt l=160n nfin=10 $ long for output resistance and matching
 
 * steering
-Nsteer_up vctrl upb source_up vdd pmos_lvt l=20n nfin=4 $ drop at six units near the replica at one
-Nsteer_up_dummy dummy up source_up vdd pmos_lvt l=20n nfin=4 $ same as its pair
-Nsteer_dn vctrl dn source_dn vss nmos_lvt l=20n nfin=4 $ drop at six units near the replica at one
-Nsteer_dn_dummy dummy dnb source_dn vss nmos_lvt l=20n nfin=4 $ same as its pair
+Nsteer_up vctrl upb source_up vdd pmos_lvt l=20n nfin=10 $ drop at six units near the replica at one
+Nsteer_up_dummy dummy up source_up vdd pmos_lvt l=20n nfin=10 $ same as its pair
+Nsteer_dn vctrl dn source_dn vss nmos_lvt l=20n nfin=10 $ drop at six units near the replica at one
+Nsteer_dn_dummy dummy dnb source_dn vss nmos_lvt l=20n nfin=10 $ same as its pair
 
 * dummy follower
-Nbuf_tail buf_tail tail_n vss vss nmos_lvt l=80n nfin=1 $ tail from the bias
-Nbuf_in_a buf_mirror vctrl buf_tail vss nmos_lvt l=40n nfin=4 $ wide pair, works down to 0.25 V
-Nbuf_in_b dummy dummy buf_tail vss nmos_lvt l=40n nfin=4 $ wide pair
-Nbuf_load_a buf_mirror buf_mirror vdd vdd pmos_lvt l=80n nfin=1 $ long load
-Nbuf_load_b dummy buf_mirror vdd vdd pmos_lvt l=80n nfin=1 $ long load
-Cdummy dummy vss {100f*cfac} $ holds the dummy through a pulse, the follower is slow
+Nbuf_tail buf_tail tail_n vss vss nmos_lvt l=80n nfin=4 $ takes up a mismatch of the pump currents
+Nbuf_in_a buf_mirror vctrl buf_tail vss nmos_lvt l=40n nfin=8 $ wide pair, works down to 0.25 V
+Nbuf_in_b dummy dummy buf_tail vss nmos_lvt l=40n nfin=8 $ wide pair
+Nbuf_load_a buf_mirror buf_mirror vdd vdd pmos_lvt l=80n nfin=2 $ long load
+Nbuf_load_b dummy buf_mirror vdd vdd pmos_lvt l=80n nfin=2 $ long load
+Cdummy dummy vss {200f*cfac} $ holds the dummy through a pulse, the follower is slow
 
 * replica
-Nrep_up_sw rep_ps vss vdd vdd pmos_lvt l=20n nfin=2 $ as the rate switch
-Nrep_up rep_up pbias rep_ps vdd pmos_lvt l=80n nfin=3 $ as one pmos unit
-Nrep_steer_up rep_mid vss rep_up vdd pmos_lvt l=20n nfin=1 $ as the steering switch
-Nrep_steer_dn rep_mid vdd rep_dn vss nmos_lvt l=20n nfin=1 $ as the steering switch
-Nrep_dn rep_dn nbias rep_ns vss nmos_lvt l=80n nfin=2 $ as one nmos unit
-Nrep_dn_sw rep_ns vdd vss vss nmos_lvt l=20n nfin=2 $ as the rate switch
+Nrep_up_sw rep_ps vss vdd vdd pmos_lvt l=20n nfin=20 $ four rate switches
+Nrep_up rep_up pbias rep_ps vdd pmos_lvt l=160n nfin=64 $ four pmos units, so its mismatch is halved
+Nrep_steer_up rep_mid vss rep_up vdd pmos_lvt l=20n nfin=10 $ as the steering switch at the nominal code
+Nrep_steer_dn rep_mid vdd rep_dn vss nmos_lvt l=20n nfin=10 $ as the steering switch at the nominal code
+Nrep_dn rep_dn nbias rep_ns vss nmos_lvt l=160n nfin=40 $ four nmos units
+Nrep_dn_sw rep_ns vdd vss vss nmos_lvt l=20n nfin=20 $ four rate switches
 
 * replica amplifier
 * The amplifier sets pbias so that the replica's UP and DN currents meet with
@@ -95,14 +102,13 @@ Namp_out_n pbias amp_m vss vss nmos_lvt l=80n nfin=1 $ long
 Cmiller pbias rep_mid {50f*cfac} $ splits the poles of the two high-impedance nodes
 
 * preset
-Npreset_b_p preset_b preset vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Npreset_b_n preset_b preset vss vss nmos_lvt l=20n nfin=1 $ minimum
-Npreset_top pre_top preset_b vdd vdd pmos_lvt l=20n nfin=12 $ low drop at 0.1 mA
-Rpreset_top pre_top pre_mid {2.9k*rfac} $ tap near 4/7 of vdd with the switch drops
-Rpreset_bottom pre_mid pre_bottom {4k*rfac} $ 0.1 mA, only while preset is high
-Npreset_bottom pre_bottom preset vss vss nmos_lvt l=20n nfin=8 $ low drop at 0.1 mA
-Npreset_pass_n vctrl preset pre_mid vss nmos_lvt l=20n nfin=16 $ both halves are weak at mid supply
-Npreset_pass_p vctrl preset_b pre_mid vdd pmos_lvt l=20n nfin=16 $ both halves are weak at mid supply
+Npreset_b_p preset_b preset vdd vdd pmos_lvt l=20n nfin=2 $ drives the wide switches, slow is fine
+Npreset_b_n preset_b preset vss vss nmos_lvt l=20n nfin=2 $ drives the wide switches, slow is fine
+Npreset_top pre_top preset_b vdd vdd pmos_lvt l=20n nfin=64 $ drop in proportion to its resistor
+Rpreset_top pre_top pre_mid {500*rfac} $ tap at 0.68 of vdd with the switch drops
+Rpreset_bottom pre_mid pre_bottom {1020*rfac} $ 0.35 mA, only while preset is high
+Npreset_bottom pre_bottom preset vss vss nmos_lvt l=20n nfin=20 $ drop in proportion to its resistor
+Npreset_pass_p vctrl preset_b pre_mid vdd pmos_lvt l=20n nfin=64 $ pmos alone, its gate drive is 0.45 V or more
 
 * Park the divider tap on the dummy while preset is low. The open pass gate then
 * sees no voltage and leaks nothing into vctrl at hot.
@@ -114,12 +120,15 @@ Cw_icp0_b icp0_b vss {cwire}
 Cw_icp1_b icp1_b vss {cwire}
 Cw_tail_n tail_n vss {cwire}
 Cw_vset vset vss {cwire}
+Cw_sense1 sense1 vss {cwire}
+Cw_sense2 sense2 vss {cwire}
+Cw_sense3 sense3 vss {cwire}
+Cw_sense4 sense4 vss {cwire}
+Cw_vsense vsense vss {cwire}
 Cw_set_tail set_tail vss {cwire}
 Cw_set_a set_a vss {cwire}
 Cw_set_b set_b vss {cwire}
-Cw_set_copy set_copy vss {cwire}
 Cw_set_gate set_gate vss {cwire}
-Cw_vsense vsense vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_nbias_s nbias_s vss {cwire}
 Cw_up_s1 up_s1 vss {cwire}

@@ -8,7 +8,7 @@
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 Xpfd ref fb clr up upb dn dnb wide vdd vss pfd
 Xcp up upb dn dnb icp1 icp0 preset vctrl vdd vss cp
-Xlf vctrl vdd vss lf
+Xlf vctrl preset vdd vss lf
 Xldo vctrl en vring vdd vss ldo
 Xpwm outp m5 m4 m3 m2 m1 m0 shaped vdd vss pwm
 Xobuf shaped clk_out vdd vss obuf
