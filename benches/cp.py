@@ -142,8 +142,8 @@ def head(corner, title):
 * Every node gets 10 Gohm to ground (70 pA at most). Without it the operating
 * point fails at ff, where vctrl and the amplifier nodes see only femtoamperes.
 .option rshunt=1e10
-* KLU finds the operating points of the many pumps in a few iterations, where
-* the default solver falls back on gmin stepping for minutes.
+* KLU solves the decks of many pumps far sooner: with the default solver the
+* draws' operating point spent 98 s in gmin stepping at tt.
 .options klu
 Vdd vdd 0 {{vdd}}
 Vhigh high 0 {{vdd}}"""
@@ -266,7 +266,7 @@ def pulse_deck(corner):
         lines.append(f".ic v(ctrl{index})={start:.4f} v(xpump{index}_lf.zero)={start:.4f}")
         saves += [f"v(ctrl{index})"] + [f"v({pin})" for pin in names] + [f"i(v{pin}_sense)" for pin in names]
     lines += [".option method=trap", ".control", f"tran 5p {PULSE_STOP:.4e} 0 5p",
-              f"write cp_pulse.raw {' '.join(saves)}", "rusage all", ".endc", ".end"]
+              f"write cp_pulse.raw i(vdd) {' '.join(saves)}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -405,6 +405,7 @@ def product_figures(directory, resistor):
 
 def preset_figures(corner, result):
     t = result["time"]
+
     target = float(result["ctrl_empty"][-1])
     error = target - PRESET_RATIO * corner.vdd
     print(f"preset_v = {target:.4f}")
@@ -433,6 +434,11 @@ def pulse_figures(corner, result):
         ripples.append(ripple)
         print(f"pulses of {width * 1e12:.0f} ps: vctrl ripple {ripple * 1e3:.4f} mV")
     print(f"glitch_mv = {max(ripples) * 1e3:.4f}")
+
+    # supply of one pump between pulses, when its drivers draw nothing
+    quiet = (t > PULSE_START + 1e-9) & (t < PULSE_START + 3e-9)
+    supply = -np.mean(result["i(vdd)"][quiet]) / len(PULSE_WIDTHS)
+    print(f"supply_ua = {supply * 1e6:.2f}")
 
     # input capacitance from the charge on the second rising edge
     index = len(PULSE_WIDTHS) - 1

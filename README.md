@@ -26,8 +26,8 @@ pin, so the output buffer's own duty error is inside the loop.
 | Block | File | Circuit |
 |---|---|---|
 | Phase-frequency detector | `blocks/pfd.sp` | tri-state, with the `wide` phase-error flag |
-| Charge pump | `blocks/cp.sp` | current steering, Icp = V/R on the filter's resistor type |
-| Loop filter | `blocks/lf.sp` | second-order passive |
+| Charge pump | `blocks/cp.sp` | current steering, Icp = V/(5R) on the filter's resistor type |
+| Loop filter | `blocks/lf.sp` | second-order passive, R shorted during preset |
 | Regulator | `blocks/ldo.sp` | two-stage amplifier, PMOS pass device |
 | Ring | `blocks/ring.sp` | four pseudo-differential stages, 16 capacitor bands, level shifter |
 | Divider | `blocks/div.sp` | TSPC ÷2, then ÷4, ÷5 or ÷6 |
