@@ -3,97 +3,198 @@ Charge pump and loop filter
 
 The charge pump in ``blocks/cp.sp`` is a current-steering design. Its UP and DN
 sources stay on, and each pulse only steers a source from a dummy node to
-vctrl, so the source nodes never swing and no charge is shared. The loop filter
-in ``blocks/lf.sp`` is R in series with C1, and C2, from vctrl to ground.
+vctrl, so the source nodes never swing and little charge is shared. The pump
+current is Icp = V/(5R): a reference voltage V, near 0.28 of vdd, across five
+units of the filter's own resistor. Icp times the filter's R is then V/5, about
+40 mV at tt, whatever rfac does, and it follows vdd. The loop filter in
+``blocks/lf.sp`` is R in series with C1, and C2, from vctrl to ground, with a
+switch that shorts R while ``preset`` is high.
 
 Ports
 -----
 
+Charge pump (``cp``):
+
 ======  =========  =====================================================
 Port    Direction  Function
 ======  =========  =====================================================
-up      input      steers the UP source to vctrl (about 0.12 fF)
-upb     input      steers it to the dummy (about 0.13 fF)
-dn      input      steers the DN source to vctrl (about 0.10 fF)
-dnb     input      steers it to the dummy (about 0.10 fF)
+up      input      steers the UP source to vctrl (0.34 fF at tt)
+upb     input      steers it to the dummy (0.35 fF)
+dn      input      steers the DN source to vctrl (0.23 fF)
+dnb     input      steers it to the dummy (0.24 fF)
 icp1    input      rate bit, two units
 icp0    input      rate bit, one unit
-preset  input      high pulls vctrl to mid-window
+preset  input      high pulls vctrl to 0.68 of vdd
 vctrl   output     control voltage, loaded by the filter
-vdd     supply
+vdd     supply     71 uA at tt between pulses, 0.35 mA more while preset is high
 vss     ground
 ======  =========  =====================================================
+
+Loop filter (``lf``):
+
+======  =========  =====================================================
+Port    Direction  Function
+======  =========  =====================================================
+vctrl   inout      control voltage, from the pump to the regulator
+preset  input      high shorts R, so that the pump's preset reaches C1
+vdd     supply     drives the switch's gate only
+vss     ground
+======  =========  =====================================================
+
+Drive ``preset`` of both blocks from the same logic output. The filter's zero
+node stays inside the filter as ``zero``, so you can probe it as
+``xlf.zero``.
 
 Operation
 ---------
 
-A unit current is the voltage across ``Rsense`` (102 kOhm, an rfac resistor
-like the filter's) set by a divider on vdd. A symmetrical amplifier and a pmos
-follower hold the sense node at 15/56 of vdd below the supply, and the
-follower's current feeds the nmos reference diode directly. Because the divider
-is a ratio and ``Rsense`` scales with the filter resistor, Icp times R does not
-depend on rfac, but it is proportional to vdd.
+Reference and rate code
+  A divider (80 kOhm over 205 kOhm) sets vset 0.281 of vdd below the supply,
+  196 mV at tt. A two-stage amplifier and a pmos follower hold the sense node
+  at vset, with five 2.2 kOhm resistors from vdd to the sense node, so the
+  follower carries V/(5R), 18 uA at tt, into an nmos diode of four units.
+  Because V is a divider ratio of vdd and the sense resistors scale with the
+  filter's, Icp times R does not depend on rfac. If you change the filter's
+  ``r``, change the five sense resistors with it. The bench reads R from the
+  filter's defaults, so ``icp_r_mv`` shows a mismatch between them.
 
-Each side has six units: three always on, one switched by icp0 and two by icp1.
-The code (icp1, icp0) = 0 to 3 gives 3 to 6 units, that is 0.75 to 1.5 times
-I0. The rate switches sit at the supply end of each unit, and the always-on
-units carry identical switches, so every unit sees the same drop.
+  The amplifier's input pair has 32 fins a side and its loads 16 fins at
+  160 nm, because a 40 mV reference from a small amplifier would carry some
+  25 % offset. With V near 200 mV the threshold draws give about 2.5 % of V.
 
-The DN units mirror the reference directly. The UP units get their bias from a
-replica branch (one pmos unit, one nmos unit and their switches) whose midpoint
-an amplifier holds at vctrl. The pmos units then match the nmos units at the
-present vctrl, even where the supply headroom of 0.15 V leaves the pmos sources
-soft. A 50 fF Miller capacitor across the pmos unit stabilises this loop.
+  Each side has six units: three always on, one switched by icp0 and two by
+  icp1. Codes 0 to 3 (icp1, icp0) give 3 to 6 units, that is 0.75 to 1.5
+  times the reference current. The logic drives code 1, four units, which is
+  the nominal code for every rate. The other codes are a trim.
 
-A five-transistor follower holds the dummy node at vctrl. Its input pair is
-nmos and works down to 0.25 V. A 100 fF capacitor holds the dummy through a
-pulse.
+UP units and replica
+  The DN units mirror the reference diode directly. The UP units take their
+  bias from a replica of four pmos and four nmos units with steering switches
+  of the main switches' size. An amplifier holds the replica's midpoint at
+  vctrl, so every pmos unit matches its nmos unit at the present vctrl, even
+  where the supply headroom of 0.15 V leaves the pmos sources soft. A 50 fF
+  Miller capacitor between pbias and the replica midpoint keeps this loop
+  stable. After vctrl steps across the whole window, the UP current settles
+  within 1 % in 15 ns at tt and 27 ns at ss.
 
-While ``preset`` is high, a gated divider (2.9 kOhm over 4 kOhm) drives vctrl
-through a pass gate to about (0.25 + vdd - 0.15)/2. While it is low, the divider
-tap is parked on the dummy so that the open pass gate leaks nothing.
+Dummy follower
+  A five-transistor follower holds the dummy at vctrl, and 200 fF hold it
+  through a pulse. Its tail of four bias units takes up a DC difference of a
+  few microamperes between the UP and DN currents. When one side is held on
+  for long, as in acquisition, the other side pulls the dummy to a rail, and
+  the first pulses after that share some charge.
 
-The filter's values are parameters of the subcircuit (``r=10k c1=12p c2=0.27p``),
-each scaled by rfac or cfac.
+Preset
+  While ``preset`` is high, a gated divider (64-fin pmos switch, 500 Ohm,
+  1020 Ohm, 20-fin nmos switch) drives vctrl through a 64-fin pmos pass gate,
+  and the filter's own 64-fin pmos switch shorts R, so C1 charges directly.
+  Each divider switch drops in proportion to its resistor, so the level stays
+  near 0.68 of vdd at every corner. While ``preset`` is low, the divider tap
+  is parked on the dummy, so the open pass gate sees no voltage and leaks
+  nothing into vctrl. The pass gates are pmos alone, with 0.45 V or more of
+  gate drive at the preset level.
+
+Filter
+  The defaults are ``r=2.2k c1=47p c2=0.8p``, each scaled by rfac or cfac.
+  The zero sits at 1.54 MHz, and C1/C2 is 59. The loop model reads C1 and C2
+  from the subcircuit line.
 
 Figures
 -------
 
-From ``signoff sim signoff/telduty.toml chargepump``:
+From ``signoff sim signoff/telduty.toml chargepump --corner CORNER``, on the
+schematic:
 
-===============================  ========================  ========================  ==========================
-Figure                           tt                        ss                        ff
-===============================  ========================  ========================  ==========================
-icp_ua, codes 0 to 3             5.62, 7.48, 9.33, 11.18   4.49, 5.96, 7.43, 8.89    7.37, 9.82, 12.26, 14.69
-icp_r_mv, rfac 0.8, 1.0, 1.2     74.4, 74.8, 75.2          70.7, 71.4, 71.8          78.6, 78.9, 79.2
-mismatch_pct                     0.59                      2.43                      0.15
-icp_vdd_sens                     1.07                      1.06                      1.06
-preset_v                         0.400                     0.375                     0.423
-preset_ns                        556                       793                       358
-preset_vctrl_ns                  317                       456                       202
-glitch_mv                        0.085                     0.052                     0.079
-===============================  ========================  ========================  ==========================
+============================  ========================  ========================  ========================
+Figure                        tt                        ss                        ff
+============================  ========================  ========================  ========================
+icp_ua, codes 0 to 3          13.6, 18.2, 22.7, 27.2    10.8, 14.3, 17.9, 21.4    17.9, 23.9, 29.8, 35.8
+icp_r_mv, rfac 0.8, 1.0, 1.2  39.8, 40.0, 40.1          37.5, 37.7, 37.9          42.1, 42.2, 42.4
+mismatch_pct                  0.44                      2.81                      0.15
+preset_v                      0.477                     0.451                     0.502
+preset_err_mv                 +0.74                     −1.22                     +2.13
+preset_ns                     208                       329                       123
+vctrl_max_v                   0.700                     0.664                     0.735
+vctrl_min_v                   0.000                     0.000                     0.000
+glitch_mv                     0.122                     0.084                     0.179
+offset_pct                    2.56                      2.76                      2.40
+icp_sigma_pct                 6.3                       5.4                       7.2
+updn_sigma_pct                8.4                       7.0                       9.7
+track_ns                      15.2                      27.0                      10.3
+idle_leak_na                  0.41                      0.34                      0.45
+supply_ua                     70.7                      56.2                      93.2
+============================  ========================  ========================  ========================
 
-``mismatch_pct`` is the worst UP and DN difference over vctrl from 0.25 V to
-vdd - 0.15 V at every code. ``icp_vdd_sens`` is the relative change of Icp per
-relative change of vdd. ``preset_ns`` counts from preset until both vctrl and
-C1 stay within 10 mV of ``preset_v``, and ``preset_vctrl_ns`` until vctrl alone
-does. ``glitch_mv`` is the peak-to-peak ripple on vctrl with equal UP and DN
-pulses of 25 and 40 ps at 300 MHz.
+The rows of ``signoff/telduty.toml`` hold ``icp_r_mv`` to 36 to 44 mV,
+``mismatch_pct`` to 10 %, ``preset_err_abs_mv`` to 10 mV and ``preset_ns``
+to 500 ns.
+
+=================  ============================================================
+Figure             Meaning
+=================  ============================================================
+icp_ua             mean of UP and DN at mid-window, each code
+icp_r_mv           Icp times the filter's R at code 1, mid-window, for three rfac
+mismatch_pct       worst UP and DN difference over vctrl from 0.25 V to
+                   vdd − 0.15 V, every code, % of their mean
+preset_v           vctrl at the end of the preset run from 0 V
+preset_err_mv      preset_v minus 0.68 of vdd
+preset_ns          time from preset until vctrl and the zero node stay within
+                   5 mV of preset_v, the worse of the starts from 0 V and from
+                   vdd − 0.15 V
+vctrl_max_v        vctrl that the pump holds with UP on into the filter alone
+vctrl_min_v        the same with DN on
+glitch_mv          peak-to-peak ripple on vctrl with equal UP and DN pulses of
+                   25 and 40 ps at 300 MHz
+offset_pct         rms error of V over 16 threshold draws, % of V
+icp_sigma_pct      rms error of Icp over the same draws
+updn_sigma_pct     rms UP and DN difference over the same draws, mid-window
+track_ns           time for UP or DN to settle within 1 % after vctrl steps
+                   across the window
+idle_leak_na       largest current into vctrl over the window with the pump
+                   idle and preset low, the bench's shunts included
+supply_ua          supply current of one pump and filter between pulses
+=================  ============================================================
+
+The pump takes vctrl to the supply with UP held on, and to ground with DN held
+on, so the divider and detector must work up to the ring's frequency with
+vctrl at vdd, or something must clamp vctrl or vring.
+
+Most of ``idle_leak_na`` comes from the bench's 10 GOhm shunts. Without them,
+the idle current into vctrl stayed below 0.2 nA in a scratch deck at each
+corner, a static phase offset of 0.04 ps.
+
+The draws estimate sigma from 16 samples, so each spread is known to about
+±18 %. The UP and DN difference of 8 % rms gives a static phase offset of
+about 3 ps rms with the detector's 34 ps reset pulse.
 
 Testbench
 ---------
 
-``benches/cp.sp`` holds two pumps. The first has static inputs and a source on
-vctrl, for the DC sweeps at every code, the supply sensitivity and Icp times R
-at three values of rfac. The second is driven by pulses through kit inverters
-and loaded by the filter, for the preset run from an empty filter and the
-ripple runs. It reads the input capacitance from the charge on a rising edge.
-A run takes under half a CPU minute at each corner.
+``benches/cp.py`` runs seven ngspice decks at each corner, one after the
+other:
 
-Every node of this bench has 10 GOhm to ground (``rshunt``). Without it the
-operating point fails at ff, where vctrl and the amplifier nodes see only
-femtoamperes.
+- UP and DN at each code on a swept vctrl, an idle pump with its filter on
+  the same sweep for the leakage, and two pumps with UP or DN held on into a
+  filter alone for the limits;
+- UP and DN at code 1 at mid-window for rfac 0.8, 1.0 and 1.2;
+- preset from an empty filter and from vdd − 0.15 V;
+- equal UP and DN pulses into the filter from kit inverters behind a 1 kOhm
+  source, which also give the input capacitance from the charge on a rising
+  edge;
+- vctrl stepped across the window and back with UP or DN on;
+- two decks, each with 8 pumps with threshold draws (sigma 15 mV over the
+  square root of the fins, fixed seed) and one without, every pump once with
+  UP on and once with DN on.
+
+In the draws, the side that is not measured is steered nowhere rather than
+into the dummy. A deck of 8 draws with a collapsed dummy took 33 s and then
+failed to find an operating point at ff, and 32 draws in one deck took 57 s.
+The bench costs 46 to 52 CPU seconds a corner. Every node has 10 GOhm to ground
+(``rshunt``), without which the operating point fails at ff, where vctrl and
+the amplifier nodes see only femtoamperes.
+
+Run ``python3 -m unittest discover -s tests`` for the tests of the bench's
+measurements in ``tests/test_cp_bench.py``.
 
 Design failures
 ---------------
@@ -102,36 +203,62 @@ Reference amplifier out of range
   The first reference had the resistor to ground, an nmos follower and a
   five-transistor pmos-input amplifier. The amplifier's output could not rise
   above its tail node (0.41 V), short of the follower's gate voltage, so the
-  sense node sat at 147 mV instead of 187.5 mV. The resistor moved to the supply with
-  a pmos follower, and a symmetrical nmos-input amplifier now swings free of its
-  input level. This also removed one current mirror.
+  sense node sat at 147 mV instead of 187.5 mV. The resistor moved to the
+  supply with a pmos follower, driven by an amplifier whose output swings free
+  of its input level.
+
+Reference offset with three mirrors
+  A symmetrical amplifier with a 16-fin pair and 8-fin mirrors left 4.6 % rms
+  offset of V in 30 draws of the reference alone at tt (scratch deck). Its
+  three mirrors gave more than its input pair, because at these currents they
+  sit in weak inversion like the pair. The two-stage amplifier has one mirror,
+  and its input pair has 32 fins: 2.4 % in 30 draws the same way.
 
 Mismatch at ss, code 3
-  At vctrl = 0.5 V, UP was 9.7 % below DN. The main steering switch carried six
-  units and the replica switch one, so the main pmos units had less headroom
-  than the replica. The main steering switches now have four fins and the
-  replica switches one.
+  In the first pump, UP was 9.7 % below DN at vctrl = 0.5 V. The main steering
+  switch carried six units and the replica switch one, so the main pmos units
+  had less headroom than the replica. The steering switches were sized for
+  equal drops at the nominal code, which the retuned pump keeps (10 fins for
+  four units in both).
 
 Replica loop ringing
   The replica loop has two high-impedance nodes, pbias and the replica
   midpoint. With a 200 fF capacitor on pbias it rang for more than 10 ns after
   a step at the bottom of the window. A 50 fF Miller capacitor between the two
-  nodes, with no capacitor on pbias, settles it in 5 ns (10 ns at ss).
+  nodes, with no capacitor on pbias, settles it.
 
-Preset leakage at hot
-  With preset low, the divider tap floated near vdd through the open top
-  switch, and the pass gate leaked 12 nA into vctrl at ss. That is a static
-  phase offset of about 6 ps. The tap is now parked on the dummy, and the
-  leakage is a fraction of a nanoampere.
+UP and DN spread under mismatch
+  With a one-unit replica and units at 80 nm, the first 16 draws at tt
+  (``signoff sim``) gave 14.6 % rms UP and DN difference and 8.2 % rms Icp
+  spread, mostly from the replica's single units. The replica now has four
+  units, and every unit and the reference diode have twice the fins at
+  160 nm: 8.4 % and 6.3 %. Units at 320 nm gained only another 1 % in a
+  scratch run and slowed the replica loop.
+
+Icp times R near its upper limit at ff
+  With V at 2/7 of vdd, Icp times R was 43.0 mV at ff, because the DN units
+  sit at a higher drain voltage than their diode. V is now 0.281 of vdd, which
+  centres the figure at 40 mV at tt.
+
+Preset through R
+  The first pump charged C1 through the filter's R, and R times C1 is 103 ns
+  at tt and 149 ns at ss with the retuned filter. A preset from 0 V that way
+  left the zero node still moving by 1.3 mV in the last 100 ns of an 800 ns
+  run at tt. A stronger driver cannot shorten this, so the filter now has a
+  switch across R.
 
 Preset level low
-  The drops across the divider's switches put the first preset at 0.363 V
-  instead of 0.40 V at tt. Wider switches and a 2.9 kOhm top resistor give
-  0.400 V.
+  The first retuned divider (300 Ohm over 640 Ohm, 32-fin and 24-fin switches)
+  put the preset at 0.432 V instead of 0.476 V at tt, because each switch
+  dropped about 0.12 V against resistors of different size. Each switch now
+  drops in proportion to its resistor, and the level is within 2.2 mV of 0.68
+  of vdd at every corner.
 
-Preset slower than 100 ns
-  C1 charges through the filter's own R, and R times C1 is 120 ns at tt and
-  173 ns at ss. vctrl comes within 10 mV of the target after 320 ns at tt, and
-  C1 after 560 ns (790 ns at ss). A stronger driver cannot
-  shorten this. Only a preset switch across R inside the filter could, and the
-  filter has no preset port.
+Preset leakage
+  In the first pump, with preset low the divider tap floated near vdd through
+  the open top switch, and the pass gate leaked 12 nA into vctrl at ss. The
+  tap is now parked on the dummy. In the retuned pump, nmos halves on the pass
+  gate and the filter's switch raised the idle current into vctrl to 0.15 nA
+  at the top of the window at tt (scratch deck), against 0.03 nA with pmos
+  alone. They were removed, at the cost of a slower start from 0 V at ss
+  (329 ns instead of 290 ns).
