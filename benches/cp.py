@@ -235,10 +235,9 @@ rusage all
 """
 
 
-def driver(name, level_on, width, vdd):
+def driver(name, level_on, width, vdd, period):
     """Pulse source through a real source impedance and two kit inverters."""
     low, high = (0, vdd) if level_on else (vdd, 0)
-    period = 1 / 300e6
     return f"""V{name}_source {name}_source 0 pulse({low} {high} {PULSE_START:.4e} {EDGE:.4e} {EDGE:.4e} {width - EDGE:.4e} {period:.6e})
 R{name} {name}_source {name}_pin 1k
 C{name} {name}_pin 0 2f
@@ -251,7 +250,7 @@ V{name}_sense {name}_drive {name} 0"""
 
 
 def pulse_deck(corner):
-    """Equal UP and DN pulses into the filter, one pump for each width."""
+    """Equal UP and DN pulses at the reference rate into the filter, one pump for each width."""
     vdd = corner.vdd
     start = PRESET_RATIO * vdd
     icp1, icp0 = bits(NOMINAL_CODE)
@@ -260,7 +259,7 @@ def pulse_deck(corner):
     for index, width in enumerate(PULSE_WIDTHS):
         names = [f"{pin}{index}" for pin in ("up", "upb", "dn", "dnb")]
         for pin, on in zip(names, (True, False, True, False)):
-            lines.append(driver(pin, on, width, vdd))
+            lines.append(driver(pin, on, width, vdd, 1 / corner.params["fref"]))
         lines.append(f"Xpump{index} {' '.join(names)} {icp1} {icp0} 0 ctrl{index} vdd 0 cp")
         lines.append(f"Xpump{index}_lf ctrl{index} 0 vdd 0 lf")
         lines.append(f".ic v(ctrl{index})={start:.4f} v(xpump{index}_lf.zero)={start:.4f}")
