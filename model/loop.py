@@ -32,8 +32,10 @@ STEP_AT = 26e-9
 RESPONSE = 150e-9
 HOLD = 30e-9
 SETTLE_LIMIT = 260e-9
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 8
 TRANSISTOR_ERROR = 30e-12
+T_HOLD = 2e-9
+TRANSISTOR_RUN = 30.5e-9
 WIDE = 10e-12
 FLIP_OFFSET = 3
 STEP = "4p"
@@ -174,43 +176,6 @@ write {tag}.raw v(outp) v(vring) i(vmeter)
     return point
 
 
-def characterise_ring(setup):
-    """Band for the rate as band search finds it, then the tuning around its lock point."""
-    low, high = setup.window
-    middle = (low + high) / 2
-    print(f"ring at {setup.corner.name}: band search at vctrl {middle:.3f} V for {setup.fout / 1e9:.2f} GHz")
-    band = 0
-    for bit in range(3, -1, -1):
-        trial = band | 1 << bit
-        if ring_point(setup, trial, middle, f"ring_b{trial}")["freq"] <= setup.fout:
-            band = trial
-    points = [ring_point(setup, band, v, f"ring_b{band}_v{index}")
-              for index, v in enumerate(np.linspace(middle - 0.03, high, 5))]
-    vrings = np.array([p["vring"] for p in points])
-    v_low = float(vrings.min())
-    freqs = np.array([p["freq"] for p in points])
-    currents = np.array([p["current"] for p in points])
-    f_fit = np.polyfit(vrings, freqs, 2)
-    i_fit = np.polyfit(vrings, currents, 2)
-    if freqs.max() < setup.fout:
-        raise SimError(f"band {band} does not reach {setup.fout / 1e9:.2f} GHz in the window")
-    lock = measure.kvco([p["vctrl"] for p in points], freqs, setup.fout)
-    shape = ring_point(setup, band, lock[0], f"ring_b{band}_lock", loaded=True)
-    ring = {
-        "band": band,
-        "f_fit": f_fit[::-1],
-        "i_fit": i_fit[::-1],
-        "v_low": v_low,
-        "vctrl_lock": lock[0],
-        "kvco": lock[1],
-        "duty": shape["duty"],
-        "edge": shape["edge"],
-    }
-    print(f"  lock band {band}, vctrl {lock[0]:.4f} V, Kvco {lock[1] / 1e9:.2f} GHz/V, "
-          f"f(vring) = {f_fit[2]:.4g} + {f_fit[1]:.4g} v + {f_fit[0]:.4g} v^2")
-    return ring
-
-
 def oscillator_model(setup, ring, first_fb, fb_start=-1):
     """The fitted oscillator's model card for the closed-loop runs."""
     return coldstart.oscillator_line(ring, setup.fout, first_fb, fb_start)
@@ -218,8 +183,9 @@ def oscillator_model(setup, ring, first_fb, fb_start=-1):
 
 def ring_fit(setup):
     """The 3.6 GHz band as band search finds it, its fit, and the output's shape under its real loads."""
-    lock = ring_bench.characterise(setup.corner, [setup.fout])[setup.fout]
-    ring = fit_oscillator(lock)
+    tuning = ring_bench.tune(setup.corner, [setup.fout], prefix="settling_ring")
+    lock = tuning["locks"][setup.fout]
+    ring = fit_oscillator(lock, tuning["at_preset"])
     ring["band"] = lock["band"]
     ring["vctrl_lock"] = lock["vctrl"]
     shape = ring_point(setup, lock["band"], lock["vctrl"], f"ring_b{lock['band']}_lock", loaded=True,
@@ -389,22 +355,24 @@ def high_at_start(band):
     return ["en", "icp0", "s1"] + [f"b{bit}" for bit in range(4) if band >> bit & 1]
 
 
-def ref_sources(setup, detector_edges, stop):
-    """The reference: to the detector through the bench buffer from its first edge on, to the logic
-    on the same edges from the start of the run.
+def ref_sources(setup, detector_edges, logic_edges):
+    """The reference: to the detector through the bench buffer, and to the logic directly.
 
     The detector sees no edge before its first one, so it stays reset while the device-internal
     nodes settle after the uic start, and the logic already runs on the reference.
     """
     period = 1 / setup.fref
-    first = detector_edges[0]
-    earlier = first - period * np.arange(int(np.floor((first - 0.5e-9) / period)), 0, -1)
-    logic_edges = np.concatenate((earlier, detector_edges)) + setup.ref_delay
     return "\n".join([
         response.pwl_clock("Vrefsrc", "refsrc", detector_edges, period, setup.vdd),
         "Xrefbuf refsrc ref vbench 0 bench_buffer",
         response.pwl_clock("Vref_logic", "ref_logic", logic_edges, period, setup.vdd),
     ])
+
+
+def earlier_edges(edges, period, first=0.3e-9):
+    """The same edges extended back to the start of the run."""
+    count = int(np.floor((edges[0] - first) / period))
+    return np.concatenate((edges[0] - period * np.arange(count, 0, -1), edges))
 
 
 def detector_reset(setup, prefix):
@@ -507,7 +475,8 @@ def settling_netlist(setup, ring, code, image, stubs=()):
     return f"""{setup.head('settling run', stubs)}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
-{ref_sources(setup, settling_edges(setup, SETTLE_LIMIT), SETTLE_LIMIT)}
+{ref_sources(setup, settling_edges(setup, SETTLE_LIMIT),
+             earlier_edges(settling_edges(setup, SETTLE_LIMIT), 1 / setup.fref) + setup.ref_delay)}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
 Xcore ref fb outp vring clk_out wide clr sel {' '.join(CODE_BITS)} icp1 icp0 preset en
 + {' '.join(QBITS)} vdd 0 telduty_core
@@ -534,15 +503,20 @@ def settling_deck(setup, ring, code, image):
               STEP_AT + RESPONSE)}"""
 
 
-def transistor_netlist(setup, ring, code, image, edges, stubs=()):
+def transistor_netlist(setup, ring, code, image, stubs=()):
+    """Every block on transistors, held in reset until T_HOLD; the detector's reference is placed later."""
     vdd = setup.vdd
     vctrl = ring["vctrl_lock"]
+    period = 1 / setup.fref
     kick = ring_kick(ring["vring_lock"]).replace("xring.", "xtop.xring.")
+    logic_edges = response.reference_edges(0.3e-9, period, T_HOLD + TRANSISTOR_RUN)
     return f"""{setup.head('transistor run', stubs)}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
-{ref_sources(setup, edges, edges[-1] + 1 / setup.fref)}
-Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
+Vrefsrc refsrc 0 pulse(0 {vdd} 1 10p 10p {period / 2 - 10e-12:.6g} {period:.6g})
+Xrefbuf refsrc ref vbench 0 bench_buffer
+{response.pwl_clock("Vref_logic", "ref_logic", logic_edges, period, vdd)}
+Vrst rst_n 0 pwl(0 0 {T_HOLD:.4g} 0 {T_HOLD + 10e-12:.4g} {vdd})
 Xtop ref clk_out wide clr sel {' '.join(CODE_BITS)} b3 b2 b1 b0 icp1 icp0 s1 s0 preset en rstb fb
 + {' '.join(QBITS)} vdd 0 telduty
 Cload clk_out 0 {{cload}}
@@ -557,15 +531,36 @@ TRANSISTOR_SAVES = ("v(ref) v(fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(
                     + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
 
 
-def transistor_deck(setup, ring, code, image, edges, starts, stop, tag):
-    return f"""{transistor_netlist(setup, ring, code, image, edges)}
+def transistor_deck(setup, ring, code, image, starts):
+    """The run places the detector's reference once fb has first risen: TRANSISTOR_ERROR ahead of
+    fb's next edge, then, half-way through, as far behind, so that both halves of the pump act."""
+    vdd = setup.vdd
+    period = 1 / setup.fref
+    width = period / 2 - 10e-12
+    # A pulse's 50 % point lies half its 10 ps edge after its delay
+    lead = TRANSISTOR_ERROR + setup.ref_delay + 5e-12
+    shift_after = (TRANSISTOR_CYCLES // 2 - 1) * period + 0.75 * period
+    return f"""{transistor_netlist(setup, ring, code, image)}
 {starts}
 .options method=trap klu
 .control
 save {TRANSISTOR_SAVES}
-tran 2p {stop:.6g} 0 2p uic
+stop when v(fb) > {setup.half}
+tran 2p {T_HOLD + TRANSISTOR_RUN:.6g} 0 2p uic
+let first = time[length(time) - 1]
+echo "fb first rises at $&first s"
+delete all
+let delay = first + {period:.6g} - {lead:.6g}
+alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 10p 10p {width:.6g} {period:.6g} ]
+let swap = delay + {shift_after:.6g}
+stop when time > $&swap
+resume
+delete all
+let later = delay + {2 * TRANSISTOR_ERROR:.6g}
+alter @vrefsrc[pulse] = [ 0 {vdd} $&later 10p 10p {width:.6g} {period:.6g} ]
+resume
 rusage all
-write {tag}.raw {TRANSISTOR_SAVES}
+write transistor.raw {TRANSISTOR_SAVES}
 .endc
 .end
 """
@@ -579,31 +574,13 @@ def settle(setup, ring, code):
 
 
 def transistors(setup, ring, code):
-    """Ten reference cycles on transistors from lock: ref ahead of fb, then behind it."""
+    """Reference cycles on transistors from lock: ref ahead of fb, then behind it."""
     image = logic.compile_rtl(setup.directory, logic_presets(ring["band"], code), name="transistor")
-    period = 1 / setup.fref
-    late = response.reference_edges(5e-9, period, 5e-9 + 10 * period)
-    starts = start_state(setup, lambda stubs: transistor_netlist(setup, ring, code, image, late, stubs),
-                         (), "transistor")
-
-    # Find where fb first rises, with the detector's reference held back, from the same start
-    timing = spice.run(transistor_deck(setup, ring, code, image, late, starts, 2e-9, "fbtime"),
-                       "fbtime", setup.directory)
-    edges = measure.crossings(timing["time"], timing["fb"], setup.half)
-    print("  " + timing.report())
-    if edges.size < 1 or edges[0] < 0.6e-9:
-        raise SimError("fb did not rise in the timing run, or rose too early for the ref buffer")
-
-    # ref at the detector leads fb by TRANSISTOR_ERROR, then lags it by as much, so both pump halves act
-    first = edges[0] - TRANSISTOR_ERROR - setup.ref_delay
-    step_at = first + (TRANSISTOR_CYCLES // 2) * period
-    detector_edges = response.reference_edges(first, period, first + TRANSISTOR_CYCLES * period,
-                                               step_at - period / 4, 2 * TRANSISTOR_ERROR)
-    print(f"transistor run: fb first rises at {edges[0] * 1e9:.3f} ns, ref source at {first * 1e9:.3f} ns, "
-          f"{2 * TRANSISTOR_ERROR * 1e12:.0f} ps later from {step_at * 1e9:.2f} ns")
-    stop = detector_edges[-1] + 0.25 * period
-    return spice.run(transistor_deck(setup, ring, code, image, detector_edges, starts, stop, "transistor"),
-                     "transistor", setup.directory)
+    starts = start_state(setup, lambda stubs: transistor_netlist(setup, ring, code, image, stubs), (),
+                         "transistor")
+    print(f"transistor run: held in reset until {T_HOLD * 1e9:.1f} ns, code {code}, the detector's "
+          f"reference {TRANSISTOR_ERROR * 1e12:.0f} ps ahead of fb, then as far behind")
+    return spice.run(transistor_deck(setup, ring, code, image, starts), "transistor", setup.directory)
 
 
 def code_at(result, times, half):
@@ -807,7 +784,7 @@ def filter_values():
     return values["r"], values["c1"], values["c2"]
 
 
-def fit_oscillator(lock):
+def fit_oscillator(lock, at_preset):
     """Quadratic fits of the chosen band's frequency and current against vring, and every band's scale.
 
     The scales are each band's frequency at the band-search preset over the chosen band's, so the
@@ -815,8 +792,8 @@ def fit_oscillator(lock):
     """
     points = lock["points"]
     vring = np.array([point["vring"] for point in points])
-    freq = np.array([point["freq"] for point in points])
-    current = np.array([point["current"] for point in points])
+    freq = np.array([point["f"] for point in points])
+    current = np.array([point["ring_a"] for point in points])
     if vring.size < 3:
         raise SimError(f"{vring.size} tuning points in the chosen band; a quadratic needs three")
     f_fit = np.polyfit(vring, freq, 2)[::-1]
@@ -824,7 +801,6 @@ def fit_oscillator(lock):
     residual = np.max(np.abs(np.polyval(f_fit[::-1], vring) / freq - 1))
     if residual > 0.01:
         raise SimError(f"the quadratic misses a tuning point by {residual * 100:.1f} %")
-    at_preset = lock["band_freqs"]
     scales = [value / at_preset[lock["band"]] for value in at_preset]
     # The model's outp and outn drive nothing in the behavioural loop
     return {"f_fit": f_fit, "i_fit": i_fit, "v_low": float(vring.min()), "scales": scales,
@@ -835,7 +811,8 @@ def loop_figures(setup):
     """Block figures at this corner, the linear model for each rate, then the cold starts."""
     corner = setup.corner
     print(f"loop bench at {corner.name}: block runs", flush=True)
-    locks = ring_bench.characterise(corner, list(RATES.values()))
+    tuning = ring_bench.tune(corner, list(RATES.values()), prefix="loop_ring")
+    locks = tuning["locks"]
     pump = blocks.pump(setup, [locks[rate]["vctrl"] for rate in RATES.values()])
     detector, reset = blocks.detector_delay(setup)
     divider = blocks.divider_delay(setup)
@@ -869,7 +846,7 @@ def loop_figures(setup):
     # Cold start of the behavioural loop, one rate at a time
     for index, (ratio, rate) in enumerate(RATES.items()):
         lock = locks[rate]
-        fit = fit_oscillator(lock)
+        fit = fit_oscillator(lock, tuning["at_preset"])
         figures = {"icp": float(pump["icp"][index]), "v_preset": pump["v_preset"],
                    "r_preset": pump["r_preset"], "reg_pole": poles[ratio], "fnom": rate,
                    "first_fb": 0.0, "delay": detector}
