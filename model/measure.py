@@ -138,3 +138,128 @@ def transition_times(t, v, low, high, edge="rise", start=0.0):
     if not durations:
         raise MeasureError(f"no {edge} edge after {start:g} s")
     return np.array(durations)
+
+
+def whole_periods(edges, start, stop):
+    """First and last of the edges inside [start, stop], spanning at least one period."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"{inside.size} edges between {start:g} and {stop:g} s; two are needed")
+    return float(inside[0]), float(inside[-1])
+
+
+def moving_average(t, v, width, points=40):
+    """Average of v over a sliding window of the given width, on a uniform grid."""
+    t, v = _waveform(t, v)
+    if not 0 < width < t[-1] - t[0]:
+        raise MeasureError(f"window of {width:g} s does not fit the waveform")
+    step = width / points
+    grid = np.arange(t[0], t[-1], step)
+    total = np.concatenate(([0.0], np.cumsum(np.interp(grid, t, v)) * step))
+    averaged = (total[points:] - total[:-points]) / width
+    return grid[:averaged.size] + width / 2, averaged
+
+
+def step_overshoot(t, v, step_time, before, after, width):
+    """Overshoot of a step response as a fraction of the step, and the step itself.
+
+    The initial and final levels are the means over the windows before and after
+    (each a pair of times), and the peak is taken from the average over width, which
+    removes a ripple of period width.
+    """
+    initial = mean(t, v, *before)
+    final = mean(t, v, *after)
+    step = final - initial
+    centres, averaged = moving_average(t, v, width)
+    quiet = averaged[(centres >= before[0]) & (centres <= before[1])]
+    ripple = float(np.ptp(quiet)) if quiet.size else 0.0
+    if abs(step) <= max(2 * ripple, 1e-6 * max(abs(initial), abs(final))):
+        raise MeasureError(f"a step of {step:g} is lost in a ripple of {ripple:g}")
+    span = (centres >= step_time) & (centres <= after[0])
+    if not span.any():
+        raise MeasureError("no averaged point between the step and the final window")
+    peak = averaged[span].max() if step > 0 else averaged[span].min()
+    return float((peak - final) / step), float(step)
+
+
+def margin_from_overshoot(overshoot):
+    """Phase margin in degrees of the second-order loop whose step overshoots by overshoot.
+
+    A response without overshoot gives 76.3 degrees, the margin at critical damping.
+    """
+    if not np.isfinite(overshoot):
+        raise MeasureError("overshoot is not finite")
+    if overshoot >= 1:
+        raise MeasureError(f"overshoot of {overshoot:g} means an unstable loop")
+    if overshoot <= 0:
+        zeta = 1.0
+    else:
+        decrement = -np.log(overshoot)
+        zeta = decrement / np.hypot(np.pi, decrement)
+    return float(np.degrees(np.arctan(2 * zeta / np.sqrt(np.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2))))
+
+
+def _spectrum(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.ndim != 1 or values.shape != freq.shape or freq.size < 2:
+        raise MeasureError("frequency and response must be vectors of one length, two or more points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasureError("response holds a value that is not finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    return freq, values
+
+
+def phase_margin(freq, loop):
+    """Phase margin in degrees and crossover frequency of a complex loop gain.
+
+    The crossover is the last frequency at which the gain falls through one, so a
+    gain that dips below one and rises again is not mistaken for the crossover.
+    """
+    freq, loop = _spectrum(freq, loop)
+    if np.real(loop[0]) <= 0:
+        raise MeasureError("the loop gain is not positive at the first frequency, so the feedback is not negative")
+    magnitude = np.abs(loop)
+    above = np.nonzero(magnitude >= 1)[0]
+    if above.size == 0:
+        raise MeasureError("the loop gain never reaches one")
+    index = above[-1]
+    if index == freq.size - 1:
+        raise MeasureError("the loop gain is still above one at the last frequency")
+    low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    fraction = low / (low - high)
+    crossover = freq[index] * (freq[index + 1] / freq[index]) ** fraction
+    phase = np.unwrap(np.angle(loop))
+    angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return float(180.0 + np.degrees(angle)), float(crossover)
+
+
+def bandwidth(freq, response, drop_db=3.0):
+    """Frequency at which the response falls drop_db below its value at the first frequency."""
+    freq, response = _spectrum(freq, response)
+    level = 20 * np.log10(np.abs(response) / np.abs(response[0]))
+    below = np.nonzero(level < -drop_db)[0]
+    if below.size == 0:
+        raise MeasureError(f"the response stays within {drop_db:g} dB up to {freq[-1]:g} Hz")
+    index = below[0]
+    fraction = (-drop_db - level[index - 1]) / (level[index] - level[index - 1])
+    return float(freq[index - 1] * (freq[index] / freq[index - 1]) ** fraction)
+
+
+def band_max(freq, values, low, high):
+    """Largest value over [low, high], which the frequencies must cover."""
+    freq, values = _spectrum(freq, values)
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"frequencies {freq[0]:g} to {freq[-1]:g} Hz do not cover {low:g} to {high:g} Hz")
+    inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    return float(np.max(np.abs(values[inside])))
+
+
+def value_at(freq, values, target):
+    """Value at target, interpolated in log frequency."""
+    freq, values = _spectrum(freq, values)
+    if not freq[0] * (1 - 1e-9) <= target <= freq[-1] * (1 + 1e-9):
+        raise MeasureError(f"{target:g} Hz lies outside {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(np.log(target), np.log(freq), np.abs(values)))

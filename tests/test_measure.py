@@ -170,5 +170,154 @@ class Transitions(unittest.TestCase):
             measure.transition_times([0, 1], [0, 1], 0.8, 0.2)
 
 
+def second_order_step(zeta, natural, step_time, level, size, t):
+    """Unity-gain second-order step response, underdamped."""
+    elapsed = np.clip(t - step_time, 0, None)
+    damped = natural * np.sqrt(1 - zeta ** 2)
+    decay = np.exp(-zeta * natural * elapsed)
+    shape = 1 - decay * (np.cos(damped * elapsed) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * elapsed))
+    return level + size * shape
+
+
+class Overshoot(unittest.TestCase):
+    def test_known_damping(self):
+        t = np.linspace(0, 10e-9, 20001)
+        for zeta in (0.3, 0.5, 0.7):
+            ripple = 1e-3 * np.sin(2 * np.pi * t / 25e-12)
+            v = second_order_step(zeta, 2 * np.pi * 1e9, 2e-9, 0.4, 0.01, t) + ripple
+            overshoot, step = measure.step_overshoot(t, v, 2e-9, (0.5e-9, 2e-9), (8e-9, 10e-9), 25e-12)
+            expected = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+            self.assertAlmostEqual(overshoot, expected, delta=0.01, msg=zeta)
+            self.assertAlmostEqual(step, 0.01, delta=2e-4)
+
+    def test_falling_step(self):
+        t = np.linspace(0, 10e-9, 20001)
+        v = second_order_step(0.4, 2 * np.pi * 1e9, 2e-9, 0.4, -0.01, t)
+        overshoot, step = measure.step_overshoot(t, v, 2e-9, (0.5e-9, 2e-9), (8e-9, 10e-9), 25e-12)
+        self.assertAlmostEqual(overshoot, np.exp(-np.pi * 0.4 / np.sqrt(0.84)), delta=0.01)
+        self.assertLess(step, 0)
+
+    def test_flat_response_fails(self):
+        t = np.linspace(0, 10e-9, 1001)
+        with self.assertRaises(measure.MeasureError):
+            measure.step_overshoot(t, np.full_like(t, 0.4), 2e-9, (0.5e-9, 2e-9), (8e-9, 10e-9), 25e-12)
+
+    def test_window_outside_fails(self):
+        t = np.linspace(0, 10e-9, 1001)
+        v = second_order_step(0.4, 2 * np.pi * 1e9, 2e-9, 0.4, 0.01, t)
+        with self.assertRaises(measure.MeasureError):
+            measure.step_overshoot(t, v, 2e-9, (0.5e-9, 2e-9), (8e-9, 12e-9), 25e-12)
+
+
+class MarginFromOvershoot(unittest.TestCase):
+    def test_known_margins(self):
+        for zeta, margin in ((0.3, 33.3), (0.5, 51.8), (1.0, 76.3)):
+            overshoot = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2)) if zeta < 1 else 0.0
+            self.assertAlmostEqual(measure.margin_from_overshoot(overshoot), margin, delta=0.1)
+
+    def test_more_overshoot_less_margin(self):
+        for first, second in ((0.1, 0.3), (0.3, 0.1)):
+            low, high = sorted((first, second))
+            self.assertGreater(measure.margin_from_overshoot(low), measure.margin_from_overshoot(high))
+
+    def test_no_overshoot_is_critical_damping(self):
+        self.assertAlmostEqual(measure.margin_from_overshoot(-0.02), measure.margin_from_overshoot(0.0))
+
+    def test_garbled_overshoot_fails(self):
+        for value in (1.0, 1.5, float("nan")):
+            with self.assertRaises(measure.MeasureError):
+                measure.margin_from_overshoot(value)
+
+
+def two_pole_loop(gain, first, second, freq):
+    s = 1j * freq
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+class PhaseMargin(unittest.TestCase):
+    freq = np.logspace(4, 11, 561)
+
+    def test_two_poles(self):
+        loop = two_pole_loop(1000, 1e6, 500e6, self.freq)
+        margin, crossover = measure.phase_margin(self.freq, loop)
+        expected = 180 - np.degrees(np.arctan(crossover / 1e6) + np.arctan(crossover / 500e6))
+        self.assertAlmostEqual(margin, expected, delta=0.3)
+        self.assertAlmostEqual(abs(two_pole_loop(1000, 1e6, 500e6, crossover)), 1.0, delta=0.01)
+        self.assertAlmostEqual(margin, 38.8, delta=0.5)
+
+    def test_last_crossing_counts(self):
+        dip = 1 - 0.999 * np.exp(-np.log(self.freq / 10e6) ** 2 / 0.01)
+        loop = two_pole_loop(1000, 1e6, 500e6, self.freq) * dip
+        margin, crossover = measure.phase_margin(self.freq, loop)
+        self.assertGreater(crossover, 100e6)
+
+    def test_sign_swap_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.freq, -two_pole_loop(1000, 1e6, 500e6, self.freq))
+
+    def test_no_crossover_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.freq, two_pole_loop(0.5, 1e6, 500e6, self.freq))
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(self.freq[:100], two_pole_loop(1000, 1e6, 500e6, self.freq[:100]))
+
+
+class Bandwidth(unittest.TestCase):
+    def test_single_pole(self):
+        freq = np.logspace(5, 11, 481)
+        response = 1 / (1 + 1j * freq / 100e6)
+        self.assertAlmostEqual(measure.bandwidth(freq, response) / 100e6, 1.0, delta=0.01)
+        self.assertAlmostEqual(measure.bandwidth(freq, 0.5 * response) / 100e6, 1.0, delta=0.01)
+
+    def test_flat_response_fails(self):
+        freq = np.logspace(5, 9, 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.bandwidth(freq, np.ones_like(freq))
+
+
+class Spectrum(unittest.TestCase):
+    freq = np.logspace(5, 9, 161)
+
+    def test_largest_at_either_end(self):
+        for peak in (1e6, 150e6):
+            values = 1 + 4 * np.exp(-np.log(self.freq / peak) ** 2 / 0.001)
+            self.assertAlmostEqual(measure.band_max(self.freq, values, 1e6, 150e6), 5.0, delta=0.05)
+
+    def test_outside_band_ignored(self):
+        values = np.where(self.freq > 200e6, 9.0, 1.0)
+        self.assertEqual(measure.band_max(self.freq, values, 1e6, 150e6), 1.0)
+
+    def test_band_not_covered_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.band_max(self.freq[:100], np.ones(100), 1e6, 150e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.value_at(self.freq, np.ones_like(self.freq), 2e9)
+
+    def test_value_at(self):
+        values = 1e7 / self.freq
+        self.assertAlmostEqual(measure.value_at(self.freq, values, 10e6), 1.0, delta=0.01)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.band_max(self.freq[::-1], np.ones_like(self.freq), 1e6, 150e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.band_max(self.freq, np.ones(10), 1e6, 150e6)
+
+
+class Windows(unittest.TestCase):
+    def test_whole_periods(self):
+        edges = np.arange(0, 10e-9, 1e-9)
+        self.assertTrue(np.allclose(measure.whole_periods(edges, 2.5e-9, 7.5e-9), (3e-9, 7e-9)))
+        with self.assertRaises(measure.MeasureError):
+            measure.whole_periods(edges, 2.5e-9, 3.5e-9)
+
+    def test_moving_average_removes_ripple(self):
+        t = np.linspace(0, 10e-9, 4001)
+        centres, averaged = measure.moving_average(t, 0.5 + 0.1 * np.sin(2 * np.pi * t / 1e-9), 1e-9)
+        self.assertTrue(np.allclose(averaged, 0.5, atol=1e-3))
+        with self.assertRaises(measure.MeasureError):
+            measure.moving_average(t, t, 20e-9)
+
+
 if __name__ == "__main__":
     unittest.main()
