@@ -19,22 +19,25 @@ BANDS = (0, 15)
 NOISE_LOW, NOISE_HIGH = 1e6, 150e6
 NOISE_POINTS = (1e6, 10e6, 150e6)
 
-# Step timing for each point of the window: (step time, window before the step,
-# window after it, stop). Each window must hold two half periods of the slowest band
-# (6.3 ns at the bottom of the ff window, 0.85 ns a third of the way up at ss).
-SCHEDULE = [
-    (16.5e-9, (3e-9, 16.5e-9), (23e-9, 36.5e-9), 36.5e-9),
-    (2.5e-9, (0.8e-9, 2.5e-9), (4.6e-9, 6.3e-9), 6.3e-9),
-    (1.6e-9, (0.7e-9, 1.6e-9), (3.5e-9, 4.5e-9), 4.5e-9),
-    (1.6e-9, (0.7e-9, 1.6e-9), (3.5e-9, 4.5e-9), 4.5e-9),
-]
-
-# Largest time step for bands 0 and 15 at each point, about a fiftieth of the ring
-# period at ff. At 5 ps on a 7.7 GHz ring the sampled ripple on vring no longer repeats
-# every eighth of a period and reads as a 12 % overshoot, so a run that finds fewer than
-# MIN_STEPS steps a period is repeated at a fiftieth of its period.
-MAX_STEP = [(25e-12, 25e-12), (15e-12, 6.5e-12), (6.5e-12, 3.3e-12), (4.5e-12, 2.8e-12)]
-MIN_STEPS = 40
+# Step timing for each point of the window and band: (step time, window before the
+# step, window after it, stop, largest time step). Each window must hold a whole ring
+# period (12.7 ns in band 0 and 4.4 ns in band 15 at the bottom of the ff window,
+# 1.7 ns and 1 ns in band 0 a third and two thirds of the way up at ss). The time step stays near a fortieth
+# of the period at ff: at 5 ps on a 7.7 GHz ring the sampled ripple on vring no longer
+# repeats every eighth of a period and reads as a 12 % overshoot, so a run that finds
+# fewer than MIN_STEPS steps a period is repeated at a fiftieth of its period.
+UPPER = ((0.6e-9, 1.4e-9), (3e-9, 4e-9))
+SCHEDULE = {
+    (0, 0): (16.5e-9, (3e-9, 16.5e-9), (19.5e-9, 33e-9), 33e-9, 50e-12),
+    (0, 15): (7e-9, (1.5e-9, 7e-9), (10e-9, 15.5e-9), 15.5e-9, 25e-12),
+    (1, 0): (2.5e-9, (0.8e-9, 2.5e-9), (4.6e-9, 6.3e-9), 6.3e-9, 15e-12),
+    (1, 15): (2.5e-9, (0.8e-9, 2.5e-9), (4.6e-9, 6.3e-9), 6.3e-9, 8e-12),
+    (2, 0): (1.7e-9, (0.6e-9, 1.7e-9), (3.3e-9, 4.4e-9), 4.4e-9, 6.5e-12),
+    (2, 15): (1.4e-9, *UPPER, 4e-9, 3.8e-12),
+    (3, 0): (1.4e-9, *UPPER, 4e-9, 4.5e-12),
+    (3, 15): (1.4e-9, *UPPER, 4e-9, 3.3e-12),
+}
+MIN_STEPS = 35
 TOP_RUN = ((1e-9, 2e-9), 2e-9, 5e-12)
 
 
@@ -124,8 +127,7 @@ def simulate(corner, name, deck, max_step):
 
 def ring_step(corner, level, index, band):
     """Step the control by STEP_V with the ring running; return the ring's load and the damping."""
-    step_time, before, after, stop = SCHEDULE[index]
-    max_step = MAX_STEP[index][BANDS.index(band)]
+    step_time, before, after, stop, max_step = SCHEDULE[index, band]
     name = f"step_l{index}_b{band}"
     vctrl = (f"pwl(0 {level:.6f} {step_time:.6e} {level:.6f} "
              f"{step_time + 10e-12:.6e} {level + STEP_V:.6f})")
