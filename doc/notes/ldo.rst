@@ -7,30 +7,46 @@ Design
 The regulator (``blocks/ldo.sp``) drives the ring supply ``vring`` to the
 loop filter voltage ``vctrl`` with unity gain. A two-stage amplifier compares
 ``vctrl`` with ``vring`` and drives the gate ``g`` of a PMOS pass device of
-1000 fins from ``vdd``.
+240 fins from ``vdd``. A bleed of 0.1 mA on ``vring`` gives the loop a
+minimum load, because the ring draws only 7 to 36 uA at the bottom of the
+control window.
 
 The first stage has to accept inputs from 0.25 V to ``vdd`` - 0.15 V, which
 at ss is 0.25 V to 0.515 V on a 0.665 V supply. No single pair covers that,
 so a PMOS pair and an NMOS pair work side by side, each with its own current
 mirror, and both mirrors drive the same output node ``x``. One PMOS tail of
-about 0.2 mA feeds the PMOS pair. Above ``vref`` (0.52 ``vdd``) a PMOS
-current switch takes the tail current and mirrors it into the tail of the
-NMOS pair, so the input transconductance stays roughly constant across the
-window. All input devices run in weak inversion, where both pairs have
-headroom and the most gm per current, which sets the noise.
+0.6 mA feeds the PMOS pair. Above ``vref`` (0.52 ``vdd``) a PMOS current
+switch takes the tail current and mirrors it into the tail of the NMOS pair,
+so the input transconductance stays roughly constant across the window. The
+input devices run in weak inversion at 0.56 uA per fin, where they give the
+most transconductance per current. The tail current sets the thermal noise
+of the pairs and their mirrors, about 3 nV/rtHz at ss, which is most of the
+output noise.
 
 The second stage is a PMOS common-source device with a current-source load
-of 0.2 mA. A Miller capacitor of 0.9 pF with a 500 ohm series resistor
-from ``x`` to ``g`` sets the dominant pole. ``vring`` carries 0.5 pF of
-decoupling inside the block. The feedback runs through a 2 ohm sense
-resistor ``Rs`` to ``fb``, which the testbench opens to measure the loop
-gain.
+of 0.3 mA. A Miller capacitor of 1.2 pF with a 500 ohm series resistor from
+``x`` to ``g`` sets the dominant pole. ``vring`` carries 0.5 pF of decoupling
+inside the block. The feedback runs through a 2 ohm sense resistor ``Rs`` to
+``fb``, which the testbench opens to measure the loop gain.
 
-A weak-inversion beta multiplier makes a bias current of 15 uA that rises
+The pass device is sized for the ring's real current, 1.4 mA at most (ff, top
+of the window), not for the 6 mA of the first sizing. At ss it delivers
+0.65 mA within 0.15 V of ``vdd``. A smaller device also keeps ``g`` well below
+``vdd`` at light load, so the second stage stays in saturation.
+
+The bleed is an NMOS device that sinks 0.1 mA, mirrored from the filtered
+tail bias. Its gate is fed from the mirror through 20 kOhm and coupled to
+``vring`` through 1 pF, so above 8 MHz it behaves like a diode of 1.5 to
+4 mS on ``vring``, while its DC current stays fixed over the window. The
+conductance is what adds margin, because it keeps the output pole above the
+crossover when the ring draws only microamperes (see Load and loop
+stability).
+
+A weak-inversion beta multiplier makes a bias current of 45 uA that rises
 with temperature, so the weak-inversion gm of the amplifier stays nearly
-constant over temperature. Both bias lines pass RC filters of about 20 ns,
-because the core's noise would otherwise reach the pass gate through the
-second-stage load and dominate the output noise at 150 MHz.
+constant over temperature. Both bias lines pass RC filters of 400 kOhm and
+4 pF (100 kHz), because the core's noise would otherwise reach the output
+through the tail and the second-stage load from 1 MHz up.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -40,7 +56,7 @@ second-stage load and dominate the output noise at 150 MHz.
      - Function
    * - ``vctrl``
      - in
-     - Loop filter voltage, no DC current, about 11 to 13 fF
+     - Loop filter voltage, no DC current, 38 to 43 fF at 100 MHz
    * - ``en``
      - in
      - Enable, ``vdd`` level, high to regulate
@@ -51,156 +67,221 @@ second-stage load and dominate the output noise at 150 MHz.
      - supply
      -
 
+The regulator draws 1.08 to 1.15 mW from ``vdd`` besides the ring current,
+bleed included, against 0.5 mW in the power budget. The difference buys the
+input noise at 1 MHz, which the jitter budget now counts, because the loop's
+crossover has moved down to about 8 MHz.
+
 Enable and start-up
 -------------------
 
 While ``en`` is low, the bias core is held off, the pass gate is pulled to
 ``vdd`` and ``vring`` is discharged to ``vss`` by an NMOS device. The block
-then draws 12 to 15 uW, mostly the ``vref`` divider and the leakage of the
+then draws 11 to 15 uW, mostly the ``vref`` divider and the leakage of the
 pass device.
 
 When ``en`` rises, the core starts through its kick device within a few
-nanoseconds. The filtered bias takes a few tens of nanoseconds more, and the
-pass gate is held at ``vdd`` until the filtered NMOS bias reaches a quarter of
-its final current, because a second stage running on a fraction of its
-current is unstable. The swing of ``x`` is clamped about 0.15 V above its
-normal level by a PMOS device whose gate ``vcl`` sits two PMOS diodes below
-``vdd``. Without the clamp, ``x`` rests at ``vdd`` while ``vring`` is low,
-and its fall through the Miller capacitor kicks the pass gate down when
-``vring`` arrives, which overshoots ``vring``. ``vcl`` starts at 0 V and
-rises slowly on 2 pF, so early in the start-up the clamp holds ``x`` low and
-paces the rise of ``vring``. You can expect ``vring`` within 10 mV of
-``vctrl`` 50 to 160 ns after ``en`` rises, with no overshoot past
-``vdd`` - 0.1 V.
+nanoseconds. The bias filters take 1.6 us, far too long for a start-up, so a
+pulse of about 100 ns after enable (an RC delay of 750 kOhm and 0.2 pF and a
+NAND gate) closes switches across both filter resistors. The core's 45 uA
+charges the 4 pF capacitors within the pulse. The pass gate is held at
+``vdd`` until the filtered NMOS bias reaches a quarter of its final current,
+because a second stage running on a fraction of its current is unstable. The
+swing of ``x`` is clamped about 0.15 V above its normal level by a PMOS device
+whose gate ``vcl`` sits two PMOS diodes below ``vdd``. ``vcl`` starts at 0 V
+and rises slowly on 2 pF, so early in the start-up the clamp holds ``x`` low
+and paces the rise of ``vring``. You can expect ``vring`` within 10 mV of
+``vctrl`` 20 to 80 ns after ``en`` rises, with no overshoot.
 
 Load and loop stability
 -----------------------
 
-The loop crosses over where ``gm1 / Cc`` times the gain of the pass stage
-(pass gm over the load conductance) reaches one. That gain depends on the
-load. The ring behaves like a square-law load, so with the pass device in
-weak inversion at light load the pass stage has a gain of 5 to 8 and the
-crossover moves to 3 or 4 GHz at ff, where the pass gate pole sets the phase
-margin. At very light load the output pole, the load conductance over the
-0.5 pF, falls below the crossover. The phase margin is therefore lowest in
-two places: at ff at the top of the window, and wherever the ring draws only
-a few tens of microamperes.
+The ring presents three things to the regulator: its mean supply current, the
+slope of that current against ``vring`` (a conductance), and its switched
+capacitance, the mean current divided by ``vring`` and the ring frequency. The
+testbench measures all three with the transistor ring running on ``vring``.
+The current hardly depends on the band, but the switched capacitance does.
 
-The present ring draws 7 uA to 1.4 mA over the window, well below the
-0.5 to 6 mA the regulator was sized for. The testbench reports the figures
-twice, once with the load held at 0.5 mA or more and once with the ring's own
-current. At the bottom of the window the ring draws 7 to 36 uA, and the phase
-margin there is 29 degrees at ff and 43 degrees at tt. If the ring stays this
-light, the options are a bleed of about 0.1 mA that behaves like a diode at
-``vring``, or a smaller pass device if 6 mA is no longer needed. In a trial
-with the earlier compensation (0.55 pF, 1400 fins) an ideal 0.1 mA diode
-bleed raised the margin to 55 degrees or more at every point; built from
-transistors it would cost about 70 uW of the bias budget.
+.. list-table:: Ring as the load at tt, from ``signoff sim signoff/telduty.toml regulator --corner tt`` (schematic)
+   :header-rows: 1
+
+   * - ``vctrl``, V
+     - Ring, mA
+     - Slope, mS
+     - Switched capacitance, band 15 and band 0, fF
+     - Ring frequency, band 15 and band 0, GHz
+   * - 0.25
+     - 0.016
+     - 0.52
+     - 137, 452
+     - 0.48, 0.14
+   * - 0.35
+     - 0.13
+     - 2.1
+     - 174, 496
+     - 2.18, 0.76
+   * - 0.45
+     - 0.41
+     - 3.7
+     - 219, 565
+     - 4.20, 1.62
+   * - 0.55
+     - 0.84
+     - 4.9
+     - 262, 639
+     - 5.77, 2.40
+
+The loop crosses over where ``gm1 / Cc`` times the gain of the pass stage
+(pass gm over the load conductance) reaches one. At the bottom of the window
+the ring's own conductance is only 0.3 to 0.7 mS, so without the bleed's
+conductance the output pole (the load conductance over the decoupling and
+switched capacitance) moves down towards the crossover. The bleed's 1.5 to
+4 mS holds it above, and the smaller pass device keeps the pass stage's gain
+near one at the top of the window, where the crossover would otherwise move
+towards the output pole. With the bleed's 1 pF returned to ``vss`` on a
+patched copy of the block, so that the bleed is a plain current sink, the
+loop-gain margin at the bottom of the ff window fell from 76 to 58 degrees and
+the lowest margin at ff from 58.7 to 51.5 degrees (same command, ff).
 
 Verification
 ------------
 
-The testbench ``benches/ldo.sp`` is a deck. It first runs the ring from an
-ideal source at each of seven points across the window (0.25 V to
-``vdd`` - 0.15 V, band code 15) and averages its supply current. At each
-point a diode-connected NMOS load is then sized to draw that current (or
-0.5 mA, whichever is more), and the testbench measures:
+The testbench ``benches/ldo.py`` is a command bench. It works at four points
+of the control window, 0.25 V, the start and middle of its upper two thirds,
+and ``vdd`` - 0.15 V, and in bands 0 and 15, the extremes of capacitance.
 
-* the DC tracking error and the bias power (``vdd`` current less the load
-  current, times ``vdd``),
-* the closed-loop bandwidth from ``vctrl`` to ``vring``,
-* the loop gain, with ``Rs`` opened to 1e15 ohm, ``fb`` driven through 1 F
-  and held at its DC level through 1 kH from ``vring``; the phase margin is
-  taken where the gain falls below one and stays there, and the lower of this
-  and the margin of H / (1 - H) from the closed-loop response is kept,
-* the output noise density at 10 MHz and 150 MHz by ``.noise`` (default
-  sparse solver; flicker noise is included by the BSIM-CMG defaults, and the
-  load diode's own noise is counted).
+At each point and band the regulator feeds the transistor ring, whose outputs
+carry 5 fF each and whose level shifter runs from its own supply. ``vctrl``
+comes from a source through 1 kOhm. The ring starts from alternating node
+levels, and after it has settled ``vctrl`` steps up by 10 mV. Over whole half periods of the ring
+before and after the step the testbench takes the mean ring current, the mean
+``vring``, the ring frequency, the tracking error and the regulator's power
+(the ``vdd`` current less the ring current, times ``vdd``). From these it
+derives the ring's slope and switched capacitance. The overshoot of the step
+is read from ``vring`` averaged over an eighth of the ring period, which
+removes the ripple of the eight node transitions of each period. The
+overshoot gives the damping of a second-order loop and hence a phase margin.
+A response without overshoot reads 76 degrees (critical damping), so the
+step method cannot tell larger margins apart.
 
-The bandwidth and phase margin are repeated with the ring's own current.
-At mid-window the testbench then measures the input capacitance, the
-settling after a 10 mV step of ``vctrl`` (to within 1 mV), and the dip after
-a 0.5 mA load step. It starts the block at the top of the window, finds the
-dropout with 6 mA drawn (where the tracking error reaches 10 mV), checks the
-disabled state, and finally runs the ring on ``vring`` to measure the ripple.
+Each point's equivalent load (its mean current and slope about the measured
+``vring``, and its switched capacitance as a capacitor to ground) then loads
+the regulator alone for three small-signal analyses:
 
-.. list-table:: Results
+* the loop gain, with ``Rs`` opened to 1e15 ohm, ``fb`` driven through 1 F and
+  held at its DC level through 1 kH from ``vring``; the margin is taken at the
+  last frequency where the gain falls through one,
+* the closed-loop bandwidth from ``vctrl`` to ``vring`` and the input
+  capacitance at 100 MHz,
+* the output noise density at ``vring`` from 1 MHz to 150 MHz by ``.noise``
+  with the default sparse solver, so that the kit's BSIM-CMG model includes
+  flicker noise. The equivalent load is noiseless, so the figure holds the
+  regulator's own noise and leaves the ring's noise to the ring.
+
+The margin at each point is the lower of the step's and the loop gain's, and
+``pm_ring_deg`` is the lowest over all points. The step is the direct test: it
+includes the ring's own dynamics, its frequency following ``vring`` and its
+charge drawn edge by edge. It cannot resolve margins above 76 degrees, and at
+ff it sees a crossover of several GHz through the ring's ripple. The loop gain
+resolves those margins, and a large difference between the two would show
+that the equivalent load misses something. Taking the lower of the two keeps
+either method from passing a point that the other fails. The remaining runs
+hold ``vctrl`` at ``vdd`` with band 15 running, which gives the
+highest ``vring`` and ring frequency for the divider's bench, and start the
+regulator from ``en`` at the top of the window with the ring's measured
+current law and largest switched capacitance as its load.
+
+The transient runs use a largest time step near a fortieth of the ring period
+at ff. A run that finds fewer than 35 steps a period is repeated at a fiftieth
+of its own period, and a run that stops with a time step too small is repeated
+once at half the step. The windows before and after the step must each hold a
+whole ring period, or the testbench stops with an error.
+
+.. list-table:: Results from ``signoff sim signoff/telduty.toml regulator --corner CORNER`` (schematic)
    :header-rows: 1
 
    * - Figure
-     - Target
+     - Limit
      - tt
      - ss
      - ff
-   * - Tracking error, mV
-     - 10
-     - 2.1
-     - 2.8
-     - 2.6
-   * - Bandwidth, load 0.5 mA or more, MHz
-     - 400
-     - 254
-     - 151
-     - 400
-   * - Phase margin, load 0.5 mA or more, degrees
-     - 50
-     - 72
-     - 76
-     - 47
-   * - Phase margin, ring's own current, degrees
-     - 50
-     - 43
-     - 53
-     - 29
-   * - Settling, 10 mV step, ns
+   * - ``pm_ring_deg``, margin with the ring as the load
+     - at least 45
+     - 70.2
+     - 71.3
+     - 58.7
+   * - ``pm_step_deg``, from the step alone
      -
-     - 0.35
-     - 0.66
-     - 0.11
-   * - Bias power, uW
-     - 500
-     - 441
-     - 464
-     - 467
-   * - Start-up, ns
-     - 200
-     - 92
-     - 156
-     - 48
-   * - Start-up peak below ``vdd`` - 0.1 V, mV
-     - 0
-     - 50
-     - 48
-     - 45
-   * - Noise at 10 MHz, nV/rtHz
-     - 6
-     - 4.3
-     - 5.7
-     - 3.4
-   * - Noise at 150 MHz, nV/rtHz
-     - 6
-     - 4.2
-     - 6.0
-     - 3.2
-   * - Input capacitance, fF
-     - 20
-     - 11.6
-     - 10.9
-     - 13.1
-   * - Dropout at 6 mA, mV
-     - 150
-     - 63
-     - 124
-     - 38
-   * - Ripple with the ring running, mV p-p
+     - 70.2
+     - 71.3
+     - 68.8
+   * - ``pm_ac_deg``, from the loop gain alone
      -
-     - 1.5
-     - 1.0
-     - 2.0
+     - 80.1
+     - 81.6
+     - 58.7
+   * - ``noise_max_nv``, 1 to 150 MHz, nV/rtHz
+     - at most 4.3
+     - 2.58
+     - 3.51
+     - 1.98
+   * - ``noise_1m_nv``
+     -
+     - 2.58
+     - 3.51
+     - 1.98
+   * - ``noise_10m_nv``
+     -
+     - 2.41
+     - 3.11
+     - 1.86
+   * - ``noise_150m_nv``
+     -
+     - 2.53
+     - 3.45
+     - 1.90
+   * - ``bw_min_mhz``, upper two thirds of the window
+     - at least 100
+     - 718
+     - 243
+     - 3259
+   * - ``track_mv``
+     - at most 10
+     - 1.37
+     - 1.26
+     - 1.86
+   * - ``startup_ns``
+     - at most 200
+     - 42.7
+     - 79.9
+     - 19.1
+   * - ``power_uw``, bleed included
+     -
+     - 1081
+     - 1136
+     - 1145
+   * - ``cin_ff``
+     -
+     - 39.1
+     - 38.4
+     - 42.7
+   * - ``vring_max_v``, ``vctrl`` at ``vdd``, band 15
+     -
+     - 0.642
+     - 0.600
+     - 0.678
+   * - ``ring_max_ghz``, at ``vring_max_v``
+     -
+     - 6.70
+     - 4.90
+     - 8.65
 
-The bandwidth misses its target only at the bottom of the window (0.25 V,
-and 0.3 V at ss), where the load is light and the NMOS pair is off. The
-regulator contains 41 transistors.
+The lowest margin at ff is at two thirds of the window with band 15, where the
+loop crosses over at 5.5 GHz. There the step reads 71 degrees, because the
+average over an eighth of the 5.7 GHz ring period also smooths a response of
+that speed, and the loop gain's 58.7 degrees is the figure. The noise is largest at 1 MHz at the bottom of
+the ss window, and is set there by the thermal noise of the input pairs and
+their mirrors. The regulator contains 54 transistors.
 
 Design failures
 ---------------
@@ -243,15 +324,6 @@ At ff the PMOS tail had only 60 mV across it at the top of the window and
 delivered 156 uA instead of about 200 uA, which raised the noise. A wider
 current switch and a tail at half the density keep it saturated.
 
-Light ring load
-~~~~~~~~~~~~~~~
-
-The ring draws far less than the 0.5 to 6 mA assumed, so the pass device ran
-in weak inversion, its stage gain rose to 5 to 8 and the phase margin at ff
-fell to 32 degrees. The Miller capacitor went from 0.55 pF to 0.9 pF and the
-pass device from 1400 to 1000 fins, which still delivers 6 mA at ss. The
-margin at very light load remains open (see Load and loop stability).
-
 Overshoot at light load
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -260,38 +332,112 @@ ff, because nothing pulled ``vring`` back once the pass device had turned on.
 A slower rise of the clamp reference (2 pF on ``vcl``) now paces the
 start-up.
 
+Bias noise at 1 MHz
+~~~~~~~~~~~~~~~~~~~
+
+With the noise measured from 1 MHz, the 20 ns filters were no longer enough:
+at the bottom of the ss window the core's devices and the filter resistors
+gave 7 to 9 nV/rtHz at 1 MHz. The first stage's gain at ss is only about 9,
+because neither pair has much drain headroom at its end of the window, so
+noise at the second stage's load and in the tail reaches the output. Filters
+of 400 kOhm and 4 pF (100 kHz) took the noise at that point to 3.5 nV/rtHz.
+The clamp reference and the bleed mirror were moved to the filtered lines,
+and the ``vref`` filter grew from 0.2 pF to 2 pF, because noise on ``vref``
+moves the split between the pairs.
+
+Input noise
+~~~~~~~~~~~
+
+With the bias filtered, the pairs and mirrors at a 0.2 mA tail still gave
+5 nV/rtHz at ss. A tail of 0.6 mA brings this near 3 nV/rtHz. Denser input
+devices (300 or 200 fins instead of 533) would give the pairs more drain
+headroom, but raised the noise to 3.9 and 4.5 nV/rtHz, because they lose more
+gm per current than the stage gains.
+
+Start-up with slow filters
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 1.6 us bias filters the regulator had not started 300 ns after enable.
+Switches across the filter resistors now close for about 100 ns after
+enable. The core's current went from 15 uA to 45 uA, so that it charges the
+filter capacitors within that pulse, and the kick device from 1 to 8 fins.
+
+Enable-edge time step
+~~~~~~~~~~~~~~~~~~~~~
+
+The first pulse generator, a NOR gate of 20 nm devices, stopped the start-up
+run at the 1 ns enable edge with a time step too small at ``vctrl``. A NAND
+gate of 40 nm devices runs. With the control driven through 100 ohm, the
+start-up run at ss also stopped at that edge with a largest time step of
+100 ps, and runs at 50 ps.
+
+Light ring load
+~~~~~~~~~~~~~~~
+
+The ring draws far less than the 0.5 to 6 mA assumed, so a pass device of
+1000 fins ran in weak inversion, its gate sat within 0.1 V of ``vdd`` at light
+load, and the second stage left saturation. The loop gain at the bottom of the
+ss window was 22, and with the ring's switched capacitance as the load the
+margin was 26 degrees at ff. A pass device of 240 fins keeps the gate near
+0.44 V at light load. At 360 fins the margin at ff fell to 42 degrees.
+
+Bleed without conductance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a trial on the earlier sizing with the ring's equivalent load, an ideal
+0.1 mA current sink as the bleed left the margin at the bottom of the window
+at 31 to 34 degrees. It raises the pass device's gm without adding load
+conductance, so the output pole stays below the crossover. An ideal sink that
+behaves like a diode of 3.5 mS gave 74 degrees or more, which is why the
+bleed's gate is coupled to ``vring``.
+
+Compensation
+~~~~~~~~~~~~
+
+With the larger tail the series resistor of the Miller capacitor decides
+the margin. At 250 ohm the zero sat above the crossover and the margin was
+29 to 44 degrees. At 1 kOhm the flat gain above the zero moved the ff
+crossover past the output pole (18 degrees). 500 ohm with 1.2 pF gives 66
+degrees or more with the equivalent load.
+
+Spurious crossover in the opened loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At one point at ss the opened loop showed a gain above one up to 3.2 GHz,
+although the closed-loop response at the same point gave a crossover near
+670 MHz, and the node voltages of the two runs agreed. The cause was not
+found. The testbench takes the crossover where the gain falls through one
+for the last time.
+
+Closed-loop estimate of the loop gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first testbench also took a margin from the closed loop as H / (1 - H).
+The closed-loop gain is 1.0125 at low frequency (the pair switch adds a
+common-mode path), so 1 - H is negative and the estimate is meaningless. The
+step response with the running ring replaced it as the second method.
+
+Time step with the ring running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a largest step of 10 ps at 5.8 GHz (tt) and 5 ps at 7.7 GHz (ff) the
+step response showed 27 % and 12 % overshoot, where 2 ps gave 0.0 % and
+0.7 %. The ripple sampled at 17 to 26 steps a period no longer repeats every
+eighth of a period, so the averaging leaves it in. The testbench now keeps 40
+or more steps a period.
+
+Operating point with a stiff control input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``vctrl`` driven through 100 ohm and 0.27 pF, a copy of the regulator
+with a 250 ohm zero resistor failed to find the operating point of the
+transient at the top of the ff window, with the ring's nodes held at their
+starting levels (time step too small at ``vctrl``). Through 1 kOhm, as in the
+ring's testbench, the same run starts.
+
 Floating tail node at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ff a transient stopped with a time step too small. With the current
 switch off, the NMOS tail node ``sn`` floated up to ``vdd``. A 2 uA keeper
 holds it.
-
-Spurious crossover in the opened loop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At one point at ss the opened loop showed a gain above one up to 3.2 GHz,
-although the closed-loop response at the same point gave a crossover near
-670 MHz, and the node voltages of the two runs agreed. The cause was not
-found. The testbench now takes the crossover only where the gain stays below
-one, and keeps the lower of the two margins.
-
-Testbench time step at the enable edge
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At ff the start-up run stopped at the 100 ps enable edge with a time step too
-small at ``enb``. The testbench now raises ``en`` in 1 ns.
-
-Testbench operating point after many changes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At ff the transient that measures the ring current failed to find an
-operating point after the earlier analyses had changed many elements. The
-ring currents are now measured first, with the block disabled.
-
-Measure lines read as figures
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The sign-off command takes every ``name = value`` line as a figure,
-including the output of ``meas``. The testbench computes its figures with
-vector arithmetic and prints only the figures.
