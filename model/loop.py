@@ -27,17 +27,18 @@ import ring as ring_bench  # noqa: E402
 RATIO = 12
 DUTY_CODE = 32
 PHASE_STEP = 20e-12
-RELEASE = 6e-9
-STEP_AT = 26e-9
-RESPONSE = 150e-9
+RELEASE = 3e-9
+STEP_AT = 15e-9
+RESPONSE = 120e-9
 HOLD = 30e-9
 SETTLE_LIMIT = 260e-9
 TRANSISTOR_CYCLES = 8
 TRANSISTOR_ERROR = 30e-12
-T_HOLD = 2e-9
-TRANSISTOR_RUN = 30.5e-9
+T_HOLD = 0.3e-9
+TRANSISTOR_RUN = 33e-9
 WIDE = 10e-12
 FLIP_OFFSET = 3
+KICK_SETTLE = 150e-12
 STEP = "4p"
 CELLS = list(spice.CELL_NAMES)
 QBITS = [f"q{i}" for i in range(47, -1, -1)]
@@ -62,6 +63,7 @@ class Setup:
     def head(self, title, stubs=()):
         """Deck header; cells named in stubs are replaced by empty subcircuits."""
         # A 1 GOhm shunt on every node lets the latches find an operating point
+        stubs = [cell for cell in stubs if cell]
         cells = [cell for cell in CELLS if cell not in stubs]
         lines = [f"* {title}", f".include {self.corner.header}", self.corner.cells(cells)]
         lines += [f".subckt {cell} {' '.join(self.ports(cell))}\n.ends {cell}" for cell in stubs]
@@ -289,19 +291,55 @@ PARTS = [
 
 
 def start_state(setup, netlist, osdi, tag):
-    """.ic lines for every node, from the partial solutions of a netlist builder that takes stubs."""
+    """.ic lines for every node, from the partial solutions of a netlist builder that takes stubs.
+
+    Nodes that the netlist sets by .ic itself (the filter, the detector, the ring's kick) are left
+    out: a later .ic would override them with the operating point's values.
+    """
+    preset = {name.lower() for name in re.findall(r"v\(([^)]+)\)\s*=", "\n".join(
+        line for line in netlist(()).splitlines() if line.lower().startswith(".ic")))}
     values = {}
     for index, (stubs, untrusted) in enumerate(PARTS):
         nodes = operating_point(setup, netlist(stubs), f"{tag}_op{index}", osdi)
         for name, value in nodes.items():
             parts = name.split(".")
-            if any(f"x{stub}" in parts for stub in stubs) or parts[-1] in untrusted:
+            if any(f"x{stub}" in parts for stub in stubs) or parts[-1] in untrusted or name in preset:
                 continue
             values.setdefault(name, value)
     if not values:
         raise SimError(f"{tag}: the partial operating points gave no node voltages")
     items = [f"v({name})={value:.6g}" for name, value in values.items()]
     return "\n".join(".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6))
+
+
+# Device-internal nodes take no .ic and start at 0 V under uic. In the first tens of picoseconds
+# the gate charge of the devices on vctrl (the regulator's wide input pair above all) settles
+# through them and lifts vctrl by some 10 to 20 mV, which then shares into C1 over R·C2. The runs
+# therefore start vctrl that much lower, measured by a short run of the same netlist with the
+# logic held, so that vctrl lands on the filter's zero node.
+def filter_start(setup, netlist, starts, osdi, tag, prefix, target):
+    """.ic of vctrl and the zero node that puts both at target once the uic kick has passed."""
+    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    vctrl = target
+    for attempt in range(2):
+        deck = f"""{netlist(("",))}
+{starts}
+.ic v({prefix}vctrl)={vctrl:.7g} v({prefix}xlf.zero)={target:.7g}
+.options method=trap klu
+.control
+{loads}
+tran 1p {KICK_SETTLE:.4g} 0 1p uic
+rusage all
+write {tag}_kick{attempt}.raw v({prefix}vctrl) v({prefix}xlf.zero)
+.endc
+.end
+"""
+        result = spice.run(deck, f"{tag}_kick{attempt}", setup.directory)
+        landed = float(result[f"{prefix}vctrl"][-1])
+        print(f"  {tag}: vctrl started at {vctrl:.5f} V lands at {landed:.5f} V after "
+              f"{KICK_SETTLE * 1e12:.0f} ps, target {target:.5f} V; {result.report()}")
+        vctrl += target - landed
+    return f".ic v({prefix}vctrl)={vctrl:.7g} v({prefix}xlf.zero)={target:.7g}"
 
 
 def vring_at(ring, freq):
@@ -448,7 +486,10 @@ write {tag}.raw {saves}
 
 
 def logic_or_held(setup, ring, image, stubs):
-    """The co-simulated logic, or, for a partial operating point (stubs given), its start values."""
+    """The co-simulated logic, or, for a partial operating point (stubs given), its start values.
+
+    A stub list of only the empty name holds the logic in a netlist that stubs no block.
+    """
     high = high_at_start(ring["band"])
     nodes = {"ref": "ref_logic"}
     if stubs:
@@ -494,8 +535,9 @@ SETTLING_SAVES = ("v(ref) v(fb) v(clk_out) v(vring) v(xcore.vctrl) v(flock) v(dl
 
 def settling_deck(setup, ring, code, image):
     osdi = [setup.osdi["osc"]]
-    starts = start_state(setup, lambda stubs: settling_netlist(setup, ring, code, image, stubs), osdi,
-                         "settling")
+    netlist = lambda stubs: settling_netlist(setup, ring, code, image, stubs)
+    starts = start_state(setup, netlist, osdi, "settling")
+    starts += "\n" + filter_start(setup, netlist, starts, osdi, "settling", "xcore.", ring["vctrl_model"])
     return f"""{settling_netlist(setup, ring, code, image)}
 {starts}
 .options method=trap klu
@@ -576,8 +618,9 @@ def settle(setup, ring, code):
 def transistors(setup, ring, code):
     """Reference cycles on transistors from lock: ref ahead of fb, then behind it."""
     image = logic.compile_rtl(setup.directory, logic_presets(ring["band"], code), name="transistor")
-    starts = start_state(setup, lambda stubs: transistor_netlist(setup, ring, code, image, stubs), (),
-                         "transistor")
+    netlist = lambda stubs: transistor_netlist(setup, ring, code, image, stubs)
+    starts = start_state(setup, netlist, (), "transistor")
+    starts += "\n" + filter_start(setup, netlist, starts, (), "transistor", "xtop.xcore.", ring["vctrl_lock"])
     print(f"transistor run: held in reset until {T_HOLD * 1e9:.1f} ns, code {code}, the detector's "
           f"reference {TRANSISTOR_ERROR * 1e12:.0f} ps ahead of fb, then as far behind")
     return spice.run(transistor_deck(setup, ring, code, image, starts), "transistor", setup.directory)
@@ -598,7 +641,7 @@ def rises(result, name, half):
     return measure.crossings(result["time"], result[name], half, "rise")
 
 
-def settling_figures(setup, result):
+def settling_figures(setup, result, target):
     t = result["time"]
     half = setup.half
     end = t[-1]
@@ -606,11 +649,12 @@ def settling_figures(setup, result):
     print("  " + result.report())
     figures = {}
 
-    # Quiet start: vctrl before the detector sees its first edge
-    before = t <= RELEASE
-    kick = float(np.max(np.abs(result["xcore.vctrl"][before] - result["xcore.vctrl"][0])))
+    # Quiet start: vctrl from the end of the uic kick to the detector's first edge
+    quiet = (t >= KICK_SETTLE) & (t <= RELEASE)
+    kick = float(np.max(np.abs(result["xcore.vctrl"][quiet] - target)))
     figures["quiet_mv"] = kick * 1e3
-    print(f"  vctrl moved {kick * 1e3:.3f} mV before the detector's first edge at {RELEASE * 1e9:.1f} ns")
+    print(f"  vctrl within {kick * 1e3:.3f} mV of {target:.5f} V from {KICK_SETTLE * 1e12:.0f} ps to the "
+          f"detector's first edge at {RELEASE * 1e9:.1f} ns")
 
     flock_rises = rises(result, "flock", half)
     dlock_rises = rises(result, "dlock", half)
@@ -623,8 +667,11 @@ def settling_figures(setup, result):
 
     # Phase error at the detector, the step's response, and the last HOLD
     edges, errors = measure.phase_errors(t, result["ref"], result["fb"], half)
-    print(f"  phase error before the step {np.mean(errors[(edges > STEP_AT - 10e-9) & (edges < STEP_AT)]) * 1e12:.1f} ps, "
-          f"after it {np.min(errors[edges >= STEP_AT][:3]) * 1e12:.1f} ps (negative: fb leads)")
+    before = errors[(edges > STEP_AT - 10e-9) & (edges < STEP_AT)]
+    after = errors[edges >= STEP_AT][:3]
+    if before.size and after.size:
+        print(f"  phase error before the step {np.mean(before) * 1e12:.1f} ps, "
+              f"after it {np.min(after) * 1e12:.1f} ps (negative: fb leads)")
     tail = edges >= end - HOLD
     if np.any(tail):
         figures["phase_err_ps"] = float(np.mean(errors[tail]) * 1e12)
@@ -663,11 +710,22 @@ def filter_capacitors():
     return c1, c2
 
 
-def transistor_figures(setup, result, cell, code):
+def transistor_figures(setup, result, cell, code, target):
     t = result["time"]
     half = setup.half
     print("transistor run")
     print("  " + result.report())
+    figures = {}
+
+    # Quiet start: vctrl from the end of the uic kick to the detector's first edge
+    first = rises(result, "ref", half)
+    if first.size == 0:
+        raise SimError("the transistor run's detector never saw a reference edge")
+    quiet = (t >= KICK_SETTLE) & (t <= first[0])
+    kick = float(np.max(np.abs(result["xtop.xcore.vctrl"][quiet] - target)))
+    figures["quiet_mv"] = kick * 1e3
+    print(f"  vctrl within {kick * 1e3:.3f} mV of {target:.5f} V from {KICK_SETTLE * 1e12:.0f} ps to the "
+          f"detector's first edge at {first[0] * 1e9:.2f} ns")
 
     # Divider: ring edges per fb cycle
     fb = rises(result, "fb", half)
@@ -706,7 +764,6 @@ def transistor_figures(setup, result, cell, code):
     print(f"  logic clock edges at {[round(c * 1e9, 2) for c in clocks]} ns, words read {words}, "
           f"sel in each window {phases}")
     converter_ok = step_ok = False
-    figures = {}
     if 0 in phases and 1 in phases:
         high = words[phases.index(0)]
         low = words[phases.index(1)]
@@ -938,7 +995,7 @@ def wholeloop(runs):
         try:
             result = job.result()
             if name == "settling":
-                found, steps = settling_figures(setup, result)
+                found, steps = settling_figures(setup, result, ring["vctrl_model"])
                 figures.update(found)
                 difference = response.step_difference(steps, model, STEP_AT, PHASE_STEP, RESPONSE)
                 print(f"  model against the settling run over {RESPONSE * 1e9:.0f} ns after the step: "
@@ -947,7 +1004,7 @@ def wholeloop(runs):
                 if os.environ.get("WHOLELOOP_PLOT"):
                     plot_lock(setup, result, os.environ["WHOLELOOP_PLOT"], model)
             else:
-                figures.update(transistor_figures(setup, result, cell, transistor_code))
+                figures.update(transistor_figures(setup, result, cell, transistor_code, ring["vctrl_lock"]))
         except (SimError, measure.MeasureError) as error:
             print(f"{name} run failed: {error}")
             failures.append(name)
