@@ -138,3 +138,98 @@ def transition_times(t, v, low, high, edge="rise", start=0.0):
     if not durations:
         raise MeasureError(f"no {edge} edge after {start:g} s")
     return np.array(durations)
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError(f"{name} edges must be a vector of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edges are not in increasing order")
+    return edges
+
+
+def cycle_counts(clock_edges, divided_edges):
+    """Clock edges in each cycle of a divided clock, counting each cycle as (start, end]."""
+    clock_edges = _edges(clock_edges, "clock")
+    divided_edges = _edges(divided_edges, "divided")
+    if divided_edges.size < 2:
+        raise MeasureError(f"{divided_edges.size} divided edges; two are needed for a cycle")
+    if clock_edges.size == 0 or clock_edges[0] > divided_edges[0]:
+        raise MeasureError("no clock edge before the first divided edge")
+    if clock_edges[-1] < divided_edges[-1]:
+        raise MeasureError("the clock stops before the last divided edge")
+    counts = np.searchsorted(clock_edges, divided_edges, side="right")
+    return np.diff(counts)
+
+
+def edge_delays(clock_edges, edges):
+    """Each edge minus the latest clock edge at or before it."""
+    clock_edges = _edges(clock_edges, "clock")
+    edges = _edges(edges, "output")
+    if edges.size == 0:
+        raise MeasureError("no output edge")
+    index = np.searchsorted(clock_edges, edges, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("an output edge comes before every clock edge")
+    return edges - clock_edges[index]
+
+
+def high_time(t, v, level, start, stop):
+    """Time that v spends above level inside [start, stop], from interpolated crossings."""
+    t, v = _waveform(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    events = sorted([(time, 1) for time in rises if start < time < stop]
+                    + [(time, 0) for time in falls if start < time < stop])
+    high = np.interp(start, t, v) > level
+    total, since = 0.0, start
+    for time, rising in events:
+        if high:
+            total += time - since
+        high, since = bool(rising), time
+    if high:
+        total += stop - since
+    return total
+
+
+def charge_per_rise(t, i, v, level):
+    """Charge of current i over each rising edge of v.
+
+    Each edge's window runs from halfway through the low phase before it to
+    halfway through the high phase after it, so the current must have settled
+    by the middle of each phase.
+    """
+    t, i = _waveform(t, i)
+    _, v = _waveform(t, v)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    charges = []
+    for rise in rises:
+        before = falls[falls < rise]
+        after = falls[falls > rise]
+        if before.size == 0 or after.size == 0:
+            continue
+        start, stop = (before[-1] + rise) / 2, (rise + after[0]) / 2
+        charges.append(mean(t, i, start, stop) * (stop - start))
+    if not charges:
+        raise MeasureError("no rising edge with a falling edge on each side")
+    return np.array(charges)
+
+
+def first_pulse(t, v, level, start, stop, high=True):
+    """Begin and end of the first pulse above level (or below, with high False)
+    that begins inside [start, stop)."""
+    t, v = _waveform(t, v)
+    begin_edge, end_edge = ("rise", "fall") if high else ("fall", "rise")
+    begins = crossings(t, v, level, begin_edge)
+    begins = begins[(begins >= start) & (begins < stop)]
+    if begins.size == 0:
+        raise MeasureError(f"no {'high' if high else 'low'} pulse begins between {start:g} and {stop:g} s")
+    ends = crossings(t, v, level, end_edge)
+    ends = ends[ends > begins[0]]
+    if ends.size == 0:
+        raise MeasureError(f"the pulse at {begins[0]:g} s does not end")
+    return float(begins[0]), float(ends[0])
