@@ -89,24 +89,54 @@ Timing and load
 
 The delay from a ``ck`` rising edge to the fb rising edge is measured at
 ``vdd``/2 on both, at 3.6 GHz with N = 12 and ``fb`` loaded by an inverter of
-two fins and 1 fF. The results table below gives it for each corner. The
-``ck`` input presents about 0.93 fF (typical corner,
-charge per rising edge at 3.6 GHz).
+two fins and 1 fF. The results table below gives it for each corner.
+
+The ``ck`` input drives 22 fins, 11 of each type: the TSPC clock devices
+``Nt1p2`` (4), ``Nt2p`` (2), ``Nt2n2`` (3) and ``Nt3n1`` (3), the local
+inverter ``Nckp`` and ``Nckn`` (2 and 2), and the retiming flop's clock
+devices (6). Read as the charge into the pin on each rising edge at 3.6 GHz
+over ``vdd``, that is 0.94 fF at tt, 0.83 fF at ss and 1.10 fF at ff. The
+ring's level shifter drives it together with the modulator's two input
+inverters and the routing.
 
 Verification
 ------------
 
-The testbench ``benches/divider.py`` drives ``ck`` from a pulse source
-through two inverters, the second sized as the ring's output driver. It
-first measures the top frequency of the ring with its regulator (band 15,
-control at ``vdd`` - 0.15 V) and drives the divider at 1.1 times that
-frequency. While ``blocks/ring.sp`` or ``blocks/ldo.sp`` is missing, it uses
-a fixed 5.5 GHz and says so. In one run it steps the select through N = 8,
-10 and 12 and counts ring cycles in at least three regular fb cycles of
-each. A second run at 3.6 GHz and N = 12 gives the delay and the power of
-the divider's own supply.
+The testbench ``benches/divider.py`` first finds the highest frequency that
+the ring can reach. It runs the ring and its regulator in band 15 with vctrl
+held at ``vdd`` through the loop filter. The charge pump cannot drive vctrl
+above its own supply, and the present pump, with UP held on into the filter,
+settles within 1 mV of ``vdd`` at every corner (operating point, 0.02 mV at
+tt, 0.78 mV at ss). The ring's outputs carry inverter loads. Putting a
+22-fin inverter, the modulator's inputs and 2 fF of routing on ``outp``
+instead changed the top frequency by less than 0.01 % at tt and ss, because
+the level shifter isolates the core.
 
-.. list-table:: Results
+The divider is then driven at 1.1 times that frequency from a pulse source
+through 1 kOhm and 2 fF, an inverter and an output driver sized as the level
+shifter's last two stages. The ``ck`` net also carries the modulator's two
+input inverters and 2 fF of routing. In one run the select steps through
+N = 8, 10 and 12 (30, 42 and 50 ring periods), and the bench counts ring
+cycles in every fb cycle of each span, at least three of each rate.
+``count_ok`` is 1 when every count is exact. A second run at 3.6 GHz and
+N = 12 gives the delay, the power of the divider's own supply and the clock
+load.
+
+The runs take fixed trapezoidal steps, 50 to a ring period in the count run
+and 70 in the 3.6 GHz run. A run that stops with the time step too small is
+repeated once on steps two thirds as long.
+
+To show that the count can fail, every TSPC device was set to
+``l=200n nfin=1`` on a copy of the block. The copy still counts exactly at
+3.6 GHz, but at 7.61 GHz (tt) fb completes one cycle in the N = 8 span where
+three are needed, and the bench fails.
+
+Results
+-------
+
+From ``signoff sim signoff/telduty.toml divider --corner CORNER``, schematic:
+
+.. list-table::
    :header-rows: 1
 
    * - Corner
@@ -115,26 +145,37 @@ the divider's own supply.
      - Counts
      - Delay, ps
      - Power at 3.6 GHz, µW
+     - ``ck`` load, fF
+     - CPU, s
    * - tt
-     - 5.54
-     - 6.10
+     - 6.92
+     - 7.61
      - 8, 10, 12
-     - 18.0
+     - 19.0
      - 7.4
+     - 0.94
+     - 59
    * - ss
-     - 4.01
-     - 4.41
+     - 5.20
+     - 5.72
      - 8, 10, 12
-     - 24.6
+     - 25.9
      - 6.6
+     - 0.83
+     - 59
    * - ff
-     - 7.47
-     - 8.21
+     - 8.77
+     - 9.65
      - 8, 10, 12
-     - 13.6
-     - 9.0
+     - 14.5
+     - 8.9
+     - 1.10
+     - 60
 
-The divider contains 114 transistors.
+CPU is the whole bench at that corner, user and system time of ``signoff
+sim`` on the shared machine. The count runs alone also gave exact counts at
+9.5 GHz at ss and 17 GHz at ff, well above the test frequencies, so no device
+was resized. The divider contains 114 transistors.
 
 Design failures
 ---------------
@@ -162,3 +203,12 @@ Cost line without time points
 The first cost lines showed zero accepted steps, because ngspice prints its
 time point count in batch mode only when asked. Each control section now
 ends with ``rusage all``.
+
+Time step at 3.6 GHz at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 50 steps a ring period (5.6 ps at 3.6 GHz) the power run stopped with
+the time step too small, first at tt with 500 Ohm and 0.15 fF on the source
+node, then at ff once the source drove 2 fF through 1 kOhm. The 3.6 GHz run
+now takes 70 steps a period, and a run that stops so is repeated once on
+shorter steps.

@@ -13,7 +13,7 @@ Ports
 Port    Direction  Function
 ======  =========  ==================================================
 ref     input      reference clock, 300 MHz
-fb      input      divided feedback, up to 700 MHz
+fb      input      divided feedback, up to 1.21 GHz (ff)
 clr     input      each edge clears ``wide``
 up      output     UP to the charge pump
 upb     output     complement of UP, edges aligned with it
@@ -59,43 +59,73 @@ instant falls inside the clear pulse is lost.
 Figures
 -------
 
-From ``signoff sim signoff/telduty.toml pfd``, with the charge pump as the load:
+From ``signoff sim signoff/telduty.toml pfd --corner CORNER``, schematic, with
+the charge pump as the load:
 
 ==================  ======  ======  ======  ==========================================
 Figure              tt      ss      ff      Meaning
 ==================  ======  ======  ======  ==========================================
-reset_pulse_ps      35.3    47.9    27.2    UP width at zero phase error
-min_pulse_ps        33.3    45.2    26.0    narrowest UP or DN pulse, every case
-wide_lag_ps         9.7     16.6    5.9     phase error that sets ``wide``, fb late
-wide_lead_ps        9.1     15.9    5.9     phase error that sets ``wide``, fb early
-clear_pulse_ps      32.1    46.1    23.2    clear pulse after a clr edge
+reset_pulse_ps      35.2    47.8    27.1    UP width at zero phase error
+min_pulse_ps        33.3    45.2    25.9    narrowest UP or DN pulse, every case
+updn_mismatch_ps    0.61    0.96    0.61    DN width minus UP width at zero phase error
+wide_lag_ps         9.5     16.5    5.7     phase error that sets ``wide``, fb late
+wide_lead_ps        9.5     15.5    5.7     phase error that sets ``wide``, fb early
+clear_pulse_ps      19.4    27.6    13.9    shortest clear pulse after a clr edge
 skew_ps             2.1     2.7     1.9     worst edge offset between up and upb, dn and dnb
-spo_ps              -1.2    -2.5    0.5     phase error with zero net charge, code 1
-pd_gain_ua          8.23    6.40    10.82   net charge per cycle over phase error
+delay_ps            17.1    21.9    13.3    input edge to UP or DN, both at vdd/2
+fb_max_ghz          0.952   0.715   1.206   feedback rate of the fb_max_ok run
+CPU, s              78      79      80      the whole bench, all its runs
 ==================  ======  ======  ======  ==========================================
 
-At every corner ``wide_fast_ok``, ``wide_clear_ok``, ``wide_set_ok``, ``clr_ok``
-and ``fb700_ok`` are 1. The thresholds scale with gate delay, so they spread
-from 6 ps at ff to 17 ps at ss.
+CPU is the user and system time of ``signoff sim`` on the shared machine.
+At every corner ``wide_fast_ok``, ``wide_clear_ok``, ``wide_set_ok``,
+``clr_ok`` and ``fb_max_ok`` are 1. The thresholds are read to 0.47 ps. They
+follow gate delay and spread from 5.7 ps at ff to 16.5 ps at ss, so
+their rows allow 5 to 20 ps. Below 5 ps the flag could be set by the phase
+error left in lock, and the 5 ps cases must leave it clear. Above 20 ps,
+twice the nominal 10 ps, a loop with a larger phase error would be taken as
+locked.
 
 Testbench
 ---------
 
-``benches/pfd.sp`` drives ref, fb and clr from pulse sources through 1 kOhm,
+``benches/pfd.py`` drives ref, fb and clr from PWL sources through 1 kOhm,
 2 fF and two kit inverters, and loads the outputs with the real charge pump at
-code 1 and vctrl held mid-window. Each case starts from a reset detector:
+code 1 and vctrl held mid-window. It makes these runs:
 
-* phase errors of -300, -20, -5, 0, +5, +20 and +300 ps over two reference
-  cycles, with a clr edge between them;
-* a bisection of six runs on each side for the ``wide`` thresholds;
-* feedback 3 % fast for 33 reference cycles with clr toggling every four cycles
-  (``wide_fast_ok`` needs ``wide`` in all eight windows);
-* feedback at 700 MHz for three reference cycles (``fb700_ok`` needs DN to
-  dominate).
+* the ring and its regulator in band 15 with vctrl at ``vdd``, for the
+  ring's top frequency (as in the divider's note), from which
+  fb_max = 1.1 times that frequency over 8;
+* the operating point of the reset detector with every input low, which the
+  later runs take as nodesets;
+* one run of phase errors of -300, -20, -5, 0, +5, +20 and +300 ps, one edge
+  pair each. ``wide`` is read 0.3 ns after the later edge (0.55 reference
+  periods after the first edge in the +20 ps case, so the flag must hold as
+  long as the logic needs), then a clr edge, rising and falling in turn, must
+  clear it within 0.2 ns;
+* five bisection runs for the two thresholds, each with a lagging pair and
+  then a leading pair. The phase cases set the first bracket, 5 to 20 ps when
+  the 5 ps cases leave the flag clear and the 20 ps cases set it;
+* feedback 3 % fast for four reference cycles, starting with DN set by a
+  feedback edge 3.19 ns ahead of the first reference edge, as 33 cycles into
+  a run from zero phase error. The cycle slip, where a feedback edge falls
+  inside the reset pulse, lies inside the window. ``wide_fast_ok`` needs DN
+  to outlast UP in every reference cycle and ``wide`` set 0.3 ns after the
+  window's last reference edge;
+* feedback at fb_max against the reference for four reference cycles, clr
+  every cycle. ``fb_max_ok`` needs DN to outlast UP in cycles 3 and 4 and
+  ``wide`` set at the reads after them.
 
-A run takes about 3 CPU minutes at each corner. Against 0.5 ps steps, 5 ps
-steps read the reset pulse 0.8 ps long and 2 ps steps 0.1 ps long (tt), so the
-timing cases use 3 ps steps.
+The timing runs take fixed 3 ps trapezoidal steps. Against 1 ps steps they
+read the reset pulse 0.5 ps long and the delay 0.2 ps long (tt). The two
+feedback runs only read logic levels and take 5 ps gear steps. A run that
+stops with the time step too small is repeated once on 3 ps gear steps.
+
+To show that the feedback checks can fail, the ref and fb ports were swapped
+on a copy of the block, which swaps UP and DN. The bench gave
+``wide_fast_ok = 0`` and ``fb_max_ok = 0`` (DN minus UP of -2.64 ns in a
+cycle at 0.95 GHz, tt) and exited with 1. The flag thresholds and the
+clear checks passed, because the swap keeps the detector symmetrical.
 
 Design failures
 ---------------
@@ -126,11 +156,35 @@ Charge sharing on arming
 Simulation stalls
   ngspice stalled (timestep too small) at bench nodes that had no capacitance
   besides the device's own, and with 5 ps trapezoidal steps at ff. Every bench
-  node now carries a wire or load capacitance. The timing cases use 3 ps steps,
-  and the two long runs use damped integration (``xmu=0.3``) with 5 ps steps,
-  because they only read logic levels.
+  node now carries a wire or load capacitance, and the two long runs take gear
+  steps.
 
 Ringing charge reading
   The charge read through an ideal vctrl source rang, and the detector gain
-  from the charges at +-5 ps came out 35 % low. A 100 Ohm, 1 pF network in front of the source
-  damps it.
+  from the charges at +-5 ps came out 35 % low. A 100 Ohm, 1 pF network in
+  front of the source damped it, and it stays as the vctrl load.
+
+Time step too small on long steps
+  Trapezoidal and gear steps of 6 ps or more, and trapezoidal steps of 5 ps
+  in the 3 % fast run, stopped at ff with the time step too small during a
+  reset. ngspice's default charge tolerance (10 fC) lies
+  above every charge in the detector, so its truncation check never shortens a
+  step and the step size alone sets the accuracy. A tolerance of 0.03 fC let
+  the step follow the edges, but the runs cost more CPU than fixed steps, so
+  the bench keeps fixed steps and repeats a failed run on shorter ones.
+
+Bench cost
+  The first bench took 284 CPU seconds at tt. Most of it went to 109 ns of
+  3 % fast feedback on 5 ps steps and to 19 operating points, each about a
+  second of gmin stepping. The fast feedback now covers the one window that
+  holds the cycle slip, the phase cases share one run, each threshold run
+  bisects both sides, and nodesets from one operating point let every later
+  run converge at once.
+
+Offset and gain from the pump's charge
+  The first bench read the detector gain and static offset from the charge
+  into vctrl over a whole reference cycle. With the phase cases in one run,
+  the window shrinks to about 0.5 ns, which leaves out the pump's slow
+  settling and moved the offset by 2 ps, so the figures were dropped. The
+  detector's own share is ``updn_mismatch_ps``, and the pump's current and
+  matching are the charge pump bench's.
