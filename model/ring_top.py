@@ -25,7 +25,8 @@ Vdd vdd 0 {{vdd}}
 * control held at the supply through the loop filter
 Vctrl ctrl 0 {{vdd}}
 Rctrl ctrl vctrl 10k
-Xlf vctrl vdd 0 lf
+Vpreset_off preset_off 0 0
+Xlf vctrl preset_off vdd 0 lf
 
 Xreg vctrl vdd vring vdd 0 ldo
 Xring vring vdd vdd vdd vdd outp outn vdd 0 ring
