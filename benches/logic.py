@@ -9,6 +9,9 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import cost  # noqa: E402,F401
+
 BENCH = ["benches/logic_tb.sv", "benches/logic_plant.sv", "benches/logic_model.sv"]
 RTL = ["telduty_cosim.sv", "telduty_logic.sv", "regs.sv", "seq.sv", "band_search.sv", "fb_count.sv",
        "lock_det.sv", "pwcl.sv", "clock_div.sv", "reset_sync.sv"]

@@ -7,6 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+try:
+    from model import cost  # noqa: F401
+except ImportError:
+    import cost  # noqa: F401
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
