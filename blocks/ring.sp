@@ -42,86 +42,148 @@ Nn3xup n3 p3 vring vring pmos_lvt l=40n nfin=72 $ 1.5 times the main pmos, no co
 Nn3xdn n3 p3 vss vss nmos_lvt l=40n nfin=36 $ 1.5 times the main nmos, no common-mode latch
 
 * band capacitors on stage 0
-Cband0p0 p0 cap0p0 {2f*cfac}
-Nsw0p0 cap0p0 en0 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
-Cband1p0 p0 cap1p0 {4f*cfac}
-Nsw1p0 cap1p0 en1 vss vss nmos_lvt l=40n nfin=12 $ 3 fins per fF, RC near 2 ps
-Cband2p0 p0 cap2p0 {8f*cfac}
-Nsw2p0 cap2p0 en2 vss vss nmos_lvt l=40n nfin=24 $ 3 fins per fF, RC near 2 ps
-Cband3p0 p0 cap3p0 {16f*cfac}
-Nsw3p0 cap3p0 en3 vss vss nmos_lvt l=40n nfin=48 $ 3 fins per fF, RC near 2 ps
-Cband0n0 n0 cap0n0 {2f*cfac}
-Nsw0n0 cap0n0 en0 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
-Cband1n0 n0 cap1n0 {4f*cfac}
-Nsw1n0 cap1n0 en1 vss vss nmos_lvt l=40n nfin=12 $ 3 fins per fF, RC near 2 ps
-Cband2n0 n0 cap2n0 {8f*cfac}
-Nsw2n0 cap2n0 en2 vss vss nmos_lvt l=40n nfin=24 $ 3 fins per fF, RC near 2 ps
-Cband3n0 n0 cap3n0 {16f*cfac}
-Nsw3n0 cap3n0 en3 vss vss nmos_lvt l=40n nfin=48 $ 3 fins per fF, RC near 2 ps
+Cband0p0 p0 cap0p0 {1.7f*cfac} $ fast-half steps near 10 % at ss
+Nsw0p0 cap0p0 en0 vss vss nmos_lvt l=40n nfin=5 $ 3 fins per fF, RC near 2 ps
+Cband1p0 p0 cap1p0 {3.4f*cfac} $ fast-half steps near 10 % at ss
+Nsw1p0 cap1p0 en1 vss vss nmos_lvt l=40n nfin=10 $ 3 fins per fF, RC near 2 ps
+Cband2p0 p0 cap2p0 {7.0f*cfac} $ fast-half steps near 10 % at ss
+Nsw2p0 cap2p0 en2 vss vss nmos_lvt l=40n nfin=21 $ 3 fins per fF, RC near 2 ps
+Cband3p0 p0 cap3p0 {15.1f*cfac} $ puts band 0 below 2.4 GHz at the preset at ff
+Nsw3p0 cap3p0 en3 vss vss nmos_lvt l=40n nfin=45 $ 3 fins per fF, RC near 2 ps
+Cband03p0 p0 cap03p0 {2.1f*cfac} $ adds to bit 0 in the slow half, where each step needs more capacitance
+Nsw03p0 cap03p0 en03 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
+Cband13p0 p0 cap13p0 {5.2f*cfac} $ adds to bit 1 in the slow half, where each step needs more capacitance
+Nsw13p0 cap13p0 en13 vss vss nmos_lvt l=40n nfin=16 $ 3 fins per fF, RC near 2 ps
+Cband23p0 p0 cap23p0 {10.7f*cfac} $ adds to bit 2 in the slow half, where each step needs more capacitance
+Nsw23p0 cap23p0 en23 vss vss nmos_lvt l=40n nfin=32 $ 3 fins per fF, RC near 2 ps
+Cband0n0 n0 cap0n0 {1.7f*cfac} $ fast-half steps near 10 % at ss
+Nsw0n0 cap0n0 en0 vss vss nmos_lvt l=40n nfin=5 $ 3 fins per fF, RC near 2 ps
+Cband1n0 n0 cap1n0 {3.4f*cfac} $ fast-half steps near 10 % at ss
+Nsw1n0 cap1n0 en1 vss vss nmos_lvt l=40n nfin=10 $ 3 fins per fF, RC near 2 ps
+Cband2n0 n0 cap2n0 {7.0f*cfac} $ fast-half steps near 10 % at ss
+Nsw2n0 cap2n0 en2 vss vss nmos_lvt l=40n nfin=21 $ 3 fins per fF, RC near 2 ps
+Cband3n0 n0 cap3n0 {15.1f*cfac} $ puts band 0 below 2.4 GHz at the preset at ff
+Nsw3n0 cap3n0 en3 vss vss nmos_lvt l=40n nfin=45 $ 3 fins per fF, RC near 2 ps
+Cband03n0 n0 cap03n0 {2.1f*cfac} $ adds to bit 0 in the slow half, where each step needs more capacitance
+Nsw03n0 cap03n0 en03 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
+Cband13n0 n0 cap13n0 {5.2f*cfac} $ adds to bit 1 in the slow half, where each step needs more capacitance
+Nsw13n0 cap13n0 en13 vss vss nmos_lvt l=40n nfin=16 $ 3 fins per fF, RC near 2 ps
+Cband23n0 n0 cap23n0 {10.7f*cfac} $ adds to bit 2 in the slow half, where each step needs more capacitance
+Nsw23n0 cap23n0 en23 vss vss nmos_lvt l=40n nfin=32 $ 3 fins per fF, RC near 2 ps
 
 * band capacitors on stage 1
-Cband0p1 p1 cap0p1 {2f*cfac}
-Nsw0p1 cap0p1 en0 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
-Cband1p1 p1 cap1p1 {4f*cfac}
-Nsw1p1 cap1p1 en1 vss vss nmos_lvt l=40n nfin=12 $ 3 fins per fF, RC near 2 ps
-Cband2p1 p1 cap2p1 {8f*cfac}
-Nsw2p1 cap2p1 en2 vss vss nmos_lvt l=40n nfin=24 $ 3 fins per fF, RC near 2 ps
-Cband3p1 p1 cap3p1 {16f*cfac}
-Nsw3p1 cap3p1 en3 vss vss nmos_lvt l=40n nfin=48 $ 3 fins per fF, RC near 2 ps
-Cband0n1 n1 cap0n1 {2f*cfac}
-Nsw0n1 cap0n1 en0 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
-Cband1n1 n1 cap1n1 {4f*cfac}
-Nsw1n1 cap1n1 en1 vss vss nmos_lvt l=40n nfin=12 $ 3 fins per fF, RC near 2 ps
-Cband2n1 n1 cap2n1 {8f*cfac}
-Nsw2n1 cap2n1 en2 vss vss nmos_lvt l=40n nfin=24 $ 3 fins per fF, RC near 2 ps
-Cband3n1 n1 cap3n1 {16f*cfac}
-Nsw3n1 cap3n1 en3 vss vss nmos_lvt l=40n nfin=48 $ 3 fins per fF, RC near 2 ps
+Cband0p1 p1 cap0p1 {1.7f*cfac} $ fast-half steps near 10 % at ss
+Nsw0p1 cap0p1 en0 vss vss nmos_lvt l=40n nfin=5 $ 3 fins per fF, RC near 2 ps
+Cband1p1 p1 cap1p1 {3.4f*cfac} $ fast-half steps near 10 % at ss
+Nsw1p1 cap1p1 en1 vss vss nmos_lvt l=40n nfin=10 $ 3 fins per fF, RC near 2 ps
+Cband2p1 p1 cap2p1 {7.0f*cfac} $ fast-half steps near 10 % at ss
+Nsw2p1 cap2p1 en2 vss vss nmos_lvt l=40n nfin=21 $ 3 fins per fF, RC near 2 ps
+Cband3p1 p1 cap3p1 {15.1f*cfac} $ puts band 0 below 2.4 GHz at the preset at ff
+Nsw3p1 cap3p1 en3 vss vss nmos_lvt l=40n nfin=45 $ 3 fins per fF, RC near 2 ps
+Cband03p1 p1 cap03p1 {2.1f*cfac} $ adds to bit 0 in the slow half, where each step needs more capacitance
+Nsw03p1 cap03p1 en03 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
+Cband13p1 p1 cap13p1 {5.2f*cfac} $ adds to bit 1 in the slow half, where each step needs more capacitance
+Nsw13p1 cap13p1 en13 vss vss nmos_lvt l=40n nfin=16 $ 3 fins per fF, RC near 2 ps
+Cband23p1 p1 cap23p1 {10.7f*cfac} $ adds to bit 2 in the slow half, where each step needs more capacitance
+Nsw23p1 cap23p1 en23 vss vss nmos_lvt l=40n nfin=32 $ 3 fins per fF, RC near 2 ps
+Cband0n1 n1 cap0n1 {1.7f*cfac} $ fast-half steps near 10 % at ss
+Nsw0n1 cap0n1 en0 vss vss nmos_lvt l=40n nfin=5 $ 3 fins per fF, RC near 2 ps
+Cband1n1 n1 cap1n1 {3.4f*cfac} $ fast-half steps near 10 % at ss
+Nsw1n1 cap1n1 en1 vss vss nmos_lvt l=40n nfin=10 $ 3 fins per fF, RC near 2 ps
+Cband2n1 n1 cap2n1 {7.0f*cfac} $ fast-half steps near 10 % at ss
+Nsw2n1 cap2n1 en2 vss vss nmos_lvt l=40n nfin=21 $ 3 fins per fF, RC near 2 ps
+Cband3n1 n1 cap3n1 {15.1f*cfac} $ puts band 0 below 2.4 GHz at the preset at ff
+Nsw3n1 cap3n1 en3 vss vss nmos_lvt l=40n nfin=45 $ 3 fins per fF, RC near 2 ps
+Cband03n1 n1 cap03n1 {2.1f*cfac} $ adds to bit 0 in the slow half, where each step needs more capacitance
+Nsw03n1 cap03n1 en03 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
+Cband13n1 n1 cap13n1 {5.2f*cfac} $ adds to bit 1 in the slow half, where each step needs more capacitance
+Nsw13n1 cap13n1 en13 vss vss nmos_lvt l=40n nfin=16 $ 3 fins per fF, RC near 2 ps
+Cband23n1 n1 cap23n1 {10.7f*cfac} $ adds to bit 2 in the slow half, where each step needs more capacitance
+Nsw23n1 cap23n1 en23 vss vss nmos_lvt l=40n nfin=32 $ 3 fins per fF, RC near 2 ps
 
 * band capacitors on stage 2
-Cband0p2 p2 cap0p2 {2f*cfac}
-Nsw0p2 cap0p2 en0 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
-Cband1p2 p2 cap1p2 {4f*cfac}
-Nsw1p2 cap1p2 en1 vss vss nmos_lvt l=40n nfin=12 $ 3 fins per fF, RC near 2 ps
-Cband2p2 p2 cap2p2 {8f*cfac}
-Nsw2p2 cap2p2 en2 vss vss nmos_lvt l=40n nfin=24 $ 3 fins per fF, RC near 2 ps
-Cband3p2 p2 cap3p2 {16f*cfac}
-Nsw3p2 cap3p2 en3 vss vss nmos_lvt l=40n nfin=48 $ 3 fins per fF, RC near 2 ps
-Cband0n2 n2 cap0n2 {2f*cfac}
-Nsw0n2 cap0n2 en0 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
-Cband1n2 n2 cap1n2 {4f*cfac}
-Nsw1n2 cap1n2 en1 vss vss nmos_lvt l=40n nfin=12 $ 3 fins per fF, RC near 2 ps
-Cband2n2 n2 cap2n2 {8f*cfac}
-Nsw2n2 cap2n2 en2 vss vss nmos_lvt l=40n nfin=24 $ 3 fins per fF, RC near 2 ps
-Cband3n2 n2 cap3n2 {16f*cfac}
-Nsw3n2 cap3n2 en3 vss vss nmos_lvt l=40n nfin=48 $ 3 fins per fF, RC near 2 ps
+Cband0p2 p2 cap0p2 {1.7f*cfac} $ fast-half steps near 10 % at ss
+Nsw0p2 cap0p2 en0 vss vss nmos_lvt l=40n nfin=5 $ 3 fins per fF, RC near 2 ps
+Cband1p2 p2 cap1p2 {3.4f*cfac} $ fast-half steps near 10 % at ss
+Nsw1p2 cap1p2 en1 vss vss nmos_lvt l=40n nfin=10 $ 3 fins per fF, RC near 2 ps
+Cband2p2 p2 cap2p2 {7.0f*cfac} $ fast-half steps near 10 % at ss
+Nsw2p2 cap2p2 en2 vss vss nmos_lvt l=40n nfin=21 $ 3 fins per fF, RC near 2 ps
+Cband3p2 p2 cap3p2 {15.1f*cfac} $ puts band 0 below 2.4 GHz at the preset at ff
+Nsw3p2 cap3p2 en3 vss vss nmos_lvt l=40n nfin=45 $ 3 fins per fF, RC near 2 ps
+Cband03p2 p2 cap03p2 {2.1f*cfac} $ adds to bit 0 in the slow half, where each step needs more capacitance
+Nsw03p2 cap03p2 en03 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
+Cband13p2 p2 cap13p2 {5.2f*cfac} $ adds to bit 1 in the slow half, where each step needs more capacitance
+Nsw13p2 cap13p2 en13 vss vss nmos_lvt l=40n nfin=16 $ 3 fins per fF, RC near 2 ps
+Cband23p2 p2 cap23p2 {10.7f*cfac} $ adds to bit 2 in the slow half, where each step needs more capacitance
+Nsw23p2 cap23p2 en23 vss vss nmos_lvt l=40n nfin=32 $ 3 fins per fF, RC near 2 ps
+Cband0n2 n2 cap0n2 {1.7f*cfac} $ fast-half steps near 10 % at ss
+Nsw0n2 cap0n2 en0 vss vss nmos_lvt l=40n nfin=5 $ 3 fins per fF, RC near 2 ps
+Cband1n2 n2 cap1n2 {3.4f*cfac} $ fast-half steps near 10 % at ss
+Nsw1n2 cap1n2 en1 vss vss nmos_lvt l=40n nfin=10 $ 3 fins per fF, RC near 2 ps
+Cband2n2 n2 cap2n2 {7.0f*cfac} $ fast-half steps near 10 % at ss
+Nsw2n2 cap2n2 en2 vss vss nmos_lvt l=40n nfin=21 $ 3 fins per fF, RC near 2 ps
+Cband3n2 n2 cap3n2 {15.1f*cfac} $ puts band 0 below 2.4 GHz at the preset at ff
+Nsw3n2 cap3n2 en3 vss vss nmos_lvt l=40n nfin=45 $ 3 fins per fF, RC near 2 ps
+Cband03n2 n2 cap03n2 {2.1f*cfac} $ adds to bit 0 in the slow half, where each step needs more capacitance
+Nsw03n2 cap03n2 en03 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
+Cband13n2 n2 cap13n2 {5.2f*cfac} $ adds to bit 1 in the slow half, where each step needs more capacitance
+Nsw13n2 cap13n2 en13 vss vss nmos_lvt l=40n nfin=16 $ 3 fins per fF, RC near 2 ps
+Cband23n2 n2 cap23n2 {10.7f*cfac} $ adds to bit 2 in the slow half, where each step needs more capacitance
+Nsw23n2 cap23n2 en23 vss vss nmos_lvt l=40n nfin=32 $ 3 fins per fF, RC near 2 ps
 
 * band capacitors on stage 3
-Cband0p3 p3 cap0p3 {2f*cfac}
-Nsw0p3 cap0p3 en0 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
-Cband1p3 p3 cap1p3 {4f*cfac}
-Nsw1p3 cap1p3 en1 vss vss nmos_lvt l=40n nfin=12 $ 3 fins per fF, RC near 2 ps
-Cband2p3 p3 cap2p3 {8f*cfac}
-Nsw2p3 cap2p3 en2 vss vss nmos_lvt l=40n nfin=24 $ 3 fins per fF, RC near 2 ps
-Cband3p3 p3 cap3p3 {16f*cfac}
-Nsw3p3 cap3p3 en3 vss vss nmos_lvt l=40n nfin=48 $ 3 fins per fF, RC near 2 ps
-Cband0n3 n3 cap0n3 {2f*cfac}
-Nsw0n3 cap0n3 en0 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
-Cband1n3 n3 cap1n3 {4f*cfac}
-Nsw1n3 cap1n3 en1 vss vss nmos_lvt l=40n nfin=12 $ 3 fins per fF, RC near 2 ps
-Cband2n3 n3 cap2n3 {8f*cfac}
-Nsw2n3 cap2n3 en2 vss vss nmos_lvt l=40n nfin=24 $ 3 fins per fF, RC near 2 ps
-Cband3n3 n3 cap3n3 {16f*cfac}
-Nsw3n3 cap3n3 en3 vss vss nmos_lvt l=40n nfin=48 $ 3 fins per fF, RC near 2 ps
+Cband0p3 p3 cap0p3 {1.7f*cfac} $ fast-half steps near 10 % at ss
+Nsw0p3 cap0p3 en0 vss vss nmos_lvt l=40n nfin=5 $ 3 fins per fF, RC near 2 ps
+Cband1p3 p3 cap1p3 {3.4f*cfac} $ fast-half steps near 10 % at ss
+Nsw1p3 cap1p3 en1 vss vss nmos_lvt l=40n nfin=10 $ 3 fins per fF, RC near 2 ps
+Cband2p3 p3 cap2p3 {7.0f*cfac} $ fast-half steps near 10 % at ss
+Nsw2p3 cap2p3 en2 vss vss nmos_lvt l=40n nfin=21 $ 3 fins per fF, RC near 2 ps
+Cband3p3 p3 cap3p3 {15.1f*cfac} $ puts band 0 below 2.4 GHz at the preset at ff
+Nsw3p3 cap3p3 en3 vss vss nmos_lvt l=40n nfin=45 $ 3 fins per fF, RC near 2 ps
+Cband03p3 p3 cap03p3 {2.1f*cfac} $ adds to bit 0 in the slow half, where each step needs more capacitance
+Nsw03p3 cap03p3 en03 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
+Cband13p3 p3 cap13p3 {5.2f*cfac} $ adds to bit 1 in the slow half, where each step needs more capacitance
+Nsw13p3 cap13p3 en13 vss vss nmos_lvt l=40n nfin=16 $ 3 fins per fF, RC near 2 ps
+Cband23p3 p3 cap23p3 {10.7f*cfac} $ adds to bit 2 in the slow half, where each step needs more capacitance
+Nsw23p3 cap23p3 en23 vss vss nmos_lvt l=40n nfin=32 $ 3 fins per fF, RC near 2 ps
+Cband0n3 n3 cap0n3 {1.7f*cfac} $ fast-half steps near 10 % at ss
+Nsw0n3 cap0n3 en0 vss vss nmos_lvt l=40n nfin=5 $ 3 fins per fF, RC near 2 ps
+Cband1n3 n3 cap1n3 {3.4f*cfac} $ fast-half steps near 10 % at ss
+Nsw1n3 cap1n3 en1 vss vss nmos_lvt l=40n nfin=10 $ 3 fins per fF, RC near 2 ps
+Cband2n3 n3 cap2n3 {7.0f*cfac} $ fast-half steps near 10 % at ss
+Nsw2n3 cap2n3 en2 vss vss nmos_lvt l=40n nfin=21 $ 3 fins per fF, RC near 2 ps
+Cband3n3 n3 cap3n3 {15.1f*cfac} $ puts band 0 below 2.4 GHz at the preset at ff
+Nsw3n3 cap3n3 en3 vss vss nmos_lvt l=40n nfin=45 $ 3 fins per fF, RC near 2 ps
+Cband03n3 n3 cap03n3 {2.1f*cfac} $ adds to bit 0 in the slow half, where each step needs more capacitance
+Nsw03n3 cap03n3 en03 vss vss nmos_lvt l=40n nfin=6 $ 3 fins per fF, RC near 2 ps
+Cband13n3 n3 cap13n3 {5.2f*cfac} $ adds to bit 1 in the slow half, where each step needs more capacitance
+Nsw13n3 cap13n3 en13 vss vss nmos_lvt l=40n nfin=16 $ 3 fins per fF, RC near 2 ps
+Cband23n3 n3 cap23n3 {10.7f*cfac} $ adds to bit 2 in the slow half, where each step needs more capacitance
+Nsw23n3 cap23n3 en23 vss vss nmos_lvt l=40n nfin=32 $ 3 fins per fF, RC near 2 ps
 
-* band enables, low adds the capacitor
-Nen3up en3 b3 vdd vdd pmos_lvt l=40n nfin=16 $ 384 switch fins settle in about 0.1 ns
-Nen3dn en3 b3 vss vss nmos_lvt l=40n nfin=8 $ 384 switch fins settle in about 0.1 ns
-Nen2up en2 b2 vdd vdd pmos_lvt l=40n nfin=8 $ half of bit 3
-Nen2dn en2 b2 vss vss nmos_lvt l=40n nfin=4 $ half of bit 3
-Nen1up en1 b1 vdd vdd pmos_lvt l=40n nfin=4 $ quarter of bit 3
-Nen1dn en1 b1 vss vss nmos_lvt l=40n nfin=2 $ quarter of bit 3
+* invert the band bits, a low bit adds its capacitors
+Nen3up en3 b3 vdd vdd pmos_lvt l=40n nfin=16 $ 360 switch fins settle in about 0.1 ns
+Nen3dn en3 b3 vss vss nmos_lvt l=40n nfin=8 $ 360 switch fins settle in about 0.1 ns
+Nen2up en2 b2 vdd vdd pmos_lvt l=40n nfin=8 $ 168 switch fins, half of bit 3
+Nen2dn en2 b2 vss vss nmos_lvt l=40n nfin=4 $ 168 switch fins, half of bit 3
+Nen1up en1 b1 vdd vdd pmos_lvt l=40n nfin=4 $ 80 switch fins, quarter of bit 3
+Nen1dn en1 b1 vss vss nmos_lvt l=40n nfin=2 $ 80 switch fins, quarter of bit 3
 Nen0up en0 b0 vdd vdd pmos_lvt l=40n nfin=2 $ smallest driver
 Nen0dn en0 b0 vss vss nmos_lvt l=40n nfin=1 $ smallest driver
+
+* decode the slow half, high while b3 and the lower bit are both low
+Nen23upa en23a b3 vdd vdd pmos_lvt l=40n nfin=12 $ two in series, 256 switch fins in about 0.2 ns
+Nen23upb en23 b2 en23a vdd pmos_lvt l=40n nfin=12 $ two in series, 256 switch fins in about 0.2 ns
+Nen23dna en23 b3 vss vss nmos_lvt l=40n nfin=4 $ parallel pair, 256 switch fins
+Nen23dnb en23 b2 vss vss nmos_lvt l=40n nfin=4 $ parallel pair, 256 switch fins
+Nen13upa en13a b3 vdd vdd pmos_lvt l=40n nfin=6 $ two in series, 128 switch fins
+Nen13upb en13 b1 en13a vdd pmos_lvt l=40n nfin=6 $ two in series, 128 switch fins
+Nen13dna en13 b3 vss vss nmos_lvt l=40n nfin=2 $ parallel pair, 128 switch fins
+Nen13dnb en13 b1 vss vss nmos_lvt l=40n nfin=2 $ parallel pair, 128 switch fins
+Nen03upa en03a b3 vdd vdd pmos_lvt l=40n nfin=3 $ two in series, 48 switch fins
+Nen03upb en03 b0 en03a vdd pmos_lvt l=40n nfin=3 $ two in series, 48 switch fins
+Nen03dna en03 b3 vss vss nmos_lvt l=40n nfin=1 $ parallel pair, 48 switch fins
+Nen03dnb en03 b0 vss vss nmos_lvt l=40n nfin=1 $ parallel pair, 48 switch fins
 
 * comparator a, high while p3 is high
 Ntaila taila vss vdd vdd pmos_lvt l=40n nfin=4 $ always on, up to 40 uA
@@ -166,38 +228,68 @@ Cwcap0p0 cap0p0 vss {cwire}
 Cwcap1p0 cap1p0 vss {cwire}
 Cwcap2p0 cap2p0 vss {cwire}
 Cwcap3p0 cap3p0 vss {cwire}
+Cwcap03p0 cap03p0 vss {cwire}
+Cwcap13p0 cap13p0 vss {cwire}
+Cwcap23p0 cap23p0 vss {cwire}
 Cwcap0n0 cap0n0 vss {cwire}
 Cwcap1n0 cap1n0 vss {cwire}
 Cwcap2n0 cap2n0 vss {cwire}
 Cwcap3n0 cap3n0 vss {cwire}
+Cwcap03n0 cap03n0 vss {cwire}
+Cwcap13n0 cap13n0 vss {cwire}
+Cwcap23n0 cap23n0 vss {cwire}
 Cwcap0p1 cap0p1 vss {cwire}
 Cwcap1p1 cap1p1 vss {cwire}
 Cwcap2p1 cap2p1 vss {cwire}
 Cwcap3p1 cap3p1 vss {cwire}
+Cwcap03p1 cap03p1 vss {cwire}
+Cwcap13p1 cap13p1 vss {cwire}
+Cwcap23p1 cap23p1 vss {cwire}
 Cwcap0n1 cap0n1 vss {cwire}
 Cwcap1n1 cap1n1 vss {cwire}
 Cwcap2n1 cap2n1 vss {cwire}
 Cwcap3n1 cap3n1 vss {cwire}
+Cwcap03n1 cap03n1 vss {cwire}
+Cwcap13n1 cap13n1 vss {cwire}
+Cwcap23n1 cap23n1 vss {cwire}
 Cwcap0p2 cap0p2 vss {cwire}
 Cwcap1p2 cap1p2 vss {cwire}
 Cwcap2p2 cap2p2 vss {cwire}
 Cwcap3p2 cap3p2 vss {cwire}
+Cwcap03p2 cap03p2 vss {cwire}
+Cwcap13p2 cap13p2 vss {cwire}
+Cwcap23p2 cap23p2 vss {cwire}
 Cwcap0n2 cap0n2 vss {cwire}
 Cwcap1n2 cap1n2 vss {cwire}
 Cwcap2n2 cap2n2 vss {cwire}
 Cwcap3n2 cap3n2 vss {cwire}
+Cwcap03n2 cap03n2 vss {cwire}
+Cwcap13n2 cap13n2 vss {cwire}
+Cwcap23n2 cap23n2 vss {cwire}
 Cwcap0p3 cap0p3 vss {cwire}
 Cwcap1p3 cap1p3 vss {cwire}
 Cwcap2p3 cap2p3 vss {cwire}
 Cwcap3p3 cap3p3 vss {cwire}
+Cwcap03p3 cap03p3 vss {cwire}
+Cwcap13p3 cap13p3 vss {cwire}
+Cwcap23p3 cap23p3 vss {cwire}
 Cwcap0n3 cap0n3 vss {cwire}
 Cwcap1n3 cap1n3 vss {cwire}
 Cwcap2n3 cap2n3 vss {cwire}
 Cwcap3n3 cap3n3 vss {cwire}
+Cwcap03n3 cap03n3 vss {cwire}
+Cwcap13n3 cap13n3 vss {cwire}
+Cwcap23n3 cap23n3 vss {cwire}
 Cwen3 en3 vss {cwire}
 Cwen2 en2 vss {cwire}
 Cwen1 en1 vss {cwire}
 Cwen0 en0 vss {cwire}
+Cwen23 en23 vss {cwire}
+Cwen23a en23a vss {cwire}
+Cwen13 en13 vss {cwire}
+Cwen13a en13a vss {cwire}
+Cwen03 en03 vss {cwire}
+Cwen03a en03a vss {cwire}
 Cwtaila taila vss {cwire}
 Cwcmpa cmpa vss {cwire}
 Cwmira mira vss {cwire}
