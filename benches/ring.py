@@ -42,7 +42,7 @@ SLOWEST_ANY = (0.6e9, 2.5e9)
 BOTTOM_SETTLE = {"ss": 5.0e-9, "tt": 3.5e-9, "ff": 2.5e-9}
 BOTTOM_SLOWEST = {"ss": (0.15e9, 0.7e9), "tt": (0.09e9, 0.38e9), "ff": (0.052e9, 0.185e9)}
 BOTTOM_SLOWEST_ANY = (0.035e9, 0.15e9)
-CHECK_WINDOW = 0.5e-9
+CHECK_WINDOW = 0.75e-9
 CHECK_STEP = 2.5e-12
 CHECK_LIMIT = 1.0
 STARTUP_CHECK = 3.2e-9
@@ -417,8 +417,7 @@ def tune(corner, rates=RATES, prefix="ring"):
     print(f"bands at the preset {preset:.3f} V: "
           + " ".join(f"{f / 1e9:.3f}" for f in freqs) + " GHz", flush=True)
 
-    # climb from the middle of the span above the preset to the top, visiting the
-    # chosen bands in turn, and start at the bottom of the third when a lock lies below the preset
+    # climb to the top in the chosen bands, from the bottom of the third when a lock lies below the preset
     bands = sorted(set(chosen.values()))
     controls = [(preset + top) / 2, top]
     if any(freqs[chosen[rate]] > rate for rate in rates):
@@ -433,7 +432,9 @@ def tune(corner, rates=RATES, prefix="ring"):
                 settle = settling(corner, STEP_SETTLE)
             else:
                 settle = guard(corner, order[position - 1], band)
-            segments.append((value, band, settle, max(SHORTEST, 1.15 / freqs[band])))
+            # a band runs up to a quarter slower at the bottom of the third than at the preset
+            slower = 1.3 if value < preset else 1.0
+            segments.append((value, band, settle, max(SHORTEST, 1.15 * slower / freqs[band])))
     tuning, more = staircase(corner, f"{prefix}_tune", segments, MAX_STEP, shape=True)
     cpu += more
     tuning += [point for point in at_preset if point["band"] in bands]
@@ -505,7 +506,7 @@ def bottom(corner):
                     (LOW, 0, settle, window_length(0, slowest))]
         try:
             points, _ = staircase(corner, "bottom", segments, BOTTOM_STEP, halves=1)
-            return points[1]["f"], points[0]["f"]
+            return points[1], points[0]
         except ShortWindow as error:
             if attempt or slowest == guesses[-1]:
                 raise
@@ -516,6 +517,8 @@ def divider_check(corner, band, vctrl):
     """The lock's band and control with the divider itself on outp: frequency, edges and currents."""
     segments = [(vctrl, band, settling(corner, START), CHECK_WINDOW)]
     points, _ = staircase(corner, "divider", segments, CHECK_STEP, shape=True, divider=True)
+    if not np.isfinite(points[0]["duty"]):
+        raise MeasureError("divider check: no whole output cycle in the window")
     return points[0]
 
 
@@ -534,9 +537,11 @@ def main():
     top_slowest, top_fastest = started[0][1], started[BANDS - 1][1]
 
     # measure the end bands at the bottom, then search and tune
-    low_slowest, low_fastest = bottom(corner)
-    print(f"bottom of the window: band 0 {low_slowest / 1e9:.4f} GHz, band 15 {low_fastest / 1e9:.4f} GHz; "
-          f"top: band 0 {top_slowest / 1e9:.4f} GHz, band 15 {top_fastest / 1e9:.4f} GHz", flush=True)
+    slowest, fastest = bottom(corner)
+    low_slowest, low_fastest = slowest["f"], fastest["f"]
+    print(f"bottom of the window: band 0 {low_slowest / 1e9:.4f} GHz, band 15 {low_fastest / 1e9:.4f} GHz, "
+          f"ring current {slowest['ring_a'] * 1e3:.4f} mA; top: band 0 {top_slowest / 1e9:.4f} GHz, "
+          f"band 15 {top_fastest / 1e9:.4f} GHz", flush=True)
     result = tune(corner)
     locks = result["locks"]
 
@@ -562,7 +567,7 @@ def main():
     power = corner.vdd * (check["ring_a"] + check["shifter_a"])
     print(f"power at the 3.6 GHz lock, ring through the regulator and level shifter: {power * 1e3:.3f} mW")
 
-    # figures
+    # print the figures
     print(f"f_low_ghz = {low_slowest / 1e9:.4f}")
     print(f"f_high_ghz = {top_fastest / 1e9:.4f}")
     print(f"overlap_pct = {overlap_bound(top_slowest, low_slowest, low_fastest):.2f}")

@@ -191,6 +191,32 @@ class Overlap(unittest.TestCase):
             ring.overlap_bound(2.0e9, 0.5e9, 0.1e9)
 
 
+class Corner:
+    def __init__(self, process):
+        self.process = process
+
+
+class Schedule(unittest.TestCase):
+    def test_guard_follows_the_highest_changed_bit(self):
+        tt = Corner("tt")
+        self.assertEqual(ring.guard(tt, 0, 1), ring.GUARD[0])
+        self.assertEqual(ring.guard(tt, 3, 2), ring.GUARD[0])
+        self.assertEqual(ring.guard(tt, 1, 3), ring.GUARD[1])
+        self.assertEqual(ring.guard(tt, 12, 4), ring.GUARD[3])
+        self.assertEqual(ring.guard(tt, 6, 9), ring.MULTI_GUARD)
+
+    def test_settling_scales_with_process(self):
+        self.assertAlmostEqual(ring.settling(Corner("ff"), 1e-9) / ring.settling(Corner("tt"), 1e-9),
+                               ring.SETTLE_SCALE["ff"])
+        self.assertEqual(ring.settling(Corner("sf"), 1e-9), max(ring.SETTLE_SCALE.values()) * 1e-9)
+
+    def test_window_holds_half_a_period_of_the_guess(self):
+        slow, fast = 1.0e9, 4.0e9
+        self.assertAlmostEqual(ring.window_length(0, (slow, fast)), 0.65 / slow)
+        self.assertAlmostEqual(ring.window_length(15, (0.1e9, 0.4e9)), 0.65 / 0.4e9)
+        self.assertEqual(ring.window_length(15, (slow, 40e9)), ring.SHORTEST)
+
+
 class Levels(unittest.TestCase):
     def test_window_points_at_each_supply(self):
         for vdd, upper, preset, top in ((0.70, 0.450, 0.476, 0.550), (0.665, 0.4267, 0.4522, 0.515),
