@@ -30,7 +30,7 @@ START = 1.2e-9
 GUARD = {0: 0.25e-9, 1: 0.5e-9, 2: 0.6e-9, 3: 0.6e-9}
 MULTI_GUARD = 1.0e-9
 STEP_SETTLE = 0.8e-9
-SETTLE_SCALE = {"ss": 1.2, "tt": 1.0, "ff": 0.6}
+SETTLE_SCALE = {"ss": 1.1, "tt": 1.0, "ff": 0.6}
 
 # The search windows hold half a period of each band at the preset, sized from
 # a guess of bands 0 and 15 that lies below every corner of the process. The
