@@ -176,7 +176,7 @@ def loads(divider=False):
 
     Without the divider, an inverter of 7 fins at 40 nm into 2 fF stands for its
     clock input. It draws the same charge per edge from the level shifter and
-    gives outp the same edges within 0.3 ps at tt.
+    gives outp the same edges within 0.1 ps at tt.
     """
     lines = []
     if divider:

@@ -12,7 +12,7 @@ holds them complementary. Stage 0 is fed crossed from stage 3 (``n3`` drives
 inversion. The swing on the ring nodes is ``vring``, and a level shifter on
 stage 3 gives full-swing outputs at ``vdd``.
 
-Every device has a length of 40 nm to keep flicker noise down.
+Every device of the ring has a length of 40 nm to keep flicker noise down.
 
 .. list-table:: Devices of one stage side
    :header-rows: 1
@@ -33,13 +33,70 @@ Every device has a length of 40 nm to keep flicker noise down.
      - 72
      - 1.5 times the main PMOS, removes the common-mode state
 
-Each of the eight ring nodes carries four capacitors of 2, 4, 8 and 16 fF
-(scaled by ``cfac``). The bottom plate of each capacitor is switched to
-``vss`` by an NMOS device of 3 fins per fF, so the switch time constant is
-about 2 ps. A bit at 1 opens its switches, so code 15 is the fastest band and
-code 0 the slowest. The bits are inverted by local inverters at ``vdd``, so
-``b3`` to ``b0`` are ordinary logic inputs that load the driving gate with a
-few fins only.
+Bands
+~~~~~
+
+Each of the eight ring nodes carries seven linear capacitors (scaled by
+``cfac``), each switched to ``vss`` by an NMOS device of 3 fins per fF, so
+every switch time constant is about 2 ps. A low band bit adds its
+capacitors, so code 15 is the fastest band and code 0 the slowest. Local
+inverters at ``vdd`` drive the switches of the bits, and three NOR gates
+decode the slow half (``b3`` low) for the added groups, so ``b3`` to ``b0``
+remain static logic inputs.
+
+.. list-table:: Band capacitors on each ring node
+   :header-rows: 1
+
+   * - Group
+     - Switched in while
+     - fF
+   * - 0, 1, 2
+     - ``b0``, ``b1``, ``b2`` low
+     - 1.7, 3.4, 7.0
+   * - 3
+     - ``b3`` low
+     - 15.1
+   * - 03, 13, 23
+     - ``b3`` and ``b0``, ``b1``, ``b2`` low
+     - 2.1, 5.2, 10.7
+
+In the fast half (codes 8 to 15) the band capacitance runs from 0 to 12.1 fF
+in equal steps. In the slow half (codes 0 to 7) it runs from 15.1 to 45.2 fF,
+and the three lower bits weigh 3.8, 8.6 and 17.7 fF. A band's frequency
+follows the reciprocal of its node capacitance, so equal steps in
+capacitance give large frequency steps where the capacitance is small. The
+larger weights in the slow half keep the frequency steps there close to
+those of the fast half.
+
+Band plan
+~~~~~~~~~
+
+Band search presets ``vctrl`` to 0.68 ``vdd`` (0.476, 0.452 and 0.500 V at tt,
+ss and ff) and takes, for each rate, the fastest band whose frequency at the
+preset is at or below the rate, or band 0 if none is. The loop then raises
+``vctrl`` until the band reaches the rate, so every lock lies at or above
+the preset unless band 0 is already too fast. Two conditions fix the band
+range:
+
+* band 15 must reach 3.6 GHz below the top of the window at ss, where the
+  ring is slowest (it runs at 3.30 GHz at the preset and 3.99 GHz at the
+  top);
+* band 0 must run at or below 2.4 GHz at the preset at ff, where the ring is
+  fastest (2.39 GHz).
+
+The band capacitors scale with ``cfac`` but the device capacitance does not,
+so the same capacitance is a larger part of the node at ss than at ff. At
+the preset the ranges of bands that bracket the rates barely overlap from
+corner to corner. At ss they are bands 11 to 15, at tt 6 to 13 and at ff 0
+to 6. Steps of 6 % at every corner cannot hold. A model of the ring fitted to
+every band at three control voltages (0.1 % to 0.3 % error) shows that
+bands stepped at 6 % at every corner in use leave band 0 at 3.14 GHz at the
+preset at ff, and that 21 bands would be needed. With any 16 capacitance
+values the largest step is at least 7.9 %. Plain binary weights give 16.6 %,
+and the decode used here gives 9.9 % to 10.5 %.
+
+Level shifter
+~~~~~~~~~~~~~
 
 The level shifter consists of two comparators with a PMOS input pair, an
 NMOS mirror load and an always-on PMOS tail of up to 40 µA. The PMOS pair
@@ -69,62 +126,59 @@ between the comparators.
      - Complement of ``outp``
    * - ``vdd``, ``vss``
      - supply
-     - Level shifter and band inverters
+     - Level shifter and band decode
+
+The ring contains 130 transistors.
 
 Operation
 ---------
 
-The frequency rises with ``vring`` and with the band code. Because the
-band capacitors are linear, the 16 tuning curves are scaled copies of each
-other, and adjacent bands overlap almost completely. At 0.25 V the devices
-are in weak inversion, so each band starts between 0.08 GHz and 0.9 GHz,
-far below the 2.4 GHz rate.
+The frequency rises with ``vring`` and with the band code. Kvco/f of a
+supply-regulated ring is set by the overdrive of its devices, not by its
+bands, so it falls as ``vctrl`` rises. Every lock lies in the upper third of
+the control window, from 0.25 V + 2/3 (``vdd`` - 0.40 V) to ``vdd`` - 0.15 V,
+between 26 mV and 45 mV from its ends, with Kvco/f from 3.1 /V to 4.2 /V. For
+each rate the largest Kvco/f over the three corners is at most 1.31 times the
+smallest.
 
-The lock point of a rate is found as the band search finds it. With the
-control preset to the middle of the window, the search takes the fastest
-band that stays at or below the rate, and the loop then raises the control
-until the rate is reached. Because the bands are 4 % to 13 % apart at
-mid-window, every lock lies between the middle of the window and about
-20 mV above it, except where band 15 is still slow at mid-window (ss).
-Near 0.4 V the overdrive of the devices is only 0.1 V to 0.15 V, so Kvco/f
-there is 5 /V to 7.5 /V, against a target of 2.5 /V. At the top of the
-window it falls to about 3.5 /V. You can only approach the target with a
-higher preset for the band search, for example three quarters of the
-window, or with a window that starts higher.
+The ring current from ``vring`` depends on ``vring`` and the corner but hardly
+on the band, because each band's frequency scales inversely with its
+capacitance. With the locks in the upper third, the ring draws more at lock
+than it did at mid-window (0.31 mA at tt at the 3.6 GHz lock before).
 
-The ring current from ``vring`` depends on ``vring`` and the corner but
-hardly on the band, because each band's frequency scales inversely with its
-capacitance. It has a ripple at twice the ring frequency.
-
-.. list-table:: Ring current from ``vring``, mA, any band
+.. list-table:: Ring current from ``vring``, mA, any band (schematic, ring testbench)
    :header-rows: 1
 
    * - Corner
      - 0.25 V
-     - Middle of the window
+     - Preset
      - Top of the window
+     - 3.6 GHz lock
    * - tt
      - 0.016
-     - 0.25
-     - 0.85
+     - 0.51
+     - 0.84
+     - 0.51
    * - ss
-     - 0.039
-     - 0.20
-     - 0.55
+     - 0.037
+     - 0.36
+     - 0.54
+     - 0.43
    * - ff
      - 0.007
-     - 0.37
-     - 1.42
+     - 0.81
+     - 1.41
+     - 0.93
 
-The level shifter draws 0.05 mA to 0.11 mA from ``vdd`` at the 3.6 GHz lock,
-and its tails keep running while the ring is stopped.
+At the 3.6 GHz lock the ring and level shifter take 0.41 mW at tt, 0.32 mW
+at ss and 0.76 mW at ff from their supplies. With the divider and the
+modulator's inputs on ``outp``, the output swings from ``vss`` to ``vdd``
+with 20 % to 80 % rise times of 10.1 ps (tt), 15.3 ps (ss) and 7.0 ps (ff)
+and a duty cycle of 50.6 % to 51.3 %.
 
-The outputs swing from ``vss`` to ``vdd`` with 20 % to 80 % rise times of
-7 ps to 14 ps into the divider and modulator inputs plus 2 fF of routing.
-The duty cycle of ``outp`` is 50.3 % to 51.2 % near the lock points. A band
-change kicks ``vring`` by up to 10 mV through the charge of the switch gates.
-The regulator recovers within 0.5 ns in the upper half of the window and
-within about 4 ns at 0.25 V, which matters only during band search.
+A band change kicks ``vring`` through the charge on the switched bottom
+plates, and the regulator takes up to 1 ns at ss to recover to 0.2 %. This
+matters only during band search.
 
 Common-mode state
 -----------------
@@ -149,73 +203,222 @@ of the unloaded ring.
 At the remaining equilibrium each cross-coupled pair is biased at its trip
 point with a loop gain well above 1, so any difference between the sides
 grows. In simulation it grows with a time constant of about 50 ps once
-``vring`` is above 0.33 V and about 0.4 ns at 0.23 V (tt, band 0). From a
-latched pattern of 0.25 V and 0 V with ``vctrl`` held at 0.25 V, the two
-levels close to within 10 mV in about 10 ns at tt, and the ring starts by
-itself after about 18 ns. At ff they are still 23 mV apart after 40 ns. A
+``vring`` is above 0.33 V and about 0.4 ns at 0.23 V (tt, band 0). A
 perfectly symmetric simulation leaves the middle level only through
-numerical noise of about 10 pV, which is why the testbench also starts one
-case with a 1 mV offset. In silicon the threshold mismatch (15 mV sigma
-for one fin) is many orders of magnitude larger than this.
+numerical noise of about 10 pV. In silicon the threshold mismatch (15 mV
+sigma for one fin) is many orders of magnitude larger than this.
 
 Verification
 ------------
 
 The testbench ``benches/ring.py`` drives the ring through the regulator
-(``blocks/ldo.sp``), with ``vctrl`` from a source through 1 kΩ, band bits
-with 20 ps edges through 1 kΩ, and ``outp`` loaded by inverters the size of
-the divider and modulator inputs plus 2 fF. ``outn`` carries a matched dummy
-load. The regulator is enabled in the operating point, so no run waits for
-its own start-up.
+(``blocks/ldo.sp``), with ``vctrl`` from a source through 1 kΩ and band bits
+with 20 ps edges through 1 kΩ. ``outp`` carries the modulator's two input
+inverters (2 and 2 fins, 1 fF each), 2 fF of routing and the divider's
+clock input, and ``outn`` carries the same loads. The regulator is enabled in
+the operating point, so no run waits for its own start-up. The load supply
+ramps up in the first 100 ps, because the divider's flops find no operating
+point at ff.
 
-Six start-up runs at bands 0 and 15 hold the ring in the latched pattern
-(sides equal, 0.25 V and 0 V alternating), at all-zero, and in the latched
-pattern with 1 mV on ``n0``, then ramp ``vctrl`` to the top of the window in
-2 ns. Each run must show at least three full-swing rising edges on ``outp``
-between 4 ns and 7 ns, or the testbench exits with an error.
+The divider (``blocks/div.sp``, N = 12, ``fb`` into an inverter of 2 fins)
+sits on ``outp`` in one run. Its 20 nm internal nodes need a 2.5 ps time step
+at ff, so the other runs put an inverter of 7 fins at 40 nm into 2 fF in its
+place. At tt this inverter draws the level shifter's current within 1 % of the
+divider's, gives ``outp`` the same 20 % to 80 % edges within 0.1 ps, and
+leaves the ring frequency within 0.002 % of its value with the divider.
 
-Two sweeps measure every band at the middle and top of the window and at
-0.25 V, in Gray order so that one bit changes at a time. The frequency of
-each window comes from the crossings of the two sides of all four stages,
-since four successive crossings make half a period. A third run climbs in
-10 mV steps from the middle of the window in the bands chosen by the band
-search, and gives the lock point and Kvco by interpolation between the two
-steps around each rate.
+The testbench makes six runs, all with a 5 ps time-step ceiling except the
+bottom of the window (10 ps) and the divider run (2.5 ps):
 
-.. list-table:: Results
+#. Two start-up runs hold the ring in the common-mode state (sides equal,
+   0.25 V and 0 V alternating from stage to stage, no kick) in bands 0 and
+   15 and ramp ``vctrl`` from 0.25 V to the top of the window in 2 ns. Each
+   must show two full-swing output edges after 3.2 ns, or the testbench
+   prints ``startup_ok = 0`` and exits with an error. The last nanosecond
+   gives both bands at the top of the window.
+#. One run measures bands 15 and 0 at 0.25 V.
+#. The band search steps every band at the preset in Gray order and measures
+   half a period of each.
+#. The tuning run climbs the chosen bands through the middle of the span
+   above the preset and the top of the window (and the bottom of the upper
+   third when a lock lies below the preset), a whole period each. The lock
+   point and Kvco/f of each rate come from a parabola in log frequency
+   through the three points around the crossing, which include the band's
+   point at the preset.
+#. The divider run holds the 3.6 GHz lock band at its lock point with the
+   divider on ``outp``. Its frequency must lie within 1 % of 3.6 GHz
+   (``divider_check_pct``), and it gives the output edges, duty and
+   currents at that lock.
+
+Each window starts after a settling time that depends on the highest band
+bit that changes (0.25 ns to 0.6 ns, 1 ns for several bits) or on a control
+step (0.8 ns). These times are for tt, and they scale by 1.1 at ss and 0.6
+at ff, where the regulator recovers slower and faster. At 0.25 V the settling
+is 3.5 ns at tt, 5 ns at ss and 2.5 ns at ff. The search and bottom windows
+are sized from a guess of the band frequencies that lies below every corner
+of the process, and a run is repeated with longer windows if one holds too
+few stage flips.
+
+The frequency of a window comes from the crossings of the two sides of all
+four stages, since four successive crossings make half a period. ``f_low``
+is band 0 at 0.25 V, ``f_high`` band 15 at the top of the window.
+``overlap_pct`` is a lower bound of the least overlap of adjacent bands:
+with the bands in order, bands b and b + 1 overlap by at least
+(f_top(0) - f_low(15)) / (f_top(0) - f_low(0)) of the lower band's span.
+``band_step_pct`` is the largest step at the preset between adjacent bands
+that bracket a rate from 2.4 GHz to 3.6 GHz. ``lock_margin_mv`` is the
+distance of the lock to the nearer end of the upper third, negative outside.
+
+The loop bench calls ``tune(corner, rates)`` from ``benches/ring.py``, the
+same function that the testbench uses. It returns every band's frequency at
+the preset and, for each rate, the band, the lock point, Kvco and Kvco/f and
+the tuning points (``vctrl``, ``vring``, frequency, ring current) of the
+chosen band. It costs 29 to 37 CPU seconds a corner.
+
+The settling times were checked once against runs with three times the
+settling (at ss, 3.3 times). The band frequencies at the preset agree within
+0.5 % at tt and ff and 1.0 % at ss, Kvco/f within 1.2 % at tt and ff and 2.8 %
+at ss, and the lock points within 0.3 mV. At 0.25 V band 0 at ss reads 2 %
+below its value after 12 ns of settling. The 5 ps ceiling was checked once
+against 2.5 ps at ff: the band frequencies at the preset agree within 0.33 %,
+Kvco/f within 0.2 % and the lock points within 0.1 mV.
+
+The testbench catches a ring whose band capacitors are all 30 % smaller: at
+ff the 2.4 GHz lock then falls to 0.457 V, 16.8 mV below the upper third,
+with Kvco/f 5.5 /V. A ring without its cross inverters stays in the
+common-mode state and gives ``startup_ok = 0``.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/telduty.toml ring --corner C`` on
+the schematic. The CPU time is the user time of the whole command.
+
+.. list-table:: Ring testbench, schematic
    :header-rows: 1
 
-   * - Corner
-     - f_low, GHz
-     - f_high, GHz
-     - Overlap, %
-     - Kvco/f at 2.4, 3.0, 3.6 GHz, /V
-     - Ring current at 3.6 GHz, mA
-     - Testbench CPU, s
-   * - tt
-     - 0.144
-     - 5.77
-     - 98.8
-     - 6.3, 6.3, 5.6
-     - 0.31
-     - 132
-   * - ss
-     - 0.246
-     - 4.19
-     - 95.7
-     - 5.1, 4.3, 3.3
-     - 0.38
-     - 146
-   * - ff
-     - 0.078
-     - 7.75
-     - 99.7
-     - 7.5, 7.0, 6.7
-     - 0.41
-     - 153
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - f_low, GHz
+     - 0.103
+     - 0.174
+     - 0.057
+   * - f_high, GHz
+     - 5.52
+     - 3.99
+     - 7.45
+   * - Overlap, at least, %
+     - 79.6
+     - 26.3
+     - 95.1
+   * - 2.4 GHz: band, lock, Kvco/f
+     - 6, 0.484 V, 4.17 /V
+     - 11, 0.463 V, 3.53 /V
+     - 0, 0.501 V, 4.21 /V
+   * - 3.0 GHz: band, lock, Kvco/f
+     - 9, 0.478 V, 4.06 /V
+     - 13, 0.478 V, 3.31 /V
+     - 3, 0.513 V, 3.87 /V
+   * - 3.6 GHz: band, lock, Kvco/f
+     - 12, 0.477 V, 4.01 /V
+     - 15, 0.478 V, 3.07 /V
+     - 5, 0.518 V, 3.57 /V
+   * - Least lock margin, mV
+     - 26.7
+     - 36.1
+     - 27.4
+   * - Largest band step in use, %
+     - 10.5
+     - 9.9
+     - 10.5
+   * - Divider run, % from 3.6 GHz
+     - +0.20
+     - -0.10
+     - +0.08
+   * - Testbench CPU, s
+     - 77
+     - 76
+     - 74
+   * - Band search and tuning CPU, s
+     - 36
+     - 37
+     - 29
 
-The power of the ring and level shifter at the 3.6 GHz lock is 0.27 mW at
-tt. The ring contains 94 transistors.
+.. list-table:: Bands at the preset, GHz (schematic, ring testbench)
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 1.385
+     - 0.854
+     - 2.390
+   * - 1
+     - 1.461
+     - 0.903
+     - 2.499
+   * - 2
+     - 1.599
+     - 0.998
+     - 2.704
+   * - 3
+     - 1.699
+     - 1.068
+     - 2.850
+   * - 4
+     - 1.912
+     - 1.217
+     - 3.149
+   * - 5
+     - 2.068
+     - 1.337
+     - 3.358
+   * - 6
+     - 2.317
+     - 1.506
+     - 3.689
+   * - 7
+     - 2.557
+     - 1.687
+     - 3.969
+   * - 8
+     - 2.827
+     - 1.899
+     - 4.319
+   * - 9
+     - 2.971
+     - 2.020
+     - 4.490
+   * - 10
+     - 3.150
+     - 2.168
+     - 4.691
+   * - 11
+     - 3.326
+     - 2.311
+     - 4.891
+   * - 12
+     - 3.589
+     - 2.529
+     - 5.183
+   * - 13
+     - 3.832
+     - 2.741
+     - 5.422
+   * - 14
+     - 4.127
+     - 3.005
+     - 5.720
+   * - 15
+     - 4.430
+     - 3.302
+     - 6.011
+
+The CPU times vary by about 10 % with the load on the machine.
 
 Design failures
 ---------------
@@ -243,38 +446,70 @@ The first sizing gave 3.76 GHz for band 15 at the top of the ss window, too
 close to 3.6 GHz. The drive was raised against the fixed load of the level
 shifter, switches and wiring, which brought it to 4.19 GHz.
 
+Locks at mid-window had a high Kvco/f
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the band search preset to the middle of the window, the locks sat 0 to
+20 mV above it, where the devices have only 0.1 V to 0.15 V of overdrive and
+Kvco/f was 5.6 /V to 7.5 /V. A MOS varactor on every node moved Kvco/f
+between 0.35 V and 0.40 V from 7.7 /V to only 7.2 /V. Source resistors in
+every inverter brought it from 6.6 /V to 4.9 /V but cost 45 % of the top
+frequency at tt. Neither was kept. The preset at 0.68 ``vdd`` with the bands
+retuned for it gives 3.1 /V to 4.2 /V.
+
 Band 0 above 2.4 GHz at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Band 0 ran at 2.60 GHz at mid-window at ff, so the band search could not
-place 2.4 GHz at or above the middle. The band capacitors were doubled
-against the ring, which gives 1.90 GHz.
+With 30 fF of binary band capacitance, band 0 ran at 2.71 GHz at the bottom
+of the upper third at ff (0.473 V), so the 2.4 GHz lock fell below it. The
+band capacitance grew to 45 fF, which puts band 0 at 2.39 GHz at the preset.
 
-Kvco/f above target
-~~~~~~~~~~~~~~~~~~~
+Binary bands stepped coarsely
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Kvco/f at mid-window is 5 /V to 7.5 /V, because the devices have only
-0.1 V to 0.15 V of overdrive there. A MOS varactor on every node, whose
-capacitance grows with the swing, moved Kvco/f between 0.35 V and 0.40 V
-from 7.7 /V to only 7.2 /V. Source resistors in every inverter brought it
-between 0.40 V and 0.42 V from 6.6 /V to 4.9 /V, but cost 45 % of the top
-frequency at tt, which the slow corner cannot spare. Neither was kept.
+With binary weights spanning that range, the fitted model gave at best a
+16.6 % step between bands in use, because the fast corner uses the slow
+bands, where an equal step in capacitance is a small step in frequency, and
+the slow corner the fast bands, where it is large. The decoded slow half
+brings the steps to 9.9 % to 10.5 %. A fourth decoded group (``b2`` and
+``b1`` low) would give about 9.5 % for eight more switches and one more gate,
+and was left out to keep the testbench within its CPU budget.
 
-Time step collapse in the testbench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Switch parasitics slowed the top band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With a maximum step of 20 ps the runs stopped with "timestep too small",
-naming ``vctrl`` or other nodes far from the cause. The load inverters on
-the outputs had only the wire load on their own outputs, and a second source
-of stiffness sits in the regulator. Each load inverter now drives 1 fF, and
-the testbench uses 5 ps steps, or 10 ps at the bottom of the window, and
-reruns once at half the step if a run still fails.
+Seven switch groups in place of four add off-state drain capacitance to
+every node. Band 15 at the top of the window fell from 4.19 GHz to 3.99 GHz at
+ss and from 5.77 GHz to 5.52 GHz at tt. It still reaches 3.6 GHz 37 mV below
+the top at ss.
+
+Time step with the divider on the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the divider on ``outp`` every run stopped with "timestep too small" at
+ff with a 4 ps or 5 ps ceiling, and once at tt, at an edge of the level
+shifter's outputs. A 2.5 ps ceiling runs, but costs about 4 CPU seconds per
+simulated nanosecond at ff, which would put the testbench at several times
+its budget. An
+inverter of 11 fins at 20 nm into 1 fF, the divider's clock fins as one gate,
+stalled the same way. The equivalent inverter at 40 nm into 2 fF runs at
+5 ps, and the divider itself stays in one short run at 2.5 ps.
+
+Larger time steps lost accuracy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 7.5 ps ceiling put band 14 at ff 2.6 % below a 2.5 ps run, and a 10 ps or
+20 ps ceiling stopped with "timestep too small". A charge tolerance of
+1e-16 C let the step control work on the femtofarad nodes, but took more
+time points than the 5 ps ceiling. The testbench stays at 5 ps, and 10 ps at
+0.25 V.
 
 Band changes disturbed the measurement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Windows after a change of several bits showed ``vring`` up to 3 mV off and
-frequencies that did not fit their neighbours. The switch gate charge kicks
-``vring``, and the regulator recovers slowly at low current. The sweeps now
-step the bands in Gray order and skip 0.5 ns (4 ns at 0.25 V) after each
-change.
+The switched bottom plates kick ``vring`` at each band change, and at ss the
+regulator takes about 1 ns to bring the frequency back within 0.2 %. At
+0.25 V it takes several nanoseconds: with 2 ns of settling band 0 at ss read
+0.195 GHz against 0.174 GHz after 5 ns. The testbench steps the bands in Gray
+order, settles by the highest bit that changes, and scales the settling by
+process.
