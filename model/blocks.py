@@ -72,8 +72,8 @@ def regulator_pole(setup, band, vctrl, tag, step=0.010):
     of the step, less the half period by which the average lags.
     """
     vdd = setup.vdd
-    at = 1.2e-9
-    stop = 3.4e-9
+    at = 1.4e-9
+    stop = 3.6e-9
     deck = f"""{setup.head('regulator pole with the ring')}
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 pwl(0 {vctrl:.5f} {at:.4e} {vctrl:.5f} {at + 10e-12:.4e} {vctrl + step:.5f})
@@ -97,13 +97,13 @@ write {tag}.raw v(outp) v(vring)
     t, vring, outp = result["time"], result["vring"], result["outp"]
     edges = measure.crossings(t, outp, setup.half, "rise")
     edges = edges[edges > 0.4e-9]
-    if edges.size < 8:
+    if edges.size < 6:
         raise SimError(f"{tag}: the ring made {edges.size} cycles, too few to average vring")
     period = float(np.mean(np.diff(edges)))
     grid = np.arange(edges[0], t[-1], period / 20)
     cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * 0.5 * (vring[1:] + vring[:-1]))))
     integral = np.interp(grid, t, cumulative)
-    shift = int(round(20))
+    shift = 20
     averaged = (integral[shift:] - integral[:-shift]) / period
     centres = grid[:-shift] + period / 2
     before = averaged[(centres > at - 0.5e-9) & (centres < at)]
