@@ -899,6 +899,8 @@ def loop_figures(setup):
               f"fc {fc / 1e6:.2f} MHz, -3 dB {bandwidth / 1e6:.2f} MHz, margin {margin:.1f} deg", flush=True)
         print(f"bw_mhz = {bandwidth / 1e6:.4f}")
         print(f"pm_deg = {margin:.3f}")
+        print(f"resistor_jitter_ps = "
+              f"{model.resistor_jitter(rate, corner.temp + 273.15) * 1e12:.3f}")
 
     # Cold start of the behavioural loop, one rate at a time
     for index, (ratio, rate) in enumerate(RATES.items()):

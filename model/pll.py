@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+BOLTZMANN = 1.380649e-23
+
 import numpy as np
 
 
@@ -57,6 +59,28 @@ class Loop:
         """Phase transfer from reference to output over N: L/(1 + L)"""
         gain = self.open_loop(f)
         return gain / (1 + gain)
+
+    def resistor_noise(self, f, temperature):
+        """Output phase noise from the filter resistor's 4kTR, rad^2/Hz, through the closed loop.
+
+        The resistor's noise voltage e sits in series with R; against the pump's high impedance it
+        reaches vctrl as e·C1/(C1 + C2 + s R C1 C2), then the regulator and the oscillator, and the
+        loop leaves 1/(1 + L) of it.
+        """
+        f = np.asarray(f, dtype=float)
+        s = 2j * np.pi * f
+        to_vctrl = self.c1 / (self.c1 + self.c2 + s * self.r * self.c1 * self.c2)
+        regulator = 1 / (1 + s / (2 * np.pi * self.reg_pole))
+        oscillator = 2 * np.pi * self.kvco / s
+        gain = to_vctrl * regulator * oscillator / (1 + self.open_loop(f))
+        return 4 * BOLTZMANN * temperature * self.r * np.abs(gain) ** 2
+
+    def resistor_jitter(self, f_out, temperature, low=1e6, high=150e6):
+        """Rms jitter of the output from the filter resistor, integrated from low to high."""
+        grid = np.logspace(np.log10(low), np.log10(high), 2000)
+        density = self.resistor_noise(grid, temperature)
+        variance = np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(grid))
+        return float(np.sqrt(variance) / (2 * np.pi * f_out))
 
     def crossover(self):
         """Unity-gain frequency fc of the open loop and the phase margin there, in degrees."""

@@ -87,6 +87,32 @@ class Scaling(unittest.TestCase):
         self.assertGreater(margin, 55)
 
 
+class ResistorNoise(unittest.TestCase):
+    def loop(self, icp, r=2.2e3, c2=1e-16):
+        return pll.Loop(icp=icp, r=r, c1=47e-12, c2=c2, kvco=4.1 * 3.6e9, n=12, fref=300e6,
+                        reg_pole=1e15, delay=0.0)
+
+    def test_open_loop_density_above_the_bandwidth(self):
+        # With the loop far below 1 MHz and C2 small, the output sees e·Kvco/f: the integral of
+        # 4kTR (Kvco/f)^2 from f1 to f2 is 4kTR Kvco^2 (1/f1 - 1/f2)
+        loop = self.loop(icp=1e-12)
+        kvco = 4.1 * 3.6e9
+        expected = math.sqrt(4 * pll.BOLTZMANN * 300 * 2.2e3 * kvco ** 2 * (1 / 1e6 - 1 / 20e6))
+        expected /= 2 * math.pi * 3.6e9
+        self.assertAlmostEqual(loop.resistor_jitter(3.6e9, 300, 1e6, 20e6) / expected, 1.0, places=2)
+
+    def test_jitter_follows_the_root_of_r(self):
+        low = self.loop(icp=1e-12, r=2.2e3).resistor_jitter(3.6e9, 300, 1e6, 20e6)
+        high = self.loop(icp=1e-12, r=8.8e3).resistor_jitter(3.6e9, 300, 1e6, 20e6)
+        self.assertAlmostEqual(high / low, 2.0, places=2)
+
+    def test_loop_suppresses_it_inside_its_bandwidth(self):
+        open_loop = self.loop(icp=1e-12, c2=0.8e-12).resistor_jitter(3.6e9, 300)
+        closed = self.loop(icp=18e-6, c2=0.8e-12).resistor_jitter(3.6e9, 300)
+        self.assertLess(closed, 0.5 * open_loop)
+        self.assertGreater(closed, 0.3e-12)
+
+
 class BadInput(unittest.TestCase):
     def test_missing_or_negative_values_fail(self):
         good = dict(icp=18e-6, r=2.2e3, c1=47e-12, c2=0.8e-12, kvco=1.5e10, n=12, fref=300e6,
