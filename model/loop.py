@@ -119,65 +119,6 @@ def code_sources(code, vdd):
     return "\n".join(f"Vm{bit} m{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(6))
 
 
-# Ring and regulator on transistors at one band and control voltage
-def ring_point(setup, band, vctrl, tag, loaded=False, stop=3e-9):
-    """Frequency, supply and current; with the divider and modulator as loads, also duty and edges."""
-    vdd = setup.vdd
-    loads = ""
-    if loaded:
-        loads = f"""Xdiv outp s1 s0 vdd fb vdd 0 div
-Vs1 s1 0 {vdd}
-Vs0 s0 0 0
-Xpwm outp m5 m4 m3 m2 m1 m0 shaped vdd 0 pwm
-{code_sources(DUTY_CODE, vdd)}"""
-    start = 1e-9
-    deck = f"""{setup.head('ring point')}
-Vdd vdd 0 {vdd}
-Vctrl vctrl 0 {vctrl}
-Ven en 0 {vdd}
-{band_sources(band, vdd)}
-Xldo vctrl en vring_out vdd 0 ldo
-Vmeter vring_out vring 0
-Xring vring b3 b2 b1 b0 outp outn vdd 0 ring
-{loads}
-{ring_kick(vctrl)}
-.tran 1p {stop}
-.control
-run
-rusage all
-write {tag}.raw v(outp) v(vring) i(vmeter)
-.endc
-.end
-"""
-    result = spice.run(deck, tag, setup.directory)
-    t = result["time"]
-    outp = result["outp"]
-
-    # Run a slow band again for long enough to count three edges
-    edges = measure.crossings(t, outp, setup.half)
-    if np.count_nonzero(edges >= start) < 3 and stop < 10e-9:
-        return ring_point(setup, band, vctrl, tag, loaded, stop=10e-9)
-    point = {
-        "band": band,
-        "vctrl": vctrl,
-        "vring": measure.mean(t, result["vring"], start, t[-1]),
-        "freq": measure.frequency(t, outp, setup.half, start),
-        "current": measure.mean(t, result["i(vmeter)"], start, t[-1]),
-    }
-    text = (f"  band {band:2d} vctrl {vctrl:.3f} V: vring {point['vring']:.3f} V, "
-            f"{point['freq'] / 1e9:.3f} GHz, {point['current'] * 1e3:.2f} mA")
-    if loaded:
-        rise = measure.transition_times(t, outp, 0.2 * vdd, 0.8 * vdd, "rise", start)
-        fall = measure.transition_times(t, outp, 0.2 * vdd, 0.8 * vdd, "fall", start)
-        _, duties = measure.duty_cycles(t, outp, setup.half, start)
-        point["duty"] = float(np.mean(duties))
-        point["edge"] = float(np.mean(np.concatenate((rise, fall))))
-        text += f", duty {point['duty'] * 100:.1f} %, edge {point['edge'] * 1e12:.1f} ps (loaded)"
-    print(text)
-    print("  " + result.report())
-    return point
-
-
 def oscillator_model(setup, ring, first_fb, fb_start=-1):
     """The fitted oscillator's model card for the closed-loop runs."""
     return coldstart.oscillator_line(ring, setup.fout, first_fb, fb_start)
@@ -190,10 +131,8 @@ def ring_fit(setup):
     ring = fit_oscillator(lock, tuning["at_preset"])
     ring["band"] = lock["band"]
     ring["vctrl_lock"] = lock["vctrl"]
-    shape = ring_point(setup, lock["band"], lock["vctrl"], f"ring_b{lock['band']}_lock", loaded=True,
-                       stop=2e-9)
-    ring["duty"] = shape["duty"]
-    ring["edge"] = shape["edge"]
+    ring["duty"] = lock["shape"]["duty"]
+    ring["edge"] = lock["shape"]["rise"]
     ring["vring_lock"] = vring_at(ring, setup.fout)
     print(f"  lock band {ring['band']}, vctrl {ring['vctrl_lock']:.4f} V, Kvco/f {lock['kvco_per_v']:.2f} /V, "
           f"vring at {setup.fout / 1e9:.2f} GHz by the fit {ring['vring_lock']:.4f} V")
@@ -240,8 +179,12 @@ write {tag}.raw v(clk_out) {' '.join(f'v({q})' for q in QBITS)}
     return high, low
 
 
-def flip_code(setup, ring):
-    """Lowest code at which the comparison asks to shorten, for a 50 % duty code."""
+def flip_code(setup, ring, guess):
+    """Lowest code at which the comparison asks to shorten, for a 50 % duty code.
+
+    The walk starts at a guess from the modulator's measured step and offset, and moves one code
+    at a time until the comparison changes its answer.
+    """
     shortens = {}
 
     def shorten(code):
@@ -250,16 +193,13 @@ def flip_code(setup, ring):
             shortens[code] = high * (64 - DUTY_CODE) > low * DUTY_CODE
         return shortens[code]
 
-    # Walk from the middle in steps of two codes, then settle the code between
-    code = DUTY_CODE
-    direction = -2 if shorten(code) else 2
+    code = int(min(max(guess, 1), 63))
+    direction = -1 if shorten(code) else 1
     while 0 <= code + direction <= 63 and shorten(code + direction) == shorten(code):
         code += direction
     if not 0 <= code + direction <= 63:
         raise SimError("the converter's comparison does not flip over the code range")
-    low, high = sorted((code, code + direction))
-    middle = low + 1
-    return middle if shorten(middle) else high
+    return max(code, code + direction)
 
 
 def operating_point(setup, netlist, tag, osdi=()):
@@ -974,13 +914,14 @@ def wholeloop(runs):
     setup.ref_delay = buffer_delay(setup)
     print(f"bench ref buffer delay {setup.ref_delay * 1e12:.1f} ps")
     print(f"converter words with the fitted ring at vring {ring['vring_lock']:.4f} V")
-    flip = flip_code(setup, ring)
+    cell = blocks.converter_cell(setup)
+    step, offset = blocks.modulator_steps(setup)
+    duty_path = (cell, step, offset)
+    flip = flip_code(setup, ring, round(DUTY_CODE - offset / step))
     settle_code = min(flip + 1, 63)
     transistor_code = min(flip + FLIP_OFFSET, 63)
     print(f"  the loop dithers over codes {flip - 1} and {flip}; the settling run starts at {settle_code}, "
           f"the transistor run at {transistor_code}")
-    cell = blocks.converter_cell(setup)
-    duty_path = (cell,) + blocks.modulator_steps(setup)
 
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
