@@ -35,6 +35,7 @@ SETTLE_LIMIT = 260e-9
 TRANSISTOR_CYCLES = 8
 TRANSISTOR_ERROR = 30e-12
 T_HOLD = 0.3e-9
+FIRST_LAG = 5e-12
 TRANSISTOR_RUN = 33e-9
 WIDE = 10e-12
 FLIP_OFFSET = 3
@@ -491,7 +492,7 @@ def transistor_netlist(setup, ring, code, image, stubs=()):
     vctrl = ring["vctrl_lock"]
     period = 1 / setup.fref
     kick = ring_kick(ring["vring_lock"]).replace("xring.", "xtop.xring.")
-    logic_edges = response.reference_edges(0.3e-9, period, T_HOLD + TRANSISTOR_RUN)
+    logic_edges = response.reference_edges(T_HOLD + 0.1e-9, period, T_HOLD + TRANSISTOR_RUN)
     return f"""{setup.head('transistor run', stubs)}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
@@ -514,32 +515,41 @@ TRANSISTOR_SAVES = ("v(ref) v(fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(
 
 
 def transistor_deck(setup, ring, code, image, starts):
-    """The run places the detector's reference once fb has first risen: TRANSISTOR_ERROR ahead of
-    fb's next edge, then, half-way through, as far behind, so that both halves of the pump act."""
+    """The run places the detector's reference once fb has first risen.
+
+    A first reference edge follows fb's first edge by a few picoseconds, so that the detector's
+    DN pulse ends at once. Within the next low phase the reference moves to lead fb by
+    TRANSISTOR_ERROR, and half-way through the run it moves to lag fb by as much, so that both
+    halves of the pump act. Each move falls while the reference is low.
+    """
     vdd = setup.vdd
     period = 1 / setup.fref
     width = period / 2 - 10e-12
     # A pulse's 50 % point lies half its 10 ps edge after its delay
-    lead = TRANSISTOR_ERROR + setup.ref_delay + 5e-12
-    shift_after = (TRANSISTOR_CYCLES // 2 - 1) * period + 0.75 * period
+    shift = setup.ref_delay + 5e-12
+    moves = [("0.75", -(TRANSISTOR_ERROR + FIRST_LAG)),
+             (f"{TRANSISTOR_CYCLES // 2 + 0.75}", 2 * TRANSISTOR_ERROR)]
+    steps = []
+    for at, move in moves:
+        steps.append(f"""let swap = delay + {at} * {period:.6g}
+stop when time > $&swap
+resume
+delete all
+let delay = delay + {move:.6g}
+alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 10p 10p {width:.6g} {period:.6g} ]""")
     return f"""{transistor_netlist(setup, ring, code, image)}
 {starts}
 .options method=trap klu
 .control
 save {TRANSISTOR_SAVES}
 stop when v(fb) > {setup.half}
-tran 2p {T_HOLD + TRANSISTOR_RUN:.6g} 0 2p uic
+tran {STEP} {T_HOLD + TRANSISTOR_RUN:.6g} 0 {STEP} uic
 let first = time[length(time) - 1]
 echo "fb first rises at $&first s"
 delete all
-let delay = first + {period:.6g} - {lead:.6g}
+let delay = first + {FIRST_LAG - shift:.6g}
 alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 10p 10p {width:.6g} {period:.6g} ]
-let swap = delay + {shift_after:.6g}
-stop when time > $&swap
-resume
-delete all
-let later = delay + {2 * TRANSISTOR_ERROR:.6g}
-alter @vrefsrc[pulse] = [ 0 {vdd} $&later 10p 10p {width:.6g} {period:.6g} ]
+{chr(10).join(steps)}
 resume
 rusage all
 write transistor.raw {TRANSISTOR_SAVES}
