@@ -41,6 +41,7 @@ WIDE = 10e-12
 FLIP_OFFSET = 3
 KICK_SETTLE = 150e-12
 STEP = "4p"
+TRANSISTOR_STEP = "3p"
 CELLS = list(spice.CELL_NAMES)
 QBITS = [f"q{i}" for i in range(47, -1, -1)]
 CODE_BITS = [f"m{i}" for i in range(5, -1, -1)]
@@ -543,7 +544,7 @@ alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 10p 10p {width:.6g} {period:.6g} ]""")
 .control
 save {TRANSISTOR_SAVES}
 stop when v(fb) > {setup.half}
-tran {STEP} {T_HOLD + TRANSISTOR_RUN:.6g} 0 {STEP} uic
+tran {TRANSISTOR_STEP} {T_HOLD + TRANSISTOR_RUN:.6g} 0 {TRANSISTOR_STEP} uic
 let first = time[length(time) - 1]
 echo "fb first rises at $&first s"
 delete all
