@@ -84,8 +84,8 @@ Ni1p cka ck vdd vdd pmos_lvt l=20n nfin=4 $ 4:3 offsets the buffer's slower fall
 Ni1n cka ck vss vss nmos_lvt l=20n nfin=3 $ 4:3 offsets the buffer's slower falling edge
 Ni2p ckt cka vdd vdd pmos_lvt l=20n nfin=2 $ second inversion, light load on cka
 Ni2n ckt cka vss vss nmos_lvt l=20n nfin=2 $ second inversion, light load on cka
-Ndp vdd ckt vdd vdd pmos_lvt l=20n nfin=2 $ dummy gate, loads ckt as the second inverter loads cka
-Ndn vss ckt vss vss nmos_lvt l=20n nfin=2 $ dummy gate, loads ckt as the second inverter loads cka
+Ndp ckd ckt vdd vdd pmos_lvt l=20n nfin=2 $ dummy inverter, loads ckt as the second inverter loads cka
+Ndn ckd ckt vss vss nmos_lvt l=20n nfin=2 $ dummy inverter, loads ckt as the second inverter loads cka
 
 * Phase mux: ckt for sel = 0, cka for sel = 1
 Nt0n ckt dl4 xm vss nmos_lvt l=20n nfin=2 $ pair matches the other transmission gate
@@ -231,6 +231,7 @@ Cwclr1 clr1 vss {cwire}
 Cwclrb clrb vss {cwire}
 Cwcka cka vss {cwire}
 Cwckt ckt vss {cwire}
+Cwckd ckd vss {cwire}
 Cwxm xm vss {cwire}
 Cwxg xg vss {cwire}
 Cwxgm xgm vss {cwire}
