@@ -15,57 +15,94 @@ FREQUENCY = 3.6e9
 PERIOD = 1 / FREQUENCY
 CODES = 64
 BITS = 6
-SETTLE = 3
-PER_CODE = 2
-CODE_AT = 280e-12
-POWER_AT = 200e-12
 MID_CODE = 32
 EDGE = 20e-12
+CLOCK_DELAY = 20e-12
+SOURCE_RISE = CLOCK_DELAY + PERIOD / 4
+SETTLE = 12
+
+# A change this far into a cycle reaches every stage before the next cycle's edges.
+SAFE = 0.85
+PHASES = 8
+STEPS = [(31, 32), (15, 16), (47, 48), (7, 8)]
+JUMPS = [(32, 48), (0, 63)]
+STEP_CEILING = "2p"
 
 
-def code_time(code):
-    """When the code sources step to a code."""
-    return (SETTLE + PER_CODE * code) * PERIOD + CODE_AT
+def schedule():
+    """Code changes as (cycle, phase, code), and the cycles that each part of the run measures.
+
+    A change at phase p of cycle n comes p periods after the source's rising edge n. The
+    sweep steps through every code, one cycle each, from the safe phase, so cycle n + 1
+    holds the new code alone. The phase sweep then toggles each pair of codes every cycle
+    at one phase after another.
+    """
+    changes = [(0, SAFE, 0)]
+    sweep = {}
+    cycle = SETTLE
+    for code in range(1, CODES):
+        changes.append((cycle - 1, SAFE, code))
+        sweep[code] = cycle
+        cycle += 1
+    sweep[0] = SETTLE - 1
+
+    blocks = []
+    for low, high in STEPS + JUMPS:
+        changes.append((cycle, SAFE, low))
+        cycle += 1
+        first = cycle
+        for index in range(PHASES):
+            phase = (index + 0.5) / PHASES
+            changes.append((cycle, phase, high))
+            changes.append((cycle + 1, phase, low))
+            cycle += 2
+        blocks.append((low, high, first + 0, cycle + 1))
+    return changes, sweep, blocks, cycle + 2
 
 
-def code_sources():
-    """One PWL source per code bit: code k holds for PER_CODE periods after SETTLE periods of code 0."""
+def code_sources(changes):
+    """One PWL source per code bit, each through a kit inverter pair."""
     lines = []
     for bit in range(BITS):
-        points = [(0.0, 0)]
-        for code in range(1, CODES):
-            level = (code >> bit) & 1
+        points = [(0.0, changes[0][2] >> bit & 1)]
+        for cycle, phase, code in changes[1:]:
+            level = code >> bit & 1
             if level == points[-1][1]:
                 continue
-            start = code_time(code)
+            start = SOURCE_RISE + (cycle + phase) * PERIOD - EDGE / 2
             points += [(start, points[-1][1]), (start + EDGE, level)]
-        pwl = " ".join(f"{time:.5e} {{{level}*vdd}}" for time, level in points)
+        pwl = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
         lines.append(f"Vm{bit} mdrv{bit} 0 pwl({pwl})")
-        lines.append(f"Rm{bit} mdrv{bit} m{bit} 1k")
+        lines.append(f"Xdm{bit} mdrv{bit} m{bit} vdd 0 drive")
     return "\n".join(lines)
 
 
-def deck(corner):
-    stop = (SETTLE + PER_CODE * CODES + 2) * PERIOD
-    high = PERIOD / 2 - EDGE
-    return f"""* modulator code sweep
+def deck(corner, changes, cycles):
+    stop = (cycles + 2) * PERIOD
+    return f"""* modulator code and phase sweep
 .include {corner.header}
 {corner.cells(["pwm", "obuf"])}
 
 * supplies, with the modulator and buffer on a source of their own
-Vdd vdd 0 {{vdd}}
-Vdut vdut 0 {{vdd}}
+Vdd vdd 0 pwl(0 0 10p {{vdd}})
+Vdut vdut 0 pwl(0 0 10p {{vdd}})
 
-* clock through an inverter pair sized like the ring's output drivers
-Vsrc src 0 pulse(0 {{vdd}} 20p {EDGE:.4e} {EDGE:.4e} {high:.5e} {PERIOD:.5e})
-Rsrc src ck1 500
-Nd1p ck2 ck1 vdd vdd pmos_lvt l=40n nfin=4
-Nd1n ck2 ck1 0 0 nmos_lvt l=40n nfin=3
-Nd2p in ck2 vdd vdd pmos_lvt l=40n nfin=10
-Nd2n in ck2 0 0 nmos_lvt l=40n nfin=6
-Cw1 ck1 0 {{cwire}}
-Cw2 ck2 0 {{cwire}}
-Cw3 in 0 {{cwire}}
+* kit inverter pair between a source and a block input
+* The sources drive gates directly, because a small node driven through a resistor is far
+* faster than the time step and rings under the trapezoidal rule.
+.subckt drive a y vdd vss
+Np1 mid a vdd vdd pmos_lvt l=20n nfin=4
+Nn1 mid a vss vss nmos_lvt l=20n nfin=2
+Np2 y mid vdd vdd pmos_lvt l=20n nfin=8
+Nn2 y mid vss vss nmos_lvt l=20n nfin=4
+Cmid mid vss {{cwire}}
+Cy y vss {{cwire}}
+.ends drive
+
+* clock, squared by an inverter pair
+* A sine has no corners, so the run sets no breakpoint on every edge.
+Vsrc src 0 sin({{vdd/2}} {{vdd/2}} {FREQUENCY:.6e} {CLOCK_DELAY:.4e} 0 -90)
+Xdin src in vdd 0 drive
 
 * divider's clock input, about 20 fins of gate
 Nkp divload in vdd vdd pmos_lvt l=20n nfin=10
@@ -73,11 +110,9 @@ Nkn divload in 0 0 nmos_lvt l=20n nfin=10
 Cw5 divload 0 {{cwire}}
 
 * code bits
-{code_sources()}
+{code_sources(changes)}
 
 * modulator and buffer
-* The output latch starts cleared, because output edges are paired with input edges by count.
-.ic v(shaped)=0
 Xpwm in m5 m4 m3 m2 m1 m0 shaped vdut 0 pwm
 Xobuf shaped clk_out vdut 0 obuf
 
@@ -87,9 +122,12 @@ Nlp sense clk_out vdd vdd pmos_lvt l=20n nfin=4
 Nln sense clk_out 0 0 nmos_lvt l=20n nfin=4
 Cw4 sense 0 {{cwire}}
 
-* A 1 ps step ceiling keeps the edge times within 0.01 ps of a 0.4 ps run.
+* The bias and the loads' bottom plates have no DC path while a switch is open, so the run
+* starts from zero with the supplies ramped.
+.options method=trap
 .control
-tran 0.5p {stop:.5e} 0 1p
+set num_threads=1
+tran 0.5p {stop:.5e} 0 {STEP_CEILING} uic
 write modulator.raw v(in) v(clk_out) i(vdut)
 rusage all
 .endc
@@ -97,78 +135,111 @@ rusage all
 """
 
 
-def sweep(result, vdd):
-    """Rise and fall of clk_out against the input's rising edge, one pair for each code.
+def cycle_edges(time, clock, output, level):
+    """Input rising edge, output rise and output fall of every input cycle that has them.
 
-    The rising-edge delay is longer than a period, so output edges are paired with input
-    edges by count: the latch starts cleared and each input cycle gives one output cycle.
+    Each output rise is paired with the last input rise before it, and each output fall
+    with the output rise before it. Cycles with no output edges get NaN.
     """
-    time = result["time"]
-    level = vdd / 2
-    inputs = crossings(time, result["in"], level, "rise")
-    rises = crossings(time, result["clk_out"], level, "rise")
-    falls = crossings(time, result["clk_out"], level, "fall")
-    last = SETTLE + PER_CODE * CODES - 1
-    if min(inputs.size, rises.size, falls.size) <= last:
-        raise MeasureError(f"{inputs.size} input, {rises.size} rising and {falls.size} falling edges "
-                           f"for {last + 1} cycles")
-    rises, falls, inputs = rises[:last + 1], falls[:last + 1], inputs[:last + 1]
-    if np.any(falls < rises) or np.any(rises[1:] < falls[:-1]):
-        raise MeasureError("output edges do not alternate")
-    delay = rises - inputs
-    if np.ptp(delay[SETTLE:]) > 0.1 * PERIOD:
-        raise MeasureError(f"rising-edge delay wanders over {np.ptp(delay[SETTLE:]) * 1e12:.1f} ps")
-
-    cycles = SETTLE + PER_CODE * np.arange(CODES) + PER_CODE - 1
-    input_falls = crossings(time, result["in"], level, "fall")
-    input_high = np.array([input_falls[input_falls > edge][0] - edge for edge in inputs[cycles]])
-    return delay[cycles], (falls - inputs)[cycles], input_high
+    inputs = crossings(time, clock, level, "rise")
+    rises = crossings(time, output, level, "rise")
+    falls = crossings(time, output, level, "fall")
+    if inputs.size < 2 or rises.size < 2 or falls.size < 2:
+        raise MeasureError(f"{inputs.size} input, {rises.size} rising and {falls.size} falling edges")
+    rise = np.full(inputs.size, np.nan)
+    fall = np.full(inputs.size, np.nan)
+    for edge in rises:
+        cycle = np.searchsorted(inputs, edge) - 1
+        if cycle < 0:
+            continue
+        later = falls[falls > edge]
+        if not np.isnan(rise[cycle]):
+            raise MeasureError(f"two output rises in input cycle {cycle}")
+        rise[cycle] = edge - inputs[cycle]
+        if later.size:
+            fall[cycle] = later[0] - inputs[cycle]
+    return inputs, rise, fall
 
 
-def power(result, vdd, start):
-    """Mean power of the modulator and buffer over one whole period from start."""
+def excess(values, bound_a, bound_b):
+    """Largest distance of any value outside the interval between two bounds, 0 inside."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("an edge is missing")
+    low, high = min(bound_a, bound_b), max(bound_a, bound_b)
+    return float(max(0.0, np.max(low - values), np.max(values - high)))
+
+
+def power(result, vdd, start, stop):
+    """Mean power of the modulator and buffer between two times."""
     time = result["time"]
     current = result["i(vdut)"]
-    inside = (time >= start) & (time <= start + PERIOD)
+    inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 10:
-        raise MeasureError("too few time points in the power period")
+        raise MeasureError("too few time points in the power window")
     mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
     return -mean * vdd
 
 
 def main():
-    # sweep every code in one run
+    # run the sweep and the phase sweep in one deck
     corner = Corner()
-    print(f"modulator at {corner.name}: {CODES} codes, {PER_CODE} periods each at {FREQUENCY / 1e9:.1f} GHz",
-          flush=True)
-    result = run(deck(corner), "modulator", corner.directory)
+    changes, sweep, blocks, cycles = schedule()
+    print(f"modulator at {corner.name}: {CODES} codes, then {len(STEPS)} steps and {len(JUMPS)} jumps "
+          f"at {PHASES} phases, {cycles} periods at {FREQUENCY / 1e9:.1f} GHz", flush=True)
+    result = run(deck(corner, changes, cycles), "modulator", corner.directory)
     print(result.report(), flush=True)
 
-    # list the edges of each code
-    rise, fall, input_high = sweep(result, corner.vdd)
+    # pair the edges with their input cycles
+    inputs, rise, fall = cycle_edges(result["time"], result["in"], result["clk_out"], corner.vdd / 2)
+    last = max(max(sweep.values()), max(block[3] for block in blocks))
+    if inputs.size <= last or np.any(np.isnan(fall[SETTLE - 1:last + 1])):
+        raise MeasureError(f"no output edges for some of the cycles {SETTLE - 1} to {last}")
+    if np.nanmax(rise[SETTLE - 1:last + 1]) > PERIOD:
+        raise MeasureError("the rising-edge delay exceeds a period, so cycles cannot be paired")
+
+    # list the settled edges of each code
     ps = 1e12
-    duty = (fall - rise) / PERIOD * 100
+    code_rise = np.array([rise[sweep[code]] for code in range(CODES)])
+    code_fall = np.array([fall[sweep[code]] for code in range(CODES)])
+    duty = (code_fall - code_rise) / PERIOD * 100
     print("code  rise_ps  fall_ps  duty_pct")
     for code in range(CODES):
-        print(f"{code:4d}  {rise[code] * ps:7.2f}  {fall[code] * ps:7.2f}  {duty[code]:8.2f}")
+        print(f"{code:4d}  {code_rise[code] * ps:7.2f}  {code_fall[code] * ps:7.2f}  {duty[code]:8.2f}")
+
+    # check every cycle of the phase sweep against its pair's settled edges
+    worst_land = 0.0
+    for low, high, first, end in blocks:
+        window = fall[first:end]
+        land = excess(window, code_fall[low], code_fall[high])
+        phases = [(SOURCE_RISE + (cycle + phase) * PERIOD - inputs[cycle]) / PERIOD
+                  for cycle, phase, _ in changes if first <= cycle < end - 1]
+        print(f"{low:2d} <-> {high:2d}: falling edges {np.min(window) * ps:.2f} to {np.max(window) * ps:.2f} ps, "
+              f"settled {code_fall[low] * ps:.2f} and {code_fall[high] * ps:.2f} ps, "
+              f"outside by {land * ps:.3f} ps; changes at {min(phases):.3f} to {max(phases):.3f} "
+              f"of a period after the input rises", flush=True)
+        worst_land = max(worst_land, land)
 
     # reduce to figures
-    rise_steps = np.diff(rise) * ps
-    fall_steps = np.diff(fall) * ps
+    steps = np.diff(code_fall) * ps
+    moves = np.abs(np.diff(rise[SETTLE - 1:last + 1])) * ps
+    middle = code_fall[MID_CODE]
     figures = {
-        "rise_step_ps": np.max(np.abs(rise_steps)),
-        "rise_span_ps": (rise.max() - rise.min()) * ps,
-        "step_ps_max": fall_steps.max(),
-        "step_ps_min": fall_steps.min(),
-        "step_ps_mean": fall_steps.mean(),
+        "rise_step_ps": np.max(moves),
+        "rise_span_ps": np.ptp(rise[SETTLE - 1:last + 1]) * ps,
+        "land_excess_ps": worst_land * ps,
+        "step_ps_max": steps.max(),
+        "step_ps_min": steps.min(),
+        "step_ps_mean": steps.mean(),
         "step_pct": np.max(np.abs(np.diff(duty))),
         "duty_min_pct": duty[0],
         "duty_max_pct": duty[-1],
         "duty_mid_pct": duty[MID_CODE],
-        "input_duty_pct": input_high[MID_CODE] / PERIOD * 100,
-        "range_ps": (fall.max() - fall.min()) * ps,
-        "delay_ps": rise[MID_CODE] * ps,
-        "power_uw": power(result, corner.vdd, code_time(MID_CODE) + POWER_AT) * 1e6,
+        "range_ps": np.ptp(code_fall) * ps,
+        "range_low_ps": (middle - code_fall.min()) * ps,
+        "range_high_ps": (code_fall.max() - middle) * ps,
+        "delay_ps": code_rise[MID_CODE] * ps,
+        "power_uw": power(result, corner.vdd, inputs[sweep[MID_CODE]], inputs[sweep[MID_CODE] + 1]) * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
