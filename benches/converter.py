@@ -21,8 +21,8 @@ SEEDS = [f"pwc-{index:02d}" for index in range(1, 21)]
 # time one low phase. The start-up time covers the power-up and the first clear at ss.
 SEL_FALL = 25e-12
 FIRST_RISE = 130e-12
-TOGGLE_AFTER = 90e-12
-READ_AFTER = 80e-12
+TOGGLE_AFTER = 100e-12
+READ_AFTER = 100e-12
 
 # Balance search: stop when the bracket is this narrow, or after this many runs
 BRACKET_PS = 1.5

@@ -26,7 +26,7 @@ SAFE = 0.85
 PHASES = 8
 STEPS = [(31, 32), (15, 16), (47, 48), (7, 8)]
 JUMPS = [(32, 48), (0, 63)]
-STEP_CEILING = "2p"
+STEP_CEILING = "1p"
 
 
 def schedule():
@@ -56,7 +56,7 @@ def schedule():
             changes.append((cycle, phase, high))
             changes.append((cycle + 1, phase, low))
             cycle += 2
-        blocks.append((low, high, first + 0, cycle + 1))
+        blocks.append((low, high, first, cycle + 1))
     return changes, sweep, blocks, cycle + 2
 
 

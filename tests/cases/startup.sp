@@ -44,11 +44,9 @@ Xpwc clk_out sel
 
 * the settling run's integration: trapezoidal, KLU, 4 ps ceiling, from zero
 .options method=trap klu
-.meas tran last_fall_ns when v(clk_out)='vdd/2' fall=last
+.meas tran last_fall when v(clk_out)='vdd/2' fall=last
 .control
 set num_threads=1
 tran 4p 20n 0 4p uic
-let last_ns = last_fall_ns * 1e9
-print last_ns
 .endc
 .end

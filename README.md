@@ -32,7 +32,7 @@ pin, so the output buffer's own duty error is inside the loop.
 | Ring | `blocks/ring.sp` | four pseudo-differential stages, 16 capacitor bands, level shifter |
 | Divider | `blocks/div.sp` | TSPC ÷2, then ÷4, ÷5 or ÷6 |
 | Converter | `blocks/pwc.sp` | 48 gated delay cells and 48 capture flops |
-| Modulator | `blocks/pwm.sp` | coarse stages and switched-load fine steps |
+| Modulator | `blocks/pwm.sp` | current-starved stages with switched capacitors, retimed code |
 | Output buffer | `blocks/obuf.sp` | tapered inverter chain |
 | Logic | `rtl/*.sv` | ÷4 clock, pulsewidth loop, lock detectors |
 
