@@ -2,42 +2,48 @@
 .subckt pwm in m5 m4 m3 m2 m1 m0 out vdd vss
 
 * code retiming
-* The code passes while the input is low and is held from its rising edge, so the lines
-* below change only after every stage has closed for the cycle.
+* The code passes while the input is low and the last stage's x is high, so the lines
+* below change only after every stage has closed for the cycle and before any reopens.
+Nop1 om f1 vdd vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
+Nop2 cb y3 om vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
+Non1 cb f1 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Non2 cb y3 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Ncbp cbb cb vdd vdd pmos_lvt l=20n nfin=2 $ drives six 1-fin gates
+Ncbn cbb cb vss vss nmos_lvt l=20n nfin=1 $ drives six 1-fin gates
 Nm5p mb5 m5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm5n mb5 m5 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh5n mb5 f0 h5 vss nmos_lvt l=20n nfin=1 $ open while in is low
-Nh5p mb5 f1 h5 vdd pmos_lvt l=20n nfin=1 $ open while in is low
+Nh5n mb5 cb h5 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh5p mb5 cbb h5 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl5p e5 h5 vdd vdd pmos_lvt l=20n nfin=6 $ drives three 64-fin switch gates
 Nl5n e5 h5 vss vss nmos_lvt l=20n nfin=6 $ drives three 64-fin switch gates
 Nm4p mb4 m4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm4n mb4 m4 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh4n mb4 f0 h4 vss nmos_lvt l=20n nfin=1 $ open while in is low
-Nh4p mb4 f1 h4 vdd pmos_lvt l=20n nfin=1 $ open while in is low
+Nh4n mb4 cb h4 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh4p mb4 cbb h4 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl4p e4 h4 vdd vdd pmos_lvt l=20n nfin=3 $ scaled to the bit
 Nl4n e4 h4 vss vss nmos_lvt l=20n nfin=3 $ scaled to the bit
 Nm3p mb3 m3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm3n mb3 m3 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh3n mb3 f0 h3 vss nmos_lvt l=20n nfin=1 $ open while in is low
-Nh3p mb3 f1 h3 vdd pmos_lvt l=20n nfin=1 $ open while in is low
+Nh3n mb3 cb h3 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh3p mb3 cbb h3 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl3p e3 h3 vdd vdd pmos_lvt l=20n nfin=2 $ scaled to the bit
 Nl3n e3 h3 vss vss nmos_lvt l=20n nfin=2 $ scaled to the bit
 Nm2p mb2 m2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm2n mb2 m2 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh2n mb2 f0 h2 vss nmos_lvt l=20n nfin=1 $ open while in is low
-Nh2p mb2 f1 h2 vdd pmos_lvt l=20n nfin=1 $ open while in is low
+Nh2n mb2 cb h2 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh2p mb2 cbb h2 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl2p e2 h2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl2n e2 h2 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nm1p mb1 m1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm1n mb1 m1 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh1n mb1 f0 h1 vss nmos_lvt l=20n nfin=1 $ open while in is low
-Nh1p mb1 f1 h1 vdd pmos_lvt l=20n nfin=1 $ open while in is low
+Nh1n mb1 cb h1 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh1p mb1 cbb h1 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl1p e1 h1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl1n e1 h1 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nm0p mb0 m0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm0n mb0 m0 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh0n mb0 f0 h0 vss nmos_lvt l=20n nfin=1 $ open while in is low
-Nh0p mb0 f1 h0 vdd pmos_lvt l=20n nfin=1 $ open while in is low
+Nh0n mb0 cb h0 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh0p mb0 cbb h0 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl0p e0 h0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Nl0n e0 h0 vss vss nmos_lvt l=20n nfin=1 $ minimum
 
@@ -94,6 +100,9 @@ Nhp out outb vdd vdd pmos_lvt l=20n nfin=1 $ weak hold, smallest
 Nhn out outb vss vss nmos_lvt l=20n nfin=1 $ weak hold, smallest
 
 * wire load
+Cwom om vss {cwire}
+Cwcb cb vss {cwire}
+Cwcbb cbb vss {cwire}
 Cwmb5 mb5 vss {cwire}
 Cwh5 h5 vss {cwire}
 Cwe5 e5 vss {cwire}
