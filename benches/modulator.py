@@ -21,8 +21,9 @@ CLOCK_DELAY = 20e-12
 SOURCE_RISE = CLOCK_DELAY + PERIOD / 4
 SETTLE = 12
 
-# A change this far into a cycle reaches every stage before the next cycle's edges.
-SAFE = 0.85
+# A change this early in a cycle waits for the code bank, which opens after the input
+# falls, so the next cycle has the new code in every stage.
+SAFE = 0.2
 PHASES = 8
 STEPS = [(31, 32), (15, 16), (47, 48), (7, 8)]
 JUMPS = [(32, 48), (0, 63)]
@@ -33,7 +34,7 @@ def schedule():
     """Code changes as (cycle, phase, code), and the cycles that each part of the run measures.
 
     A change at phase p of cycle n comes p periods after the source's rising edge n. The
-    sweep steps through every code, one cycle each, from the safe phase, so cycle n + 1
+    sweep steps through every code, one cycle each, at the safe phase, so cycle n + 1
     holds the new code alone. The phase sweep then toggles each pair of codes every cycle
     at one phase after another.
     """

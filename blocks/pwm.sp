@@ -4,10 +4,16 @@
 * code retiming
 * The code passes while the input is low and the last stage's x is high, so the lines
 * below change only after every stage has closed for the cycle and before any reopens.
+* The bank waits two inverters after the last stage's x rises, so that stage has shut its
+* own latch before the lines move.
+Nyd1p yd1 y3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay only
+Nyd1n yd1 y3 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay only
+Nyd2p yd2 yd1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay only
+Nyd2n yd2 yd1 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay only
 Nop1 om f1 vdd vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
-Nop2 cb y3 om vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
+Nop2 cb yd2 om vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
 Non1 cb f1 vss vss nmos_lvt l=20n nfin=1 $ minimum
-Non2 cb y3 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Non2 cb yd2 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Ncbp cbb cb vdd vdd pmos_lvt l=20n nfin=2 $ drives six 1-fin gates
 Ncbn cbb cb vss vss nmos_lvt l=20n nfin=1 $ drives six 1-fin gates
 Nm5p mb5 m5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
@@ -101,6 +107,8 @@ Nhn out outb vss vss nmos_lvt l=20n nfin=1 $ weak hold, smallest
 
 * wire load
 Cwom om vss {cwire}
+Cwyd1 yd1 vss {cwire}
+Cwyd2 yd2 vss {cwire}
 Cwcb cb vss {cwire}
 Cwcbb cbb vss {cwire}
 Cwmb5 mb5 vss {cwire}
@@ -166,8 +174,8 @@ Ns1 s1 g1 vss vss nmos_lvt l=20n nfin=4 $ 2 fins per unit
 Ns0 s0 g0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins per unit
 Nyp y x vdd vdd pmos_lvt l=20n nfin=8 $ drives the 40 switch fins of the next stage
 Nyn y x vss vss nmos_lvt l=20n nfin=8 $ drives the 40 switch fins of the next stage
-Nwp w x vdd vdd pmos_lvt l=20n nfin=4 $ against a long nmos, trips near 0.15 V
-Nwn w x vss vss nmos_lvt l=60n nfin=1 $ long and weak, so the window opens only once x is nearly low
+Nwp w x vdd vdd pmos_lvt l=20n nfin=8 $ against a long nmos, trips near 0.15 V
+Nwn w x vss vss nmos_lvt l=60n nfin=2 $ long and weak, so the window opens only once x is nearly low
 Nbp wb w vdd vdd pmos_lvt l=20n nfin=1 $ sharpens the slow edge of w
 Nbn wb w vss vss nmos_lvt l=20n nfin=1 $ sharpens the slow edge of w
 Ncp wt wb vdd vdd pmos_lvt l=20n nfin=2 $ latch clock, closes within a few ps
