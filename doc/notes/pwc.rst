@@ -17,7 +17,8 @@ The input inverter gives ``cka`` (not ``ck``), and a second inverter gives
 and ``cka`` when it is high, so the chain input ``x`` always rises at the start
 of the phase being timed. Every gate after the mux sees the same edges in both
 phases, so only the two inverters can skew one phase against the other. A
-dummy gate on ``ckt`` gives both inverters the same load.
+dummy inverter on ``ckt``, driving a wire load, gives both inverters the same
+load.
 
 Each cell is a NAND of ``x`` and the previous cell's output, followed by an
 inverter. A rising ``x`` travels down the chain one cell delay per cell, and a
@@ -105,11 +106,12 @@ on the width of the pulse on ``x``. The flip of ``count_high >= count_low`` then
 lies less than half a cell below half the period plus half the difference
 between the two paths' pulse skews. The first run of a draw measures those
 skews on ``x``, and one or two more runs bisect the rest to within 1.5 ps. The
-printed figure is the middle of that bracket. A run costs about 460 accepted
-steps at a 2 ps maximum step, which is 6 to 10 s of CPU time, so a corner takes
-5.5 to 7 minutes.
+printed figure is the middle of that bracket. A run lasts two periods after its
+first clock edge plus 100 ps for the last word to settle, about 440 accepted
+steps at a 2 ps maximum step and 13 to 15 s of CPU time. The 42 to 51 runs that
+20 draws need take 537 to 674 s a corner (see Design failures).
 
-.. list-table:: Results at 3.6 GHz
+.. list-table:: Results at 3.6 GHz, ``signoff sim signoff/telduty.toml converter --corner CORNER`` on the schematic
    :header-rows: 1
 
    * - Figure
@@ -134,16 +136,16 @@ steps at a 2 ps maximum step, which is 6 to 10 s of CPU time, so a corner takes
      - 1
    * - Worst ``balance_err_ps`` of 20 draws (limit 10)
      - 3.74
-     - 2.83
-     - 3.04
+     - 2.73
+     - 3.02
    * - ``power_mw``
-     - 0.077
+     - 0.078
      - 0.059
      - 0.111
    * - Runs and CPU time
-     - 42, 333 s
-     - 51, 410 s
-     - 42, 360 s
+     - 42, 537 s
+     - 51, 674 s
+     - 42, 615 s
 
 Note that the logic treats a tie as "lengthen", so the loop settles where
 ``count_high`` exceeds ``count_low``. That point mirrors the bench's flip about
@@ -210,6 +212,37 @@ With the first clock edge 90 ps into the run, the clear that follows power-up
 still held ``x`` low at ss and cut the first high phase short. The first edge
 now comes at 130 ps, and the bench stops if the clear is released after the
 mux output rises.
+
+Dummy gate with source and drain on one net
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load that balances the two input inverters was first a pmos and an nmos
+gate on ``ckt`` with source and drain on the rails. At ff the settling run
+reported a singular matrix at the internal nodes of those devices. The load is
+now an inverter of the same size driving a wire node.
+
+Cold start at ff
+~~~~~~~~~~~~~~~~
+
+The cold-start deck (``tests/cases/startup.sp``, see the modulator's note)
+stops at ff at a 4 ps ceiling 86 ps after its start, when the chain first
+propagates, although no device of the block now has its source and drain on one
+net. At ff a cell takes 4.9 ps, about one step. A copy of the block with 1.5 fF
+more on every cell output got past the start at 4 ps and stopped at 1.75 ns, at
+a node of the select line's driver. The cell delay at ff is set by the chain's span, so the block
+cannot be slowed for the simulator. A variant of the deck with its inputs driven
+through resistors ran the whole 20 ns at ff with a 3 ps ceiling.
+
+Bench cost
+~~~~~~~~~~
+
+A block bench may take 90 s of CPU time a corner, and this one takes 537 to
+674 s. Ending each run 100 ps after its last clock edge, as the words need at
+ss, shortens it by 2 %. A flip point computed from one run per draw was tried on draw pwc-01 at tt. The run
+gives each counted cell's arrival and the time its flop takes to set, but not
+the arrival of the first cell that was not counted, which never fires, and the
+flip point depends on exactly that cell's edge. One run therefore places the
+flip only to within a cell (6.4 ps at tt), so the bench keeps the bisection.
 
 Operating point
 ~~~~~~~~~~~~~~~
