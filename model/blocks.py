@@ -272,14 +272,18 @@ write cell.raw v(xpwc.x) {' '.join(f'v(xpwc.d{bit})' for bit in range(48))}
     return cell
 
 
-def modulator_steps(setup):
-    """High time of the pin at codes 0, 63 and 32: the mean step and the offset at 32."""
+def modulator_steps(setup, settle=15):
+    """High time of the pin at codes 0, 63 and 32: the mean step and the offset at 32.
+
+    The first code holds for settle periods, while the modulator's bias pump, which the input
+    clocks, comes up from the power-up.
+    """
     vdd = setup.vdd
     period = 1 / (12 * setup.fref)
     codes = (0, 63, 32)
     hold = 3
     start = 20e-12
-    changes = [start + period * (1 + hold * index) + period / 2 + 100e-12 for index in range(len(codes))]
+    changes = [start + period * (settle + hold * index) + period / 2 + 100e-12 for index in range(len(codes))]
     sources = []
     for bit in range(6):
         points = [(0.0, codes[0] >> bit & 1)]
@@ -288,7 +292,7 @@ def modulator_steps(setup):
             points += [(at, points[-1][1]), (at + 20e-12, level)]
         text = " ".join(f"{time:.5e} {level * vdd:.4f}" for time, level in points)
         sources.append(f"Vm{bit} mdrv{bit} 0 pwl({text})\nRm{bit} mdrv{bit} m{bit} 1k")
-    stop = start + period * (2.5 + hold * len(codes))
+    stop = start + period * (settle + 1.5 + hold * len(codes))
     deck = f"""{setup.head('modulator steps')}
 Vdd vdd 0 {vdd}
 Vsrc src 0 pulse(0 {vdd} {start:.4e} 20p 20p {period / 2 - 20e-12:.5e} {period:.5e})
@@ -313,18 +317,21 @@ write steps.raw v(clk_out)
 """
     result = spice.run(deck, "steps", setup.directory)
     t = result["time"]
-    # The rising-edge delay can pass a period, so output cycles pair with input cycles by count
+    # Take the last whole output cycle before each code ends, so that the output's own delay,
+    # which can pass a period, does not matter
     rises = measure.crossings(t, result["clk_out"], setup.half, "rise")
     falls = measure.crossings(t, result["clk_out"], setup.half, "fall")
+    ends = changes[1:] + [stop]
     highs = []
-    for index in range(len(codes)):
-        cycle = hold * (index + 1)
-        if rises.size <= cycle:
-            raise SimError(f"modulator run: {rises.size} output cycles, {cycle + 1} expected")
-        fall = falls[falls > rises[cycle]][:1]
+    for index, code in enumerate(codes):
+        begin = ends[index] - (hold if index else settle) * period + 1.5 * period
+        inside = rises[(rises > begin) & (rises < ends[index] - 0.2 * period)]
+        if inside.size == 0:
+            raise SimError(f"modulator run: no output cycle at code {code}")
+        fall = falls[falls > inside[-1]][:1]
         if fall.size == 0:
-            raise SimError(f"modulator run: no falling edge at code {codes[index]}")
-        highs.append(float(fall[0] - rises[cycle]))
+            raise SimError(f"modulator run: no falling edge at code {code}")
+        highs.append(float(fall[0] - inside[-1]))
     step = (highs[1] - highs[0]) / 63
     offset = highs[2] - period / 2
     if not 0 < step < 10e-12:

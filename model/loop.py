@@ -40,6 +40,7 @@ TRANSISTOR_RUN = 33e-9
 WIDE = 10e-12
 FLIP_OFFSET = 3
 KICK_SETTLE = 150e-12
+BIAS_PERIODS = 15
 STEP = "4p"
 TRANSISTOR_STEP = "3p"
 CELLS = list(spice.CELL_NAMES)
@@ -147,9 +148,9 @@ def converter_words(setup, ring, code):
     vdd = setup.vdd
     tag = f"words_m{code}"
     # Power up from zero, as the converter's own bench does: ngspice finds no operating point
-    # for converter and modulator at ff. The windows wait one more output period, because at
-    # ss the first high phase after power-up still read 44 cells.
-    settle = 1 / setup.fout
+    # for converter and modulator at ff. The windows wait until the modulator's bias pump,
+    # which its input clocks, has settled (about 13 periods).
+    settle = BIAS_PERIODS / setup.fout
     opens, swaps, ends = 0.1e-9 + settle, 0.9e-9 + settle, 1.7e-9 + settle
     deck = f"""{setup.head('converter words')}
 Vdd vdd 0 pwl(0 0 10p {vdd})
