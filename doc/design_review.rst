@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first build, by reading it
-against the specification and working concrete cases through it by hand. No
-simulation was part of either review. The table keeps each fault that held
-for the plan, how severe it is, what was changed, and the test or run in this
-project that covers it. Where the part that carries the fix is not built yet,
-the row says so and names the open item in ``signoff/pending``.
+against the specification and working concrete cases through it by hand, and
+twice more after the first landing, once against the landed netlists, benches
+and logic, and once against the revised budgets with a small continuous-time
+loop model. The tables keep each fault that held, how severe it is, what was
+changed, and the test or run in this project that covers it. Where the part
+that carries the fix is not built yet, or the fix does not hold yet, the row
+says so and names the open item in ``signoff/pending``.
 
 First review
 ------------
@@ -38,23 +40,27 @@ First review
        bandwidth, leaving 48.5° of phase margin. At ff devices with high
        passives the bandwidth reaches 25.5 MHz.
      - Risks phase_margin and loop_bw
-     - The charge pump sets Icp = V/R on the filter's resistor type, so the
-       bandwidth does not follow R. Icp·R is 75 mV at every code.
-     - The charge pump bench prints Icp·R at each code. The loop bench that
-       prints bandwidth and phase margin at every rate is not built yet
-       (pending ``loop-model``, ``crossings``).
+     - The charge pump sets Icp = V/(5R) on the filter's resistor type, so the
+       bandwidth does not follow R (Icp·R 40 mV at tt, see R22).
+     - The charge pump bench prints Icp·R at rfac 0.8, 1.0 and 1.2
+       (row ``chargepump_icp_r``). The loop bench prints bandwidth and phase
+       margin for N = 8, 10 and 12 at every corner (rows ``loop_bw``,
+       ``phase_margin``). The crossing of ss devices with high passives is
+       not run yet (pending ``crossings``).
    * - R3
      - Kvco of a supply-regulated ring at 3.6 GHz is about 14 GHz/V, not
        5 GHz/V. Regulator noise of 15 nV/√Hz then gives 4.5 ps of jitter. A
        dithering code also moves the rising edge at 18.75 MHz.
      - Risks jitter
-     - Regulator noise at most 6 nV/√Hz from 10 to 150 MHz, and the code
-       holds once duty lock is set.
-     - The regulator bench prints its output noise (6.0 nV/√Hz at ss). The
-       ring bench prints Kvco at each rate's lock point; Kvco/f is 5 to
-       7.5 /V, above the 2.5 /V that the fix asked for (``doc/notes/ring.rst``).
-       The settling run prints ``code_moves_after_lock``. The noise bench is
-       not built yet (pending ``noise-bench``).
+     - Regulator noise at most 4.3 nV/√Hz from 1 to 150 MHz (see R25), lock
+       points in the upper third of the control window, and the code holds
+       once duty lock is set.
+     - The regulator bench prints its largest output noise from 1 to 150 MHz
+       (row ``regulator_noise``). The ring bench prints Kvco/f at each rate's
+       lock point, 3.1 to 4.2 /V (row ``ring_kvco``, at most 5 /V, the
+       budget that replaced the 2.5 /V of this fix). The settling run prints
+       ``code_moves_after_lock``. The noise bench is not built yet (pending
+       ``noise-bench``).
    * - R4
      - Twenty converter draws and a 1,400-transistor ten-cycle run exceed
        8 cores × 30 minutes.
@@ -62,9 +68,10 @@ First review
      - A lean converter with compact capture flops, and a budget in core
        minutes with a 60 minute wall.
      - Every closed-loop run prints its transistor count, accepted steps and
-       CPU seconds. The settling netlist has 1,064 transistors, above the 900
-       of the plan. The converter bench runs each of its 20 mismatch draws as
-       its own process.
+       CPU seconds, and every bench its CPU time. The settling netlist has
+       1,091 transistors, above the 900 of the plan, because the converter
+       was not made leaner. The converter bench runs each of its 20 mismatch
+       draws as its own process.
    * - R5
      - The code can rest a whole step from balance, and a tie at code 32 can
        park the code with no reversal, so duty lock never sets.
@@ -72,8 +79,9 @@ First review
      - Converter error at most 6 ps, every modulator step at most 2.5 ps, and a
        tie counts as lengthen.
      - ``rtl/pwcl.sv`` lengthens on a tie. The logic bench checks the tie and
-       sweeps a 9 ps converter cell over one whole cell (worst error 6.3 ps).
-       The modulator bench prints its largest step at every corner (1.73 ps).
+       sweeps a 9 ps converter cell over one whole cell. The modulator bench
+       prints its largest step at every corner (row ``modulator_step``,
+       1.88 ps at ff).
    * - R6
      - At ss, acquisition from above can drive the ring past the divider's
        rated 3.6 GHz, and a dropped cycle reads slow.
@@ -81,17 +89,20 @@ First review
      - The divider and detector work to the ring's top frequency at each
        corner plus 10 %.
      - The divider bench counts N = 8, 10 and 12 exactly at 1.1 times the
-       ring's top frequency, at every corner. The detector bench runs fb at
-       700 MHz.
+       ring's top frequency with vctrl at the supply, which the pump reaches,
+       at every corner (row ``divider_count``). The detector bench runs fb at
+       1.1 times that frequency over 8 (row ``pfd_fb_max``), see R12.
    * - R7
      - Ten reference cycles are 33.3 ns, and one duty update can start
        13.3 ns late, so the code step can fall outside the transistor run.
      - Risks transistor_cycles
-     - The transistor run starts with the ÷4 and the duty update preset half
-       way (high phase held, ``sel`` = 1).
+     - The transistor run lasts until the first duty update of the logic's
+       preset start has landed (about 32 ns from reset). The logic runs on
+       the reference from the run's start, so its windows do not wait for
+       the detector's reference.
      - The transistor run prints the time of the code step and its sign
-       (``code_step_ns``, ``code_step``), and counts a step of the wrong sign
-       against ``cycles_ok``.
+       (``code_step_ns``, ``code_step``), and counts a missing step or one of
+       the wrong sign against ``cycles_ok``.
 
 Second review
 -------------
@@ -122,8 +133,8 @@ Second review
      - ``lock_det`` also clears frequency lock when ``wide`` is set in 16
        consecutive logic clock cycles.
      - The logic bench holds the oscillator 1 % and 3 % off on each side and
-       checks that frequency lock clears. The count-based path belongs to the
-       frequency counters, which are not built yet (pending ``counters``).
+       checks that frequency lock clears, and checks the loss by count of the
+       fb counter (``rtl/fb_count.sv``) against its reference model.
    * - S3
      - Duty lock had no loss condition. After a new duty code, or a code that
        runs to the end of the modulator, ``dlock`` stayed set while the duty
@@ -142,3 +153,215 @@ Second review
      - The ring bench ramps the regulator from that state, with no kick, at
        every corner and in bands 0 and 15, and fails if the ring does not
        start (``startup_ok``).
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - With Icp·R at 75 mV and Kvco/f at 5.6 to 7.5 /V (locks near the middle
+       of the window), the crossover was 19 to 27 MHz and the closed-loop
+       bandwidth 37 to 55 MHz, and only N = 12 was ever closed.
+     - Blocks loop_bw, risks phase_margin
+     - Band search runs with vctrl preset at 0.68 of vdd, and the bands were
+       retuned so that every lock lies in the upper third of the window.
+       Icp·R is 40 mV (see R22) with R 2.2 kΩ, C1 47 pF and C2 0.8 pF.
+     - Loop bench: ``bw_mhz`` and ``pm_deg`` for N = 8, 10 and 12 at every
+       corner (rows ``loop_bw``, ``phase_margin``). Ring bench: Kvco/f and
+       the lock's margin inside the upper third at each rate (rows
+       ``ring_kvco``, ``ring_lock_margin``).
+   * - R9
+     - The filter resistor's 4kTR reaches vctrl up to the R·C2 pole, 3.8 ps of
+       jitter at tt with a 10 kΩ resistor.
+     - Risks jitter
+     - R is 2.2 kΩ, C1 47 pF, and Kvco/f about 4 /V at the locks.
+     - The loop bench integrates the resistor's noise through its linear
+       model from 1 to 150 MHz and prints ``resistor_jitter_ps`` at each
+       rate. The noise bench is not built yet (pending ``noise-bench``).
+   * - R10
+     - The regulator's phase margin with the ring's own current was 43° at tt
+       and 29° at ff, measured with a diode load that left out the ring's
+       switched capacitance.
+     - Risks corner_lock, cold start
+     - A 0.1 mA bleed whose gate follows vring above 8 MHz, a pass device of
+       240 fins, a 1.2 pF Miller capacitor.
+     - Regulator bench with the transistor ring as the load in bands 0 and
+       15 over the whole window, from the step response and the loop gain
+       (row ``regulator_pm_ring``, at least 45°).
+   * - R11
+     - MOS capacitors with source and drain on one net (modulator loads,
+       converter dummy) stopped the settling run 0.13 ns after its start at
+       ff.
+     - Blocks corner_lock, duty_error, transistor_cycles at ff
+     - The modulator's loads are linear capacitors behind switches, and the
+       converter's dummy is an inverter. The settling run at ff still stops
+       in its first nanosecond, as the converter chain first fires with its
+       cells near one 4 ps step.
+     - Settling and transistor runs at ff (rows ``corner_lock``,
+       ``duty_error``, ``transistor_cycles``, open in ``signoff/pending``);
+       the check deck ``tests/cases/startup.sp``.
+   * - R12
+     - The divider was tested at 1.1 times its own ring run at vdd − 0.15 V,
+       not at the ring's frequency with vctrl at the pump's real limit; the
+       detector only at 700 MHz; the ring bench loaded ``outp`` with 7 fins
+       where the divider has 22.
+     - Risks corner_lock, lock_time
+     - The pump reaches vdd with UP held on, so the divider and detector are
+       tested with band 15 at vctrl = vdd. The ring bench runs the real
+       divider on ``outp`` at the 3.6 GHz lock and loads its other runs with
+       an equivalent inverter that matches the divider's edges.
+     - Divider and detector benches at every corner (rows ``divider_count``,
+       ``pfd_fb_max``); the ring bench's divider run fails if the frequency
+       moves by more than 1 %.
+   * - R13
+     - The modulator bench changed the code 100 ps after the input fell; in
+       the loop the code changes at any phase, with a one-cycle glitch of
+       2.8 ps (ss, 31 to 32) and up to 17 ps on a SAR jump.
+     - Risks rise_step, duty_error
+     - The code is retimed inside the modulator, by a latch bank open while
+       the input is low and the last stage is closed, and a latch per stage.
+       One phase at tt, where the bank closes, still mixes old and new bits
+       for one cycle.
+     - Modulator bench: every code, and single steps and SAR jumps at eight
+       phases over the period at every corner (row ``rise_step``, worst over
+       phases; row ``modulator_land``, open at tt in ``signoff/pending``).
+   * - R14
+     - Comparisons of the SAR counted as reversals, so duty lock rose during
+       the search and the code then moved.
+     - Risks lock_time
+     - Reversals and pushes against an end count only in tracking.
+     - Logic bench cold starts at N = 8, 10 and 12 against its reference
+       model; a mutation that counts reversals in the search is caught
+       (``tests/logic_mutations.py``). Loop bench cold starts.
+   * - R15
+     - ``clr`` toggled on the window's first reference edge, so every fourth
+       reference cycle was invisible to ``wide``, and the bench's detector
+       model kept it.
+     - Risks false frequency lock
+     - The logic steps on the falling reference edge: ``wide`` is sampled and
+       ``clr`` toggled there. The bench's detector model follows the
+       detector.
+     - Logic bench; a mutation with ``clr`` on the rising edge is caught.
+   * - R16
+     - clk75 stopped in reset and its flops reset only on an ``rst_n`` edge,
+       so mode, code and dlock stayed unknown; the reset test sampled once and
+       never compiled the co-simulation top.
+     - Risks reset_unknowns
+     - Reset is asserted at once and released through a two-flop
+       synchroniser on the reference clock, which runs in reset.
+     - The Icarus reset test compiles ``telduty_logic`` and ``telduty_cosim``
+       and counts any unknown output at every edge (row ``reset_unknowns``).
+   * - R17
+     - The logic bench passed 16 of 20 one-line changes to its counts and
+       thresholds, never ran a cold start, and tried ``cal_fail`` at one end.
+     - Risks logic_failures
+     - A reference model of the logic, written apart from the RTL, is
+       compared with it every reference cycle, around a behavioural loop.
+       Cases: cold start at each rate, both ends of ``cal_fail``, a rate
+       change, loss by count and by ``wide``, a new duty code, the quantised
+       converter sweep and the preset start.
+     - Logic bench (row ``logic_failures``); 28 of 28 mutations caught
+       (``tests/logic_mutations.py``).
+   * - R18
+     - ``cycles_ok`` took the code step's sign from the words the logic read,
+       allowed H and L 6 counts apart, could not fail "held 30 ns", and its
+       pump check had a floor below the leakage.
+     - Risks transistor_cycles, typical_lock
+     - The transistor run starts three codes above the converter's flip, so
+       the step must be −1; it checks each word against the pin's high or low
+       time over the cell delay; it puts the reference ahead of fb, then
+       behind it, and needs the filter's charge to follow both signs. Held
+       means both flags, ``wide`` low, the phase inside 10 ps and the code
+       still over the last 30 ns.
+     - ``wholeloop`` at every corner (rows ``transistor_cycles``,
+       ``typical_lock``, ``corner_lock``). A copy with the pump's DN
+       steering device removed is recorded in ``doc/notes/loop.rst``.
+   * - R19
+     - The ``uic`` start lifted vctrl by 10 to 20 mV and put fb 210 ps ahead,
+       so no clean step response existed to compare with the model.
+     - Blocks model_match
+     - A short run of the same netlist measures the ``uic`` kick on vctrl,
+       and the run starts vctrl that much lower; the detector sees no edge
+       until fb runs. A reference phase step of 20 ps at 15 ns; the
+       behavioural loop runs from the same state with the same reference.
+     - ``wholeloop`` prints ``quiet_mv`` and ``step_diff_pct`` at every
+       corner (row ``model_match``). The run at half the time step is not
+       recorded yet.
+   * - R20
+     - CI took 33 minutes and 127 CPU minutes on 8 cores, and the new benches
+       add 60 to 100 CPU minutes.
+     - Costs CI time
+     - Each bench prints its CPU time; ``.ci/run`` sums them per bench and
+       prints the whole run's processor time.
+     - ``.ci/run``.
+   * - R21
+     - ``signoff run`` ran only benches that some row used, so the regulator,
+       detector, pump and divider benches never ran in CI.
+     - Hides regressions in four blocks
+     - Each of those benches' pass figures is a row of the project's own
+       configuration.
+     - Rows ``regulator_*``, ``pfd_*``, ``chargepump_*``, ``divider_count``
+       in ``signoff/telduty.toml``.
+
+Review of the revised budgets
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - With Icp·R at 79 mV at ff the bandwidth stays above 24 MHz, and a
+       40 mV reference from a small amplifier carries about 25 % offset.
+     - Blocks loop_bw at ff
+     - Icp = V/(5R) with V at 0.281 of vdd (196 mV at tt) across five units
+       of the filter's resistor type, from a two-stage amplifier with a
+       32-fin input pair (offset about 2.5 % of V over 16 draws).
+     - Charge pump bench (row ``chargepump_icp_r``, 36 to 44 mV, and
+       ``offset_pct``); loop bench bandwidth at ff.
+   * - R23
+     - Rate bits cannot trim corners, so a 10 to 14 MHz window at tt becomes
+       about 25 MHz at ff; with the zero at fc/4 the margin falls to 52° at
+       ss devices with low passives.
+     - Risks loop_bw, phase_margin
+     - One pump code at every rate; (Icp·R)·(Kvco/f) between 0.11 and 0.21;
+       the zero at 1.5 MHz, about fc/5; C1/C2 near 59.
+     - Loop bench prints the product, the crossover, the bandwidth and the
+       margin at every corner and rate. The crossings are not run yet
+       (pending ``crossings``).
+   * - R24
+     - The closed form Kvco·√(4kTR/fc) reads 1.4 times low, so R sized from
+       it gives 2.8 ps where 2 ps was meant.
+     - Risks jitter
+     - R, C1 and C2 as in R8, checked by the integral through the loop.
+     - Loop bench ``resistor_jitter_ps``; noise bench pending.
+   * - R25
+     - The regulator's noise was bounded from 10 MHz only, but the crossover
+       is now near 8 MHz.
+     - Risks jitter
+     - A first stage at 0.6 mA with 533-fin pairs, and bias filters at
+       100 kHz.
+     - Regulator bench, largest density from 1 to 150 MHz with flicker, with
+       the ring as the load (row ``regulator_noise``, at most 4.3 nV/√Hz).
+   * - R26
+     - The benches at their lowest stated costs sum to about 207
+       core-minutes, above the 200 of the budget.
+     - Costs CI time
+     - Caps per bench: settling run 25 CPU minutes a corner, ten-cycle run
+       10, block benches 1.5, loop bench 3. The measured costs are in
+       ``doc/notes/loop.rst``; the converter, modulator and closed-loop runs
+       are over their caps.
+     - ``.ci/run`` prints the core-minutes of each bench and in all.
