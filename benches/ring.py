@@ -446,7 +446,11 @@ def tune(corner, rates=RATES, prefix="ring"):
                         key=lambda point: point["vctrl"])
         control = [point["vctrl"] for point in points]
         voltage, slope, inside = lock_point(control, [point["f"] for point in points], rate)
-        shaped = [point for point in points if "duty" in point]
+        # A window with no whole output cycle gives no shape
+        shaped = [point for point in points if "duty" in point
+                  and np.isfinite(point["duty"]) and np.isfinite(point["rise"])]
+        if not shaped:
+            raise MeasureError(f"no tuning window of band {band} gives the output's duty and edge")
         nearest = min(shaped, key=lambda point: abs(point["vctrl"] - voltage))
         locks[rate] = {"band": band, "vctrl": voltage, "kvco": slope, "kvco_per_v": slope / rate,
                        "inside": inside, "margin": lock_margin(voltage, upper, top),
