@@ -877,6 +877,12 @@ def loop_figures(setup):
         if locked_at is None:
             print(f"  cold start N = {ratio}: both flags did not hold within {COLD_LIMIT * 1e6:.1f} us")
             continue
+        t = result["time"]
+        marks = [(name, measure.crossings(t, result[name], setup.half, edge))
+                 for name, edge in (("preset", "fall"), ("flock", "rise"), ("dlock", "rise"))]
+        print(f"  cold start N = {ratio}: " + ", ".join(
+            f"{name} {'falls' if name == 'preset' else 'rises'} at {edges[0] * 1e6:.3f} us"
+            for name, edges in marks if edges.size))
         print(f"  cold start N = {ratio}: both flags set at {locked_at * 1e6:.3f} us and held")
         print(f"lock_us = {locked_at * 1e6:.4f}")
         if os.environ.get("LOOP_PLOT") and corner.name == "ss" and ratio == 12:

@@ -1,53 +1,202 @@
+Loop bench and closed-loop runs
+===============================
+
+``model/loop.py`` has two modes. ``loop`` measures the blocks at one corner,
+fits a linear model of the loop and a behavioural loop to them, and gives the
+bandwidth, the phase margin and the cold-start time. ``wholeloop`` closes the
+loop on transistors at one corner, in a settling run and a transistor run, and
+compares the settling run's response to a phase step with the behavioural
+loop's. Neither mode takes a figure from another bench: each measures again
+what it needs.
+
+Loop bench
+----------
+
+At each corner the bench runs, on the schematic:
+
+* the ring and regulator: band search at the preset (0.68 of vdd) and the
+  tuning of each chosen band over the upper third of the control window, with
+  the ring bench's own ``tune`` function;
+* the charge pump at the logic's nominal code, with UP or DN held on into a
+  forced vctrl at each rate's lock point, and with preset on, which gives
+  Icp and the preset's Thevenin equivalent;
+* the detector, from a reference edge to UP with fb 50 ps late, and the
+  divider, from the ring clock's edge to fb;
+* the regulator with the transistor ring running in each rate's band at its
+  lock point: vctrl steps by 10 mV, and vring, averaged over one ring period,
+  gives the time constant of its closed-loop pole;
+* the converter's cell delay and the modulator's mean step and its offset at
+  code 32, for the behavioural duty path.
+
+The linear model (``model/pll.py``) is the open loop
+
+.. math::
+
+   L(s) = \frac{I_{cp}}{2\pi}\,Z(s)\,\frac{1}{1 + s/\omega_{reg}}\,
+          \frac{2\pi K_{vco}}{s}\,\frac{1}{N}\,e^{-s\tau}
+
+with the filter's impedance Z(s), Kvco the measured slope of frequency against
+vctrl at the lock point, the regulator's measured pole, and τ half a reference
+period plus the detector's and the divider's delays. The bandwidth
+(``bw_mhz``) is the last fall of |L/(1 + L)| through 1/√2, and the phase margin
+(``pm_deg``) is 180° plus the phase of L where |L| = 1, both for N = 8, 10 and
+12. The model also integrates the filter resistor's 4kTR, which reaches vctrl
+through C1/(C1 + C2 + sRC1C2) and the output through the closed loop, from 1 to
+150 MHz (``resistor_jitter_ps``). This is an estimate from the model alone and
+gates nothing; the noise bench is not built yet.
+
+The cold start runs the behavioural loop in ngspice from power-up until both
+lock flags have held for 30 ns, once for each rate (``lock_us``, the time at
+which both flags rise for the last time). It holds:
+
+* the fitted oscillator (``model/va/osc.va``): the chosen band's frequency and
+  ring current as quadratics in vring, each band a copy scaled by its measured
+  frequency at the preset, and the divider ratio from the logic's ``div_sel``;
+* the pump (``model/va/cp.va``) at the measured Icp, with preset as the
+  measured Thevenin source, and the regulator (``model/va/ldo.va``) as one
+  pole at the measured frequency;
+* the real loop filter, ``blocks/lf.sp``;
+* the logic as built, with a behavioural detector and duty path around it, all
+  co-simulated in Icarus (``model/sv/``). The detector acts only on its input
+  edges and the duty path's word follows sel and the code at once, so the
+  co-simulation never wakes up on its own (see the design failures).
+
+.. list-table:: Loop bench, ``signoff run`` in CI (model, from block runs on the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock band at N = 8, 10, 12
+     - 6, 9, 11
+     - 11, 13, 15
+     - 0, 3, 5
+   * - Kvco/f at the lock, /V
+     - 4.10, 4.10, 3.57
+     - 3.47, 3.22, 2.96
+     - 4.20, 3.85, 3.59
+   * - Icp, µA
+     - 18.3
+     - 14.5
+     - 24.1
+   * - (Icp·R)·(Kvco/f)
+     - 0.165, 0.165, 0.144
+     - 0.133, 0.123, 0.113
+     - 0.178, 0.163, 0.152
+   * - Crossover, MHz
+     - 7.87, 7.88, 6.91
+     - 6.28, 5.86, 5.40
+     - 8.67, 8.00, 7.50
+   * - ``bw_mhz`` (limit 6 to 24)
+     - 11.25, 11.26, 9.73
+     - 8.81, 8.15, 7.46
+     - 12.63, 11.58, 10.83
+   * - ``pm_deg`` (limit 50)
+     - 68.8, 68.8, 68.6
+     - 70.3, 70.3, 70.3
+     - 65.4, 64.9, 64.4
+   * - ``lock_us`` (limit 6)
+     - 1.85, 1.74, 1.83
+     - 1.94, 2.09, 2.05
+     - 1.69, 1.65, 1.69
+   * - Bench CPU, s
+     - 159
+     - 167
+     - 151
+
+Each cold start prints when the preset ends (band search done), when
+frequency lock sets and when duty lock sets. ``make coldstart`` writes the
+plot of the cold start at ss and N = 12.
+
 Closed-loop runs
-================
+----------------
 
-The ``wholeloop`` mode of ``model/loop.py`` closes the loop at one corner. It
-measures the transistor ring and regulator at that corner, fits the
-behavioural oscillator to them, finds the modulator code at which the
-converter's comparison flips, and then runs two decks side by side, each on one
-thread:
+The ``wholeloop`` mode fits the oscillator to the 3.6 GHz band at the corner,
+finds the vctrl at which the transistor regulator holds the fitted oscillator
+at 3.6 GHz, finds the modulator code at which the converter's comparison flips
+(short runs of the modulator, buffer and converter on the fitted oscillator,
+started after the modulator's bias pump has come up), and then runs two decks
+side by side, each on one thread. The logic is co-simulated in both, started
+from presets compiled into its image (preset start, the band, the code, N = 12,
+D = 32).
 
-* the settling run, with the fitted oscillator and divider
-  (``model/va/osc.va``) and every other block on transistors, which runs
-  until both lock flags have held 30 ns;
-* the transistor run, with every block on transistors, for ten reference
-  cycles from lock.
+The settling run has the fitted oscillator and divider and every other block
+on transistors. It starts quietly. Device-internal nodes take no ``.ic`` under
+``uic``, and in the first 150 ps the gate charge of the devices on vctrl (the
+regulator's input pair above all) settles through them and lifts vctrl by
+about 20 mV. A short run of the same netlist, with the logic held, measures
+that lift, and the run starts vctrl lower by as much, so that it lands on the
+filter's zero node (``quiet_mv``, the largest distance of vctrl from its target
+between 150 ps and the detector's first edge). The detector sees no reference
+edge and no fb edge before 3 ns: fb is held low and the oscillator's phase is
+not integrated until then, while the logic already runs on the reference. At
+15 ns the reference moves 20 ps later. The run lasts at least 135 ns and until
+both flags have held for 30 ns, up to 260 ns. It is held when, over its last
+30 ns, both flags are set, ``wide`` is low, every phase error lies inside
+10 ps and the code is still. The duty error is the worst single cycle over
+those 30 ns.
 
-The logic (``rtl/telduty_cosim.sv``) is co-simulated in both decks through
-d_cosim and Icarus, with one input and one output vector.
+The behavioural loop of the loop bench, fitted to the same corner, runs from
+the same state (the fitted oscillator's lock point, the same band, code and
+reference with its step). ``step_diff_pct`` is the largest difference of the
+two responses (fb minus ref at each reference edge, each relative to its own
+mean over the 10 ns before the step) over the 120 ns after the step, in % of
+the step.
 
-Fitting the oscillator
-----------------------
+The transistor run has every block on transistors, in reset until 0.3 ns.
+When fb first rises, the control script places the detector's reference
+5 ps after it, so that the detector's DN pulse ends at once, then moves it to
+lead fb by 30 ps, and half-way through the run to lag fb by 30 ps. The logic
+gets the reference on its own grid from the start. The code starts three
+codes above the converter's flip, so the duty update must shorten. The run
+checks the divider's count, that the filter's charge follows the phase error
+in both directions, that the high and low words lie within 2 counts of the
+times measured on ``clk_out`` over the cell delay, and that the code steps by
+−1 (``cycles_ok``), and gives the power of every analog block.
 
-The band is chosen by a binary search with vctrl at the middle of the control
-window. The ring and regulator are then run at five control voltages in that
-band, 3 ns each (10 ns where the ring is slow). Frequency and the current drawn
-from vring are fitted as quadratics in vring, and Kvco at the lock point comes
-from the frequency fit. A run with the modulator and divider as the load gives
-the output duty and edge time that the oscillator model reproduces.
+Results
+-------
 
-The oscillator integrates only its departure from the nominal frequency, so
-the excess phase stays small and the outputs are a smooth function of phase
-(the tanh of a sine). OpenVAF compiles ``idtmod``, ``transition`` and
-``timer`` but they do not work, so none is used.
+.. list-table:: ``wholeloop`` (settling run with the fitted oscillator, transistor run on transistors)
+   :header-rows: 1
 
-Starting point
---------------
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``cycles_ok``
+     - 1
+     -
+     - stops at the start
+   * - ``quiet_mv`` (transistor run)
+     - 0.24
+     -
+     -
+   * - Transistor run CPU, s
+     - 825
+     -
+     -
 
-The settling run starts in the preset band with vctrl and the filter's zero
-node at the lock voltage, the modulator one code above the flip and the
-reference 20 ps after fb at the detector. The detector starts reset. The logic
-starts from the presets given as plusargs (duty code, rate, band, modulator
-code, fast start), so the duty loop begins in tracking.
+The transistor run at tt is the one of ``signoff sim signoff/telduty.toml
+wholeloop --corner tt`` with ``WHOLELOOP_RUNS=transistor`` on this commit's
+blocks (1,321 transistors, 11,411 steps at a 3 ps ceiling). The divider
+counted 12 in every fb cycle, the filter's charge moved the right way in all
+8 checked cycles (3 with fb lagging, 5 leading), the words read 21 and 19
+against 22.4 and 20.7 cells on the pin, and the code stepped from 34 to 33 at
+32.1 ns. The analog blocks drew 1.75 mW.
 
-The ``uic`` start is not quiet. Device-internal nodes take no ``.ic`` and begin
-at zero, and the logic's bridges begin low, so vctrl jumps by about 10 mV in
-the first step and the ring runs fast for a few nanoseconds. At tt fb then
-leads by up to 210 ps, and the loop takes about 25 ns to bring it back to
-the 20 ps step. The filter's zero node moves by less than 0.1 mV, so the
-slow tail stays small. The transistor run checks the pump's sign on the charge of both
-filter capacitors, which the exchange between C2 and C1 through R does not
-change.
+Costs
+-----
+
+Every run prints its transistor count, accepted steps and CPU seconds, and
+every bench prints its whole CPU time when it ends. The loop bench costs 150
+to 170 CPU seconds a corner, within its 3 minutes. The closed-loop runs are
+over their caps: the transistor run needs about 33 ns (the logic's first duty
+update lands 32 ns after reset) at a 3 ps ceiling, which took 825 s at tt, and
+the settling run needs about 200 ns at 4 ps, 12 to 14 CPU seconds a nanosecond
+on this machine under load, so 40 minutes or more. The settling netlist has
+1,091 transistors, 638 of them the converter.
 
 Design failures
 ---------------
@@ -82,30 +231,57 @@ Logic silent in one run folder
 Filter zero node off its lock voltage
   The first settling runs started the filter at the lock vctrl of the ring's own
   tuning, which differs by about 1 mV from the vctrl at which the regulator holds
-  the fitted oscillator at 3.6 GHz. With Icp·R at 75 mV, 1 mV on C1 holds a
-  phase error of about 44 ps, which decays only with R·C1 (120 ns), so ``wide``
-  stayed set and frequency lock never came in 60 ns. The run now finds that
-  vctrl from the regulator and the fitted oscillator alone (two operating
-  points) and starts both filter nodes there.
+  the fitted oscillator at 3.6 GHz. 1 mV on C1 holds a phase error that decays
+  only with R·C1, so ``wide`` stayed set. The run finds that vctrl from the
+  regulator and the fitted oscillator alone (two operating points) and starts
+  both filter nodes there.
 
 No operating point for the converter words at ff
   The short run that reads the converter's words at fixed codes found no
-  operating point at ff (singular matrix at a modulator load device). It now
-  powers the supply up from zero in 10 ps with ``uic``, as the converter's own
-  testbench does. With the windows where they were, the first high window at ss
-  still saw the power-up and read 44 cells, so the flip came out one code low.
-  The windows now open one output period later, and the words at tt, ss and ff
-  are those of the operating-point runs.
+  operating point at ff. It powers the supply up from zero in 10 ps with
+  ``uic``, as the converter's own testbench does, and its windows open once the
+  modulator's bias pump has come up (15 output periods).
 
-Settling run at ff stops after 0.13 ns (open)
-  At ff the settling run stops with a time step too small 0.13 ns after the
-  start, with a singular matrix reported at the internal nodes of converter and
-  modulator devices whose source and drain are one net (the dummy gate and the
-  switched loads). Tying the dummy gate as an inverter moved the failure to the
-  modulator's loads, and starting the converter's select line and code at their
-  reset values moved it to 0.25 ns. With 3 ps steps in place of 4 ps the run
-  passed the start but stopped at 1.7 ns on the modulator's b5 line. The
-  modulator's own testbench uses steps of at most 1 ps, so its switched loads
-  at ff likely need steps that the settling run cannot afford (at 4 ps it
-  already takes about 32 CPU minutes). The corner stays open in
-  ``signoff/pending``.
+The start state overrode the filter
+  The ``.ic`` lines from the partial operating points came after the deck's own
+  ``.ic`` of vctrl and the zero node and overrode them with the operating
+  point's vctrl, 9 mV off, which then shared into C1 over R·C2. The start state
+  now leaves out every node that the deck sets itself.
+
+The ``uic`` kick on vctrl
+  With the detector idle, vctrl still rose about 20 mV in the first 150 ps and
+  then fell back over R·C2, ending 0.6 mV off after 6 ns. The gate charge of the
+  regulator's wide input pair settles through device-internal nodes that start
+  at 0 V. A longer hold cost about 2 CPU minutes a run, so the run measures the
+  kick with the logic held and starts vctrl lower by as much; vctrl then stays
+  within 0.1 to 0.3 mV of its target.
+
+Time reversal in the co-simulation
+  A first behavioural loop kept the reference, the detector's delays and the
+  reset in the Verilog with delays of its own. ngspice then rejected an analog
+  step after the co-simulation had moved past it, and the Icarus shim reported
+  a time reversal. The reference and the reset now come from ngspice sources,
+  and the behavioural detector and duty path act only on their input edges.
+
+fb before the reference in the transistor run
+  With the detector's reference placed one fb period after fb's first edge,
+  that first edge set DN for a whole period. The 60 fC it drew lowered vctrl
+  by 30 mV through C2 and slowed the ring by a fifth. The first reference edge
+  now follows fb's first edge by 5 ps.
+
+Transistor run at a 4 ps step
+  At a 4 ps ceiling the transistor run stopped at 1.6 ns with a time step too
+  small. It runs at 3 ps.
+
+Ring shape from a window without whole cycles
+  At ss and ff the tuning window nearest the lock held no whole output cycle,
+  so the duty and edge time given to the oscillator model were not numbers and
+  the operating-point run failed. The shape now comes from the nearest window
+  that holds whole cycles.
+
+Settling run at ff stops at the start (open)
+  With the modulator's loads and the converter's dummy rebuilt without devices
+  whose source and drain are one net, the converter chain at ff still stops the
+  modulator, buffer and converter run at a 4 ps step as it first fires, its
+  cells taking about one step (``tests/cases/startup.sp``). The corner stays
+  open in ``signoff/pending``.
