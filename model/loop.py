@@ -149,7 +149,8 @@ def converter_words(setup, ring, code):
     tag = f"words_m{code}"
     # Power up from zero, as the converter's own bench does: ngspice finds no operating point
     # for converter and modulator at ff. The windows wait until the modulator's bias pump,
-    # which its input clocks, has settled (about 13 periods).
+    # which its input clocks, has settled (about 13 periods). The step ceiling is the settling
+    # run's, so that the chain counts as it does there.
     settle = BIAS_PERIODS / setup.fout
     opens, swaps, ends = 0.1e-9 + settle, 0.9e-9 + settle, 1.7e-9 + settle
     deck = f"""{setup.head('converter words')}
@@ -168,7 +169,7 @@ Vsel sel 0 pwl(0 {vdd} {opens} {vdd} {opens + 10e-12} 0 {swaps} 0 {swaps + 10e-1
 {code_sources(code, vdd)}
 .control
 pre_osdi {setup.osdi['osc']}
-tran 2p {ends} 0 2p uic
+tran {STEP} {ends} 0 {STEP} uic
 rusage all
 write {tag}.raw v(clk_out) {' '.join(f'v({q})' for q in QBITS)}
 .endc
