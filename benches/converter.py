@@ -23,6 +23,7 @@ SEL_FALL = 25e-12
 FIRST_RISE = 130e-12
 TOGGLE_AFTER = 100e-12
 READ_AFTER = 100e-12
+MAX_STEP = 2e-12
 
 # Balance search: stop when the bracket is this narrow, or after this many runs
 BRACKET_PS = 1.5
@@ -156,7 +157,7 @@ Cw2 ck2 0 {{cwire}}
 Cload ck 0 {{cload}}
 Xdut ck sel {ports} vddc 0 pwc
 .control
-tran 0.5p {stop:.6e} 0 2p uic
+tran 0.5p {stop:.6e} 0 {MAX_STEP:.6e} uic
 rusage all
 write pair.raw v(ck) v(sel) v(xdut.x) v(xdut.xm) v(xdut.clrb0) i(vddc) {probes}
 .endc
@@ -181,6 +182,17 @@ def first_after(edges, when, what):
     if later.size == 0:
         raise BenchError(f"no {what} after {when * 1e12:.0f} ps")
     return later[0]
+
+
+def first_edge(time, trace, level, after, before):
+    """First crossing of level in either direction between after and before, or nan.
+
+    Stages alternate in polarity, so even bits fall and odd bits rise as the edge passes.
+    """
+    edges = np.sort(np.concatenate([crossings(time, trace, level, "rise"),
+                                    crossings(time, trace, level, "fall")]))
+    edges = edges[(edges > after) & (edges < before)]
+    return float(edges[0]) if edges.size else np.nan
 
 
 def analyse(corner, result, high, extra_periods=0):
@@ -225,12 +237,8 @@ def analyse(corner, result, high, extra_periods=0):
         raise BenchError("a window ends too close to its read")
 
     # chain timing in the high window
-    arrivals = []
-    for bit in range(BITS):
-        edges = crossings(time, vectors[f"xdut.d{bit}"], level, "rise")
-        edges = edges[(edges > start_high) & (edges < end_high + 20e-12)]
-        arrivals.append(edges[0] - start_high if edges.size else np.nan)
-    arrivals = np.array(arrivals)
+    arrivals = np.array([first_edge(time, vectors[f"xdut.d{bit}"], level, start_high, end_high + 20e-12)
+                         for bit in range(BITS)]) - start_high
     reached = arrivals[:max(count_high, 2)]
     steps = np.diff(reached[1:]) if reached.size > 3 else np.diff(reached)
     if steps.size == 0 or not np.all(np.isfinite(steps)):

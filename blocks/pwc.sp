@@ -1,34 +1,44 @@
 * Pulsewidth converter
 
-* Gated delay cell: d = x AND prev, cleared at once when x falls
-.subckt pwc_cell x prev d vdd vss
-Npx n x vdd vdd pmos_lvt l=20n nfin=1 $ clears the cell when x falls, light load on x
-Npp n prev vdd vdd pmos_lvt l=20n nfin=1 $ holds n high ahead of the edge
-Nnp n prev m vss nmos_lvt l=20n nfin=3 $ propagating edge, with Nip sets the cell delay
-Nnx m x vss vss nmos_lvt l=20n nfin=3 $ gate of the chain, as wide as Nnp
-Nip d n vdd vdd pmos_lvt l=20n nfin=4 $ propagating edge, 4.9 ps at ff and 8.4 ps at ss
-Nin d n vss vss nmos_lvt l=20n nfin=1 $ clears d only, light load on n
-Cn n vss {cwire}
-Cm m vss {cwire}
+* Falling stage: d falls one stage delay after prev rises, while xb is low
+.subckt pwc_fall x xb prev d vdd vss
+Npre d x vdd vdd pmos_lvt l=20n nfin=2 $ restores d between windows, its drain is most of the stage load
+Nev d prev xb vss nmos_lvt l=20n nfin=1 $ minimum, so that a stage takes 5 ps at ff
 Cd d vss {cwire}
-.ends pwc_cell
+.ends pwc_fall
 
-* Capture flop: set while d is high, held until clrb pulses low
-.subckt pwc_flop d clrb q vdd vss
-Nset qb d vss vss nmos_lvt l=20n nfin=2 $ twice the keeper pmos, so a set always wins
-Nclr qb clrb vdd vdd pmos_lvt l=20n nfin=2 $ twice the keeper nmos, so a clear always wins
-Nqp q qb vdd vdd pmos_lvt l=20n nfin=1 $ output to the logic, minimum
-Nqn q qb vss vss nmos_lvt l=20n nfin=1 $ output to the logic, minimum
-Nkp qb q vdd vdd pmos_lvt l=20n nfin=1 $ keeper, minimum
-Nkn qb q vss vss nmos_lvt l=20n nfin=1 $ keeper, minimum
+* Rising stage: d rises one stage delay after prev falls, while x is high
+.subckt pwc_rise x xb prev d vdd vss
+Npre d xb vss vss nmos_lvt l=20n nfin=2 $ restores d between windows, its drain is most of the stage load
+Nev d prev x vdd pmos_lvt l=20n nfin=2 $ one fin more than the falling stage, for a similar delay
+Cd d vss {cwire}
+.ends pwc_rise
+
+* Latch on a falling stage: q set while d is low, held until the clear pulse
+.subckt pwc_latch_fall d clr clrb q vdd vss
+Nset q d vdd vdd pmos_lvt l=20n nfin=3 $ three times Nkn, so a set always wins
+Nfp f q vdd vdd pmos_lvt l=20n nfin=1 $ feedback, minimum
+Nfn f q clr vss nmos_lvt l=20n nfin=1 $ feedback, clr lifts f during the clear
+Nkp q f clrb vdd pmos_lvt l=20n nfin=1 $ keeper of a set bit, clrb pulls q down during the clear
+Nkn q f vss vss nmos_lvt l=20n nfin=1 $ keeper of a clear bit, minimum
+Cq q vss {cwire}
+Cf f vss {cwire}
+.ends pwc_latch_fall
+
+* Latch on a rising stage: q set while d is high, held until the clear pulse
+.subckt pwc_latch_rise d clr clrb q vdd vss
+Nset qb d vss vss nmos_lvt l=20n nfin=3 $ three times Nkp, so a set always wins
+Nqp q qb clrb vdd pmos_lvt l=20n nfin=1 $ output, clrb pulls q down during the clear
+Nqn q qb vss vss nmos_lvt l=20n nfin=1 $ output, minimum
+Nkp qb q vdd vdd pmos_lvt l=20n nfin=1 $ keeper of a clear bit, minimum
+Nkn qb q clr vss nmos_lvt l=20n nfin=1 $ keeper of a set bit, clr lifts qb during the clear
 Cqb qb vss {cwire}
 Cq q vss {cwire}
-.ends pwc_flop
+.ends pwc_latch_rise
 
 .subckt pwc ck sel q47 q46 q45 q44 q43 q42 q41 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31
 + q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9
 + q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
-
 * sel buffers
 Ns1p selb sel vdd vdd pmos_lvt l=20n nfin=1 $ static select, minimum
 Ns1n selb sel vss vss nmos_lvt l=20n nfin=1 $ static select, minimum
@@ -71,13 +81,13 @@ Nclrpb clr cp2 vdd vdd pmos_lvt l=20n nfin=2 $ drives the clear buffers
 Nclrna clr cp1 clrm vss nmos_lvt l=20n nfin=2 $ drives the clear buffers
 Nclrnb clrm cp2 vss vss nmos_lvt l=20n nfin=2 $ drives the clear buffers
 
-* Clear buffers: clrb0 gates x early, clrb clears the flops
+* Clear buffers: clrb0 gates x early, clr1 and clrb clear the latches
 Nc4p clrb0 clr vdd vdd pmos_lvt l=20n nfin=2 $ fans out to the x gate and the next buffer
 Nc4n clrb0 clr vss vss nmos_lvt l=20n nfin=2 $ fans out to the x gate and the next buffer
-Nc5p clr1 clrb0 vdd vdd pmos_lvt l=20n nfin=4 $ taper, fan-out four
-Nc5n clr1 clrb0 vss vss nmos_lvt l=20n nfin=4 $ taper, fan-out four
-Nc6p clrb clr1 vdd vdd pmos_lvt l=20n nfin=8 $ drives 48 clear devices
-Nc6n clrb clr1 vss vss nmos_lvt l=20n nfin=8 $ drives 48 clear devices
+Nc5p clr1 clrb0 vdd vdd pmos_lvt l=20n nfin=6 $ clear rail of 48 latch devices, fan-out three from clrb0
+Nc5n clr1 clrb0 vss vss nmos_lvt l=20n nfin=6 $ clear rail of 48 latch devices, fan-out three from clrb0
+Nc6p clrb clr1 vdd vdd pmos_lvt l=20n nfin=8 $ clear rail of 48 latch devices
+Nc6n clrb clr1 vss vss nmos_lvt l=20n nfin=8 $ clear rail of 48 latch devices
 
 * Clock input: cka = not ck, ckt = ck
 Ni1p cka ck vdd vdd pmos_lvt l=20n nfin=4 $ 4:3 offsets the buffer's slower falling edge
@@ -99,113 +109,113 @@ Ngpb xg clrb0 vdd vdd pmos_lvt l=20n nfin=2 $ same edge in both phases, so its s
 Ngna xg xm xgm vss nmos_lvt l=20n nfin=2 $ same edge in both phases, so its skew cancels
 Ngnb xgm clrb0 vss vss nmos_lvt l=20n nfin=2 $ same edge in both phases, so its skew cancels
 
-* x driver into 48 cells
-Nb1p xb1 xg vdd vdd pmos_lvt l=20n nfin=3 $ taper, fan-out three
-Nb1n xb1 xg vss vss nmos_lvt l=20n nfin=3 $ taper, fan-out three
-Nb2p xb2 xb1 vdd vdd pmos_lvt l=20n nfin=10 $ taper, fan-out three
-Nb2n xb2 xb1 vss vss nmos_lvt l=20n nfin=10 $ taper, fan-out three
-Nb3p x xb2 vdd vdd pmos_lvt l=20n nfin=32 $ drives 200 fins of cell gates
-Nb3n x xb2 vss vss nmos_lvt l=20n nfin=32 $ drives 200 fins of cell gates
+* x and xb: the window, and the supply of the chain while it is open
+Nqp xq xg vdd vdd pmos_lvt l=20n nfin=6 $ drives the pass gate and the xb inverter
+Nqn xq xg vss vss nmos_lvt l=20n nfin=6 $ drives the pass gate and the xb inverter
+Ntn xq vdd x vss nmos_lvt l=20n nfin=4 $ pass gate in place of an inverter, x within 2 ps of xb
+Ntp xq vss x vdd pmos_lvt l=20n nfin=4 $ pass gate in place of an inverter, x within 2 ps of xb
+Nxp xb xq vdd vdd pmos_lvt l=20n nfin=10 $ drives 24 restoring gates and 24 stage sources, as the pass gate does for x
+Nxn xb xq vss vss nmos_lvt l=20n nfin=10 $ drives 24 restoring gates and 24 stage sources, as the pass gate does for x
 
-* Chain
-Xc0 x x d0 vdd vss pwc_cell
-Xc1 x d0 d1 vdd vss pwc_cell
-Xc2 x d1 d2 vdd vss pwc_cell
-Xc3 x d2 d3 vdd vss pwc_cell
-Xc4 x d3 d4 vdd vss pwc_cell
-Xc5 x d4 d5 vdd vss pwc_cell
-Xc6 x d5 d6 vdd vss pwc_cell
-Xc7 x d6 d7 vdd vss pwc_cell
-Xc8 x d7 d8 vdd vss pwc_cell
-Xc9 x d8 d9 vdd vss pwc_cell
-Xc10 x d9 d10 vdd vss pwc_cell
-Xc11 x d10 d11 vdd vss pwc_cell
-Xc12 x d11 d12 vdd vss pwc_cell
-Xc13 x d12 d13 vdd vss pwc_cell
-Xc14 x d13 d14 vdd vss pwc_cell
-Xc15 x d14 d15 vdd vss pwc_cell
-Xc16 x d15 d16 vdd vss pwc_cell
-Xc17 x d16 d17 vdd vss pwc_cell
-Xc18 x d17 d18 vdd vss pwc_cell
-Xc19 x d18 d19 vdd vss pwc_cell
-Xc20 x d19 d20 vdd vss pwc_cell
-Xc21 x d20 d21 vdd vss pwc_cell
-Xc22 x d21 d22 vdd vss pwc_cell
-Xc23 x d22 d23 vdd vss pwc_cell
-Xc24 x d23 d24 vdd vss pwc_cell
-Xc25 x d24 d25 vdd vss pwc_cell
-Xc26 x d25 d26 vdd vss pwc_cell
-Xc27 x d26 d27 vdd vss pwc_cell
-Xc28 x d27 d28 vdd vss pwc_cell
-Xc29 x d28 d29 vdd vss pwc_cell
-Xc30 x d29 d30 vdd vss pwc_cell
-Xc31 x d30 d31 vdd vss pwc_cell
-Xc32 x d31 d32 vdd vss pwc_cell
-Xc33 x d32 d33 vdd vss pwc_cell
-Xc34 x d33 d34 vdd vss pwc_cell
-Xc35 x d34 d35 vdd vss pwc_cell
-Xc36 x d35 d36 vdd vss pwc_cell
-Xc37 x d36 d37 vdd vss pwc_cell
-Xc38 x d37 d38 vdd vss pwc_cell
-Xc39 x d38 d39 vdd vss pwc_cell
-Xc40 x d39 d40 vdd vss pwc_cell
-Xc41 x d40 d41 vdd vss pwc_cell
-Xc42 x d41 d42 vdd vss pwc_cell
-Xc43 x d42 d43 vdd vss pwc_cell
-Xc44 x d43 d44 vdd vss pwc_cell
-Xc45 x d44 d45 vdd vss pwc_cell
-Xc46 x d45 d46 vdd vss pwc_cell
-Xc47 x d46 d47 vdd vss pwc_cell
+* Chain: falling stages on even bits, rising stages on odd bits
+Xs0 x xb x d0 vdd vss pwc_fall
+Xs1 x xb d0 d1 vdd vss pwc_rise
+Xs2 x xb d1 d2 vdd vss pwc_fall
+Xs3 x xb d2 d3 vdd vss pwc_rise
+Xs4 x xb d3 d4 vdd vss pwc_fall
+Xs5 x xb d4 d5 vdd vss pwc_rise
+Xs6 x xb d5 d6 vdd vss pwc_fall
+Xs7 x xb d6 d7 vdd vss pwc_rise
+Xs8 x xb d7 d8 vdd vss pwc_fall
+Xs9 x xb d8 d9 vdd vss pwc_rise
+Xs10 x xb d9 d10 vdd vss pwc_fall
+Xs11 x xb d10 d11 vdd vss pwc_rise
+Xs12 x xb d11 d12 vdd vss pwc_fall
+Xs13 x xb d12 d13 vdd vss pwc_rise
+Xs14 x xb d13 d14 vdd vss pwc_fall
+Xs15 x xb d14 d15 vdd vss pwc_rise
+Xs16 x xb d15 d16 vdd vss pwc_fall
+Xs17 x xb d16 d17 vdd vss pwc_rise
+Xs18 x xb d17 d18 vdd vss pwc_fall
+Xs19 x xb d18 d19 vdd vss pwc_rise
+Xs20 x xb d19 d20 vdd vss pwc_fall
+Xs21 x xb d20 d21 vdd vss pwc_rise
+Xs22 x xb d21 d22 vdd vss pwc_fall
+Xs23 x xb d22 d23 vdd vss pwc_rise
+Xs24 x xb d23 d24 vdd vss pwc_fall
+Xs25 x xb d24 d25 vdd vss pwc_rise
+Xs26 x xb d25 d26 vdd vss pwc_fall
+Xs27 x xb d26 d27 vdd vss pwc_rise
+Xs28 x xb d27 d28 vdd vss pwc_fall
+Xs29 x xb d28 d29 vdd vss pwc_rise
+Xs30 x xb d29 d30 vdd vss pwc_fall
+Xs31 x xb d30 d31 vdd vss pwc_rise
+Xs32 x xb d31 d32 vdd vss pwc_fall
+Xs33 x xb d32 d33 vdd vss pwc_rise
+Xs34 x xb d33 d34 vdd vss pwc_fall
+Xs35 x xb d34 d35 vdd vss pwc_rise
+Xs36 x xb d35 d36 vdd vss pwc_fall
+Xs37 x xb d36 d37 vdd vss pwc_rise
+Xs38 x xb d37 d38 vdd vss pwc_fall
+Xs39 x xb d38 d39 vdd vss pwc_rise
+Xs40 x xb d39 d40 vdd vss pwc_fall
+Xs41 x xb d40 d41 vdd vss pwc_rise
+Xs42 x xb d41 d42 vdd vss pwc_fall
+Xs43 x xb d42 d43 vdd vss pwc_rise
+Xs44 x xb d43 d44 vdd vss pwc_fall
+Xs45 x xb d44 d45 vdd vss pwc_rise
+Xs46 x xb d45 d46 vdd vss pwc_fall
+Xs47 x xb d46 d47 vdd vss pwc_rise
 
-* Capture flops
-Xf0 d0 clrb q0 vdd vss pwc_flop
-Xf1 d1 clrb q1 vdd vss pwc_flop
-Xf2 d2 clrb q2 vdd vss pwc_flop
-Xf3 d3 clrb q3 vdd vss pwc_flop
-Xf4 d4 clrb q4 vdd vss pwc_flop
-Xf5 d5 clrb q5 vdd vss pwc_flop
-Xf6 d6 clrb q6 vdd vss pwc_flop
-Xf7 d7 clrb q7 vdd vss pwc_flop
-Xf8 d8 clrb q8 vdd vss pwc_flop
-Xf9 d9 clrb q9 vdd vss pwc_flop
-Xf10 d10 clrb q10 vdd vss pwc_flop
-Xf11 d11 clrb q11 vdd vss pwc_flop
-Xf12 d12 clrb q12 vdd vss pwc_flop
-Xf13 d13 clrb q13 vdd vss pwc_flop
-Xf14 d14 clrb q14 vdd vss pwc_flop
-Xf15 d15 clrb q15 vdd vss pwc_flop
-Xf16 d16 clrb q16 vdd vss pwc_flop
-Xf17 d17 clrb q17 vdd vss pwc_flop
-Xf18 d18 clrb q18 vdd vss pwc_flop
-Xf19 d19 clrb q19 vdd vss pwc_flop
-Xf20 d20 clrb q20 vdd vss pwc_flop
-Xf21 d21 clrb q21 vdd vss pwc_flop
-Xf22 d22 clrb q22 vdd vss pwc_flop
-Xf23 d23 clrb q23 vdd vss pwc_flop
-Xf24 d24 clrb q24 vdd vss pwc_flop
-Xf25 d25 clrb q25 vdd vss pwc_flop
-Xf26 d26 clrb q26 vdd vss pwc_flop
-Xf27 d27 clrb q27 vdd vss pwc_flop
-Xf28 d28 clrb q28 vdd vss pwc_flop
-Xf29 d29 clrb q29 vdd vss pwc_flop
-Xf30 d30 clrb q30 vdd vss pwc_flop
-Xf31 d31 clrb q31 vdd vss pwc_flop
-Xf32 d32 clrb q32 vdd vss pwc_flop
-Xf33 d33 clrb q33 vdd vss pwc_flop
-Xf34 d34 clrb q34 vdd vss pwc_flop
-Xf35 d35 clrb q35 vdd vss pwc_flop
-Xf36 d36 clrb q36 vdd vss pwc_flop
-Xf37 d37 clrb q37 vdd vss pwc_flop
-Xf38 d38 clrb q38 vdd vss pwc_flop
-Xf39 d39 clrb q39 vdd vss pwc_flop
-Xf40 d40 clrb q40 vdd vss pwc_flop
-Xf41 d41 clrb q41 vdd vss pwc_flop
-Xf42 d42 clrb q42 vdd vss pwc_flop
-Xf43 d43 clrb q43 vdd vss pwc_flop
-Xf44 d44 clrb q44 vdd vss pwc_flop
-Xf45 d45 clrb q45 vdd vss pwc_flop
-Xf46 d46 clrb q46 vdd vss pwc_flop
-Xf47 d47 clrb q47 vdd vss pwc_flop
+* Latches
+Xl0 d0 clr1 clrb q0 vdd vss pwc_latch_fall
+Xl1 d1 clr1 clrb q1 vdd vss pwc_latch_rise
+Xl2 d2 clr1 clrb q2 vdd vss pwc_latch_fall
+Xl3 d3 clr1 clrb q3 vdd vss pwc_latch_rise
+Xl4 d4 clr1 clrb q4 vdd vss pwc_latch_fall
+Xl5 d5 clr1 clrb q5 vdd vss pwc_latch_rise
+Xl6 d6 clr1 clrb q6 vdd vss pwc_latch_fall
+Xl7 d7 clr1 clrb q7 vdd vss pwc_latch_rise
+Xl8 d8 clr1 clrb q8 vdd vss pwc_latch_fall
+Xl9 d9 clr1 clrb q9 vdd vss pwc_latch_rise
+Xl10 d10 clr1 clrb q10 vdd vss pwc_latch_fall
+Xl11 d11 clr1 clrb q11 vdd vss pwc_latch_rise
+Xl12 d12 clr1 clrb q12 vdd vss pwc_latch_fall
+Xl13 d13 clr1 clrb q13 vdd vss pwc_latch_rise
+Xl14 d14 clr1 clrb q14 vdd vss pwc_latch_fall
+Xl15 d15 clr1 clrb q15 vdd vss pwc_latch_rise
+Xl16 d16 clr1 clrb q16 vdd vss pwc_latch_fall
+Xl17 d17 clr1 clrb q17 vdd vss pwc_latch_rise
+Xl18 d18 clr1 clrb q18 vdd vss pwc_latch_fall
+Xl19 d19 clr1 clrb q19 vdd vss pwc_latch_rise
+Xl20 d20 clr1 clrb q20 vdd vss pwc_latch_fall
+Xl21 d21 clr1 clrb q21 vdd vss pwc_latch_rise
+Xl22 d22 clr1 clrb q22 vdd vss pwc_latch_fall
+Xl23 d23 clr1 clrb q23 vdd vss pwc_latch_rise
+Xl24 d24 clr1 clrb q24 vdd vss pwc_latch_fall
+Xl25 d25 clr1 clrb q25 vdd vss pwc_latch_rise
+Xl26 d26 clr1 clrb q26 vdd vss pwc_latch_fall
+Xl27 d27 clr1 clrb q27 vdd vss pwc_latch_rise
+Xl28 d28 clr1 clrb q28 vdd vss pwc_latch_fall
+Xl29 d29 clr1 clrb q29 vdd vss pwc_latch_rise
+Xl30 d30 clr1 clrb q30 vdd vss pwc_latch_fall
+Xl31 d31 clr1 clrb q31 vdd vss pwc_latch_rise
+Xl32 d32 clr1 clrb q32 vdd vss pwc_latch_fall
+Xl33 d33 clr1 clrb q33 vdd vss pwc_latch_rise
+Xl34 d34 clr1 clrb q34 vdd vss pwc_latch_fall
+Xl35 d35 clr1 clrb q35 vdd vss pwc_latch_rise
+Xl36 d36 clr1 clrb q36 vdd vss pwc_latch_fall
+Xl37 d37 clr1 clrb q37 vdd vss pwc_latch_rise
+Xl38 d38 clr1 clrb q38 vdd vss pwc_latch_fall
+Xl39 d39 clr1 clrb q39 vdd vss pwc_latch_rise
+Xl40 d40 clr1 clrb q40 vdd vss pwc_latch_fall
+Xl41 d41 clr1 clrb q41 vdd vss pwc_latch_rise
+Xl42 d42 clr1 clrb q42 vdd vss pwc_latch_fall
+Xl43 d43 clr1 clrb q43 vdd vss pwc_latch_rise
+Xl44 d44 clr1 clrb q44 vdd vss pwc_latch_fall
+Xl45 d45 clr1 clrb q45 vdd vss pwc_latch_rise
+Xl46 d46 clr1 clrb q46 vdd vss pwc_latch_fall
+Xl47 d47 clr1 clrb q47 vdd vss pwc_latch_rise
 
 * Wire load
 Cwselb selb vss {cwire}
@@ -235,7 +245,7 @@ Cwckd ckd vss {cwire}
 Cwxm xm vss {cwire}
 Cwxg xg vss {cwire}
 Cwxgm xgm vss {cwire}
-Cwxb1 xb1 vss {cwire}
-Cwxb2 xb2 vss {cwire}
+Cwxq xq vss {cwire}
+Cwxb xb vss {cwire}
 Cwx x vss {cwire}
 .ends pwc

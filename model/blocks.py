@@ -259,7 +259,10 @@ write cell.raw v(xpwc.x) {' '.join(f'v(xpwc.d{bit})' for bit in range(48))}
         raise SimError("converter run: x never rose in the second cycle")
     arrivals = []
     for bit in range(48):
-        edges = measure.crossings(t, result[f"xpwc.d{bit}"], half, "rise")
+        # even stages fall and odd stages rise as the edge passes
+        trace = result[f"xpwc.d{bit}"]
+        edges = np.sort(np.concatenate([measure.crossings(t, trace, half, "rise"),
+                                        measure.crossings(t, trace, half, "fall")]))
         edges = edges[edges > start[0]]
         if edges.size == 0:
             break
