@@ -31,7 +31,7 @@ pin, so the output buffer's own duty error is inside the loop.
 | Regulator | `blocks/ldo.sp` | two-stage amplifier, PMOS pass device |
 | Ring | `blocks/ring.sp` | four pseudo-differential stages, 16 capacitor bands, level shifter |
 | Divider | `blocks/div.sp` | TSPC ÷2, then ÷4, ÷5 or ÷6 |
-| Converter | `blocks/pwc.sp` | 48 gated delay cells and 48 capture flops |
+| Converter | `blocks/pwc.sp` | 48 gated stages, one a bit, and 48 five-transistor latches |
 | Modulator | `blocks/pwm.sp` | current-starved stages with switched capacitors, retimed code |
 | Output buffer | `blocks/obuf.sp` | tapered inverter chain |
 | Logic | `rtl/*.sv` | start-up sequencer, band search, fb counter, lock detectors, pulsewidth loop, registers |
