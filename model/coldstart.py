@@ -36,6 +36,16 @@ def compile_model(directory, name, parameters):
     return target
 
 
+# The behavioural regulator's output resistance: vring sits this times the ring's current below vctrl
+REGULATOR_ROUT = 5
+
+
+def vctrl_for_vring(fit, vring):
+    """The model's vctrl at which its regulator, loaded by the fitted ring's current, gives vring."""
+    i0, i1, i2 = fit["i_fit"]
+    return vring + REGULATOR_ROUT * (i0 + i1 * vring + i2 * vring * vring)
+
+
 def oscillator_line(fit, fnom, first_fb, fb_start=-1):
     """The fitted oscillator's model card."""
     f0, f1, f2 = fit["f_fit"]
@@ -61,7 +71,7 @@ Xlf vctrl preset vdd 0 lf
 Npump up dn preset vctrl vdd 0 pump_model
 .model pump_model charge_pump icp={figures['icp']:.6g} v_preset={figures['v_preset']:.5f} r_preset={figures['r_preset']:.5g}
 Nreg vctrl en vring vdd 0 regulator_model
-.model regulator_model regulator pole={figures['reg_pole']:.5g}
+.model regulator_model regulator pole={figures['reg_pole']:.5g} rout={REGULATOR_ROUT}
 Nosc vring vdd 0 b3 b2 b1 b0 s1 s0 outp outn fb ring_model
 {oscillator_line(fit, figures['fnom'], figures['first_fb'], figures.get('fb_start', -1))}
 Cfb fb 0 2f

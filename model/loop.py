@@ -43,6 +43,8 @@ KICK_SETTLE = 150e-12
 BIAS_PERIODS = 15
 STEP = os.environ.get("WHOLELOOP_STEP", "4p")
 TRANSISTOR_STEP = "3p"
+# The model run's step ceiling: the detector sees fb's edge at the first time point past it
+MODEL_STEP = "1p"
 CELLS = list(spice.CELL_NAMES)
 QBITS = [f"q{i}" for i in range(47, -1, -1)]
 CODE_BITS = [f"m{i}" for i in range(5, -1, -1)]
@@ -890,8 +892,23 @@ def loop_figures(setup):
             coldstart.plot(setup, result, os.environ["LOOP_PLOT"])
 
 
-def model_step(setup, ring, code, duty_path):
-    """The behavioural loop from the settling run's start, with the same reference and phase step."""
+def first_vring(setup, result):
+    """The settling run's mean vring over its first fb period after the release, which sets its frequency."""
+    t = result["time"]
+    fb = measure.crossings(t, result["fb"], setup.half, "rise")
+    fb = fb[fb >= RELEASE - 0.1 / setup.fref]
+    if fb.size < 2:
+        raise measure.MeasureError("the settling run has fewer than two fb edges after the release")
+    inside = (t >= fb[0]) & (t <= fb[1])
+    return float(np.trapezoid(result["vring"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def model_step(setup, ring, code, duty_path, vring_start):
+    """The behavioural loop from the settling run's start, with the same reference and phase step.
+
+    The model starts at the vring that the settling run had over its first fb period, so both
+    oscillators start with the same frequency error and the comparison sees the step alone.
+    """
     lock = ring["vctrl_lock"]
     pump = blocks.pump(setup, [lock])
     detector, _ = blocks.detector_delay(setup)
@@ -907,13 +924,15 @@ def model_step(setup, ring, code, duty_path):
     stop = STEP_AT + RESPONSE + 10e-9
     edges = settling_edges(setup, stop) + setup.ref_delay
     reference = response.pwl_clock("Vref", "ref", edges, 1 / setup.fref, setup.vdd)
-    start = (ring["vring_lock"], ring["vring_lock"])
+    vctrl = coldstart.vctrl_for_vring(ring, vring_start)
+    print(f"  model starts at vring {vring_start:.5f} V (the settling run's first fb period), vctrl {vctrl:.5f} V")
+    start = (vctrl, vctrl)
     deck = (coldstart.netlist(setup, ring, figures, image, reference, start=start, title="model step")
             + f"""
 .control
 {chr(10).join(f"pre_osdi {setup.osdi[name]}" for name in ("osc", "cp", "ldo"))}
 save v(ref) v(fb) v(vctrl)
-tran 10p {stop:.6g} 0 20p uic
+tran 1p {stop:.6g} 0 {MODEL_STEP} uic
 rusage all
 write model_step.raw v(ref) v(fb) v(vctrl)
 .endc
@@ -948,7 +967,6 @@ def wholeloop(runs):
             jobs["settling"] = pool.submit(settle, setup, ring, settle_code)
         if "transistor" in runs:
             jobs["transistor"] = pool.submit(transistors, setup, ring, transistor_code)
-        model = model_step(setup, ring, settle_code, duty_path) if "settling" in runs else None
 
     # Report each run that worked before failing on one that did not
     figures = {}
@@ -959,6 +977,7 @@ def wholeloop(runs):
             if name == "settling":
                 found, steps = settling_figures(setup, result, ring["vctrl_model"])
                 figures.update(found)
+                model = model_step(setup, ring, settle_code, duty_path, first_vring(setup, result))
                 difference = response.step_difference(steps, model, STEP_AT, PHASE_STEP, RESPONSE)
                 print(f"  model against the settling run over {RESPONSE * 1e9:.0f} ns after the step: "
                       f"largest difference {difference:.1f} % of the step")

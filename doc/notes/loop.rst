@@ -138,8 +138,12 @@ both flags have held for 30 ns, up to 260 ns. It is held when, over its last
 those 30 ns.
 
 The behavioural loop of the loop bench, fitted to the same corner, runs from
-the same state (the fitted oscillator's lock point, the same band, code and
-reference with its step). ``step_diff_pct`` is the largest difference of the
+the same state: the same band, code and reference with its step, and the
+vring that the settling run had over its first fb period after the release,
+so that both oscillators start with the same frequency error. Its vctrl is
+that vring plus the fitted ring's current times the behavioural regulator's
+5 Ω output resistance. It runs at a 1 ps step ceiling, because the
+co-simulated detector sees fb's edge only at the first time point past it. ``step_diff_pct`` is the largest difference of the
 two responses (fb minus ref at each reference edge, each relative to its own
 mean over the 10 ns before the step) over the 120 ns after the step, in % of
 the step.
@@ -255,6 +259,21 @@ The ``uic`` kick on vctrl
   at 0 V. A longer hold cost about 2 CPU minutes a run, so the run measures the
   kick with the logic held and starts vctrl lower by as much; vctrl then stays
   within 0.1 to 0.3 mV of its target.
+
+Model step run off lock and blind to the edge
+  At ss the first model run started vctrl at the fit's lock vring, but the
+  behavioural regulator sits the ring's current times 5 Ω (2 mV) lower, so
+  its fb ran 19 ps a cycle slow and the phase wandered to 137 ps; the
+  settling run itself started with fb 2 ps a cycle fast, because the fit
+  places 3.6 GHz 0.24 mV of vring off. The two responses differed by 535 % of
+  the step. The model now starts at the settling run's first-period vring.
+  That left 38 %: at a 20 ps step ceiling the detector saw fb's edge up to
+  20 ps late, so the model's pump charge per cycle was 30 % to 45 % short of
+  the transistor run's and alternated from cycle to cycle. At a 1 ps ceiling
+  the same settling run (ss, from the run that gave 535 %) and the model
+  differ by 5.7 % of the step. The cold start in the loop bench still runs
+  at a 40 ps ceiling for its cost, so its detector reads each phase with up
+  to 40 ps of error; its ``lock_us`` is the time to both flags in that model.
 
 Time reversal in the co-simulation
   A first behavioural loop kept the reference, the detector's delays and the
