@@ -145,10 +145,13 @@ def ring_fit(setup):
 
 
 # Converter words with the fitted ring driving the modulator: where does the comparison flip?
-def converter_words(setup, ring, code):
-    """High and low counts of one window each at a fixed code."""
+def converter_words(setup, ring, code, step=STEP):
+    """High and low counts of one window each at a fixed code.
+
+    A run whose time step collapses is run once more at half the ceiling, and says so.
+    """
     vdd = setup.vdd
-    tag = f"words_m{code}"
+    tag = f"words_m{code}" if step == STEP else f"words_m{code}_fine"
     # Power up from zero, as the converter's own bench does: ngspice finds no operating point
     # for converter and modulator at ff. The windows wait until the modulator's bias pump,
     # which its input clocks, has settled (about 13 periods). The step ceiling is the settling
@@ -171,13 +174,21 @@ Vsel sel 0 pwl(0 {vdd} {opens} {vdd} {opens + 10e-12} 0 {swaps} 0 {swaps + 10e-1
 {code_sources(code, vdd)}
 .control
 pre_osdi {setup.osdi['osc']}
-tran {STEP} {ends} 0 {STEP} uic
+tran {step} {ends} 0 {step} uic
 rusage all
 write {tag}.raw v(clk_out) {' '.join(f'v({q})' for q in QBITS)}
 .endc
 .end
 """
-    result = spice.run(deck, tag, setup.directory)
+    try:
+        result = spice.run(deck, tag, setup.directory)
+    except SimError as error:
+        log = Path(setup.directory) / f"{tag}.log"
+        if step != STEP or not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+        finer = f"{float(step.rstrip('p')) / 2:g}p"
+        print(f"  code {code:2d}: the run's time step collapsed at a {step} ceiling ({error}); again at {finer}")
+        return converter_words(setup, ring, code, finer)
     t = result["time"]
     high = sum(int(np.interp(swaps - 20e-12, t, result[q]) > setup.half) for q in QBITS)
     low = sum(int(np.interp(ends - 20e-12, t, result[q]) > setup.half) for q in QBITS)
