@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.drivers import CONVERTER_DRIVER  # noqa: E402
 from model.measure import MeasureError, crossings  # noqa: E402
 from model.spice import Corner, SimError, run  # noqa: E402
 
@@ -147,14 +148,7 @@ Vdd vdd 0 pwl(0 0 10p {{vdd}})
 Vddc vddc 0 pwl(0 0 10p {{vdd}})
 Vsrc src 0 pulse(0 {{vdd}} {rise - EDGE / 2:.6e} {EDGE:.6e} {EDGE:.6e} {high - EDGE:.6e} {PERIOD:.6e})
 Vsel sel 0 pwl(0 {vdd} {SEL_FALL:.6e} {vdd} {SEL_FALL + 10e-12:.6e} 0 {toggle:.6e} 0 {toggle + 10e-12:.6e} {vdd})
-Rsrc src ck1 200
-Nd1p ck2 ck1 vdd vdd pmos_lvt l=20n nfin=16
-Nd1n ck2 ck1 0 0 nmos_lvt l=20n nfin=8
-Nd2p ck ck2 vdd vdd pmos_lvt l=20n nfin=40
-Nd2n ck ck2 0 0 nmos_lvt l=20n nfin=20
-Cw1 ck1 0 {{cwire}}
-Cw2 ck2 0 {{cwire}}
-Cload ck 0 {{cload}}
+{CONVERTER_DRIVER}
 Xdut ck sel {ports} vddc 0 pwc
 .control
 tran 0.5p {stop:.6e} 0 {MAX_STEP:.6e} uic

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import drivers
 import measure
 import spice
 from spice import SimError
@@ -233,14 +234,7 @@ def converter_cell(setup):
     deck = f"""{setup.head('converter cell delay')}
 Vdd vdd 0 pwl(0 0 10p {vdd})
 Vsrc src 0 pulse(0 {vdd} {first:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})
-Rsrc src ck1 200
-Nd1p ck2 ck1 vdd vdd pmos_lvt l=20n nfin=16
-Nd1n ck2 ck1 0 0 nmos_lvt l=20n nfin=8
-Nd2p ck ck2 vdd vdd pmos_lvt l=20n nfin=40
-Nd2n ck ck2 0 0 nmos_lvt l=20n nfin=20
-Cw1 ck1 0 {{cwire}}
-Cw2 ck2 0 {{cwire}}
-Cload ck 0 {{cload}}
+{drivers.CONVERTER_DRIVER}
 Vsel sel 0 0
 Xpwc ck sel {' '.join(f'q{bit}' for bit in range(47, -1, -1))} vdd 0 pwc
 .control
