@@ -446,12 +446,18 @@ def tune(corner, rates=RATES, prefix="ring"):
                         key=lambda point: point["vctrl"])
         control = [point["vctrl"] for point in points]
         voltage, slope, inside = lock_point(control, [point["f"] for point in points], rate)
-        # A window with no whole output cycle gives no shape
-        shaped = [point for point in points if "duty" in point
-                  and np.isfinite(point["duty"]) and np.isfinite(point["rise"])]
-        if not shaped:
-            raise MeasureError(f"no tuning window of band {band} gives the output's duty and edge")
-        nearest = min(shaped, key=lambda point: abs(point["vctrl"] - voltage))
+        # A window with no whole output cycle gives no shape; then the nearest frequency of
+        # another tuned band gives it
+        shaped = [point for point in points if has_shape(point)]
+        if shaped:
+            nearest = min(shaped, key=lambda point: abs(point["vctrl"] - voltage))
+        else:
+            others = [point for point in tuning if has_shape(point)]
+            if not others:
+                raise MeasureError(f"no tuning window of band {band} or another gives the output's shape")
+            nearest = min(others, key=lambda point: abs(point["f"] - rate))
+            print(f"no window of band {band} holds a whole output cycle; the output's shape at "
+                  f"{rate / 1e9:.1f} GHz is band {nearest['band']}'s at {nearest['f'] / 1e9:.3f} GHz", flush=True)
         locks[rate] = {"band": band, "vctrl": voltage, "kvco": slope, "kvco_per_v": slope / rate,
                        "inside": inside, "margin": lock_margin(voltage, upper, top),
                        "ring_a": float(np.interp(voltage, control, [p["ring_a"] for p in points])),
@@ -461,6 +467,11 @@ def tune(corner, rates=RATES, prefix="ring"):
                                   for point in points]}
     return {"preset": preset, "upper": (upper, top), "at_preset": freqs, "bands": at_preset,
             "locks": locks, "cpu_s": cpu}
+
+
+def has_shape(point):
+    """Whether a tuning window gave the output's duty and edge."""
+    return "duty" in point and bool(np.isfinite(point["duty"])) and bool(np.isfinite(point["rise"]))
 
 
 def startup(corner, band, top):

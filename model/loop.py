@@ -241,9 +241,11 @@ write {tag}.raw all
 # out, and the duty path with detector and pump stubbed. The whole deck therefore starts,
 # with uic, from the two halves' solutions, each node taken from the half that holds its
 # driver. Device-internal nodes, which take no .ic, settle within the first picoseconds.
+# The converter is in neither half: ngspice finds no operating point for its 48 latches in the
+# settling netlist, so its nodes start at 0 V under uic, and the first sel edge clears it.
 PARTS = [
     (("pwm", "obuf", "pwc"), {"shaped", "clk_out"} | set(QBITS)),
-    (("pfd", "cp"), {"up", "upb", "dn", "dnb", "wide"}),
+    (("pfd", "cp", "pwc"), {"up", "upb", "dn", "dnb", "wide"} | set(QBITS)),
 ]
 
 

@@ -60,18 +60,24 @@ def step_difference(first, second, step_at, step, window, baseline=10e-9):
     return float(np.max(difference) / abs(step) * 100)
 
 
-def words_agree(high_count, low_count, high_time, low_time, cell, slack=2):
+def words_agree(high_count, low_count, high_time, low_time, cell, slack=1.0, max_offset=6.0):
     """Whether the converter's two words fit the high and low times measured on the pin.
 
-    Each word must lie within slack counts of its time over the cell delay, and the larger word
-    must belong to the longer phase when the phases differ by more than two cells. A swapped
-    select or a reversed word fails one of the two.
+    Both words come from one chain, so they share one offset in cells: the window's latency and
+    its last partial stage, which the converter's testbench fits at 10 to 37 ps over its corners.
+    The offset, fitted from the two words, must lie between 0 and max_offset cells; each word
+    must lie within slack counts of its time over the cell delay less that offset; and the
+    larger word must belong to the longer phase when the phases differ by more than two cells.
+    A swapped select, a reversed word or a wrong cell delay fails one of the three.
     """
     if not (cell > 0 and high_time > 0 and low_time > 0):
         raise MeasureError("the check needs positive times and cell delay")
-    for count, time in ((high_count, high_time), (low_count, low_time)):
-        if abs(count - time / cell) > slack:
-            return False
+    pairs = ((high_count, high_time / cell), (low_count, low_time / cell))
+    offset = sum(cells - count for count, cells in pairs) / 2
+    if not 0 <= offset <= max_offset:
+        return False
+    if any(abs(count - (cells - offset)) > slack for count, cells in pairs):
+        return False
     if abs(high_time - low_time) > 2 * cell:
         return (high_count > low_count) == (high_time > low_time)
     return True

@@ -90,6 +90,17 @@ class WordsAgree(unittest.TestCase):
     def test_words_at_twice_the_cell_fail(self):
         self.assertFalse(response.words_agree(12, 10, 155e-12, 123e-12, 6.4e-12))
 
+    def test_words_behind_by_a_common_latency_agree(self):
+        # 3.4 cells of latency in both words, as the converter at tt reads them
+        self.assertTrue(response.words_agree(19, 17, 143.7e-12, 134.1e-12, 6.49e-12))
+
+    def test_words_behind_by_unequal_amounts_fail(self):
+        self.assertFalse(response.words_agree(19, 14, 143.7e-12, 134.1e-12, 6.49e-12))
+        self.assertFalse(response.words_agree(14, 17, 143.7e-12, 134.1e-12, 6.49e-12))
+
+    def test_words_longer_than_the_phases_fail(self):
+        self.assertFalse(response.words_agree(30, 25, 155e-12, 123e-12, 6.4e-12))
+
     def test_bad_input_fails(self):
         with self.assertRaises(measure.MeasureError):
             response.words_agree(24, 19, 155e-12, 123e-12, 0.0)
