@@ -278,12 +278,17 @@ Review of the first landing
      - The transistor run starts three codes above the converter's flip, so
        the step must be −1; it checks each word against the pin's high or low
        time over the cell delay; it puts the reference ahead of fb, then
-       behind it, and needs the filter's charge to follow both signs. Held
+       behind it, and needs the filter's charge to follow both signs. The
+       words must fit the pin's high and low times over the cell delay with
+       one common latency of 0 to 6 cells and one count of slack each. Held
        means both flags, ``wide`` low, the phase inside 10 ps and the code
        still over the last 30 ns.
      - ``wholeloop`` at every corner (rows ``transistor_cycles``,
-       ``typical_lock``, ``corner_lock``). A copy with the pump's DN
-       steering device removed is recorded in ``doc/notes/loop.rst``.
+       ``typical_lock``, ``corner_lock``). A copy with
+       ``tests/cases/dead_dn.patch`` (DN steering device into the dummy
+       branch) gave ``cycles_ok`` = 0 at tt with 5 of 7 checked cycles wrong
+       (``doc/notes/loop.rst``). The words check has unit tests with swapped,
+       unequally short and too long words (``tests/test_response.py``).
    * - R19
      - The ``uic`` start lifted vctrl by 10 to 20 mV and put fb 210 ps ahead,
        so no clean step response existed to compare with the model.

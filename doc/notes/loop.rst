@@ -155,9 +155,26 @@ lead fb by 30 ps, and half-way through the run to lag fb by 30 ps. The logic
 gets the reference on its own grid from the start. The code starts three
 codes above the converter's flip, so the duty update must shorten. The run
 checks the divider's count, that the filter's charge follows the phase error
-in both directions, that the high and low words lie within 2 counts of the
-times measured on ``clk_out`` over the cell delay, and that the code steps by
-−1 (``cycles_ok``), and gives the power of every analog block.
+in both directions, that the high and low words fit the times measured on
+``clk_out`` over the cell delay, and that the code steps by −1
+(``cycles_ok``), and gives the power of every analog block. The two words
+come from one chain, so they share one offset: the window's latency and its
+last partial stage, which the converter's testbench fits at 10 to 37 ps over
+its corners. The check fits that offset from the two words, needs it between
+0 and 6 cells, and needs each word within one count of its time over the cell
+delay less the offset, and the larger word on the longer phase when the
+phases differ by more than two cells.
+
+The pump check fails on a dead DN path. A copy of the project with
+``tests/cases/dead_dn.patch`` applied (a deliberate test bug: the DN steering
+device drains into the dummy branch instead of vctrl) ran the transistor run
+alone at tt (``WHOLELOOP_RUNS=transistor signoff sim signoff/telduty.toml
+wholeloop --corner tt`` on commit 724d2d0 with the patch, 683 CPU seconds).
+In the five checked cycles with fb leading, the filter's charge rose by 0.57
+to 0.59 fC where it must fall, the check printed ``pump wrong (2 cycles up,
+5 down, 5 wrong)`` and ``cycles_ok`` was 0. In that run the words check was
+the earlier one (each word within 2 counts of its time), which failed as well,
+on the converter's latency (see the design failures).
 
 Results
 -------
@@ -274,6 +291,21 @@ Model step run off lock and blind to the edge
   differ by 5.7 % of the step. The cold start in the loop bench still runs
   at a 40 ps ceiling for its cost, so its detector reads each phase with up
   to 40 ps of error; its ``lock_us`` is the time to both flags in that model.
+
+No operating point for the rebuilt converter
+  With the converter of one gated stage a bit, the duty path's half of the
+  settling run's start state found no operating point at tt (gmin and source
+  stepping failed), while the same half with the converter left out
+  converged. The converter now takes no start values in either half: its
+  nodes start at 0 V under ``uic`` with the supply up, as in its own
+  testbench's first picoseconds, and the first ``sel`` edge clears it.
+
+Words behind by the converter's latency
+  The rebuilt converter's words at tt read 19 and 17 against 22.1 and 20.7
+  cells on the pin, both about 3.4 cells short, where the check allowed 2.
+  The shortfall is the window's latency, common to both words, which the
+  comparison of the two words cancels. The check now fits that common offset
+  and bounds it (see the transistor run above).
 
 Time reversal in the co-simulation
   A first behavioural loop kept the reference, the detector's delays and the
