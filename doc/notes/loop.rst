@@ -109,6 +109,14 @@ Each cold start prints when the preset ends (band search done), when
 frequency lock sets and when duty lock sets. ``make coldstart`` writes the
 plot of the cold start at ss and N = 12.
 
+.. image:: ../img/coldstart.png
+
+The plot above is from ``make coldstart`` on commit cc808de (model, from
+block runs on the schematic at ss). Band search ends at 1.03 µs in band 15,
+frequency lock sets at 1.73 µs and duty lock at 2.05 µs. The phase error
+reads ±390 ps (about half an fb period at the detector's window) until the
+loop pulls in after band search.
+
 Closed-loop runs
 ----------------
 
