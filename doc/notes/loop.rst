@@ -113,9 +113,9 @@ plot of the cold start at ss and N = 12.
 
 The plot above is from ``make coldstart`` on commit cc808de (model, from
 block runs on the schematic at ss). Band search ends at 1.03 µs in band 15,
-frequency lock sets at 1.73 µs and duty lock at 2.05 µs. The phase error
-reads ±390 ps (about half an fb period at the detector's window) until the
-loop pulls in after band search.
+frequency lock sets at 1.73 µs and duty lock at 2.05 µs. The phase-error panel
+clips at ±400 ps; during band search fb runs at another frequency, and the
+error settles once the loop pulls in after it.
 
 Closed-loop runs
 ----------------
