@@ -338,9 +338,25 @@ Ring shape from a window without whole cycles
   the operating-point run failed. The shape now comes from the nearest window
   that holds whole cycles.
 
-Settling run at ff stops at the start (open)
-  With the modulator's loads and the converter's dummy rebuilt without devices
-  whose source and drain are one net, the converter chain at ff still stops the
-  modulator, buffer and converter run at a 4 ps step as it first fires, its
-  cells taking about one step (``tests/cases/startup.sp``). The corner stays
-  open in ``signoff/pending``.
+Closed-loop runs at ff stop at the start (open, three attempts)
+  First attempt: with MOS capacitors whose source and drain are one net in
+  the modulator's loads and the converter's dummy, the settling run stopped
+  0.13 ns after its start. Second: with the modulator's loads rebuilt as
+  linear capacitors behind switches and the converter's dummy as an
+  inverter, the settling run's start state found no operating point, and
+  the modulator, buffer and converter deck (``tests/cases/startup.sp``)
+  stopped at a 4 ps step as the converter chain first fired, its cells
+  taking about one step. Third: with the converter rebuilt with one gated
+  stage a bit (5 ps stages at ff), the short converter-words runs stop at a
+  4 ps ceiling 1.2 to 2.6 ns after their start with the time step collapsed
+  to 5e-24 s at the modulator's delay inverters (``yd1``). An ideal pulse in
+  place of the oscillator model stops the same way, and so do the KLU solver,
+  Gear integration, 60 iterations a time point, gmin 1e-10, reltol 0.003,
+  looser vntol and abstol, and trapezoidal damping (xmu 0.3); at a 2 ps
+  ceiling the runs go through, and the loop now reruns such a run at 2 ps.
+  The settling run itself, at its 4 ps ceiling, stopped 70 ps after its start
+  at the regulator's tail node (``xldo.sw``), and the transistor run, at 3 ps,
+  at 0.74 ns (``wholeloop --corner ff`` on commit cc808de). Running the whole
+  settling run at 2 ps would double its cost, already above its cap. The
+  rows ``corner_lock``, ``duty_error``, ``transistor_cycles`` and
+  ``model_match`` stay open at ff in ``signoff/pending``.
