@@ -414,6 +414,7 @@ while done = 0
   let tries = tries + 1
   let tnow = time[length(time) - 1]
   let bnow = v(both)[length(time) - 1]
+  echo "stopped at $&tnow s with both at $&bnow V"
   delete all
   if tnow > {limit * 0.999:.6g}
     let done = 1

@@ -125,6 +125,8 @@ installs into `build/venv`.
 | Command | What it does |
 |---|---|
 | `make lock` | the settling run at tt: prints the lock times, duty error and phase error, and writes `doc/img/lock.png`; the rows that the settling run does not measure (power, transistor_cycles, model_match) show as not measured |
+| `make coldstart` | the loop bench at ss, and the plot of its cold start at N = 12 in `doc/img/coldstart.png` |
+| `make halfstep` | the settling run at tt at half its time step (2 ps), to see how its figures move |
 | `make test` | the project's own tests, `signoff lock` and the whole `signoff run signoff/telduty.toml` |
 
 `make test` takes about 40 minutes on 8 cores, and `make lock` about 40 minutes on one.
