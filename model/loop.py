@@ -469,7 +469,7 @@ def settling_edges(setup, stop):
 
 
 def settling_netlist(setup, ring, code, image, stubs=()):
-    """Fitted ring and divider, every other block on transistors, preset one code off, then a phase step."""
+    """Fitted ring and divider, every other block on transistors, preset at the flip, then a phase step."""
     vdd = setup.vdd
     vctrl = ring["vctrl_model"]
     period = 1 / setup.fout
@@ -970,9 +970,11 @@ def wholeloop(runs):
     step, offset = blocks.modulator_steps(setup)
     duty_path = (cell, step, offset)
     flip = flip_code(setup, ring, round(DUTY_CODE - offset / step))
-    settle_code = min(flip + 1, 63)
+    # The short runs place the flip within a code either way of the closed loop's, so the
+    # settling run starts at the flip itself, inside the loop's dither either way
+    settle_code = flip
     transistor_code = min(flip + FLIP_OFFSET, 63)
-    print(f"  the loop dithers over codes {flip - 1} and {flip}; the settling run starts at {settle_code}, "
+    print(f"  the short runs put the dither at codes {flip - 1} and {flip}; the settling run starts at {settle_code}, "
           f"the transistor run at {transistor_code}")
 
     jobs = {}

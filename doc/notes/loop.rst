@@ -138,7 +138,9 @@ that lift, and the run starts vctrl lower by as much, so that it lands on the
 filter's zero node (``quiet_mv``, the largest distance of vctrl from its target
 between 150 ps and the detector's first edge). The detector sees no reference
 edge and no fb edge before 3 ns: fb is held low and the oscillator's phase is
-not integrated until then, while the logic already runs on the reference. At
+not integrated until then, while the logic already runs on the reference. The
+code starts at the flip that the short runs found, which lies in the closed
+loop's dither or one code beside it. At
 15 ns the reference moves 20 ps later. The run lasts at least 135 ns and until
 both flags have held for 30 ns, up to 260 ns. It is held when, over its last
 30 ns, both flags are set, ``wide`` is low, every phase error lies inside
@@ -314,6 +316,15 @@ Words behind by the converter's latency
   The shortfall is the window's latency, common to both words, which the
   comparison of the two words cancels. The check now fits that common offset
   and bounds it (see the transistor run above).
+
+Settling run started off the dither
+  The settling run started one code above the flip of the short runs. At tt
+  those runs put the flip at 30, the closed loop dithered over 28 and 29, and
+  the code walked 31, 30, 29, 28 before its four reversals, so duty lock set
+  at 195 ns and the run took 225 ns and 3,146 CPU seconds (commit cc808de).
+  At ss the short runs put it at 29 and the loop dithered over 29 and 30.
+  The short runs place the flip within a code either way, so the run now
+  starts at the flip itself, which saves one update (27 ns) or more.
 
 Time reversal in the co-simulation
   A first behavioural loop kept the reference, the detector's delays and the
