@@ -447,22 +447,25 @@ def tune(corner, rates=RATES, prefix="ring"):
         control = [point["vctrl"] for point in points]
         voltage, slope, inside = lock_point(control, [point["f"] for point in points], rate)
         # A window with no whole output cycle gives no shape; then the nearest frequency of
-        # another tuned band gives it
+        # another tuned band gives it, and with none the lock has no shape (None)
         shaped = [point for point in points if has_shape(point)]
+        others = [point for point in tuning if has_shape(point)]
         if shaped:
             nearest = min(shaped, key=lambda point: abs(point["vctrl"] - voltage))
-        else:
-            others = [point for point in tuning if has_shape(point)]
-            if not others:
-                raise MeasureError(f"no tuning window of band {band} or another gives the output's shape")
+        elif others:
             nearest = min(others, key=lambda point: abs(point["f"] - rate))
             print(f"no window of band {band} holds a whole output cycle; the output's shape at "
                   f"{rate / 1e9:.1f} GHz is band {nearest['band']}'s at {nearest['f'] / 1e9:.3f} GHz", flush=True)
+        else:
+            nearest = None
+            print(f"no tuning window holds a whole output cycle, so the lock at {rate / 1e9:.1f} GHz "
+                  f"has no output shape", flush=True)
         locks[rate] = {"band": band, "vctrl": voltage, "kvco": slope, "kvco_per_v": slope / rate,
                        "inside": inside, "margin": lock_margin(voltage, upper, top),
                        "ring_a": float(np.interp(voltage, control, [p["ring_a"] for p in points])),
                        "shifter_a": float(np.interp(voltage, control, [p["shifter_a"] for p in points])),
-                       "shape": {key: nearest[key] for key in ("duty", "rise", "low", "high")},
+                       "shape": ({key: nearest[key] for key in ("duty", "rise", "low", "high")}
+                                 if nearest else None),
                        "points": [{key: point[key] for key in ("vctrl", "vring", "f", "ring_a")}
                                   for point in points]}
     return {"preset": preset, "upper": (upper, top), "at_preset": freqs, "bands": at_preset,

@@ -201,13 +201,17 @@ Review of the first landing
        converter dummy) stopped the settling run 0.13 ns after its start at
        ff.
      - Blocks corner_lock, duty_error, transistor_cycles at ff
-     - The modulator's loads are linear capacitors behind switches, and the
-       converter's dummy is an inverter. The settling run at ff still stops
-       in its first nanosecond, as the converter chain first fires with its
-       cells near one 4 ps step.
+     - The modulator's loads are linear capacitors behind switches, the
+       converter's dummy is an inverter, and the converter was rebuilt with
+       one gated stage a bit (5 ps at ff). The closed-loop runs at ff still
+       stop: the short converter-words runs at a 4 ps ceiling in the
+       modulator's delay inverters (they go through at 2 ps, and the loop
+       reruns them there), the settling run 70 ps after its start and the
+       transistor run at 0.74 ns. Three attempts are recorded in
+       ``doc/notes/loop.rst``.
      - Settling and transistor runs at ff (rows ``corner_lock``,
-       ``duty_error``, ``transistor_cycles``, open in ``signoff/pending``);
-       the check deck ``tests/cases/startup.sp``.
+       ``duty_error``, ``transistor_cycles``, ``model_match``, open at ff in
+       ``signoff/pending``); the check deck ``tests/cases/startup.sp``.
    * - R12
      - The divider was tested at 1.1 times its own ring run at vdd − 0.15 V,
        not at the ring's frequency with vctrl at the pump's real limit; the

@@ -136,6 +136,8 @@ def ring_fit(setup):
     ring = fit_oscillator(lock, tuning["at_preset"])
     ring["band"] = lock["band"]
     ring["vctrl_lock"] = lock["vctrl"]
+    if lock["shape"] is None:
+        raise measure.MeasureError("no tuning window gives the output's duty and edge at 3.6 GHz")
     ring["duty"] = lock["shape"]["duty"]
     ring["edge"] = lock["shape"]["rise"]
     ring["vring_lock"] = vring_at(ring, setup.fout)
