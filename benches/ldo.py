@@ -21,8 +21,9 @@ NOISE_POINTS = (1e6, 10e6, 150e6)
 
 # Step timing for each point of the window and band: (step time, window before the
 # step, window after it, stop, largest time step). Each window must hold a whole ring
-# period (12.7 ns in band 0 and 4.4 ns in band 15 at the bottom of the ff window,
-# 1.7 ns and 1 ns in band 0 a third and two thirds of the way up at ss). The time step stays near a fortieth
+# period (12.7 ns in band 0 and 4.4 ns in band 15 at the bottom of the ff window; with the
+# retuned bands, band 0 at ss runs near 0.4, 0.75 and 1.1 GHz a third, two thirds and all
+# the way up, so its windows there last 5, 3 and 2 ns). The time step stays near a fortieth
 # of the period at ff: at 5 ps on a 7.7 GHz ring the sampled ripple on vring no longer
 # repeats every eighth of a period and reads as a 12 % overshoot, so a run that finds
 # fewer than MIN_STEPS steps a period is repeated at a fiftieth of its period.
@@ -30,11 +31,11 @@ UPPER = ((0.6e-9, 1.4e-9), (3e-9, 4e-9))
 SCHEDULE = {
     (0, 0): (16.5e-9, (3e-9, 16.5e-9), (19.5e-9, 33e-9), 33e-9, 50e-12),
     (0, 15): (7e-9, (1.5e-9, 7e-9), (10e-9, 15.5e-9), 15.5e-9, 25e-12),
-    (1, 0): (2.5e-9, (0.8e-9, 2.5e-9), (4.6e-9, 6.3e-9), 6.3e-9, 15e-12),
+    (1, 0): (6e-9, (1e-9, 6e-9), (9e-9, 15e-9), 15e-9, 15e-12),
     (1, 15): (2.5e-9, (0.8e-9, 2.5e-9), (4.6e-9, 6.3e-9), 6.3e-9, 8e-12),
-    (2, 0): (1.7e-9, (0.6e-9, 1.7e-9), (3.3e-9, 4.4e-9), 4.4e-9, 6.5e-12),
+    (2, 0): (3.5e-9, (0.6e-9, 3.5e-9), (5.5e-9, 8.5e-9), 8.5e-9, 6.5e-12),
     (2, 15): (1.4e-9, *UPPER, 4e-9, 3.8e-12),
-    (3, 0): (1.4e-9, *UPPER, 4e-9, 4.5e-12),
+    (3, 0): (2.5e-9, (0.6e-9, 2.5e-9), (4.5e-9, 6.5e-9), 6.5e-9, 4.5e-12),
     (3, 15): (1.4e-9, *UPPER, 4e-9, 3.3e-12),
 }
 MIN_STEPS = 35
@@ -75,6 +76,8 @@ Vsense reg vring 0
 Xring vring b3 b2 b1 b0 outp outn vddring 0 ring
 Coutp outp 0 5f
 Coutn outn 0 5f
+* a 1 GOhm shunt on every node lets the operating point converge at ff
+.options rshunt=1e9
 .ic {" ".join(ic)}
 .control
 tran 1p {stop:.6e} 0 {max_step:g}

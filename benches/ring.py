@@ -240,6 +240,8 @@ Xreg vctrl en reg vdd 0 ldo
 Vsense reg vring 0
 Xring vring b3 b2 b1 b0 outp outn vddring 0 ring
 {loads(divider)}
+* a 1 GOhm shunt on every node lets the operating point converge at ff
+.options rshunt=1e9
 .ic {ic}
 .control
 tran 1p {stop:.6e} 0 {max_step:g}
