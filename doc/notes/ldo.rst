@@ -441,3 +441,21 @@ Floating tail node at ff
 At ff a transient stopped with a time step too small. With the current
 switch off, the NMOS tail node ``sn`` floated up to ``vdd``. A 2 uA keeper
 holds it.
+
+Windows too short for the retuned band 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step windows were set for the ring's first bands. Once the bands were
+retuned, band 0 at ss ran near 0.4 GHz a third of the way up the window, and
+the 1.7 ns window after the step held one edge of the last stage where the
+testbench needs two, so the bench stopped at ss (CI on commit ad79906). The
+windows of band 0 above the bottom now last 5, 3 and 2 ns at the three upper
+points.
+
+Operating point with the retuned ring at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the retuned ring as the load, the operating point at ff failed at the
+first upper point (time step too small at ``vctrl``, CI on commit ad79906).
+The testbench now puts a 1 GOhm shunt on every node (``rshunt``), as the
+closed-loop decks do, and the run starts.

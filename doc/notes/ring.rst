@@ -513,3 +513,13 @@ regulator takes about 1 ns to bring the frequency back within 0.2 %. At
 0.195 GHz against 0.174 GHz after 5 ns. The testbench steps the bands in Gray
 order, settles by the highest bit that changes, and scales the settling by
 process.
+
+Operating point with the rebuilt regulator at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the regulator's bleed and wider pass device in place, the operating
+point of the bottom run (bands 0 and 15 at 0.25 V) failed at ff with a time
+step too small at ``vctrl``, at 10 ps and at 5 ps (CI on commit ad79906). The
+testbench now puts a 1 GOhm shunt on every node (``rshunt``), as the
+closed-loop decks do, and the run starts; a nodeset of vctrl and vring at
+0.25 V started it as well.
