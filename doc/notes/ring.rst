@@ -517,8 +517,8 @@ process.
 Operating point with the rebuilt regulator at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the regulator's bleed and wider pass device in place, the operating
-point of the bottom run (bands 0 and 15 at 0.25 V) failed at ff with a time
+Once the ring's testbench ran with the rebuilt regulator (bleed, wider pass
+device), the operating point of the bottom run (bands 0 and 15 at 0.25 V) failed at ff with a time
 step too small at ``vctrl``, at 10 ps and at 5 ps (CI on commit ad79906). The
 testbench now puts a 1 GOhm shunt on every node (``rshunt``), as the
 closed-loop decks do, and the run starts; a nodeset of vctrl and vring at
