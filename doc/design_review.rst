@@ -302,8 +302,11 @@ Review of the first landing
        until fb runs. A reference phase step of 20 ps at 15 ns; the
        behavioural loop runs from the same state with the same reference.
      - ``wholeloop`` prints ``quiet_mv`` and ``step_diff_pct`` at every
-       corner (row ``model_match``). The run at half the time step is not
-       recorded yet.
+       corner (row ``model_match``, 13.2 % at tt and 5.7 % at ss in CI; open
+       at ff). The model starts at the settling run's first-period vring and
+       runs at a 1 ps ceiling (``doc/notes/loop.rst``). At half the time step (``make
+       halfstep``, tt) the duty error moved from 0.81 % to 0.52 % and
+       ``step_diff_pct`` from 13.2 % to 12.9 %, and lock held the same.
    * - R20
      - CI took 33 minutes and 127 CPU minutes on 8 cores, and the new benches
        add 60 to 100 CPU minutes.
@@ -370,7 +373,11 @@ Review of the revised budgets
        core-minutes, above the 200 of the budget.
      - Costs CI time
      - Caps per bench: settling run 25 CPU minutes a corner, ten-cycle run
-       10, block benches 1.5, loop bench 3. The measured costs are in
-       ``doc/notes/loop.rst``; the converter, modulator and closed-loop runs
-       are over their caps.
+       10, block benches 1.5, loop bench 3. A leaner converter (398
+       transistors in place of 638) brought the settling netlist to 864
+       transistors. In CI the settling run took 35 to 39 CPU minutes, the
+       transistor run 10.3 to 10.9, the converter bench 5.6 to 7.0 and the
+       modulator bench 7.5 to 7.6 a corner, all over their caps; the whole
+       run stays within 200 core-minutes only because the closed-loop runs
+       at ff stop at their start (``doc/notes/loop.rst``).
      - ``.ci/run`` prints the core-minutes of each bench and in all.

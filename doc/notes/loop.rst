@@ -189,45 +189,149 @@ on the converter's latency (see the design failures).
 Results
 -------
 
-.. list-table:: ``wholeloop`` (settling run with the fitted oscillator, transistor run on transistors)
+.. list-table:: ``wholeloop`` in CI, ``signoff run`` by ``.ci/run`` on commit @CI@ (settling run with the fitted oscillator and divider, transistor run with every block on transistors)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - ``cycles_ok``
+   * - Lock band, Kvco/f at the fitted lock (/V)
+     - 11, 3.54
+     - 15, 2.88
+     - 5, 3.57
+   * - Cell delay (ps), modulator step (ps)
+     - 6.49, 1.18
+     - 8.79, 1.31
+     - 4.94, 1.12
+   * - Flip of the short runs; settling and transistor run codes
+     - 30; 30, 33
+     - 30; 30, 33
+     - 29; 29, 32
+   * - ``quiet_mv`` (settling run)
+     - 0.24
+     - 0.09
+     - stops at 70 ps
+   * - Frequency and duty lock (ns)
+     - 141.4, 141.4
+     - 141.4, 141.4
+     -
+   * - Codes over the run
+     - 30 and 29 from the first update
+     - 30 and 29 from the first update
+     -
+   * - Phase error before and after the 20 ps step (ps)
+     - −4.5, −26.9
+     - −5.1, −29.0
+     -
+   * - ``locked`` (held over the last 30 ns)
+     - 1
      - 1
      -
-     - stops at the start
-   * - ``quiet_mv`` (transistor run)
-     - 0.24
+   * - ``duty_err_pct`` (limit 4)
+     - 0.81
+     - 1.54
      -
+   * - ``step_diff_pct`` (limit 20)
+     - 13.2
+     - 5.7
      -
-   * - Transistor run CPU, s
-     - 825
+   * - Transistor run: words against the pin (counts; ps)
+     - 19, 17; 143.7, 134.1
+     - 13, 11; 145.2, 132.6
+     - stops at 0.74 ns
+   * - Transistor run: pump cycles up, down, wrong
+     - 3, 5, 0
+     - 3, 6, 0
      -
+   * - ``cycles_ok``
+     - 1
+     - 1
+     -
+   * - ``power_mw`` (analog blocks, transistor run)
+     - 1.92
+     - 1.82
+     -
+   * - Settling run: transistors, steps, CPU s
+     - 864, 45,987, 2,330
+     - 864, 44,903, 2,073
+     -
+   * - Transistor run: transistors, steps, CPU s
+     - 1,108, 11,396, 651
+     - 1,108, 11,295, 620
      -
 
-The transistor run at tt is the one of ``signoff sim signoff/telduty.toml
-wholeloop --corner tt`` with ``WHOLELOOP_RUNS=transistor`` on this commit's
-blocks (1,321 transistors, 11,411 steps at a 3 ps ceiling). The divider
-counted 12 in every fb cycle, the filter's charge moved the right way in all
-8 checked cycles (3 with fb lagging, 5 leading), the words read 21 and 19
-against 22.4 and 20.7 cells on the pin, and the code stepped from 34 to 33 at
-32.1 ns. The analog blocks drew 1.75 mW.
+In both transistor runs the divider counted 12 in every fb cycle and the code
+stepped from 33 to 32 at 32.1 ns, the known sign. The settling runs held
+both flags, ``wide`` low, the phase inside 10 ps and the code still over their
+last 30 ns. The lock plot below is from ``make lock`` on commit cc808de, whose
+settling run at tt started one code above the flip (see the design failures):
+its code walked from 31 to 28 before the dither, duty lock set at 195 ns and
+the model differed from it by 13.5 % of the step.
+
+.. image:: ../img/lock.png
+
+Half the time step
+~~~~~~~~~~~~~~~~~~
+
+``make halfstep`` ran the settling run at tt at a 2 ps ceiling
+(``WHOLELOOP_STEP=2p``; the short converter-words runs also at 2 ps) on
+commit 41c599c, outside CI: 87,072 steps and 3,662 CPU seconds. Its blocks
+and logic are those of the CI run above, whose settling run at 4 ps is the
+comparison.
+
+.. list-table:: Settling run at tt at 4 ps (CI) and 2 ps (``make halfstep``)
+   :header-rows: 1
+
+   * - Figure
+     - 4 ps
+     - 2 ps
+   * - Short runs at codes 30 and 29 (high, low counts)
+     - 18, 17 and 17, 17
+     - 18, 17 and 18, 18
+   * - ``quiet_mv``
+     - 0.241
+     - 0.237
+   * - Frequency lock, duty lock (ns)
+     - 141.4, 141.4
+     - 128.1, 141.4
+   * - Phase error before and after the step (ps)
+     - −4.5, −26.9
+     - −4.4, −26.9
+   * - Codes at each logic clock
+     - same
+     - same
+   * - Phase error over the last 30 ns (ps)
+     - −2.58
+     - −2.63
+   * - ``duty_err_pct``
+     - 0.81
+     - 0.52
+   * - ``step_diff_pct``
+     - 13.2
+     - 12.9
+
+The flip, the codes and duty lock do not move. Frequency lock sets one
+logic window (13.3 ns) earlier at 2 ps, where ``wide`` stayed low one window
+sooner. The duty
+error falls from 0.81 % to 0.52 % (0.8 ps of the period), so the 4 ps
+figure reads high by about that much, and the model's difference moves by
+0.3 % of the step.
 
 Costs
 -----
 
 Every run prints its transistor count, accepted steps and CPU seconds, and
-every bench prints its whole CPU time when it ends. The loop bench costs 150
-to 170 CPU seconds a corner, within its 3 minutes. The closed-loop runs are
-over their caps: the transistor run needs about 33 ns (the logic's first duty
-update lands 32 ns after reset) at a 3 ps ceiling, which took 825 s at tt, and
-the settling run needs about 200 ns at 4 ps, 12 to 14 CPU seconds a nanosecond
-on this machine under load, so 40 minutes or more. The settling netlist has
-1,091 transistors, 638 of them the converter.
+every bench prints its whole CPU time when it ends; ``.ci/run`` sums them per
+bench. In the CI run above the loop bench cost 2.9 to 3.0 CPU minutes a
+corner, at its 3-minute cap. The closed-loop runs are over their caps: the
+settling run took 34.5 (ss) and 38.8 (tt) CPU minutes against 25, because
+duty lock needs four reversals, one update in 26.7 ns, which puts the end of
+the run near 171 ns at 4 ps steps; and the transistor run took 10.3 to 10.9
+against 10, because the logic's first duty update lands 32 ns after reset.
+The whole bench cost @WHOLE@ core-minutes at tt and ss and @FF@ at ff, where
+both runs stop at their start. With ff running as the others do, CI would
+cost some 50 core-minutes more than it does.
 
 Design failures
 ---------------
