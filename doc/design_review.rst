@@ -207,7 +207,7 @@ Review of the first landing
        stop: the short converter-words runs at a 4 ps ceiling in the
        modulator's delay inverters (they go through at 2 ps, and the loop
        reruns them there), the settling run 70 ps after its start and the
-       transistor run at 0.74 ns. Three attempts are recorded in
+       transistor run in its first nanosecond. Three attempts are recorded in
        ``doc/notes/loop.rst``.
      - Settling and transistor runs at ff (rows ``corner_lock``,
        ``duty_error``, ``transistor_cycles``, ``model_match``, open at ff in
@@ -302,7 +302,7 @@ Review of the first landing
        until fb runs. A reference phase step of 20 ps at 15 ns; the
        behavioural loop runs from the same state with the same reference.
      - ``wholeloop`` prints ``quiet_mv`` and ``step_diff_pct`` at every
-       corner (row ``model_match``, 13.2 % at tt and 5.7 % at ss in CI; open
+       corner (row ``model_match``, 13.4 % at tt and 5.6 % at ss in CI; open
        at ff). The model starts at the settling run's first-period vring and
        runs at a 1 ps ceiling (``doc/notes/loop.rst``). At half the time step (``make
        halfstep``, tt) the duty error moved from 0.81 % to 0.52 % and
@@ -375,9 +375,10 @@ Review of the revised budgets
      - Caps per bench: settling run 25 CPU minutes a corner, ten-cycle run
        10, block benches 1.5, loop bench 3. A leaner converter (398
        transistors in place of 638) brought the settling netlist to 864
-       transistors. In CI the settling run took 35 to 39 CPU minutes, the
-       transistor run 10.3 to 10.9, the converter bench 5.6 to 7.0 and the
-       modulator bench 7.5 to 7.6 a corner, all over their caps; the whole
-       run stays within 200 core-minutes only because the closed-loop runs
-       at ff stop at their start (``doc/notes/loop.rst``).
+       transistors. In CI (commit e64fdba) the settling run took 34 to 39 CPU
+       minutes, the transistor run 10.1 to 10.5, the converter bench 5.3 to
+       6.9 and the modulator bench 7.4 to 8.0 a corner, all over their caps;
+       the whole run cost 176.9 core-minutes and 47.8 minutes on 8 cores,
+       within 200 only because the closed-loop runs at ff stop at their
+       start (``doc/notes/loop.rst``).
      - ``.ci/run`` prints the core-minutes of each bench and in all.

@@ -61,7 +61,7 @@ which both flags rise for the last time). It holds:
   edges and the duty path's word follows sel and the code at once, so the
   co-simulation never wakes up on its own (see the design failures).
 
-.. list-table:: Loop bench, ``signoff run`` in CI (model, from block runs on the schematic)
+.. list-table:: Loop bench, ``signoff run`` by ``.ci/run`` on commit e64fdba (model, from block runs on the schematic)
    :header-rows: 1
 
    * - Figure
@@ -74,7 +74,7 @@ which both flags rise for the last time). It holds:
      - 0, 3, 5
    * - Kvco/f at the lock, /V
      - 4.10, 4.10, 3.57
-     - 3.47, 3.22, 2.96
+     - 3.46, 3.22, 2.96
      - 4.20, 3.85, 3.59
    * - Icp, µA
      - 18.3
@@ -85,25 +85,25 @@ which both flags rise for the last time). It holds:
      - 0.133, 0.123, 0.113
      - 0.178, 0.163, 0.152
    * - Crossover, MHz
-     - 7.87, 7.88, 6.91
-     - 6.28, 5.86, 5.40
+     - 7.87, 7.87, 6.91
+     - 6.28, 5.87, 5.40
      - 8.67, 8.00, 7.50
    * - ``bw_mhz`` (limit 6 to 24)
-     - 11.25, 11.26, 9.73
-     - 8.81, 8.15, 7.46
-     - 12.63, 11.58, 10.83
+     - 11.25, 11.24, 9.74
+     - 8.81, 8.17, 7.46
+     - 12.63, 11.58, 10.82
    * - ``pm_deg`` (limit 50)
      - 68.8, 68.8, 68.6
      - 70.3, 70.3, 70.3
      - 65.4, 64.9, 64.4
    * - ``lock_us`` (limit 6)
-     - 1.85, 1.74, 1.83
-     - 1.94, 2.09, 2.05
+     - 1.85, 1.75, 1.81
+     - 1.94, 2.09, 2.07
      - 1.69, 1.65, 1.69
    * - Bench CPU, s
-     - 159
      - 167
-     - 151
+     - 174
+     - 163
 
 Each cold start prints when the preset ends (band search done), when
 frequency lock sets and when duty lock sets. ``make coldstart`` writes the
@@ -189,7 +189,7 @@ on the converter's latency (see the design failures).
 Results
 -------
 
-.. list-table:: ``wholeloop`` in CI, ``signoff run`` by ``.ci/run`` on commit @CI@ (settling run with the fitted oscillator and divider, transistor run with every block on transistors)
+.. list-table:: ``wholeloop`` in CI, ``signoff run`` by ``.ci/run`` on commit e64fdba (settling run with the fitted oscillator and divider, transistor run with every block on transistors)
    :header-rows: 1
 
    * - Figure
@@ -197,8 +197,8 @@ Results
      - ss
      - ff
    * - Lock band, Kvco/f at the fitted lock (/V)
-     - 11, 3.54
-     - 15, 2.88
+     - 11, 3.55
+     - 15, 2.87
      - 5, 3.57
    * - Cell delay (ps), modulator step (ps)
      - 6.49, 1.18
@@ -213,7 +213,7 @@ Results
      - 0.09
      - stops at 70 ps
    * - Frequency and duty lock (ns)
-     - 141.4, 141.4
+     - 128.1, 141.4
      - 141.4, 141.4
      -
    * - Codes over the run
@@ -221,7 +221,7 @@ Results
      - 30 and 29 from the first update
      -
    * - Phase error before and after the 20 ps step (ps)
-     - −4.5, −26.9
+     - −4.3, −26.7
      - −5.1, −29.0
      -
    * - ``locked`` (held over the last 30 ns)
@@ -230,19 +230,19 @@ Results
      -
    * - ``duty_err_pct`` (limit 4)
      - 0.81
-     - 1.54
+     - 1.52
      -
    * - ``step_diff_pct`` (limit 20)
-     - 13.2
-     - 5.7
+     - 13.4
+     - 5.6
      -
    * - Transistor run: words against the pin (counts; ps)
      - 19, 17; 143.7, 134.1
      - 13, 11; 145.2, 132.6
-     - stops at 0.74 ns
+     - stops at 0.44 ns
    * - Transistor run: pump cycles up, down, wrong
      - 3, 5, 0
-     - 3, 6, 0
+     - 2, 6, 0
      -
    * - ``cycles_ok``
      - 1
@@ -253,12 +253,12 @@ Results
      - 1.82
      -
    * - Settling run: transistors, steps, CPU s
-     - 864, 45,987, 2,330
-     - 864, 44,903, 2,073
+     - 864, 45,980, 2,321
+     - 864, 44,903, 2,046
      -
    * - Transistor run: transistors, steps, CPU s
-     - 1,108, 11,396, 651
-     - 1,108, 11,295, 620
+     - 1,108, 11,392, 629
+     - 1,108, 11,295, 604
      -
 
 In both transistor runs the divider counted 12 in every fb cycle and the code
@@ -276,11 +276,14 @@ Half the time step
 
 ``make halfstep`` ran the settling run at tt at a 2 ps ceiling
 (``WHOLELOOP_STEP=2p``; the short converter-words runs also at 2 ps) on
-commit 41c599c, outside CI: 87,072 steps and 3,662 CPU seconds. Its blocks
-and logic are those of the CI run above, whose settling run at 4 ps is the
-comparison.
+commit 41c599c, outside CI: 87,072 steps and 3,662 CPU seconds. The
+comparison is the 4 ps settling run of CI on commit ad79906, which has the
+same blocks, logic and loop script (the CI run above, on e64fdba, puts a
+1 GOhm node shunt in the ring's tuning runs, which moves the fit slightly:
+there frequency lock set at 128.1 ns, the duty error was 0.81 % and the model
+differed by 13.4 %).
 
-.. list-table:: Settling run at tt at 4 ps (CI) and 2 ps (``make halfstep``)
+.. list-table:: Settling run at tt at 4 ps (CI on ad79906) and 2 ps (``make halfstep``)
    :header-rows: 1
 
    * - Figure
@@ -313,8 +316,7 @@ comparison.
 
 The flip, the codes and duty lock do not move. Frequency lock sets one
 logic window (13.3 ns) earlier at 2 ps, where ``wide`` stayed low one window
-sooner. The duty
-error falls from 0.81 % to 0.52 % (0.8 ps of the period), so the 4 ps
+sooner, as it did at 4 ps in the run on e64fdba. The duty error falls from 0.81 % to 0.52 % (0.8 ps of the period), so the 4 ps
 figure reads high by about that much, and the model's difference moves by
 0.3 % of the step.
 
@@ -323,14 +325,15 @@ Costs
 
 Every run prints its transistor count, accepted steps and CPU seconds, and
 every bench prints its whole CPU time when it ends; ``.ci/run`` sums them per
-bench. In the CI run above the loop bench cost 2.9 to 3.0 CPU minutes a
-corner, at its 3-minute cap. The closed-loop runs are over their caps: the
-settling run took 34.5 (ss) and 38.8 (tt) CPU minutes against 25, because
+bench. In the CI run above the loop bench cost 2.7 to 2.9 CPU minutes a
+corner, within its 3-minute cap. The closed-loop runs are over their caps: the
+settling run took 34.1 (ss) and 38.7 (tt) CPU minutes against 25, because
 duty lock needs four reversals, one update in 26.7 ns, which puts the end of
-the run near 171 ns at 4 ps steps; and the transistor run took 10.3 to 10.9
+the run near 171 ns at 4 ps steps; and the transistor run took 10.1 to 10.5
 against 10, because the logic's first duty update lands 32 ns after reset.
-The whole bench cost @WHOLE@ core-minutes at tt and ss and @FF@ at ff, where
-both runs stop at their start. With ff running as the others do, CI would
+The whole bench cost 54.0 (tt) and 49.0 (ss) core-minutes and 6.1 at ff,
+where both runs stop at their start. CI in all cost 176.9 core-minutes and
+47.8 minutes on 8 cores. With ff running as the others do, CI would
 cost some 50 core-minutes more than it does.
 
 Design failures
@@ -471,7 +474,8 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   ceiling the runs go through, and the loop now reruns such a run at 2 ps.
   The settling run itself, at its 4 ps ceiling, stopped 70 ps after its start
   at the regulator's tail node (``xldo.sw``), and the transistor run, at 3 ps,
-  at 0.74 ns (``wholeloop --corner ff`` on commit cc808de). Running the whole
+  at 0.74 ns (``wholeloop --corner ff`` on commit cc808de; in CI on commit
+  e64fdba at 70 ps and 0.44 ns). Running the whole
   settling run at 2 ps would double its cost, already above its cap. The
   rows ``corner_lock``, ``duty_error``, ``transistor_cycles`` and
   ``model_match`` stay open at ff in ``signoff/pending``.

@@ -42,56 +42,65 @@ failures met on the way. The review of the plan is in `doc/design_review.rst`.
 ## Results
 
 The figures below come from `signoff run signoff/telduty.toml`, run by `.ci/run` on a clean
-clone of commit 9729bed. The commits after it changed documents, the `lock` target and
-the loop script's list of cells, and rebuilt the logic and its testbench. The logic row
-comes from `python3 benches/logic.py` on the rebuilt logic. The closed-loop runs in the
-table used the earlier logic and have not been run with the new one. Each row
-names the run that made it: a block bench on the schematic, the closed-loop runs
-(`wholeloop`: the settling run with a fitted oscillator and divider and every other block
-on transistors, and the transistor run with every block on transistors), or the logic
-bench. There is no layout yet, so no figure is from an extracted netlist.
+clone of commit e64fdba, which cost 176.9 core-minutes of processor time and 47.8 minutes on
+8 cores. The commits after it change documents and the wording of one open item only. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
+simulated again at the corner on the schematic, a linear loop model and a behavioural cold
+start); the closed-loop runs (`wholeloop`: the settling run with a fitted oscillator and
+divider and every other block on transistors, and the transistor run with every block on
+transistors); or the logic bench. There is no layout, so no figure is from an extracted
+netlist. Where a row has several figures at a corner (rates, mismatch draws), the table
+gives the worst, or the range.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.4 GHz | 0.144 | 0.246 | 0.078 | ring bench, schematic |
-| range_high | ≥ 3.6 GHz | 5.77 | 4.19 | 7.75 | ring bench, schematic |
-| band_overlap | ≥ 5 % | 98.8 | 95.7 | 99.7 | ring bench, schematic |
-| balance, worst of 20 draws | ≤ 10 ps | 3.74 | 2.83 | 3.04 | converter bench, schematic |
-| rise_step | ≤ 2 ps | 0.002 | 0.001 | 0.002 | modulator bench, schematic |
-| duty_range_low (stretch) | ≤ 35 % | 32.7 | 32.1 | 32.6 | modulator bench, schematic |
-| duty_range_high (stretch) | ≥ 65 % | 67.7 | 69.0 | 67.7 | modulator bench, schematic |
-| code_step (stretch) | ≤ 2.5 % | 0.60 | | | modulator bench, schematic |
-| typical_lock | = 1 | 1 | | | settling run |
-| corner_lock | = 1 | 1 | 1 | stops at 0.13 ns | settling run |
-| duty_error | ≤ 4 % | 0.36 | 1.47 | none | settling run |
-| transistor_cycles | = 1 | 1 | 1 | none | transistor run |
-| power | ≤ 16 mW | 0.93 | | | transistor run |
-| logic_failures, cal_fail_flag, reset_unknowns | 0, 1, 0 | 0, 1, 0 | | | logic bench (no corner) |
+| range_low | ≤ 2.4 GHz | 0.105 | 0.170 | 0.059 | ring bench, schematic |
+| range_high | ≥ 3.6 GHz | 5.51 | 3.90 | 7.46 | ring bench, schematic |
+| band_overlap | ≥ 5 % | 79.9 | 27.8 | 95.1 | ring bench, schematic |
+| loop_bw | 6 to 24 MHz | 9.74 to 11.25 | 7.46 to 8.81 | 10.82 to 12.63 | loop bench (model), N = 8, 10, 12 |
+| phase_margin | ≥ 50° | 68.6 | 70.25 | 64.4 | loop bench (model), worst of N = 8, 10, 12 |
+| lock_time | ≤ 6 µs | 1.85 | 2.09 | 1.69 | loop bench (model cold start), worst of N = 8, 10, 12 |
+| duty_error | ≤ 4 % | 0.81 | 1.52 | stops at the start | settling run |
+| balance | ≤ 10 ps | 3.52 | 3.96 | 2.22 | converter bench, schematic, worst of 20 draws |
+| rise_step | ≤ 2 ps | 0.59 | 0.36 | 0.86 | modulator bench, schematic, worst over codes and phases |
+| jitter | ≤ 5 ps | | | | noise bench, not built |
+| power | ≤ 16 mW | 1.92 |  |  | transistor run, analog blocks |
+| logic_power | ≤ 16 mW | | | | logic flow, not built |
+| typical_lock | = 1 | 1 |  |  | settling run |
+| corner_lock | = 1 | 1 | 1 | stops at the start | settling run |
+| transistor_cycles | = 1 | 1 | 1 | stops at the start | transistor run |
+| model_match | ≤ 20 % | 13.4 | 5.6 | stops at the start | settling run against the model from its start |
+| logic_failures | 0 | 0 |  |  | logic bench (no corner) |
+| cal_fail_flag | 1 | 1 |  |  | logic bench (no corner) |
+| reset_unknowns | 0 | 0 |  |  | logic bench (no corner) |
+| setup_slack, hold_slack, route_drc | ≥ 0, ≥ 0, 0 | | | | logic flow, not built |
+| duty_range_low (stretch) | ≤ 35 % | 34.7 | 31.7 | 37.9 | modulator bench, schematic |
+| duty_range_high (stretch) | ≥ 65 % | 61.8 | 61.0 | 63.4 | modulator bench, schematic |
+| code_step (stretch) | ≤ 2.5 % | 0.53 |  |  | modulator bench, schematic |
 
-At ff the settling run stops 0.13 ns after its start (ngspice finds no time step in the
-converter and modulator), so the bench gives no figure at that corner and its rows are
-open there (`doc/notes/loop.rst`). Power is the analog blocks' share of the 16 mW
-budget; the logic's share will come from its flow. The rows with no figure yet are open in
-`signoff/pending`: loop bandwidth, phase margin and cold-start time (the loop model),
-jitter (the noise bench), the model's match to the closed-loop run, and the logic's flow
-(slack, routing and logic power).
+The closed-loop runs at ff stop at their start (the settling run 70 ps in, the transistor
+run at 0.44 ns, with the time step too small), so `corner_lock`, `duty_error`,
+`transistor_cycles` and `model_match` have no figure at ff; they are open in
+`signoff/pending` with three recorded attempts (`doc/notes/loop.rst`). `modulator_land` is
+open at tt, where one phase of the sweep falls as the modulator's code bank closes. Power is
+the analog blocks' share of the 16 mW budget; the logic's share will come from its flow.
+Jitter waits for the noise bench, and the logic's slack, routing and power for its flow.
+The stretch rows `duty_range_low` and `duty_range_high` are missed (a `note:` in the
+report, not a failure). The project's own rows of the charge pump, regulator, detector,
+divider, ring, modulator and converter benches (`[[spec]]` rows in `signoff/telduty.toml`)
+are met at every corner, but for `modulator_land` at tt.
 
-The settling runs also print the lock times and the phase error at the end (negative when
-fb leads):
-
-| Settling run | tt | ss |
-|---|---|---|
-| frequency lock, ns | 111 | 124 |
-| duty lock, ns | 164 | 164 |
-| phase error over the last 30 ns, ps | −1.4 | −1.5 |
-| code moves after duty lock | 0 | 0 |
+The loop bench's figures at each rate and the closed-loop runs' lock times, codes, words
+and costs are in `doc/notes/loop.rst`. In the settling runs both lock flags were set
+by 141 ns at tt and ss and held, with the phase error over the last 30 ns at −2.6 ps (tt)
+and −8.9 ps (ss), negative when fb leads.
 
 ![Settling run at tt](doc/img/lock.png)
 
-The lock transient above is the settling run at tt, written by `make lock`. In its first
-25 ns the run recovers from its own start: device-internal nodes begin at zero under
-`uic`, which lifts vctrl by 10 to 20 mV for a few nanoseconds, so fb runs up to 210 ps
-ahead before the loop pulls it back.
+The lock transient above is a settling run at tt, written by `make lock` on commit cc808de,
+which started one code above the flip and so walked from code 31 to 28 before its dither:
+the transistor loop (dots) against the behavioural model from the same start (line) after
+the 20 ps reference step at 15 ns, and the code and lock flags. The cold start of the
+behavioural loop at ss is in `doc/img/coldstart.png`.
 
 ## Registers
 
