@@ -91,7 +91,7 @@ are met at every corner, but for `modulator_land` at tt.
 
 The loop bench's figures at each rate and the closed-loop runs' lock times, codes, words
 and costs are in `doc/notes/loop.rst`. In the settling runs both lock flags were set
-by 141 ns at tt and ss and held, with the phase error over the last 30 ns at −2.6 ps (tt)
+by 141 ns at tt and ss and held, with the phase error over the last 30 ns at −2.5 ps (tt)
 and −8.9 ps (ss), negative when fb leads.
 
 ![Settling run at tt](doc/img/lock.png)
@@ -133,11 +133,12 @@ installs into `build/venv`.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the settling run at tt: prints the lock times, duty error and phase error, and writes `doc/img/lock.png`; the rows that the settling run does not measure (power, transistor_cycles, model_match) show as not measured |
+| `make lock` | the settling run at tt: prints the lock times, duty error and phase error, and writes `doc/img/lock.png`; the rows that only the transistor run measures (power, transistor_cycles) show as not measured |
 | `make coldstart` | the loop bench at ss, and the plot of its cold start at N = 12 in `doc/img/coldstart.png` |
 | `make halfstep` | the settling run at tt at half its time step (2 ps), to see how its figures move |
 | `make test` | the project's own tests, `signoff lock` and the whole `signoff run signoff/telduty.toml` |
 
-`make test` takes about 40 minutes on 8 cores, and `make lock` about 40 minutes on one.
+`make test` takes about 50 minutes and 180 core-minutes on 8 cores, `make lock` about 45 minutes
+on one core and `make halfstep` about 70.
 To run one bench at one corner while you work, use
 `signoff sim signoff/telduty.toml BENCH --corner tt`.
