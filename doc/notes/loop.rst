@@ -38,8 +38,8 @@ The linear model (``model/pll.py``) is the open loop
 with the filter's impedance Z(s), Kvco the measured slope of frequency against
 vctrl at the lock point, the regulator's measured pole, and τ half a reference
 period plus the detector's and the divider's delays. The bandwidth
-(``bw_mhz``) is the last fall of |L/(1 + L)| through 1/√2, and the phase margin
-(``pm_deg``) is 180° plus the phase of L where |L| = 1, both for N = 8, 10 and
+(``bw_mhz``) is the last fall of :math:`|L/(1 + L)|` through 1/√2, and the phase margin
+(``pm_deg``) is 180° plus the phase of L where :math:`|L| = 1`, both for N = 8, 10 and
 12. The model also integrates the filter resistor's 4kTR, which reaches vctrl
 through C1/(C1 + C2 + sRC1C2) and the output through the closed loop, from 1 to
 150 MHz (``resistor_jitter_ps``). This is an estimate from the model alone and
