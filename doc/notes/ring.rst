@@ -518,8 +518,9 @@ Operating point with the rebuilt regulator at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Once the ring's testbench ran with the rebuilt regulator (bleed, wider pass
-device), the operating point of the bottom run (bands 0 and 15 at 0.25 V) failed at ff with a time
-step too small at ``vctrl``, at 10 ps and at 5 ps (CI on commit ad79906). The
+device), the operating point of the bottom run (bands 0 and 15 at 0.25 V)
+failed at ff with a time step too small at ``vctrl``, at 10 ps and at 5 ps
+(CI on commit ad79906). The
 testbench now puts a 1 GOhm shunt on every node (``rshunt``), as the
 closed-loop decks do, and the run starts; a nodeset of vctrl and vring at
 0.25 V started it as well.
