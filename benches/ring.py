@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import MeasureError, crossings  # noqa: E402
-from model.spice import Corner, SimError, run  # noqa: E402
+from model.spice import NODE_SHUNT, Corner, SimError, run  # noqa: E402
 
 RATES = (2.4e9, 3.0e9, 3.6e9)
 LOW = 0.25
@@ -240,8 +240,7 @@ Xreg vctrl en reg vdd 0 ldo
 Vsense reg vring 0
 Xring vring b3 b2 b1 b0 outp outn vddring 0 ring
 {loads(divider)}
-* a 1 GOhm shunt on every node lets the operating point converge at ff
-.options rshunt=1e9
+{NODE_SHUNT}
 .ic {ic}
 .control
 tran 1p {stop:.6e} 0 {max_step:g}
@@ -448,20 +447,15 @@ def tune(corner, rates=RATES, prefix="ring"):
                         key=lambda point: point["vctrl"])
         control = [point["vctrl"] for point in points]
         voltage, slope, inside = lock_point(control, [point["f"] for point in points], rate)
-        # A window with no whole output cycle gives no shape; then the nearest frequency of
-        # another tuned band gives it, and with none the lock has no shape (None)
+        # A window with no whole output cycle gives no shape, and with none in this band
+        # the lock has no shape (None)
         shaped = [point for point in points if has_shape(point)]
-        others = [point for point in tuning if has_shape(point)]
         if shaped:
             nearest = min(shaped, key=lambda point: abs(point["vctrl"] - voltage))
-        elif others:
-            nearest = min(others, key=lambda point: abs(point["f"] - rate))
-            print(f"no window of band {band} holds a whole output cycle; the output's shape at "
-                  f"{rate / 1e9:.1f} GHz is band {nearest['band']}'s at {nearest['f'] / 1e9:.3f} GHz", flush=True)
         else:
             nearest = None
-            print(f"no tuning window holds a whole output cycle, so the lock at {rate / 1e9:.1f} GHz "
-                  f"has no output shape", flush=True)
+            print(f"no window of band {band} holds a whole output cycle, so the lock at "
+                  f"{rate / 1e9:.1f} GHz has no output shape", flush=True)
         locks[rate] = {"band": band, "vctrl": voltage, "kvco": slope, "kvco_per_v": slope / rate,
                        "inside": inside, "margin": lock_margin(voltage, upper, top),
                        "ring_a": float(np.interp(voltage, control, [p["ring_a"] for p in points])),

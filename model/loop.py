@@ -67,12 +67,11 @@ class Setup:
 
     def head(self, title, stubs=()):
         """Deck header; cells named in stubs are replaced by empty subcircuits."""
-        # A 1 GOhm shunt on every node lets the latches find an operating point
         stubs = [cell for cell in stubs if cell]
         cells = [cell for cell in CELLS if cell not in stubs]
         lines = [f"* {title}", f".include {self.corner.header}", self.corner.cells(cells)]
         lines += [f".subckt {cell} {' '.join(self.ports(cell))}\n.ends {cell}" for cell in stubs]
-        lines += [f".include {ROOT / 'blocks' / 'telduty.sp'}", BENCH_BUFFER, ".options rshunt=1e9"]
+        lines += [f".include {ROOT / 'blocks' / 'telduty.sp'}", BENCH_BUFFER, spice.NODE_SHUNT]
         return "\n".join(lines)
 
     def ports(self, cell):

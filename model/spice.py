@@ -18,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # The leaf cells of the IP
 CELL_NAMES = ("pfd", "cp", "lf", "ldo", "ring", "div", "pwm", "obuf", "pwc")
 
+# A 1 GOhm shunt on every node, so that the ring's and the latches' operating points converge at ff
+NODE_SHUNT = ".options rshunt=1e9"
+
 
 class SimError(RuntimeError):
     """A simulation that could not run or did not finish cleanly."""

@@ -479,3 +479,21 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   settling run at 2 ps would double its cost, already above its cap. The
   rows ``corner_lock``, ``duty_error``, ``transistor_cycles`` and
   ``model_match`` stay open at ff in ``signoff/pending``.
+
+  The cause lies in the kit's device model at −40 °C, not in a block.
+  ``tests/cases/kit_chain.sp`` holds six kit inverters and nothing of the IP,
+  driven by a 20 ps pulse at the settling run's 4 ps ceiling. It runs its
+  20 ns at tt and ss and stops at ff 134 ps in (``signoff sim
+  signoff/telduty.toml kitchain --corner ff``). Variants of it with the tt
+  model at −40 °C stop too, while the ff model at 25 °C, or at −40 °C with a
+  0.7 V supply, runs through. One variant, a single unloaded inverter, shows
+  what happens: one time point is accepted with the output at vdd + 50 mV
+  while its input is high and the supply current in megaamperes, and every
+  later step fails. In a diagnostic copy of the kit's model file with the
+  gate-tunnelling current off (``igcmod = 0``) every variant ran through at
+  4 ps, and with GIDL or the junctions off instead they still stopped. The
+  variants run at a 1 or 1.5 ps ceiling and mostly, but not always, at 2 ps.
+  So at −40 °C Newton at a large step lands in a non-physical region of the
+  kit's gate-current model. The project keeps the kit's model as it is, so
+  the ff closed-loop runs need a ceiling near 1.5 ps, about three times the
+  cost of the tt run, which CI cannot hold.
