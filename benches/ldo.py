@@ -19,26 +19,33 @@ BANDS = (0, 15)
 NOISE_LOW, NOISE_HIGH = 1e6, 150e6
 NOISE_POINTS = (1e6, 10e6, 150e6)
 
-# Step timing for each point of the window and band: (step time, window before the
-# step, window after it, stop, largest time step). Each window must hold a whole ring
-# period (12.7 ns in band 0 and 4.4 ns in band 15 at the bottom of the ff window; with the
-# retuned bands, band 0 at ss runs near 0.4, 0.75 and 1.1 GHz a third, two thirds and all
-# the way up, so its windows there last 5, 3 and 2 ns). The time step stays near a fortieth
-# of the period at ff: at 5 ps on a 7.7 GHz ring the sampled ripple on vring no longer
-# repeats every eighth of a period and reads as a 12 % overshoot, so a run that finds
-# fewer than MIN_STEPS steps a period is repeated at a fiftieth of its period.
-UPPER = ((0.6e-9, 1.4e-9), (3e-9, 4e-9))
-SCHEDULE = {
-    (0, 0): (16.5e-9, (3e-9, 16.5e-9), (19.5e-9, 33e-9), 33e-9, 50e-12),
-    (0, 15): (7e-9, (1.5e-9, 7e-9), (10e-9, 15.5e-9), 15.5e-9, 25e-12),
-    (1, 0): (6e-9, (1e-9, 6e-9), (9e-9, 15e-9), 15e-9, 15e-12),
-    (1, 15): (2.5e-9, (0.8e-9, 2.5e-9), (4.6e-9, 6.3e-9), 6.3e-9, 8e-12),
-    (2, 0): (3.5e-9, (0.6e-9, 3.5e-9), (5.5e-9, 8.5e-9), 8.5e-9, 6.5e-12),
-    (2, 15): (1.4e-9, *UPPER, 4e-9, 3.8e-12),
-    (3, 0): (2.5e-9, (0.6e-9, 2.5e-9), (4.5e-9, 6.5e-9), 6.5e-9, 4.5e-12),
-    (3, 15): (1.4e-9, *UPPER, 4e-9, 3.3e-12),
+# Ring frequencies at each point of the window in bands 0 and 15, GHz, as this
+# testbench measured them. The step timing of each point follows from them.
+EXPECTED_GHZ = {
+    "tt": ((0.105, 0.446), (0.562, 2.055), (1.221, 3.990), (1.823, 5.517)),
+    "ss": ((0.170, 0.802), (0.437, 1.855), (0.761, 2.988), (1.071, 3.973)),
+    "ff": ((0.059, 0.203), (0.825, 2.459), (2.113, 5.447), (3.163, 7.449)),
 }
+
+# Step timing. After the ring starts and after the step, vring settles with the
+# regulator's slowest time constant, that of the Miller capacitor and its series
+# resistor (0.6 ns, scaled by rfac and cfac); four of them bring the tracking error
+# within 0.1 mV. Each window then holds whole half periods of the ring, over which its
+# supply current repeats. A window is sized for a ring SLOW times slower than expected,
+# so that a half period fits at any phase. The time step is a fortieth of the period,
+# because with 17 to 26 steps a period the ripple on vring reads as overshoot.
+TAIL = 0.6e-9
+SETTLE_TAILS = 4
+WINDOW_HALVES = 1
+SLOW = 1.1
+STEPS = 40
 MIN_STEPS = 35
+
+# Largest time step. At 50 ps the bottom of the window stops with a time step too small
+# at every corner. At ff (-40 C) the kit's gate-tunnelling model stops runs at vctrl: the
+# second point in band 0 stopped at 25 and 20 ps and ran at 17 ps.
+CEILING = {"tt": 25e-12, "ss": 25e-12, "ff": 16e-12}
+LONGEST = 60e-9
 TOP_RUN = ((1e-9, 2e-9), 2e-9, 5e-12)
 
 
@@ -47,6 +54,43 @@ def levels(corner):
     top = corner.vdd - 0.15
     span = top - LOW
     return [LOW, LOW + span / 3, LOW + 2 * span / 3, top]
+
+
+def expected_period(corner, index, band):
+    """Ring period that EXPECTED_GHZ gives for a point and band at this corner."""
+    if corner.name not in EXPECTED_GHZ:
+        raise SimError(f"no expected ring frequencies for corner {corner.name}")
+    return 1e-9 / EXPECTED_GHZ[corner.name][index][BANDS.index(band)]
+
+
+def settle_time(corner):
+    """Time for vring to settle after the ring starts and after the step."""
+    return SETTLE_TAILS * TAIL * corner.params["rfac"] * corner.params["cfac"]
+
+
+def schedule(period, ceiling, settle):
+    """Step time, windows before and after the step, stop and largest time step for a ring period."""
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"a ring period of {period!r} s gives no step timing")
+    window = (WINDOW_HALVES + 1) * SLOW * period / 2
+    step_time = settle + window
+    after = (step_time + settle, step_time + settle + window)
+    if after[1] > LONGEST:
+        raise MeasureError(f"a ring period of {period * 1e9:.3g} ns needs a run of {after[1] * 1e9:.3g} ns "
+                           f"for whole half periods, longer than {LONGEST * 1e9:g} ns")
+    return step_time, (settle, step_time), after, after[1], min(ceiling, period / STEPS)
+
+
+def run_period(edges, name):
+    """Ring period over a whole run, from the median half period."""
+    if edges.size < 3:
+        raise MeasureError(f"{name}: the ring made {edges.size} edges in the whole run, too few for its period")
+    return 2 * float(np.median(np.diff(edges)))
+
+
+def halves_in(edges, window):
+    """Whole half periods inside a window."""
+    return max(int(np.sum((edges >= window[0]) & (edges <= window[1]))) - 1, 0)
 
 
 def bits(corner, band):
@@ -76,10 +120,12 @@ Vsense reg vring 0
 Xring vring b3 b2 b1 b0 outp outn vddring 0 ring
 Coutp outp 0 5f
 Coutn outn 0 5f
-* a 1 GOhm shunt on every node lets the operating point converge at ff
-.options rshunt=1e9
+* a 1 GOhm shunt on every node lets the operating point converge at ff, and source
+* stepping finds it in a fifth of the iterations of the default gmin stepping
+.options rshunt=1e9 gminsteps=0
 .ic {" ".join(ic)}
 .control
+set num_threads=1
 tran 1p {stop:.6e} 0 {max_step:g}
 write {name}.raw v(vring) v(vctrl) i(vsense) i(vdd) v(xring.p3) v(xring.n3)
 rusage all
@@ -130,21 +176,28 @@ def simulate(corner, name, deck, max_step):
 
 def ring_step(corner, level, index, band):
     """Step the control by STEP_V with the ring running; return the ring's load and the damping."""
-    step_time, before, after, stop, max_step = SCHEDULE[index, band]
     name = f"step_l{index}_b{band}"
-    vctrl = (f"pwl(0 {level:.6f} {step_time:.6e} {level:.6f} "
-             f"{step_time + 10e-12:.6e} {level + STEP_V:.6f})")
+    period = expected_period(corner, index, band)
+    settle = settle_time(corner)
     for attempt in range(2):
+        step_time, before, after, stop, max_step = schedule(period, CEILING[corner.name], settle)
+        vctrl = (f"pwl(0 {level:.6f} {step_time:.6e} {level:.6f} "
+                 f"{step_time + 10e-12:.6e} {level + STEP_V:.6f})")
         result = simulate(corner, name, lambda step: ring_deck(corner, name, vctrl, band, level, stop, step), max_step)
         edges = half_periods(result)
-        start = window_figures(result, edges, before, corner.vdd)
-        if 1 / (start["freq"] * max_step) >= MIN_STEPS:
+        measured = run_period(edges, name)
+        short = min(halves_in(edges, before), halves_in(edges, after)) < WINDOW_HALVES
+        coarse = measured / max_step < MIN_STEPS
+        if not (short or coarse):
             break
         if attempt:
-            raise MeasureError(f"{name}: {1 / (start['freq'] * max_step):.0f} steps a period at the finer step")
-        max_step = 1 / (50 * start["freq"])
-        print(f"{name}: ring at {start['freq'] / 1e9:.2f} GHz, rerun at {max_step * 1e12:.2f} ps", flush=True)
+            raise MeasureError(f"{name}: ring period {measured * 1e9:.3f} ns leaves a window without a whole "
+                               f"half period or a time step of {max_step * 1e12:.2f} ps too coarse")
+        print(f"{name}: ring period {measured * 1e9:.3f} ns against {period * 1e9:.3f} ns expected, "
+              f"rerun with the timing of the measured period", flush=True)
+        period = measured
 
+    start = window_figures(result, edges, before, corner.vdd)
     end = window_figures(result, edges, after, corner.vdd)
     width = 1 / (8 * start["freq"])
     overshoot, moved = step_overshoot(result["time"], result["vring"], step_time,
@@ -258,6 +311,7 @@ Lb vring xreg.fb 1e3
 Cb xreg.fb inj 1e-18
 Vinj inj 0 dc 0 ac 0
 .control
+set num_threads=1
 {"".join(analyses)}
 reset
 alter ven dc = 0
@@ -337,6 +391,7 @@ Xreg vctrl en vring vdd 0 ldo
 Bring vring 0 i = pwl(v(vring), {pairs})
 Cring vring 0 {csw:.6e}
 .control
+set num_threads=1
 tran 50p 150n 0 {max_step:g}
 write startup.raw v(vring)
 rusage all

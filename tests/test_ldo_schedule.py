@@ -1,0 +1,116 @@
+"""Regulator testbench step timing"""
+
+import importlib.util
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+spec = importlib.util.spec_from_file_location("ldo_bench", ROOT / "benches" / "ldo.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+from model.measure import MeasureError  # noqa: E402
+from model.spice import SimError  # noqa: E402
+
+
+class Corner:
+    def __init__(self, name, rfac=1.0, cfac=1.0):
+        self.name = name
+        self.params = {"rfac": rfac, "cfac": cfac}
+
+
+def ring_edges(period, phase, stop):
+    """Half-period edges of a ring whose first edge comes at phase."""
+    return np.arange(phase, stop, period / 2)
+
+
+class Schedule(unittest.TestCase):
+    def test_known_timing_of_a_fast_ring(self):
+        step_time, before, after, stop, max_step = bench.schedule(0.4e-9, 25e-12, 2e-9)
+        print(f"0.4 ns ring: step at {step_time * 1e9:.3f} ns, stop {stop * 1e9:.3f} ns, "
+              f"step ceiling {max_step * 1e12:.1f} ps")
+        self.assertAlmostEqual(before[0], 2e-9, delta=1e-15)
+        self.assertAlmostEqual(before[1], 2.44e-9, delta=1e-15)
+        self.assertAlmostEqual(step_time, 2.44e-9, delta=1e-15)
+        self.assertAlmostEqual(after[0], 4.44e-9, delta=1e-15)
+        self.assertAlmostEqual(after[1], 4.88e-9, delta=1e-15)
+        self.assertAlmostEqual(stop, 4.88e-9, delta=1e-15)
+        self.assertAlmostEqual(max_step, 10e-12, delta=1e-18)
+
+    def test_known_timing_of_a_slow_ring(self):
+        step_time, before, after, stop, max_step = bench.schedule(10e-9, 25e-12, 3e-9)
+        print(f"10 ns ring: step at {step_time * 1e9:.3f} ns, stop {stop * 1e9:.3f} ns, "
+              f"step ceiling {max_step * 1e12:.1f} ps")
+        self.assertAlmostEqual(before[0], 3e-9, delta=1e-15)
+        self.assertAlmostEqual(step_time, 14e-9, delta=1e-15)
+        self.assertAlmostEqual(after[0], 17e-9, delta=1e-15)
+        self.assertAlmostEqual(stop, 28e-9, delta=1e-15)
+        self.assertEqual(max_step, 25e-12)
+
+    def test_every_phase_leaves_whole_half_periods(self):
+        for period in (0.13e-9, 0.5e-9, 1.2e-9, 5e-9, 17e-9):
+            for slower in (1.0, bench.SLOW):
+                _, before, after, stop, _ = bench.schedule(period, 25e-12, 2e-9)
+                actual = slower * period
+                for phase in np.linspace(0, actual / 2, 13, endpoint=False):
+                    edges = ring_edges(actual, phase, stop + actual)
+                    for window in (before, after):
+                        self.assertGreaterEqual(bench.halves_in(edges, window), bench.WINDOW_HALVES,
+                                                f"period {period:g} s, phase {phase:g} s, window {window}")
+        print("every phase leaves a whole half period in both windows")
+
+    def test_longer_period_lengthens_the_run(self):
+        stops = [bench.schedule(period, 25e-12, 2e-9)[3] for period in (0.2e-9, 1e-9, 5e-9, 20e-9)]
+        self.assertTrue(np.all(np.diff(stops) > 0))
+
+    def test_period_without_whole_cycles_fails(self):
+        longest = (bench.LONGEST - 4e-9) / ((bench.WINDOW_HALVES + 1) * bench.SLOW)
+        bench.schedule(0.99 * longest, 25e-12, 2e-9)
+        for period in (1.01 * longest, 1e-6, 0.0, -1e-9, np.nan, np.inf):
+            with self.assertRaises(MeasureError, msg=f"period {period}"):
+                bench.schedule(period, 25e-12, 2e-9)
+        print(f"periods above {longest * 1e9:.1f} ns and garbled periods fail")
+
+
+class Corners(unittest.TestCase):
+    def test_settle_follows_the_corner(self):
+        self.assertAlmostEqual(bench.settle_time(Corner("tt")), 2.4e-9, delta=1e-15)
+        self.assertAlmostEqual(bench.settle_time(Corner("ss", 1.2, 1.2)), 3.456e-9, delta=1e-15)
+
+    def test_bands_are_not_swapped(self):
+        for name, table in bench.EXPECTED_GHZ.items():
+            for index in range(len(table)):
+                self.assertGreater(bench.expected_period(Corner(name), index, 0),
+                                   bench.expected_period(Corner(name), index, 15), f"{name}, point {index}")
+        self.assertAlmostEqual(bench.expected_period(Corner("tt"), 3, 15), 1 / 5.517e9, delta=1e-15)
+
+    def test_every_corner_has_a_ceiling(self):
+        self.assertEqual(set(bench.CEILING), set(bench.EXPECTED_GHZ))
+
+    def test_unknown_corner_fails(self):
+        with self.assertRaises(SimError):
+            bench.expected_period(Corner("sf"), 0, 0)
+
+
+class RunPeriod(unittest.TestCase):
+    def test_known_period(self):
+        edges = ring_edges(0.8e-9, 0.1e-9, 5e-9)
+        self.assertAlmostEqual(bench.run_period(edges, "test"), 0.8e-9, delta=1e-15)
+
+    def test_half_periods_inside_a_window(self):
+        edges = ring_edges(1e-9, 0.25e-9, 5e-9)
+        self.assertEqual(bench.halves_in(edges, (0.0, 1.0e-9)), 1)
+        self.assertEqual(bench.halves_in(edges, (0.3e-9, 0.7e-9)), 0)
+        self.assertEqual(bench.halves_in(edges, (0.2e-9, 2.3e-9)), 4)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(MeasureError):
+            bench.run_period(np.array([1e-9, 2e-9]), "test")
+
+
+if __name__ == "__main__":
+    unittest.main()
