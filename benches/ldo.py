@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasureError, band_max, bandwidth, crossings, margin_from_overshoot,  # noqa: E402
-                           mean, phase_margin, step_overshoot, value_at, whole_periods)
+                           mean, phase_margin, step_overshoot, value_at)
 from model.spice import Corner, SimError, run  # noqa: E402
 
 LOW = 0.25
@@ -19,33 +19,39 @@ BANDS = (0, 15)
 NOISE_LOW, NOISE_HIGH = 1e6, 150e6
 NOISE_POINTS = (1e6, 10e6, 150e6)
 
-# Ring frequencies at each point of the window in bands 0 and 15, GHz, as this
-# testbench measured them. The step timing of each point follows from them.
+# Ring frequencies at each point of the window in bands 0 and 15, GHz, as this testbench
+# measured them on commit a415c7f. The step timing of each point follows from them, so
+# copy the frequencies it prints into this table when the ring or the regulator changes.
 EXPECTED_GHZ = {
     "tt": ((0.105, 0.446), (0.562, 2.055), (1.221, 3.990), (1.823, 5.517)),
     "ss": ((0.170, 0.802), (0.437, 1.855), (0.761, 2.988), (1.071, 3.973)),
     "ff": ((0.059, 0.203), (0.825, 2.459), (2.113, 5.447), (3.163, 7.449)),
 }
 
-# Step timing. After the ring starts and after the step, vring settles with the
-# regulator's slowest time constant, that of the Miller capacitor and its series
-# resistor (0.6 ns, scaled by rfac and cfac); four of them bring the tracking error
-# within 0.1 mV. Each window then holds whole half periods of the ring, over which its
-# supply current repeats. A window is sized for a ring SLOW times slower than expected,
-# so that a half period fits at any phase. The time step is a fortieth of the period,
-# because with 17 to 26 steps a period the ripple on vring reads as overshoot.
+# Step timing. After the ring starts, vring settles with the regulator's slowest time
+# constant, that of the Miller capacitor and its series resistor (0.6 ns, scaled by rfac
+# and cfac), and four of them bring the tracking error within 0.1 mV. After the step,
+# three are enough for the slope. Each window then holds whole periods of the ring, and
+# is sized for a ring SLOW times slower than expected, so that a period fits at any
+# phase. A single half period is not enough: at 40 steps a period the means of the two
+# halves of a period alternate, and the slope read over one half period at the top of
+# the tt window was 4 % high. The time step is a fiftieth of the period for the same
+# reason, and with 17 to 26 steps a period the ripple on vring reads as overshoot.
 TAIL = 0.6e-9
-SETTLE_TAILS = 4
-WINDOW_HALVES = 1
+START_TAILS = 4
+STEP_TAILS = 3
+WINDOW_HALVES = 2
 SLOW = 1.1
-STEPS = 40
-MIN_STEPS = 35
+STEPS = 50
+MIN_STEPS = 45
 
 # Largest time step. At 50 ps the bottom of the window stops with a time step too small
-# at every corner. At ff (-40 C) the kit's gate-tunnelling model stops runs at vctrl: the
-# second point in band 0 stopped at 25 and 20 ps and ran at 17 ps.
-CEILING = {"tt": 25e-12, "ss": 25e-12, "ff": 16e-12}
-LONGEST = 60e-9
+# at every corner. Above the bottom, at ff (-40 C), the kit's gate-tunnelling model
+# stopped the second point in band 0 at vctrl at 25 and 20 ps, and at tt the margin from
+# the step there moved from 70.0 to 69.7 degrees between 25 and 12.5 ps.
+CEILING = 25e-12
+CEILING_ABOVE_BOTTOM = 12.5e-12
+LONGEST = 80e-9
 TOP_RUN = ((1e-9, 2e-9), 2e-9, 5e-12)
 
 
@@ -63,22 +69,32 @@ def expected_period(corner, index, band):
     return 1e-9 / EXPECTED_GHZ[corner.name][index][BANDS.index(band)]
 
 
-def settle_time(corner):
-    """Time for vring to settle after the ring starts and after the step."""
-    return SETTLE_TAILS * TAIL * corner.params["rfac"] * corner.params["cfac"]
+def settle_times(corner):
+    """Settling before the first window and after the step."""
+    tail = TAIL * corner.params["rfac"] * corner.params["cfac"]
+    return START_TAILS * tail, STEP_TAILS * tail
+
+
+def ceiling(index):
+    """Largest time step at a point of the window."""
+    return CEILING if index == 0 else CEILING_ABOVE_BOTTOM
 
 
 def schedule(period, ceiling, settle):
-    """Step time, windows before and after the step, stop and largest time step for a ring period."""
+    """Step time, windows before and after the step, stop and largest time step for a ring period.
+
+    settle holds the settling times before the first window and after the step.
+    """
     if not (np.isfinite(period) and period > 0):
         raise MeasureError(f"a ring period of {period!r} s gives no step timing")
     window = (WINDOW_HALVES + 1) * SLOW * period / 2
-    step_time = settle + window
-    after = (step_time + settle, step_time + settle + window)
+    start, after_step = settle
+    step_time = start + window
+    after = (step_time + after_step, step_time + after_step + window)
     if after[1] > LONGEST:
         raise MeasureError(f"a ring period of {period * 1e9:.3g} ns needs a run of {after[1] * 1e9:.3g} ns "
-                           f"for whole half periods, longer than {LONGEST * 1e9:g} ns")
-    return step_time, (settle, step_time), after, after[1], min(ceiling, period / STEPS)
+                           f"for whole periods, longer than {LONGEST * 1e9:g} ns")
+    return step_time, (start, step_time), after, after[1], min(ceiling, period / STEPS)
 
 
 def run_period(edges, name):
@@ -91,6 +107,16 @@ def run_period(edges, name):
 def halves_in(edges, window):
     """Whole half periods inside a window."""
     return max(int(np.sum((edges >= window[0]) & (edges <= window[1]))) - 1, 0)
+
+
+def period_span(edges, window):
+    """First and last edge of the whole periods inside a window."""
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    halves = (inside.size - 1) // 2 * 2
+    if halves < 2:
+        raise MeasureError(f"{inside.size} edges between {window[0]:g} and {window[1]:g} s, "
+                           f"too few for a whole period")
+    return float(inside[0]), float(inside[halves]), halves
 
 
 def bits(corner, band):
@@ -135,7 +161,7 @@ rusage all
 
 
 def half_periods(result):
-    """Crossings of the last stage's two sides; the supply current repeats every half period."""
+    """Crossings of the last stage's two sides, two a period."""
     t = result["time"]
     difference = result["xring.p3"] - result["xring.n3"]
     return np.sort(np.concatenate([crossings(t, difference, 0.0, "rise"),
@@ -143,10 +169,9 @@ def half_periods(result):
 
 
 def window_figures(result, edges, window, vdd):
-    """Means over the whole half periods inside a window."""
-    first, last = whole_periods(edges, *window)
+    """Means over the whole periods inside a window."""
+    first, last, count = period_span(edges, window)
     t = result["time"]
-    count = np.sum((edges >= first) & (edges <= last)) - 1
     ring = mean(t, result["i(vsense)"], first, last)
     return {
         "span": (first, last),
@@ -178,9 +203,9 @@ def ring_step(corner, level, index, band):
     """Step the control by STEP_V with the ring running; return the ring's load and the damping."""
     name = f"step_l{index}_b{band}"
     period = expected_period(corner, index, band)
-    settle = settle_time(corner)
+    settle = settle_times(corner)
     for attempt in range(2):
-        step_time, before, after, stop, max_step = schedule(period, CEILING[corner.name], settle)
+        step_time, before, after, stop, max_step = schedule(period, ceiling(index), settle)
         vctrl = (f"pwl(0 {level:.6f} {step_time:.6e} {level:.6f} "
                  f"{step_time + 10e-12:.6e} {level + STEP_V:.6f})")
         result = simulate(corner, name, lambda step: ring_deck(corner, name, vctrl, band, level, stop, step), max_step)
@@ -192,7 +217,7 @@ def ring_step(corner, level, index, band):
             break
         if attempt:
             raise MeasureError(f"{name}: ring period {measured * 1e9:.3f} ns leaves a window without a whole "
-                               f"half period or a time step of {max_step * 1e12:.2f} ps too coarse")
+                               f"period or a time step of {max_step * 1e12:.2f} ps too coarse")
         print(f"{name}: ring period {measured * 1e9:.3f} ns against {period * 1e9:.3f} ns expected, "
               f"rerun with the timing of the measured period", flush=True)
         period = measured
