@@ -52,6 +52,7 @@ MIN_STEPS = 45
 CEILING = 25e-12
 CEILING_ABOVE_BOTTOM = 12.5e-12
 LONGEST = 80e-9
+FINEST = 1e-12
 TOP_RUN = ((1e-9, 2e-9), 2e-9, 5e-12)
 
 
@@ -94,13 +95,15 @@ def schedule(period, ceiling, settle):
     if after[1] > LONGEST:
         raise MeasureError(f"a ring period of {period * 1e9:.3g} ns needs a run of {after[1] * 1e9:.3g} ns "
                            f"for whole periods, longer than {LONGEST * 1e9:g} ns")
+    if period / STEPS < FINEST:
+        raise MeasureError(f"a ring period of {period * 1e12:.3g} ps needs a time step below {FINEST * 1e12:g} ps")
     return step_time, (start, step_time), after, after[1], min(ceiling, period / STEPS)
 
 
 def run_period(edges, name):
     """Ring period over a whole run, from the median half period."""
     if edges.size < 3:
-        raise MeasureError(f"{name}: the ring made {edges.size} edges in the whole run, too few for its period")
+        raise MeasureError(f"{name}: the run holds {edges.size} edges of the ring, too few for its period")
     return 2 * float(np.median(np.diff(edges)))
 
 

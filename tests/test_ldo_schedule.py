@@ -71,10 +71,12 @@ class Schedule(unittest.TestCase):
     def test_period_without_whole_cycles_fails(self):
         longest = (bench.LONGEST - 3e-9) / ((bench.WINDOW_HALVES + 1) * bench.SLOW)
         bench.schedule(0.99 * longest, 25e-12, (2e-9, 1e-9))
-        for period in (1.01 * longest, 1e-6, 0.0, -1e-9, np.nan, np.inf):
+        bench.schedule(bench.STEPS * bench.FINEST, 25e-12, (2e-9, 1e-9))
+        for period in (1.01 * longest, 1e-6, 0.99 * bench.STEPS * bench.FINEST, 0.0, -1e-9, np.nan, np.inf):
             with self.assertRaises(MeasureError, msg=f"period {period}"):
                 bench.schedule(period, 25e-12, (2e-9, 1e-9))
-        print(f"periods above {longest * 1e9:.1f} ns and garbled periods fail")
+        print(f"periods above {longest * 1e9:.1f} ns or below {bench.STEPS * bench.FINEST * 1e12:g} ps "
+              f"and garbled periods fail")
 
     def test_bench_points_fit(self):
         for name, table in bench.EXPECTED_GHZ.items():
