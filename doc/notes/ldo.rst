@@ -102,34 +102,34 @@ capacitance, the mean current divided by ``vring`` and the ring frequency. The
 testbench measures all three with the transistor ring running on ``vring``.
 The current hardly depends on the band, but the switched capacitance does.
 
-.. list-table:: Ring as the load at tt, from ``signoff sim signoff/telduty.toml regulator --corner tt`` (schematic)
+.. list-table:: Ring as the load at tt, from ``signoff sim signoff/telduty.toml regulator --corner tt`` on commit 4f4c045 (schematic)
    :header-rows: 1
 
    * - ``vctrl``, V
      - Ring, mA
-     - Slope, mS
+     - Slope, band 15 and band 0, mS
      - Switched capacitance, band 15 and band 0, fF
      - Ring frequency, band 15 and band 0, GHz
    * - 0.25
      - 0.016
-     - 0.52
-     - 137, 452
-     - 0.48, 0.14
+     - 0.52, 0.50
+     - 146, 620
+     - 0.45, 0.105
    * - 0.35
      - 0.13
-     - 2.1
-     - 174, 496
-     - 2.18, 0.76
+     - 2.06, 2.03
+     - 184, 667
+     - 2.06, 0.56
    * - 0.45
      - 0.41
-     - 3.7
-     - 219, 565
-     - 4.20, 1.62
+     - 3.51, 3.68
+     - 230, 751
+     - 4.00, 1.22
    * - 0.55
      - 0.84
-     - 4.9
-     - 262, 639
-     - 5.77, 2.40
+     - 4.78, 4.92
+     - 274, 840
+     - 5.53, 1.83
 
 The loop crosses over where ``gm1 / Cc`` times the gain of the pass stage
 (pass gm over the load conductance) reaches one. At the bottom of the window
@@ -153,12 +153,12 @@ and ``vdd`` - 0.15 V, and in bands 0 and 15, the extremes of capacitance.
 At each point and band the regulator feeds the transistor ring, whose outputs
 carry 5 fF each and whose level shifter runs from its own supply. ``vctrl``
 comes from a source through 1 kOhm. The ring starts from alternating node
-levels, and after it has settled ``vctrl`` steps up by 10 mV. Over whole half periods of the ring
-before and after the step the testbench takes the mean ring current, the mean
-``vring``, the ring frequency, the tracking error and the regulator's power
-(the ``vdd`` current less the ring current, times ``vdd``). From these it
-derives the ring's slope and switched capacitance. The overshoot of the step
-is read from ``vring`` averaged over an eighth of the ring period, which
+levels, and after it has settled ``vctrl`` steps up by 10 mV. Over whole
+periods of the ring before and after the step the testbench takes the mean
+ring current, the mean ``vring``, the ring frequency, the tracking error and
+the regulator's power (the ``vdd`` current less the ring current, times
+``vdd``). From these it derives the ring's slope and switched capacitance. The
+overshoot of the step is read from ``vring`` averaged over an eighth of the ring period, which
 removes the ripple of the eight node transitions of each period. The
 overshoot gives the damping of a second-order loop and hence a phase margin.
 A response without overshoot reads 76 degrees (critical damping), so the
@@ -191,13 +191,56 @@ highest ``vring`` and ring frequency for the divider's bench, and start the
 regulator from ``en`` at the top of the window with the ring's measured
 current law and largest switched capacitance as its load.
 
-The transient runs use a largest time step near a fortieth of the ring period
-at ff. A run that finds fewer than 35 steps a period is repeated at a fiftieth
-of its own period, and a run that stops with a time step too small is repeated
-once at half the step. The windows before and after the step must each hold a
-whole ring period, or the testbench stops with an error.
+Step timing
+~~~~~~~~~~~
 
-.. list-table:: Results from ``signoff sim signoff/telduty.toml regulator --corner CORNER`` (schematic)
+Each step run is timed from two quantities. The first is the regulator's
+slowest time constant, that of the Miller capacitor and its series resistor,
+0.6 ns at tt and scaled by ``rfac`` and ``cfac`` (0.86 ns at ss and 0.38 ns at
+ff). After the ring starts and after the step, ``vring`` creeps towards its
+level with this time constant. The window before the step opens four of them
+after the start, which brings the tracking error within 0.1 mV of its settled
+value, and the window after the step opens three of them after the step.
+
+The second is the ring period that the testbench expects at the point and
+band, from a table of the frequencies that it measured at each corner
+(``EXPECTED_GHZ``). Each window lasts 1.65 expected periods, so that it holds
+a whole period at any phase of the ring, also on a ring 10 % slower than
+expected, and the means are taken over the whole periods inside it. The
+largest time step is a fiftieth of the expected period, at most 25 ps at the
+bottom of the window and 12.5 ps above it.
+
+After each run the testbench measures the ring period from the median half
+period of the whole run. If a window holds no whole period, or the time step
+gives fewer than 45 steps a period, the run is repeated once with the timing of
+the measured period. The testbench stops with an error if the repeat still
+falls short, if a run holds fewer than three edges of the ring, and, before any
+run, if a period needs a run longer than 80 ns or a time step below 1 ps. A run
+that stops with a time step too small is repeated once at half the step. When
+the ring or the regulator changes, you should copy the frequencies that the
+testbench prints into the table, so that no run is repeated.
+
+The operating point of each run is found by source stepping
+(``gminsteps=0``). It takes about 300 iterations, against about 1,500 for the
+default gmin stepping, and gives the same node voltages.
+
+``tests/test_ldo_schedule.py`` checks the timing against known answers, and
+checks that both windows hold a whole period at every phase of the ring. Each
+of twelve faults put into a copy of the timing code made it fail, among them
+windows of half the length, a doubled time step, swapped bands, swapped
+settling times, an odd number of half periods kept in a window, and a missing
+limit on the run's length or time step. On the testbench itself, with the
+expected frequency a third of the way up the tt window in band 0 set three
+times too high, the run was repeated with the measured period and gave the
+same figures (a margin from the step of 69.6 degrees against 69.7). With the
+expected frequency at the bottom of the window set 20 times too high, the run
+held one edge of the ring and the testbench stopped, and set 50 times too low
+or 1,000 times too high, it stopped before the run.
+
+Results
+~~~~~~~
+
+.. list-table:: Results from ``signoff sim signoff/telduty.toml regulator --corner CORNER`` on commit 4f4c045 (schematic)
    :header-rows: 1
 
    * - Figure
@@ -207,19 +250,19 @@ whole ring period, or the testbench stops with an error.
      - ff
    * - ``pm_ring_deg``, margin with the ring as the load
      - at least 45
-     - 70.2
-     - 71.3
-     - 58.7
+     - 69.7
+     - 70.8
+     - 59.2
    * - ``pm_step_deg``, from the step alone
      -
-     - 70.2
-     - 71.3
-     - 68.8
+     - 69.7
+     - 70.8
+     - 68.2
    * - ``pm_ac_deg``, from the loop gain alone
      -
-     - 80.1
-     - 81.6
-     - 58.7
+     - 77.0
+     - 77.3
+     - 59.2
    * - ``noise_max_nv``, 1 to 150 MHz, nV/rtHz
      - at most 4.3
      - 2.58
@@ -237,29 +280,29 @@ whole ring period, or the testbench stops with an error.
      - 1.86
    * - ``noise_150m_nv``
      -
-     - 2.53
-     - 3.45
-     - 1.90
+     - 2.56
+     - 3.53
+     - 1.91
    * - ``bw_min_mhz``, upper two thirds of the window
      - at least 100
      - 718
-     - 243
-     - 3259
+     - 245
+     - 2836
    * - ``track_mv``
      - at most 10
-     - 1.37
-     - 1.26
+     - 1.36
+     - 2.98
      - 1.86
    * - ``startup_ns``
      - at most 200
      - 42.7
-     - 79.9
+     - 79.8
      - 19.1
    * - ``power_uw``, bleed included
      -
-     - 1081
-     - 1136
-     - 1145
+     - 1085
+     - 1140
+     - 1149
    * - ``cin_ff``
      -
      - 39.1
@@ -272,16 +315,149 @@ whole ring period, or the testbench stops with an error.
      - 0.678
    * - ``ring_max_ghz``, at ``vring_max_v``
      -
-     - 6.70
-     - 4.90
-     - 8.65
+     - 6.42
+     - 4.68
+     - 8.33
 
 The lowest margin at ff is at two thirds of the window with band 15, where the
-loop crosses over at 5.5 GHz. There the step reads 71 degrees, because the
-average over an eighth of the 5.7 GHz ring period also smooths a response of
-that speed, and the loop gain's 58.7 degrees is the figure. The noise is largest at 1 MHz at the bottom of
+loop crosses over at 5.5 GHz. There the step reads 71.5 degrees, because the
+average over an eighth of the 5.5 GHz ring period also smooths a response of
+that speed, and the loop gain's 59.2 degrees is the figure. The noise is largest at 1 MHz at the bottom of
 the ss window, and is set there by the thermal noise of the input pairs and
 their mirrors. The regulator contains 54 transistors.
+
+Timing and cost
+~~~~~~~~~~~~~~~
+
+The table compares the figures of the rows before and after the step timing
+followed the ring period. The old figures come from
+``signoff sim signoff/telduty.toml regulator --corner CORNER`` on commit
+a415c7f, the new ones from the same command on commit 4f4c045, both on the
+schematic. The settled reference is a copy of the testbench of commit ca81371
+with 8 ns of settling before the step and 6 ns after it, windows of five half
+periods, 80 steps a period and a largest step of 12.5 ps, run by hand with the
+corner's settings. It is not part of the sign-off.
+
+.. list-table:: Figures of the rows before and after the step timing followed the ring period (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - a415c7f
+     - 4f4c045
+     - Settled reference
+   * - ``pm_ring_deg``
+     - tt
+     - 69.4
+     - 69.7
+     - 69.2
+   * - ``pm_ring_deg``
+     - ss
+     - 71.0
+     - 70.8
+     - 70.4
+   * - ``pm_ring_deg``
+     - ff
+     - 59.5
+     - 59.2
+     - 59.2
+   * - ``noise_max_nv``
+     - tt
+     - 2.580
+     - 2.580
+     - 2.580
+   * - ``noise_max_nv``
+     - ss
+     - 3.514
+     - 3.514
+     - 3.514
+   * - ``noise_max_nv``
+     - ff
+     - 1.982
+     - 1.982
+     - 1.982
+   * - ``bw_min_mhz``
+     - tt
+     - 717.5
+     - 717.5
+     - 724.4
+   * - ``bw_min_mhz``
+     - ss
+     - 242.9
+     - 244.9
+     - 243.6
+   * - ``bw_min_mhz``
+     - ff
+     - 2836
+     - 2836
+     - 2836
+   * - ``track_mv``
+     - tt
+     - 1.367
+     - 1.363
+     - 1.358
+   * - ``track_mv``
+     - ss
+     - 1.946
+     - 2.979
+     - 3.061
+   * - ``track_mv``
+     - ff
+     - 1.868
+     - 1.863
+     - 1.858
+   * - ``startup_ns``
+     - tt
+     - 42.67
+     - 42.67
+     - 42.72
+   * - ``startup_ns``
+     - ss
+     - 79.78
+     - 79.83
+     - 79.88
+   * - ``startup_ns``
+     - ff
+     - 19.13
+     - 19.13
+     - 19.13
+   * - Bench CPU time, s
+     - tt
+     - 96.4
+     - 64.6
+     - 247
+   * - Bench CPU time, s
+     - ss
+     - 90.0
+     - 68.9
+     - 195
+   * - Bench CPU time, s
+     - ff
+     - 115.9
+     - 63.2
+     - 333
+
+The margin from the step moves by up to 1.4 degrees with the timing of the run
+alone: a third of the way up the ss window in band 0 it reads 72.0 degrees here
+and 70.7 degrees in the reference, at the same largest step. Margins within a
+degree of each other therefore agree, and every ``pm_ring_deg`` above lies
+within 0.5 degrees of the reference. The noise does not depend on the timing.
+The bandwidth at the top of the window follows the ring's slope there, which
+moves by 1.5 % with the placement of the windows (4.70 to 4.84 mS at tt in the
+reference run), so bandwidths within 3 % agree, and the new figures lie within
+1 % of the reference. ``track_mv`` at ss rose by 1.03 mV, because the old
+figure was read before ``vring`` had settled (see Design failures). It now lies
+within 0.1 mV of the reference at every corner. The start-up run did not
+change.
+
+The CPU times are those that the testbench prints at its end. The new ones were
+taken with a load average of 3 to 5 on the 8 cores, and repeated runs of the
+same timing gave 62 to 65 s at tt, 62 to 69 s at ss and 63 to 75 s at ff. The
+old testbench, run by hand at tt under the same load, took 96.5 s. Of the
+saving, about 20 s a corner comes from source stepping, which finds each
+operating point in about 300 iterations instead of 1,500, and the rest from
+windows of whole periods at each point's own period and from the first run at
+the bottom of the window no longer stopping at a 50 ps step.
 
 Design failures
 ---------------
@@ -449,8 +625,8 @@ The step windows were set for the ring's first bands. Once the bands were
 retuned, band 0 at ss ran near 0.4 GHz a third of the way up the window, and
 the 1.7 ns window after the step held one edge of the last stage where the
 testbench needs two, so the bench stopped at ss (CI on commit ad79906). The
-windows of band 0 above the bottom now last 5, 3 and 2 ns at the three upper
-points.
+windows were then lengthened by hand, and since commit ca81371 every window
+follows the ring period expected at its point (see Step timing).
 
 Operating point with the retuned ring at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -459,3 +635,32 @@ With the retuned ring as the load, the operating point at ff failed at the
 first upper point (time step too small at ``vctrl``, CI on commit ad79906).
 The testbench now puts a 1 GOhm shunt on every node (``rshunt``), as the
 closed-loop decks do, and the run starts.
+
+Tracking read before vring settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The windows before the step opened 0.6 ns after the ring started at the upper
+points, while ``vring`` still crept towards its level with the 0.86 ns time
+constant of the Miller zero at ss. ``track_mv`` at ss read 1.95 mV where a run
+with 8 ns of settling gives 3.06 mV. The window now opens four of these time
+constants after the start, and the testbench reads 2.98 mV.
+
+Slope over a single half period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With windows of a single half period and 40 steps a period, the means over
+the two halves of a period alternated by about 2 uA at the top of the tt
+window. The slope read there was 4.95 mS against 4.75 mS in the settled
+reference run, and ``bw_min_mhz`` at tt fell from 718 to 683 MHz. Windows of
+whole periods gave 4.88 mS, and whole periods at 50 steps a period 4.77 mS,
+which is the timing now used.
+
+Time step at ff above the bottom of the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff the step run a third of the way up the window in band 0 stopped with a
+time step too small at ``vctrl`` at a largest step of 25 ps (at 0.57 ns) and of
+20 ps (at 4.6 ns), and ran at 17 ps. The cause lies in the kit's
+gate-tunnelling model at -40 C rather than in the regulator, since a plain
+chain of kit inverters stops in the same way (not rerun here). The points above
+the bottom of the window now run at 12.5 ps or less.
