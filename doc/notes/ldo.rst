@@ -158,9 +158,9 @@ periods of the ring before and after the step the testbench takes the mean
 ring current, the mean ``vring``, the ring frequency, the tracking error and
 the regulator's power (the ``vdd`` current less the ring current, times
 ``vdd``). From these it derives the ring's slope and switched capacitance. The
-overshoot of the step is read from ``vring`` averaged over an eighth of the ring period, which
-removes the ripple of the eight node transitions of each period. The
-overshoot gives the damping of a second-order loop and hence a phase margin.
+overshoot of the step is read from ``vring`` averaged over an eighth of the
+ring period, which removes the ripple of the eight node transitions of each
+period. The overshoot gives the damping of a second-order loop and hence a phase margin.
 A response without overshoot reads 76 degrees (critical damping), so the
 step method cannot tell larger margins apart.
 
