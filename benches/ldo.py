@@ -81,10 +81,11 @@ def ceiling(index):
     return CEILING if index == 0 else CEILING_ABOVE_BOTTOM
 
 
-def schedule(period, ceiling, settle):
+def schedule(period, largest, settle):
     """Step time, windows before and after the step, stop and largest time step for a ring period.
 
-    settle holds the settling times before the first window and after the step.
+    largest is the time step's ceiling, and settle holds the settling times before the
+    first window and after the step.
     """
     if not (np.isfinite(period) and period > 0):
         raise MeasureError(f"a ring period of {period!r} s gives no step timing")
@@ -97,7 +98,7 @@ def schedule(period, ceiling, settle):
                            f"for whole periods, longer than {LONGEST * 1e9:g} ns")
     if period / STEPS < FINEST:
         raise MeasureError(f"a ring period of {period * 1e12:.3g} ps needs a time step below {FINEST * 1e12:g} ps")
-    return step_time, (start, step_time), after, after[1], min(ceiling, period / STEPS)
+    return step_time, (start, step_time), after, after[1], min(largest, period / STEPS)
 
 
 def run_period(edges, name):
