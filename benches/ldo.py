@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasureError, band_max, bandwidth, crossings, margin_from_overshoot,  # noqa: E402
-                           mean, phase_margin, step_overshoot, value_at, whole_periods)
+                           mean, phase_margin, step_overshoot, value_at)
 from model.spice import Corner, SimError, run  # noqa: E402
 
 LOW = 0.25
@@ -19,26 +19,40 @@ BANDS = (0, 15)
 NOISE_LOW, NOISE_HIGH = 1e6, 150e6
 NOISE_POINTS = (1e6, 10e6, 150e6)
 
-# Step timing for each point of the window and band: (step time, window before the
-# step, window after it, stop, largest time step). Each window must hold a whole ring
-# period (12.7 ns in band 0 and 4.4 ns in band 15 at the bottom of the ff window; with the
-# retuned bands, band 0 at ss runs near 0.4, 0.75 and 1.1 GHz a third, two thirds and all
-# the way up, so its windows there last 5, 3 and 2 ns). The time step stays near a fortieth
-# of the period at ff: at 5 ps on a 7.7 GHz ring the sampled ripple on vring no longer
-# repeats every eighth of a period and reads as a 12 % overshoot, so a run that finds
-# fewer than MIN_STEPS steps a period is repeated at a fiftieth of its period.
-UPPER = ((0.6e-9, 1.4e-9), (3e-9, 4e-9))
-SCHEDULE = {
-    (0, 0): (16.5e-9, (3e-9, 16.5e-9), (19.5e-9, 33e-9), 33e-9, 50e-12),
-    (0, 15): (7e-9, (1.5e-9, 7e-9), (10e-9, 15.5e-9), 15.5e-9, 25e-12),
-    (1, 0): (6e-9, (1e-9, 6e-9), (9e-9, 15e-9), 15e-9, 15e-12),
-    (1, 15): (2.5e-9, (0.8e-9, 2.5e-9), (4.6e-9, 6.3e-9), 6.3e-9, 8e-12),
-    (2, 0): (3.5e-9, (0.6e-9, 3.5e-9), (5.5e-9, 8.5e-9), 8.5e-9, 6.5e-12),
-    (2, 15): (1.4e-9, *UPPER, 4e-9, 3.8e-12),
-    (3, 0): (2.5e-9, (0.6e-9, 2.5e-9), (4.5e-9, 6.5e-9), 6.5e-9, 4.5e-12),
-    (3, 15): (1.4e-9, *UPPER, 4e-9, 3.3e-12),
+# Ring frequencies at each point of the window in bands 0 and 15, GHz, as this testbench
+# measured them on commit a415c7f. The step timing of each point follows from them, so
+# copy the frequencies it prints into this table when the ring or the regulator changes.
+EXPECTED_GHZ = {
+    "tt": ((0.105, 0.446), (0.562, 2.055), (1.221, 3.990), (1.823, 5.517)),
+    "ss": ((0.170, 0.802), (0.437, 1.855), (0.761, 2.988), (1.071, 3.973)),
+    "ff": ((0.059, 0.203), (0.825, 2.459), (2.113, 5.447), (3.163, 7.449)),
 }
-MIN_STEPS = 35
+
+# Step timing. After the ring starts, vring settles with the regulator's slowest time
+# constant, that of the Miller capacitor and its series resistor (0.6 ns, scaled by rfac
+# and cfac), and four of them bring the tracking error within 0.1 mV. After the step,
+# three are enough for the slope. Each window then holds whole periods of the ring, and
+# is sized for a ring SLOW times slower than expected, so that a period fits at any
+# phase. A single half period is not enough: at 40 steps a period the means of the two
+# halves of a period alternate, and the slope read over one half period at the top of
+# the tt window was 4 % high. The time step is a fiftieth of the period for the same
+# reason, and with 17 to 26 steps a period the ripple on vring reads as overshoot.
+TAIL = 0.6e-9
+START_TAILS = 4
+STEP_TAILS = 3
+WINDOW_HALVES = 2
+SLOW = 1.1
+STEPS = 50
+MIN_STEPS = 45
+
+# Largest time step. At 50 ps the bottom of the window stops with a time step too small
+# at every corner. Above the bottom, at ff (-40 C), the kit's gate-tunnelling model
+# stopped the second point in band 0 at vctrl at 25 and 20 ps, and at tt the margin from
+# the step there moved from 70.0 to 69.7 degrees between 25 and 12.5 ps.
+CEILING = 25e-12
+CEILING_ABOVE_BOTTOM = 12.5e-12
+LONGEST = 80e-9
+FINEST = 1e-12
 TOP_RUN = ((1e-9, 2e-9), 2e-9, 5e-12)
 
 
@@ -47,6 +61,66 @@ def levels(corner):
     top = corner.vdd - 0.15
     span = top - LOW
     return [LOW, LOW + span / 3, LOW + 2 * span / 3, top]
+
+
+def expected_period(corner, index, band):
+    """Ring period that EXPECTED_GHZ gives for a point and band at this corner."""
+    if corner.name not in EXPECTED_GHZ:
+        raise SimError(f"no expected ring frequencies for corner {corner.name}")
+    return 1e-9 / EXPECTED_GHZ[corner.name][index][BANDS.index(band)]
+
+
+def settle_times(corner):
+    """Settling before the first window and after the step."""
+    tail = TAIL * corner.params["rfac"] * corner.params["cfac"]
+    return START_TAILS * tail, STEP_TAILS * tail
+
+
+def ceiling(index):
+    """Largest time step at a point of the window."""
+    return CEILING if index == 0 else CEILING_ABOVE_BOTTOM
+
+
+def schedule(period, largest, settle):
+    """Step time, windows before and after the step, stop and largest time step for a ring period.
+
+    largest is the time step's ceiling, and settle holds the settling times before the
+    first window and after the step.
+    """
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"a ring period of {period!r} s gives no step timing")
+    window = (WINDOW_HALVES + 1) * SLOW * period / 2
+    start, after_step = settle
+    step_time = start + window
+    after = (step_time + after_step, step_time + after_step + window)
+    if after[1] > LONGEST:
+        raise MeasureError(f"a ring period of {period * 1e9:.3g} ns needs a run of {after[1] * 1e9:.3g} ns "
+                           f"for whole periods, longer than {LONGEST * 1e9:g} ns")
+    if period / STEPS < FINEST:
+        raise MeasureError(f"a ring period of {period * 1e12:.3g} ps needs a time step below {FINEST * 1e12:g} ps")
+    return step_time, (start, step_time), after, after[1], min(largest, period / STEPS)
+
+
+def run_period(edges, name):
+    """Ring period over a whole run, from the median half period."""
+    if edges.size < 3:
+        raise MeasureError(f"{name}: the run holds {edges.size} edges of the ring, too few for its period")
+    return 2 * float(np.median(np.diff(edges)))
+
+
+def halves_in(edges, window):
+    """Whole half periods inside a window."""
+    return max(int(np.sum((edges >= window[0]) & (edges <= window[1]))) - 1, 0)
+
+
+def period_span(edges, window):
+    """First and last edge of the whole periods inside a window."""
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    halves = (inside.size - 1) // 2 * 2
+    if halves < 2:
+        raise MeasureError(f"{inside.size} edges between {window[0]:g} and {window[1]:g} s, "
+                           f"too few for a whole period")
+    return float(inside[0]), float(inside[halves]), halves
 
 
 def bits(corner, band):
@@ -76,10 +150,12 @@ Vsense reg vring 0
 Xring vring b3 b2 b1 b0 outp outn vddring 0 ring
 Coutp outp 0 5f
 Coutn outn 0 5f
-* a 1 GOhm shunt on every node lets the operating point converge at ff
-.options rshunt=1e9
+* a 1 GOhm shunt on every node lets the operating point converge at ff, and source
+* stepping finds it in a fifth of the iterations of the default gmin stepping
+.options rshunt=1e9 gminsteps=0
 .ic {" ".join(ic)}
 .control
+set num_threads=1
 tran 1p {stop:.6e} 0 {max_step:g}
 write {name}.raw v(vring) v(vctrl) i(vsense) i(vdd) v(xring.p3) v(xring.n3)
 rusage all
@@ -89,7 +165,7 @@ rusage all
 
 
 def half_periods(result):
-    """Crossings of the last stage's two sides; the supply current repeats every half period."""
+    """Crossings of the last stage's two sides, two a period."""
     t = result["time"]
     difference = result["xring.p3"] - result["xring.n3"]
     return np.sort(np.concatenate([crossings(t, difference, 0.0, "rise"),
@@ -97,10 +173,9 @@ def half_periods(result):
 
 
 def window_figures(result, edges, window, vdd):
-    """Means over the whole half periods inside a window."""
-    first, last = whole_periods(edges, *window)
+    """Means over the whole periods inside a window."""
+    first, last, count = period_span(edges, window)
     t = result["time"]
-    count = np.sum((edges >= first) & (edges <= last)) - 1
     ring = mean(t, result["i(vsense)"], first, last)
     return {
         "span": (first, last),
@@ -130,21 +205,28 @@ def simulate(corner, name, deck, max_step):
 
 def ring_step(corner, level, index, band):
     """Step the control by STEP_V with the ring running; return the ring's load and the damping."""
-    step_time, before, after, stop, max_step = SCHEDULE[index, band]
     name = f"step_l{index}_b{band}"
-    vctrl = (f"pwl(0 {level:.6f} {step_time:.6e} {level:.6f} "
-             f"{step_time + 10e-12:.6e} {level + STEP_V:.6f})")
+    period = expected_period(corner, index, band)
+    settle = settle_times(corner)
     for attempt in range(2):
+        step_time, before, after, stop, max_step = schedule(period, ceiling(index), settle)
+        vctrl = (f"pwl(0 {level:.6f} {step_time:.6e} {level:.6f} "
+                 f"{step_time + 10e-12:.6e} {level + STEP_V:.6f})")
         result = simulate(corner, name, lambda step: ring_deck(corner, name, vctrl, band, level, stop, step), max_step)
         edges = half_periods(result)
-        start = window_figures(result, edges, before, corner.vdd)
-        if 1 / (start["freq"] * max_step) >= MIN_STEPS:
+        measured = run_period(edges, name)
+        short = min(halves_in(edges, before), halves_in(edges, after)) < WINDOW_HALVES
+        coarse = measured / max_step < MIN_STEPS
+        if not (short or coarse):
             break
         if attempt:
-            raise MeasureError(f"{name}: {1 / (start['freq'] * max_step):.0f} steps a period at the finer step")
-        max_step = 1 / (50 * start["freq"])
-        print(f"{name}: ring at {start['freq'] / 1e9:.2f} GHz, rerun at {max_step * 1e12:.2f} ps", flush=True)
+            raise MeasureError(f"{name}: ring period {measured * 1e9:.3f} ns leaves a window without a whole "
+                               f"period or a time step of {max_step * 1e12:.2f} ps too coarse")
+        print(f"{name}: ring period {measured * 1e9:.3f} ns against {period * 1e9:.3f} ns expected, "
+              f"rerun with the timing of the measured period", flush=True)
+        period = measured
 
+    start = window_figures(result, edges, before, corner.vdd)
     end = window_figures(result, edges, after, corner.vdd)
     width = 1 / (8 * start["freq"])
     overshoot, moved = step_overshoot(result["time"], result["vring"], step_time,
@@ -258,6 +340,7 @@ Lb vring xreg.fb 1e3
 Cb xreg.fb inj 1e-18
 Vinj inj 0 dc 0 ac 0
 .control
+set num_threads=1
 {"".join(analyses)}
 reset
 alter ven dc = 0
@@ -337,6 +420,7 @@ Xreg vctrl en vring vdd 0 ldo
 Bring vring 0 i = pwl(v(vring), {pairs})
 Cring vring 0 {csw:.6e}
 .control
+set num_threads=1
 tran 50p 150n 0 {max_step:g}
 write startup.raw v(vring)
 rusage all
