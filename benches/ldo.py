@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasureError, band_max, bandwidth, crossings, margin_from_overshoot,  # noqa: E402
                            mean, phase_margin, step_overshoot, value_at)
-from model.spice import Corner, SimError, run  # noqa: E402
+from model.spice import NODE_SHUNT, Corner, SimError, run  # noqa: E402
 
 LOW = 0.25
 STEP_V = 0.010
@@ -150,9 +150,9 @@ Vsense reg vring 0
 Xring vring b3 b2 b1 b0 outp outn vddring 0 ring
 Coutp outp 0 5f
 Coutn outn 0 5f
-* a 1 GOhm shunt on every node lets the operating point converge at ff, and source
-* stepping finds it in a fifth of the iterations of the default gmin stepping
-.options rshunt=1e9 gminsteps=0
+{NODE_SHUNT}
+* source stepping finds the operating point in a fifth of the iterations of gmin stepping
+.options gminsteps=0
 .ic {" ".join(ic)}
 .control
 set num_threads=1
