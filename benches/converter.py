@@ -24,11 +24,18 @@ SEL_FALL = 25e-12
 FIRST_RISE = 130e-12
 TOGGLE_AFTER = 100e-12
 READ_AFTER = 100e-12
-MAX_STEP = 2e-12
 
-# Balance search: stop when the bracket is this narrow, or after this many runs
+# A run that times only the low phase first raises ck for the clear to see
+PRIME_RISE = 50e-12
+
+# Step ceiling: 3 ps where it holds against the 2 ps runs. The kit's gate-tunnelling
+# model stops ngspice with "Timestep too small" at -40 C, so ff keeps 2 ps.
+MAX_STEP = {"tt": 3e-12, "ss": 3e-12}
+DEFAULT_STEP = 2e-12
+
+# Balance search: stop when the bracket is this narrow, or after this many windows
 BRACKET_PS = 1.5
-MAX_RUNS = 5
+MAX_WINDOWS = 10
 
 
 class BenchError(RuntimeError):
@@ -130,30 +137,56 @@ def flat_block(text, rng=None, sigvt=0.0):
     return f".subckt pwc {' '.join(ports)}\n{body}\n.ends pwc\n", devices
 
 
-def deck(corner, include, high, extra_periods=0):
-    """One high window (sel = 0) and one low window (sel = 1) at one duty."""
+def max_step(corner):
+    return MAX_STEP.get(corner.name, DEFAULT_STEP)
+
+
+def deck(corner, include, high, extra_periods=0, plan="pair"):
+    """One high window (sel = 0) and one low window (sel = 1) at one duty.
+
+    Plan "high" ends the run once the high word is read. Plan "low" starts with sel
+    rising and times only the low phase that follows a high time of high.
+    """
     vdd = corner.vdd
     rise = FIRST_RISE
     fall = rise + high
     toggle = fall + TOGGLE_AFTER
     last_rise = rise + (2 + extra_periods) * PERIOD
     stop = last_rise + READ_AFTER
+    source = (f"pulse(0 {{vdd}} {rise - EDGE / 2:.6e} {EDGE:.6e} {EDGE:.6e} {high - EDGE:.6e} "
+              f"{PERIOD:.6e})")
+    sel = (f"pwl(0 {vdd} {SEL_FALL:.6e} {vdd} {SEL_FALL + 10e-12:.6e} 0 {toggle:.6e} 0 "
+           f"{toggle + 10e-12:.6e} {vdd})")
+    if plan == "high":
+        stop = toggle
+        sel = f"pwl(0 {vdd} {SEL_FALL:.6e} {vdd} {SEL_FALL + 10e-12:.6e} 0)"
+    elif plan == "low":
+        # ck high before the clear ends, then the low phase from FIRST_RISE
+        back = FIRST_RISE + PERIOD - high
+        points = [(0, 0), (PRIME_RISE - EDGE / 2, 0), (PRIME_RISE + EDGE / 2, vdd),
+                  (FIRST_RISE - EDGE / 2, vdd), (FIRST_RISE + EDGE / 2, 0),
+                  (back - EDGE / 2, 0), (back + EDGE / 2, vdd)]
+        source = "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+        sel = f"pwl(0 0 {SEL_FALL:.6e} 0 {SEL_FALL + 10e-12:.6e} {vdd})"
+        stop = back + READ_AFTER
+    elif plan != "pair":
+        raise SimError(f"unknown run plan {plan}")
     ports = " ".join(f"q{index}" for index in range(BITS - 1, -1, -1))
     probes = " ".join([f"v(xdut.d{index})" for index in range(BITS)]
                       + [f"v(q{index})" for index in range(BITS)])
-    return f"""* converter pair at {high * 1e12:.2f} ps high
+    return f"""* converter {plan} run at {high * 1e12:.2f} ps high
 .include {corner.header}
 {include}
 Vdd vdd 0 pwl(0 0 10p {{vdd}})
 Vddc vddc 0 pwl(0 0 10p {{vdd}})
-Vsrc src 0 pulse(0 {{vdd}} {rise - EDGE / 2:.6e} {EDGE:.6e} {EDGE:.6e} {high - EDGE:.6e} {PERIOD:.6e})
-Vsel sel 0 pwl(0 {vdd} {SEL_FALL:.6e} {vdd} {SEL_FALL + 10e-12:.6e} 0 {toggle:.6e} 0 {toggle + 10e-12:.6e} {vdd})
+Vsrc src 0 {source}
+Vsel sel 0 {sel}
 {CONVERTER_DRIVER}
 Xdut ck sel {ports} vddc 0 pwc
 .control
-tran 0.5p {stop:.6e} 0 {MAX_STEP:.6e} uic
+tran 0.5p {stop:.6e} 0 {max_step(corner):.6e} uic
 rusage all
-write pair.raw v(ck) v(sel) v(xdut.x) v(xdut.xm) v(xdut.clrb0) i(vddc) {probes}
+write {plan}.raw v(ck) v(sel) v(xdut.x) v(xdut.xm) v(xdut.clrb0) i(vddc) {probes}
 .endc
 .end
 """
@@ -189,6 +222,17 @@ def first_edge(time, trace, level, after, before):
     return float(edges[0]) if edges.size else np.nan
 
 
+def cleared_before(vectors, level, start, name):
+    """The first clear must be over before the first window opens."""
+    time = vectors["time"]
+    released = crossings(time, vectors["xdut.clrb0"], level, "rise")
+    opened = crossings(time, vectors["xdut.xm"], level, "rise")
+    if released[released < start].size == 0 or opened[opened < start].size == 0:
+        raise BenchError(f"the {name} window has no clear before it")
+    if released[released < start][-1] > opened[opened < start][-1]:
+        raise BenchError(f"the first clear cuts into the {name} window")
+
+
 def analyse(corner, result, high, extra_periods=0):
     """Counts, phase times and chain timing of one pair run."""
     vectors = result.vectors
@@ -207,13 +251,7 @@ def analyse(corner, result, high, extra_periods=0):
     end_high = first_after(x_fall, start_high, "falling x")
     count_high = count(vectors, toggle - 2e-12, level)
 
-    # the first clear must be over before the high window opens
-    released = crossings(time, vectors["xdut.clrb0"], level, "rise")
-    opened = crossings(time, vectors["xdut.xm"], level, "rise")
-    if released[released < start_high].size == 0 or opened[opened < start_high].size == 0:
-        raise BenchError("the high window has no clear before it")
-    if released[released < start_high][-1] > opened[opened < start_high][-1]:
-        raise BenchError("the first clear cuts into the high window")
+    cleared_before(vectors, level, start_high, "high")
 
     # the clear must empty the word before the low window
     after = (time > toggle) & (time < toggle + 200e-12)
@@ -261,13 +299,54 @@ def analyse(corner, result, high, extra_periods=0):
     }
 
 
-def pair(corner, include, high, name, directory, extra_periods=0):
+def analyse_window(corner, result, plan):
+    """Count, phase time and skew of a run that times one phase.
+
+    The phase is given as the high time of its period: the high time itself, or the
+    period less the low time.
+    """
+    vectors = result.vectors
+    time = vectors["time"]
+    level = corner.vdd / 2
+    edges = {edge: crossings(time, vectors["ck"], level, edge) for edge in ("rise", "fall")}
+    x_rise = crossings(time, vectors["xdut.x"], level, "rise")
+    x_fall = crossings(time, vectors["xdut.x"], level, "fall")
+    opening, closing = ("rise", "fall") if plan == "high" else ("fall", "rise")
+
+    begin = first_after(edges[opening], FIRST_RISE - 50e-12, f"{opening} of ck")
+    end = first_after(edges[closing], begin, f"{closing} of ck")
+    start = first_after(x_rise, begin, "rising x")
+    finish = first_after(x_fall, start, "falling x")
+    cleared_before(vectors, level, start, plan)
+    if finish > time[-1] - 20e-12:
+        raise BenchError(f"the {plan} window ends too close to its read")
+    phase = end - begin
+    return {
+        "plan": plan,
+        "count": count(vectors, time[-1], level),
+        "phase": phase,
+        "high": phase if plan == "high" else PERIOD - phase,
+        "skew": (finish - start) - phase,
+    }
+
+
+def simulate(corner, include, high, name, directory, extra_periods=0, plan="pair"):
     folder = directory / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(corner.init)
-    result = run(deck(corner, include, high, extra_periods), "pair", folder)
+    result = run(deck(corner, include, high, extra_periods, plan), plan, folder)
     print(result.report(), flush=True)
+    return result
+
+
+def pair(corner, include, high, name, directory, extra_periods=0):
+    result = simulate(corner, include, high, name, directory, extra_periods)
     return analyse(corner, result, high, extra_periods)
+
+
+def window(corner, include, high, plan, name, directory):
+    result = simulate(corner, include, high, name, directory, plan=plan)
+    return analyse_window(corner, result, plan)
 
 
 def known_answer(corner, include, directory):
@@ -294,48 +373,141 @@ def known_answer(corner, include, directory):
     return cases
 
 
+class FlipSearch:
+    """Bracket of the high time at which count_high >= count_low first holds.
+
+    count_high rises and count_low falls as the high time grows, so each timed
+    window bounds its own count on one side of its high time. A flip is proven at
+    a high time where the lowest count_high it can have reaches the highest
+    count_low, and ruled out where the highest count_high stays below the lowest
+    count_low. The prior bracket comes from the draw's own skews and is widened
+    by four cells if the windows disagree with it.
+    """
+
+    def __init__(self, prior, cell):
+        if not (np.isfinite(prior[0]) and np.isfinite(prior[1]) and prior[0] < prior[1]):
+            raise BenchError(f"the prior bracket {prior} is not an interval")
+        if not (np.isfinite(cell) and cell > 0):
+            raise BenchError(f"the cell delay {cell} is not positive")
+        self.bottom, self.top = prior
+        self.cell = cell
+        self.windows = {"high": [], "low": []}
+        self.pending = None
+        self.following = False
+
+    def add(self, plan, high, count):
+        if plan not in self.windows:
+            raise BenchError(f"unknown window {plan}")
+        if not np.isfinite(high) or int(count) != count or not 0 <= count <= BITS:
+            raise BenchError(f"a {plan} window at {high} with count {count} cannot be read")
+        self.windows[plan].append((float(high), int(count)))
+
+    def bounds(self, high):
+        """Least and greatest count_high and count_low that the windows allow at high."""
+        highs, lows = self.windows["high"], self.windows["low"]
+        return (max([c for h, c in highs if h <= high], default=0),
+                min([c for h, c in highs if h >= high], default=BITS),
+                max([c for h, c in lows if h >= high], default=0),
+                min([c for h, c in lows if h <= high], default=BITS))
+
+    def proven(self):
+        """Highest high time proven not to flip and lowest proven to flip."""
+        lower, upper = -np.inf, np.inf
+        for plan in self.windows.values():
+            for high, _ in plan:
+                high_least, high_most, low_least, low_most = self.bounds(high)
+                if high_least >= low_most:
+                    upper = min(upper, high)
+                if high_most < low_least:
+                    lower = max(lower, high)
+        return lower, upper
+
+    def update(self, last=None):
+        """Narrow the bracket; last is the high time of a window timed alone."""
+        lower, upper = self.proven()
+        if upper <= self.bottom or lower >= self.top:
+            self.bottom -= 4 * self.cell
+            self.top += 4 * self.cell
+        self.bottom, self.top = max(self.bottom, lower), min(self.top, upper)
+        if self.bottom >= self.top:
+            raise BenchError("the windows contradict each other")
+
+        # a lone window that decided nothing is followed by the other phase at its high time
+        self.pending = None
+        if last is not None and not self.following and self.bottom < last < self.top:
+            self.pending = last
+
+    def done(self):
+        return self.top - self.bottom <= BRACKET_PS * 1e-12
+
+    def point(self):
+        return 0.5 * (self.bottom + self.top)
+
+    def next_window(self):
+        """The phase to time next and its high time."""
+        if self.pending is not None:
+            high_least, high_most, _, _ = self.bounds(self.pending)
+            plan = "low" if high_least == high_most else "high"
+            self.following = True
+            return plan, self.pending
+        self.following = False
+        target = self.point()
+        high_least, high_most, _, _ = self.bounds(target)
+        return ("low" if high_least == high_most else "high"), target
+
+
 def balance(corner, include, directory, bracket, distortion):
-    """High time at which count_high >= count_low first holds, by bisection.
+    """High time at which count_high >= count_low first holds.
 
     Both windows share one chain and one x driver, so a count depends only on
     the width of the pulse on x. The flip then lies less than half a cell
     below half the period plus half the difference of the two paths' pulse
-    skews. The first run measures those skews, and later runs bisect the rest.
+    skews. A first pair run measures those skews, and runs that time one phase
+    each bisect the rest.
     """
-    bottom, top = bracket
-    lower, upper = -np.inf, np.inf
-    runs = 0
-    while True:
-        target = 0.5 * (bottom + top)
-        source = target - distortion
-        result = pair(corner, include, source, f"run{runs}", directory)
+    target = 0.5 * (bracket[0] + bracket[1])
+    first = pair(corner, include, target - distortion, "run0", directory)
+    flips = first["count_high"] >= first["count_low"]
+    print(f"  high {first['high'] * 1e12:.2f} ps: count_high {first['count_high']}, "
+          f"count_low {first['count_low']}, {'flipped' if flips else 'not flipped'}", flush=True)
+
+    # bound the search by this draw's own skews
+    centre = PERIOD / 2 + (first["skew_low"] - first["skew_high"]) / 2
+    half_cell = 0.5 * 1.05 * first["cell_max"]
+    search = FlipSearch((centre - half_cell - 0.3e-12, centre + 0.3e-12), first["cell"])
+    search.add("high", first["high"], first["count_high"])
+    search.add("low", PERIOD - first["low"], first["count_low"])
+    search.update()
+
+    # source to pin: high time for the high phase, low time for the low phase
+    shift = {"high": first["high"] - (target - distortion),
+             "low": first["low"] - (PERIOD - target + distortion)}
+
+    def time_window(plan, high, name):
+        source = high - shift["high"] if plan == "high" else high + shift["low"]
+        result = window(corner, include, source, plan, name, directory)
+        shift[plan] = result["phase"] - (source if plan == "high" else PERIOD - source)
+        return result["high"], result["count"]
+
+    return narrow(search, time_window)
+
+
+def narrow(search, time_window):
+    """Time single phases until the bracket is narrow enough; the pair run counts as one."""
+    runs, timed = 1, 2
+    while not (runs >= 2 and search.done()):
+        if timed >= MAX_WINDOWS:
+            raise BenchError(f"the balance point is known only to "
+                             f"{(search.top - search.bottom) * 1e12:.1f} ps after {timed} windows")
+        plan, high = search.next_window()
+        measured, ones = time_window(plan, high, f"run{runs}")
         runs += 1
-        high = result["high"]
-        distortion = high - source
-        flips = result["count_high"] >= result["count_low"]
-        print(f"  high {high * 1e12:.2f} ps: count_high {result['count_high']}, "
-              f"count_low {result['count_low']}, {'flipped' if flips else 'not flipped'}", flush=True)
-        if flips:
-            upper = min(upper, high)
-        else:
-            lower = max(lower, high)
-
-        # after the first run, bound the search by this draw's own skews
-        if runs == 1:
-            centre = PERIOD / 2 + (result["skew_low"] - result["skew_high"]) / 2
-            half_cell = 0.5 * 1.05 * result["cell_max"]
-            bottom, top = centre - half_cell - 0.3e-12, centre + 0.3e-12
-        if upper <= bottom or lower >= top:
-            # counts and skews disagree: widen to a plain bisection
-            bottom -= 4 * result["cell"]
-            top += 4 * result["cell"]
-        bottom, top = max(bottom, lower), min(top, upper)
-
-        if runs >= 2 and top - bottom <= BRACKET_PS * 1e-12:
-            return 0.5 * (bottom + top), runs
-        if runs >= MAX_RUNS:
-            raise BenchError(f"the balance point is known only to {(top - bottom) * 1e12:.1f} ps "
-                             f"after {runs} runs")
+        timed += 1
+        search.add(plan, measured, ones)
+        search.update(measured)
+        print(f"  {plan} phase at {measured * 1e12:.2f} ps high: count_{plan} {ones}, "
+              f"bracket {search.bottom * 1e12:.2f} to {search.top * 1e12:.2f} ps", flush=True)
+    return search.point(), runs
 
 
 def main():

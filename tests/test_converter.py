@@ -64,5 +64,142 @@ class Count(unittest.TestCase):
             bench.count(self.word([0, 1, 2, 4]), 1e-9, 0.35)
 
 
+class Converter:
+    """A converter whose latches set at fixed x widths."""
+
+    def __init__(self, first, cell, skew_high, skew_low, jitter=0.0, seed=1):
+        rng = np.random.default_rng(seed)
+        self.thresholds = first + cell * np.arange(bench.BITS) + rng.uniform(-jitter, jitter, bench.BITS)
+        self.skew = {"high": skew_high, "low": skew_low}
+        self.cell = cell
+        self.timed = 0
+
+    def count(self, width):
+        return int(np.sum(self.thresholds <= width))
+
+    def width(self, plan, high):
+        return high + self.skew["high"] if plan == "high" else bench.PERIOD - high + self.skew["low"]
+
+    def flip(self):
+        """The flip on a 0.01 ps grid."""
+        highs = np.arange(100e-12, 180e-12, 0.01e-12)
+        ordered = np.sort(self.thresholds)
+        flipped = (np.searchsorted(ordered, self.width("high", highs), side="right")
+                   >= np.searchsorted(ordered, self.width("low", highs), side="right"))
+        if not flipped.any():
+            raise AssertionError("no flip")
+        return highs[np.argmax(flipped)]
+
+    def centre(self):
+        return bench.PERIOD / 2 + (self.skew["low"] - self.skew["high"]) / 2
+
+    def time_window(self, plan, high, name):
+        # the pin never lands exactly on the high time asked for
+        measured = high + 0.03e-12
+        self.timed += 1
+        return measured, self.count(self.width(plan, measured))
+
+    def search(self, first_high):
+        """The bench's search from a first pair run at first_high."""
+        prior = (self.centre() - 0.525 * self.cell - 0.3e-12, self.centre() + 0.3e-12)
+        search = bench.FlipSearch(prior, self.cell)
+        search.add("high", first_high, self.count(self.width("high", first_high)))
+        search.add("low", first_high, self.count(self.width("low", first_high)))
+        search.update()
+        return search
+
+
+class Balance(unittest.TestCase):
+    def run_search(self, converter, first_high):
+        search = converter.search(first_high)
+        point, runs = bench.narrow(search, converter.time_window)
+        return search, point, runs
+
+    def test_known_flip(self):
+        print("balance search: flip 2.3 ps below the skew centre", flush=True)
+        # the nearest latch sets 2.3 ps above the x width at the centre
+        converter = Converter(0.0, 6.7e-12, -4.8e-12, -5.7e-12)
+        converter.thresholds += converter.centre() - 4.8e-12 + 2.3e-12 - 20 * 6.7e-12
+        truth = converter.flip()
+        self.assertAlmostEqual(truth, converter.centre() - 2.3e-12, delta=0.02e-12)
+        search, point, runs = self.run_search(converter, converter.centre() - 1.5e-12)
+        self.assertLessEqual(search.top - search.bottom, bench.BRACKET_PS * 1e-12)
+        self.assertTrue(search.bottom <= truth <= search.top + 0.05e-12)
+        self.assertAlmostEqual(point, truth, delta=0.75e-12)
+
+    def test_every_phase_of_the_chain(self):
+        print("balance search: latch thresholds across one cell, three corners' cells", flush=True)
+        for cell in (5.07e-12, 6.71e-12, 9.07e-12):
+            for offset in np.arange(0, cell, cell / 17):
+                for first in (-2.5e-12, 0.0, 1.0e-12):
+                    converter = Converter(100e-12 + offset - 15 * cell, cell, -4.8e-12, -5.7e-12,
+                                          jitter=0.4e-12, seed=int(offset * 1e14))
+                    truth = converter.flip()
+                    search, point, runs = self.run_search(converter, converter.centre() + first)
+                    self.assertTrue(search.bottom - 0.05e-12 <= truth <= search.top + 0.05e-12,
+                                    f"cell {cell} offset {offset}: {truth} outside "
+                                    f"{search.bottom} to {search.top}")
+                    self.assertLessEqual(converter.timed, bench.MAX_WINDOWS - 2)
+
+    def test_flip_far_from_the_prior(self):
+        print("balance search: skews that put the flip outside the prior", flush=True)
+        converter = Converter(60e-12, 6.7e-12, -4.8e-12, -5.7e-12)
+        truth = converter.flip()
+        search = bench.FlipSearch((truth - 10e-12, truth - 6e-12), converter.cell)
+        first = truth - 1e-12
+        search.add("high", first, converter.count(converter.width("high", first)))
+        search.add("low", first, converter.count(converter.width("low", first)))
+        search.update()
+        self.assertGreater(search.top, truth)
+        point, _ = bench.narrow(search, converter.time_window)
+        self.assertAlmostEqual(point, truth, delta=0.75e-12)
+
+    def test_either_order_of_windows(self):
+        windows = [("high", 136e-12, 17), ("low", 136e-12, 18), ("high", 138e-12, 18),
+                   ("low", 137e-12, 18), ("high", 137e-12, 17)]
+        brackets = []
+        for order in (windows, windows[::-1]):
+            search = bench.FlipSearch((130e-12, 140e-12), 6.7e-12)
+            for plan, high, ones in order:
+                search.add(plan, high, ones)
+            search.update()
+            brackets.append((search.bottom, search.top))
+        self.assertEqual(brackets[0], brackets[1])
+        self.assertAlmostEqual(brackets[0][0], 137e-12)
+        self.assertAlmostEqual(brackets[0][1], 138e-12)
+
+    def test_garbled_windows_fail(self):
+        search = bench.FlipSearch((130e-12, 140e-12), 6.7e-12)
+        with self.assertRaises(bench.BenchError):
+            search.add("middle", 135e-12, 17)
+        with self.assertRaises(bench.BenchError):
+            search.add("high", np.nan, 17)
+        with self.assertRaises(bench.BenchError):
+            search.add("low", 135e-12, bench.BITS + 1)
+        with self.assertRaises(bench.BenchError):
+            bench.FlipSearch((140e-12, 130e-12), 6.7e-12)
+        with self.assertRaises(bench.BenchError):
+            bench.FlipSearch((130e-12, 140e-12), np.nan)
+
+        # flipped at 135 ps and not at 137 ps cannot both hold
+        search.add("high", 135e-12, 18)
+        search.add("low", 135e-12, 17)
+        search.add("high", 137e-12, 16)
+        search.add("low", 137e-12, 17)
+        with self.assertRaises(bench.BenchError):
+            search.update()
+
+    def test_search_that_never_narrows_fails(self):
+        print("balance search: runs that miss their high time, and garbled counts", flush=True)
+        for time_window in (lambda plan, high, name: (high + 50e-12, 17),
+                            lambda plan, high, name: (high, -1)):
+            search = bench.FlipSearch((130e-12, 140e-12), 6.7e-12)
+            search.add("high", 135e-12, 17)
+            search.add("low", 135e-12, 18)
+            search.update()
+            with self.assertRaises(bench.BenchError):
+                bench.narrow(search, time_window)
+
+
 if __name__ == "__main__":
     unittest.main()
