@@ -201,5 +201,65 @@ class Balance(unittest.TestCase):
                 bench.narrow(search, time_window)
 
 
+class Window(unittest.TestCase):
+    """One timed phase: ck, x, the clear and the word as a run writes them."""
+
+    vdd = 0.7
+
+    def vectors(self, plan, phase, width, ones=17, released=123e-12, end=400e-12):
+        time = np.linspace(0, end, int(end / 0.1e-12) + 1)
+        vdd = self.vdd
+        pulse = stage(time, 145e-12, True, 145e-12 + phase)
+        vectors = {
+            "time": time,
+            "ck": vdd * (pulse if plan == "high" else 1 - pulse),
+            "xdut.xm": vdd * stage(time, 176e-12, True, 176e-12 + width),
+            "xdut.x": vdd * stage(time, 186e-12, True, 186e-12 + width),
+            "xdut.clrb0": vdd * (1 - stage(time, 54e-12, True, released)),
+        }
+        for bit in range(bench.BITS):
+            vectors[f"q{bit}"] = vdd * stage(time, 250e-12, True, 2 * end) * (bit < ones)
+        return vectors
+
+    def analyse(self, plan, vectors):
+        corner = type("Corner", (), {"vdd": self.vdd})
+        result = type("Result", (), {"vectors": vectors})
+        return bench.analyse_window(corner, result, plan)
+
+    def test_high_phase(self):
+        print("window: high phase of 130 ps, x 5 ps shorter", flush=True)
+        result = self.analyse("high", self.vectors("high", 130e-12, 125e-12))
+        self.assertEqual(result["count"], 17)
+        self.assertAlmostEqual(result["phase"], 130e-12, delta=0.01e-12)
+        self.assertAlmostEqual(result["high"], 130e-12, delta=0.01e-12)
+        self.assertAlmostEqual(result["skew"], -5e-12, delta=0.01e-12)
+
+    def test_low_phase(self):
+        print("window: low phase of 140 ps, x 6 ps shorter", flush=True)
+        result = self.analyse("low", self.vectors("low", 140e-12, 134e-12, ones=18))
+        self.assertEqual(result["count"], 18)
+        self.assertAlmostEqual(result["phase"], 140e-12, delta=0.01e-12)
+        self.assertAlmostEqual(result["high"], bench.PERIOD - 140e-12, delta=0.01e-12)
+        self.assertAlmostEqual(result["skew"], -6e-12, delta=0.01e-12)
+
+    def test_bad_runs_fail(self):
+        print("window: no clear, a late clear, an early read, a bubble", flush=True)
+        cases = [self.vectors("high", 130e-12, 125e-12, released=180e-12),
+                 self.vectors("high", 130e-12, 125e-12, end=320e-12)]
+        uncleared = self.vectors("high", 130e-12, 125e-12)
+        uncleared["xdut.clrb0"] = np.full_like(uncleared["time"], self.vdd)
+        cases.append(uncleared)
+        bubble = self.vectors("high", 130e-12, 125e-12)
+        bubble["q3"] = np.zeros_like(bubble["time"])
+        cases.append(bubble)
+        for vectors in cases:
+            with self.assertRaises(bench.BenchError):
+                self.analyse("high", vectors)
+        missing = self.vectors("low", 140e-12, 134e-12)
+        del missing["xdut.x"]
+        with self.assertRaises(KeyError):
+            self.analyse("low", missing)
+
+
 if __name__ == "__main__":
     unittest.main()
