@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.drivers import CONVERTER_DRIVER  # noqa: E402
 from model.measure import MeasureError, crossings  # noqa: E402
-from model.spice import Corner, SimError, run  # noqa: E402
+from model.spice import Corner, SimError, read_raw, run  # noqa: E402
 
 PERIOD = 1 / 3.6e9
 BITS = 48
@@ -25,8 +25,12 @@ FIRST_RISE = 130e-12
 TOGGLE_AFTER = 100e-12
 READ_AFTER = 100e-12
 
-# A run that times only the low phase first raises ck for the clear to see
-PRIME_RISE = 50e-12
+# A run that times one phase resumes the pair run this long before the first sel
+# edge, or this long after the clear that follows the second. Device-internal nodes
+# restart from zero, and the clear that follows washes that out. A low phase then
+# opens this long after sel rises, 60 ps after the clear ends at ss.
+RESUME_AFTER = 5e-12
+LOW_OPENING = 120e-12
 
 # Step ceiling: 3 ps where it holds against the 2 ps runs. The kit's gate-tunnelling
 # model stops ngspice with "Timestep too small" at -40 C, so ff keeps 2 ps.
@@ -141,11 +145,40 @@ def max_step(corner):
     return MAX_STEP.get(corner.name, DEFAULT_STEP)
 
 
-def deck(corner, include, high, extra_periods=0, plan="pair"):
+def resumed(points, start):
+    """Piecewise-linear points from start on, with time counted from start."""
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SimError("the source's points do not move forward in time")
+    first = float(np.interp(start, times, [level for _, level in points]))
+    return [(0.0, first)] + [(time - start, level) for time, level in points if time > start]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
+
+
+def state_at(vectors, when):
+    """Node voltages at the first time point from when on, driven nodes and device nodes left out."""
+    time = vectors["time"]
+    if not time[0] <= when <= time[-1]:
+        raise BenchError(f"no state at {when * 1e12:.1f} ps in a run of {time[-1] * 1e12:.1f} ps")
+    index = int(np.searchsorted(time, when))
+    driven = {"vdd", "vddc", "src", "sel", "time"}
+    state = {name: float(values[index]) for name, values in vectors.items()
+             if name not in driven and "#" not in name and "(" not in name}
+    if "xdut.x" not in state or "q0" not in state:
+        raise BenchError("the saved state holds no converter nodes")
+    return float(time[index]), state
+
+
+def deck(corner, include, high, extra_periods=0, plan="pair", resume=None, save_state=False):
     """One high window (sel = 0) and one low window (sel = 1) at one duty.
 
-    Plan "high" ends the run once the high word is read. Plan "low" starts with sel
-    rising and times only the low phase that follows a high time of high.
+    Plans "high" and "low" time one phase only. They resume a pair run from its
+    node voltages before the clear that precedes that phase (resume: the time,
+    the voltages and the pair run's high time), and the source repeats the pair
+    run's edges up to the phase. save_state writes every node of a pair run.
     """
     vdd = corner.vdd
     rise = FIRST_RISE
@@ -157,36 +190,50 @@ def deck(corner, include, high, extra_periods=0, plan="pair"):
               f"{PERIOD:.6e})")
     sel = (f"pwl(0 {vdd} {SEL_FALL:.6e} {vdd} {SEL_FALL + 10e-12:.6e} 0 {toggle:.6e} 0 "
            f"{toggle + 10e-12:.6e} {vdd})")
-    if plan == "high":
-        stop = toggle
-        sel = f"pwl(0 {vdd} {SEL_FALL:.6e} {vdd} {SEL_FALL + 10e-12:.6e} 0)"
-    elif plan == "low":
-        # ck high before the clear ends, then the low phase from FIRST_RISE
-        back = FIRST_RISE + PERIOD - high
-        points = [(0, 0), (PRIME_RISE - EDGE / 2, 0), (PRIME_RISE + EDGE / 2, vdd),
-                  (FIRST_RISE - EDGE / 2, vdd), (FIRST_RISE + EDGE / 2, 0),
-                  (back - EDGE / 2, 0), (back + EDGE / 2, vdd)]
-        source = "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
-        sel = f"pwl(0 0 {SEL_FALL:.6e} 0 {SEL_FALL + 10e-12:.6e} {vdd})"
-        stop = back + READ_AFTER
+    supply = "pwl(0 0 10p {vdd})"
+    start, initial = 0.0, ""
+    if plan in ("high", "low"):
+        if not isinstance(resume, tuple):
+            raise SimError(f"a {plan} run resumes a pair run")
+        start, voltages, pair_high = resume
+        edges = [(0, 0), (rise - EDGE / 2, 0), (rise + EDGE / 2, vdd)]
+        if plan == "high":
+            edges += [(fall - EDGE / 2, vdd), (fall + EDGE / 2, 0)]
+            stop = toggle
+            sel = pwl(resumed([(0, vdd), (SEL_FALL, vdd), (SEL_FALL + 10e-12, 0)], start))
+        else:
+            # the pair run's edges, then a low phase that opens once its clear is over
+            opening = rise + pair_high + TOGGLE_AFTER + LOW_OPENING
+            back = opening + PERIOD - high
+            edges += [(rise + pair_high - EDGE / 2, vdd), (rise + pair_high + EDGE / 2, 0),
+                      (rise + PERIOD - EDGE / 2, 0), (rise + PERIOD + EDGE / 2, vdd),
+                      (opening - EDGE / 2, vdd), (opening + EDGE / 2, 0),
+                      (back - EDGE / 2, 0), (back + EDGE / 2, vdd)]
+            stop, sel = back + READ_AFTER, "{vdd}"
+        source = pwl(resumed(edges, start))
+        supply = "{vdd}"
+        stop -= start
+        initial = "\n".join(f".ic v({name})={value:.9e}" for name, value in sorted(voltages.items()))
     elif plan != "pair":
         raise SimError(f"unknown run plan {plan}")
     ports = " ".join(f"q{index}" for index in range(BITS - 1, -1, -1))
     probes = " ".join([f"v(xdut.d{index})" for index in range(BITS)]
                       + [f"v(q{index})" for index in range(BITS)])
+    state = "\nwrite state.raw all" if save_state else ""
     return f"""* converter {plan} run at {high * 1e12:.2f} ps high
 .include {corner.header}
 {include}
-Vdd vdd 0 pwl(0 0 10p {{vdd}})
-Vddc vddc 0 pwl(0 0 10p {{vdd}})
+Vdd vdd 0 {supply}
+Vddc vddc 0 {supply}
 Vsrc src 0 {source}
 Vsel sel 0 {sel}
 {CONVERTER_DRIVER}
 Xdut ck sel {ports} vddc 0 pwc
+{initial}
 .control
 tran 0.5p {stop:.6e} 0 {max_step(corner):.6e} uic
 rusage all
-write {plan}.raw v(ck) v(sel) v(xdut.x) v(xdut.xm) v(xdut.clrb0) i(vddc) {probes}
+write {plan}.raw v(ck) v(sel) v(xdut.x) v(xdut.xm) v(xdut.clrb0) i(vddc) {probes}{state}
 .endc
 .end
 """
@@ -318,6 +365,9 @@ def analyse_window(corner, result, plan):
     start = first_after(x_rise, begin, "rising x")
     finish = first_after(x_fall, start, "falling x")
     cleared_before(vectors, level, start, plan)
+    opened = min(int(np.searchsorted(time, start)), time.size - 1)
+    if any(vectors[f"q{bit}"][opened] > level for bit in range(BITS)):
+        raise BenchError(f"the word is not empty when the {plan} window opens")
     if finish > time[-1] - 20e-12:
         raise BenchError(f"the {plan} window ends too close to its read")
     phase = end - begin
@@ -330,11 +380,12 @@ def analyse_window(corner, result, plan):
     }
 
 
-def simulate(corner, include, high, name, directory, extra_periods=0, plan="pair"):
+def simulate(corner, include, high, name, directory, extra_periods=0, plan="pair", resume=None,
+             save_state=False):
     folder = directory / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(corner.init)
-    result = run(deck(corner, include, high, extra_periods, plan), plan, folder)
+    result = run(deck(corner, include, high, extra_periods, plan, resume, save_state), plan, folder)
     print(result.report(), flush=True)
     return result
 
@@ -344,8 +395,21 @@ def pair(corner, include, high, name, directory, extra_periods=0):
     return analyse(corner, result, high, extra_periods)
 
 
-def window(corner, include, high, plan, name, directory):
-    result = simulate(corner, include, high, name, directory, plan=plan)
+def resume_points(corner, folder, high):
+    """States of a pair run before the first sel edge and early in the second clear."""
+    path = folder / "state.raw"
+    vectors = read_raw(path)
+    path.unlink()
+    level = corner.vdd / 2
+    clears = crossings(vectors["time"], vectors["xdut.clrb0"], level, "fall")
+    toggle = FIRST_RISE + high + TOGGLE_AFTER
+    return {"high": state_at(vectors, SEL_FALL - RESUME_AFTER),
+            "low": state_at(vectors, first_after(clears, toggle, "clear") + RESUME_AFTER)}
+
+
+def window(corner, include, high, plan, name, directory, resume):
+    result = simulate(corner, include, high, name, directory, plan=plan, resume=resume)
+    result.vectors["time"] = result.vectors["time"] + resume[0]
     return analyse_window(corner, result, plan)
 
 
@@ -463,10 +527,13 @@ def balance(corner, include, directory, bracket, distortion):
     the width of the pulse on x. The flip then lies less than half a cell
     below half the period plus half the difference of the two paths' pulse
     skews. A first pair run measures those skews, and runs that time one phase
-    each bisect the rest.
+    each, resumed from the pair run's clears, bisect the rest.
     """
     target = 0.5 * (bracket[0] + bracket[1])
-    first = pair(corner, include, target - distortion, "run0", directory)
+    opening = target - distortion
+    result = simulate(corner, include, opening, "run0", directory, save_state=True)
+    first = analyse(corner, result, opening)
+    states = resume_points(corner, directory / "run0", opening)
     flips = first["count_high"] >= first["count_low"]
     print(f"  high {first['high'] * 1e12:.2f} ps: count_high {first['count_high']}, "
           f"count_low {first['count_low']}, {'flipped' if flips else 'not flipped'}", flush=True)
@@ -480,12 +547,12 @@ def balance(corner, include, directory, bracket, distortion):
     search.update()
 
     # source to pin: high time for the high phase, low time for the low phase
-    shift = {"high": first["high"] - (target - distortion),
-             "low": first["low"] - (PERIOD - target + distortion)}
+    shift = {"high": first["high"] - opening, "low": first["low"] - (PERIOD - opening)}
 
     def time_window(plan, high, name):
         source = high - shift["high"] if plan == "high" else high + shift["low"]
-        result = window(corner, include, source, plan, name, directory)
+        start, voltages = states[plan]
+        result = window(corner, include, source, plan, name, directory, (start, voltages, opening))
         shift[plan] = result["phase"] - (source if plan == "high" else PERIOD - source)
         return result["high"], result["count"]
 
@@ -493,9 +560,12 @@ def balance(corner, include, directory, bracket, distortion):
 
 
 def narrow(search, time_window):
-    """Time single phases until the bracket is narrow enough; the pair run counts as one."""
+    """Time single phases until the bracket is narrow enough and no lone window is left undecided.
+
+    The pair run counts as one run.
+    """
     runs, timed = 1, 2
-    while not (runs >= 2 and search.done()):
+    while not (runs >= 2 and search.done() and search.pending is None):
         if timed >= MAX_WINDOWS:
             raise BenchError(f"the balance point is known only to "
                              f"{(search.top - search.bottom) * 1e12:.1f} ps after {timed} windows")

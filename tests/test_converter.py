@@ -14,6 +14,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 from model.measure import MeasureError  # noqa: E402
+from model.spice import SimError  # noqa: E402
 
 
 def stage(time, edge, rising, reset):
@@ -243,7 +244,7 @@ class Window(unittest.TestCase):
         self.assertAlmostEqual(result["skew"], -6e-12, delta=0.01e-12)
 
     def test_bad_runs_fail(self):
-        print("window: no clear, a late clear, an early read, a bubble", flush=True)
+        print("window: no clear, a late clear, an early read, a bubble, a word left set", flush=True)
         cases = [self.vectors("high", 130e-12, 125e-12, released=180e-12),
                  self.vectors("high", 130e-12, 125e-12, end=320e-12)]
         uncleared = self.vectors("high", 130e-12, 125e-12)
@@ -252,6 +253,9 @@ class Window(unittest.TestCase):
         bubble = self.vectors("high", 130e-12, 125e-12)
         bubble["q3"] = np.zeros_like(bubble["time"])
         cases.append(bubble)
+        left = self.vectors("high", 130e-12, 125e-12)
+        left["q0"] = np.full_like(left["time"], self.vdd)
+        cases.append(left)
         for vectors in cases:
             with self.assertRaises(bench.BenchError):
                 self.analyse("high", vectors)
@@ -259,6 +263,29 @@ class Window(unittest.TestCase):
         del missing["xdut.x"]
         with self.assertRaises(KeyError):
             self.analyse("low", missing)
+
+
+class Resume(unittest.TestCase):
+    def test_source_from_inside_an_edge(self):
+        points = [(0, 0), (10e-12, 0), (20e-12, 0.7), (30e-12, 0.7), (40e-12, 0)]
+        resumed = bench.resumed(points, 15e-12)
+        self.assertAlmostEqual(resumed[0][1], 0.35)
+        self.assertEqual([round(time * 1e12, 6) for time, _ in resumed], [0, 5, 15, 25])
+        self.assertEqual(bench.resumed(points, 0.0)[1:], points[1:])
+        with self.assertRaises(SimError):
+            bench.resumed([(0, 0), (20e-12, 0.7), (10e-12, 0)], 5e-12)
+
+    def test_state_at_a_time_point(self):
+        time = np.array([0.0, 10e-12, 20e-12, 30e-12])
+        vectors = {"time": time, "xdut.x": np.array([0.0, 0.1, 0.2, 0.3]), "q0": np.zeros(4),
+                   "vdd": np.full(4, 0.7), "v(xdut.x)": np.zeros(4), "n.xdut.nc4n#di": np.ones(4)}
+        when, state = bench.state_at(vectors, 15e-12)
+        self.assertAlmostEqual(when, 20e-12)
+        self.assertEqual(state, {"xdut.x": 0.2, "q0": 0.0})
+        with self.assertRaises(bench.BenchError):
+            bench.state_at(vectors, 40e-12)
+        with self.assertRaises(bench.BenchError):
+            bench.state_at({"time": time, "vdd": np.full(4, 0.7)}, 15e-12)
 
 
 if __name__ == "__main__":
