@@ -118,13 +118,36 @@ rise.
 Because both windows share the chain and the ``x`` driver, a count depends only
 on the width of the pulse on ``x``. The flip of ``count_high >= count_low`` then
 lies less than half a stage below half the period plus half the difference
-between the two paths' pulse skews. The first run of a draw measures those
-skews on ``x``, and one or two more runs bisect the rest to within 1.5 ps. The
-printed figure is the middle of that bracket. A run lasts two periods after
-its first clock edge plus 100 ps for the last word to settle, 450 to 600
-accepted steps at a 2 ps maximum step and 6 to 10 s of CPU time.
+between the two paths' pulse skews. The first run of a draw is a pair run. It
+measures those skews on ``x``, which set a bracket from half a stage below that
+point to just above it, and its two counts narrow the bracket. Runs that time
+one phase each then bisect the bracket to within 1.5 ps, and the printed figure
+is the middle of the final bracket. ``count_high`` can only rise and
+``count_low`` only fall as the high time grows, so each timed phase bounds its
+count on one side of its high time. One phase often settles a bisection step
+on its own. When it does not, the other phase is timed at the same high time
+before the search goes on.
 
-.. list-table:: Results at 3.6 GHz, ``signoff sim signoff/telduty.toml converter --corner CORNER`` on the schematic
+A single-phase run resumes the draw's pair run, which writes every node. The
+high-phase run starts from the pair run's node voltages 5 ps before the first
+``sel`` edge, and the low-phase run from those 5 ps after the clear that
+follows the second ``sel`` edge starts. Its low phase opens 120 ps after
+``sel`` rises, 60 ps after the clear ends at ss, instead of one period later.
+ngspice cannot set the devices' internal nodes, which restart at zero, but the
+clear that follows washes that out. On draw ``pwc-01`` the resumed runs
+reproduce the pair run's phase times to 0.001 ps and its ``x`` skews to
+0.002 ps (high) and 0.011 ps (low) at tt, ss and ff. The bench stops if a word is not
+empty when its window opens.
+
+The maximum step is 3 ps at tt and ss and 2 ps at ff. At ff (0.735 V, −40 °C)
+the kit's gate-tunnelling model can stop ngspice with "Timestep too small" at
+ceilings of 2 ps or more, as a plain chain of kit inverters does, so ff keeps
+the 2 ps step that has run there. A pair run lasts two periods after its first
+clock edge plus 100 ps for the last word to settle, 321 accepted steps at
+3 ps and 449 at 2 ps. A single-phase run takes 135 to 149 steps at 3 ps and
+191 to 205 at 2 ps.
+
+.. list-table:: Results at 3.6 GHz, ``signoff sim signoff/telduty.toml converter --corner CORNER`` at commit 51726d5, on the schematic
    :header-rows: 1
 
    * - Figure
@@ -140,7 +163,7 @@ accepted steps at a 2 ps maximum step and 6 to 10 s of CPU time.
      - 15, 8
      - 30, 19
    * - ``cell_ps``
-     - 6.71
+     - 6.73
      - 9.07
      - 5.07
    * - ``count_ok``
@@ -148,17 +171,21 @@ accepted steps at a 2 ps maximum step and 6 to 10 s of CPU time.
      - 1
      - 1
    * - Worst ``balance_err_ps`` of 20 draws (limit 10)
-     - 3.52
-     - 3.96
+     - 3.76
+     - 3.94
      - 2.22
    * - ``power_mw``
-     - 0.035
+     - 0.034
      - 0.027
      - 0.048
-   * - Runs and CPU time
-     - 43, 331 s
-     - 56, 415 s
-     - 42, 326 s
+   * - Maximum step
+     - 3 ps
+     - 3 ps
+     - 2 ps
+   * - Runs and CPU time (the bench's own total)
+     - 59, 225 s
+     - 74, 269 s
+     - 55, 281 s
 
 Note that the logic treats a tie as "lengthen", so the loop settles where
 ``count_high`` exceeds ``count_low``. That point mirrors the bench's flip about
@@ -170,7 +197,179 @@ keeper and output taken from the supplies instead of the clear rails stops on
 the first word, which is not a thermometer code, and the bench exits with an
 error. A copy with the input inverter at 1 pmos and 8 nmos fins reads
 ``count_ok`` = 0 and 17.3 and 18.4 ps of balance error on the first two draws
-at tt.
+at tt (commit a415c7f). Run through the present search from a script at tt,
+the same copy reads 16.8 and 19.3 ps on those draws (commit 51726d5); its
+known-answer runs were not repeated.
+
+Balance search against the pair runs
+------------------------------------
+
+Up to commit a415c7f every step of the search was a pair run at a 2 ps step.
+The table gives both benches' figures for the same draws, each from
+``signoff sim signoff/telduty.toml converter --corner CORNER`` on the
+schematic. At ff, where both use a 2 ps step, the figures agree to 0.002 ps.
+At tt and ss the 3 ps step moves the flip by about 0.07 ps. Every draw's final
+bracket agrees with the high times that the pair runs found flipped and not
+flipped, to within 0.09 ps at tt and 0.01 ps at ss.
+Where a flip lies within 0.1 ps of a bisection point, the two searches end in
+neighbouring brackets and print figures about one bracket apart. That is the
+case for five draws at tt (0.74 to 1.23 ps) and five at ss (0.30 to 1.08 ps).
+The search of commit d0564ef, whose single-phase runs still powered up on
+their own, was also run at tt with a 2 ps step. It printed the pair runs'
+figures for 19 draws. On ``pwc-15`` its second run left a 1.4 ps bracket that
+the pair run had narrowed further, and it read 2.636 against 2.285 ps. The
+search now times the other phase before it stops in that case.
+
+.. list-table:: ``balance_err_ps`` (ps) of each draw, a415c7f (pair runs, 2 ps) against 51726d5 (this bench), on the schematic
+   :header-rows: 1
+
+   * - Draw
+     - tt, a415c7f
+     - tt, 51726d5
+     - ss, a415c7f
+     - ss, 51726d5
+     - ff, a415c7f
+     - ff, 51726d5
+   * - ``pwc-01``
+     - 2.580
+     - 2.639
+     - 0.201
+     - 0.201
+     - 2.221
+     - 2.220
+   * - ``pwc-02``
+     - 0.636
+     - 0.678
+     - 2.789
+     - 1.946
+     - 0.528
+     - 0.529
+   * - ``pwc-03``
+     - 2.524
+     - 3.755
+     - 0.433
+     - 0.438
+     - 1.240
+     - 1.240
+   * - ``pwc-04``
+     - 2.459
+     - 2.527
+     - 0.308
+     - 0.307
+     - 2.104
+     - 2.104
+   * - ``pwc-05``
+     - 2.654
+     - 2.735
+     - 3.955
+     - 3.936
+     - 1.312
+     - 1.312
+   * - ``pwc-06``
+     - 1.435
+     - 1.517
+     - 3.510
+     - 2.756
+     - 2.113
+     - 2.113
+   * - ``pwc-07``
+     - 2.557
+     - 2.638
+     - 0.958
+     - 0.953
+     - 2.184
+     - 2.182
+   * - ``pwc-08``
+     - 1.405
+     - 1.471
+     - 0.846
+     - 0.544
+     - 2.138
+     - 2.137
+   * - ``pwc-09``
+     - 2.450
+     - 2.518
+     - 1.123
+     - 1.125
+     - 1.141
+     - 1.141
+   * - ``pwc-10``
+     - 3.311
+     - 3.421
+     - 0.320
+     - 0.319
+     - 0.152
+     - 0.153
+   * - ``pwc-11``
+     - 1.406
+     - 2.521
+     - 0.403
+     - 0.885
+     - 2.092
+     - 2.092
+   * - ``pwc-12``
+     - 2.533
+     - 2.596
+     - 0.988
+     - 0.986
+     - 2.204
+     - 2.204
+   * - ``pwc-13``
+     - 1.320
+     - 1.390
+     - 1.104
+     - 2.181
+     - 0.121
+     - 0.122
+   * - ``pwc-14``
+     - 3.509
+     - 2.539
+     - 0.398
+     - 0.402
+     - 0.264
+     - 0.265
+   * - ``pwc-15``
+     - 2.285
+     - 2.359
+     - 0.900
+     - 0.917
+     - 0.102
+     - 0.100
+   * - ``pwc-16``
+     - 0.807
+     - 0.068
+     - 0.096
+     - 0.096
+     - 1.990
+     - 1.990
+   * - ``pwc-17``
+     - 2.423
+     - 2.492
+     - 0.439
+     - 0.430
+     - 1.175
+     - 1.176
+   * - ``pwc-18``
+     - 3.306
+     - 2.455
+     - 0.611
+     - 0.611
+     - 1.141
+     - 1.141
+   * - ``pwc-19``
+     - 1.466
+     - 1.533
+     - 1.955
+     - 1.955
+     - 1.256
+     - 1.257
+   * - ``pwc-20``
+     - 3.515
+     - 3.588
+     - 0.226
+     - 0.210
+     - 1.155
+     - 1.155
 
 Design failures
 ---------------
@@ -261,7 +460,13 @@ Time step
 With a 4 ps maximum step the trapezoidal integration slowed the old chain by
 8 % and lost two counts. With the present chain a 4 ps step costs 35 % less
 CPU time, but it moved the balance figure of the first five draws at tt by up
-to 1.5 ps, so the testbench keeps a 2 ps step.
+to 1.5 ps. On draw ``pwc-01`` at tt, the 17th stage's arrival in the high
+window moves by +0.13 ps from a 1 ps to a 2 ps step, +0.42 ps at 3 ps and
++1.0 ps at 4 ps, where the two windows also disagree by 0.4 ps. The half
+difference of the skews moves from its 1 ps value by 0.04 ps at 3 ps and
+0.24 ps at 4 ps. A 4 ps step with Gear integration was no better, and a trtol of 1 with an 8 ps
+ceiling stopped with "Timestep too small". The bench therefore uses 3 ps at tt
+and ss, which saves 28 % of the steps, and keeps 2 ps at ff.
 
 First clear against the first window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -270,6 +475,14 @@ With the first clock edge 90 ps into the run, the clear that follows power-up
 still held ``x`` low at ss and cut the first high phase short. The first edge
 now comes at 130 ps, and the bench stops if the clear is released after the
 mux output rises.
+
+The margin is still small at ss (open). On draw ``pwc-01`` the clear ends
+10 ps before the mux output rises, and a single-phase run resumed inside that
+clear, which ended it 2 ps earlier, moved the ``x`` edge by 0.14 ps. The high
+window's skew at ss therefore carries about 0.07 ps for each picosecond by
+which a draw shifts the clear. High-phase runs now resume before the first
+``sel`` edge and reproduce the pair run to 0.002 ps. A later first edge would
+remove the effect at the cost of about 7 steps a run.
 
 Dummy gate with source and drain on one net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -292,20 +505,36 @@ are those of the modulator's set circuit (``xpwm.xset``), which swing 0.3 to
 inverter load stops at 2.1 ns, at the modulator's reset circuit. The
 remaining stop is in the modulator and is not the converter's.
 
-Bench cost
-~~~~~~~~~~
+Bench cost (open)
+~~~~~~~~~~~~~~~~~
 
 A block bench may take 90 s of CPU time a corner. The old block took 537 to
-674 s and the present one takes 326 to 415 s, because it has 38 % fewer
-transistors. Ending each run 100 ps after
-its last clock edge, as the words need at ss, shortens it by 2 %. A flip point
-computed from one run per draw was tried on draw pwc-01 at tt. The run gives
-each counted cell's arrival and the time its flop takes to set, but not the
-arrival of the first cell that was not counted, which never fires, and the
-flip point depends on exactly that cell's edge. One run therefore places the
-flip only to within a cell (6.4 ps at tt), so the bench keeps the bisection.
-A bisection needs at least two runs a draw, 42 runs in all, so at a 2 ps
-step the 90 s cap is not met.
+674 s and the present one 346 to 437 s with a pair run for every step of the
+search (commit a415c7f, tt 346 s, ss 437 s, ff 354 s). Every run takes about
+18 ms of CPU time a step, nearly all of it in the device models, and nearly
+every step is at the ceiling. A single-phase run that powered up on its own
+cost as much as half a pair run, so at tt, where the pair search needed two
+runs a draw, it saved nothing. Resumed from the pair run and with its low
+phase opening after the clear, it takes 135 to 149 steps at 3 ps against 321
+for a pair run. With the 3 ps step at tt and ss, the bench now takes 225 s at
+tt, 269 s at ss and 281 s at ff (commit 51726d5), still 2.5 to 3.1 times the
+cap.
+
+A flip point read from one pair run per draw, without the bisection, would
+still cost about 130 s at tt and ss, and it would not have the same meaning.
+The run gives each
+stage's arrival, and the flip depends on the width of ``x`` at which the first
+latch that was not set would set. That latch needs its stage to stay switched
+for some 7 to 13 ps past its mid-rail crossing, and this time differs from
+draw to draw. From the pair runs' brackets at commit a415c7f, the 18th latch
+at tt needs at least 10.95 ps on draw ``pwc-15`` and at most 8.94 ps on
+``pwc-03``, a spread of at least 2.0 ps. The spread is at least 1.2 ps for the
+12th latch at ss and 1.6 ps for the 25th at ff. With one such time for every
+draw, a one-run read errs on one of these draws by at least half the spread
+(1.0, 0.6 and 0.8 ps), against the bisection's 0.75 ps, so the bench keeps the
+bisection. The remaining levers are the pair run itself (321 steps at
+3 ps, 449 at 2 ps, of which about 130 ps is power-up and clear) and the step
+at ff.
 
 Operating point
 ~~~~~~~~~~~~~~~
