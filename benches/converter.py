@@ -445,7 +445,7 @@ class FlipSearch:
     a high time where the lowest count_high it can have reaches the highest
     count_low, and ruled out where the highest count_high stays below the lowest
     count_low. The prior bracket comes from the draw's own skews and is widened
-    by four cells if the windows disagree with it.
+    by four cells at a time while the windows disagree with it.
     """
 
     def __init__(self, prior, cell):
@@ -489,12 +489,12 @@ class FlipSearch:
     def update(self, last=None):
         """Narrow the bracket; last is the high time of a window timed alone."""
         lower, upper = self.proven()
-        if upper <= self.bottom or lower >= self.top:
+        if lower >= upper:
+            raise BenchError(f"flipped at {upper * 1e12:.2f} ps high but not at {lower * 1e12:.2f} ps")
+        while upper <= self.bottom or lower >= self.top:
             self.bottom -= 4 * self.cell
             self.top += 4 * self.cell
         self.bottom, self.top = max(self.bottom, lower), min(self.top, upper)
-        if self.bottom >= self.top:
-            raise BenchError("the windows contradict each other")
 
         # a lone window that decided nothing is followed by the other phase at its high time
         self.pending = None

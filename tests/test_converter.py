@@ -146,7 +146,7 @@ class Balance(unittest.TestCase):
         print("balance search: skews that put the flip outside the prior", flush=True)
         converter = Converter(60e-12, 6.7e-12, -4.8e-12, -5.7e-12)
         truth = converter.flip()
-        search = bench.FlipSearch((truth - 10e-12, truth - 6e-12), converter.cell)
+        search = bench.FlipSearch((truth - 70e-12, truth - 66e-12), converter.cell)
         first = truth - 1e-12
         search.add("high", first, converter.count(converter.width("high", first)))
         search.add("low", first, converter.count(converter.width("low", first)))
