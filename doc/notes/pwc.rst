@@ -134,20 +134,20 @@ high-phase run starts from the pair run's node voltages 5 ps before the first
 follows the second ``sel`` edge starts. Its low phase opens 120 ps after
 ``sel`` rises, 60 ps after the clear ends at ss, instead of one period later.
 ngspice cannot set the devices' internal nodes, which restart at zero, but the
-clear that follows washes that out. On draw ``pwc-01`` the resumed runs
-reproduce the pair run's phase times to 0.001 ps and its ``x`` skews to
+clear that follows washes that out. On draw ``pwc-01``, in a script that calls
+the bench's functions (commit 51726d5), the resumed runs reproduce the pair
+run's phase times to 0.001 ps and its ``x`` skews to
 0.002 ps (high) and 0.011 ps (low) at tt, ss and ff. The bench stops if a word is not
 empty when its window opens.
 
 The maximum step is 3 ps at tt and ss and 2 ps at ff. At ff (0.735 V, −40 °C)
 the kit's gate-tunnelling model can stop ngspice with "Timestep too small" at
-ceilings of 2 ps or more, as a plain chain of kit inverters does, so ff keeps
-the 2 ps step that has run there. A pair run lasts two periods after its first
+ceilings of 2 ps or more, so ff keeps the 2 ps step that has run there. A pair run lasts two periods after its first
 clock edge plus 100 ps for the last word to settle, 321 accepted steps at
 3 ps and 449 at 2 ps. A single-phase run takes 135 to 149 steps at 3 ps and
 191 to 205 at 2 ps.
 
-.. list-table:: Results at 3.6 GHz, ``signoff sim signoff/telduty.toml converter --corner CORNER`` at commit 51726d5, on the schematic
+.. list-table:: Results at 3.6 GHz, ``signoff sim signoff/telduty.toml converter --corner CORNER`` at commit c645910, on the schematic
    :header-rows: 1
 
    * - Figure
@@ -183,9 +183,9 @@ clock edge plus 100 ps for the last word to settle, 321 accepted steps at
      - 3 ps
      - 2 ps
    * - Runs and CPU time (the bench's own total)
-     - 59, 225 s
-     - 74, 269 s
-     - 55, 281 s
+     - 59, 232 s
+     - 74, 270 s
+     - 55, 248 s
 
 Note that the logic treats a tie as "lengthen", so the loop settles where
 ``count_high`` exceeds ``count_low``. That point mirrors the bench's flip about
@@ -220,16 +220,16 @@ figures for 19 draws. On ``pwc-15`` its second run left a 1.4 ps bracket that
 the pair run had narrowed further, and it read 2.636 against 2.285 ps. The
 search now times the other phase before it stops in that case.
 
-.. list-table:: ``balance_err_ps`` (ps) of each draw, a415c7f (pair runs, 2 ps) against 51726d5 (this bench), on the schematic
+.. list-table:: ``balance_err_ps`` (ps) of each draw, a415c7f (pair runs, 2 ps) against c645910 (this bench), on the schematic
    :header-rows: 1
 
    * - Draw
      - tt, a415c7f
-     - tt, 51726d5
+     - tt, c645910
      - ss, a415c7f
-     - ss, 51726d5
+     - ss, c645910
      - ff, a415c7f
-     - ff, 51726d5
+     - ff, c645910
    * - ``pwc-01``
      - 2.580
      - 2.639
@@ -460,7 +460,8 @@ Time step
 With a 4 ps maximum step the trapezoidal integration slowed the old chain by
 8 % and lost two counts. With the present chain a 4 ps step costs 35 % less
 CPU time, but it moved the balance figure of the first five draws at tt by up
-to 1.5 ps. On draw ``pwc-01`` at tt, the 17th stage's arrival in the high
+to 1.5 ps. In copies of the first pair deck of draw ``pwc-01`` at tt (commit
+a415c7f) with only the step changed, the 17th stage's arrival in the high
 window moves by +0.13 ps from a 1 ps to a 2 ps step, +0.42 ps at 3 ps and
 +1.0 ps at 4 ps, where the two windows also disagree by 0.4 ps. The half
 difference of the skews moves from its 1 ps value by 0.04 ps at 3 ps and
@@ -516,9 +517,10 @@ every step is at the ceiling. A single-phase run that powered up on its own
 cost as much as half a pair run, so at tt, where the pair search needed two
 runs a draw, it saved nothing. Resumed from the pair run and with its low
 phase opening after the clear, it takes 135 to 149 steps at 3 ps against 321
-for a pair run. With the 3 ps step at tt and ss, the bench now takes 225 s at
-tt, 269 s at ss and 281 s at ff (commit 51726d5), still 2.5 to 3.1 times the
-cap.
+for a pair run. With the 3 ps step at tt and ss, the bench now takes 232 s at
+tt, 270 s at ss and 248 s at ff (commit c645910), still 2.6 to 3.0 times the
+cap. An earlier run of commit 51726d5, which prints the same figures, took
+225, 269 and 281 s on the shared machine.
 
 A flip point read from one pair run per draw, without the bisection, would
 still cost about 130 s at tt and ss, and it would not have the same meaning.
