@@ -116,16 +116,16 @@ stage in either direction, because the even stages fall and the odd stages
 rise.
 
 Because both windows share the chain and the ``x`` driver, a count depends only
-on the width of the pulse on ``x``. The flip of ``count_high >= count_low`` then
-lies less than half a stage below half the period plus half the difference
+on the width of the pulse on ``x``. The flip of ``count_high >= count_low``
+then lies less than half a stage below half the period plus half the difference
 between the two paths' pulse skews. The first run of a draw is a pair run. It
 measures those skews on ``x``, which set a bracket from half a stage below that
 point to just above it, and its two counts narrow the bracket. Runs that time
 one phase each then bisect the bracket to within 1.5 ps, and the printed figure
 is the middle of the final bracket. ``count_high`` can only rise and
 ``count_low`` only fall as the high time grows, so each timed phase bounds its
-count on one side of its high time. One phase often settles a bisection step
-on its own. When it does not, the other phase is timed at the same high time
+count on one side of its high time. One phase often settles a bisection step on
+its own. When it does not, the other phase is timed at the same high time
 before the search goes on.
 
 A single-phase run resumes the draw's pair run, which writes every node. The
@@ -136,16 +136,16 @@ follows the second ``sel`` edge starts. Its low phase opens 120 ps after
 ngspice cannot set the devices' internal nodes, which restart at zero, but the
 clear that follows washes that out. On draw ``pwc-01``, in a script that calls
 the bench's functions (commit 51726d5), the resumed runs reproduce the pair
-run's phase times to 0.001 ps and its ``x`` skews to
-0.002 ps (high) and 0.011 ps (low) at tt, ss and ff. The bench stops if a word is not
-empty when its window opens.
+run's phase times to 0.001 ps and its ``x`` skews to 0.002 ps (high) and 0.011
+ps (low) at tt, ss and ff. The bench stops if a word is not empty when its
+window opens.
 
 The maximum step is 3 ps at tt and ss and 2 ps at ff. At ff (0.735 V, −40 °C)
 the kit's gate-tunnelling model can stop ngspice with "Timestep too small" at
-ceilings of 2 ps or more, so ff keeps the 2 ps step that has run there. A pair run lasts two periods after its first
-clock edge plus 100 ps for the last word to settle, 321 accepted steps at
-3 ps and 449 at 2 ps. A single-phase run takes 135 to 149 steps at 3 ps and
-191 to 205 at 2 ps.
+ceilings of 2 ps or more, so ff keeps the 2 ps step that has run there. A pair
+run lasts two periods after its first clock edge plus 100 ps for the last word
+to settle, 321 accepted steps at 3 ps and 449 at 2 ps. A single-phase run takes
+135 to 149 steps at 3 ps and 191 to 205 at 2 ps.
 
 .. list-table:: Results at 3.6 GHz, ``signoff sim signoff/telduty.toml converter --corner CORNER`` at commit c645910, on the schematic
    :header-rows: 1
@@ -205,20 +205,20 @@ Balance search against the pair runs
 ------------------------------------
 
 Up to commit a415c7f every step of the search was a pair run at a 2 ps step.
-The table gives both benches' figures for the same draws, each from
-``signoff sim signoff/telduty.toml converter --corner CORNER`` on the
-schematic. At ff, where both use a 2 ps step, the figures agree to 0.002 ps.
-At tt and ss the 3 ps step moves the flip by about 0.07 ps. Every draw's final
-bracket agrees with the high times that the pair runs found flipped and not
-flipped, to within 0.09 ps at tt and 0.01 ps at ss.
-Where a flip lies within 0.1 ps of a bisection point, the two searches end in
-neighbouring brackets and print figures about one bracket apart. That is the
-case for five draws at tt (0.74 to 1.23 ps) and five at ss (0.30 to 1.08 ps).
-The search of commit d0564ef, whose single-phase runs still powered up on
-their own, was also run at tt with a 2 ps step. It printed the pair runs'
-figures for 19 draws. On ``pwc-15`` its second run left a 1.4 ps bracket that
-the pair run had narrowed further, and it read 2.636 against 2.285 ps. The
-search now times the other phase before it stops in that case.
+The table gives both benches' figures for the same draws, each from ``signoff
+sim signoff/telduty.toml converter --corner CORNER`` on the schematic. At ff,
+where both use a 2 ps step, the figures agree to 0.002 ps. At tt and ss the 3
+ps step moves the flip by about 0.07 ps. Every draw's final bracket agrees with
+the high times that the pair runs found flipped and not flipped, to within 0.09
+ps at tt and 0.01 ps at ss. Where a flip lies within 0.1 ps of a bisection
+point, the two searches end in neighbouring brackets and print figures about
+one bracket apart. That is the case for five draws at tt (0.74 to 1.23 ps) and
+five at ss (0.30 to 1.08 ps). The search of commit d0564ef, whose single-phase
+runs still powered up on their own, was also run at tt with a 2 ps step. It
+printed the pair runs' figures for 19 draws. On ``pwc-15`` its second run left
+a 1.4 ps bracket that the pair run had narrowed further, and it read 2.636
+against 2.285 ps. The search now times the other phase before it stops in that
+case.
 
 .. list-table:: ``balance_err_ps`` (ps) of each draw, a415c7f (pair runs, 2 ps) against c645910 (this bench), on the schematic
    :header-rows: 1
@@ -457,15 +457,15 @@ hold. The stage is sized for the chain span at ff (5.07 ps, 243 ps over
 Time step
 ~~~~~~~~~
 
-With a 4 ps maximum step the trapezoidal integration slowed the old chain by
-8 % and lost two counts. With the present chain a 4 ps step costs 35 % less
-CPU time, but it moved the balance figure of the first five draws at tt by up
-to 1.5 ps. In copies of the first pair deck of draw ``pwc-01`` at tt (commit
+With a 4 ps maximum step the trapezoidal integration slowed the old chain by 8
+% and lost two counts. With the present chain a 4 ps step costs 35 % less CPU
+time, but it moved the balance figure of the first five draws at tt by up to
+1.5 ps. In copies of the first pair deck of draw ``pwc-01`` at tt (commit
 a415c7f) with only the step changed, the 17th stage's arrival in the high
-window moves by +0.13 ps from a 1 ps to a 2 ps step, +0.42 ps at 3 ps and
-+1.0 ps at 4 ps, where the two windows also disagree by 0.4 ps. The half
-difference of the skews moves from its 1 ps value by 0.04 ps at 3 ps and
-0.24 ps at 4 ps. A 4 ps step with Gear integration was no better, and a trtol of 1 with an 8 ps
+window moves by +0.13 ps from a 1 ps to a 2 ps step, +0.42 ps at 3 ps and +1.0
+ps at 4 ps, where the two windows also disagree by 0.4 ps. The half difference
+of the skews moves from its 1 ps value by 0.04 ps at 3 ps and 0.24 ps at 4 ps.
+A 4 ps step with Gear integration was no better, and a trtol of 1 with an 8 ps
 ceiling stopped with "Timestep too small". The bench therefore uses 3 ps at tt
 and ss, which saves 28 % of the steps, and keeps 2 ps at ff.
 
@@ -477,13 +477,13 @@ still held ``x`` low at ss and cut the first high phase short. The first edge
 now comes at 130 ps, and the bench stops if the clear is released after the
 mux output rises.
 
-The margin is still small at ss (open). On draw ``pwc-01`` the clear ends
-10 ps before the mux output rises, and a single-phase run resumed inside that
-clear, which ended it 2 ps earlier, moved the ``x`` edge by 0.14 ps. The high
-window's skew at ss therefore carries about 0.07 ps for each picosecond by
-which a draw shifts the clear. High-phase runs now resume before the first
-``sel`` edge and reproduce the pair run to 0.002 ps. A later first edge would
-remove the effect at the cost of about 7 steps a run.
+The margin is still small at ss (open). On draw ``pwc-01`` the clear ends 10 ps
+before the mux output rises, and a single-phase run resumed inside that clear,
+which ended it 2 ps earlier, moved the ``x`` edge by 0.14 ps. The high window's
+skew at ss therefore carries about 0.07 ps for each picosecond by which a draw
+shifts the clear. High-phase runs now resume before the first ``sel`` edge and
+reproduce the pair run to 0.002 ps. A later first edge would give more margin
+at the cost of about 7 steps a run.
 
 Dummy gate with source and drain on one net
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -524,19 +524,18 @@ cap. An earlier run of commit 51726d5, which prints the same figures, took
 
 A flip point read from one pair run per draw, without the bisection, would
 still cost about 130 s at tt and ss, and it would not have the same meaning.
-The run gives each
-stage's arrival, and the flip depends on the width of ``x`` at which the first
-latch that was not set would set. That latch needs its stage to stay switched
-for some 7 to 13 ps past its mid-rail crossing, and this time differs from
-draw to draw. From the pair runs' brackets at commit a415c7f, the 18th latch
-at tt needs at least 10.95 ps on draw ``pwc-15`` and at most 8.94 ps on
-``pwc-03``, a spread of at least 2.0 ps. The spread is at least 1.2 ps for the
-12th latch at ss and 1.6 ps for the 25th at ff. With one such time for every
-draw, a one-run read errs on one of these draws by at least half the spread
-(1.0, 0.6 and 0.8 ps), against the bisection's 0.75 ps, so the bench keeps the
-bisection. The remaining levers are the pair run itself (321 steps at
-3 ps, 449 at 2 ps, of which about 130 ps is power-up and clear) and the step
-at ff.
+The run gives each stage's arrival, and the flip depends on the width of ``x``
+at which the first latch that was not set would set. That latch needs its stage
+to stay switched for some 7 to 13 ps past its mid-rail crossing, and this time
+differs from draw to draw. From the pair runs' brackets at commit a415c7f, the
+18th latch at tt needs at least 10.95 ps on draw ``pwc-15`` and at most 8.94 ps
+on ``pwc-03``, a spread of at least 2.0 ps. The spread is at least 1.2 ps for
+the 12th latch at ss and 1.6 ps for the 25th at ff. With one such time for
+every draw, a one-run read errs on one of these draws by at least half the
+spread (1.0, 0.6 and 0.8 ps), against the bisection's 0.75 ps, so the bench
+keeps the bisection. The remaining levers are the pair run itself (321 steps at
+3 ps, 449 at 2 ps, of which about 130 ps is power-up and clear) and the step at
+ff.
 
 Operating point
 ~~~~~~~~~~~~~~~
