@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.drivers import CONVERTER_DRIVER  # noqa: E402
 from model.measure import MeasureError, crossings  # noqa: E402
-from model.spice import Corner, SimError, read_raw, run  # noqa: E402
+from model.spice import Corner, SimError, read_raw, run, spiceinit  # noqa: E402
 
 PERIOD = 1 / 3.6e9
 BITS = 48
@@ -44,18 +44,6 @@ MAX_WINDOWS = 10
 
 class BenchError(RuntimeError):
     """A waveform or count that the bench cannot read."""
-
-
-def spiceinit(header):
-    """ngspice's init file for each run folder: one thread and the BSIM-CMG model."""
-    text = Path(header).read_text()
-    match = re.search(r"(?im)^\s*\.include\s+['\"]?(\S+?\.pm)", text)
-    if not match:
-        raise SimError(f"{header} includes no model file")
-    osdi = Path(match.group(1)).resolve().parent.parent / "osdi" / "bsimcmg.osdi"
-    if not osdi.is_file():
-        raise SimError(f"{osdi} is missing")
-    return f"set num_threads=1\nosdi {osdi}\n"
 
 
 def logical_lines(text):

@@ -42,6 +42,18 @@ FATAL = [
 ]
 
 
+def spiceinit(header):
+    """ngspice's init file for each run folder: one thread and the BSIM-CMG model."""
+    text = Path(header).read_text()
+    match = re.search(r"(?im)^\s*\.include\s+['\"]?(\S+?\.pm)", text)
+    if not match:
+        raise SimError(f"{header} includes no model file")
+    osdi = Path(match.group(1)).resolve().parent.parent / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimError(f"{osdi} is missing")
+    return f"set num_threads=1\nosdi {osdi}\n"
+
+
 class Corner:
     """The corner that signoff passes to a command bench."""
 
