@@ -186,6 +186,18 @@ to 0.59 fC where it must fall, the check printed ``pump wrong (2 cycles up,
 the earlier one (each word within 2 counts of its time), which failed as well,
 on the converter's latency (see the design failures).
 
+The model comparison fails on a wrong model. ``model/replay.py`` reruns the
+fit and the model step of one corner against a saved settling run and prints
+``step_diff_pct``. The settling run at tt of ``WHOLELOOP_RUNS=settling signoff
+sim signoff/telduty.toml wholeloop --corner tt`` on commit a415c7f (the same
+figures as in CI below, 2,292 CPU seconds) gave 13.36 % in its own run and
+13.36 % again through ``python3 model/replay.py RUN NETLIST 30 DIR`` on commit
+8a11838. A copy with ``tests/cases/model_half_pump.patch`` applied (a
+deliberate test bug: the model's pump current is half the measured one) gave
+82.32 % against the same run, far above the limit of 20 %. The words check
+has unit tests only (``tests/test_response.py``); no run of a broken
+converter has been made for it.
+
 Results
 -------
 
@@ -335,6 +347,15 @@ The whole bench cost 54.0 (tt) and 49.0 (ss) core-minutes and 6.1 at ff,
 where both runs stop at their start. CI in all cost 176.9 core-minutes and
 47.8 minutes on 8 cores. With ff running as the others do, CI would
 cost some 50 core-minutes more than it does.
+
+A larger step ceiling does not help. With ``WHOLELOOP_STEP=5p`` at tt (on
+commit a415c7f) both converter-words runs stopped with the time step too
+small and went through only at 2.5 ps, and the settling run stopped 3.8 ns
+after its start, so 4 ps is the largest ceiling at which the runs go
+through at tt, the same kit-model effect as at ff (see the design failures).
+The settling run's length is set by the logic (four reversals and the 30 ns
+hold), and its 864 transistors are the product's, so the settling run stays
+over its cap.
 
 Design failures
 ---------------
