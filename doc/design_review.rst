@@ -208,7 +208,10 @@ Review of the first landing
        modulator's delay inverters (they go through at 2 ps, and the loop
        reruns them there), the settling run 70 ps after its start and the
        transistor run in its first nanosecond. Three attempts are recorded in
-       ``doc/notes/loop.rst``.
+       ``doc/notes/loop.rst``. The cause is the kit's device model at
+       −40 °C: six kit inverters alone (``tests/cases/kit_chain.sp``) stop
+       the same way at ff at a 4 ps ceiling and run at tt and ss, and a
+       diagnostic copy of the model with gate tunnelling off runs at ff.
      - Settling and transistor runs at ff (rows ``corner_lock``,
        ``duty_error``, ``transistor_cycles``, ``model_match``, open at ff in
        ``signoff/pending``); the check deck ``tests/cases/startup.sp``.
@@ -307,6 +310,10 @@ Review of the first landing
        runs at a 1 ps ceiling (``doc/notes/loop.rst``). At half the time step (``make
        halfstep``, tt) the duty error moved from 0.81 % to 0.52 % and
        ``step_diff_pct`` from 13.2 % to 12.9 %, and lock held the same.
+       With the model's pump current halved
+       (``tests/cases/model_half_pump.patch``, replayed by
+       ``model/replay.py`` against a tt settling run) ``step_diff_pct`` read
+       82.3 % against 13.4 %.
    * - R20
      - CI took 33 minutes and 127 CPU minutes on 8 cores, and the new benches
        add 60 to 100 CPU minutes.
