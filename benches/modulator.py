@@ -18,25 +18,34 @@ BITS = 6
 MID_CODE = 32
 EDGE = 20e-12
 CLOCK_DELAY = 20e-12
-SOURCE_RISE = CLOCK_DELAY + PERIOD / 4
-SETTLE = 12
+SOURCE_RISE = CLOCK_DELAY + EDGE / 2
+SETTLE = 11
 
-# A change this early in a cycle waits for the code bank, which opens after the input
-# falls, so the next cycle has the new code in every stage.
+# A change this early in a cycle waits for the code bank, so the next cycle has the new
+# code in every stage.
 SAFE = 0.2
 PHASES = 8
 STEPS = [(31, 32), (15, 16), (47, 48), (7, 8)]
 JUMPS = [(32, 48), (0, 63)]
-STEP_CEILING = "1p"
+
+# Step ceiling and print step. A 4 ps step put 1 ps of noise on the edges, and at ff the
+# kit model stops with "timestep too small" from 3 ps on.
+STEP = 2e-12
+
+# Every source reaches a gate through this RC (10 ps). At ff a gate driven straight from a
+# source, or from the squared sine used before, stopped the run at a 2 ps step.
+SOURCE_R = 5e3
+SOURCE_C = 2e-15
 
 
 def schedule():
     """Code changes as (cycle, phase, code), and the cycles that each part of the run measures.
 
-    A change at phase p of cycle n comes p periods after the source's rising edge n. The
-    sweep steps through every code, one cycle each, at the safe phase, so cycle n + 1
-    holds the new code alone. The phase sweep then toggles each pair of codes every cycle
-    at one phase after another.
+    A change at phase p of cycle n comes n + p periods after the source's first rising
+    edge. The sweep steps through every code, one cycle each, at the safe phase, so cycle
+    n + 1 holds the new code alone. The phase sweep then moves each pair of codes up at
+    one phase and back down half a period later, one phase a cycle, so every phase sees
+    both directions and the bank samples one change a cycle.
     """
     changes = [(0, SAFE, 0)]
     sweep = {}
@@ -55,14 +64,15 @@ def schedule():
         for index in range(PHASES):
             phase = (index + 0.5) / PHASES
             changes.append((cycle, phase, high))
-            changes.append((cycle + 1, phase, low))
-            cycle += 2
+            changes.append((cycle, phase + 0.5, low))
+            cycle += 1
         blocks.append((low, high, first, cycle + 1))
-    return changes, sweep, blocks, cycle + 2
+        cycle += 1
+    return changes, sweep, blocks, cycle + 1
 
 
 def code_sources(changes):
-    """One PWL source per code bit, each through a kit inverter pair."""
+    """One PWL source per code bit, each through the source RC."""
     lines = []
     for bit in range(BITS):
         points = [(0.0, changes[0][2] >> bit & 1)]
@@ -74,12 +84,14 @@ def code_sources(changes):
             points += [(start, points[-1][1]), (start + EDGE, level)]
         pwl = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
         lines.append(f"Vm{bit} mdrv{bit} 0 pwl({pwl})")
-        lines.append(f"Xdm{bit} mdrv{bit} m{bit} vdd 0 drive")
+        lines.append(f"Rm{bit} mdrv{bit} m{bit} {SOURCE_R:g}")
+        lines.append(f"Cm{bit} m{bit} 0 {SOURCE_C:g}")
     return "\n".join(lines)
 
 
 def deck(corner, changes, cycles):
     stop = (cycles + 2) * PERIOD
+    high = PERIOD / 2 - EDGE
     return f"""* modulator code and phase sweep
 .include {corner.header}
 {corner.cells(["pwm", "obuf"])}
@@ -88,22 +100,16 @@ def deck(corner, changes, cycles):
 Vdd vdd 0 pwl(0 0 10p {{vdd}})
 Vdut vdut 0 pwl(0 0 10p {{vdd}})
 
-* kit inverter pair between a source and a block input
-* The sources drive gates directly, because a small node driven through a resistor is far
-* faster than the time step and rings under the trapezoidal rule.
-.subckt drive a y vdd vss
-Np1 mid a vdd vdd pmos_lvt l=20n nfin=4
-Nn1 mid a vss vss nmos_lvt l=20n nfin=2
-Np2 y mid vdd vdd pmos_lvt l=20n nfin=8
-Nn2 y mid vss vss nmos_lvt l=20n nfin=4
-Cmid mid vss {{cwire}}
-Cy y vss {{cwire}}
-.ends drive
-
-* clock, squared by an inverter pair
-* A sine has no corners, so the run sets no breakpoint on every edge.
-Vsrc src 0 sin({{vdd/2}} {{vdd/2}} {FREQUENCY:.6e} {CLOCK_DELAY:.4e} 0 -90)
-Xdin src in vdd 0 drive
+* clock, smoothed by the source RC and squared by a kit inverter pair
+Vsrc src 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {EDGE:.4e} {EDGE:.4e} {high:.6e} {PERIOD:.6e})
+Rsrc src srcrc {SOURCE_R:g}
+Csrc srcrc 0 {SOURCE_C:g}
+Np1 mid srcrc vdd vdd pmos_lvt l=20n nfin=4
+Nn1 mid srcrc 0 0 nmos_lvt l=20n nfin=2
+Np2 in mid vdd vdd pmos_lvt l=20n nfin=8
+Nn2 in mid 0 0 nmos_lvt l=20n nfin=4
+Cmid mid 0 {{cwire}}
+Cin in 0 {{cwire}}
 
 * divider's clock input, about 20 fins of gate
 Nkp divload in vdd vdd pmos_lvt l=20n nfin=10
@@ -128,7 +134,7 @@ Cw4 sense 0 {{cwire}}
 .options method=trap
 .control
 set num_threads=1
-tran 0.5p {stop:.5e} 0 {STEP_CEILING} uic
+tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e} uic
 write modulator.raw v(in) v(clk_out) i(vdut)
 rusage all
 .endc

@@ -62,5 +62,73 @@ class Excess(unittest.TestCase):
             modulator.excess([], 1.0, 2.0)
 
 
+class Schedule(unittest.TestCase):
+    def setUp(self):
+        self.changes, self.sweep, self.blocks, self.cycles = modulator.schedule()
+
+    def test_every_code_is_swept_once_at_the_safe_phase(self):
+        self.assertEqual(sorted(self.sweep), list(range(modulator.CODES)))
+        for code in range(1, modulator.CODES):
+            cycle = self.sweep[code]
+            self.assertIn((cycle - 1, modulator.SAFE, code), self.changes)
+        self.assertEqual(len(set(self.sweep.values())), modulator.CODES)
+
+    def test_every_phase_sees_both_directions(self):
+        for low, high, first, end in self.blocks:
+            seen = set()
+            for cycle, phase, code in self.changes:
+                if first <= cycle < end - 1:
+                    self.assertIn(code, (low, high))
+                    seen.add((round(phase % 1 * modulator.PHASES - 0.5), code == high))
+            self.assertEqual(seen, {(index, up) for index in range(modulator.PHASES) for up in (True, False)})
+
+    def test_changes_are_at_least_half_a_period_apart(self):
+        times = [cycle + phase for cycle, phase, _ in self.changes]
+        self.assertEqual(times, sorted(times))
+        self.assertGreaterEqual(min(np.diff(times)), 0.5 - 1e-9)
+
+    def test_run_covers_every_measured_cycle(self):
+        last = max(max(self.sweep.values()), max(block[3] for block in self.blocks))
+        self.assertLess(last, self.cycles)
+
+
+class CodeSources(unittest.TestCase):
+    def test_edges_of_one_change(self):
+        changes = [(0, modulator.SAFE, 0), (3, 0.25, 5)]
+        text = modulator.code_sources(changes)
+        start = modulator.SOURCE_RISE + 3.25 * modulator.PERIOD - modulator.EDGE / 2
+        for bit in range(modulator.BITS):
+            line = next(line for line in text.splitlines() if line.startswith(f"Vm{bit} "))
+            if 5 >> bit & 1:
+                self.assertIn(f"{start:.6e} {{0*vdd}} {start + modulator.EDGE:.6e} {{1*vdd}}", line)
+            else:
+                self.assertNotIn(f"{start:.6e}", line)
+        self.assertEqual(text.count("Rm"), modulator.BITS)
+
+
+class Deck(unittest.TestCase):
+    class Stub:
+        name = "tt"
+        header = "header.spice"
+
+        def cells(self, names):
+            return ""
+
+    def test_step_and_stop(self):
+        changes, _, _, cycles = modulator.schedule()
+        text = modulator.deck(self.Stub(), changes, cycles)
+        fields = next(line for line in text.splitlines() if line.startswith("tran ")).split()
+        self.assertAlmostEqual(float(fields[1]), modulator.STEP)
+        self.assertAlmostEqual(float(fields[4]), modulator.STEP)
+        self.assertAlmostEqual(float(fields[2]), (cycles + 2) * modulator.PERIOD, delta=1e-13)
+
+    def test_clock_is_half_high(self):
+        changes, _, _, cycles = modulator.schedule()
+        text = modulator.deck(self.Stub(), changes, cycles)
+        fields = next(line for line in text.splitlines() if line.startswith("Vsrc ")).split("(")[1].split()
+        delay, rise, fall, high, period = (float(value.rstrip(")")) for value in fields[2:7])
+        self.assertAlmostEqual(rise + high + fall / 2 - rise / 2, period / 2, delta=1e-15)
+        self.assertAlmostEqual(period, modulator.PERIOD, delta=1e-16)
+
 if __name__ == "__main__":
     unittest.main()
