@@ -56,10 +56,12 @@ def schedule():
         cycle += 1
     sweep[0] = SETTLE - 1
 
+    # Hold the low code for a cycle before each pair, because the first edge after a long
+    # jump lands up to 0.7 ps from the settled one (ff) and belongs to that jump.
     blocks = []
     for low, high in STEPS + JUMPS:
         changes.append((cycle, SAFE, low))
-        cycle += 1
+        cycle += 2
         first = cycle
         for index in range(PHASES):
             phase = (index + 0.5) / PHASES

@@ -2,56 +2,115 @@
 .subckt pwm in m5 m4 m3 m2 m1 m0 out vdd vss
 
 * code retiming
-* The code passes while the input is low and the last stage's x is high, so the lines
-* below change only after every stage has closed for the cycle and before any reopens.
-* The bank waits two inverters after the last stage's x rises, so that stage has shut its
-* own latch before the lines move.
-Nyd1p yd1 y3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay only
-Nyd1n yd1 y3 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay only
-Nyd2p yd2 yd1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, delay only
-Nyd2n yd2 yd1 vss vss nmos_lvt l=20n nfin=1 $ minimum, delay only
-Nop1 om f1 vdd vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
-Nop2 cb yd2 om vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
-Non1 cb f1 vss vss nmos_lvt l=20n nfin=1 $ minimum
-Non2 cb yd2 vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ncbp cbb cb vdd vdd pmos_lvt l=20n nfin=2 $ drives six 1-fin gates
-Ncbn cbb cb vss vss nmos_lvt l=20n nfin=1 $ drives six 1-fin gates
+* The first bank follows the code while the input is high and holds it from the input's
+* falling edge. Until z1 falls, any bit of the live code that differs from the held one
+* discharges ok, so a code caught while its bits were moving is never passed on. The second
+* bank copies the first while the input is low, after z1 has fallen and only if ok stayed
+* high. Its lines therefore change once a cycle, after every stage has closed, and always
+* carry a code that the bus held. A rejected code is taken a cycle later.
+Ncbp1 cbo f0 vdd vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
+Ncbp2 cb en cbo vdd pmos_lvt l=20n nfin=2 $ opens the first bank only once the second has shut
+Ncbn1 cb f0 vss vss nmos_lvt l=20n nfin=1 $ shuts the first bank one gate after the input falls
+Ncbn2 cb en vss vss nmos_lvt l=20n nfin=1 $ minimum
+Ncbbp cbb cb vdd vdd pmos_lvt l=20n nfin=2 $ drives six 1-fin gates and the check
+Ncbbn cbb cb vss vss nmos_lvt l=20n nfin=1 $ drives six 1-fin gates and the check
+Nokp ok cbb vdd vdd pmos_lvt l=20n nfin=2 $ precharges the check while the first bank follows
+Nft ok z1 top vss nmos_lvt l=20n nfin=4 $ cuts ok off from the check when z1 falls, which freezes it
+Nfb foot cbb vss vss nmos_lvt l=20n nfin=4 $ checks while the first bank holds
+Nzbp z1b z1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the rise path
+Nzbn z1b z1 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the rise path
+Nenp1 enb f0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nenp2 enb z1b vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nenp3 enb ok vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nenn1 enb f0 en1 vss nmos_lvt l=20n nfin=2 $ series three
+Nenn2 en1 z1b en2 vss nmos_lvt l=20n nfin=2 $ series three
+Nenn3 en2 ok vss vss nmos_lvt l=20n nfin=2 $ series three
+Nenbp en enb vdd vdd pmos_lvt l=20n nfin=2 $ drives six second-bank gates
+Nenbn en enb vss vss nmos_lvt l=20n nfin=1 $ drives six second-bank gates
 Nm5p mb5 m5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm5n mb5 m5 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh5n mb5 cb h5 vss nmos_lvt l=20n nfin=1 $ minimum
-Nh5p mb5 cbb h5 vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl5p e5 h5 vdd vdd pmos_lvt l=20n nfin=6 $ drives three 64-fin switch gates
-Nl5n e5 h5 vss vss nmos_lvt l=20n nfin=6 $ drives three 64-fin switch gates
+Nh5n m5 cb h5 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh5p m5 cbb h5 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nk5p k5 h5 vdd vdd pmos_lvt l=20n nfin=2 $ drives the second bank
+Nk5n k5 h5 vss vss nmos_lvt l=20n nfin=2 $ drives the second bank
+Nc5a top m5 c5a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc5b c5a k5 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc5c top mb5 c5c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nc5d c5c h5 foot vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nq5n k5 en q5 vss nmos_lvt l=20n nfin=2 $ second bank
+Nq5p k5 enb q5 vdd pmos_lvt l=20n nfin=2 $ second bank
+Nl5p e5 q5 vdd vdd pmos_lvt l=20n nfin=6 $ drives three 64-fin switch gates
+Nl5n e5 q5 vss vss nmos_lvt l=20n nfin=6 $ drives three 64-fin switch gates
 Nm4p mb4 m4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm4n mb4 m4 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh4n mb4 cb h4 vss nmos_lvt l=20n nfin=1 $ minimum
-Nh4p mb4 cbb h4 vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl4p e4 h4 vdd vdd pmos_lvt l=20n nfin=3 $ scaled to the bit
-Nl4n e4 h4 vss vss nmos_lvt l=20n nfin=3 $ scaled to the bit
+Nh4n m4 cb h4 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh4p m4 cbb h4 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nk4p k4 h4 vdd vdd pmos_lvt l=20n nfin=2 $ drives the second bank
+Nk4n k4 h4 vss vss nmos_lvt l=20n nfin=2 $ drives the second bank
+Nc4a top m4 c4a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc4b c4a k4 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc4c top mb4 c4c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nc4d c4c h4 foot vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nq4n k4 en q4 vss nmos_lvt l=20n nfin=2 $ second bank
+Nq4p k4 enb q4 vdd pmos_lvt l=20n nfin=2 $ second bank
+Nl4p e4 q4 vdd vdd pmos_lvt l=20n nfin=3 $ scaled to the bit
+Nl4n e4 q4 vss vss nmos_lvt l=20n nfin=3 $ scaled to the bit
 Nm3p mb3 m3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm3n mb3 m3 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh3n mb3 cb h3 vss nmos_lvt l=20n nfin=1 $ minimum
-Nh3p mb3 cbb h3 vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl3p e3 h3 vdd vdd pmos_lvt l=20n nfin=2 $ scaled to the bit
-Nl3n e3 h3 vss vss nmos_lvt l=20n nfin=2 $ scaled to the bit
+Nh3n m3 cb h3 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh3p m3 cbb h3 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nk3p k3 h3 vdd vdd pmos_lvt l=20n nfin=1 $ drives the second bank
+Nk3n k3 h3 vss vss nmos_lvt l=20n nfin=1 $ drives the second bank
+Nc3a top m3 c3a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc3b c3a k3 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc3c top mb3 c3c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nc3d c3c h3 foot vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nq3n k3 en q3 vss nmos_lvt l=20n nfin=1 $ second bank
+Nq3p k3 enb q3 vdd pmos_lvt l=20n nfin=1 $ second bank
+Nl3p e3 q3 vdd vdd pmos_lvt l=20n nfin=2 $ scaled to the bit
+Nl3n e3 q3 vss vss nmos_lvt l=20n nfin=2 $ scaled to the bit
 Nm2p mb2 m2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm2n mb2 m2 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh2n mb2 cb h2 vss nmos_lvt l=20n nfin=1 $ minimum
-Nh2p mb2 cbb h2 vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl2p e2 h2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl2n e2 h2 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nh2n m2 cb h2 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh2p m2 cbb h2 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nk2p k2 h2 vdd vdd pmos_lvt l=20n nfin=1 $ drives the second bank
+Nk2n k2 h2 vss vss nmos_lvt l=20n nfin=1 $ drives the second bank
+Nc2a top m2 c2a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc2b c2a k2 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc2c top mb2 c2c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nc2d c2c h2 foot vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nq2n k2 en q2 vss nmos_lvt l=20n nfin=1 $ second bank
+Nq2p k2 enb q2 vdd pmos_lvt l=20n nfin=1 $ second bank
+Nl2p e2 q2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nl2n e2 q2 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nm1p mb1 m1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm1n mb1 m1 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh1n mb1 cb h1 vss nmos_lvt l=20n nfin=1 $ minimum
-Nh1p mb1 cbb h1 vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl1p e1 h1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl1n e1 h1 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nh1n m1 cb h1 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh1p m1 cbb h1 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nk1p k1 h1 vdd vdd pmos_lvt l=20n nfin=1 $ drives the second bank
+Nk1n k1 h1 vss vss nmos_lvt l=20n nfin=1 $ drives the second bank
+Nc1a top m1 c1a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc1b c1a k1 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc1c top mb1 c1c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nc1d c1c h1 foot vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nq1n k1 en q1 vss nmos_lvt l=20n nfin=1 $ second bank
+Nq1p k1 enb q1 vdd pmos_lvt l=20n nfin=1 $ second bank
+Nl1p e1 q1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nl1n e1 q1 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Nm0p mb0 m0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum load on the logic
 Nm0n mb0 m0 vss vss nmos_lvt l=20n nfin=1 $ minimum load on the logic
-Nh0n mb0 cb h0 vss nmos_lvt l=20n nfin=1 $ minimum
-Nh0p mb0 cbb h0 vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl0p e0 h0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
-Nl0n e0 h0 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nh0n m0 cb h0 vss nmos_lvt l=20n nfin=1 $ minimum
+Nh0p m0 cbb h0 vdd pmos_lvt l=20n nfin=1 $ minimum
+Nk0p k0 h0 vdd vdd pmos_lvt l=20n nfin=1 $ drives the second bank
+Nk0n k0 h0 vss vss nmos_lvt l=20n nfin=1 $ drives the second bank
+Nc0a top m0 c0a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc0b c0a k0 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
+Nc0c top mb0 c0c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nc0d c0c h0 foot vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
+Nq0n k0 en q0 vss nmos_lvt l=20n nfin=1 $ second bank
+Nq0p k0 enb q0 vdd pmos_lvt l=20n nfin=1 $ second bank
+Nl0p e0 q0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nl0n e0 q0 vss vss nmos_lvt l=20n nfin=1 $ minimum
 
 * fall path from the input's falling edge
 Nf0p f0 in vdd vdd pmos_lvt l=20n nfin=2 $ small load on in
@@ -106,28 +165,58 @@ Nhp out outb vdd vdd pmos_lvt l=20n nfin=1 $ weak hold, smallest
 Nhn out outb vss vss nmos_lvt l=20n nfin=1 $ weak hold, smallest
 
 * wire load
-Cwom om vss {cwire}
-Cwyd1 yd1 vss {cwire}
-Cwyd2 yd2 vss {cwire}
 Cwcb cb vss {cwire}
+Cwcbo cbo vss {cwire}
 Cwcbb cbb vss {cwire}
+Cwok ok vss {cwire}
+Cwfoot foot vss {cwire}
+Cwtop top vss {cwire}
+Cwz1b z1b vss {cwire}
+Cwenb enb vss {cwire}
+Cwen1 en1 vss {cwire}
+Cwen2 en2 vss {cwire}
+Cwen en vss {cwire}
 Cwmb5 mb5 vss {cwire}
 Cwh5 h5 vss {cwire}
+Cwk5 k5 vss {cwire}
+Cwc5a c5a vss {cwire}
+Cwc5c c5c vss {cwire}
+Cwq5 q5 vss {cwire}
 Cwe5 e5 vss {cwire}
 Cwmb4 mb4 vss {cwire}
 Cwh4 h4 vss {cwire}
+Cwk4 k4 vss {cwire}
+Cwc4a c4a vss {cwire}
+Cwc4c c4c vss {cwire}
+Cwq4 q4 vss {cwire}
 Cwe4 e4 vss {cwire}
 Cwmb3 mb3 vss {cwire}
 Cwh3 h3 vss {cwire}
+Cwk3 k3 vss {cwire}
+Cwc3a c3a vss {cwire}
+Cwc3c c3c vss {cwire}
+Cwq3 q3 vss {cwire}
 Cwe3 e3 vss {cwire}
 Cwmb2 mb2 vss {cwire}
 Cwh2 h2 vss {cwire}
+Cwk2 k2 vss {cwire}
+Cwc2a c2a vss {cwire}
+Cwc2c c2c vss {cwire}
+Cwq2 q2 vss {cwire}
 Cwe2 e2 vss {cwire}
 Cwmb1 mb1 vss {cwire}
 Cwh1 h1 vss {cwire}
+Cwk1 k1 vss {cwire}
+Cwc1a c1a vss {cwire}
+Cwc1c c1c vss {cwire}
+Cwq1 q1 vss {cwire}
 Cwe1 e1 vss {cwire}
 Cwmb0 mb0 vss {cwire}
 Cwh0 h0 vss {cwire}
+Cwk0 k0 vss {cwire}
+Cwc0a c0a vss {cwire}
+Cwc0c c0c vss {cwire}
+Cwq0 q0 vss {cwire}
 Cwe0 e0 vss {cwire}
 Cwf0 f0 vss {cwire}
 Cwf1 f1 vss {cwire}

@@ -40,7 +40,8 @@ three (2/1, 6/3, 16/8 and 40/20 pmos/nmos fins). Its edges into the pin load
 take 9 ps rising and 13 ps falling (20 % to 80 %, tt). The converter senses
 ``clk_out``, so the buffer's own duty error is corrected by the loop.
 
-The modulator has 201 transistors (174 before the switched capacitors).
+The modulator has 258 transistors (201 before the code check and second bank, 174 before the
+switched capacitors).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -64,57 +65,113 @@ The modulator has 201 transistors (174 before the switched capacitors).
 Timing of a code change
 -----------------------
 
-The code passes a bank of six dynamic latches that is open while the input is
-low and the last stage's ``x`` is high, two inverter delays late. It holds from
-the input's rising edge, or from shortly after the last stage's loaded falling
-edge if that comes first. Its outputs feed a latch in each stage, open while
-that stage's ``x`` is below about 0.15 V, which a skewed inverter (8-fin pmos
-against a 2-fin, 60 nm nmos) detects. A stage's switches therefore change only between its loaded falling
-edge and its next rise, when no edge is in the stage and a switch shares no
-charge with ``x``. The bank opens only after the last stage has closed and
-closes before the first stage closes, so no stage samples a changing line.
+The code passes two banks of six dynamic latches. The first bank follows the code pins
+while the input is high and holds from two gate delays after the input's falling edge. From
+then until ``z1`` (the first output of the rise path) falls, about one stage delay later, a
+check node ``ok`` is discharged by any bit whose live value differs from the held one. ``ok``
+is precharged while the first bank follows, and when ``z1`` falls it is cut off from the
+check, so it keeps its value for the rest of the cycle. The second bank copies the first
+while the input is low, from one gate delay after ``z1`` falls, and only if ``ok`` is still
+high. Its outputs drive the lines ``e5`` to ``e0`` into the stage latches, which are as
+before: a stage takes its lines only while its ``x`` is below about 0.15 V, so its switches
+change only between its loaded falling edge and its next rise.
 
-A code that arrives while the bank is shut waits for it to open and then
-reaches every stage for the next cycle. A code that arrives while the bank is
-open also reaches every stage for the next cycle. So the falling edge moves to
-the new code in the cycle after the change, and the rising edge stays where it
-is.
+A code that the first bank caught with some bits old and some new differs from the pins once
+they settle, so it is never copied, and the stages keep the code they had. The first bank
+takes the settled code in the next high phase. The lines into the stages therefore carry only
+codes that the pins held, whatever the phase of the change. The first bank opens only after
+the second has shut, so no path runs from the pins to the stages.
 
-Note that the bank is a sampler of an asynchronous bus. A change that arrives
-while the bank closes can be held with some bits old and some new, and the
-mixed code then sets one whole cycle. The bank closes at the input's rising
-edge or just after the last stage's loaded falling edge, whichever comes
-first, so where this window lies depends on the code and the corner. A one-off
-run of the bench's deck at tt toggled 31 and 32 every two periods, the change
-stepped by 2.2 ps from 37 ps before to 17 ps after the input's rising edge.
-Changes from 6 ps before to 8 ps after that edge put one falling edge outside
-the two codes' edges, by up to 39 ps (codes 0 and 63 held for a cycle), and
-every other change landed within 0.1 ps. This window is the open part of the
-design (``modulator_land`` in ``signoff/pending``).
+The second bank changes the lines about one stage delay after the input falls. The last stage
+has closed by then (its ``x`` rises past 0.15 V at 0.43 of a period after the input's rising
+edge at ss), and the first stage closes only after the next rising edge, so no stage samples a
+moving line.
+
+.. list-table:: Where a code change lands (phases from the input's rising edge)
+   :header-rows: 1
+
+   * - Change arrives
+     - Falling edge with the new code
+   * - while the input is high (0 to 0.5)
+     - the next cycle
+   * - in the check, from the first bank's closing until ``z1`` falls (0.5 to about 0.65 at tt,
+       0.75 at ss)
+     - rejected, taken in the next high phase, so two cycles later
+   * - while the input is low after ``z1`` falls
+     - two cycles later
+
+The old bank held from the input's rising edge, so a change in the input's low phase now
+lands one cycle later than before. No falling edge ever takes an intermediate code, and the
+rising edge does not move.
+
+The check needs the code bits to settle within the time from the first bank's closing to the
+fall of ``z1`` (about 40 ps at ss), which the logic's flops meet by far. It also assumes that
+the code does not change twice within a period, which the logic's 75 MHz update guarantees
+(48 periods at 3.6 GHz): a change that arrives just as ``z1`` falls can leave ``ok`` part-way
+and copy part of the held code, which is harmless only when the held code equals the last one
+copied.
 
 Testbench
 ---------
 
-``benches/modulator.py`` drives ``in`` at 3.6 GHz from a sine squared by a kit
-inverter pair, with a 20-fin gate for the divider's input. It loads ``clk_out``
-with ``cload`` and a 4-fin inverter. Each code bit comes from a PWL source with
-20 ps edges through an inverter pair. The supplies ramp from zero in 10 ps, and
-the first 12 periods let the pump settle.
+``benches/modulator.py`` drives ``in`` at 3.6 GHz from a trapezoid with 20 ps edges through
+an RC of 5 kΩ and 2 fF and a kit inverter pair, with a 20-fin gate for the divider's input.
+It loads ``clk_out`` with ``cload`` and a 4-fin inverter. Each code bit comes from a PWL
+source with 20 ps edges through the same RC, straight into the modulator's pins. The
+supplies ramp from zero in 10 ps, and the first 11 periods let the pump settle (at ss the
+rising edge is still 0.3 ps early at the eighth period).
 
-The code sweep steps through all 64 codes, one period each, each change 0.2 of
-a period after the source's rising edge, while the bank is shut, and takes each
-code's settled edges from the period after its change. The phase sweep then
-toggles 31 and 32, 15 and 16, 47 and 48, 7 and 8, 32 and 48, and 0 and 63, every
-period, at 8 phases ((j + 0.5)/8 of a period after the source's rising edge),
-both ways. Every
-falling edge of the phase sweep is checked against the interval between the
-pair's settled edges (``land_excess_ps``). Edge times are taken against the
-input's rising edge at half supply, and output edges are paired with the input
-cycle that starts them.
+The code sweep steps through all 64 codes, one period each, each change 0.2 of a period after
+the source's rising edge, while the first bank follows, and takes each code's settled edges
+from the period after its change. The phase sweep then takes the pairs 31 and 32, 15 and 16,
+47 and 48, 7 and 8, 32 and 48, and 0 and 63. In each of 8 periods it moves the pair up at one
+phase, (j + 0.5)/8 of a period after the source's rising edge, and back down half a period
+later, so that every phase sees both directions. The code bank samples once a period, so a
+change is tested against the sampling instant that follows it. Every falling edge of the phase
+sweep is checked against the interval between the pair's settled edges (``land_excess_ps``).
+Edge times are taken against the input's rising edge at half supply, and output edges are
+paired with the input cycle that starts them.
 
-Run it with ``signoff sim signoff/telduty.toml modulator --corner tt``. The run
-has 179 periods at a 1 ps step ceiling, because at ff ngspice stopped at 2 ps
-(see Design failures).
+Run it with ``signoff sim signoff/telduty.toml modulator --corner tt``. The run has 137 periods
+at a 2 ps step, which is both the ceiling and the print step.
+
+The step and the sources were chosen by the runs below. Each row names the bench at commit
+2660f60 (the earlier design, before the code check) and a run of its deck with only the
+``tran`` line changed.
+
+.. list-table:: Step ceiling against cost and accuracy
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - 2 ps, tt, ss and ff
+     - ran through, 188, 170 and 195 s of CPU time
+   * - 4 ps and 6 ps, tt and ss, 30 periods
+     - ran through at 0.81 and 0.61 s a period, against 1.4 s at 2 ps
+   * - 1 ps, same decks, tt and ff
+     - 284 and 342 s; against 2 ps, ``step_ps_max`` 1.435 and 1.872 ps (2 ps: 1.470 and
+       1.885), ``step_ps_min`` 0.911 and 0.714 ps (0.884 and 0.592), ``range_ps`` 75.11 and
+       72.29 ps (75.10 and 72.17), ``rise_step_ps`` 0.436 and 1.102 ps (0.417 and 1.127),
+       duty range 35.58 to 62.48 % and 38.11 to 63.61 % (35.63 to 62.52 and 38.15 to 63.60)
+   * - 4 ps, tt
+     - 118 s, but the code sweep's steps spread from 0.74 to 1.89 ps (0.91 to 1.44 ps at 1 ps)
+   * - 6 ps, ss
+     - 80 s, steps from 0.67 to 2.27 ps (0.95 to 1.59 ps at 2 ps)
+   * - 6 ps, tt
+     - stopped 55 ps into the run
+   * - 3 and 4 ps, ff
+     - stopped after 1.3 and 1.7 ns
+
+At ff, straight sources, the earlier squared sine, Gear integration, ``xmu`` from 0.1 to 0.3,
+``reltol`` 1e-4 and ``itl4`` from 3 to 6 all stopped at 2 to 4 ps. A ``chgtol`` of 1e-18 or
+1e-17 let the truncation error set the step and ran at a 4 ps ceiling, but took 344 and 421
+points a period, more than a 1 ps ceiling (281).
+
+The bench does not meet the 90 s a corner that CI allows. It needs 64 sampled periods for the
+codes and, with two changes a period, 48 for the phase sweep, and a step of 2 ps or less to
+keep the edges within a few hundredths of a picosecond. At about 10 ms a time point for 272
+transistors, that is 170 to 200 s. Only a step of 4 ps or more would reach 90 s, and there
+the edges are off by up to 1 ps.
 
 Cold start
 ----------
@@ -275,16 +332,55 @@ edge saw a lower current. The steps rose from 1.1 ps at low codes to 1.5 ps and
 fell to 0.85 ps at high codes (tt, 4 ps ceiling). Each bias node now carries
 100 fF, and the steps at tt lie between 0.91 and 1.45 ps.
 
+One bank for the code
+~~~~~~~~~~~~~~~~~~~~~
+
+With a single bank that held from the input's rising edge, a change that arrived while the
+bank closed was held with some bits old and some new, and the mixed code set one whole cycle.
+In the 2 ps bench at commit 2660f60 a toggle of 31 and 32 put a falling edge 24.7 ps outside
+the two codes' edges at tt (30.2 ps in the same deck at 1 ps). The code is now checked
+against the pins after the first bank holds and passed on by a second bank only if it
+matched.
+
+Check frozen at its foot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor that ends the check first sat between the check's common source and vss. A
+mismatch after ``z1`` fell then still shared the charge of ``ok`` with the discharged source
+node, ``ok`` dropped part-way and the second bank copied part of a code. A toggle of 31 and 32
+0.73 of a period after the input's rising edge gave a falling edge 13.9 ps outside (tt, 2 ps
+step, one-off deck). The transistor now cuts ``ok`` off from the check at the top.
+
+First bank clocked from the fall path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bank's clock first came from ``f2`` through two inverters. ``f2`` drives the first
+stage's switches and is slow, so at ss the bank held only 51 ps after the input fell, 19 ps
+before ``z1`` fell. A change half a period into the cycle was caught part-way, ``ok`` was still
+falling when the second bank opened, and a falling edge landed 19.5 ps outside (ss, bench).
+The first bank is now shut by ``f0`` through a NOR gate that also keeps it shut until the
+second bank has shut, and the check's transistors have two fins.
+
 Simulation at ff
 ~~~~~~~~~~~~~~~~
 
-At ff, ngspice stopped with "time step too small" at 2, 3 and 4 ps ceilings, a
-few hundred picoseconds after the start, at nodes of ordinary inverters (the
-bench's own driver included). No device of the modulator has its source and
-drain on one net. Resistor-driven inputs made it worse, so the bench drives
-every input through a kit inverter pair, and the clock is a sine so that its
-edges set no breakpoints. With these drivers the bench still stopped at ff at a
-2 ps ceiling (385 ps into the run) and ran through at 1 ps, which is the
-ceiling it now uses. Its cost is 373 to 460 s of CPU time a corner, well above
-the 90 s that a block bench may take. The 64 codes and 96 phase changes need 179
-periods of a 241-transistor deck.
+At ff, ngspice stopped with "time step too small" at 2, 3 and 4 ps ceilings, a few hundred
+picoseconds after the start, at nodes of ordinary inverters (the bench's own driver included).
+The kit model causes it, not the modulator: a chain of kit inverters stops the same way at
+-40 C, and runs with the gate current model turned off in a diagnostic copy of the model file.
+The kit model may not change. With the sources through an RC of 10 ps and the print step equal
+to the ceiling, the bench runs through at ff at 2 ps, and stops at 3 and 4 ps (also at tt at 6
+ps). The options that were tried are listed under Testbench.
+
+The bench at a 1 ps ceiling cost 373 to 460 s of CPU time a corner. It now costs about 200 s,
+still above the 90 s that a block bench may take (see Testbench).
+
+Bench phase sweep out of order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first version of the two-changes-a-period sweep, the last change of each pair came after
+the next pair's first change, and ngspice took the PWL with times out of order. A unit test of
+the schedule caught it. Of the runs above, only the 4 ps run at tt and the 6 ps run at ss
+had that schedule, and only their code sweeps are quoted. Each pair now also holds
+its low code for one cycle before its first change, because the first edge after a long jump
+(15 to 47) landed 0.67 ps before the settled edge at ff and was counted against the pair.
