@@ -44,8 +44,8 @@ def schedule():
     A change at phase p of cycle n comes n + p periods after the source's first rising
     edge. The sweep steps through every code, one cycle each, at the safe phase, so cycle
     n + 1 holds the new code alone. The phase sweep then moves each pair of codes up at
-    one phase and back down half a period later, one phase a cycle, so every phase sees
-    both directions and the bank samples one change a cycle.
+    one of 8 phases and back down half a period later, one phase a cycle, so every phase
+    sees both directions and the bank samples one change a cycle.
     """
     changes = [(0, SAFE, 0)]
     sweep = {}
@@ -58,13 +58,16 @@ def schedule():
 
     # Hold the low code for a cycle before each pair, because the first edge after a long
     # jump lands up to 0.7 ps from the settled one (ff) and belongs to that jump.
+    # Offset each pair's phases by a sixth of their spacing, so that the six pairs together
+    # change the code every 5.8 ps of the period and no window between two phases goes untried.
+    pairs = STEPS + JUMPS
     blocks = []
-    for low, high in STEPS + JUMPS:
+    for number, (low, high) in enumerate(pairs):
         changes.append((cycle, SAFE, low))
         cycle += 2
         first = cycle
         for index in range(PHASES):
-            phase = (index + 0.5) / PHASES
+            phase = (index + (number + 0.5) / len(pairs)) / PHASES
             changes.append((cycle, phase, high))
             changes.append((cycle, phase + 0.5, low))
             cycle += 1

@@ -79,8 +79,15 @@ class Schedule(unittest.TestCase):
             for cycle, phase, code in self.changes:
                 if first <= cycle < end - 1:
                     self.assertIn(code, (low, high))
-                    seen.add((round(phase % 1 * modulator.PHASES - 0.5), code == high))
+                    seen.add((int(phase % 1 * modulator.PHASES), code == high))
             self.assertEqual(seen, {(index, up) for index in range(modulator.PHASES) for up in (True, False)})
+
+    def test_pairs_fill_the_period(self):
+        phases = sorted({round(phase % 1, 9) for cycle, phase, _ in self.changes
+                         if cycle >= self.blocks[0][2] - 2 and phase != modulator.SAFE})
+        pairs = len(modulator.STEPS) + len(modulator.JUMPS)
+        self.assertEqual(len(phases), modulator.PHASES * pairs)
+        self.assertLess(max(np.diff(phases + [phases[0] + 1])), 1.01 / (modulator.PHASES * pairs))
 
     def test_changes_are_at_least_half_a_period_apart(self):
         times = [cycle + phase for cycle, phase, _ in self.changes]
