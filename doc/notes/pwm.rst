@@ -24,7 +24,7 @@ capacitors are charged to vdd and emptied into a diode-connected nmos on
 alternate half periods, which gives the diode a current of 2·C·(vdd − vbn)·f.
 The stages mirror it three times. A code step therefore delays the falling
 edge by a fixed fraction of the clock period, and the spread of ``cfac`` and of
-the transistors largely cancels. The mean step is 1.15 ps at ff and 1.29 ps
+the transistors largely cancels. The mean step is 1.15 ps at ff and 1.30 ps
 at ss (table below), where an inverter driving the same kind of capacitor gave
 2.6 times more delay per femtofarad at ss than at ff.
 
@@ -33,7 +33,7 @@ code 32 near 50 % duty on the pin. Each path ends in a pulse generator three
 inverter delays wide. The set pulse turns on an 8-fin pmos and the reset pulse a
 4-fin nmos on ``out``, and a 1-fin keeper holds ``out`` in between. The rise and
 fall paths share the pump, so the code reaches the rising edge only through the
-bias, by up to 0.9 ps.
+bias, by up to 1.7 ps over a run at ff (``rise_span_ps``).
 
 The output buffer (``blocks/obuf.sp``) is four inverters tapered by about
 three (2/1, 6/3, 16/8 and 40/20 pmos/nmos fins). Its edges into the pin load
@@ -54,7 +54,8 @@ switched capacitors).
      - Ring clock after the level shifter, full ``vdd`` swing, about 0.5 fF
    * - ``m5`` to ``m0``
      - in
-     - Code M, ``m5`` the MSB, a larger M gives a longer high time, one 1-fin inverter each
+     - Code M, ``m5`` the MSB, a larger M gives a longer high time; each pin drives a 1-fin
+       inverter, a 1-fin transmission gate and a 2-fin check transistor
    * - ``out``
      - out
      - Shaped clock to ``obuf``
@@ -83,9 +84,9 @@ codes that the pins held, whatever the phase of the change. The first bank opens
 the second has shut, so no path runs from the pins to the stages.
 
 The second bank changes the lines about one stage delay after the input falls. The last stage
-has closed by then (its ``x`` rises past 0.15 V at 0.43 of a period after the input's rising
-edge at ss), and the first stage closes only after the next rising edge, so no stage samples a
-moving line.
+has closed by then (at ss its ``x`` rises past 0.15 V 0.43 of a period after the input's rising
+edge at codes 15 and 16, and the code sweep shows no disturbance up to code 63), and the first
+stage closes only after the next rising edge, so no stage samples a moving line.
 
 .. list-table:: Where a code change lands (phases from the input's rising edge)
    :header-rows: 1
@@ -94,19 +95,22 @@ moving line.
      - Falling edge with the new code
    * - while the input is high (0 to 0.5)
      - the next cycle
-   * - in the check, from the first bank's closing until ``z1`` falls (0.5 to about 0.65 at tt,
-       0.75 at ss)
+   * - in the check, from the first bank's closing until ``z1`` falls (about 0.52 to 0.65 at
+       tt, 0.67 to 0.75 at ss)
      - rejected, taken in the next high phase, so two cycles later
    * - while the input is low after ``z1`` falls
      - two cycles later
 
 The old bank held from the input's rising edge, so a change in the input's low phase now
-lands one cycle later than before. No falling edge ever takes an intermediate code, and the
-rising edge does not move.
+lands one cycle later than before. In the runs at tt and ff no falling edge took an
+intermediate code, and the rising edge does not move with the code beyond the bias effect
+above.
 
 The check needs the code bits to settle within the time from the first bank's closing to the
-fall of ``z1`` (about 40 ps at ss), which the logic's flops meet by far. It also assumes that
-the code does not change twice within a period, which the logic's 75 MHz update guarantees
+fall of ``z1`` (about 35 ps at tt), which the logic's flops meet by far. It needs each held
+bit to be near a rail, which fails at ss for a change as the first bank shuts (see "First bank
+closing slowly at ss"). It also assumes that the code does not change twice within a period,
+which the logic's 75 MHz update guarantees
 (48 periods at 3.6 GHz): a change that arrives just as ``z1`` falls can leave ``ok`` part-way
 and copy part of the held code, which is harmless only when the held code equals the last one
 copied.
@@ -125,19 +129,21 @@ The code sweep steps through all 64 codes, one period each, each change 0.2 of a
 the source's rising edge, while the first bank follows, and takes each code's settled edges
 from the period after its change. The phase sweep then takes the pairs 31 and 32, 15 and 16,
 47 and 48, 7 and 8, 32 and 48, and 0 and 63. In each of 8 periods it moves the pair up at one
-phase, (j + 0.5)/8 of a period after the source's rising edge, and back down half a period
-later, so that every phase sees both directions. The code bank samples once a period, so a
-change is tested against the sampling instant that follows it. Every falling edge of the phase
-sweep is checked against the interval between the pair's settled edges (``land_excess_ps``).
-Edge times are taken against the input's rising edge at half supply, and output edges are
-paired with the input cycle that starts them.
+phase, (j + (k + 0.5)/6)/8 of a period after the source's rising edge for pair k, and back down
+half a period later, so that every phase sees both directions. The six pairs together try the
+period every 5.8 ps. Each pair first holds its low code for a cycle. The code bank samples
+once a period, so a change is tested against the sampling instant that follows it. Every
+falling edge of the phase sweep is checked against the interval between the pair's settled
+edges (``land_excess_ps``). Edge times are taken against the input's rising edge at half
+supply, and output edges are paired with the input cycle that starts them.
 
-Run it with ``signoff sim signoff/telduty.toml modulator --corner tt``. The run has 137 periods
+Run it with ``signoff sim signoff/telduty.toml modulator --corner tt``. The run has 143 periods
 at a 2 ps step, which is both the ceiling and the print step.
 
-The step and the sources were chosen by the runs below. Each row names the bench at commit
-2660f60 (the earlier design, before the code check) and a run of its deck with only the
-``tran`` line changed.
+The step and the sources were chosen by the runs below, all on the design before the code
+check. The whole runs used the bench of commit 2660f60 through signoff, or its deck with only
+the ``tran`` line changed. The 30-period runs and the stops used its working versions with 8
+settle periods, run with the corner's parameters set as signoff sets them.
 
 .. list-table:: Step ceiling against cost and accuracy
    :header-rows: 1
@@ -169,8 +175,8 @@ points a period, more than a 1 ps ceiling (281).
 
 The bench does not meet the 90 s a corner that CI allows. It needs 64 sampled periods for the
 codes and, with two changes a period, 48 for the phase sweep, and a step of 2 ps or less to
-keep the edges within a few hundredths of a picosecond. At about 10 ms a time point for 272
-transistors, that is 170 to 200 s. Only a step of 4 ps or more would reach 90 s, and there
+keep the steps within a tenth of a picosecond. At about 10 ms a time point for the
+deck's 274 transistors, that is 190 to 260 s. Only a step of 4 ps or more would reach 90 s, and there
 the edges are off by up to 1 ps.
 
 Cold start
@@ -184,7 +190,7 @@ Run it with ``signoff sim signoff/telduty.toml startup --corner ff``. No row use
 it, so CI does not run it.
 
 The results come from ``signoff sim signoff/telduty.toml startup --corner CORNER``
-on the schematic.
+on the schematic, tt and ss at commit 26e22e6 and ff on the design before the code check.
 
 .. list-table:: Cold start, 20 ns
    :header-rows: 1
@@ -192,9 +198,9 @@ on the schematic.
    * - Corner
      - Result
    * - tt
-     - ran the 20 ns, last falling edge of ``clk_out`` at 19.79 ns, 285 s of analysis
+     - ran the 20 ns, last falling edge of ``clk_out`` at 19.79 ns, 235 s of analysis
    * - ss
-     - ran the 20 ns, last falling edge at 19.83 ns, 278 s of analysis
+     - ran the 20 ns, last falling edge at 19.83 ns, 186 s of analysis
    * - ff
      - stopped 86 ps after the start with "time step too small" at a node of the
        deck's own select driver, as the converter's chain first propagated
@@ -205,12 +211,9 @@ inputs came through resistors ran the whole 20 ns at ff with a 3 ps ceiling.
 Results
 -------
 
-The figures come from the schematic. The tt and ss columns are from
-``signoff sim signoff/telduty.toml modulator --corner tt`` (and ``ss``). The ff
-column is from the same bench script run outside signoff, with the corner's
-parameters set as signoff sets them. On an earlier version of the block, a tt
-run at a 2 ps ceiling gave steps within 0.04 ps and a range within 0.2 ps of a
-1 ps run.
+The figures come from the schematic, from ``signoff sim signoff/telduty.toml modulator
+--corner CORNER`` at commit 26e22e6 (2 ps step). The CPU time depends on the load of the
+machine: the same deck size took 188 to 207 s at commit 1f63f2a on a quieter machine.
 
 .. list-table:: Bench figures at 3.6 GHz
    :header-rows: 1
@@ -220,52 +223,105 @@ run at a 2 ps ceiling gave steps within 0.04 ps and a range within 0.2 ps of a
      - ss
      - ff
    * - ``step_ps_min`` to ``step_ps_max``
-     - 0.91 to 1.45
-     - 1.01 to 1.55
-     - 0.72 to 1.88
+     - 0.86 to 1.49
+     - 1.00 to 1.59
+     - 0.68 to 1.89
    * - ``step_ps_mean``
-     - 1.20
-     - 1.29
+     - 1.19
+     - 1.30
      - 1.15
+   * - ``step_pct``
+     - 0.56
+     - 0.57
+     - 0.72
    * - ``range_ps`` (below and above code 32)
-     - 75.7 (39.8, 35.8)
-     - 81.5 (45.6, 35.9)
-     - 72.5 (35.8, 36.7)
+     - 75.0 (39.9, 35.2)
+     - 81.9 (45.3, 36.6)
+     - 72.3 (35.6, 36.7)
    * - ``duty_min_pct`` to ``duty_max_pct``
-     - 34.7 to 61.8
-     - 31.7 to 61.1
-     - 37.9 to 63.4
+     - 35.6 to 62.6
+     - 33.5 to 63.1
+     - 38.0 to 63.6
    * - ``duty_mid_pct``
-     - 48.8
-     - 48.1
-     - 50.3
+     - 49.8
+     - 49.8
+     - 50.5
    * - ``rise_step_ps``
-     - 0.59
-     - 0.36
-     - 0.86
+     - 0.47
+     - 0.47
+     - 1.07
    * - ``land_excess_ps``
-     - 11.9
-     - 0.39
-     - 0.48
+     - 0.24
+     - 1.73
+     - 0.27
    * - ``delay_ps``, rising edge
-     - 188
-     - 231
-     - 158
+     - 189
+     - 232
+     - 159
    * - ``power_uw``, modulator and buffer
-     - 382
-     - 367
-     - 399
-   * - CPU time of the run
-     - 409 s
-     - 373 s
-     - 460 s
+     - 387
+     - 373
+     - 405
+   * - CPU time of ngspice
+     - 262 s
+     - 218 s
+     - 257 s
 
-At tt the worst ``land_excess_ps`` comes from the toggle of 31 and 32 at the
-phase sweep's first phase, 2.6 ps before the input's rising edge, where the
-bank closes for those codes. Every other falling edge of the phase sweep lay
-within 0.10 ps of its interval at tt, 0.12 ps at ss and 0.16 ps at ff. At ff the
-coarse steps are the largest (1.87 ps at 31 to 32), because the wire load on
-each bottom plate does not scale with ``cfac`` as the plate capacitors do.
+The same design was checked at 1 ps against 2 ps on the bench's deck of the commit before the
+last bench change (each pair started without the held cycle), with only the ``tran`` line
+changed. The 2 ps figures are in brackets.
+
+.. list-table:: 1 ps against 2 ps, same deck
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``step_ps_min`` to ``step_ps_max``
+     - 0.91 to 1.55 (0.86 to 1.49)
+     - 1.02 to 1.56 (1.00 to 1.59)
+     - 0.73 to 1.82 (0.68 to 1.89)
+   * - ``range_ps``
+     - 75.14 (75.02)
+     - 81.96 (81.91)
+     - 72.35 (72.34)
+   * - ``duty_min_pct`` to ``duty_max_pct``
+     - 35.60 to 62.57 (35.63 to 62.57)
+     - 33.43 to 63.07 (33.47 to 63.09)
+     - 37.97 to 63.54 (38.03 to 63.60)
+   * - ``rise_step_ps``
+     - 0.53 (0.50)
+     - 0.44 (0.43)
+     - 1.08 (1.08)
+   * - ``land_excess_ps``
+     - 0.32 (0.43)
+     - 0.27 (0.34)
+     - 0.57 (0.67)
+   * - CPU time of ngspice
+     - 366 s (225 s)
+     - 330 s (228 s)
+     - 365 s (223 s)
+
+At 2 ps the largest step is within 0.08 ps of the 1 ps run and the range within 0.12 ps, but
+``land_excess_ps`` carries about 0.1 ps of noise from the step. In these decks the first edge of
+each pair followed a long jump, which put up to 0.67 ps on ``land_excess_ps`` at ff (see the
+last design failure). No 1 ps run of the final deck was made.
+
+``modulator_land`` is met at tt and ff and missed at ss (1.73 ps, a toggle of 15 and 16). With
+the pairs' phases not yet offset (commit 1f63f2a) it was 0.31 ps at ss, so the finer phases
+found a change that the first bank still catches part-way (see "First bank closing slowly
+at ss"). At tt and ff the largest figure comes from the toggle of 47 and 48. The coarse steps at ff are the largest (1.89 ps), because the wire load on each bottom
+plate does not scale with ``cfac`` as the plate capacitors do.
+
+The check was made to fail on a copy of the block with the check's foot transistor held off,
+so that ``ok`` never falls and every held code is copied. The bench's deck of commit 26e22e6 at
+tt, with only the block swapped, then gave ``land_excess_ps`` 18.8 ps (a toggle of 31 and 32).
+With the pairs' phases not yet offset, the same copy had passed at 0.18 ps, because the 8 phases
+fell either side of the first bank's closing. A one-off deck toggling 31 and 32, and 15 and 16,
+every period at phases 0.50 to 0.54 of a period after the input's rising edge, in 1.4 ps steps,
+put edges up to 35 ps outside with the copy and at most 0.17 ps outside with the block (tt,
+2 ps).
 
 Design failures
 ---------------
@@ -360,6 +416,20 @@ before ``z1`` fell. A change half a period into the cycle was caught part-way, `
 falling when the second bank opened, and a falling edge landed 19.5 ps outside (ss, bench).
 The first bank is now shut by ``f0`` through a NOR gate that also keeps it shut until the
 second bank has shut, and the check's transistors have two fins.
+
+First bank closing slowly at ss (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss the first bank still shuts slowly: ``cbb`` rises from 0.62 to 0.70 of a period after the
+input's rising edge, about 50 ps after the input falls, because the NOR's 1-fin nmos and the
+2/1-fin inverter after it drive 12 latch gates, the precharge and the 4-fin foot. A code change
+at 0.56 of a period, whose bits at the pins take about 50 ps to swing through the bench's RC,
+was then held with every bit near mid-supply (0.33 V and 0.42 V against 0.665 V). Held bits
+near mid-supply drive the check only weakly, so ``ok`` had fallen only to 0.39 V when ``z1``
+froze it. The second bank then copied the held levels, and the falling edge came 1.73 ps before
+the old code's edge (ss, commit 26e22e6, 15 to 16 at the pins and back). The fix is not yet
+made. Larger drivers for ``cb`` and ``cbb`` shorten the closing; a weak inverter from ``k`` back
+to ``h`` in each bit would resolve a held bit to a rail before the check ends (12 transistors).
 
 Simulation at ff
 ~~~~~~~~~~~~~~~~
