@@ -442,7 +442,7 @@ The kit model may not change. With the sources through an RC of 10 ps and the pr
 to the ceiling, the bench runs through at ff at 2 ps, and stops at 3 and 4 ps (also at tt at 6
 ps). The options that were tried are listed under Testbench.
 
-The bench at a 1 ps ceiling cost 373 to 460 s of CPU time a corner. It now costs about 200 s,
+The bench at a 1 ps ceiling cost 373 to 460 s of CPU time a corner. It now costs 190 to 260 s,
 still above the 90 s that a block bench may take (see Testbench).
 
 Bench phase sweep out of order
