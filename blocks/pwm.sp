@@ -10,10 +10,10 @@
 * carry a code that the bus held. A rejected code is taken a cycle later.
 Ncbp1 cbo f0 vdd vdd pmos_lvt l=20n nfin=2 $ series pair, twice the nmos
 Ncbp2 cb en cbo vdd pmos_lvt l=20n nfin=2 $ opens the first bank only once the second has shut
-Ncbn1 cb f0 vss vss nmos_lvt l=20n nfin=1 $ shuts the first bank one gate after the input falls
+Ncbn1 cb f0 vss vss nmos_lvt l=20n nfin=3 $ shuts the first bank one gate after the input falls
 Ncbn2 cb en vss vss nmos_lvt l=20n nfin=1 $ minimum
-Ncbbp cbb cb vdd vdd pmos_lvt l=20n nfin=2 $ drives six 1-fin gates and the check
-Ncbbn cbb cb vss vss nmos_lvt l=20n nfin=1 $ drives six 1-fin gates and the check
+Ncbbp cbb cb vdd vdd pmos_lvt l=20n nfin=6 $ drives twelve 1-fin gates and the check
+Ncbbn cbb cb vss vss nmos_lvt l=20n nfin=3 $ drives twelve 1-fin gates and the check
 Nokp ok cbb vdd vdd pmos_lvt l=20n nfin=2 $ precharges the check while the first bank follows
 Nft ok z1 top vss nmos_lvt l=20n nfin=4 $ cuts ok off from the check when z1 falls, which freezes it
 Nfb foot cbb vss vss nmos_lvt l=20n nfin=4 $ checks while the first bank holds
@@ -33,6 +33,10 @@ Nh5n m5 cb h5 vss nmos_lvt l=20n nfin=1 $ minimum
 Nh5p m5 cbb h5 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nk5p k5 h5 vdd vdd pmos_lvt l=20n nfin=2 $ drives the second bank
 Nk5n k5 h5 vss vss nmos_lvt l=20n nfin=2 $ drives the second bank
+Nkb5p1 kp5 k5 vdd vdd pmos_lvt l=20n nfin=1 $ feedback while the bank holds
+Nkb5p2 h5 cb kp5 vdd pmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb5n2 h5 cbb kn5 vss nmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb5n1 kn5 k5 vss vss nmos_lvt l=20n nfin=1 $ feedback while the bank holds
 Nc5a top m5 c5a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc5b c5a k5 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc5c top mb5 c5c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
@@ -47,6 +51,10 @@ Nh4n m4 cb h4 vss nmos_lvt l=20n nfin=1 $ minimum
 Nh4p m4 cbb h4 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nk4p k4 h4 vdd vdd pmos_lvt l=20n nfin=2 $ drives the second bank
 Nk4n k4 h4 vss vss nmos_lvt l=20n nfin=2 $ drives the second bank
+Nkb4p1 kp4 k4 vdd vdd pmos_lvt l=20n nfin=1 $ feedback while the bank holds
+Nkb4p2 h4 cb kp4 vdd pmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb4n2 h4 cbb kn4 vss nmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb4n1 kn4 k4 vss vss nmos_lvt l=20n nfin=1 $ feedback while the bank holds
 Nc4a top m4 c4a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc4b c4a k4 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc4c top mb4 c4c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
@@ -61,6 +69,10 @@ Nh3n m3 cb h3 vss nmos_lvt l=20n nfin=1 $ minimum
 Nh3p m3 cbb h3 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nk3p k3 h3 vdd vdd pmos_lvt l=20n nfin=1 $ drives the second bank
 Nk3n k3 h3 vss vss nmos_lvt l=20n nfin=1 $ drives the second bank
+Nkb3p1 kp3 k3 vdd vdd pmos_lvt l=20n nfin=1 $ feedback while the bank holds
+Nkb3p2 h3 cb kp3 vdd pmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb3n2 h3 cbb kn3 vss nmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb3n1 kn3 k3 vss vss nmos_lvt l=20n nfin=1 $ feedback while the bank holds
 Nc3a top m3 c3a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc3b c3a k3 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc3c top mb3 c3c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
@@ -75,6 +87,10 @@ Nh2n m2 cb h2 vss nmos_lvt l=20n nfin=1 $ minimum
 Nh2p m2 cbb h2 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nk2p k2 h2 vdd vdd pmos_lvt l=20n nfin=1 $ drives the second bank
 Nk2n k2 h2 vss vss nmos_lvt l=20n nfin=1 $ drives the second bank
+Nkb2p1 kp2 k2 vdd vdd pmos_lvt l=20n nfin=1 $ feedback while the bank holds
+Nkb2p2 h2 cb kp2 vdd pmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb2n2 h2 cbb kn2 vss nmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb2n1 kn2 k2 vss vss nmos_lvt l=20n nfin=1 $ feedback while the bank holds
 Nc2a top m2 c2a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc2b c2a k2 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc2c top mb2 c2c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
@@ -89,6 +105,10 @@ Nh1n m1 cb h1 vss nmos_lvt l=20n nfin=1 $ minimum
 Nh1p m1 cbb h1 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nk1p k1 h1 vdd vdd pmos_lvt l=20n nfin=1 $ drives the second bank
 Nk1n k1 h1 vss vss nmos_lvt l=20n nfin=1 $ drives the second bank
+Nkb1p1 kp1 k1 vdd vdd pmos_lvt l=20n nfin=1 $ feedback while the bank holds
+Nkb1p2 h1 cb kp1 vdd pmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb1n2 h1 cbb kn1 vss nmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb1n1 kn1 k1 vss vss nmos_lvt l=20n nfin=1 $ feedback while the bank holds
 Nc1a top m1 c1a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc1b c1a k1 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc1c top mb1 c1c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
@@ -103,6 +123,10 @@ Nh0n m0 cb h0 vss nmos_lvt l=20n nfin=1 $ minimum
 Nh0p m0 cbb h0 vdd pmos_lvt l=20n nfin=1 $ minimum
 Nk0p k0 h0 vdd vdd pmos_lvt l=20n nfin=1 $ drives the second bank
 Nk0n k0 h0 vss vss nmos_lvt l=20n nfin=1 $ drives the second bank
+Nkb0p1 kp0 k0 vdd vdd pmos_lvt l=20n nfin=1 $ feedback while the bank holds
+Nkb0p2 h0 cb kp0 vdd pmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb0n2 h0 cbb kn0 vss nmos_lvt l=20n nfin=1 $ off while the bank follows
+Nkb0n1 kn0 k0 vss vss nmos_lvt l=20n nfin=1 $ feedback while the bank holds
 Nc0a top m0 c0a vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc0b c0a k0 foot vss nmos_lvt l=20n nfin=2 $ live 1 against held 0
 Nc0c top mb0 c0c vss nmos_lvt l=20n nfin=2 $ live 0 against held 1
@@ -179,6 +203,8 @@ Cwen en vss {cwire}
 Cwmb5 mb5 vss {cwire}
 Cwh5 h5 vss {cwire}
 Cwk5 k5 vss {cwire}
+Cwkp5 kp5 vss {cwire}
+Cwkn5 kn5 vss {cwire}
 Cwc5a c5a vss {cwire}
 Cwc5c c5c vss {cwire}
 Cwq5 q5 vss {cwire}
@@ -186,6 +212,8 @@ Cwe5 e5 vss {cwire}
 Cwmb4 mb4 vss {cwire}
 Cwh4 h4 vss {cwire}
 Cwk4 k4 vss {cwire}
+Cwkp4 kp4 vss {cwire}
+Cwkn4 kn4 vss {cwire}
 Cwc4a c4a vss {cwire}
 Cwc4c c4c vss {cwire}
 Cwq4 q4 vss {cwire}
@@ -193,6 +221,8 @@ Cwe4 e4 vss {cwire}
 Cwmb3 mb3 vss {cwire}
 Cwh3 h3 vss {cwire}
 Cwk3 k3 vss {cwire}
+Cwkp3 kp3 vss {cwire}
+Cwkn3 kn3 vss {cwire}
 Cwc3a c3a vss {cwire}
 Cwc3c c3c vss {cwire}
 Cwq3 q3 vss {cwire}
@@ -200,6 +230,8 @@ Cwe3 e3 vss {cwire}
 Cwmb2 mb2 vss {cwire}
 Cwh2 h2 vss {cwire}
 Cwk2 k2 vss {cwire}
+Cwkp2 kp2 vss {cwire}
+Cwkn2 kn2 vss {cwire}
 Cwc2a c2a vss {cwire}
 Cwc2c c2c vss {cwire}
 Cwq2 q2 vss {cwire}
@@ -207,6 +239,8 @@ Cwe2 e2 vss {cwire}
 Cwmb1 mb1 vss {cwire}
 Cwh1 h1 vss {cwire}
 Cwk1 k1 vss {cwire}
+Cwkp1 kp1 vss {cwire}
+Cwkn1 kn1 vss {cwire}
 Cwc1a c1a vss {cwire}
 Cwc1c c1c vss {cwire}
 Cwq1 q1 vss {cwire}
@@ -214,6 +248,8 @@ Cwe1 e1 vss {cwire}
 Cwmb0 mb0 vss {cwire}
 Cwh0 h0 vss {cwire}
 Cwk0 k0 vss {cwire}
+Cwkp0 kp0 vss {cwire}
+Cwkn0 kn0 vss {cwire}
 Cwc0a c0a vss {cwire}
 Cwc0c c0c vss {cwire}
 Cwq0 q0 vss {cwire}
