@@ -40,8 +40,8 @@ three (2/1, 6/3, 16/8 and 40/20 pmos/nmos fins). Its edges into the pin load
 take 9 ps rising and 13 ps falling (20 % to 80 %, tt). The converter senses
 ``clk_out``, so the buffer's own duty error is corrected by the loop.
 
-The modulator has 258 transistors (201 before the code check and second bank, 174 before the
-switched capacitors).
+The modulator has 282 transistors (258 before the first bank's feedback, 201 before the code
+check and second bank, 174 before the switched capacitors).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -66,8 +66,11 @@ switched capacitors).
 Timing of a code change
 -----------------------
 
-The code passes two banks of six dynamic latches. The first bank follows the code pins
-while the input is high and holds from two gate delays after the input's falling edge. From
+The code passes two banks of six latches. The first bank follows the code pins
+while the input is high and holds from two gate delays after the input's falling edge. Each of
+its bits has a clocked inverter from ``k`` back to ``h``, which is off while the bank follows
+and on while it holds. The pair then regenerates, so a bit caught mid-swing is pushed to a rail
+before the check ends. The second bank is dynamic. From
 then until ``z1`` (the first output of the rise path) falls, about one stage delay later, a
 check node ``ok`` is discharged by any bit whose live value differs from the held one. ``ok``
 is precharged while the first bank follows, and when ``z1`` falls it is cut off from the
@@ -96,19 +99,19 @@ stage closes only after the next rising edge, so no stage samples a moving line.
    * - while the input is high (0 to 0.5)
      - the next cycle
    * - in the check, from the first bank's closing until ``z1`` falls (about 0.52 to 0.65 at
-       tt, 0.67 to 0.75 at ss)
+       tt, 0.67 to 0.75 at ss, both at commit 26e22e6)
      - rejected, taken in the next high phase, so two cycles later
    * - while the input is low after ``z1`` falls
      - two cycles later
 
 The old bank held from the input's rising edge, so a change in the input's low phase now
-lands one cycle later than before. In the runs at tt and ff no falling edge took an
+lands one cycle later than before. In the runs at all three corners no falling edge took an
 intermediate code, and the rising edge does not move with the code beyond the bias effect
 above.
 
 The check needs the code bits to settle within the time from the first bank's closing to the
 fall of ``z1`` (about 35 ps at tt), which the logic's flops meet by far. It needs each held
-bit to be near a rail, which fails at ss for a change as the first bank shuts (see "First bank
+bit to reach a rail before ``z1`` falls, which the feedback provides (see "First bank
 closing slowly at ss"). It also assumes that the code does not change twice within a period,
 which the logic's 75 MHz update guarantees
 (48 periods at 3.6 GHz): a change that arrives just as ``z1`` falls can leave ``ok`` part-way
@@ -176,7 +179,7 @@ points a period, more than a 1 ps ceiling (281).
 The bench does not meet the 90 s a corner that CI allows. It needs 64 sampled periods for the
 codes and, with two changes a period, 48 for the phase sweep, and a step of 2 ps or less to
 keep the steps within a tenth of a picosecond. At about 10 ms a time point for the
-deck's 274 transistors, that is 190 to 260 s. Only a step of 4 ps or more would reach 90 s, and there
+deck's 298 transistors, that is 220 to 280 s. Only a step of 4 ps or more would reach 90 s, and there
 the edges are off by up to 1 ps.
 
 Cold start
@@ -212,8 +215,9 @@ Results
 -------
 
 The figures come from the schematic, from ``signoff sim signoff/telduty.toml modulator
---corner CORNER`` at commit 26e22e6 (2 ps step). The CPU time depends on the load of the
-machine: the same deck size took 188 to 207 s at commit 1f63f2a on a quieter machine.
+--corner CORNER`` at commit 2ed820a (2 ps step), run at ss first and then tt and ff side by side.
+The CPU time is ngspice's analysis time and depends on the load of the machine. The
+bench at commit 26e22e6, before the first bank's feedback, took 218 to 262 s.
 
 .. list-table:: Bench figures at 3.6 GHz
    :header-rows: 1
@@ -223,49 +227,49 @@ machine: the same deck size took 188 to 207 s at commit 1f63f2a on a quieter mac
      - ss
      - ff
    * - ``step_ps_min`` to ``step_ps_max``
-     - 0.86 to 1.49
-     - 1.00 to 1.59
-     - 0.68 to 1.89
+     - 0.90 to 1.55
+     - 1.02 to 1.53
+     - 0.63 to 1.83
    * - ``step_ps_mean``
      - 1.19
      - 1.30
      - 1.15
    * - ``step_pct``
+     - 0.60
      - 0.56
-     - 0.57
-     - 0.72
+     - 0.71
    * - ``range_ps`` (below and above code 32)
-     - 75.0 (39.9, 35.2)
-     - 81.9 (45.3, 36.6)
-     - 72.3 (35.6, 36.7)
+     - 75.1 (39.8, 35.2)
+     - 82.0 (45.4, 36.6)
+     - 72.3 (35.8, 36.5)
    * - ``duty_min_pct`` to ``duty_max_pct``
-     - 35.6 to 62.6
-     - 33.5 to 63.1
-     - 38.0 to 63.6
+     - 35.9 to 62.8
+     - 33.8 to 63.4
+     - 38.1 to 63.7
    * - ``duty_mid_pct``
-     - 49.8
-     - 49.8
-     - 50.5
+     - 50.0
+     - 50.1
+     - 50.6
    * - ``rise_step_ps``
-     - 0.47
-     - 0.47
-     - 1.07
+     - 0.57
+     - 0.73
+     - 1.06
    * - ``land_excess_ps``
-     - 0.24
-     - 1.73
-     - 0.27
+     - 0.23
+     - 0.23
+     - 0.37
    * - ``delay_ps``, rising edge
      - 189
      - 232
      - 159
    * - ``power_uw``, modulator and buffer
-     - 387
-     - 373
-     - 405
+     - 390
+     - 375
+     - 408
    * - CPU time of ngspice
-     - 262 s
-     - 218 s
-     - 257 s
+     - 265 s
+     - 277 s
+     - 272 s
 
 The same design was checked at 1 ps against 2 ps on the bench's deck of the commit before the
 last bench change (each pair started without the held cycle), with only the ``tran`` line
@@ -308,11 +312,13 @@ At 2 ps the largest step is within 0.08 ps of the 1 ps run and the range within 
 each pair followed a long jump, which put up to 0.67 ps on ``land_excess_ps`` at ff (see the
 last design failure). No 1 ps run of the final deck was made.
 
-``modulator_land`` is met at tt and ff and missed at ss (1.73 ps, a toggle of 15 and 16). With
-the pairs' phases not yet offset (commit 1f63f2a) it was 0.31 ps at ss, so the finer phases
-found a change that the first bank still catches part-way (see "First bank closing slowly
-at ss"). At tt and ff the largest figure comes from the toggle of 47 and 48. The coarse steps at ff are the largest (1.89 ps), because the wire load on each bottom
-plate does not scale with ``cfac`` as the plate capacitors do.
+``modulator_land`` is met at every corner. At commit 26e22e6 it was 0.24, 1.73 and 0.27 ps at
+tt, ss and ff, and the ss figure came from a toggle of 15 and 16 that the first bank caught
+part-way (see "First bank closing slowly at ss"). The feedback moved ``rise_step_ps`` at ss from
+0.47 to 0.73 ps, within its limit of 2 ps. ``duty_range_high`` (at least 65 %) is missed at
+every corner, and ``duty_range_low`` (at most 35 %) is met only at ss, as at commit 26e22e6,
+where ``duty_min_pct`` was 35.6 % at tt and 38.0 % at ff. The coarse steps at ff are the largest, because the wire load on each bottom plate does not
+scale with ``cfac`` as the plate capacitors do.
 
 The check was made to fail on a copy of the block with the check's foot transistor held off,
 so that ``ok`` never falls and every held code is copied. The bench's deck of commit 26e22e6 at
@@ -417,19 +423,33 @@ falling when the second bank opened, and a falling edge landed 19.5 ps outside (
 The first bank is now shut by ``f0`` through a NOR gate that also keeps it shut until the
 second bank has shut, and the check's transistors have two fins.
 
-First bank closing slowly at ss (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+First bank closing slowly at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss the first bank still shuts slowly: ``cbb`` rises from 0.62 to 0.70 of a period after the
-input's rising edge, about 50 ps after the input falls, because the NOR's 1-fin nmos and the
-2/1-fin inverter after it drive 12 latch gates, the precharge and the 4-fin foot. A code change
+At ss the first bank shut slowly: ``cbb`` rose from 0.62 to 0.70 of a period after the
+input's rising edge, about 50 ps after the input fell, because the NOR's 1-fin nmos and the
+2/1-fin inverter after it drove 12 latch gates, the precharge and the 4-fin foot. A code change
 at 0.56 of a period, whose bits at the pins take about 50 ps to swing through the bench's RC,
 was then held with every bit near mid-supply (0.33 V and 0.42 V against 0.665 V). Held bits
 near mid-supply drive the check only weakly, so ``ok`` had fallen only to 0.39 V when ``z1``
 froze it. The second bank then copied the held levels, and the falling edge came 1.73 ps before
-the old code's edge (ss, commit 26e22e6, 15 to 16 at the pins and back). The fix is not yet
-made. Larger drivers for ``cb`` and ``cbb`` shorten the closing; a weak inverter from ``k`` back
-to ``h`` in each bit would resolve a held bit to a rail before the check ends (12 transistors).
+the old code's edge (ss, commit 26e22e6, 15 to 16 at the pins and back).
+
+The NOR's nmos on ``f0`` now has 3 fins and the inverter to ``cbb`` 6/3 fins, and each bit of
+the first bank has a clocked inverter from ``k`` back to ``h``, so a held bit regenerates to a
+rail while the check runs. Either rail is safe, because a bit that settles to the old value is a
+mismatch that discharges ``ok`` fully, and a bit that settles to the new value matches.
+``land_excess_ps`` at ss fell to 0.23 ps (commit 2ed820a, results table). The bench saves only
+``in``, ``clk_out`` and the supply current, so the new closing time of the bank was not measured.
+
+The first cut used a plain weak inverter (1 fin, 40 nm) from ``k`` to ``h`` and drivers of 2 and
+4/2 fins. In the bench (``signoff sim``, schematic, that block uncommitted) it gave 0.17 ps at ss
+and 0.27 ps at tt, but at ff every code came out as code 0 (``range_ps`` 0.07 ps). A copy of the
+bench's ff deck cut to 4.6 ns and saving the first bank's nodes, run with ngspice alone, showed
+why: the inverter held ``h`` against the pin, which through the bench's 5 kΩ rose only to 0.53 V
+while ``h`` stayed at 0.29 V, so the bank never took a 1. The feedback is now clocked, so it
+never fights the pin. In the same cut deck with the clocked feedback, ``h0`` followed the pin
+and ``e0`` took each change of the sweep.
 
 Simulation at ff
 ~~~~~~~~~~~~~~~~
@@ -442,7 +462,7 @@ The kit model may not change. With the sources through an RC of 10 ps and the pr
 to the ceiling, the bench runs through at ff at 2 ps, and stops at 3 and 4 ps (also at tt at 6
 ps). The options that were tried are listed under Testbench.
 
-The bench at a 1 ps ceiling cost 373 to 460 s of CPU time a corner. It now costs 190 to 260 s,
+The bench at a 1 ps ceiling cost 373 to 460 s of CPU time a corner. It now costs 220 to 280 s,
 still above the 90 s that a block bench may take (see Testbench).
 
 Bench phase sweep out of order
