@@ -233,13 +233,17 @@ Review of the first landing
        the loop the code changes at any phase, with a one-cycle glitch of
        2.8 ps (ss, 31 to 32) and up to 17 ps on a SAR jump.
      - Risks rise_step, duty_error
-     - The code is retimed inside the modulator, by a latch bank open while
-       the input is low and the last stage is closed, and a latch per stage.
-       One phase at tt, where the bank closes, still mixes old and new bits
-       for one cycle.
+     - The code is retimed inside the modulator by two latch banks and a
+       latch per stage. The first bank holds the code from the input's
+       falling edge, a check node compares the held code with the pins once
+       they have settled, and the second bank passes it on only if they
+       matched, so a code caught with old and new bits mixed is never applied
+       and the stages keep their code for that cycle (``doc/notes/pwm.rst``).
      - Modulator bench: every code, and single steps and SAR jumps at eight
-       phases over the period at every corner (row ``rise_step``, worst over
-       phases; row ``modulator_land``, open at tt in ``signoff/pending``).
+       phases over the period, six pairs offset so that together they try the
+       period every 5.8 ps, at every corner (row ``rise_step``, worst over
+       phases; row ``modulator_land``). A copy with the check disabled gave
+       18.8 ps at tt against 0.5.
    * - R14
      - Comparisons of the SAR counted as reversals, so duty lock rose during
        the search and the code then moved.
