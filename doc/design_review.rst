@@ -309,7 +309,7 @@ Review of the first landing
        until fb runs. A reference phase step of 20 ps at 15 ns; the
        behavioural loop runs from the same state with the same reference.
      - ``wholeloop`` prints ``quiet_mv`` and ``step_diff_pct`` at every
-       corner (row ``model_match``, 13.4 % at tt and 5.6 % at ss in CI; open
+       corner (row ``model_match``, 13.6 % at tt and 5.6 % at ss in CI on 504758a; open
        at ff). The model starts at the settling run's first-period vring and
        runs at a 1 ps ceiling (``doc/notes/loop.rst``). At half the time step (``make
        halfstep``, tt) the duty error moved from 0.81 % to 0.52 % and
@@ -386,10 +386,16 @@ Review of the revised budgets
      - Caps per bench: settling run 25 CPU minutes a corner, ten-cycle run
        10, block benches 1.5, loop bench 3. A leaner converter (398
        transistors in place of 638) brought the settling netlist to 864
-       transistors. In CI (commit e64fdba) the settling run took 34 to 39 CPU
-       minutes, the transistor run 10.1 to 10.5, the converter bench 5.3 to
-       6.9 and the modulator bench 7.4 to 8.0 a corner, all over their caps;
-       the whole run cost 176.9 core-minutes and 47.8 minutes on 8 cores,
-       within 200 only because the closed-loop runs at ff stop at their
-       start (``doc/notes/loop.rst``).
+       transistors. In CI on commit 504758a the settling run (945
+       transistors with the modulator's checked code bank) took 35 to 39 CPU
+       minutes and the transistor run 10.1 to 10.9 a corner. The regulator
+       bench now takes 1.0, the converter bench 3.3 to 4.0 (bisection with
+       single-phase runs) and the modulator bench 3.9 to 4.5 (a 2 ps ceiling
+       and a shorter sweep) CPU minutes a corner. The whole run cost 159.3
+       core-minutes and 46.3 minutes on 8 cores, within 200 only because the
+       closed-loop runs at ff stop at their start. A 5 ps ceiling stops the
+       settling run at tt (``doc/notes/loop.rst``); the converter's 20 draws
+       of a 398-transistor block and the modulator's 112 sampled periods
+       need more than 1.5 CPU minutes a corner (``doc/notes/pwc.rst``,
+       ``doc/notes/pwm.rst``).
      - ``.ci/run`` prints the core-minutes of each bench and in all.

@@ -61,7 +61,7 @@ which both flags rise for the last time). It holds:
   edges and the duty path's word follows sel and the code at once, so the
   co-simulation never wakes up on its own (see the design failures).
 
-.. list-table:: Loop bench, ``signoff run`` by ``.ci/run`` on commit e64fdba (model, from block runs on the schematic)
+.. list-table:: Loop bench, ``signoff run`` by ``.ci/run`` on commit 504758a (model, from block runs on the schematic)
    :header-rows: 1
 
    * - Figure
@@ -101,9 +101,9 @@ which both flags rise for the last time). It holds:
      - 1.94, 2.09, 2.07
      - 1.69, 1.65, 1.69
    * - Bench CPU, s
+     - 164
      - 167
-     - 174
-     - 163
+     - 167
 
 Each cold start prints when the preset ends (band search done), when
 frequency lock sets and when duty lock sets. ``make coldstart`` writes the
@@ -201,7 +201,7 @@ converter has been made for it.
 Results
 -------
 
-.. list-table:: ``wholeloop`` in CI, ``signoff run`` by ``.ci/run`` on commit e64fdba (settling run with the fitted oscillator and divider, transistor run with every block on transistors)
+.. list-table:: ``wholeloop`` in CI, ``signoff run`` by ``.ci/run`` on commit 504758a (settling run with the fitted oscillator and divider, transistor run with every block on transistors)
    :header-rows: 1
 
    * - Figure
@@ -213,13 +213,13 @@ Results
      - 15, 2.87
      - 5, 3.57
    * - Cell delay (ps), modulator step (ps)
-     - 6.49, 1.18
-     - 8.79, 1.31
+     - 6.49, 1.17
+     - 8.79, 1.29
      - 4.94, 1.12
-   * - Flip of the short runs; settling and transistor run codes
-     - 30; 30, 33
-     - 30; 30, 33
-     - 29; 29, 32
+   * - Dither of the short runs; settling and transistor run codes
+     - 28 and 29; 29, 32
+     - 28 and 29; 29, 32
+     - 28 and 29; 29, 32
    * - ``quiet_mv`` (settling run)
      - 0.24
      - 0.09
@@ -229,11 +229,11 @@ Results
      - 141.4, 141.4
      -
    * - Codes over the run
-     - 30 and 29 from the first update
-     - 30 and 29 from the first update
+     - 29 and 28 from the first update
+     - 29 and 28 from the first update
      -
    * - Phase error before and after the 20 ps step (ps)
-     - −4.3, −26.7
+     - −4.4, −26.8
      - −5.1, −29.0
      -
    * - ``locked`` (held over the last 30 ns)
@@ -241,17 +241,17 @@ Results
      - 1
      -
    * - ``duty_err_pct`` (limit 4)
-     - 0.81
-     - 1.52
+     - 0.40
+     - 1.54
      -
    * - ``step_diff_pct`` (limit 20)
-     - 13.4
+     - 13.6
      - 5.6
      -
    * - Transistor run: words against the pin (counts; ps)
-     - 19, 17; 143.7, 134.1
-     - 13, 11; 145.2, 132.6
-     - stops at 0.44 ns
+     - 18, 17; 143.2, 134.6
+     - 13, 11; 145.3, 132.5
+     - stops at 0.74 ns
    * - Transistor run: pump cycles up, down, wrong
      - 3, 5, 0
      - 2, 6, 0
@@ -265,16 +265,16 @@ Results
      - 1.82
      -
    * - Settling run: transistors, steps, CPU s
-     - 864, 45,980, 2,321
-     - 864, 44,903, 2,046
+     - 945, 45,973, 2,361
+     - 945, 44,902, 2,116
      -
    * - Transistor run: transistors, steps, CPU s
-     - 1,108, 11,392, 629
-     - 1,108, 11,295, 604
+     - 1,189, 11,395, 654
+     - 1,189, 11,295, 607
      -
 
 In both transistor runs the divider counted 12 in every fb cycle and the code
-stepped from 33 to 32 at 32.1 ns, the known sign. The settling runs held
+stepped from 32 to 31 at 32.1 ns, the known sign. The settling runs held
 both flags, ``wide`` low, the phase inside 10 ps and the code still over their
 last 30 ns. The lock plot below is from ``make lock`` on commit cc808de, whose
 settling run at tt started one code above the flip (see the design failures):
@@ -290,10 +290,11 @@ Half the time step
 (``WHOLELOOP_STEP=2p``; the short converter-words runs also at 2 ps) on
 commit 41c599c, outside CI: 87,072 steps and 3,662 CPU seconds. The
 comparison is the 4 ps settling run of CI on commit ad79906, which has the
-same blocks, logic and loop script (the CI run above, on e64fdba, puts a
-1 GOhm node shunt in the ring's tuning runs, which moves the fit slightly:
-there frequency lock set at 128.1 ns, the duty error was 0.81 % and the model
-differed by 13.4 %).
+same blocks, logic and loop script. The CI run on e64fdba put a 1 GOhm node
+shunt in the ring's tuning runs, which moved the fit slightly (there
+frequency lock set at 128.1 ns, the duty error was 0.81 % and the model
+differed by 13.4 %), and the CI run above, on 504758a, also has the
+modulator's checked code bank.
 
 .. list-table:: Settling run at tt at 4 ps (CI on ad79906) and 2 ps (``make halfstep``)
    :header-rows: 1
@@ -337,16 +338,17 @@ Costs
 
 Every run prints its transistor count, accepted steps and CPU seconds, and
 every bench prints its whole CPU time when it ends; ``.ci/run`` sums them per
-bench. In the CI run above the loop bench cost 2.7 to 2.9 CPU minutes a
+bench. In the CI run above the loop bench cost 2.7 to 2.8 CPU minutes a
 corner, within its 3-minute cap. The closed-loop runs are over their caps: the
-settling run took 34.1 (ss) and 38.7 (tt) CPU minutes against 25, because
+settling run took 35.3 (ss) and 39.4 (tt) CPU minutes against 25, because
 duty lock needs four reversals, one update in 26.7 ns, which puts the end of
-the run near 171 ns at 4 ps steps; and the transistor run took 10.1 to 10.5
-against 10, because the logic's first duty update lands 32 ns after reset.
-The whole bench cost 54.0 (tt) and 49.0 (ss) core-minutes and 6.1 at ff,
-where both runs stop at their start. CI in all cost 176.9 core-minutes and
-47.8 minutes on 8 cores. With ff running as the others do, CI would
-cost some 50 core-minutes more than it does.
+the run near 171 ns at 4 ps steps, and its netlist holds 945 transistors; and
+the transistor run took 10.1 to 10.9 against 10, because the logic's first
+duty update lands 32 ns after reset. The whole bench cost 55.8 (tt) and 50.0
+(ss) core-minutes and 6.4 at ff, where both runs stop at their start. CI in
+all cost 159.3 core-minutes and 46.3 minutes on 8 cores. With ff running as
+the others do at the ceiling it needs (near 1.5 ps), the ff settling run
+alone would cost some 100 CPU minutes, more than CI can hold.
 
 A larger step ceiling does not help. With ``WHOLELOOP_STEP=5p`` at tt (on
 commit a415c7f) both converter-words runs stopped with the time step too
@@ -496,7 +498,7 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   The settling run itself, at its 4 ps ceiling, stopped 70 ps after its start
   at the regulator's tail node (``xldo.sw``), and the transistor run, at 3 ps,
   at 0.74 ns (``wholeloop --corner ff`` on commit cc808de; in CI on commit
-  e64fdba at 70 ps and 0.44 ns). Running the whole
+  e64fdba at 70 ps and 0.44 ns, on commit 504758a at 70 ps and 0.74 ns). Running the whole
   settling run at 2 ps would double its cost, already above its cap. The
   rows ``corner_lock``, ``duty_error``, ``transistor_cycles`` and
   ``model_match`` stay open at ff in ``signoff/pending``.

@@ -42,8 +42,8 @@ failures met on the way. The review of the plan is in `doc/design_review.rst`.
 ## Results
 
 The figures below come from `signoff run signoff/telduty.toml`, run by `.ci/run` on a clean
-clone of commit e64fdba, which cost 176.9 core-minutes of processor time and 47.8 minutes on
-8 cores. The commits after it change documents and the wording of one open item only. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
+clone of commit 504758a, which cost 159.3 core-minutes of processor time and 46.3 minutes on
+8 cores. The commits after it change documents only. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
 simulated again at the corner on the schematic, a linear loop model and a behavioural cold
 start); the closed-loop runs (`wholeloop`: the settling run with a fitted oscillator and
 divider and every other block on transistors, and the transistor run with every block on
@@ -57,41 +57,41 @@ gives the worst, or the range.
 | range_high | ≥ 3.6 GHz | 5.51 | 3.90 | 7.46 | ring bench, schematic |
 | band_overlap | ≥ 5 % | 79.9 | 27.8 | 95.1 | ring bench, schematic |
 | loop_bw | 6 to 24 MHz | 9.74 to 11.25 | 7.46 to 8.81 | 10.82 to 12.63 | loop bench (model), N = 8, 10, 12 |
-| phase_margin | ≥ 50° | 68.6 | 70.25 | 64.4 | loop bench (model), worst of N = 8, 10, 12 |
+| phase_margin | ≥ 50° | 68.6 | 70.2 | 64.4 | loop bench (model), worst of N = 8, 10, 12 |
 | lock_time | ≤ 6 µs | 1.85 | 2.09 | 1.69 | loop bench (model cold start), worst of N = 8, 10, 12 |
-| duty_error | ≤ 4 % | 0.81 | 1.52 | stops at the start | settling run |
-| balance | ≤ 10 ps | 3.52 | 3.96 | 2.22 | converter bench, schematic, worst of 20 draws |
-| rise_step | ≤ 2 ps | 0.59 | 0.36 | 0.86 | modulator bench, schematic, worst over codes and phases |
-| jitter | ≤ 5 ps | | | | noise bench, not built |
+| duty_error | ≤ 4 % | 0.40 | 1.54 | stops at the start | settling run |
+| balance | ≤ 10 ps | 3.75 | 3.94 | 2.22 | converter bench, schematic, worst of 20 draws |
+| rise_step | ≤ 2 ps | 0.57 | 0.73 | 1.06 | modulator bench, schematic, worst over codes and phases |
+| jitter | ≤ 5 ps |  |  |  | noise bench, not built |
 | power | ≤ 16 mW | 1.92 |  |  | transistor run, analog blocks |
-| logic_power | ≤ 16 mW | | | | logic flow, not built |
+| logic_power | ≤ 16 mW |  |  |  | logic flow, not built |
 | typical_lock | = 1 | 1 |  |  | settling run |
 | corner_lock | = 1 | 1 | 1 | stops at the start | settling run |
 | transistor_cycles | = 1 | 1 | 1 | stops at the start | transistor run |
-| model_match | ≤ 20 % | 13.4 | 5.6 | stops at the start | settling run against the model from its start |
+| model_match | ≤ 20 % | 13.6 | 5.6 | stops at the start | settling run against the model from its start |
 | logic_failures | 0 | 0 |  |  | logic bench (no corner) |
 | cal_fail_flag | 1 | 1 |  |  | logic bench (no corner) |
 | reset_unknowns | 0 | 0 |  |  | logic bench (no corner) |
-| setup_slack, hold_slack, route_drc | ≥ 0, ≥ 0, 0 | | | | logic flow, not built |
-| duty_range_low (stretch) | ≤ 35 % | 34.7 | 31.7 | 37.9 | modulator bench, schematic |
-| duty_range_high (stretch) | ≥ 65 % | 61.8 | 61.0 | 63.4 | modulator bench, schematic |
-| code_step (stretch) | ≤ 2.5 % | 0.53 |  |  | modulator bench, schematic |
+| setup_slack, hold_slack, route_drc | ≥ 0, ≥ 0, 0 |  |  |  | logic flow, not built |
+| duty_range_low (stretch) | ≤ 35 % | 35.9 | 33.8 | 38.1 | modulator bench, schematic |
+| duty_range_high (stretch) | ≥ 65 % | 62.8 | 63.4 | 63.7 | modulator bench, schematic |
+| code_step (stretch) | ≤ 2.5 % | 0.60 |  |  | modulator bench, schematic |
 
 The closed-loop runs at ff stop at their start (the settling run 70 ps in, the transistor
-run at 0.44 ns, with the time step too small), so `corner_lock`, `duty_error`,
-`transistor_cycles` and `model_match` have no figure at ff; they are open in
-`signoff/pending` with three recorded attempts (`doc/notes/loop.rst`). `modulator_land` is
-open at tt, where one phase of the sweep falls as the modulator's code bank closes. Power is
-the analog blocks' share of the 16 mW budget; the logic's share will come from its flow.
-Jitter waits for the noise bench, and the logic's slack, routing and power for its flow.
-The stretch rows `duty_range_low` and `duty_range_high` are missed (a `note:` in the
-report, not a failure). The project's own rows of the charge pump, regulator, detector,
-divider, ring, modulator and converter benches (`[[spec]]` rows in `signoff/telduty.toml`)
-are met at every corner, but for `modulator_land` at tt.
+run at 0.74 ns, with the time step too small), so `corner_lock`, `duty_error`,
+`transistor_cycles` and `model_match` have no figure at ff. They are open in
+`signoff/pending` with three recorded attempts, and the cause lies in the kit's device model
+at −40 °C: six kit inverters alone (`tests/cases/kit_chain.sp`) stop the same way at ff
+(`doc/notes/loop.rst`). Power is the analog blocks' share of the 16 mW budget, and the
+logic's share will come from its flow. Jitter waits for the noise bench, and the logic's
+slack, routing and power for its flow. The stretch row `duty_range_high` is missed at every
+corner and `duty_range_low` at tt and ff (a `note:` in the report, not a failure). The
+project's own rows of the charge pump, regulator, detector, divider, ring, modulator and
+converter benches (`[[spec]]` rows in `signoff/telduty.toml`) are met at every corner.
 
 The loop bench's figures at each rate and the closed-loop runs' lock times, codes, words
 and costs are in `doc/notes/loop.rst`. In the settling runs both lock flags were set
-by 141 ns at tt and ss and held, with the phase error over the last 30 ns at −2.5 ps (tt)
+by 141 ns at tt and ss and held, with the phase error over the last 30 ns at −2.7 ps (tt)
 and −8.9 ps (ss), negative when fb leads.
 
 ![Settling run at tt](doc/img/lock.png)
@@ -138,7 +138,7 @@ installs into `build/venv`.
 | `make halfstep` | the settling run at tt at half its time step (2 ps), to see how its figures move |
 | `make test` | the project's own tests, `signoff lock` and the whole `signoff run signoff/telduty.toml` |
 
-`make test` takes about 50 minutes and 180 core-minutes on 8 cores, `make lock` about 45 minutes
+`make test` takes about 47 minutes and 160 core-minutes on 8 cores, `make lock` about 45 minutes
 on one core and `make halfstep` about 70.
 To run one bench at one corner while you work, use
 `signoff sim signoff/telduty.toml BENCH --corner tt`.
