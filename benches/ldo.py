@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import (MeasureError, band_max, bandwidth, crossings, margin_from_overshoot,  # noqa: E402
-                           mean, phase_margin, step_overshoot, value_at)
+                           mean, phase_margin, step_overshoot, value_at, whole_periods)
 from model.spice import NODE_SHUNT, Corner, SimError, run  # noqa: E402
 
 LOW = 0.25
@@ -113,16 +113,6 @@ def halves_in(edges, window):
     return max(int(np.sum((edges >= window[0]) & (edges <= window[1]))) - 1, 0)
 
 
-def period_span(edges, window):
-    """First and last edge of the whole periods inside a window."""
-    inside = edges[(edges >= window[0]) & (edges <= window[1])]
-    halves = (inside.size - 1) // 2 * 2
-    if halves < 2:
-        raise MeasureError(f"{inside.size} edges between {window[0]:g} and {window[1]:g} s, "
-                           f"too few for a whole period")
-    return float(inside[0]), float(inside[halves]), halves
-
-
 def bits(corner, band):
     return "\n".join(f"Vb{bit} b{bit} 0 {corner.vdd if (band >> bit) & 1 else 0.0:g}" for bit in range(4))
 
@@ -174,7 +164,7 @@ def half_periods(result):
 
 def window_figures(result, edges, window, vdd):
     """Means over the whole periods inside a window."""
-    first, last, count = period_span(edges, window)
+    first, last, count = whole_periods(edges, *window)
     t = result["time"]
     ring = mean(t, result["i(vsense)"], first, last)
     return {

@@ -141,12 +141,14 @@ def transition_times(t, v, low, high, edge="rise", start=0.0):
 
 
 def whole_periods(edges, start, stop):
-    """First and last of the edges inside [start, stop], spanning at least one period."""
+    """First and last of the half-period edges inside [start, stop] that span whole periods, and
+    the number of half periods between them."""
     edges = np.asarray(edges, dtype=float)
     inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 2:
-        raise MeasureError(f"{inside.size} edges between {start:g} and {stop:g} s; two are needed")
-    return float(inside[0]), float(inside[-1])
+    halves = (inside.size - 1) // 2 * 2
+    if halves < 2:
+        raise MeasureError(f"{inside.size} edges between {start:g} and {stop:g} s, too few for a whole period")
+    return float(inside[0]), float(inside[halves]), halves
 
 
 def moving_average(t, v, width, points=40):

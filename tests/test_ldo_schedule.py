@@ -13,6 +13,7 @@ spec = importlib.util.spec_from_file_location("ldo_bench", ROOT / "benches" / "l
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
+from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.spice import SimError  # noqa: E402
 
@@ -59,7 +60,7 @@ class Schedule(unittest.TestCase):
                 for phase in np.linspace(0, actual / 2, 13, endpoint=False):
                     edges = ring_edges(actual, phase, stop + actual)
                     for window in (before, after):
-                        first, last, halves = bench.period_span(edges, window)
+                        first, last, halves = measure.whole_periods(edges, *window)
                         self.assertGreaterEqual(halves, 2, f"period {period:g} s, phase {phase:g} s")
                         self.assertAlmostEqual(last - first, halves * actual / 2, delta=1e-15)
         print("every phase leaves a whole period in both windows")
@@ -126,7 +127,7 @@ class Edges(unittest.TestCase):
     def test_span_drops_an_odd_half_period(self):
         edges = ring_edges(1e-9, 0.25e-9, 5e-9)
         for window, expected in (((0.2e-9, 2.0e-9), (0.25e-9, 1.25e-9, 2)), ((0.2e-9, 2.3e-9), (0.25e-9, 2.25e-9, 4))):
-            first, last, halves = bench.period_span(edges, window)
+            first, last, halves = measure.whole_periods(edges, *window)
             self.assertAlmostEqual(first, expected[0], delta=1e-18)
             self.assertAlmostEqual(last, expected[1], delta=1e-18)
             self.assertEqual(halves, expected[2])
@@ -135,7 +136,7 @@ class Edges(unittest.TestCase):
         with self.assertRaises(MeasureError):
             bench.run_period(np.array([1e-9, 2e-9]), "test")
         with self.assertRaises(MeasureError):
-            bench.period_span(ring_edges(1e-9, 0.25e-9, 5e-9), (0.2e-9, 1.0e-9))
+            measure.whole_periods(ring_edges(1e-9, 0.25e-9, 5e-9), 0.2e-9, 1.0e-9)
 
 
 if __name__ == "__main__":

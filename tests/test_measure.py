@@ -307,7 +307,8 @@ class Spectrum(unittest.TestCase):
 class Windows(unittest.TestCase):
     def test_whole_periods(self):
         edges = np.arange(0, 10e-9, 1e-9)
-        self.assertTrue(np.allclose(measure.whole_periods(edges, 2.5e-9, 7.5e-9), (3e-9, 7e-9)))
+        self.assertTrue(np.allclose(measure.whole_periods(edges, 2.5e-9, 7.5e-9), (3e-9, 7e-9, 4)))
+        self.assertTrue(np.allclose(measure.whole_periods(edges, 2.5e-9, 8.5e-9), (3e-9, 7e-9, 4)))
         with self.assertRaises(measure.MeasureError):
             measure.whole_periods(edges, 2.5e-9, 3.5e-9)
 
