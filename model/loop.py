@@ -958,10 +958,8 @@ write model_step.raw v(ref) v(fb) v(vctrl)
     return measure.phase_errors(result["time"], result["ref"], result["fb"], setup.half)
 
 
-def wholeloop(runs):
-    corner = spice.Corner()
-    setup = Setup(corner)
-    print(f"closed-loop runs at {corner.name}")
+def fit_corner(setup):
+    """The fitted ring with its lock, and the duty path's cell delay, step and offset."""
     ring = ring_fit(setup)
     ring["vctrl_model"] = model_lock_vctrl(setup, ring)
     setup.ref_delay = buffer_delay(setup)
@@ -969,7 +967,24 @@ def wholeloop(runs):
     print(f"converter words with the fitted ring at vring {ring['vring_lock']:.4f} V")
     cell = blocks.converter_cell(setup)
     step, offset = blocks.modulator_steps(setup)
-    duty_path = (cell, step, offset)
+    return ring, (cell, step, offset)
+
+
+def against_model(setup, ring, code, duty_path, result, steps):
+    """The model's response from the settling run's start, and its largest difference in % of the step."""
+    model = model_step(setup, ring, code, duty_path, first_vring(setup, result))
+    difference = response.step_difference(steps, model, STEP_AT, PHASE_STEP, RESPONSE)
+    print(f"  model against the settling run over {RESPONSE * 1e9:.0f} ns after the step: "
+          f"largest difference {difference:.1f} % of the step")
+    return model, difference
+
+
+def wholeloop(runs):
+    corner = spice.Corner()
+    setup = Setup(corner)
+    print(f"closed-loop runs at {corner.name}")
+    ring, duty_path = fit_corner(setup)
+    cell, step, offset = duty_path
     flip = flip_code(setup, ring, round(DUTY_CODE - offset / step))
     # The short runs place the flip within a code either way of the closed loop's, so the
     # settling run starts at the flip itself, inside the loop's dither either way
@@ -994,11 +1009,7 @@ def wholeloop(runs):
             if name == "settling":
                 found, steps = settling_figures(setup, result, ring["vctrl_model"])
                 figures.update(found)
-                model = model_step(setup, ring, settle_code, duty_path, first_vring(setup, result))
-                difference = response.step_difference(steps, model, STEP_AT, PHASE_STEP, RESPONSE)
-                print(f"  model against the settling run over {RESPONSE * 1e9:.0f} ns after the step: "
-                      f"largest difference {difference:.1f} % of the step")
-                figures["step_diff_pct"] = difference
+                model, figures["step_diff_pct"] = against_model(setup, ring, settle_code, duty_path, result, steps)
                 if os.environ.get("WHOLELOOP_PLOT"):
                     plot_lock(setup, result, os.environ["WHOLELOOP_PLOT"], model)
             else:

@@ -7,9 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import blocks  # noqa: E402
 import loop  # noqa: E402
-import response  # noqa: E402
 import spice  # noqa: E402
 
 
@@ -44,16 +42,12 @@ def main():
     # Fit the ring and the duty path again at the run's corner
     os.environ.update(corner_environment(args.run.resolve(), args.netlist.resolve(), args.directory.resolve()))
     setup = loop.Setup(spice.Corner())
-    ring = loop.ring_fit(setup)
-    ring["vctrl_model"] = loop.model_lock_vctrl(setup, ring)
-    setup.ref_delay = loop.buffer_delay(setup)
-    duty_path = (blocks.converter_cell(setup), *blocks.modulator_steps(setup))
+    ring, duty_path = loop.fit_corner(setup)
 
     # Compare the model with the saved response
     result = spice.Result("settling", "", spice.read_raw(args.run / "settling.raw"), 0.0, 0, 0)
     _, steps = loop.settling_figures(setup, result, ring["vctrl_model"])
-    model = loop.model_step(setup, ring, args.code, duty_path, loop.first_vring(setup, result))
-    difference = response.step_difference(steps, model, loop.STEP_AT, loop.PHASE_STEP, loop.RESPONSE)
+    _, difference = loop.against_model(setup, ring, args.code, duty_path, result, steps)
     print(f"step_diff_pct = {difference:.2f}")
 
 
