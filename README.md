@@ -43,7 +43,9 @@ failures met on the way. The review of the plan is in `doc/design_review.rst`.
 
 The figures below come from `signoff run signoff/telduty.toml`, run by `.ci/run` on a clean
 clone of commit 504758a, which cost 159.3 core-minutes of processor time and 46.3 minutes on
-8 cores. The commits after it change documents only. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
+8 cores. The same run on commit 30af7aa (a regulator-bench helper moved into `model/measure.py`
+and the loop script's fit and model comparison shared with `model/replay.py`) gave the same
+figures in every row, for 159.4 core-minutes and 47.7 minutes. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
 simulated again at the corner on the schematic, a linear loop model and a behavioural cold
 start); the closed-loop runs (`wholeloop`: the settling run with a fitted oscillator and
 divider and every other block on transistors, and the transistor run with every block on
