@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock coldstart halfstep test unit signoff clean
+.PHONY: setup lock coldstart halfstep mismatch test unit signoff clean
 
 # Python packages and the tools that the benches call
 setup: $(VENV)/.done
@@ -36,6 +36,27 @@ coldstart: setup
 halfstep: setup
 	-WHOLELOOP_RUNS=settling WHOLELOOP_STEP=2p \
 	  signoff sim signoff/telduty.toml wholeloop --corner tt --out build/halfstep
+
+# Converter balance over 200 mismatch draws at tt and ss. Each corner runs in parts of
+# 50 draws, because the bench's own time-out is 25 minutes. Run it with make -j2 to
+# use two cores. signoff sim exits non-zero when a draw fails or misses, so the parts
+# go on, and the summary reports every miss and failure from the logs.
+MISMATCH_CORNERS := tt ss
+MISMATCH_PARTS := 1-50 51-100 101-150 151-200
+MISMATCH_RUNS := $(foreach corner,$(MISMATCH_CORNERS),$(addprefix mismatch-$(corner)-,$(MISMATCH_PARTS)))
+.PHONY: $(MISMATCH_RUNS)
+
+mismatch: $(MISMATCH_RUNS)
+	@mkdir -p doc/data
+	@status=0; for corner in $(MISMATCH_CORNERS); do \
+	  python3 model/mismatch.py --corner $$corner --draws 1-200 --out doc/data/mismatch_$$corner.txt \
+	    $(foreach part,$(MISMATCH_PARTS),build/mismatch/$$corner/$(part)/spec/converter/$$corner/command.log) \
+	    || status=1; done; exit $$status
+
+$(MISMATCH_RUNS): mismatch-%: setup
+	-corner=$(firstword $(subst -, ,$*)); draws=$(subst $(firstword $(subst -, ,$*))-,,$*); \
+	  CONVERTER_DRAWS=$$draws signoff sim signoff/telduty.toml converter --corner $$corner -j 1 \
+	  --out build/mismatch/$$corner/$$draws
 
 unit: setup
 	python3 -m unittest discover -s tests -v

@@ -1,5 +1,6 @@
 """Pulsewidth converter testbench"""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -16,7 +17,10 @@ from model.spice import Corner, SimError, read_raw, run, spiceinit  # noqa: E402
 PERIOD = 1 / 3.6e9
 BITS = 48
 EDGE = 15e-12
-SEEDS = [f"pwc-{index:02d}" for index in range(1, 21)]
+
+# Mismatch draws: CI takes the first 20, and a longer sweep sets CONVERTER_DRAWS
+# to a count (200) or a range of draw numbers (51-100)
+DRAWS = "1-20"
 
 # Run plan: power up, clear on a falling sel, time one high phase, raise sel,
 # time one low phase. The start-up time covers the power-up and the first clear at ss.
@@ -44,6 +48,21 @@ MAX_WINDOWS = 10
 
 class BenchError(RuntimeError):
     """A waveform or count that the bench cannot read."""
+
+
+def draw_names(setting):
+    """Names of the draws that a count or a range of draw numbers selects."""
+    match = re.fullmatch(r"\s*(?:(\d+)\s*-\s*)?(\d+)\s*", setting)
+    if not match:
+        raise BenchError(f"CONVERTER_DRAWS '{setting}' is neither a count nor a range such as 51-100")
+    first, last = int(match.group(1) or 1), int(match.group(2))
+    if not 1 <= first <= last:
+        raise BenchError(f"CONVERTER_DRAWS '{setting}' selects no draw")
+    return [f"pwc-{index:02d}" for index in range(first, last + 1)]
+
+
+def draw_seed(name):
+    return int(name.split("-")[1]) + 7100
 
 
 def logical_lines(text):
@@ -568,9 +587,21 @@ def narrow(search, time_window):
     return search.point(), runs
 
 
+def mismatch_draw(corner, text, directory, name, bracket, distortion):
+    """Balance point of one draw and the number of runs it took."""
+    rng = np.random.default_rng(draw_seed(name))
+    flat, _ = flat_block(text, rng, corner.params["sigvt"])
+    path = directory / name / "pwc_mismatch.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(flat)
+    return balance(corner, f".include {path}", directory / name, bracket, distortion)
+
+
 def main():
     try:
         corner = Corner()
+        names = draw_names(os.environ.get("CONVERTER_DRAWS", DRAWS))
+        print(f"mismatch draws {names[0]} to {names[-1]}", flush=True)
         directory = corner.directory / "converter"
         corner.init = spiceinit(corner.header)
         text = corner.netlist.read_text()
@@ -587,16 +618,22 @@ def main():
         bracket = (centre - 0.55 * cell - 1e-12, centre + 1e-12)
 
         # balance under mismatch, one process for each draw
-        for name in SEEDS:
-            rng = np.random.default_rng(int(name.split("-")[1]) + 7100)
-            flat, _ = flat_block(text, rng, corner.params["sigvt"])
-            path = directory / name / "pwc_mismatch.sp"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(flat)
+        failed = []
+        for name in names:
             print(f"draw {name}", flush=True)
-            point, runs = balance(corner, f".include {path}", directory / name, bracket, distortion)
-            print(f"  balance at {point * 1e12:.2f} ps high after {runs} runs")
-            print(f"balance_err_ps = {abs(point - PERIOD / 2) * 1e12:.3f}", flush=True)
+            try:
+                point, runs = mismatch_draw(corner, text, directory, name, bracket, distortion)
+            except (SimError, BenchError, MeasureError) as error:
+                # Go on with the other draws so that a sweep records each failure, then exit non-zero
+                print(f"  draw {name} failed: {error}", flush=True)
+                failed.append(name)
+                continue
+            offset = point - PERIOD / 2
+            print(f"  balance at {point * 1e12:.2f} ps high, {offset * 1e12:+.3f} ps from half the "
+                  f"period, after {runs} runs")
+            print(f"balance_err_ps = {abs(offset) * 1e12:.3f}", flush=True)
+        if failed:
+            raise BenchError(f"{len(failed)} of {len(names)} draws failed: {', '.join(failed)}")
     except (SimError, BenchError, MeasureError, KeyError, IndexError, OSError) as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1
