@@ -288,5 +288,24 @@ class Resume(unittest.TestCase):
             bench.state_at({"time": time, "vdd": np.full(4, 0.7)}, 15e-12)
 
 
+class Draws(unittest.TestCase):
+    def test_default_is_ci_draws(self):
+        names = bench.draw_names(bench.DRAWS)
+        self.assertEqual(names, [f"pwc-{index:02d}" for index in range(1, 21)])
+        self.assertEqual([bench.draw_seed(name) for name in names[:2]], [7101, 7102])
+
+    def test_count_and_range(self):
+        print("draws: a count and a range", flush=True)
+        self.assertEqual(len(bench.draw_names("200")), 200)
+        self.assertEqual(bench.draw_names("200")[-1], "pwc-200")
+        self.assertEqual(bench.draw_names("51-53"), ["pwc-51", "pwc-52", "pwc-53"])
+        self.assertEqual(bench.draw_seed("pwc-151"), 7251)
+
+    def test_bad_setting_fails(self):
+        for setting in ("", "0", "5-3", "1-", "twenty", "1,2"):
+            with self.assertRaises(bench.BenchError, msg=setting):
+                bench.draw_names(setting)
+
+
 if __name__ == "__main__":
     unittest.main()
