@@ -37,10 +37,10 @@ halfstep: setup
 	-WHOLELOOP_RUNS=settling WHOLELOOP_STEP=2p \
 	  signoff sim signoff/telduty.toml wholeloop --corner tt --out build/halfstep
 
-# Converter balance over 200 mismatch draws at tt and ss. Each corner runs in parts of
-# 50 draws, because the bench's own time-out is 25 minutes. Run it with make -j2 to
-# use two cores. signoff sim exits non-zero when a draw fails or misses, so the parts
-# go on, and the summary reports every miss and failure from the logs.
+# Converter balance over 200 mismatch draws at tt and ss, with make -j2 on two cores.
+# Each corner runs in parts of 50 draws, because the bench's time-out is 25 minutes.
+# The parts ignore the exit status of signoff sim, so that one failed part does not
+# stop the others, and the summary reports every miss and failure from the logs.
 MISMATCH_CORNERS := tt ss
 MISMATCH_PARTS := 1-50 51-100 101-150 151-200
 MISMATCH_RUNS := $(foreach corner,$(MISMATCH_CORNERS),$(addprefix mismatch-$(corner)-,$(MISMATCH_PARTS)))

@@ -371,6 +371,89 @@ case.
      - 1.155
      - 1.155
 
+Mismatch sweep
+--------------
+
+CI judges the balance on the first 20 draws only. ``make -j2 mismatch`` runs
+200 draws (``pwc-01`` to ``pwc-200``) at tt and at ss on two cores. Draw n
+seeds its generator with 7100 + n, so the first 20 draws of the sweep are the
+draws that CI runs. The bench takes its draws from ``CONVERTER_DRAWS``, which
+holds a count (``200``) or a range of draw numbers (``51-100``) and defaults to
+``1-20``. Each corner runs in four parts of 50 draws, because signoff stops a
+run of the bench after 25 minutes. One part is run as follows:
+
+.. code-block:: sh
+
+   CONVERTER_DRAWS=51-100 signoff sim signoff/telduty.toml converter --corner tt -j 1 \
+     --out build/mismatch/tt/51-100
+
+Every draw prints its signed offset from half the period next to
+``balance_err_ps``. A draw that fails prints ``draw pwc-NN failed:`` and the
+reason, and the bench goes on with the next draw and exits non-zero at the
+end. ``model/mismatch.py`` reads the four logs of a corner and writes
+``doc/data/mismatch_tt.txt`` or ``doc/data/mismatch_ss.txt``. The file gives
+the mean and sample sigma of the signed offsets, the worst draw and its margin
+to the 10 ps limit, every draw beyond 10 ps, every failed draw and the offset of
+each draw. A draw counts as failed when the bench gave it up, when its log
+ends before its figure, when a line of it cannot be read, or when it has no
+record in the logs. The target exits non-zero if any draw misses or fails.
+
+.. list-table:: Mismatch sweep at 3.6 GHz, the parts of ``make -j2 mismatch`` at commit 49a7f95 summarised by ``model/mismatch.py`` at commit c267485, on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Draws run, failed
+     - 200, 0
+     - 200, 0
+   * - Mean offset (ps)
+     - −2.383
+     - −0.443
+   * - Sigma (ps)
+     - 1.028
+     - 1.239
+   * - Lowest and highest offset (ps)
+     - −4.819, +0.220
+     - −4.606, +2.218
+   * - Worst draw
+     - ``pwc-30``, −4.819 ps
+     - ``pwc-62``, −4.606 ps
+   * - Margin of the worst draw to 10 ps
+     - 5.181 ps
+     - 5.394 ps
+   * - Draws beyond 10 ps
+     - 0
+     - 0
+   * - Worst of the first 20 draws
+     - 3.755 ps (``pwc-03``)
+     - 3.936 ps (``pwc-05``)
+   * - CPU time, sum of the four parts' bench totals
+     - 1874 s
+     - 2054 s
+
+Every draw at both corners lies within 10 ps, so the sweep lists no miss. The
+first 20 draws and the known-answer runs of every part print the same figures
+as the CI run on commit 30af7aa. At tt, 197 of the 200 offsets are negative
+and at ss 120, which fits a flip that lies less than half a stage below half
+the period plus the skew term. The tail is short. The worst draw lies 2.4
+sigma from the mean at tt and 3.4 sigma at ss, while the limit lies 7.4 and
+7.7 sigma from the mean. Against the first 20 draws, the worst offset grows
+from 3.8 to 4.8 ps at tt and from 3.9 to 4.6 ps at ss. The sweep took 65.8 CPU
+minutes in all (make's user and system time, signoff included) and 36.8
+minutes on the clock. It was not run at ff, at the crossings of the corners or
+at another rate.
+
+The summary was checked against bugs planted on copies. Its tests catch a
+sigma taken with the population formula, a worst draw picked by signed value
+instead of magnitude, a miss tested on the signed value, a failed or missing
+draw dropped from the failures, and a figure that no longer has to agree with
+its signed offset. Through ``signoff sim`` on a copy of commit c267485 at tt, a
+bench that gives up ``pwc-02`` prints the other two draws, exits non-zero and
+is summarised with ``pwc-02`` as a failure. A copy of the block with the input
+inverter at 1 pmos and 8 nmos fins reads −17.276 and −19.502 ps on ``pwc-01``
+and ``pwc-02``, and the summary lists both as misses and exits non-zero.
+
 Design failures
 ---------------
 
