@@ -196,6 +196,93 @@ the amplifier nodes see only femtoamperes.
 Run ``python3 -m unittest discover -s tests`` for the tests of the bench's
 measurements in ``tests/test_cp_bench.py``.
 
+Planted faults
+--------------
+
+Two ``[[fault]]`` entries of ``signoff/telduty.toml`` plant a slip in this
+block on a copy of the project, and ``signoff run`` must see the named row
+fail. Each patch under ``tests/faults/`` says in its first lines that it is a
+deliberate test bug.
+
+``lf_ripple_cap.patch`` writes the filter's ``c2`` default as 8p instead of
+0.8p. C1/C2 falls to 5.9 and the ripple pole moves down near the crossover.
+The entry names ``phase_margin``, so it reruns the loop bench at each corner.
+The figures below come from ``signoff sim signoff/telduty.toml loop --corner
+CORNER`` on copies of commit 5f61fe3, clean and with the patch (model, from
+block runs on the schematic).
+
+.. list-table:: Loop bench with the ripple capacitor at 8 pF, N = 8, 10, 12
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``pm_deg``, clean (limit 50)
+     - 68.8, 68.8, 68.6
+     - 70.3, 70.3, 70.3
+     - 65.4, 64.9, 64.4
+   * - ``pm_deg``, with the patch
+     - 41.9, 42.0, 43.4
+     - 41.4, 42.2, 43.2
+     - 43.4, 43.9, 44.2
+   * - ``bw_mhz``, clean (limit 6 to 24)
+     - 11.25, 11.24, 9.74
+     - 8.81, 8.17, 7.46
+     - 12.63, 11.58, 10.82
+   * - ``bw_mhz``, with the patch
+     - 10.57, 10.57, 9.52
+     - 8.08, 7.68, 7.20
+     - 12.58, 11.69, 11.01
+   * - Bench CPU with the patch, s
+     - 161
+     - 164
+     - 156
+
+The bandwidth stays inside its limits and every cold start still locks, so
+only the margin shows this slip. The pump bench, run the same way with the
+patch, meets its rows at tt and ss (``preset_ns`` 228 and 363 ns against 208
+and 329 ns clean). At ff its preset run stopped 2.75 ns after the preset edge
+with the time step too small on the bench's ``preset`` node, so the bench
+failed there without a figure. A copy with ``c1`` at 4.7p instead of 47p did
+the same at tt. The preset deck is therefore sensitive to the filter's values
+in a way that the clean filter does not show.
+
+``cp_rate_gate.patch`` gives the fourth UP rate switch its gate from icp0
+instead of icp0_b, as on the DN side. UP then has one unit more than DN at
+even codes and one fewer at odd codes. The entry names
+``chargepump_match``. The figures below come from ``signoff sim
+signoff/telduty.toml chargepump --corner CORNER`` on the same copies
+(schematic).
+
+.. list-table:: Pump bench with the UP rate switch on icp0
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``mismatch_pct``, clean (limit 10)
+     - 0.44
+     - 2.81
+     - 0.15
+   * - ``mismatch_pct``, with the patch
+     - 28.5
+     - 30.3
+     - 28.5
+   * - ``icp_r_mv``, clean (limit 36 to 44)
+     - 39.8, 40.0, 40.1
+     - 37.5, 37.7, 37.9
+     - 42.1, 42.2, 42.4
+   * - ``icp_r_mv``, with the patch
+     - 34.8, 35.0, 35.1
+     - 32.9, 33.1, 33.2
+     - 36.8, 37.0, 37.1
+   * - Bench CPU with the patch, s
+     - 37
+     - 36
+     - 34
+
 Design failures
 ---------------
 

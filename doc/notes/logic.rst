@@ -368,6 +368,27 @@ held moves never clear ``dlock``                   drift case
 
 The script takes about 2.5 minutes and is not part of the unit tests.
 
+One of these bugs is also a ``[[fault]]`` entry of ``signoff/telduty.toml``,
+so that sign-off itself sees the testbench catch it.
+``tests/faults/fb_count_window.patch`` closes the feedback counter's window
+when ``elapsed`` is 6 instead of 7, so each count spans 28 reference cycles
+instead of 32, and the entry names ``logic_failures``. From ``signoff sim
+signoff/telduty.toml logic --corner tt`` on copies of commit 5f61fe3, clean
+and with the patch:
+
+===================  =====  ===========  ============================
+Figure               Clean  With patch   Checks that failed
+===================  =====  ===========  ============================
+``failures``         0      15465        11 checks, 15454 mismatches
+``calfail_raised``   1      1
+``unknown_outputs``  0      0
+CPU, s               6.5    5.9
+===================  =====  ===========  ============================
+
+The failed checks are the band chosen at N = 8, 10 and 12, the five rate
+writes 59 to 63 steps into a search, lock after the acquisition time-out,
+lock again at N = 12 after a rate write, and the comparison with the model.
+
 Design failures
 ---------------
 
