@@ -251,7 +251,9 @@ in a way that the clean filter does not show.
 ``cp_rate_gate.patch`` gives the fourth UP rate switch its gate from icp0
 instead of icp0_b, as on the DN side. UP then has one unit more than DN at
 even codes and one fewer at odd codes. The entry names
-``chargepump_match``. The figures below come from ``signoff sim
+``chargepump_match``. With the patch, ``icp_r_mv`` also falls below its
+limit of 36 mV at tt and ss, because the mean of UP and DN at code 1 drops by
+one eighth. The figures below come from ``signoff sim
 signoff/telduty.toml chargepump --corner CORNER`` on the same copies
 (schematic).
 
