@@ -285,6 +285,14 @@ signoff/telduty.toml chargepump --corner CORNER`` on the same copies
      - 36
      - 34
 
+In ``signoff run signoff/telduty.toml --only faults -j 2``, started on
+commit 9fb5b86, the copy with ``lf_ripple_cap.patch`` failed
+``phase_margin`` at 41.4 to 44.2° over the three corners (528 s), and the copy
+with ``cp_rate_gate.patch`` failed ``chargepump_match`` at 28.5 to 30.3 %
+(103 s). That command also starts a clean run of the whole spec check,
+``wholeloop`` included. It was stopped after 57 minutes, during ``wholeloop``
+at ss, so the faults check itself gave no verdict.
+
 Design failures
 ---------------
 

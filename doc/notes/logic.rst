@@ -388,6 +388,10 @@ CPU, s               6.5    5.9
 The failed checks are the band chosen at N = 8, 10 and 12, the five rate
 writes 59 to 63 steps into a search, lock after the acquisition time-out,
 lock again at N = 12 after a rate write, and the comparison with the model.
+In ``signoff run signoff/telduty.toml --only faults -j 2``, started on
+commit 9fb5b86, the copy with the patch failed ``logic_failures`` at 15465
+(6 s). The clean run of the whole spec check that the same command starts was
+stopped before its end, so the faults check itself gave no verdict.
 
 Design failures
 ---------------
