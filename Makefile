@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock coldstart halfstep test unit signoff clean
+.PHONY: setup lock coldstart halfstep wireload test unit signoff clean
 
 # Python packages and the tools that the benches call
 setup: $(VENV)/.done
@@ -36,6 +36,16 @@ coldstart: setup
 halfstep: setup
 	-WHOLELOOP_RUNS=settling WHOLELOOP_STEP=2p \
 	  signoff sim signoff/telduty.toml wholeloop --corner tt --out build/halfstep
+
+# Every bench that a row uses at twice the wire load (0.3 fF), against the CI run kept in
+# BASE (its values.csv and logs/BENCH/CORNER/command.log) of commit BASE_COMMIT. Finished runs
+# stay in build/wireload, so a rerun only does what is missing; FORCE=1 runs everything again.
+CORES ?= 3
+wireload: setup
+	@test -n "$(BASE)" && test -n "$(BASE_COMMIT)" || \
+	  { echo "usage: make wireload BASE=folder-of-a-CI-run BASE_COMMIT=its-commit"; exit 1; }
+	python3 model/wireload.py --base $(BASE) --base-commit $(BASE_COMMIT) --cores $(CORES) \
+	  $(if $(FORCE),--force)
 
 unit: setup
 	python3 -m unittest discover -s tests -v

@@ -1,0 +1,169 @@
+"""Margins, runs and logs of the wire-load report"""
+
+import json
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import wireload  # noqa: E402
+
+
+def row(name="loop_bw", bench="loop", figure="bw_mhz", low=None, high=None, unit="MHz",
+        corners=("tt",)):
+    return {"name": name, "bench": bench, "figure": figure, "min": low, "max": high,
+            "unit": unit, "stretch": False, "corners": list(corners), "source": "model",
+            "known": True}
+
+
+def outcome(values, figure="bw_mhz"):
+    return {"figures": {figure: list(values)}, "cpu_s": 1.0, "exit": 0}
+
+
+class Margin(unittest.TestCase):
+    def test_min_row(self):
+        self.assertAlmostEqual(wireload.margin(8.0, 6, None)[0], 2.0)
+        self.assertAlmostEqual(wireload.margin(5.0, 6, None)[0], -1.0)
+
+    def test_max_row(self):
+        self.assertAlmostEqual(wireload.margin(3.0, None, 4)[0], 1.0)
+        self.assertAlmostEqual(wireload.margin(5.0, None, 4)[0], -1.0)
+
+    def test_two_sided_row_above_and_below(self):
+        self.assertEqual(wireload.margin(7.0, 6, 24), (1.0, 6))
+        self.assertEqual(wireload.margin(22.0, 6, 24), (2.0, 24))
+        self.assertEqual(wireload.margin(25.0, 6, 24), (-1.0, 24))
+        self.assertEqual(wireload.margin(4.0, 6, 24), (-2.0, 6))
+
+    def test_row_without_limits_fails(self):
+        with self.assertRaises(ValueError):
+            wireload.margin(1.0, None, None)
+
+    def test_worst_value_in_either_order(self):
+        for values in ([7.0, 20.0], [20.0, 7.0]):
+            self.assertEqual(wireload.worst(values, 6, 24)["value"], 7.0)
+        for values in ([3.0, 3.9], [3.9, 3.0]):
+            found = wireload.worst(values, None, 4)
+            self.assertEqual(found["value"], 3.9)
+            self.assertAlmostEqual(found["margin"], 0.1)
+            self.assertEqual(found["count"], 2)
+
+    def test_percent_of_limit(self):
+        self.assertAlmostEqual(wireload.percent(2.0, 6, "MHz"), 100 * 2 / 6)
+        self.assertAlmostEqual(wireload.percent(-0.5, -10, "mV"), -5.0)
+        self.assertIsNone(wireload.percent(1.0, 1, ""))
+        self.assertIsNone(wireload.percent(1.0, 0, "ns"))
+
+
+class Compare(unittest.TestCase):
+    def lines(self, spec, base, wide):
+        return wireload.compare([spec], None, lambda bench, corner: base,
+                                lambda bench, corner: wide)
+
+    def test_lost_margin_is_negative(self):
+        line = self.lines(row(low=6, high=24), outcome([7.5, 12.0]), outcome([6.6, 11.0]))[0]
+        self.assertAlmostEqual(line["base"]["margin"], 1.5)
+        self.assertAlmostEqual(line["wide"]["margin"], 0.6)
+        self.assertAlmostEqual(line["moved"], -0.9)
+        self.assertAlmostEqual(line["moved_pct"], -15.0)
+
+    def test_max_row_moving_past_its_limit(self):
+        spec = row("lock_time", figure="lock_us", high=6, unit="us")
+        line = self.lines(spec, outcome([5.0], "lock_us"), outcome([6.5], "lock_us"))[0]
+        self.assertAlmostEqual(line["wide"]["margin"], -0.5)
+        self.assertAlmostEqual(line["moved"], -1.5)
+
+    def test_missing_figure_is_reported(self):
+        line = self.lines(row(low=6), outcome([7.0]), outcome([]))[0]
+        self.assertIn("not printed", line["wide"]["missing"])
+        self.assertNotIn("moved", line)
+
+    def test_failed_run_is_reported(self):
+        failed = {"failed": "error: the settling and transistor run failed", "exit": 1}
+        line = self.lines(row(low=6), outcome([7.0]), failed)[0]
+        self.assertIn("run failed: error: the settling", line["wide"]["missing"])
+        self.assertNotIn("moved", line)
+
+    def test_row_without_bench(self):
+        spec = dict(row("jitter", "noise", "jitter_ps", high=5, unit="ps"), known=False)
+        line = self.lines(spec, None, None)[0]
+        self.assertIn("no bench named noise", line["note"])
+
+
+class Logs(unittest.TestCase):
+    def test_every_value_of_a_name(self):
+        text = "N = 12: band 11\nbw_mhz = 11.25\npm_deg = 68.6\nbw_mhz = 9.74e0\n"
+        figures = wireload.read_figures(text, {"bw_mhz", "lock_us"})
+        self.assertEqual(figures, {"bw_mhz": [11.25, 9.74], "lock_us": []})
+
+    def test_garbled_line_fails(self):
+        for value in ("1.2.3", "nan", "", "12 MHz", "inf"):
+            with self.assertRaises(wireload.GarbledLine, msg=value):
+                wireload.read_figures(f"bw_mhz = {value}\n", {"bw_mhz"})
+
+    def test_failed_run_gives_its_reason(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            log = folder / "out" / "spec" / "wholeloop" / "ff_cwire_3e-16" / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text("settling run failed: settling: ngspice reported 'Timestep too "
+                           "small'\nerror: the settling and transistor run failed\n")
+            (folder / "result.json").write_text(json.dumps({"exit": 1, "cpu_s": 410.0}))
+            found = wireload.run_outcome(folder, {"duty_err_pct"})
+        self.assertIn("Timestep too small", found["failed"])
+        self.assertIn("error: the settling and transistor run failed", found["failed"])
+        self.assertEqual(found["cpu_s"], 410.0)
+
+    def test_run_not_made(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.assertEqual(wireload.run_outcome(Path(name), {"x"}), {"missing": "not run"})
+
+    def test_finished_run_with_garbled_figure_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            log = folder / "out" / "spec" / "ring" / "tt_cwire_3e-16" / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text("f_low_ghz = 0.105\nf_high_ghz = 5.5x\n")
+            (folder / "result.json").write_text(json.dumps({"exit": 0, "cpu_s": 60.0}))
+            with self.assertRaises(wireload.GarbledLine):
+                wireload.run_outcome(folder, {"f_low_ghz", "f_high_ghz"})
+
+    def test_baseline_log_against_its_table(self):
+        spec = row("ring_kvco", "ring", "kvco_per_v", high=5, unit="/V")
+        found = wireload.worst([4.1, 3.57], None, 5)
+        wireload.check_against_table(spec, "tt", found, {("ring_kvco", "tt"): [3.57, 4.1]})
+        with self.assertRaises(ValueError):
+            wireload.check_against_table(spec, "tt", found, {("ring_kvco", "tt"): [4.5]})
+        with self.assertRaises(ValueError):
+            wireload.check_against_table(spec, "tt", None, {("ring_kvco", "tt"): [4.1]})
+
+
+class Plan(unittest.TestCase):
+    def test_runs_follow_the_rows(self):
+        config = {
+            "corners": ["tt", "ss", "ff"],
+            "benches": [{"name": "ring"}, {"name": "wholeloop"}, {"name": "kitchain"}],
+            "specs": [
+                {"name": "range_low", "figure": "ring.f_low_ghz", "max": 2.4},
+                {"name": "power", "figure": "wholeloop.power_mw", "max": 16, "corners": ["tt"]},
+                {"name": "jitter", "figure": "noise.jitter_ps", "max": 5, "corners": ["tt"]},
+            ],
+        }
+        rows, runs, unused = wireload.plan(config)
+        self.assertEqual(runs, [("ring", "tt"), ("ring", "ss"), ("ring", "ff"),
+                                ("wholeloop", "tt")])
+        self.assertEqual(unused, ["kitchain"])
+        self.assertEqual([spec["known"] for spec in rows], [True, True, False])
+
+    def test_project_configuration(self):
+        config = wireload.load_config(wireload.CONFIG)
+        rows, runs, unused = wireload.plan(config)
+        self.assertIn(("wholeloop", "ff"), runs)
+        self.assertIn(("logic", "tt"), runs)
+        self.assertNotIn(("logic", "ss"), runs)
+        self.assertIn("kitchain", unused)
+
+
+if __name__ == "__main__":
+    unittest.main()
