@@ -132,7 +132,8 @@ def percent(amount, limit, unit):
 def failure_reason(text):
     """The log's own words on why a run stopped."""
     lines = [line.strip() for line in text.splitlines()]
-    said = [line for line in lines if line.startswith("error:") or " failed: " in line]
+    said = [line for line in lines if line.startswith("error:") or " failed: " in line
+            or re.match(r"^[A-Za-z_.]*(Error|Exception): ", line)]
     return "; ".join(said)
 
 
@@ -207,7 +208,7 @@ def run_all(jobs, cores, force):
         thread.join()
 
 
-def run_outcome(folder, names):
+def run_outcome(folder, bench, names):
     """Figures of a finished run, or why it has none."""
     result_path = folder / "result.json"
     if not result_path.exists():
@@ -217,14 +218,19 @@ def run_outcome(folder, names):
     text = Path(logs[0]).read_text() if len(logs) == 1 else ""
     printed = (folder / "printed.log").read_text() if (folder / "printed.log").exists() else ""
     outcome = {"cpu_s": result["cpu_s"], "exit": result["exit"]}
-    if result["exit"] != 0:
-        reason = failure_reason(text) or failure_reason(printed)
-        outcome["failed"] = reason or f"exited with {result['exit']} and gave no reason"
-        return outcome
-    if len(logs) != 1:
+
+    # signoff sim also exits with 1 when a row is missed, so a failed bench is told apart
+    # by signoff's own line on the bench's command
+    crashed = re.search(rf"the command of bench {re.escape(bench)} exited with (\d+)", printed)
+    if crashed:
+        outcome["failed"] = (failure_reason(text)
+                             or f"the command exited with {crashed.group(1)} and gave no reason")
+    elif result["exit"] not in (0, 1):
+        outcome["failed"] = f"signoff sim exited with {result['exit']}"
+    elif len(logs) != 1:
         outcome["failed"] = f"{len(logs)} command logs found in {folder / 'out'}"
-        return outcome
-    outcome["figures"] = read_figures(text, names)
+    else:
+        outcome["figures"] = read_figures(text, names)
     return outcome
 
 
@@ -236,8 +242,8 @@ def base_outcome(base, bench, corner, names, table):
     text = log.read_text()
     figures = read_figures(text, names)
     outcome = {"figures": figures}
-    if not any(figures.values()):
-        reason = failure_reason(text)
+    reason = failure_reason(text)
+    if reason or not any(figures.values()):
         outcome["failed"] = reason or "the log holds no figure of its rows"
     return outcome
 
@@ -463,10 +469,11 @@ def main():
 
     # Gather the outcomes
     wide_runs = {(bench, corner): run_outcome(run_folder(runs_dir, CWIRE, bench, corner),
-                                              names_of[bench]) for bench, corner in runs}
+                                              bench, names_of[bench]) for bench, corner in runs}
     own_base_cpu = 0.0
     for bench, corner in own_base:
-        outcome = run_outcome(run_folder(runs_dir, CWIRE_BASE, bench, corner), names_of[bench])
+        outcome = run_outcome(run_folder(runs_dir, CWIRE_BASE, bench, corner), bench,
+                              names_of[bench])
         own_base_cpu += outcome.get("cpu_s", 0.0)
         base_runs[(bench, corner)] = outcome
 

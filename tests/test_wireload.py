@@ -102,32 +102,68 @@ class Logs(unittest.TestCase):
             with self.assertRaises(wireload.GarbledLine, msg=value):
                 wireload.read_figures(f"bw_mhz = {value}\n", {"bw_mhz"})
 
+    def write_run(self, folder, bench, log, printed, code):
+        path = folder / "out" / "spec" / bench / "tt_cwire_3e-16" / "command.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(log)
+        (folder / "printed.log").write_text(printed)
+        (folder / "result.json").write_text(json.dumps({"exit": code, "cpu_s": 410.0}))
+
     def test_failed_run_gives_its_reason(self):
+        log = ("settling run failed: settling: ngspice reported 'Timestep too small'\n"
+               "duty_err_pct = 0.4\nerror: the settling and transistor run failed\n")
+        printed = "wholeloop ff: the command of bench wholeloop exited with 1: error: ...\n"
         with tempfile.TemporaryDirectory() as name:
-            folder = Path(name)
-            log = folder / "out" / "spec" / "wholeloop" / "ff_cwire_3e-16" / "command.log"
-            log.parent.mkdir(parents=True)
-            log.write_text("settling run failed: settling: ngspice reported 'Timestep too "
-                           "small'\nerror: the settling and transistor run failed\n")
-            (folder / "result.json").write_text(json.dumps({"exit": 1, "cpu_s": 410.0}))
-            found = wireload.run_outcome(folder, {"duty_err_pct"})
+            self.write_run(Path(name), "wholeloop", log, printed, 1)
+            found = wireload.run_outcome(Path(name), "wholeloop", {"duty_err_pct"})
         self.assertIn("Timestep too small", found["failed"])
         self.assertIn("error: the settling and transistor run failed", found["failed"])
+        self.assertNotIn("figures", found)
         self.assertEqual(found["cpu_s"], 410.0)
+
+    def test_crash_without_words_still_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(Path(name), "ring", "f_low_ghz = 0.1\n",
+                     "the command of bench ring exited with 137\n", 1)
+            found = wireload.run_outcome(Path(name), "ring", {"f_low_ghz"})
+        self.assertIn("exited with 137", found["failed"])
+
+    def test_missed_row_is_not_a_failed_run(self):
+        printed = "row modulator_step, missed on the schematic: 3.387 ps (at most 2.5)\n"
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(Path(name), "modulator", "step_ps_max = 3.387\n", printed, 1)
+            found = wireload.run_outcome(Path(name), "modulator", {"step_ps_max"})
+        self.assertEqual(found["figures"], {"step_ps_max": [3.387]})
+
+    def test_signoff_error_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(Path(name), "ring", "f_low_ghz = 0.1\n", "SIGNOFF ERROR: ...\n", 2)
+            found = wireload.run_outcome(Path(name), "ring", {"f_low_ghz"})
+        self.assertIn("exited with 2", found["failed"])
+
+    def test_traceback_is_a_reason(self):
+        log = "Traceback (most recent call last):\n  File ...\nSimError: divider run: 1 fb edges\n"
+        self.assertEqual(wireload.failure_reason(log), "SimError: divider run: 1 fb edges")
 
     def test_run_not_made(self):
         with tempfile.TemporaryDirectory() as name:
-            self.assertEqual(wireload.run_outcome(Path(name), {"x"}), {"missing": "not run"})
+            self.assertEqual(wireload.run_outcome(Path(name), "ring", {"x"}),
+                             {"missing": "not run"})
 
     def test_finished_run_with_garbled_figure_fails(self):
         with tempfile.TemporaryDirectory() as name:
-            folder = Path(name)
-            log = folder / "out" / "spec" / "ring" / "tt_cwire_3e-16" / "command.log"
-            log.parent.mkdir(parents=True)
-            log.write_text("f_low_ghz = 0.105\nf_high_ghz = 5.5x\n")
-            (folder / "result.json").write_text(json.dumps({"exit": 0, "cpu_s": 60.0}))
+            self.write_run(Path(name), "ring", "f_low_ghz = 0.105\nf_high_ghz = 5.5x\n", "", 0)
             with self.assertRaises(wireload.GarbledLine):
-                wireload.run_outcome(folder, {"f_low_ghz", "f_high_ghz"})
+                wireload.run_outcome(Path(name), "ring", {"f_low_ghz", "f_high_ghz"})
+
+    def test_baseline_log_that_failed(self):
+        with tempfile.TemporaryDirectory() as name:
+            log = Path(name) / "logs" / "wholeloop" / "ff" / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text("closed-loop runs at ff\nerror: the settling and transistor run failed\n")
+            found = wireload.base_outcome(name, "wholeloop", "ff", {"locked"}, {})
+            self.assertIn("error: the settling", found["failed"])
+            self.assertIsNone(wireload.base_outcome(name, "noise", "tt", {"jitter_ps"}, {}))
 
     def test_baseline_log_against_its_table(self):
         spec = row("ring_kvco", "ring", "kvco_per_v", high=5, unit="/V")
