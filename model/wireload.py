@@ -309,10 +309,7 @@ def compare(rows, corners_of_run, base_of, wide_of):
 def number(value):
     if value is None:
         return ""
-    if value == 0:
-        return "0"
-    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
-    return f"{value:.{min(digits, 4)}f}"
+    return f"{value:.4g}"
 
 
 def limit_text(row):
@@ -393,6 +390,26 @@ def write_report(path, lines, runs, unused, context):
             cells += [number(line.get("moved")), number(line.get("moved_pct"))]
         text.append("   * - " + cells[0])
         text += [("     - " + entry).rstrip() for entry in cells[1:]]
+    negative = [line for line in lines if line.get("wide", {}).get("margin", 0) < 0]
+    text += ["", "Rows below their limit at 0.3 fF", "--------------------------------", ""]
+    if negative:
+        text += [
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - Row",
+            "     - Corner",
+            "     - Margin at 0.15 fF",
+            "     - Margin at 0.3 fF",
+            "     - Gates",
+        ]
+        for line in negative:
+            text += [f"   * - {line['row']['name']}", f"     - {line['corner']}",
+                     f"     - {number(line['base'].get('margin'))}".rstrip(),
+                     f"     - {number(line['wide']['margin'])}",
+                     "     - " + ("no (stretch)" if line["row"]["stretch"] else "yes")]
+    else:
+        text.append("Every row with a figure at 0.3 fF is within its limit.")
     text += [
         "",
         "Runs at 0.3 fF",
@@ -503,8 +520,10 @@ def main():
               f"{line['row']['unit']}", flush=True)
     negative = [line for line in lines if line.get("wide", {}).get("margin", 0) < 0]
     for line in negative:
+        before = line["base"].get("margin")
         print(f"  negative at 0.3 fF: {line['row']['name']} {line['corner']} "
-              f"{number(line['wide']['margin'])}", flush=True)
+              f"{number(line['wide']['margin'])} (at 0.15 fF {number(before) or 'none'})"
+              + (", stretch" if line["row"]["stretch"] else ""), flush=True)
     missing = [line for line in lines if "missing" in line.get("wide", {})]
     print(f"wrote {args.report}: {len(lines)} lines, {len(negative)} negative at 0.3 fF, "
           f"{len(missing)} without a figure at 0.3 fF", flush=True)
