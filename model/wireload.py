@@ -130,11 +130,14 @@ def percent(amount, limit, unit):
 
 
 def failure_reason(text):
-    """The log's own words on why a run stopped."""
-    lines = [line.strip() for line in text.splitlines()]
+    """The log's own words on why a run stopped, or else its last line."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
     said = [line for line in lines if line.startswith("error:") or " failed: " in line
             or re.match(r"^[A-Za-z_.]*(Error|Exception): ", line)]
-    return "; ".join(said)
+    if said:
+        return "; ".join(said)
+    last = [line for line in lines if not line.startswith("bench cpu:")]
+    return f"the log ends with '{last[-1]}'" if last else ""
 
 
 # Runs
@@ -223,8 +226,8 @@ def run_outcome(folder, bench, names):
     # by signoff's own line on the bench's command
     crashed = re.search(rf"the command of bench {re.escape(bench)} exited with (\d+)", printed)
     if crashed:
-        outcome["failed"] = (failure_reason(text)
-                             or f"the command exited with {crashed.group(1)} and gave no reason")
+        reason = failure_reason(text) or "no reason given"
+        outcome["failed"] = f"the command exited with {crashed.group(1)}, {reason}"
     elif result["exit"] not in (0, 1):
         outcome["failed"] = f"signoff sim exited with {result['exit']}"
     elif len(logs) != 1:

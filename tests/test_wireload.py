@@ -145,6 +145,13 @@ class Logs(unittest.TestCase):
         log = "Traceback (most recent call last):\n  File ...\nSimError: divider run: 1 fb edges\n"
         self.assertEqual(wireload.failure_reason(log), "SimError: divider run: 1 fb edges")
 
+    def test_last_words_are_a_reason(self):
+        log = "pair: transistors = 402\nconverter: the first clear cuts into the high window\n" \
+              "bench cpu: 5.4 s (this process and its children)\n"
+        self.assertEqual(wireload.failure_reason(log),
+                         "the log ends with 'converter: the first clear cuts into the high window'")
+        self.assertEqual(wireload.failure_reason("bench cpu: 1.0 s\n"), "")
+
     def test_run_not_made(self):
         with tempfile.TemporaryDirectory() as name:
             self.assertEqual(wireload.run_outcome(Path(name), "ring", {"x"}),
