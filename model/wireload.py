@@ -129,14 +129,20 @@ def percent(amount, limit, unit):
     return 100 * amount / abs(limit)
 
 
+def error_lines(text):
+    """Lines in which a log says that something failed."""
+    lines = [line.strip() for line in text.splitlines()]
+    return [line for line in lines if line.startswith("error:") or " failed: " in line
+            or re.match(r"^[A-Za-z_.]*(Error|Exception): ", line)]
+
+
 def failure_reason(text):
     """The log's own words on why a run stopped, or else its last line."""
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    said = [line for line in lines if line.startswith("error:") or " failed: " in line
-            or re.match(r"^[A-Za-z_.]*(Error|Exception): ", line)]
+    said = error_lines(text)
     if said:
         return "; ".join(said)
-    last = [line for line in lines if not line.startswith("bench cpu:")]
+    last = [line.strip() for line in text.splitlines()
+            if line.strip() and not line.startswith("bench cpu:")]
     return f"the log ends with '{last[-1]}'" if last else ""
 
 
@@ -245,9 +251,9 @@ def base_outcome(base, bench, corner, names, table):
     text = log.read_text()
     figures = read_figures(text, names)
     outcome = {"figures": figures}
-    reason = failure_reason(text)
-    if reason or not any(figures.values()):
-        outcome["failed"] = reason or "the log holds no figure of its rows"
+    said = error_lines(text)
+    if said or not any(figures.values()):
+        outcome["failed"] = "; ".join(said) or "the log holds no figure of its rows"
     return outcome
 
 

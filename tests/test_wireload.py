@@ -172,6 +172,15 @@ class Logs(unittest.TestCase):
             self.assertIn("error: the settling", found["failed"])
             self.assertIsNone(wireload.base_outcome(name, "noise", "tt", {"jitter_ps"}, {}))
 
+    def test_baseline_log_that_finished(self):
+        with tempfile.TemporaryDirectory() as name:
+            log = Path(name) / "logs" / "wholeloop" / "tt" / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text("locked = 1\nduty_err_pct = 0.395\nbench cpu: 3404.6 s\n")
+            found = wireload.base_outcome(name, "wholeloop", "tt", {"locked", "duty_err_pct"}, {})
+        self.assertNotIn("failed", found)
+        self.assertEqual(found["figures"], {"locked": [1.0], "duty_err_pct": [0.395]})
+
     def test_baseline_log_against_its_table(self):
         spec = row("ring_kvco", "ring", "kvco_per_v", high=5, unit="/V")
         found = wireload.worst([4.1, 3.57], None, 5)
