@@ -146,6 +146,17 @@ def failure_reason(text):
     return f"the log ends with '{last[-1]}'" if last else ""
 
 
+def simulator_words(reason):
+    """A reason that points to an ngspice log, with that log's own error added."""
+    found = re.search(r"see (\S+\.log)", reason)
+    if not found or not Path(found.group(1)).is_file():
+        return reason
+    text = Path(found.group(1)).read_text(errors="replace")
+    said = [line.strip() for line in text.splitlines()
+            if "Timestep too small" in line or line.startswith("Error")]
+    return reason + "".join(f" ({line})" for line in said[:2])
+
+
 # Runs
 
 def run_folder(runs_dir, cwire, bench, corner):
@@ -232,8 +243,11 @@ def run_outcome(folder, bench, names):
     # by signoff's own line on the bench's command
     crashed = re.search(rf"the command of bench {re.escape(bench)} exited with (\d+)", printed)
     if crashed:
-        reason = failure_reason(text) or "no reason given"
+        reason = simulator_words(failure_reason(text)) or "no reason given"
+        reason = reason.replace(f"{ROOT}/", "")
         outcome["failed"] = f"the command exited with {crashed.group(1)}, {reason}"
+        if len(logs) == 1:
+            outcome["figures"] = read_figures(text, names)
     elif result["exit"] not in (0, 1):
         outcome["failed"] = f"signoff sim exited with {result['exit']}"
     elif len(logs) != 1:
@@ -302,11 +316,17 @@ def compare(rows, corners_of_run, base_of, wide_of):
                     line[key] = {"missing": "not run"}
                 elif "missing" in outcome:
                     line[key] = {"missing": outcome["missing"]}
-                elif "failed" in outcome:
-                    line[key] = {"missing": "run failed: " + outcome["failed"]}
+                elif "figures" not in outcome:
+                    line[key] = {"missing": "run failed"}
                 else:
+                    # A bench that stops on a check of its own still prints its figures
                     found = worst(outcome["figures"][row["figure"]], row["min"], row["max"])
-                    line[key] = found or {"missing": f"{row['bench']}.{row['figure']} not printed"}
+                    if found is None:
+                        found = {"missing": "run failed" if "failed" in outcome
+                                 else f"{row['bench']}.{row['figure']} not printed"}
+                    elif "failed" in outcome:
+                        found["bench_failed"] = True
+                    line[key] = found
             if "margin" in line["base"] and "margin" in line["wide"]:
                 moved = line["wide"]["margin"] - line["base"]["margin"]
                 line["moved"] = moved
@@ -334,6 +354,8 @@ def cell(found):
     if "missing" in found:
         return [found["missing"], ""]
     extra = f" (worst of {found['count']})" if found["count"] > 1 else ""
+    if found.get("bench_failed"):
+        extra += " (bench failed)"
     return [number(found["value"]) + extra, number(found["margin"])]
 
 
@@ -358,8 +380,8 @@ def write_report(path, lines, runs, unused, context):
         f"made at commit {context['commit']} by ``{context['command']}``.",
     ]
     if own_base:
-        text += ["Rows whose bench the CI run did not have were run at 0.15 fF here as well (",
-                 ", ".join(own_base) + "), and are marked with an asterisk."]
+        text += ["Where the CI run had no log of a bench, it was run at 0.15 fF here as well",
+                 f"({', '.join(own_base)}), and its rows are marked with an asterisk."]
     text += [
         "",
         "Margins",
@@ -370,7 +392,10 @@ def write_report(path, lines, runs, unused, context):
         "(one for each rate or each mismatch draw), the value with the least margin is shown.",
         "The move is the margin at 0.3 fF less the margin at 0.15 fF, so a negative move is a",
         "loss. It is also given in % of the limit where the row has a unit and a limit other",
-        "than zero. Stretch rows gate nothing and are marked as such.",
+        "than zero. Stretch rows gate nothing and are marked as such. A figure marked",
+        "\"bench failed\" was printed by a bench that then exited with an error, for example on",
+        "a check of its own, and a row marked \"run failed\" has no figure because its bench",
+        "stopped first. The reasons are listed under the runs below.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -443,6 +468,9 @@ def write_report(path, lines, runs, unused, context):
         text += [f"   * - {bench}", f"     - {corner}", f"     - {said}",
                  f"     - {outcome['cpu_s']:.0f}" if "cpu_s" in outcome else "     -"]
     text += ["", f"The runs at 0.3 fF took {total / 60:.1f} core-minutes in all."]
+    if context["base_failed"]:
+        text += ["", f"These runs of the CI run at 0.15 fF (commit {context['base_commit']}) failed:", ""]
+        text += [f"- {bench} at {corner}: {reason}" for bench, corner, reason in context["base_failed"]]
     if context["own_base_cpu"]:
         text.append(f"The runs at 0.15 fF made here took {context['own_base_cpu'] / 60:.1f} "
                     "core-minutes.")
@@ -516,7 +544,10 @@ def main():
                     lambda b, c: wide_runs.get((b, c)))
     command = f"make wireload BASE={args.base} BASE_COMMIT={args.base_commit}"
     context = {"commit": git_commit(), "base_commit": args.base_commit, "command": command,
-               "own_base": set(own_base), "own_base_cpu": own_base_cpu}
+               "own_base": set(own_base), "own_base_cpu": own_base_cpu,
+               "base_failed": [(bench, corner, base_runs[(bench, corner)]["failed"])
+                               for bench, corner in runs
+                               if base_runs.get((bench, corner)) and "failed" in base_runs[(bench, corner)]]}
     write_report(ROOT / args.report, lines,
                  [(bench, corner, wide_runs[(bench, corner)]) for bench, corner in runs],
                  unused, context)

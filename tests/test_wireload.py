@@ -82,8 +82,17 @@ class Compare(unittest.TestCase):
     def test_failed_run_is_reported(self):
         failed = {"failed": "error: the settling and transistor run failed", "exit": 1}
         line = self.lines(row(low=6), outcome([7.0]), failed)[0]
-        self.assertIn("run failed: error: the settling", line["wide"]["missing"])
+        self.assertEqual(line["wide"]["missing"], "run failed")
         self.assertNotIn("moved", line)
+
+    def test_figure_of_a_failed_bench_is_flagged(self):
+        failed = dict(outcome([25.9], "wide_lag_ps"), failed="the command exited with 1")
+        spec = row("pfd_wide_lag", "pfd", "wide_lag_ps", low=5, high=20, unit="ps")
+        line = self.lines(spec, outcome([6.17], "wide_lag_ps"), failed)[0]
+        self.assertTrue(line["wide"]["bench_failed"])
+        self.assertAlmostEqual(line["wide"]["margin"], -5.9)
+        self.assertIn("(bench failed)", wireload.cell(line["wide"])[0])
+        self.assertNotIn("bench_failed", line["base"])
 
     def test_row_without_bench(self):
         spec = dict(row("jitter", "noise", "jitter_ps", high=5, unit="ps"), known=False)
@@ -118,7 +127,7 @@ class Logs(unittest.TestCase):
             found = wireload.run_outcome(Path(name), "wholeloop", {"duty_err_pct"})
         self.assertIn("Timestep too small", found["failed"])
         self.assertIn("error: the settling and transistor run failed", found["failed"])
-        self.assertNotIn("figures", found)
+        self.assertEqual(found["figures"], {"duty_err_pct": [0.4]})
         self.assertEqual(found["cpu_s"], 410.0)
 
     def test_crash_without_words_still_fails(self):
