@@ -161,6 +161,14 @@ class Logs(unittest.TestCase):
                          "the log ends with 'converter: the first clear cuts into the high window'")
         self.assertEqual(wireload.failure_reason("bench cpu: 1.0 s\n"), "")
 
+    def test_simulator_error_is_added(self):
+        with tempfile.TemporaryDirectory() as name:
+            log = Path(name) / "divider.log"
+            log.write_text("Note: ...\ndoAnalyses: TRAN:  Timestep too small; time = 1.8e-09\n")
+            reason = wireload.simulator_words(f"error: divider: ngspice exited with 1; see {log}")
+        self.assertTrue(reason.endswith("(doAnalyses: TRAN:  Timestep too small; time = 1.8e-09)"))
+        self.assertEqual(wireload.simulator_words("error: see nothing.log"), "error: see nothing.log")
+
     def test_run_not_made(self):
         with tempfile.TemporaryDirectory() as name:
             self.assertEqual(wireload.run_outcome(Path(name), "ring", {"x"}),
