@@ -188,6 +188,9 @@ class Logs(unittest.TestCase):
             found = wireload.base_outcome(name, "wholeloop", "ff", {"locked"}, {})
             self.assertIn("error: the settling", found["failed"])
             self.assertIsNone(wireload.base_outcome(name, "noise", "tt", {"jitter_ps"}, {}))
+            log.write_text("closed-loop runs at ff\nbench cpu: 405.9 s\n")
+            found = wireload.base_outcome(name, "wholeloop", "ff", {"locked"}, {})
+            self.assertEqual(found["failed"], "the log holds no figure of its rows")
 
     def test_baseline_log_that_finished(self):
         with tempfile.TemporaryDirectory() as name:

@@ -479,6 +479,15 @@ Ring shape from a window without whole cycles
   the operating-point run failed. The shape now comes from the nearest window
   that holds whole cycles.
 
+Divider run at twice the wire load (open)
+  With 0.3 fF on every local net, the loop bench's divider run at tt stopped
+  1.8 ns in with the time step too small at the bench's clock buffer
+  (``xckbuf.mid``) at its 3 ps ceiling, and its copy went through at 2 ps.
+  Retried at 2 ps in a copy of the tree, the loop bench at tt gave a worst
+  bandwidth of 10.58 MHz, 68.7° of phase margin and a lock time of 1.82 µs
+  (Wire-load report, Analysis). The divider run needs the retry at half the
+  ceiling that the converter-words runs already have.
+
 Closed-loop runs at ff stop at the start (open, three attempts)
   First attempt: with MOS capacitors whose source and drain are one net in
   the modulator's loads and the converter's dummy, the settling run stopped

@@ -188,3 +188,13 @@ Offset and gain from the pump's charge
   settling and moved the offset by 2 ps, so the figures were dropped. The
   detector's own share is ``updn_mismatch_ps``, and the pump's current and
   matching are the charge pump bench's.
+
+Threshold at twice the wire load (open)
+  With 0.3 fF on every local net the ``wide`` threshold rose from 16.5 to
+  25.9 ps at ss, above the row's 20 ps, so the ±20 ps cases no longer set
+  ``wide`` (``wide_set_ok`` = 0). It rose from 9.9 to 15.6 ps at tt and from
+  6.2 to 9.5 ps at ff. The eight inverters of the sampling delay each gain
+  the same wire, and the three gates of the reset path gain less. A sampling
+  delay built from as many stages as the reset path, each a long-channel
+  delay cell, would track the reset pulse under any wire load. It has not
+  been tried (Wire-load report, Analysis).

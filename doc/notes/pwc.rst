@@ -544,3 +544,15 @@ The DC operating point of the old block needed 1,000 to 2,400 iterations
 because of its 48 latches, and with the bench driver in place it did not
 converge at ff. The testbench starts from zero with a supply ramp (``uic``)
 and clears the word with the first ``sel`` edge.
+
+Twice the wire load (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 0.3 fF on every local net the cell delay grew from 6.73 to 8.94 ps at tt and from 5.07
+to 6.61 ps at ff. The bench stopped at every corner because the clear after power-up was not
+over before the first window (at tt and ff on draw 14, at ss on the known-answer run), the
+margin that is already small at ss (see First clear against the first window). The cell run
+of the loop script reached only 6 cells at ss, against 8 needed, so the loop bench and the
+closed-loop runs at ss stopped too. A later first clock edge in the bench would mend the
+first failure. Wider stage devices would make the chain less sensitive to the wire, at a cost
+in power and input load. Neither has been tried (Wire-load report, Analysis).

@@ -474,3 +474,18 @@ the schedule caught it. Of the runs above, only the 4 ps run at tt and the 6 ps 
 had that schedule, and only their code sweeps are quoted. Each pair now also holds
 its low code for one cycle before its first change, because the first edge after a long jump
 (15 to 47) landed 0.67 ps before the settled edge at ff and was counted against the pair.
+
+Twice the wire load (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 0.3 fF on every local net the step from code 31 to 32 grew to 3.39 ps at tt (1.55 ps at
+0.15 fF), and ``step_ps_max`` reached 2.66 ps at ss and 3.62 ps at ff, above the 2.5 ps row,
+while the smallest fine step fell from 0.90 to 0.65 ps at tt. The wire on each bottom plate is
+the same for every bit, so the small bits keep a larger share of their value when disabled,
+and the coarse steps exceed the sums of the fine ones. Bits built from 2^k unit capacitors,
+each with its own switch and bottom plate, would keep the bank binary under any wire load.
+
+At ss a toggle of 31 and 32 put one falling edge at code 63's edge, 34.7 ps outside
+(``land_excess_ps``). The second bank copied a mixed code, the hazard of the first bank closing
+slowly at ss above, so the held bits no longer regenerate before ``z1`` ends the check. Neither
+change has been tried (Wire-load report, Analysis).

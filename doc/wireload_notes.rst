@@ -1,0 +1,153 @@
+Running the report
+------------------
+
+You make the report with ``make wireload BASE=FOLDER BASE_COMMIT=COMMIT``, where FOLDER holds a
+CI run's ``values.csv`` and its ``logs/BENCH/CORNER/command.log``. Each run is kept in
+``build/wireload/cwire0.3/BENCH/CORNER``, so a second call only runs what is missing and then
+writes the report again. ``FORCE=1`` runs everything again, and ``CORES=N`` sets how many cores
+the runs may take (the ``wholeloop`` bench counts as two). A bench added to the configuration
+later is picked up by the next call. When the CI run has no log of that bench, the target also
+runs it at 0.15 fF in ``build/wireload/cwire0.15`` and marks its rows.
+
+A run whose bench exits with an error does not stop the target. Its rows say "run failed", or
+show the figures that the bench printed before it stopped, marked "bench failed". A log line
+that names a row's figure but holds no number stops the target, because a figure that cannot
+be read must not be taken for a missing one.
+
+The report's unit tests were run against eight copies of the script, each with one deliberate
+bug: the sign of the max side swapped, the larger of the two sides taken, the best value taken
+in place of the worst, the move taken the other way round, a garbled line skipped, a failed
+bench read as finished, a CI log without figures read as finished, and a figure of a failed
+bench left unmarked. The tests failed on every copy.
+
+Analysis
+--------
+
+This section is written by hand from the runs in the tables above. Doubling the wire load
+leaves the charge pump, the regulator, the divider and the ring's tuning range nearly
+unchanged, because their rows are set by DC levels, large devices or the filter. It hurts the
+blocks whose timing rests on small gates with a fixed wire on every net: the modulator's code
+banks, the detector's ``wide`` delay line and the converter's delay chain.
+
+The largest losses are these (schematic, ``make wireload`` above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Margin at 0.15 fF
+     - Margin at 0.3 fF
+   * - ``modulator_land``
+     - ss
+     - 0.27 ps
+     - −34.2 ps
+   * - ``modulator_step``
+     - tt, ss, ff
+     - 0.95, 0.97, 0.67 ps
+     - −0.89, −0.16, −1.12 ps
+   * - ``pfd_wide_lag``, ``pfd_wide_lead``
+     - ss
+     - 3.5, 4.5 ps
+     - −5.9, −5.9 ps
+   * - ``pfd_wide_set``
+     - ss
+     - 0 (flag set)
+     - −1 (flag not set)
+   * - ``ring_lock_margin``
+     - ss
+     - 25.8 mV
+     - 6.4 mV
+   * - ``range_high``
+     - ss
+     - 0.30 GHz
+     - 0.094 GHz
+
+The loop rows move little where they could be measured. At ff the worst loop bandwidth
+falls from 10.82 to 10.61 MHz and the phase margin from 64.4° to 64.2°.
+
+Runs that failed
+~~~~~~~~~~~~~~~~
+
+Loop bench at tt
+  The divider run inside the loop bench stops 1.8 ns in with the time step too small at the
+  bench's own clock buffer (``xckbuf.mid``), a plain kit inverter, at its 3 ps ceiling. The
+  loop note describes the same collapse at ff. It was not traced further at tt. A copy of
+  the run's divider deck goes through at a 2 ps ceiling. With the divider run retried at 2 ps in
+  a copy of the tree (not in the product), the loop bench at tt and 0.3 fF gave a worst
+  bandwidth of 10.58 MHz, a phase margin of 68.7° and a lock time of 1.82 µs (model from block
+  runs on the schematic, 174 CPU seconds), against 9.74 MHz, 68.6° and 1.85 µs at 0.15 fF. The
+  bench's divider run needs the same retry at half the ceiling that the closed-loop runs
+  already use for their short converter runs.
+
+Loop and closed-loop runs at ss
+  The converter cell run that both benches use to place the duty path stops with "the edge
+  reached 6 cells", where the fit needs 8 (10 cells at 0.15 fF). The converter's cell delay
+  grows by a third with the wire (6.73 to 8.94 ps a cell at tt and 5.07 to 6.61 ps at ff in
+  the converter bench), so at ss the edge passes fewer cells before the run's window closes. Every closed-loop row at ss (``duty_error``, ``corner_lock``,
+  ``transistor_cycles``, ``model_match``) and the loop rows at ss therefore have no figure.
+
+Converter bench at tt, ss and ff
+  The bench stops when the clear that follows power-up is not over before its first window
+  opens ("the first clear cuts into the high window" at tt on draw 14 and at ss on the
+  known-answer run, "the word is not empty when the high window opens" at ff on draw 14).
+  The clear's ten-inverter delay grows with the wire, and the margin was already small at ss
+  (converter note, First clear against the first window). The 13 draws that finished at tt
+  and ff hold the balance row with 7.9 and 7.4 ps of margin.
+
+Detector bench at ss
+  The bench exits with an error because ``wide_set_ok`` is 0, and it prints every figure
+  first.
+
+Closed-loop runs at ff
+  Both runs stop at their start, as they do at 0.15 fF (kit model at −40 °C, loop note,
+  Design failures).
+
+What would mend the rows
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+None of the changes below has been made or simulated.
+
+Modulator code step (``modulator_step``)
+  The worst step is the coarse transition from code 31 to 32, 3.39 ps at tt against 1.55 ps at
+  0.15 fF, while the smallest fine step falls from 0.90 to 0.65 ps. A disabled capacitor keeps
+  part of its value through its floating bottom plate, and the wire on that plate is the same
+  for every bit, so the small bits lose a larger share of their weight than the 8 fF bit does,
+  and the coarse steps no longer equal the sums of the fine ones. Build bit k from 2^k unit
+  capacitors of 0.25 fF, each with its own switch and bottom plate, so that the wire on each
+  bit grows with its weight as its capacitor does.
+
+Modulator code change at ss (``modulator_land``)
+  A toggle of 31 and 32 put one falling edge at code 63's edge, 34.7 ps outside the two codes'
+  edges. The second bank copied a mixed code (bit 5 new, bits 0 to 4 old), which the check
+  should have rejected. This is the hazard of the first bank closing slowly at ss (modulator
+  note, Design failures): the held bits must regenerate to a rail before ``z1`` freezes the
+  check, and the wire slows the bank's closing and the regeneration more than it slows
+  ``z1``. End the check from a later node of the rise path, or drive ``cbb`` harder again,
+  and confirm with the bench at ss at both wire loads.
+
+Detector ``wide`` threshold (``pfd_wide_lag``, ``pfd_wide_lead``, ``pfd_wide_set``)
+  The threshold is set by the sampling delay of eight inverters against the reset path of
+  three gates. Every one of the eight nets gains the same wire, so the delay line slows more
+  than the reset path, and at 0.3 fF the threshold rises from 9.9 to 15.6 ps at tt and from
+  16.5 to 25.9 ps at ss. It leaves its 5 to 20 ps window only at ss. Removing inverters would
+  also lower ff, which is at 6.2 ps at 0.15 fF. Build the sampling delay from as many stages
+  as the reset path, each a long-channel delay cell like the reset path's, so that both carry
+  the same number of wired nets and track as the wire changes.
+
+Converter cell delay (runs at ss)
+  The chain's stages are small two-transistor gates, so the fixed wire on each stage is a
+  large part of its load. Wider stage devices would make the delay less sensitive to the
+  wire, at a cost in power and in the chain's input load. The cell run's window or its
+  8-cell threshold in the loop script is the other place to look, since the product itself
+  reads a short word rather than failing.
+
+Converter bench start-up
+  Start the bench's first clock edge later, as the converter note proposes, so that the first
+  clear ends before the first window at 0.3 fF as well.
+
+Ring lock point at ss (``ring_lock_margin``, ``range_high``)
+  Both stay inside their limits. At ss the top frequency falls from 3.90 to 3.69 GHz, so the
+  3.6 GHz lock point moves to 0.499 V, 16.4 mV from the end of the window's upper third
+  (10 mV is the limit). A layout whose ring nets carry more than twice the estimated wire
+  would need the band table and its lock points checked again.
