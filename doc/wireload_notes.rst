@@ -14,11 +14,12 @@ show the figures that the bench printed before it stopped, marked "bench failed"
 that names a row's figure but holds no number stops the target, because a figure that cannot
 be read must not be taken for a missing one.
 
-The report's unit tests were run against eight copies of the script, each with one deliberate
+The report's unit tests were run against eleven copies of the script, each with one deliberate
 bug: the sign of the max side swapped, the larger of the two sides taken, the best value taken
 in place of the worst, the move taken the other way round, a garbled line skipped, a failed
-bench read as finished, a CI log without figures read as finished, and a figure of a failed
-bench left unmarked. The tests failed on every copy.
+bench read as finished, a CI log without figures read as finished, a figure of a failed bench
+left unmarked, the ``wholeloop`` bench counted as one core, the heaviest runs not started
+first, and kept runs started again. The tests failed on every copy.
 
 Analysis
 --------

@@ -3,6 +3,8 @@
 import json
 import sys
 import tempfile
+import threading
+import time
 import unittest
 from pathlib import Path
 
@@ -209,6 +211,40 @@ class Logs(unittest.TestCase):
             wireload.check_against_table(spec, "tt", found, {("ring_kvco", "tt"): [4.5]})
         with self.assertRaises(ValueError):
             wireload.check_against_table(spec, "tt", None, {("ring_kvco", "tt"): [4.1]})
+
+
+class Schedule(unittest.TestCase):
+    def test_cores_are_never_exceeded_and_kept_runs_stay(self):
+        busy, peak, started = [0], [0], []
+        lock = threading.Lock()
+
+        def fake(bench, corner, cwire, folder):
+            need = wireload.BENCH_CORES.get(bench, 1)
+            with lock:
+                busy[0] += need
+                peak[0] = max(peak[0], busy[0])
+                started.append((bench, corner))
+            time.sleep(0.05)
+            with lock:
+                busy[0] -= need
+            return {"exit": 0, "cpu_s": 0.0}
+
+        with tempfile.TemporaryDirectory() as name:
+            kept = Path(name) / "ring" / "ff"
+            kept.mkdir(parents=True)
+            (kept / "result.json").write_text("{}")
+            jobs = [(bench, corner, 3e-16, Path(name) / bench / corner)
+                    for bench in ("ring", "wholeloop", "pfd") for corner in ("tt", "ss", "ff")]
+            original = wireload.simulate
+            wireload.simulate = fake
+            try:
+                wireload.run_all(jobs, 3, force=False)
+            finally:
+                wireload.simulate = original
+        self.assertLessEqual(peak[0], 3)
+        self.assertEqual(len(started), 8)
+        self.assertNotIn(("ring", "ff"), started)
+        self.assertEqual(started[0][0], "wholeloop")
 
 
 class Plan(unittest.TestCase):
