@@ -480,10 +480,12 @@ def write_report(path, lines, runs, unused, context):
     Path(path).write_text("\n".join(text))
 
 
-def git_commit():
+def git_commit(report):
+    """HEAD, and whether files other than the report itself differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            f":!{report}"], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
     return commit + (" with uncommitted changes" if dirty else "")
 
@@ -543,7 +545,7 @@ def main():
     lines = compare(rows, runs, lambda b, c: base_runs.get((b, c)),
                     lambda b, c: wide_runs.get((b, c)))
     command = f"make wireload BASE={args.base} BASE_COMMIT={args.base_commit}"
-    context = {"commit": git_commit(), "base_commit": args.base_commit, "command": command,
+    context = {"commit": git_commit(args.report), "base_commit": args.base_commit, "command": command,
                "own_base": set(own_base), "own_base_cpu": own_base_cpu,
                "base_failed": [(bench, corner, base_runs[(bench, corner)]["failed"])
                                for bench, corner in runs
