@@ -174,6 +174,7 @@ def simulate(bench, corner, cwire, folder):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     command = command_of(bench, corner, cwire, folder)
+    commit = git_commit()
     started = time.time()
     with open(folder / "printed.log", "w") as log:
         try:
@@ -187,7 +188,7 @@ def simulate(bench, corner, cwire, folder):
             code = os.waitstatus_to_exitcode(status)
             cpu = usage.ru_utime + usage.ru_stime
     result = {"command": command, "exit": code, "cpu_s": round(cpu, 1),
-              "wall_s": round(time.time() - started, 1)}
+              "wall_s": round(time.time() - started, 1), "commit": commit}
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
@@ -237,7 +238,7 @@ def run_outcome(folder, bench, names):
     logs = glob.glob(str(folder / "out" / "spec" / "*" / "*" / "command.log"))
     text = Path(logs[0]).read_text() if len(logs) == 1 else ""
     printed = (folder / "printed.log").read_text() if (folder / "printed.log").exists() else ""
-    outcome = {"cpu_s": result["cpu_s"], "exit": result["exit"]}
+    outcome = {"cpu_s": result["cpu_s"], "exit": result["exit"], "commit": result.get("commit")}
 
     # signoff sim also exits with 1 when a row is missed, so a failed bench is told apart
     # by signoff's own line on the bench's command
@@ -377,7 +378,7 @@ def write_report(path, lines, runs, unused, context):
         "",
         f"The 0.15 fF figures are those of the CI run of commit {context['base_commit']}, read from",
         "each bench's own log and checked against that run's values.csv. The 0.3 fF figures were",
-        f"made at commit {context['commit']} by ``{context['command']}``.",
+        f"made by ``{context['command']}`` at commit {context['commit']}. {context['run_commits']}",
     ]
     if own_base:
         text += ["Where the CI run had no log of a bench, it was run at 0.15 fF here as well",
@@ -480,7 +481,7 @@ def write_report(path, lines, runs, unused, context):
     Path(path).write_text("\n".join(text))
 
 
-def git_commit(report):
+def git_commit(report="doc/wireload.rst"):
     """HEAD, and whether files other than the report itself differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
@@ -545,7 +546,12 @@ def main():
     lines = compare(rows, runs, lambda b, c: base_runs.get((b, c)),
                     lambda b, c: wide_runs.get((b, c)))
     command = f"make wireload BASE={args.base} BASE_COMMIT={args.base_commit}"
-    context = {"commit": git_commit(args.report), "base_commit": args.base_commit, "command": command,
+    recorded = sorted({outcome["commit"] for outcome in wide_runs.values() if outcome.get("commit")})
+    unrecorded = sum(1 for outcome in wide_runs.values() if "exit" in outcome and not outcome.get("commit"))
+    run_commits = f"The runs were made at commit {', '.join(recorded)}." if recorded else ""
+    if unrecorded:
+        run_commits += f" {unrecorded} of the runs carry no record of the commit they were made at."
+    context = {"run_commits": run_commits, "commit": git_commit(args.report), "base_commit": args.base_commit, "command": command,
                "own_base": set(own_base), "own_base_cpu": own_base_cpu,
                "base_failed": [(bench, corner, base_runs[(bench, corner)]["failed"])
                                for bench, corner in runs
