@@ -550,7 +550,8 @@ def main():
     unrecorded = sum(1 for outcome in wide_runs.values() if "exit" in outcome and not outcome.get("commit"))
     run_commits = f"The runs were made at commit {', '.join(recorded)}." if recorded else ""
     if unrecorded:
-        run_commits += f" {unrecorded} of the runs carry no record of the commit they were made at."
+        run_commits = (run_commits + f" {unrecorded} of the runs carry no record of the commit "
+                       "they were made at.").strip()
     context = {"run_commits": run_commits, "commit": git_commit(args.report), "base_commit": args.base_commit, "command": command,
                "own_base": set(own_base), "own_base_cpu": own_base_cpu,
                "base_failed": [(bench, corner, base_runs[(bench, corner)]["failed"])
