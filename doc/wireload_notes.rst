@@ -24,7 +24,10 @@ first, and kept runs started again. The tests failed on every copy.
 Analysis
 --------
 
-This section is written by hand from the runs in the tables above. Doubling the wire load
+This section is written by hand from the runs in the tables above. Every run but the logic
+bench's was started ahead of the target with the target's own command and kept by it, so those
+runs carry no record of their commit. They ran on the product files of commit 5f61fe3 (blocks,
+benches and models), which the commits of the report itself leave unchanged. Doubling the wire load
 leaves the charge pump, the regulator, the divider and the ring's tuning range nearly
 unchanged, because their rows are set by DC levels, large devices or the filter. It hurts the
 blocks whose timing rests on small gates with a fixed wire on every net: the modulator's code
