@@ -104,8 +104,13 @@ Detector bench at ss
   first.
 
 Closed-loop runs at ff
-  Both runs stop at their start, as they do at 0.15 fF (kit model at −40 °C, loop note,
-  Design failures).
+  The bench stops before either run starts, 22 CPU seconds in, because no tuning window of
+  band 5 holds a whole output cycle, so the oscillator model has no output shape (loop note,
+  Ring shape from a window without whole cycles). At 0.15 fF it gets further, and both runs
+  stop at their start in the kit model at −40 °C (loop note, Design failures), so the ff
+  closed-loop rows have no figure at either wire load. A longer tuning window at the lock
+  point would get the bench past the fit, after which the runs would be expected to stop as
+  they do at 0.15 fF.
 
 What would mend the rows
 ~~~~~~~~~~~~~~~~~~~~~~~~
