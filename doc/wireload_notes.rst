@@ -58,6 +58,14 @@ The largest losses are these (schematic, ``make wireload`` above):
      - ss
      - 0 (flag set)
      - −1 (flag not set)
+   * - ``transistor_cycles``
+     - tt
+     - 0 (check passed)
+     - −1 (code step wrong)
+   * - ``duty_error``
+     - tt
+     - 3.61 %
+     - 2.83 %
    * - ``ring_lock_margin``
      - ss
      - 25.8 mV
@@ -68,10 +76,22 @@ The largest losses are these (schematic, ``make wireload`` above):
      - 0.094 GHz
 
 The loop rows move little where they could be measured. At ff the worst loop bandwidth
-falls from 10.82 to 10.61 MHz and the phase margin from 64.4° to 64.2°.
+falls from 10.82 to 10.61 MHz and the phase margin from 64.4° to 64.2°. At tt the closed loop
+still locks on transistors. Its settling run holds a duty error of 1.17 % (0.40 % at 0.15 fF),
+the model matches it to 10.5 % of the step (13.6 %), and the power is 1.90 mW (1.92 mW). The
+settling run took 231 ns and 2,679 CPU seconds against 171 ns and 2,432 s, because the code
+took longer to hold still, and the whole bench cost 61 CPU minutes.
 
 Runs that failed
 ~~~~~~~~~~~~~~~~
+
+Transistor run at tt
+  The bench finished, but ``cycles_ok`` is 0. The converter read equal words (13 and 13) at
+  the transistor run's preset code 28, and the logic stepped the code up, where the check
+  expected a step down because the short runs had put the loop's dither at codes 24 and 25.
+  On the pin the high and low phases differed by 3.5 ps, less than one cell (8.71 ps). The
+  preset lies 3 codes from the flip, about 3.4 ps, which was less than one cell at 0.15 fF as
+  well (6.49 ps), so the sign of the first step rests on where inside a cell the flip falls.
 
 Loop bench at tt
   The divider run inside the loop bench stops 1.8 ns in with the time step too small at the
@@ -154,6 +174,11 @@ Converter cell delay (runs at ss)
 Converter bench start-up
   Start the bench's first clock edge later, as the converter note proposes, so that the first
   clear ends before the first window at 0.3 fF as well.
+
+First correction in the transistor run (``transistor_cycles``)
+  Place the transistor run's preset code more than one converter cell from the flip (more than
+  8 codes at 0.3 fF, against 3 now), so that the words differ by at least a count and the sign
+  of the first step is fixed. Finer converter cells, as above, would serve too.
 
 Ring lock point at ss (``ring_lock_margin``, ``range_high``)
   Both stay inside their limits. At ss the top frequency falls from 3.90 to 3.69 GHz, so the

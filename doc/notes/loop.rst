@@ -488,6 +488,15 @@ Divider run at twice the wire load (open)
   (Wire-load report, Analysis). The divider run needs the retry at half the
   ceiling that the converter-words runs already have.
 
+First correction at twice the wire load (open)
+  With 0.3 fF on every local net the settling run at tt locked (duty error
+  1.17 %), but the transistor run read equal words (13 and 13) at its preset
+  code 28 and stepped the code up, where the check expected a step down, so
+  ``cycles_ok`` was 0. The preset lies 3 codes (about 3.4 ps) from the flip,
+  less than one converter cell (8.71 ps at 0.3 fF, 6.49 ps at 0.15 fF). A
+  preset more than one cell from the flip would fix the sign of the first
+  step (Wire-load report, Analysis).
+
 Closed-loop runs at ff stop at the start (open, three attempts)
   First attempt: with MOS capacitors whose source and drain are one net in
   the modulator's loads and the converter's dummy, the settling run stopped
