@@ -468,7 +468,11 @@ def write_report(path, lines, runs, unused, context):
                                           else "finished")
         text += [f"   * - {bench}", f"     - {corner}", f"     - {said}",
                  f"     - {outcome['cpu_s']:.0f}" if "cpu_s" in outcome else "     -"]
-    text += ["", f"The runs at 0.3 fF took {total / 60:.1f} core-minutes in all."]
+    by_bench = {}
+    for bench, _, outcome in runs:
+        by_bench[bench] = by_bench.get(bench, 0.0) + outcome.get("cpu_s", 0.0)
+    text += ["", f"The runs at 0.3 fF took {total / 60:.1f} core-minutes in all ("
+             + ", ".join(f"{bench} {cpu / 60:.1f}" for bench, cpu in by_bench.items()) + ")."]
     if context["base_failed"]:
         text += ["", f"These runs of the CI run at 0.15 fF (commit {context['base_commit']}) failed:", ""]
         text += [f"- {bench} at {corner}: {reason}" for bench, corner, reason in context["base_failed"]]
