@@ -258,7 +258,7 @@ def run_outcome(folder, bench, names):
     return outcome
 
 
-def base_outcome(base, bench, corner, names, table):
+def base_outcome(base, bench, corner, names):
     """Figures of the CI run's own log, checked against its values.csv."""
     log = Path(base) / "logs" / bench / corner / "command.log"
     if not log.exists():
@@ -301,7 +301,7 @@ def check_against_table(row, corner, found, table):
 
 # Report
 
-def compare(rows, corners_of_run, base_of, wide_of):
+def compare(rows, base_of, wide_of):
     """One line per row and corner: the figure and margin at each wire load and the move."""
     lines = []
     for row in rows:
@@ -513,7 +513,7 @@ def main():
     for row in rows:
         names_of.setdefault(row["bench"], set()).add(row["figure"])
     table = read_values(Path(args.base))
-    base_runs = {(bench, corner): base_outcome(args.base, bench, corner, names_of[bench], table)
+    base_runs = {(bench, corner): base_outcome(args.base, bench, corner, names_of[bench])
                  for bench, corner in runs}
     print(f"{len(rows)} rows, {len(runs)} runs at 0.3 fF; not run, as no row uses them: "
           f"{', '.join(unused) or 'none'}", flush=True)
@@ -547,16 +547,18 @@ def main():
                 found = worst(outcome["figures"][row["figure"]], row["min"], row["max"])
                 check_against_table(row, corner, found, table)
 
-    lines = compare(rows, runs, lambda b, c: base_runs.get((b, c)),
+    lines = compare(rows, lambda b, c: base_runs.get((b, c)),
                     lambda b, c: wide_runs.get((b, c)))
     command = f"make wireload BASE={args.base} BASE_COMMIT={args.base_commit}"
     recorded = sorted({outcome["commit"] for outcome in wide_runs.values() if outcome.get("commit")})
-    unrecorded = sum(1 for outcome in wide_runs.values() if "exit" in outcome and not outcome.get("commit"))
+    unrecorded = sum(1 for outcome in wide_runs.values()
+                     if "exit" in outcome and not outcome.get("commit"))
     run_commits = f"The runs were made at commit {', '.join(recorded)}." if recorded else ""
     if unrecorded:
         run_commits = (run_commits + f" {unrecorded} of the runs carry no record of the commit "
                        "they were made at.").strip()
-    context = {"run_commits": run_commits, "commit": git_commit(args.report), "base_commit": args.base_commit, "command": command,
+    context = {"run_commits": run_commits, "commit": git_commit(args.report),
+               "base_commit": args.base_commit, "command": command,
                "own_base": set(own_base), "own_base_cpu": own_base_cpu,
                "base_failed": [(bench, corner, base_runs[(bench, corner)]["failed"])
                                for bench, corner in runs

@@ -60,7 +60,7 @@ class Margin(unittest.TestCase):
 
 class Compare(unittest.TestCase):
     def lines(self, spec, base, wide):
-        return wireload.compare([spec], None, lambda bench, corner: base,
+        return wireload.compare([spec], lambda bench, corner: base,
                                 lambda bench, corner: wide)
 
     def test_lost_margin_is_negative(self):
@@ -187,11 +187,11 @@ class Logs(unittest.TestCase):
             log = Path(name) / "logs" / "wholeloop" / "ff" / "command.log"
             log.parent.mkdir(parents=True)
             log.write_text("closed-loop runs at ff\nerror: the settling and transistor run failed\n")
-            found = wireload.base_outcome(name, "wholeloop", "ff", {"locked"}, {})
+            found = wireload.base_outcome(name, "wholeloop", "ff", {"locked"})
             self.assertIn("error: the settling", found["failed"])
-            self.assertIsNone(wireload.base_outcome(name, "noise", "tt", {"jitter_ps"}, {}))
+            self.assertIsNone(wireload.base_outcome(name, "noise", "tt", {"jitter_ps"}))
             log.write_text("closed-loop runs at ff\nbench cpu: 405.9 s\n")
-            found = wireload.base_outcome(name, "wholeloop", "ff", {"locked"}, {})
+            found = wireload.base_outcome(name, "wholeloop", "ff", {"locked"})
             self.assertEqual(found["failed"], "the log holds no figure of its rows")
 
     def test_baseline_log_that_finished(self):
@@ -199,7 +199,7 @@ class Logs(unittest.TestCase):
             log = Path(name) / "logs" / "wholeloop" / "tt" / "command.log"
             log.parent.mkdir(parents=True)
             log.write_text("locked = 1\nduty_err_pct = 0.395\nbench cpu: 3404.6 s\n")
-            found = wireload.base_outcome(name, "wholeloop", "tt", {"locked", "duty_err_pct"}, {})
+            found = wireload.base_outcome(name, "wholeloop", "tt", {"locked", "duty_err_pct"})
         self.assertNotIn("failed", found)
         self.assertEqual(found["figures"], {"locked": [1.0], "duty_err_pct": [0.395]})
 
