@@ -25,10 +25,10 @@ FIRST_RISE = 130e-12
 TOGGLE_AFTER = 100e-12
 READ_AFTER = 100e-12
 
-# A run that times one phase resumes the pair run this long before the first sel
-# edge, or this long after the clear that follows the second. Device-internal nodes
-# restart from zero, and the clear that follows washes that out. A low phase then
-# opens this long after sel rises, 60 ps after the clear ends at ss.
+# A run that times one phase resumes the pair run this long before the sel edge
+# that clears for it. Device-internal nodes restart from zero, and the clear that
+# follows washes that out. A low phase then opens this long after sel rises, 60 ps
+# after the clear ends at ss.
 RESUME_AFTER = 5e-12
 LOW_OPENING = 120e-12
 
@@ -197,7 +197,9 @@ def deck(corner, include, high, extra_periods=0, plan="pair", resume=None, save_
                       (rise + PERIOD - EDGE / 2, 0), (rise + PERIOD + EDGE / 2, vdd),
                       (opening - EDGE / 2, vdd), (opening + EDGE / 2, 0),
                       (back - EDGE / 2, 0), (back + EDGE / 2, vdd)]
-            stop, sel = back + READ_AFTER, "{vdd}"
+            toggle = rise + pair_high + TOGGLE_AFTER
+            stop = back + READ_AFTER
+            sel = pwl(resumed([(0, 0), (toggle, 0), (toggle + 10e-12, vdd)], start))
         source = pwl(resumed(edges, start))
         supply = "{vdd}"
         stop -= start
@@ -384,15 +386,13 @@ def pair(corner, include, high, name, directory, extra_periods=0):
 
 
 def resume_points(corner, folder, high):
-    """States of a pair run before the first sel edge and early in the second clear."""
+    """States of a pair run before its first and its second sel edge."""
     path = folder / "state.raw"
     vectors = read_raw(path)
     path.unlink()
-    level = corner.vdd / 2
-    clears = crossings(vectors["time"], vectors["xdut.clrb0"], level, "fall")
     toggle = FIRST_RISE + high + TOGGLE_AFTER
     return {"high": state_at(vectors, SEL_FALL - RESUME_AFTER),
-            "low": state_at(vectors, first_after(clears, toggle, "clear") + RESUME_AFTER)}
+            "low": state_at(vectors, toggle - RESUME_AFTER)}
 
 
 def window(corner, include, high, plan, name, directory, resume):

@@ -41,7 +41,8 @@ SLOWEST = {"ss": (0.80e9, 3.1e9), "tt": (1.2e9, 3.9e9), "ff": (2.1e9, 5.3e9)}
 SLOWEST_ANY = (0.6e9, 2.5e9)
 BOTTOM_SETTLE = {"ss": 5.0e-9, "tt": 3.5e-9, "ff": 2.5e-9}
 BOTTOM_SLOWEST = {"ss": (0.15e9, 0.7e9), "tt": (0.09e9, 0.38e9), "ff": (0.052e9, 0.185e9)}
-BOTTOM_SLOWEST_ANY = (0.035e9, 0.15e9)
+# Band 0 at the bottom runs near 20 MHz with ss devices at -40 C
+BOTTOM_SLOWEST_ANY = (0.012e9, 0.06e9)
 CHECK_WINDOW = 0.75e-9
 CHECK_STEP = 2.5e-12
 CHECK_LIMIT = 1.0

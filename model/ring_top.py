@@ -1,7 +1,7 @@
 """Highest frequency of the ring"""
 
 from model.measure import MeasureError, frequency
-from model.spice import run
+from model.spice import NODE_SHUNT, run
 
 # The present pump, with UP held on into the filter, settles within 1 mV of
 # vdd at every corner, so the highest control voltage is the supply.
@@ -39,6 +39,8 @@ Nlnp outnl outn vdd vdd pmos_lvt l=20n nfin=2
 Nlnn outnl outn 0 0 nmos_lvt l=20n nfin=2
 Cw1 outpl 0 {{cwire}}
 Cw2 outnl 0 {{cwire}}
+* ss at -40 C finds no operating point without the shunts
+{NODE_SHUNT}
 .control
 tran 1p {STOP:.4e} 0 {MAX_STEP:.4e}
 write ring_top.raw v(outp) v(vring)
