@@ -51,7 +51,7 @@ MIN_STEPS = 45
 # the step there moved from 70.0 to 69.7 degrees between 25 and 12.5 ps.
 CEILING = 25e-12
 CEILING_ABOVE_BOTTOM = 12.5e-12
-LONGEST = 80e-9
+LONGEST = 240e-9
 FINEST = 1e-12
 TOP_RUN = ((1e-9, 2e-9), 2e-9, 5e-12)
 
@@ -198,18 +198,26 @@ def ring_step(corner, level, index, band):
     name = f"step_l{index}_b{band}"
     period = expected_period(corner, index, band)
     settle = settle_times(corner)
-    for attempt in range(2):
+    for attempt in range(3):
         step_time, before, after, stop, max_step = schedule(period, ceiling(index), settle)
         vctrl = (f"pwl(0 {level:.6f} {step_time:.6e} {level:.6f} "
                  f"{step_time + 10e-12:.6e} {level + STEP_V:.6f})")
         result = simulate(corner, name, lambda step: ring_deck(corner, name, vctrl, band, level, stop, step), max_step)
         edges = half_periods(result)
+
+        # a ring far slower than expected leaves too few edges for its period, so guess twice the run
+        if edges.size < 3 and attempt == 0:
+            print(f"{name}: {edges.size} ring edges in {stop * 1e9:.1f} ns against a {period * 1e9:.3f} ns "
+                  f"period expected, rerun for a period of {2 * stop * 1e9:.1f} ns", flush=True)
+            period = 2 * stop
+            continue
+
         measured = run_period(edges, name)
         short = min(halves_in(edges, before), halves_in(edges, after)) < WINDOW_HALVES
         coarse = measured / max_step < MIN_STEPS
         if not (short or coarse):
             break
-        if attempt:
+        if attempt == 2:
             raise MeasureError(f"{name}: ring period {measured * 1e9:.3f} ns leaves a window without a whole "
                                f"period or a time step of {max_step * 1e12:.2f} ps too coarse")
         print(f"{name}: ring period {measured * 1e9:.3f} ns against {period * 1e9:.3f} ns expected, "
