@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock coldstart halfstep test unit signoff clean
+.PHONY: setup lock coldstart halfstep crossings test unit signoff clean
 
 # Python packages and the tools that the benches call
 setup: $(VENV)/.done
@@ -36,6 +36,11 @@ coldstart: setup
 halfstep: setup
 	-WHOLELOOP_RUNS=settling WHOLELOOP_STEP=2p \
 	  signoff sim signoff/telduty.toml wholeloop --corner tt --out build/halfstep
+
+# Block benches and the loop bench once at each crossing of the corners, two at a time.
+# Finished runs in build/crossings are kept, so delete a run's folder to repeat it.
+crossings: setup
+	python3 model/crossings.py --out build/crossings --jobs 2
 
 unit: setup
 	python3 -m unittest discover -s tests -v

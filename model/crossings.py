@@ -160,7 +160,7 @@ def last_words(log):
     """The bench's last line before its cost line, which names what stopped it."""
     lines = [line.strip() for line in (log or "").splitlines()
              if line.strip() and not line.startswith("bench cpu:")]
-    return lines[-1] if lines else "no output"
+    return re.sub(r";? see \S+$", "", lines[-1]) if lines else "no output"
 
 
 @dataclass
@@ -336,7 +336,8 @@ def report(out, rows, command_line, crossings=CROSSINGS, benches=BENCHES):
             for verdict in verdicts:
                 lines.append([bench, verdict.row.name, f"{verdict.row.limit()} {verdict.row.unit}".strip(),
                               verdict.figure(), verdict.status])
-                if verdict.status in ("miss", "missing", "unread"):
+                # a bench that stopped is named once, not by each row it left without a figure
+                if verdict.status == "miss" or (verdict.status in ("missing", "unread") and not failures):
                     misses.append(f"{verdict.row.name} {verdict.status}")
             misses += [f"{bench}: {failure}" for failure in failures]
             runs.append([bench, f"exit {status['returncode']}", f"{status['cpu_s']:.0f}", status["commit"]])
