@@ -337,6 +337,8 @@ Cring vring 0 {{ldc}}
 Lb vring xreg.fb 1e3
 Cb xreg.fb inj 1e-18
 Vinj inj 0 dc 0 ac 0
+* the disabled operating point finds no solution with ss devices at -40 C without the shunts
+{NODE_SHUNT}
 .control
 set num_threads=1
 {"".join(analyses)}

@@ -217,6 +217,58 @@ Xl45 d45 clr1 clrb q45 vdd vss pwc_latch_rise
 Xl46 d46 clr1 clrb q46 vdd vss pwc_latch_fall
 Xl47 d47 clr1 clrb q47 vdd vss pwc_latch_rise
 
+* Full-swing clear of every bit. With ss devices at -40 C the clear rails alone
+* left a bit near its trip point. The devices are placed after the latches, so the
+* converter bench's mismatch draws of the older devices stay as they were.
+Nclr0 q0 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr1 q1 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr2 q2 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr3 q3 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr4 q4 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr5 q5 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr6 q6 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr7 q7 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr8 q8 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr9 q9 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr10 q10 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr11 q11 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr12 q12 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr13 q13 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr14 q14 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr15 q15 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr16 q16 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr17 q17 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr18 q18 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr19 q19 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr20 q20 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr21 q21 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr22 q22 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr23 q23 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr24 q24 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr25 q25 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr26 q26 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr27 q27 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr28 q28 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr29 q29 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr30 q30 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr31 q31 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr32 q32 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr33 q33 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr34 q34 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr35 q35 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr36 q36 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr37 q37 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr38 q38 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr39 q39 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr40 q40 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr41 q41 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr42 q42 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr43 q43 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr44 q44 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr45 q45 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr46 q46 clr1 vss vss nmos_lvt l=20n nfin=1
+Nclr47 q47 clr1 vss vss nmos_lvt l=20n nfin=1
+
 * Wire load
 Cwselb selb vss {cwire}
 Cwselt selt vss {cwire}
