@@ -337,12 +337,13 @@ Cring vring 0 {{ldc}}
 Lb vring xreg.fb 1e3
 Cb xreg.fb inj 1e-18
 Vinj inj 0 dc 0 ac 0
-* the disabled operating point finds no solution with ss devices at -40 C without the shunts
-{NODE_SHUNT}
 .control
 set num_threads=1
 {"".join(analyses)}
 reset
+* With ss devices at -40 C the disabled operating point needs node shunts. They are
+* set here, after the small-signal analyses, so that those stay as they were.
+option rshunt=1e9
 alter ven dc = 0
 op
 let supply = -i(vdd)

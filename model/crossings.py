@@ -93,7 +93,11 @@ class Row:
 
 
 def load_rows(paths, benches=BENCHES):
-    """Every [[spec]] row of the configuration whose figure one of the benches prints."""
+    """Every [[spec]] row of the configuration whose figure one of the benches prints.
+
+    A row held at fixed conditions (at = {...}) repeats another row's figure at
+    one crossing, and the crossing sets its own conditions, so it is left out.
+    """
     rows = []
     seen = set()
     for path in paths:
@@ -107,7 +111,7 @@ def load_rows(paths, benches=BENCHES):
                 name = spec["name"]
             except (KeyError, ValueError):
                 raise CrossingError(f"{path}: a row without a name or a BENCH.NAME figure") from None
-            if bench not in benches:
+            if bench not in benches or "at" in spec:
                 continue
             if name in seen:
                 raise CrossingError(f"{path}: row {name} appears twice")
@@ -231,8 +235,10 @@ def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         raise CrossingError("git cannot name the commit")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # only files that a bench reads mark a run as made from changes
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                            "blocks", "benches", "model", "signoff", "tests/cases", ":!model/crossings.py"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + ("+changes" if dirty else "")
 
 

@@ -117,6 +117,12 @@ class Configuration(unittest.TestCase):
         self.assertEqual(rows[0].low, 50.0)
         self.assertIsNone(rows[0].high)
 
+    def test_row_at_fixed_conditions_is_left_out(self):
+        path = self.write('[[spec]]\nname = "a"\nfigure = "pfd.fb_max_ok"\nmin = 1\n'
+                          '[[spec]]\nname = "a_cold"\nfigure = "pfd.fb_max_ok"\nmin = 1\n'
+                          'at = {temp = -40}\ncorners = ["ss"]\n')
+        self.assertEqual([row.name for row in crossings.load_rows([path])], ["a"])
+
     def test_row_without_limit_fails(self):
         path = self.write('[[spec]]\nname = "a"\nfigure = "loop.pm_deg"\n')
         with self.assertRaises(CrossingError):

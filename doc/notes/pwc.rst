@@ -8,8 +8,9 @@ gated stages and caught by the same 48 latches, so the logic can compare the
 two counts and the stage delay cancels. The converter follows the gated delay
 chain of "A Portable All-Digital Pulsewidth Control Loop for SOC Applications"
 (Wang, Wey, Wu and Wu, section II.A). Every stage of the chain is one bit, and
-every latch is five transistors, so the block has 398 transistors: 7 for each
-bit and 62 for the input, the window and the clear.
+every latch is five transistors with one clear device beside it, so the block
+has 446 transistors: 8 for each bit and 62 for the input, the window and the
+clear.
 
 Operation
 ---------
@@ -46,8 +47,10 @@ against a one-fin keeper. Two devices of each latch take their source from the
 clear rails instead of a supply: ``clr1``, high during the clear, and
 ``clrb``, low during the clear. During the clear the rails pull the set node
 one way and the feedback node the other, so the latch flips to the clear
-state, and between clears they are supplies and the latch is static. A latch
-holds the farthest stage reached by any window until the next clear.
+state, and between clears they are supplies and the latch is static. An nmos
+on each output, gated by ``clr1``, pulls the bit fully low during the clear,
+because the rails pass only degraded levels. A latch holds the farthest stage
+reached by any window until the next clear.
 
 Every edge of ``sel`` starts a clear pulse (``sel`` XOR ``sel`` delayed by ten
 inverters). The first clear buffer ``clrb0`` also holds ``x`` low, and the
@@ -130,15 +133,18 @@ before the search goes on.
 
 A single-phase run resumes the draw's pair run, which writes every node. The
 high-phase run starts from the pair run's node voltages 5 ps before the first
-``sel`` edge, and the low-phase run from those 5 ps after the clear that
-follows the second ``sel`` edge starts. Its low phase opens 120 ps after
+``sel`` edge, and the low-phase run from those 5 ps before the second ``sel``
+edge, so each run holds its whole clear. Its low phase opens 120 ps after
 ``sel`` rises, 60 ps after the clear ends at ss, instead of one period later.
 ngspice cannot set the devices' internal nodes, which restart at zero, but the
 clear that follows washes that out. On draw ``pwc-01``, in a script that calls
 the bench's functions (commit 51726d5), the resumed runs reproduce the pair
 run's phase times to 0.001 ps and its ``x`` skews to 0.002 ps (high) and 0.011
 ps (low) at tt, ss and ff. The bench stops if a word is not empty when its
-window opens.
+window opens. Low-phase runs resumed 5 ps after the clear had started until
+commit 5f61fe3, and the move left every figure of the bench at ss unchanged
+(``signoff sim signoff/telduty.toml converter --corner ss`` on 5f61fe3 and on
+4ee2a54, schematic).
 
 The maximum step is 3 ps at tt and ss and 2 ps at ff. At ff (0.735 V, −40 °C)
 the kit's gate-tunnelling model can stop ngspice with "Timestep too small" at
@@ -544,3 +550,23 @@ The DC operating point of the old block needed 1,000 to 2,400 iterations
 because of its 48 latches, and with the bench driver in place it did not
 converge at ff. The testbench starts from zero with a supply ramp (``uic``)
 and clears the word with the first ``sel`` edge.
+
+Bits left set with ss devices at -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the crossing of ss devices and -40 C (0.665 V) the clear rails alone did
+not clear every latch. A pmos passes a low and an nmos passes a high only to
+within a threshold of the rail, and the cold thresholds left the set node
+near the feedback inverter's trip point. In draw ``pwc-01`` the bits cleared
+42 to 73 ps after ``clrb0`` fell, against a clear of 66 ps. The low-phase run,
+then resumed 5 ps into the clear, left bits 4, 9, 10, 11 and 13 set. Once it
+resumed before the ``sel`` edge, draw ``pwc-02`` stopped in its pair run,
+where bit 12 stayed set through the whole clear. Each output now has a
+one-fin nmos to ground gated by ``clr1``. These 48 devices are placed after
+the latches, so the bench's mismatch draws of the other devices are the same
+as before.
+
+The converter bench with the change (``signoff sim signoff/telduty.toml
+converter --corner ss --at temp=-40``, schematic) reads a worst balance of
+4.93 ps over the 20 draws with ``count_ok`` = 1, for 268 CPU seconds. Its
+figures at the CI corners are in the crossings document.

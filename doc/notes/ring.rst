@@ -524,3 +524,31 @@ failed at ff with a time step too small at ``vctrl``, at 10 ps and at 5 ps
 testbench now puts a 1 GOhm shunt on every node (``rshunt``), as the
 closed-loop decks do, and the run starts; a nodeset of vctrl and vring at
 0.25 V started it as well.
+
+Bottom of the window at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the crossing of ss devices and -40 C (0.665 V) band 0 runs at 23.4 MHz at
+the bottom of the window. The bottom run's windows were sized first from the
+ss guess and then from a guess of 35 MHz (band 0) to 150 MHz (band 15), and
+the second window held four stage flips of the five it needs, so the bench
+stopped. The second guess is now 12 MHz to 60 MHz. Only a repeated bottom run
+uses it, so the three corners, where the first guess holds, are unchanged.
+
+Kvco/f above 5 /V at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the same crossing Kvco/f at the three lock points is 5.65, 5.87 and
+5.15 /V (bands 10, 13 and 14 at 0.459, 0.453 and 0.467 V), against at most
+3.53 /V at ss (125 C), so ``ring_kvco`` is missed. Cold ss devices have the
+highest thresholds, which leaves the least overdrive at the lock points, and
+the frequency then moves more steeply with ``vring``. The loop bench at the
+same crossing still gives a bandwidth of 13.6 to 16.0 MHz and a phase margin
+of 68.0 degrees or more, inside their rows, because Icp times R times Kvco/f
+reaches 0.221 V/V against the 0.21 planned. Lowering Kvco/f there would need
+lock points higher in the window, and so a new band plan, which is left
+open. The other rows are met there: range 0.0234 to 4.80 GHz, overlap
+91.0 %, lock margin 26.1 mV or more, start-up in both bands
+(``signoff sim signoff/telduty.toml ring --corner ss --at temp=-40`` on
+80b68f3, schematic, 115 CPU seconds).
+
