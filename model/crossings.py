@@ -333,7 +333,8 @@ def report(out, rows, command_line, crossings=CROSSINGS, benches=BENCHES):
                           and (not row.corners or crossing.corner in row.corners)]
             if status is None:
                 runs.append([bench, "not run", "", ""])
-                lines += [[bench, row.name, row.limit(), "none", "not run"] for row in bench_rows]
+                lines += [[bench, row.name, f"{row.limit()} {row.unit}".strip(), "none", "not run"]
+                          for row in bench_rows]
                 misses.append(f"{bench} not run")
                 continue
             commits.add(status["commit"])
