@@ -28,6 +28,9 @@ class Crossing:
     at: tuple
     about: str
 
+    def conditions(self):
+        return self.corner, {key: float(value) for key, value in self.at}
+
     def arguments(self):
         arguments = ["--corner", self.corner]
         for key, value in self.at:
@@ -46,7 +49,8 @@ CROSSINGS = (
 BENCHES = ("ring", "regulator", "pfd", "chargepump", "divider", "converter", "modulator", "loop")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-BENCH_EXIT = re.compile(r"the command of bench \S+ exited with (-?\d+)")
+BENCH_EXIT = re.compile(r"^\S+ (\S+(?: \w+=\S+)*): the command of bench \S+ exited with (-?\d+)", re.M)
+FOLDER_KEY = re.compile(r"_([a-z]+)_(-?[0-9.]+(?:e[-+]?[0-9]+)?)")
 
 
 class CrossingError(RuntimeError):
@@ -160,6 +164,36 @@ def read_figures(text, wanted):
     return figures
 
 
+def where_conditions(where):
+    """Corner and keys of signoff's 'ss temp=-40.0' form."""
+    corner, *pairs = where.split()
+    try:
+        return corner, {key: float(value) for key, value in (pair.split("=", 1) for pair in pairs)}
+    except ValueError:
+        raise CrossingError(f"cannot read the conditions '{where}'") from None
+
+
+def folder_conditions(name):
+    """Corner and keys of signoff's run folder name, 'ss_cfac_0.8_rfac_0.8' for example."""
+    corner, _, rest = name.partition("_")
+    pairs = FOLDER_KEY.findall("_" + rest) if rest else []
+    if "".join(f"_{key}_{value}" for key, value in pairs) != ("_" + rest if rest else ""):
+        raise CrossingError(f"cannot read the run folder name '{name}'")
+    return corner, {key: float(value) for key, value in pairs}
+
+
+def bench_exit(output, crossing):
+    """The bench's exit code that signoff reports for the crossing's own conditions, or None.
+
+    A row held at fixed conditions makes signoff run the bench at those as well,
+    and that run's exit is not the crossing's.
+    """
+    for match in BENCH_EXIT.finditer(output or ""):
+        if where_conditions(match.group(1)) == crossing.conditions():
+            return int(match.group(2))
+    return None
+
+
 def last_words(log):
     """The bench's last line before its cost line, which names what stopped it."""
     lines = [line.strip() for line in (log or "").splitlines()
@@ -185,16 +219,15 @@ class Verdict:
 def judge(rows, status):
     """Each row's verdict for one run: pass, miss, missing or unread.
 
-    status holds the run's exit code, signoff's output and the bench's log
-    (None when the run left no log). A bench that exits non-zero fails, and
-    so does a run that ends non-zero without a miss to show for it.
+    status holds the bench's exit code as signoff reports it (None when it
+    reports none) and the bench's log (None when the run left no log). A
+    bench that exits non-zero fails.
     """
     verdicts = []
     failures = []
     log = status.get("log")
-    crashed = BENCH_EXIT.search(status.get("output") or "")
-    if crashed:
-        failures.append(f"the bench exited with {crashed.group(1)}: {last_words(log)}")
+    if status.get("bench_exit") is not None:
+        failures.append(f"the bench exited with {status['bench_exit']}: {last_words(log)}")
     wanted = {row.figure for row in rows}
     figures = {}
     if log is None:
@@ -215,9 +248,6 @@ def judge(rows, status):
             verdicts.append(Verdict(row, values, "pass"))
         else:
             verdicts.append(Verdict(row, values, "stretch miss" if row.stretch else "miss"))
-    explained = any(verdict.status in ("miss", "missing", "unread") for verdict in verdicts)
-    if status.get("returncode") != 0 and not explained and not crashed:
-        failures.append(f"signoff sim exited with {status.get('returncode')} with every row met")
     return verdicts, failures
 
 
@@ -242,9 +272,10 @@ def commit():
     return head.stdout.strip() + ("+changes" if dirty else "")
 
 
-def bench_log(folder, bench):
-    """The bench's own output, which signoff keeps as command.log."""
-    logs = sorted((Path(folder) / "sim" / "spec" / bench).glob("*/command.log"))
+def bench_log(folder, bench, crossing):
+    """The bench's own output at the crossing's conditions, which signoff keeps as command.log."""
+    logs = [path for path in sorted((Path(folder) / "sim" / "spec" / bench).glob("*/command.log"))
+            if folder_conditions(path.parent.name) == crossing.conditions()]
     if len(logs) != 1:
         return None
     return logs[0].read_text(errors="replace")
@@ -283,9 +314,9 @@ def load_status(out, crossing, bench):
     if not path.is_file():
         return None
     status = json.loads(path.read_text())
-    status["log"] = bench_log(folder, bench)
+    status["log"] = bench_log(folder, bench, crossing)
     output = folder / "sim.log"
-    status["output"] = output.read_text(errors="replace") if output.is_file() else None
+    status["bench_exit"] = bench_exit(output.read_text(errors="replace"), crossing) if output.is_file() else None
     return status
 
 

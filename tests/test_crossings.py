@@ -15,13 +15,17 @@ HIGH = Row("step", "modulator", "step_ps_max", high=2.5)
 BOTH = Row("lag", "pfd", "wide_lag_ps", low=5.0, high=20.0)
 
 
-def status(log, returncode=0, output=""):
-    return {"log": log, "returncode": returncode, "output": output}
+def status(log, bench_exit=None):
+    return {"log": log, "bench_exit": bench_exit}
 
 
-def results(rows, log, returncode=0, output=""):
-    verdicts, failures = crossings.judge(rows, status(log, returncode, output))
+def results(rows, log, bench_exit=None):
+    verdicts, failures = crossings.judge(rows, status(log, bench_exit))
     return {verdict.row.name: verdict for verdict in verdicts}, failures
+
+
+SLOW_COLD = crossings.CROSSINGS[0]
+SS_LOW_RC = crossings.CROSSINGS[2]
 
 
 class Limits(unittest.TestCase):
@@ -67,25 +71,54 @@ class Runs(unittest.TestCase):
         self.assertTrue(crossings.failed(list(verdicts.values()), failures))
 
     def test_run_without_log_fails(self):
-        verdicts, failures = results([LOW], None, returncode=1)
+        verdicts, failures = results([LOW], None)
         self.assertEqual(verdicts["pm"].status, "unread")
         self.assertTrue(failures)
 
     def test_failed_bench_names_its_error(self):
-        output = "pfd ss temp=-40.0: the command of bench pfd exited with 1: bench cpu: 7.3 s\n"
-        log = "wide_lag_ps = 9\npfd bench failed: ring_top: ngspice exited with 1\nbench cpu: 7.3 s\n"
-        verdicts, failures = results([BOTH], log, returncode=1, output=output)
+        log = "wide_lag_ps = 9\npfd bench failed: ring_top: ngspice exited with 1; see /tmp/x.log\nbench cpu: 7.3 s\n"
+        verdicts, failures = results([BOTH], log, bench_exit=1)
+        self.assertEqual(verdicts["lag"].status, "pass")
         self.assertEqual(failures, ["the bench exited with 1: pfd bench failed: ring_top: ngspice exited with 1"])
-        self.assertTrue(crossings.failed(list(verdicts.values()), failures))
-
-    def test_non_zero_exit_with_rows_met_fails(self):
-        verdicts, failures = results([LOW], "pm_deg = 60\n", returncode=1)
-        self.assertEqual(verdicts["pm"].status, "pass")
         self.assertTrue(crossings.failed(list(verdicts.values()), failures))
 
     def test_clean_run_passes(self):
         verdicts, failures = results([LOW, BOTH], "N = 8: band 3\npm_deg = 60\nwide_lag_ps = 9\n")
         self.assertFalse(crossings.failed(list(verdicts.values()), failures))
+
+
+class Conditions(unittest.TestCase):
+    OUTPUT = ("pfd ss cfac=0.8 rfac=0.8 temp=-40: the command of bench pfd exited with 1: bench cpu: 6.6 s\n"
+              "row pfd_fast, met on the schematic: 1 (at least 1) at ss cfac=0.8 rfac=0.8\n")
+
+    def test_exit_of_another_condition_is_not_the_crossings(self):
+        self.assertIsNone(crossings.bench_exit(self.OUTPUT, SS_LOW_RC))
+
+    def test_exit_of_the_crossing_is_read(self):
+        output = "pfd ss cfac=0.8 rfac=0.8: the command of bench pfd exited with 2: bench cpu: 6.6 s\n"
+        self.assertEqual(crossings.bench_exit(output, SS_LOW_RC), 2)
+        self.assertEqual(crossings.bench_exit("pfd ss temp=-40.0: the command of bench pfd exited with 1: x\n",
+                                              SLOW_COLD), 1)
+
+    def test_folder_names(self):
+        self.assertEqual(crossings.folder_conditions("ss_cfac_0.8_rfac_0.8"), ("ss", {"cfac": 0.8, "rfac": 0.8}))
+        self.assertEqual(crossings.folder_conditions("ss_temp_-40.0"), SLOW_COLD.conditions())
+        self.assertEqual(crossings.folder_conditions("ff_temp_125.0_vdd_0.665"), crossings.CROSSINGS[1].conditions())
+        self.assertNotEqual(crossings.folder_conditions("ss_cfac_0.8_rfac_0.8_temp_-40"), SS_LOW_RC.conditions())
+
+    def test_garbled_folder_name_fails(self):
+        with self.assertRaises(CrossingError):
+            crossings.folder_conditions("ss_temp_cold")
+
+    def test_log_of_the_crossings_own_run_is_read(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        spec = Path(folder.name) / "sim" / "spec" / "pfd"
+        for name, text in (("ss_cfac_0.8_rfac_0.8", "own\n"), ("ss_cfac_0.8_rfac_0.8_temp_-40", "other\n")):
+            (spec / name).mkdir(parents=True)
+            (spec / name / "command.log").write_text(text)
+        self.assertEqual(crossings.bench_log(folder.name, "pfd", SS_LOW_RC), "own\n")
+        self.assertIsNone(crossings.bench_log(folder.name, "pfd", SLOW_COLD))
 
 
 class Garbled(unittest.TestCase):
@@ -142,7 +175,7 @@ class Report(unittest.TestCase):
     def test_report_counts_a_missing_run_and_a_miss(self):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
-        crossing = crossings.CROSSINGS[0]
+        crossing = SLOW_COLD
         run = Path(folder.name) / crossing.name / "loop"
         (run / "sim" / "spec" / "loop" / "ss_temp_-40.0").mkdir(parents=True)
         (run / "sim" / "spec" / "loop" / "ss_temp_-40.0" / "command.log").write_text("pm_deg = 48\n")
