@@ -21,12 +21,12 @@ Nb9 pb su vss vss nmos_lvt l=100n nfin=8 $ kick into the pmos diode and the tail
 Nb10 su enb vss vss nmos_lvt l=40n nfin=1 $ no kick while disabled
 
 * filter the bias lines
-Rf nb nbf {400k*rfac}
-Cf nbf vss {4p*cfac} $ 100 kHz, keeps the core's noise off the second stage from 1 MHz up
-Rt pb pbf {400k*rfac}
-Ct pbf vdd {4p*cfac} $ 100 kHz, keeps the core's noise off the tail
+Rf nb nbf {800k*rfac} $ 50 kHz, so that low passives still keep the corner below 80 kHz
+Cf nbf vss {4p*cfac} $ keeps the core's noise off the second stage from 1 MHz up
+Rt pb pbf {800k*rfac} $ 50 kHz, so that low passives still keep the corner below 80 kHz
+Ct pbf vdd {4p*cfac} $ keeps the core's noise off the tail
 
-* bypass the filters for about 100 ns after enable, since 1.6 us is too slow for start-up
+* bypass the filters for about 100 ns after enable, since 3.2 us is too slow for start-up
 Rdl en dl {750k*rfac}
 Cdl dl vss {0.2p*cfac}
 Ndi1 dlb dl vdd vdd pmos_lvt l=40n nfin=2 $ static control

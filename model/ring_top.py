@@ -39,8 +39,10 @@ Nlnp outnl outn vdd vdd pmos_lvt l=20n nfin=2
 Nlnn outnl outn 0 0 nmos_lvt l=20n nfin=2
 Cw1 outpl 0 {{cwire}}
 Cw2 outnl 0 {{cwire}}
-* ss at -40 C finds no operating point without the shunts
+* ss devices at -40 C find no operating point without the shunts, and with low
+* passives also need the nodeset
 {NODE_SHUNT}
+.nodeset v(vctrl)={corner.vdd:.4f} v(vring)={corner.vdd - 0.05:.4f}
 .control
 tran 1p {STOP:.4e} 0 {MAX_STEP:.4e}
 write ring_top.raw v(outp) v(vring)
