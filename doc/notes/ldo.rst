@@ -44,8 +44,8 @@ stability).
 
 A weak-inversion beta multiplier makes a bias current of 45 uA that rises
 with temperature, so the weak-inversion gm of the amplifier stays nearly
-constant over temperature. Both bias lines pass RC filters of 400 kOhm and
-4 pF (100 kHz), because the core's noise would otherwise reach the output
+constant over temperature. Both bias lines pass RC filters of 800 kOhm and
+4 pF (50 kHz), because the core's noise would otherwise reach the output
 through the tail and the second-stage load from 1 MHz up.
 
 .. list-table:: Ports
@@ -81,7 +81,7 @@ then draws 11 to 15 uW, mostly the ``vref`` divider and the leakage of the
 pass device.
 
 When ``en`` rises, the core starts through its kick device within a few
-nanoseconds. The bias filters take 1.6 us, far too long for a start-up, so a
+nanoseconds. The bias filters take 3.2 us, far too long for a start-up, so a
 pulse of about 100 ns after enable (an RC delay of 750 kOhm and 0.2 pF and a
 NAND gate) closes switches across both filter resistors. The core's 45 uA
 charges the 4 pF capacitors within the pulse. The pass gate is held at
