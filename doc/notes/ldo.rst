@@ -664,3 +664,49 @@ time step too small at ``vctrl`` at a largest step of 25 ps (at 0.57 ns) and of
 gate-tunnelling model at -40 C rather than in the regulator, since a plain
 chain of kit inverters stops in the same way (not rerun here). The points above
 the bottom of the window now run at 12.5 ps or less.
+
+Ring far slower than expected at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step runs take their timing from the ring frequencies expected at the
+corner. With ss devices at -40 C (0.665 V) band 0 runs at 23 MHz at the
+bottom of the window instead of the 170 MHz expected at ss, so the first run
+held one ring edge in 25.5 ns and the bench stopped. A run with fewer than
+three edges is now repeated for a period of twice its length, and runs may
+last 240 ns instead of 80 ns. The path is not taken at the three corners.
+
+Disabled operating point at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the same crossing the small-signal deck's last operating point, with the
+regulator disabled, failed in gmin and source stepping (``xreg.enb``). The
+deck now sets 1 GOhm node shunts (``option rshunt``) just before that
+operating point, after every small-signal analysis, so the analyses are
+unchanged. At ss every figure of the bench stayed the same, and only the
+printed disabled supply power moved from 12.3 to 12.4 uW (``signoff sim
+signoff/telduty.toml regulator --corner ss`` on 5f61fe3 and on e438e17,
+schematic). With ss devices at -40 C the bench then reads a phase margin of
+69.6 degrees, 2.48 nV/rtHz, 762 MHz, 0.50 mV tracking and a 60.3 ns start-up
+(on cdad631, 141 CPU seconds).
+
+Noise at 1 MHz with low passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ss devices and R and C 20 % low (125 C, 0.665 V) the noise at 1 MHz at
+the top of the window was 4.45 nV/rtHz, so ``regulator_noise`` was missed.
+The bias filters of 400 kOhm and 4 pF then have their corner at 156 kHz
+instead of 69 kHz at ss, and let more of the core's noise through. The same
+small-signal deck with only the filters at their ss values gave 3.71 nV/rtHz.
+The filter resistors are now 800 kOhm (50 kHz at tt, 78 kHz with both
+passives low), and the crossing reads 3.95 nV/rtHz at the same point (on
+cdad631, 40 CPU seconds). The case is kept as the row
+``regulator_noise_low_rc``.
+
+At ss the rows moved by less than 1 %: phase margin 70.83 to 70.82 degrees,
+noise 3.514 to 3.515 nV/rtHz, bandwidth 244.9 to 243.4 MHz, tracking 2.979
+to 2.970 mV and start-up 79.83 to 79.88 ns (``signoff sim
+signoff/telduty.toml regulator --corner ss`` on 5f61fe3 and on cdad631,
+schematic). The gate current of the filtered devices drops a little more
+across the larger resistors, which moves their bias by a few millivolts
+(supply power 1140 to 1134 uW). tt and ff were not rerun.
+
