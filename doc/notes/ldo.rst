@@ -706,7 +706,8 @@ At ss the rows moved by less than 1 %: phase margin 70.83 to 70.82 degrees,
 noise 3.514 to 3.515 nV/rtHz, bandwidth 244.9 to 243.4 MHz, tracking 2.979
 to 2.970 mV and start-up 79.83 to 79.88 ns (``signoff sim
 signoff/telduty.toml regulator --corner ss`` on 5f61fe3 and on cdad631,
-schematic). The gate current of the filtered devices drops a little more
-across the larger resistors, which moves their bias by a few millivolts
-(supply power 1140 to 1134 uW). tt and ff were not rerun.
+schematic). The supply power moved from 1140 to 1134 uW as well. The likely
+cause, not checked further, is the gate leakage of the filtered devices,
+which drops twice as much across the larger resistors. tt and ff were not
+rerun.
 
