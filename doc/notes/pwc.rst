@@ -568,5 +568,9 @@ as before.
 
 The converter bench with the change (``signoff sim signoff/telduty.toml
 converter --corner ss --at temp=-40``, schematic) reads a worst balance of
-4.93 ps over the 20 draws with ``count_ok`` = 1, for 268 CPU seconds. Its
-figures at the CI corners are in the crossings document.
+4.93 ps over the 20 draws with ``count_ok`` = 1, for 268 CPU seconds. At ss
+the worst balance moved from 3.936 to 3.927 ps and the cell delay from 9.071
+to 9.068 ps (``signoff sim signoff/telduty.toml converter --corner ss`` on
+4ee2a54 and with the change, which became 741ec81), and at tt the worst
+balance is 3.755 ps against 3.75 ps in CI on 30af7aa. ff was not rerun. The
+closed-loop runs contain the converter and were not rerun either.
