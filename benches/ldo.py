@@ -220,9 +220,15 @@ def ring_step(corner, level, index, band):
         if attempt == 2:
             raise MeasureError(f"{name}: ring period {measured * 1e9:.3f} ns leaves a window without a whole "
                                f"period or a time step of {max_step * 1e12:.2f} ps too coarse")
+        timing, following = "the measured period", measured
+
+        # At the bottom of the window the step can speed the ring up by a third, and then the
+        # median period undersizes the first window, so the last try takes the longest half period.
+        if attempt == 1:
+            timing, following = "the longest half period", max(measured, 2 * float(np.max(np.diff(edges))))
         print(f"{name}: ring period {measured * 1e9:.3f} ns against {period * 1e9:.3f} ns expected, "
-              f"rerun with the timing of the measured period", flush=True)
-        period = measured
+              f"rerun with the timing of {timing}", flush=True)
+        period = following
 
     start = window_figures(result, edges, before, corner.vdd)
     end = window_figures(result, edges, after, corner.vdd)
