@@ -22,6 +22,10 @@ RFAC_POINTS = (0.8, 1.0, 1.2)
 PRESET_RATIO = 0.68
 PRESET_AT = 10e-9
 PRESET_STOP = 810e-9
+# With ff devices at -40 C and R and C 20 % high the 2 ns ceiling stopped at the preset
+# edge with the time step too small, so a run that stops so is repeated at 0.5 ns.
+PRESET_STEP = 2e-9
+PRESET_STEP_RETRY = 0.5e-9
 PRESET_TOLERANCE = 5e-3
 PRESET_FLAT = 1e-3
 
@@ -211,7 +215,7 @@ def rfac_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def preset_deck(corner):
+def preset_deck(corner, max_step=PRESET_STEP):
     """Preset from an empty filter and from the top of the window."""
     vdd = corner.vdd
     icp1, icp0 = bits(NOMINAL_CODE)
@@ -227,7 +231,7 @@ Xfull_lf ctrl_full preset vdd 0 lf
 * Gear steps: trapezoidal steps of 0.5 ns ring on the stiff amplifier nodes and stall.
 .option method=gear
 .control
-tran 1n {PRESET_STOP:.4e} 0 2n
+tran 1n {PRESET_STOP:.4e} 0 {max_step:.4e}
 write cp_preset.raw v(ctrl_empty) v(xempty_lf.zero) v(ctrl_full) v(xfull_lf.zero) v(preset)
 rusage all
 .endc
@@ -507,7 +511,14 @@ def main():
     product_figures(directory, resistor)
 
     print("preset from 0 V and from the top of the window", flush=True)
-    result = run(preset_deck(corner), "cp_preset", directory)
+    try:
+        result = run(preset_deck(corner), "cp_preset", directory)
+    except SimError as error:
+        log = Path(directory) / "cp_preset.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+        print(f"{error}; the time step collapsed, again at a {PRESET_STEP_RETRY * 1e9:g} ns ceiling", flush=True)
+        result = run(preset_deck(corner, PRESET_STEP_RETRY), "cp_preset", directory)
     print(result.report(), flush=True)
     total += result.cpu_s
     preset_figures(corner, result)
