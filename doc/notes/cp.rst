@@ -262,3 +262,15 @@ Preset leakage
   at the top of the window at tt (scratch deck), against 0.03 nA with pmos
   alone. They were removed, at the cost of a slower start from 0 V at ss
   (329 ns instead of 290 ns).
+
+Preset run stopped with ff devices and high passives
+  With ff devices at -40 C (0.735 V) and R and C 20 % high the preset run
+  stopped 0.9 ns after the preset edge with the time step too small at
+  ``preset``, at its 2 ns ceiling. A run that stops so is now repeated at a
+  0.5 ns ceiling, which runs through (3.8 CPU seconds for the deck alone,
+  23.5 at 0.1 ns), and the three corners keep their first run. At the
+  crossing the bench then reads Icp times R 42.1 to 42.4 mV, 0.19 %
+  mismatch, a preset 1.14 mV off and settled in 228 ns (``signoff sim
+  signoff/telduty.toml chargepump --corner ff --at rfac=1.2 --at cfac=1.2``
+  on 2f87d73, schematic, 47 CPU seconds). The case is kept as the row
+  ``chargepump_preset_time_high_rc``.
