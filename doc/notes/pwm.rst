@@ -474,3 +474,25 @@ the schedule caught it. Of the runs above, only the 4 ps run at tt and the 6 ps 
 had that schedule, and only their code sweeps are quoted. Each pair now also holds
 its low code for one cycle before its first change, because the first edge after a long jump
 (15 to 47) landed 0.67 ps before the settled edge at ff and was counted against the pair.
+
+A mixed code passed with ss devices and low passives (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ss devices and R and C 20 % low (125 C, 0.665 V) ``land_excess_ps`` is
+31 ps, so ``modulator_land`` is missed (``signoff sim signoff/telduty.toml
+modulator --corner ss --at rfac=0.8 --at cfac=0.8`` on 25e6037, schematic).
+In the toggles of 31 and 32, one falling edge landed at 391.19 ps, the
+settled edge of code 63, against 358.35 and 360.19 ps for 31 and 32. A copy
+of the deck that saves the retiming nodes and stops after that cycle showed
+the sequence. In the cycle before, the change back to 31 reached the pins
+0.576 of a period after the input rose, 30 ps before the first bank shut
+(``cb`` falling at 0.608). Bits 4 to 0 followed to 1, but bit 5 kept its 1,
+so the bank held 63. The mismatch of bit 5 should then have discharged
+``ok`` before ``z1`` fell at 0.728, but ``ok`` stayed high until 0.981, and
+the second bank copied 63 from 0.93 on. The next falling edge then came at
+code 63. With the smaller loads the fall path, and with it ``z1``, runs
+earlier against the retiming logic, whose delays do not scale with the
+capacitors, so the check has less time than at ss. The fix is open. A held
+bit that regenerates faster, or a check window tied to the first bank's
+closing instead of ``z1``, are the first candidates.
+
