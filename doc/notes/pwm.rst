@@ -490,9 +490,10 @@ the sequence. In the cycle before, the change back to 31 reached the pins
 so the bank held 63. The mismatch of bit 5 should then have discharged
 ``ok`` before ``z1`` fell at 0.728, but ``ok`` stayed high until 0.981, and
 the second bank copied 63 from 0.93 on. The next falling edge then came at
-code 63. With the smaller loads the fall path, and with it ``z1``, runs
-earlier against the retiming logic, whose delays do not scale with the
-capacitors, so the check has less time than at ss. The fix is open. A held
+code 63. The likely cause, not yet checked against the same nodes at ss, is
+that with the smaller loads the fall path, and with it ``z1``, runs earlier
+against the retiming logic, whose delays do not scale with the capacitors,
+so the check has less time than at ss. The fix is open. A held
 bit that regenerates faster, or a check window tied to the first bank's
 closing instead of ``z1``, are the first candidates.
 
