@@ -216,11 +216,13 @@ shorter steps.
 Ring's top frequency at ss and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the crossing of ss devices and -40 C (0.665 V) the bench stopped in the run
-that measures the ring's top frequency, which found no operating point at
-``vctrl``. The run is shared with the detector bench and now puts a 1 GOhm
-shunt on every node. At the crossing the divider then counts 8, 10 and 12 at
-6.82 GHz (1.1 times 6.20 GHz). At ss the test frequency moved from 5.1381 to
-5.1379 GHz and the counts stayed exact (``signoff sim signoff/telduty.toml
-divider --corner ss`` on 5f61fe3 and on 4ee2a54, schematic). The case is kept
-as the row ``divider_count_cold``.
+At the crossing of ss devices and -40 C (0.665 V) the bench stopped in the
+run that measures the ring's top frequency, which found no operating point
+at ``vctrl``. The run is shared with the detector bench and now puts a 1
+GOhm shunt on every node, with a nodeset of ``vctrl`` and ``vring`` that the
+passives 20 % low also need. At the crossing the divider then counts 8, 10
+and 12 at 6.82 GHz (1.1 times 6.20 GHz). At ss the test frequency moved from
+5.1381 to 5.1384 GHz and the counts stayed exact (``signoff sim
+signoff/telduty.toml divider --corner ss`` on 5f61fe3 and on cdad631,
+schematic). The case is kept as the row ``divider_count_cold``, which costs
+49 CPU seconds.

@@ -194,11 +194,12 @@ Ring's top frequency at ss and -40 C
   its first case, because the run that measures the ring's top frequency
   (ring, regulator and filter with ``vctrl`` at the supply, shared with the
   divider bench) found no operating point at ``vctrl``. That run now puts a
-  1 GOhm shunt on every node, as the ring bench does, and starts. At the
-  crossing the ring tops out at 6.20 GHz with ``vring`` at 0.619 V, and
-  every row of the bench is met (``wide_lag_ps`` and ``wide_lead_ps`` 8.5
-  ps, ``fb_max_ok`` = 1 at 0.853 GHz). At ss the shunts move the top
-  frequency from 4.6710 to 4.6708 GHz and ``fb_max_ghz`` from 0.6423 to
-  0.6422, and leave every other figure as it was (``signoff sim
-  signoff/telduty.toml pfd --corner ss`` on 5f61fe3 and on 4ee2a54,
-  schematic). The case is kept as the row ``pfd_fb_max_cold``.
+  1 GOhm shunt on every node, as the ring bench does, and starts. With the
+  passives 20 % low as well it needs a nodeset of ``vctrl`` at the supply
+  and ``vring`` 50 mV below it, which it now has. At the crossing the ring
+  tops out at 6.20 GHz with ``vring`` at 0.619 V, and every row of the bench
+  is met (``wide_lag_ps`` and ``wide_lead_ps`` 8.5 ps, ``fb_max_ok`` = 1 at
+  0.853 GHz). At ss the top frequency moved from 4.6710 to 4.6713 GHz and
+  every other figure stayed the same (``signoff sim signoff/telduty.toml pfd
+  --corner ss`` on 5f61fe3 and on cdad631, schematic). The case is kept as
+  the row ``pfd_fb_max_cold``, which costs 68 CPU seconds.
