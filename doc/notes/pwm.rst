@@ -484,16 +484,16 @@ modulator --corner ss --at rfac=0.8 --at cfac=0.8`` on 25e6037, schematic).
 In the toggles of 31 and 32, one falling edge landed at 391.19 ps, the
 settled edge of code 63, against 358.35 and 360.19 ps for 31 and 32. A copy
 of the deck that saves the retiming nodes and stops after that cycle showed
-the sequence. In the cycle before, the change back to 31 reached the pins
-0.576 of a period after the input rose, 30 ps before the first bank shut
-(``cb`` falling at 0.608). Bits 4 to 0 followed to 1, but bit 5 kept its 1,
-so the bank held 63. The mismatch of bit 5 should then have discharged
-``ok`` before ``z1`` fell at 0.728, but ``ok`` stayed high until 0.981, and
-the second bank copied 63 from 0.93 on. The next falling edge then came at
-code 63. The likely cause, not yet checked against the same nodes at ss, is
-that with the smaller loads the fall path, and with it ``z1``, runs earlier
-against the retiming logic, whose delays do not scale with the capacitors,
-so the check has less time than at ss. The fix is open. A held
-bit that regenerates faster, or a check window tied to the first bank's
-closing instead of ``z1``, are the first candidates.
-
+the sequence, with phases counted from the input's rising edge. In the cycle
+before, the change back to 31 crossed mid-supply at the pins at 0.576 of a
+period, 30 ps before the first bank shut (``cbb`` rising at 0.625). The bank
+caught bit 5 at 0.40 V and bit 4 at 0.41 V, and their clocked inverters
+brought both to 1 only by 0.75, so the bank held 63. Driven by these
+mid-supply bits, the check took ``ok`` only from 0.66 V to 0.35 V before
+``z1`` froze it at 0.72. The enable gate took 0.35 V as high, the second
+bank opened at 0.90 and copied 63, and the next falling edge came at code
+63. This is the failure of "First bank closing slowly at ss" again, at a
+corner where the regeneration is slower than the check window. The fix is
+open. A gate that reads ``ok`` with a threshold well above mid-supply, so
+that a part-way discharge rejects the code for a cycle, and faster
+regeneration of the held bits are the first candidates.
