@@ -494,6 +494,7 @@ mid-supply bits, the check took ``ok`` only from 0.66 V to 0.35 V before
 bank opened at 0.90 and copied 63, and the next falling edge came at code
 63. This is the failure of "First bank closing slowly at ss" again, at a
 corner where the regeneration is slower than the check window. The fix is
-open. A gate that reads ``ok`` with a threshold well above mid-supply, so
-that a part-way discharge rejects the code for a cycle, and faster
-regeneration of the held bits are the first candidates.
+open. Raising the enable gate's threshold for ``ok`` alone (its pmos on
+``ok`` from 1 to 4 fins, one-off copy of the deck) left the edge at 391.19
+ps, so faster regeneration of the held bits, or a check window that lasts
+until they have settled, is the next thing to try.
