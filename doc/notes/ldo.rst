@@ -708,6 +708,10 @@ to 2.970 mV and start-up 79.83 to 79.88 ns (``signoff sim
 signoff/telduty.toml regulator --corner ss`` on 5f61fe3 and on cdad631,
 schematic). The supply power moved from 1140 to 1134 uW as well. The likely
 cause, not checked further, is the gate leakage of the filtered devices,
-which drops twice as much across the larger resistors. tt and ff were not
-rerun.
+which drops twice as much across the larger resistors. Against the figures
+of commit 4f4c045 in the table above, tt and ff moved as little: at tt 69.7
+degrees, 2.553 nV/rtHz (2.580), 712.8 MHz (717.5), 1.376 mV (1.363) and
+42.72 ns (42.67), at ff 59.31 degrees (59.2), 1.963 nV/rtHz (1.982), 2826 MHz
+(2836), 1.863 mV and 19.13 ns (``signoff sim signoff/telduty.toml regulator
+--corner CORNER`` on 4daaeec, schematic).
 
