@@ -571,6 +571,7 @@ converter --corner ss --at temp=-40``, schematic) reads a worst balance of
 4.93 ps over the 20 draws with ``count_ok`` = 1, for 268 CPU seconds. At ss
 the worst balance moved from 3.936 to 3.927 ps and the cell delay from 9.071
 to 9.068 ps (``signoff sim signoff/telduty.toml converter --corner ss`` on
-4ee2a54 and with the change, which became 741ec81), and at tt the worst
-balance is 3.755 ps against 3.75 ps in CI on 30af7aa. ff was not rerun. The
-closed-loop runs contain the converter and were not rerun either.
+4ee2a54 and with the change, which became 741ec81). At tt the worst balance
+is 3.755 ps and at ff 2.212 ps, against 3.75 and 2.22 ps in CI on 30af7aa
+(the same command on 741ec81 and on 4daaeec). The closed-loop runs contain
+the converter and were not rerun.
