@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock coldstart halfstep mismatch wireload test unit signoff clean
+.PHONY: setup lock coldstart halfstep mismatch wireload crossings test unit signoff clean
 
 # Python packages and the tools that the benches call
 setup: $(VENV)/.done
@@ -67,6 +67,11 @@ wireload: setup
 	  { echo "usage: make wireload BASE=folder-of-a-CI-run BASE_COMMIT=its-commit"; exit 1; }
 	python3 model/wireload.py --base $(BASE) --base-commit $(BASE_COMMIT) --cores $(CORES) \
 	  $(if $(FORCE),--force)
+
+# Block benches and the loop bench once at each crossing of the corners, two at a time.
+# Finished runs in build/crossings are kept, so delete a run's folder to repeat it.
+crossings: setup
+	python3 model/crossings.py --out build/crossings --jobs 2
 
 unit: setup
 	python3 -m unittest discover -s tests -v

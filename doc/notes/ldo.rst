@@ -44,8 +44,8 @@ stability).
 
 A weak-inversion beta multiplier makes a bias current of 45 uA that rises
 with temperature, so the weak-inversion gm of the amplifier stays nearly
-constant over temperature. Both bias lines pass RC filters of 400 kOhm and
-4 pF (100 kHz), because the core's noise would otherwise reach the output
+constant over temperature. Both bias lines pass RC filters of 800 kOhm and
+4 pF (50 kHz), because the core's noise would otherwise reach the output
 through the tail and the second-stage load from 1 MHz up.
 
 .. list-table:: Ports
@@ -81,7 +81,7 @@ then draws 11 to 15 uW, mostly the ``vref`` divider and the leakage of the
 pass device.
 
 When ``en`` rises, the core starts through its kick device within a few
-nanoseconds. The bias filters take 1.6 us, far too long for a start-up, so a
+nanoseconds. The bias filters take 3.2 us, far too long for a start-up, so a
 pulse of about 100 ns after enable (an RC delay of 750 kOhm and 0.2 pF and a
 NAND gate) closes switches across both filter resistors. The core's 45 uA
 charges the 4 pF capacitors within the pulse. The pass gate is held at
@@ -664,3 +664,54 @@ time step too small at ``vctrl`` at a largest step of 25 ps (at 0.57 ns) and of
 gate-tunnelling model at -40 C rather than in the regulator, since a plain
 chain of kit inverters stops in the same way (not rerun here). The points above
 the bottom of the window now run at 12.5 ps or less.
+
+Ring far slower than expected at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step runs take their timing from the ring frequencies expected at the
+corner. With ss devices at -40 C (0.665 V) band 0 runs at 23 MHz at the
+bottom of the window instead of the 170 MHz expected at ss, so the first run
+held one ring edge in 25.5 ns and the bench stopped. A run with fewer than
+three edges is now repeated for a period of twice its length, and runs may
+last 240 ns instead of 80 ns. The path is not taken at the three corners.
+
+Disabled operating point at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the same crossing the small-signal deck's last operating point, with the
+regulator disabled, failed in gmin and source stepping (``xreg.enb``). The
+deck now sets 1 GOhm node shunts (``option rshunt``) just before that
+operating point, after every small-signal analysis, so the analyses are
+unchanged. At ss every figure of the bench stayed the same, and only the
+printed disabled supply power moved from 12.3 to 12.4 uW (``signoff sim
+signoff/telduty.toml regulator --corner ss`` on 5f61fe3 and on e438e17,
+schematic). With ss devices at -40 C the bench then reads a phase margin of
+69.6 degrees, 2.48 nV/rtHz, 762 MHz, 0.50 mV tracking and a 60.3 ns start-up
+(on cdad631, 141 CPU seconds).
+
+Noise at 1 MHz with low passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ss devices and R and C 20 % low (125 C, 0.665 V) the noise at 1 MHz at
+the top of the window was 4.45 nV/rtHz, so ``regulator_noise`` was missed.
+The bias filters of 400 kOhm and 4 pF then have their corner at 156 kHz
+instead of 69 kHz at ss, and let more of the core's noise through. The same
+small-signal deck with only the filters at their ss values gave 3.71 nV/rtHz.
+The filter resistors are now 800 kOhm (50 kHz at tt, 78 kHz with both
+passives low), and the crossing reads 3.95 nV/rtHz at the same point (on
+cdad631, 40 CPU seconds). The case is kept as the row
+``regulator_noise_low_rc``.
+
+At ss the rows moved by less than 1 %: phase margin 70.83 to 70.82 degrees,
+noise 3.514 to 3.515 nV/rtHz, bandwidth 244.9 to 243.4 MHz, tracking 2.979
+to 2.970 mV and start-up 79.83 to 79.88 ns (``signoff sim
+signoff/telduty.toml regulator --corner ss`` on 5f61fe3 and on cdad631,
+schematic). The supply power moved from 1140 to 1134 uW as well. The likely
+cause, not checked further, is the gate leakage of the filtered devices,
+which drops twice as much across the larger resistors. Against the figures
+of commit 4f4c045 in the table above, tt and ff moved as little: at tt 69.7
+degrees, 2.553 nV/rtHz (2.580), 712.8 MHz (717.5), 1.376 mV (1.363) and
+42.72 ns (42.67), at ff 59.31 degrees (59.2), 1.963 nV/rtHz (1.982), 2826 MHz
+(2836), 1.863 mV and 19.13 ns (``signoff sim signoff/telduty.toml regulator
+--corner CORNER`` on 4daaeec, schematic).
+

@@ -198,3 +198,18 @@ Threshold at twice the wire load (open)
   delay built from as many stages as the reset path, each a long-channel
   delay cell, would track the reset pulse under any wire load. It has not
   been tried (Wire-load report, Analysis).
+
+Ring's top frequency at ss and -40 C
+  At the crossing of ss devices and -40 C (0.665 V) the bench stopped before
+  its first case, because the run that measures the ring's top frequency
+  (ring, regulator and filter with ``vctrl`` at the supply, shared with the
+  divider bench) found no operating point at ``vctrl``. That run now puts a
+  1 GOhm shunt on every node, as the ring bench does, and starts. With the
+  passives 20 % low as well it needs a nodeset of ``vctrl`` at the supply
+  and ``vring`` 50 mV below it, which it now has. At the crossing the ring
+  tops out at 6.20 GHz with ``vring`` at 0.619 V, and every row of the bench
+  is met (``wide_lag_ps`` and ``wide_lead_ps`` 8.5 ps, ``fb_max_ok`` = 1 at
+  0.853 GHz). At ss the top frequency moved from 4.6710 to 4.6713 GHz and
+  every other figure stayed the same (``signoff sim signoff/telduty.toml pfd
+  --corner ss`` on 5f61fe3 and on cdad631, schematic). The case is kept as
+  the row ``pfd_fb_max_cold``, which costs 68 CPU seconds.

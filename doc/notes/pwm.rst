@@ -489,3 +489,27 @@ At ss a toggle of 31 and 32 put one falling edge at code 63's edge, 34.7 ps outs
 (``land_excess_ps``). The second bank copied a mixed code, the hazard of the first bank closing
 slowly at ss above, so the held bits no longer regenerate before ``z1`` ends the check. Neither
 change has been tried (Wire-load report, Analysis).
+
+A mixed code passed with ss devices and low passives (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ss devices and R and C 20 % low (125 C, 0.665 V) ``land_excess_ps`` is
+31 ps, so ``modulator_land`` is missed (``signoff sim signoff/telduty.toml
+modulator --corner ss --at rfac=0.8 --at cfac=0.8`` on 25e6037, schematic).
+In the toggles of 31 and 32, one falling edge landed at 391.19 ps, the
+settled edge of code 63, against 358.35 and 360.19 ps for 31 and 32. A copy
+of the deck that saves the retiming nodes and stops after that cycle showed
+the sequence, with phases counted from the input's rising edge. In the cycle
+before, the change back to 31 crossed mid-supply at the pins at 0.576 of a
+period, 30 ps before the first bank shut (``cbb`` rising at 0.625). The bank
+caught bit 5 at 0.40 V and bit 4 at 0.41 V, and their clocked inverters
+brought both to 1 only by 0.75, so the bank held 63. Driven by these
+mid-supply bits, the check took ``ok`` only from 0.66 V to 0.35 V before
+``z1`` froze it at 0.72. The enable gate took 0.35 V as high, the second
+bank opened at 0.90 and copied 63, and the next falling edge came at code
+63. This is the failure of "First bank closing slowly at ss" again, at a
+corner where the regeneration is slower than the check window. The fix is
+open. Raising the enable gate's threshold for ``ok`` alone (its pmos on
+``ok`` from 1 to 4 fins, one-off copy of the deck) left the edge at 391.19
+ps, so faster regeneration of the held bits, or a check window that lasts
+until they have settled, is the next thing to try.
