@@ -68,10 +68,12 @@ def plan(config):
             "corners": spec.get("corners", config["corners"]),
             "source": source_of(spec.get("about", ""), bench),
             "known": bench in bench_names,
+            "at": spec.get("at"),
         })
     runs = []
     for bench in bench_names:
-        wanted = {corner for row in rows if row["bench"] == bench for corner in row["corners"]}
+        wanted = {corner for row in rows if row["bench"] == bench and not row["at"]
+                  for corner in row["corners"]}
         runs += [(bench, corner) for corner in config["corners"] if corner in wanted]
     used = {bench for bench, _ in runs}
     unused = [bench for bench in bench_names if bench not in used]
@@ -309,6 +311,12 @@ def compare(rows, base_of, wide_of):
             line = {"row": row, "corner": corner}
             if not row["known"]:
                 line["note"] = f"not run, as there is no bench named {row['bench']}"
+                lines.append(line)
+                continue
+            # A row held at a condition of its own (a crossing) would read the corner's plain run
+            if row.get("at"):
+                held = ", ".join(f"{key} = {value}" for key, value in row["at"].items())
+                line["note"] = f"not run, as the row is held at {held}, a crossing case"
                 lines.append(line)
                 continue
             for key, outcome in (("base", base_of(row["bench"], corner)),

@@ -264,6 +264,26 @@ class Plan(unittest.TestCase):
         self.assertEqual(unused, ["kitchain"])
         self.assertEqual([spec["known"] for spec in rows], [True, True, False])
 
+    def test_row_at_a_condition_of_its_own_is_not_judged(self):
+        config = {
+            "corners": ["tt", "ss"],
+            "benches": [{"name": "pfd"}, {"name": "divider"}],
+            "specs": [
+                {"name": "pfd_clr", "figure": "pfd.clr_ok", "min": 1},
+                {"name": "divider_count_cold", "figure": "divider.count_ok", "min": 1,
+                 "at": {"temp": -40}, "corners": ["ss"]},
+            ],
+        }
+        rows, runs, _ = wireload.plan(config)
+        self.assertEqual(runs, [("pfd", "tt"), ("pfd", "ss")])
+        figure = {"pfd": "clr_ok", "divider": "count_ok"}
+        lines = wireload.compare(rows, lambda b, c: outcome([1], figure[b]),
+                                 lambda b, c: outcome([1], figure[b]))
+        held = [line for line in lines if line["row"]["name"] == "divider_count_cold"]
+        self.assertEqual(len(held), 1)
+        self.assertIn("temp = -40", held[0]["note"])
+        self.assertNotIn("wide", held[0])
+
     def test_project_configuration(self):
         config = wireload.load_config(wireload.CONFIG)
         rows, runs, unused = wireload.plan(config)
