@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: setup lock coldstart halfstep test unit signoff clean
+.PHONY: setup lock coldstart halfstep phasenoise noisecheck test unit signoff clean
 
 # Python packages and the tools that the benches call
 setup: $(VENV)/.done
@@ -36,6 +36,17 @@ coldstart: setup
 halfstep: setup
 	-WHOLELOOP_RUNS=settling WHOLELOOP_STEP=2p \
 	  signoff sim signoff/telduty.toml wholeloop --corner tt --out build/halfstep
+
+# Noise bench at tt with its plot of phase noise by source
+phasenoise: setup
+	@mkdir -p build && touch build/phasenoise.start
+	NOISE_PLOT=$(CURDIR)/doc/img/phase_noise.png signoff sim signoff/telduty.toml noise --corner tt \
+	  --out build/phasenoise
+	@test doc/img/phase_noise.png -nt build/phasenoise.start || { echo "no phase-noise plot"; exit 1; }
+
+# Ring's noise estimate against a transient with seeded random sources on its nodes, outside CI
+noisecheck: setup
+	signoff sim signoff/telduty.toml noisecheck --corner tt --out build/noisecheck
 
 unit: setup
 	python3 -m unittest discover -s tests -v

@@ -193,10 +193,13 @@ def simulate(corner, name, deck, max_step):
         return result
 
 
-def ring_step(corner, level, index, band):
-    """Step the control by STEP_V with the ring running; return the ring's load and the damping."""
+def ring_step(corner, level, index, band, period=None):
+    """Step the control by STEP_V with the ring running; return the ring's load and the damping.
+
+    The step's timing follows the expected ring period of the point, or the period given.
+    """
     name = f"step_l{index}_b{band}"
-    period = expected_period(corner, index, band)
+    period = expected_period(corner, index, band) if period is None else period
     settle = settle_times(corner)
     for attempt in range(2):
         step_time, before, after, stop, max_step = schedule(period, ceiling(index), settle)
@@ -255,11 +258,15 @@ def top_run(corner):
 
 
 def inner_nodes(corner, cell):
-    """Nets inside a cell, from the netlist that signoff wrote."""
-    text = corner.netlist.read_text().lower()
-    match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\s*\.ends", text, re.M | re.S)
+    """Nets inside a cell, from the netlist that signoff wrote or, for a cell it left out, from blocks/."""
+    pattern = rf"^\s*\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\s*\.ends"
+    match = None
+    for path in (corner.netlist, ROOT / "blocks" / f"{cell}.sp"):
+        match = re.search(pattern, path.read_text().lower(), re.M | re.S) if path.is_file() else None
+        if match:
+            break
     if not match:
-        raise SimError(f"cell {cell} is not in {corner.netlist}")
+        raise SimError(f"cell {cell} is neither in {corner.netlist} nor in blocks/")
     ports = set(match.group(1).split())
     nodes = set()
     for line in match.group(2).splitlines():

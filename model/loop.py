@@ -834,17 +834,14 @@ def fit_oscillator(lock, at_preset):
             "duty": 0.5, "edge": 10e-12}
 
 
-def loop_figures(setup):
-    """Block figures at this corner, the linear model for each rate, then the cold starts."""
+def block_figures(setup, rates, prefix="loop_ring"):
+    """Tuning, pump, detector, divider and filter at this corner, as the loop model takes them."""
     corner = setup.corner
-    print(f"loop bench at {corner.name}: block runs", flush=True)
-    tuning = ring_bench.tune(corner, list(RATES.values()), prefix="loop_ring")
+    tuning = ring_bench.tune(corner, list(rates), prefix=prefix)
     locks = tuning["locks"]
-    pump = blocks.pump(setup, [locks[rate]["vctrl"] for rate in RATES.values()])
+    pump = blocks.pump(setup, [locks[rate]["vctrl"] for rate in rates])
     detector, reset = blocks.detector_delay(setup)
     divider = blocks.divider_delay(setup)
-    cell = blocks.converter_cell(setup)
-    step, offset = blocks.modulator_steps(setup)
     r, c1, c2 = filter_values()
     r *= corner.params["rfac"]
     c1 *= corner.params["cfac"]
@@ -852,21 +849,41 @@ def loop_figures(setup):
     delay = 0.5 / setup.fref + detector + divider
     print(f"  filter R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF; "
           f"loop delay {delay * 1e9:.3f} ns")
+    return {"tuning": tuning, "locks": locks, "pump": pump, "detector": detector, "reset": reset,
+            "divider": divider, "filter": (r, c1, c2), "delay": delay, "rates": list(rates)}
+
+
+def rate_model(setup, figures, ratio, rate):
+    """The linear loop at one rate, with the regulator's pole measured on the ring in its band."""
+    lock = figures["locks"][rate]
+    pole = blocks.regulator_pole(setup, lock["band"], lock["vctrl"], f"pole_n{ratio}")
+    icp = float(figures["pump"]["icp"][figures["rates"].index(rate)])
+    kvco = lock["kvco_per_v"] * rate
+    r, c1, c2 = figures["filter"]
+    model = pll.Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=ratio, fref=setup.fref,
+                     reg_pole=pole, delay=figures["delay"])
+    fc, margin = model.crossover()
+    bandwidth = model.bandwidth()
+    print(f"N = {ratio}: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, Kvco/f {lock['kvco_per_v']:.2f} /V, "
+          f"Icp {icp * 1e6:.2f} uA, Icp*R*Kvco/f {icp * r * lock['kvco_per_v']:.3f}, "
+          f"fc {fc / 1e6:.2f} MHz, -3 dB {bandwidth / 1e6:.2f} MHz, margin {margin:.1f} deg", flush=True)
+    return model, pole, bandwidth, margin
+
+
+def loop_figures(setup):
+    """Block figures at this corner, the linear model for each rate, then the cold starts."""
+    corner = setup.corner
+    print(f"loop bench at {corner.name}: block runs", flush=True)
+    figures = block_figures(setup, RATES.values())
+    tuning, locks, pump = figures["tuning"], figures["locks"], figures["pump"]
+    detector = figures["detector"]
+    cell = blocks.converter_cell(setup)
+    step, offset = blocks.modulator_steps(setup)
 
     # Linear model, one rate at a time
     poles = {}
-    for index, (ratio, rate) in enumerate(RATES.items()):
-        lock = locks[rate]
-        poles[ratio] = blocks.regulator_pole(setup, lock["band"], lock["vctrl"], f"pole_n{ratio}")
-        icp = float(pump["icp"][index])
-        kvco = lock["kvco_per_v"] * rate
-        model = pll.Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=ratio, fref=setup.fref,
-                         reg_pole=poles[ratio], delay=delay)
-        fc, margin = model.crossover()
-        bandwidth = model.bandwidth()
-        print(f"N = {ratio}: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, Kvco/f {lock['kvco_per_v']:.2f} /V, "
-              f"Icp {icp * 1e6:.2f} uA, Icp*R*Kvco/f {icp * r * lock['kvco_per_v']:.3f}, "
-              f"fc {fc / 1e6:.2f} MHz, -3 dB {bandwidth / 1e6:.2f} MHz, margin {margin:.1f} deg", flush=True)
+    for ratio, rate in RATES.items():
+        model, poles[ratio], bandwidth, margin = rate_model(setup, figures, ratio, rate)
         print(f"bw_mhz = {bandwidth / 1e6:.4f}")
         print(f"pm_deg = {margin:.3f}")
         print(f"resistor_jitter_ps = "
@@ -1025,7 +1042,7 @@ def wholeloop(runs):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["loop", "wholeloop"])
+    parser.add_argument("mode", choices=["loop", "wholeloop", "noise", "noisecheck"])
     args = parser.parse_args()
     runs = os.environ.get("WHOLELOOP_RUNS", "settling,transistor").split(",")
     try:
@@ -1033,6 +1050,10 @@ def main():
             loop_figures(Setup(spice.Corner()))
         elif args.mode == "wholeloop":
             wholeloop(runs)
+        elif args.mode in ("noise", "noisecheck"):
+            import noise
+            setup = Setup(spice.Corner())
+            noise.bench(setup) if args.mode == "noise" else noise.crosscheck(setup)
     except (SimError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
