@@ -871,31 +871,41 @@ def bench(setup):
 # the one in the corner's header, so both runs draw the same sequence, and the second, at four
 # times the density, shows whether the ring stays linear.
 CHECK_SCALES = (100.0, 400.0)
-CHECK_CYCLES = 600
+CHECK_CYCLES = 400
 CHECK_SKIP = 2e-9
-CHECK_LAGS = 20
+CHECK_LAGS = 5
+
+# Each random value holds for four time steps. Held for one, the sources' breakpoints cost
+# the run 4.4 steps a ceiling step, against 1.75 at four; the held value's sinc² lowers the
+# density by under 1 % up to the ring's seventh harmonic.
+CHECK_HOLD = 4
 
 
 def timing_growth(edges, period, lags=CHECK_LAGS):
-    """Mean square change of the edges' timing error over 1 to lags cycles, and its slope (s²/s).
+    """Mean square change of the ring's timing error over 1 to lags cycles, and its slope (s²/s).
 
-    edges holds every stage flip, eight a cycle, so a lag of whole cycles compares like edges.
+    edges holds every stage flip, eight a cycle. Each cycle's timing is the mean of its eight,
+    which cancels the stages' fixed offsets and lowers the measurement's own noise, and the
+    short lags keep the most independent samples.
     """
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 8 * (lags + 10):
+    cycles = edges.size // 8
+    if cycles < 10 * lags:
         raise NoiseError(f"{edges.size} edges are too few for lags of {lags} cycles")
-    index = np.arange(edges.size)
-    error = edges - np.polyval(np.polyfit(index, edges, 1), index)
-    cycles = np.arange(1, lags + 1)
-    spread = np.array([np.mean((error[8 * m:] - error[:-8 * m]) ** 2) for m in cycles])
-    slope, _ = np.polyfit(cycles * period, spread, 1)
-    return cycles, spread, float(slope)
+    timing = edges[:8 * cycles].reshape(cycles, 8).mean(axis=1)
+    index = np.arange(cycles)
+    error = timing - np.polyval(np.polyfit(index, timing, 1), index)
+    lag = np.arange(1, lags + 1)
+    spread = np.array([np.mean((error[m:] - error[:-m]) ** 2) for m in lag])
+    slope, _ = np.polyfit(lag * period, spread, 1)
+    return lag, spread, float(slope)
 
 
 def random_run(setup, ring, scale, node_white, period):
     step = period / STEPS_PER_CYCLE
-    sigma = np.sqrt(node_white * scale / (2 * step))
-    sources = [f"Inoise{index} 0 xring.{side}{stage} trrandom(2 {step:.6e} 0 {sigma:.6e} 0)"
+    hold = CHECK_HOLD * step
+    sigma = np.sqrt(node_white * scale / (2 * hold))
+    sources = [f"Inoise{index} 0 xring.{side}{stage} trrandom(2 {hold:.6e} 0 {sigma:.6e} 0)"
                for index, (stage, side) in enumerate((stage, side) for stage in range(4) for side in "pn")]
     tag = f"random_x{scale:g}"
     extra = "\n".join([ring_bench.loads(), *sources])
@@ -903,7 +913,7 @@ def random_run(setup, ring, scale, node_white, period):
     nodes = " ".join(f"v(xring.{side}{stage})" for stage in range(4) for side in "pn")
     deck = ring_deck(setup, tag, ring["vring_lock"], ring["band"], stop, step, extra=extra, write=nodes)
     result = spice.run(deck, tag, setup.directory)
-    print(f"  {result.report()}; sources {sigma * 1e6:.1f} uA rms held {step * 1e12:.3f} ps", flush=True)
+    print(f"  {result.report()}; sources {sigma * 1e6:.1f} uA rms held {hold * 1e12:.3f} ps", flush=True)
     flips = ring_bench.stage_flips(result)
     return flips[flips > CHECK_SKIP]
 
