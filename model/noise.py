@@ -866,11 +866,10 @@ def bench(setup):
 
 # Cross-check by seeded random sources
 
-# Scales of the sources' density. It is raised a hundredfold and more, because the ring's own
-# drift of about 2 fs an edge would hide the true growth. ngspice keeps the first seed option,
-# the one in the corner's header, so both runs draw the same sequence, and the second, at four
-# times the density, shows whether the ring stays linear.
-CHECK_SCALES = (100.0, 400.0)
+# Scales of the sources' density: the devices' own and four times that. ngspice keeps the
+# first seed option, the one in the corner's header, so both runs draw the same sequence and
+# the second shows whether the ring stays linear.
+CHECK_SCALES = (1.0, 4.0)
 CHECK_CYCLES = 400
 CHECK_SKIP = 2e-9
 CHECK_LAGS = 5
@@ -938,6 +937,15 @@ def crosscheck(setup):
           f"of the rms ISF")
     print(f"check_isf_n0_pct = {difference * 100:.2f}")
 
+    # Find the shift that matches best, since the sides' own edges need not sit exactly T/2 apart
+    shifts = np.arange(0.47, 0.53001, 0.0025)
+    misses = [np.sqrt(np.mean((h - periodic(details["phases"], details["h"], phases - shift)) ** 2)
+                      / np.mean(h ** 2)) for shift in shifts]
+    best = int(np.argmin(misses))
+    print(f"  best match at {shifts[best]:.4f} of a cycle: rms difference {misses[best] * 100:.1f} %; "
+          f"mean ISF {np.mean(h) * 1e-3:.3f} against {np.mean(details['h']) * 1e-3:.3f} ps/fC, "
+          f"rms {np.sqrt(np.mean(h ** 2)) * 1e-3:.3f} against {np.sqrt(np.mean(details['h'] ** 2)) * 1e-3:.3f}")
+
     # Stationary white sources on every node, as large as the cycle's mean drain noise
     node_white = float(sum(np.mean(row) for row in details["white"]))
     rate = RING_NODES * float(np.mean(details["h_fine"] ** 2)) * node_white
@@ -946,11 +954,15 @@ def crosscheck(setup):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [(scale, pool.submit(random_run, setup, ring, scale, node_white, period))
                 for scale in CHECK_SCALES]
+        ratios = []
         for scale, job in jobs:
             edges = job.result()
             cycles, spread, slope = timing_growth(edges, period)
             predicted = scale * rate / 2
+            ratios.append(slope / predicted)
             print(f"  density x{scale:g}: timing variance grows {slope:.4e} s^2/s, the ISF "
                   f"predicts {predicted:.4e}; ratio {slope / predicted:.3f}; rms change over "
                   f"{cycles[-1]} cycles {np.sqrt(spread[-1]) * 1e15:.1f} fs")
             print(f"check_ratio_x{scale:g} = {slope / predicted:.4f}")
+    print(f"  the same sequence at {CHECK_SCALES[1] / CHECK_SCALES[0]:g} times the density grows "
+          f"{ratios[1] / ratios[0]:.3f} times as fast as a linear ring would")
