@@ -221,8 +221,9 @@ on, and the per-edge timing 328 fs (detector), 177 fs (divider) and 926 fs
 (output path, 62 nodes). The bench tunes the 3.6 GHz band alone, and its
 lock (vctrl 0.4958 V, Kvco/f 3.55 /V) differs a little from the loop
 bench's, which tunes three bands in one run (0.4956 V, 3.57 /V, crossover
-6.91 MHz, ``resistor_jitter_ps`` 1.708 ps at tt on commit f3f40dc). With its
-own loop, the bench's resistor term agrees with ``Loop.resistor_jitter``
+6.91 MHz and ``resistor_jitter_ps`` 1.708 ps in ``signoff sim
+signoff/telduty.toml loop --corner tt`` on commit 48a7137). With its own
+loop, the bench's resistor term agrees with ``Loop.resistor_jitter``
 (1.700 ps).
 
 The sum meets the architecture's budget of 3.5 ps and the row's 5 ps, and
