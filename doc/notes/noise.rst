@@ -144,7 +144,7 @@ path node's crossing, every device with its drain or source on the node is
 put in a DC deck at the crossing's voltages, which gives its white drain
 noise, its current and its conductance to the node (the drain current's
 slope over ±5 mV). The devices' currents add to C·dV/dt, which gives the
-node's capacitance C. The node's voltage noise S_i/|g + j2πfC|² is integrated
+node's capacitance C. The node's voltage noise :math:`S_i / |g + j 2\pi f C|^2` is integrated
 from 1/(2π² t_edge), with t_edge the node's swing over its slope, which for
 g = 0 equals the white noise integrated over the edge onto C. The node's
 timing is σ_v over its slope, and the nodes of a path add in power.
