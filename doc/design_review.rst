@@ -185,7 +185,8 @@ Review of the first landing
      - R is 2.2 kΩ, C1 47 pF, and Kvco/f about 4 /V at the locks.
      - The loop bench integrates the resistor's noise through its linear
        model from 1 to 150 MHz and prints ``resistor_jitter_ps`` at each
-       rate. The noise bench is not built yet (pending ``noise-bench``).
+       rate. The noise bench prints the same term as ``jitter_resistor_ps``
+       beside every other source (row ``jitter``, ``doc/notes/noise.rst``).
    * - R10
      - The regulator's phase margin with the ring's own current was 43° at tt
        and 29° at ff, measured with a diode load that left out the ring's
@@ -363,22 +364,28 @@ Review of the revised budgets
      - One pump code at every rate; (Icp·R)·(Kvco/f) between 0.11 and 0.21;
        the zero at 1.5 MHz, about fc/5; C1/C2 near 59.
      - Loop bench prints the product, the crossover, the bandwidth and the
-       margin at every corner and rate. The crossings are not run yet
-       (pending ``crossings``).
+       margin at every corner and rate. ``make crossings`` runs it at ss
+       devices with R and C 20 % low, where the margin is 61.7°
+       (``doc/crossings.rst``).
    * - R24
      - The closed form Kvco·√(4kTR/fc) reads 1.4 times low, so R sized from
        it gives 2.8 ps where 2 ps was meant.
      - Risks jitter
      - R, C1 and C2 as in R8, checked by the integral through the loop.
-     - Loop bench ``resistor_jitter_ps``; noise bench pending.
+     - Loop bench ``resistor_jitter_ps``; the noise bench's
+       ``jitter_resistor_ps``, integrated through the loop model (row
+       ``jitter``).
    * - R25
      - The regulator's noise was bounded from 10 MHz only, but the crossover
        is now near 8 MHz.
      - Risks jitter
-     - A first stage at 0.6 mA with 533-fin pairs, and bias filters at
-       100 kHz.
+     - A first stage at 0.6 mA with 533-fin pairs, and bias filters of
+       800 kΩ, raised from 400 kΩ after ss devices with low passives gave
+       4.45 nV/√Hz at 1 MHz.
      - Regulator bench, largest density from 1 to 150 MHz with flicker, with
-       the ring as the load (row ``regulator_noise``, at most 4.3 nV/√Hz).
+       the ring as the load (rows ``regulator_noise`` and
+       ``regulator_noise_low_rc``, at most 4.3 nV/√Hz); the noise bench's
+       ``jitter_regulator_ps`` through the loop model (row ``jitter``).
    * - R26
      - The benches at their lowest stated costs sum to about 207
        core-minutes, above the 200 of the budget.
