@@ -448,7 +448,11 @@ sigma from the mean at tt and 3.4 sigma at ss, while the limit lies 7.4 and
 from 3.8 to 4.8 ps at tt and from 3.9 to 4.6 ps at ss. The sweep took 65.8 CPU
 minutes in all (make's user and system time, signoff included) and 36.8
 minutes on the clock. It was not run at ff, at the crossings of the corners or
-at another rate.
+at another rate. The sweep ran on the block before the clear device on each
+output was added (see Bits left set with ss devices at -40 C). Those devices
+come after the others in the netlist, so every draw keeps its other offsets,
+and the 20 draws that CI runs moved by at most 0.01 ps with them. The 200
+draws were not run again.
 
 The summary was checked against bugs planted on copies. Its tests catch a
 sigma taken with the population formula, a worst draw picked by signed value
