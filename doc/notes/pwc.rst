@@ -452,8 +452,7 @@ at another rate. The sweep ran on the block before the clear device on each
 output was added (see Bits left set with ss devices at -40 C). Those devices
 come after the others in the netlist, so every draw keeps its other offsets,
 and the worst of the 20 draws that CI runs moved by 0.01 ps or less at each
-corner with them. The 200
-draws were not run again.
+corner with them. The 200 draws were not run again.
 
 The summary was checked against bugs planted on copies. Its tests catch a
 sigma taken with the population formula, a worst draw picked by signed value
