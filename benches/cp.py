@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import MeasureError, crossings  # noqa: E402
-from model.spice import Corner, SimError, read_raw, run  # noqa: E402
+from model.spice import Corner, SimError, read_raw, run, run_at_ceilings  # noqa: E402
 
 CODES = 4
 NOMINAL_CODE = 1
@@ -511,14 +511,8 @@ def main():
     product_figures(directory, resistor)
 
     print("preset from 0 V and from the top of the window", flush=True)
-    try:
-        result = run(preset_deck(corner), "cp_preset", directory)
-    except SimError as error:
-        log = Path(directory) / "cp_preset.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
-        print(f"{error}; the time step collapsed, again at a {PRESET_STEP_RETRY * 1e9:g} ns ceiling", flush=True)
-        result = run(preset_deck(corner, PRESET_STEP_RETRY), "cp_preset", directory)
+    result = run_at_ceilings(lambda ceiling: preset_deck(corner, ceiling), "cp_preset", directory,
+                             (PRESET_STEP, PRESET_STEP_RETRY))
     print(result.report(), flush=True)
     total += result.cpu_s
     preset_figures(corner, result)

@@ -173,13 +173,10 @@ write detector.raw v(ref) v(fb) v(up) v(dn)
     return delay, reset
 
 
-def divider_delay(setup, ratio_bits=(0, 0)):
-    """Delay from the ring clock's rising edge to the fb edge that it makes."""
+def divider_deck(setup, ratio, period, ratio_bits, ceiling):
     vdd = setup.vdd
-    ratio = 8 + 4 * ratio_bits[0] + 2 * ratio_bits[1]
-    period = 1 / (12 * setup.fref)
     s1, s0 = (vdd if bit else 0 for bit in ratio_bits)
-    deck = f"""{setup.head('divider delay')}
+    return f"""{setup.head('divider delay')}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vck cksrc 0 pulse(0 {vdd} 100p 10p 10p {period / 2 - 10e-12:.4e} {period:.4e})
@@ -190,13 +187,22 @@ Vrst rstb 0 pwl(0 0 50p 0 60p {vdd})
 Xdiv ck s1 s0 rstb fb vdd 0 div
 Xload fb fbload vdd 0 bench_buffer
 .control
-tran 2p {100e-12 + (2 * ratio + 3) * period:.4e} 0 3p uic
+tran 2p {100e-12 + (2 * ratio + 3) * period:.4e} 0 {ceiling} uic
 rusage all
 write divider.raw v(ck) v(fb)
 .endc
 .end
 """
-    result = spice.run(deck, "divider", setup.directory)
+
+
+def divider_delay(setup, ratio_bits=(0, 0)):
+    """Delay from the ring clock's rising edge to the fb edge that it makes."""
+    ratio = 8 + 4 * ratio_bits[0] + 2 * ratio_bits[1]
+    period = 1 / (12 * setup.fref)
+
+    # Retry finer, since twice the wire load stops the bench's clock buffer at a 3 ps ceiling
+    result = spice.run_at_ceilings(lambda ceiling: divider_deck(setup, ratio, period, ratio_bits, ceiling),
+                                   "divider", setup.directory, ("3p", "2p"))
     t = result["time"]
     ck = measure.crossings(t, result["ck"], setup.half, "rise")
     fb = measure.crossings(t, result["fb"], setup.half, "rise")

@@ -172,6 +172,23 @@ def run(deck, name, directory, raw=True):
     return Result(name, log, vectors, cpu, points, count_transistors(path))
 
 
+def time_step_collapsed(name, directory):
+    """True when a run's log shows that ngspice stopped with the time step too small."""
+    log = Path(directory) / f"{name}.log"
+    return log.is_file() and "Timestep too small" in log.read_text(errors="replace")
+
+
+def run_at_ceilings(make_deck, name, directory, ceilings):
+    """Run the deck that make_deck(ceiling) writes, at the next ceiling when the time step collapses."""
+    for index, ceiling in enumerate(ceilings):
+        try:
+            return run(make_deck(ceiling), name, directory)
+        except SimError as error:
+            if index + 1 == len(ceilings) or not time_step_collapsed(name, directory):
+                raise
+            print(f"  {error}; the time step collapsed, again at a {ceilings[index + 1]} ceiling", flush=True)
+
+
 def read_raw(path):
     """Read an ngspice raw file, binary or ASCII, of one real plot."""
     data = Path(path).read_bytes()
