@@ -237,14 +237,18 @@ def run_outcome(folder, bench, names):
     if not result_path.exists():
         return {"missing": "not run"}
     result = json.loads(result_path.read_text())
-    logs = glob.glob(str(folder / "out" / "spec" / "*" / "*" / "command.log"))
+    # A row held at a crossing's condition adds a run of its own (corner_cwire_..._temp_-40),
+    # so only the run at the corner and the wire load alone is read
+    logs = [log for log in glob.glob(str(folder / "out" / "spec" / "*" / "*" / "command.log"))
+            if re.fullmatch(r"[a-z]+(_cwire_[^_]+)?", Path(log).parent.name)]
     text = Path(logs[0]).read_text() if len(logs) == 1 else ""
     printed = (folder / "printed.log").read_text() if (folder / "printed.log").exists() else ""
     outcome = {"cpu_s": result["cpu_s"], "exit": result["exit"], "commit": result.get("commit")}
 
     # signoff sim also exits with 1 when a row is missed, so a failed bench is told apart
-    # by signoff's own line on the bench's command
-    crashed = re.search(rf"the command of bench {re.escape(bench)} exited with (\d+)", printed)
+    # by signoff's own line on the bench's command, at the plain condition alone
+    crashed = re.search(rf"^(?:{re.escape(bench)} [a-z]+(?: cwire=\S+)?: )?the command of bench "
+                        rf"{re.escape(bench)} exited with (\d+)", printed, re.M)
     if crashed:
         reason = simulator_words(failure_reason(text)) or "no reason given"
         reason = reason.replace(f"{ROOT}/", "")

@@ -139,6 +139,24 @@ class Logs(unittest.TestCase):
             found = wireload.run_outcome(Path(name), "ring", {"f_low_ghz"})
         self.assertIn("exited with 137", found["failed"])
 
+    def test_extra_run_of_a_crossing_row_is_left_aside(self):
+        printed = ("pfd tt cwire=3e-16 temp=-40: the command of bench pfd exited with 1: bench cpu\n"
+                   "row pfd_clr, met on the schematic: 1 (at least 1) at tt cwire=3e-16\n")
+        with tempfile.TemporaryDirectory() as name:
+            self.write_run(Path(name), "pfd", "clr_ok = 1\n", printed, 1)
+            extra = Path(name) / "out" / "spec" / "pfd" / "tt_cwire_3e-16_temp_-40" / "command.log"
+            extra.parent.mkdir(parents=True)
+            extra.write_text("error: ring top: no operating point\n")
+            found = wireload.run_outcome(Path(name), "pfd", {"clr_ok"})
+            self.assertNotIn("failed", found)
+            self.assertEqual(found["figures"], {"clr_ok": [1.0]})
+
+            # the plain run failing is still a failure
+            printed = "pfd tt cwire=3e-16: the command of bench pfd exited with 1: error\n" + printed
+            (Path(name) / "printed.log").write_text(printed)
+            found = wireload.run_outcome(Path(name), "pfd", {"clr_ok"})
+            self.assertIn("exited with 1", found["failed"])
+
     def test_missed_row_is_not_a_failed_run(self):
         printed = "row modulator_step, missed on the schematic: 3.387 ps (at most 2.5)\n"
         with tempfile.TemporaryDirectory() as name:
