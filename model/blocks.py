@@ -173,10 +173,15 @@ write detector.raw v(ref) v(fb) v(up) v(dn)
     return delay, reset
 
 
-def divider_deck(setup, ratio, period, ratio_bits, ceiling):
+def divider_run(setup, ratio_bits, name="divider", saves="v(ck) v(fb)"):
+    """The divider clocked at 3.6 GHz through the bench buffer, for 2N + 3 ring cycles."""
     vdd = setup.vdd
+    ratio = 8 + 4 * ratio_bits[0] + 2 * ratio_bits[1]
+    period = 1 / (12 * setup.fref)
     s1, s0 = (vdd if bit else 0 for bit in ratio_bits)
-    return f"""{setup.head('divider delay')}
+
+    def deck(ceiling):
+        return f"""{setup.head('divider delay')}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vck cksrc 0 pulse(0 {vdd} 100p 10p 10p {period / 2 - 10e-12:.4e} {period:.4e})
@@ -189,20 +194,19 @@ Xload fb fbload vdd 0 bench_buffer
 .control
 tran 2p {100e-12 + (2 * ratio + 3) * period:.4e} 0 {ceiling} uic
 rusage all
-write divider.raw v(ck) v(fb)
+write {name}.raw {saves}
 .endc
 .end
 """
+
+    # Retry finer, since twice the wire load stops the bench's clock buffer at a 3 ps ceiling
+    return spice.run_at_ceilings(deck, name, setup.directory, ("3p", "2p"))
 
 
 def divider_delay(setup, ratio_bits=(0, 0)):
     """Delay from the ring clock's rising edge to the fb edge that it makes."""
     ratio = 8 + 4 * ratio_bits[0] + 2 * ratio_bits[1]
-    period = 1 / (12 * setup.fref)
-
-    # Retry finer, since twice the wire load stops the bench's clock buffer at a 3 ps ceiling
-    result = spice.run_at_ceilings(lambda ceiling: divider_deck(setup, ratio, period, ratio_bits, ceiling),
-                                   "divider", setup.directory, ("3p", "2p"))
+    result = divider_run(setup, ratio_bits)
     t = result["time"]
     ck = measure.crossings(t, result["ck"], setup.half, "rise")
     fb = measure.crossings(t, result["fb"], setup.half, "rise")

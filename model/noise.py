@@ -643,24 +643,7 @@ write detector_edges.raw all
 def divider_path(setup, devices_of):
     vdd = setup.vdd
     period = 1 / setup.fout
-    deck = f"""{setup.head('divider edges')}
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-Vck cksrc 0 pulse(0 {vdd} 100p 10p 10p {period / 2 - 10e-12:.4e} {period:.4e})
-Xckbuf cksrc ck vbench 0 bench_buffer
-Vs1 s1 0 {vdd}
-Vs0 s0 0 0
-Vrst rstb 0 pwl(0 0 50p 0 60p {vdd})
-Xdiv ck s1 s0 rstb fb vdd 0 div
-Xload fb fbload vdd 0 bench_buffer
-.control
-tran 2p {100e-12 + 27 * period:.4e} 0 3p uic
-rusage all
-write divider_edges.raw all
-.endc
-.end
-"""
-    result = spice.run(deck, "divider_edges", setup.directory)
+    result = blocks.divider_run(setup, (1, 0), "divider_edges", "all")
     print(f"  {result.report()}", flush=True)
     devices = devices_of("divider_edges", "xdiv.")
     t = result["time"]
