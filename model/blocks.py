@@ -127,10 +127,9 @@ write {tag}.raw v(outp) v(vring)
     return pole
 
 
-def detector_delay(setup):
-    """Delay from a reference edge at the detector to UP, and the reset pulse's width on DN."""
+def detector_run(setup, lead, stop, name="detector", saves="v(ref) v(fb) v(up) v(dn)"):
+    """The detector and pump from buffered ref and fb edges, fb lead later than ref."""
     vdd = setup.vdd
-    lead = 50e-12
     deck = f"""{setup.head('detector delay')}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
@@ -147,13 +146,18 @@ Xpfd ref fb clr up upb dn dnb wide vdd 0 pfd
 Xcp up upb dn dnb icp1 icp0 preset vctrl vdd 0 cp
 .ic v(xpfd.up_bar)={vdd} v(xpfd.dn_bar)={vdd} v(xpfd.up_flag_b)={vdd} v(xpfd.dn_flag_b)={vdd}
 .control
-tran 1p 700p 0 1p
+tran 1p {stop:.4e} 0 1p
 rusage all
-write detector.raw v(ref) v(fb) v(up) v(dn)
+write {name}.raw {saves}
 .endc
 .end
 """
-    result = spice.run(deck, "detector", setup.directory)
+    return spice.run(deck, name, setup.directory)
+
+
+def detector_delay(setup):
+    """Delay from a reference edge at the detector to UP, and the reset pulse's width on DN."""
+    result = detector_run(setup, 50e-12, 700e-12)
     t = result["time"]
     half = setup.half
     ref = measure.crossings(t, result["ref"], half, "rise")

@@ -337,27 +337,7 @@ def periodic(phases, values, at):
 
 def flatten(deck_path):
     """Kit devices of a deck with hierarchical node names, as ngspice names them."""
-    lines = spice._gather(deck_path, set())
-    subckts, top = {}, []
-    current, control = None, False
-    for line in lines:
-        lower = line.split("$")[0].strip().lower()
-        if not lower:
-            continue
-        if lower.startswith(".control"):
-            control = True
-        elif lower.startswith(".endc"):
-            control = False
-        elif control:
-            continue
-        elif lower.startswith(".subckt"):
-            fields = lower.split()
-            current = fields[1]
-            subckts[current] = ([field for field in fields[2:] if "=" not in field], [])
-        elif lower.startswith(".ends"):
-            current = None
-        else:
-            (subckts[current][1] if current else top).append(lower)
+    subckts, top = spice.subcircuits(deck_path)
 
     devices = []
 
@@ -608,29 +588,7 @@ def path_term(setup, result, devices, path, tag):
 
 def detector_path(setup, devices_of):
     vdd = setup.vdd
-    deck = f"""{setup.head('detector edges')}
-Vdd vdd 0 {vdd}
-Vbench vbench 0 {vdd}
-Vrefsrc refsrc 0 pulse(0 {vdd} 200p 10p 10p 1n 2n)
-Vfbsrc fbsrc 0 pulse(0 {vdd} 200p 10p 10p 1n 2n)
-Xrefbuf refsrc ref vbench 0 bench_buffer
-Xfbbuf fbsrc fb vbench 0 bench_buffer
-Vclr clr 0 0
-Vicp1 icp1 0 0
-Vicp0 icp0 0 {vdd}
-Vpre preset 0 0
-Vctrl vctrl 0 {0.68 * vdd:.4f}
-Xpfd ref fb clr up upb dn dnb wide vdd 0 pfd
-Xcp up upb dn dnb icp1 icp0 preset vctrl vdd 0 cp
-.ic v(xpfd.up_bar)={vdd} v(xpfd.dn_bar)={vdd} v(xpfd.up_flag_b)={vdd} v(xpfd.dn_flag_b)={vdd}
-.control
-tran 1p 500p 0 1p
-rusage all
-write detector_edges.raw all
-.endc
-.end
-"""
-    result = spice.run(deck, "detector_edges", setup.directory)
+    result = blocks.detector_run(setup, 0.0, 500e-12, "detector_edges", "all")
     print(f"  {result.report()}", flush=True)
     devices = devices_of("detector_edges", "xpfd.")
     t = result["time"]

@@ -270,29 +270,34 @@ def _gather(path, seen):
     return out
 
 
-def count_transistors(deck_path):
-    """Transistors in the flattened deck: N instances of nmos/pmos models."""
-    lines = _gather(deck_path, set())
-    subckts = {}
-    top = []
-    current = None
-    in_control = False
-    for line in lines:
-        lower = line.lower()
+def subcircuits(deck_path):
+    """Subcircuits (name: (ports, lines)) and top-level lines of a deck, lowercased, control left out."""
+    subckts, top = {}, []
+    current, control = None, False
+    for line in _gather(deck_path, set()):
+        lower = line.split("$")[0].strip().lower()
+        if not lower:
+            continue
         if lower.startswith(".control"):
-            in_control = True
+            control = True
         elif lower.startswith(".endc"):
-            in_control = False
-        elif in_control:
+            control = False
+        elif control:
             continue
         elif lower.startswith(".subckt"):
-            current = lower.split()[1]
-            subckts[current] = []
+            fields = lower.split()
+            current = fields[1]
+            subckts[current] = ([field for field in fields[2:] if "=" not in field], [])
         elif lower.startswith(".ends"):
             current = None
         else:
-            (subckts[current] if current else top).append(lower)
+            (subckts[current][1] if current else top).append(lower)
+    return subckts, top
 
+
+def count_transistors(deck_path):
+    """Transistors in the flattened deck: N instances of nmos/pmos models."""
+    subckts, top = subcircuits(deck_path)
     memo = {}
 
     def count(body):
@@ -305,7 +310,7 @@ def count_transistors(deck_path):
                 name = [f for f in fields[1:] if "=" not in f][-1]
                 if name in subckts:
                     if name not in memo:
-                        memo[name] = count(subckts[name])
+                        memo[name] = count(subckts[name][1])
                     total += memo[name]
         return total
 
