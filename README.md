@@ -31,13 +31,14 @@ pin, so the output buffer's own duty error is inside the loop.
 | Regulator | `blocks/ldo.sp` | two-stage amplifier, PMOS pass device |
 | Ring | `blocks/ring.sp` | four pseudo-differential stages, 16 capacitor bands, level shifter |
 | Divider | `blocks/div.sp` | TSPC ÷2, then ÷4, ÷5 or ÷6 |
-| Converter | `blocks/pwc.sp` | 48 gated stages, one a bit, and 48 five-transistor latches |
+| Converter | `blocks/pwc.sp` | 48 gated stages, one a bit, and 48 five-transistor latches, each with a clear device |
 | Modulator | `blocks/pwm.sp` | current-starved stages with switched capacitors, retimed code |
 | Output buffer | `blocks/obuf.sp` | tapered inverter chain |
 | Logic | `rtl/*.sv` | start-up sequencer, band search, fb counter, lock detectors, pulsewidth loop, registers |
 
 Each block has a note in `doc/notes/` with its design, testbench, figures and the design
-failures met on the way. The review of the plan is in `doc/design_review.rst`.
+failures met on the way, and `doc/notes/noise.rst` describes the noise bench and the jitter
+estimate. The review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
@@ -64,7 +65,7 @@ gives the worst, or the range.
 | duty_error | ≤ 4 % | 0.40 | 1.54 | stops at the start | settling run |
 | balance | ≤ 10 ps | 3.75 | 3.94 | 2.22 | converter bench, schematic, worst of 20 draws |
 | rise_step | ≤ 2 ps | 0.57 | 0.73 | 1.06 | modulator bench, schematic, worst over codes and phases |
-| jitter | ≤ 5 ps |  |  |  | noise bench, not built |
+| jitter | ≤ 5 ps | 2.63 |  |  | noise bench, model estimate from `.noise` and the ring's ISF on the schematic, tt only |
 | power | ≤ 16 mW | 1.92 |  |  | transistor run, analog blocks |
 | logic_power | ≤ 16 mW |  |  |  | logic flow, not built |
 | typical_lock | = 1 | 1 |  |  | settling run |
@@ -85,8 +86,8 @@ run at 0.74 ns, with the time step too small), so `corner_lock`, `duty_error`,
 `signoff/pending` with three recorded attempts, and the cause lies in the kit's device model
 at −40 °C: six kit inverters alone (`tests/cases/kit_chain.sp`) stop the same way at ff
 (`doc/notes/loop.rst`). Power is the analog blocks' share of the 16 mW budget, and the
-logic's share will come from its flow. Jitter waits for the noise bench, and the logic's
-slack, routing and power for its flow. The stretch row `duty_range_high` is missed at every
+logic's share will come from its flow. The logic's slack, routing and power wait for its
+flow. The stretch row `duty_range_high` is missed at every
 corner and `duty_range_low` at tt and ff (a `note:` in the report, not a failure). The
 project's own rows of the charge pump, regulator, detector, divider, ring, modulator and
 converter benches (`[[spec]]` rows in `signoff/telduty.toml`) are met at every corner.
