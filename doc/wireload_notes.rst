@@ -24,10 +24,15 @@ first, and kept runs started again. The tests failed on every copy.
 Analysis
 --------
 
-This section is written by hand from the runs in the tables above. Every run but the logic
-bench's was started ahead of the target with the target's own command and kept by it, so those
-runs carry no record of their commit. They ran on the product files of commit 5f61fe3 (blocks,
-benches and models), which the commits of the report itself leave unchanged. Doubling the wire load
+This section is written by hand from the runs in the tables above. The runs come from
+several commits, which the report lists. The regulator, detector, divider, converter and
+closed-loop runs and the loop bench at ss and ff ran at 6a1da96, which holds the converter's
+clear devices and the regulator's 800 kΩ bias filters. The loop bench at tt ran at b237425,
+with the divider run's retry at a 2 ps ceiling, and the noise bench at 7a04fef (with a
+README change not yet committed). The ring, pump and modulator runs carry no record of their
+commit. They were started ahead of the target with its own command on the product files of
+5f61fe3, and the changes since then to those benches only act where a run would otherwise
+stop. Doubling the wire load
 leaves the charge pump, the regulator, the divider and the ring's tuning range nearly
 unchanged, because their rows are set by DC levels, large devices or the filter. It hurts the
 blocks whose timing rests on small gates with a fixed wire on every net: the modulator's code
@@ -65,7 +70,7 @@ The largest losses are these (schematic, ``make wireload`` above):
    * - ``duty_error``
      - tt
      - 3.61 %
-     - 2.83 %
+     - 2.84 %
    * - ``ring_lock_margin``
      - ss
      - 25.8 mV
@@ -75,12 +80,14 @@ The largest losses are these (schematic, ``make wireload`` above):
      - 0.30 GHz
      - 0.094 GHz
 
-The loop rows move little where they could be measured. At ff the worst loop bandwidth
-falls from 10.82 to 10.61 MHz and the phase margin from 64.4° to 64.2°. At tt the closed loop
-still locks on transistors. Its settling run holds a duty error of 1.17 % (0.40 % at 0.15 fF),
-the model matches it to 10.5 % of the step (13.6 %), and the power is 1.90 mW (1.92 mW). The
-settling run took 231 ns and 2,679 CPU seconds against 171 ns and 2,432 s, because the code
-took longer to hold still, and the whole bench cost 61 CPU minutes.
+The loop rows move little where they could be measured. At tt the worst loop bandwidth
+rises from 9.74 to 10.57 MHz, the phase margin stays at 68.7° and the lock time at 1.82 µs;
+at ff the bandwidth falls from 10.82 to 10.61 MHz and the margin from 64.4° to 64.2°. The
+jitter estimate rises from 2.63 to 2.70 ps (noise bench, model estimate). At tt the closed
+loop still locks on transistors. Its settling run holds a duty error of 1.16 % (0.40 % at
+0.15 fF), the model matches it to 10.9 % of the step (13.6 %), and the power is 1.90 mW
+(1.92 mW). The settling run (993 transistors) took 2,912 CPU seconds and the whole bench 66
+CPU minutes.
 
 Runs that failed
 ~~~~~~~~~~~~~~~~
@@ -94,15 +101,11 @@ Transistor run at tt
   well (6.49 ps), so the sign of the first step rests on where inside a cell the flip falls.
 
 Loop bench at tt
-  The divider run inside the loop bench stops 1.8 ns in with the time step too small at the
-  bench's own clock buffer (``xckbuf.mid``), a plain kit inverter, at its 3 ps ceiling. The
-  loop note describes the same collapse at ff. It was not traced further at tt. A copy of
-  the run's divider deck goes through at a 2 ps ceiling. With the divider run retried at 2 ps in
-  a copy of the tree (not in the product), the loop bench at tt and 0.3 fF gave a worst
-  bandwidth of 10.58 MHz, a phase margin of 68.7° and a lock time of 1.82 µs (model from block
-  runs on the schematic, 174 CPU seconds), against 9.74 MHz, 68.6° and 1.85 µs at 0.15 fF. The
-  bench's divider run needs the same retry at half the ceiling that the closed-loop runs
-  already use for their short converter runs.
+  The first run of the report stopped in the loop bench's divider run, 1.8 ns in, with the
+  time step too small at the bench's own clock buffer (``xckbuf.mid``, a plain kit inverter)
+  at its 3 ps ceiling. The divider run now repeats once at a 2 ps ceiling when the time step
+  collapses (``model/blocks.py``), and the run above is the loop bench with that retry. The
+  noise bench's divider run needed the same retry at 0.3 fF.
 
 Loop and closed-loop runs at ss
   The converter cell run that both benches use to place the duty path stops with "the edge
@@ -111,20 +114,20 @@ Loop and closed-loop runs at ss
   the converter bench), so at ss the edge passes fewer cells before the run's window closes. Every closed-loop row at ss (``duty_error``, ``corner_lock``,
   ``transistor_cycles``, ``model_match``) and the loop rows at ss therefore have no figure.
 
-Converter bench at tt, ss and ff
-  The bench stops when the clear that follows power-up is not over before its first window
-  opens ("the first clear cuts into the high window" at tt on draw 14 and at ss on the
-  known-answer run, "the word is not empty when the high window opens" at ff on draw 14).
-  The clear's ten-inverter delay grows with the wire, and the margin was already small at ss
-  (converter note, First clear against the first window). The 13 draws that finished at tt
-  and ff hold the balance row with 7.9 and 7.4 ps of margin.
+Converter bench at tt and ss
+  The bench stops a draw when the clear that follows power-up is not over before its first
+  window opens ("the first clear cuts into the high window" at tt on draws 14 and 20, and at
+  ss on the known-answer run). The clear's ten-inverter delay grows with the wire, and the
+  margin was already small at ss (converter note, First clear against the first window). The
+  18 draws that finished at tt hold the balance row with 7.8 ps of margin, and at ff every
+  draw finished, with 7.4 ps.
 
 Detector bench at ss
   The bench exits with an error because ``wide_set_ok`` is 0, and it prints every figure
   first.
 
 Closed-loop runs at ff
-  The bench stops before either run starts, 22 CPU seconds in, because no tuning window of
+  The bench stops before either run starts, 25 CPU seconds in, because no tuning window of
   band 5 holds a whole output cycle, so the oscillator model has no output shape (loop note,
   Ring shape from a window without whole cycles). At 0.15 fF it gets further, and both runs
   stop at their start in the kit model at −40 °C (loop note, Design failures), so the ff

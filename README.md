@@ -105,6 +105,71 @@ the transistor loop (dots) against the behavioural model from the same start (li
 the 20 ps reference step at 15 ns, and the code and lock flags. The cold start of the
 behavioural loop at ss is in `doc/img/coldstart.png`.
 
+## Jitter
+
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has
+no periodic noise analysis and its devices make no noise in a transient. The noise bench
+(`python3 model/loop.py noise`, described in `doc/notes/noise.rst`) takes the ring's impulse
+sensitivity from 40 charge kicks on the schematic, the device noise from `.noise` at 32 bias
+points across a cycle, and the regulator, pump, filter resistor, detector, divider and output
+path from their own `.noise` runs. It carries each source through the loop model at the
+corner, and integrates the rising-edge jitter at 3.6 GHz from 1 to 150 MHz. The terms at tt,
+from `signoff sim signoff/telduty.toml noise --corner tt` on commit 289abc8 (the CI run gives
+the same), are:
+
+| Source | Jitter, ps rms | Share of the budget, ps |
+|---|---|---|
+| Ring devices | 1.85 | 1.5 |
+| Filter resistor | 1.70 | 2 |
+| Regulator | 0.67 | 1.5 |
+| Charge pump | 0.25 | 1, with the detector and divider |
+| Detector | 0.10 | |
+| Divider | 0.05 | |
+| Level shifter, modulator and buffer | 0.27 | 1 |
+| Root sum of squares (row `jitter`) | 2.63 | 3.5, against the specification's 5 |
+
+The ring's term is above its share of the budget, and the sum is within it. Both large terms
+peak near the loop's crossover (6.9 MHz). A transient of the bare ring with seeded random
+current sources on its nodes, sized from `.noise` (`make noisecheck`, outside CI), grew its
+timing variance 0.85 times as fast as the impulse sensitivity predicts.
+
+![Phase noise by source at tt](doc/img/phase_noise.png)
+
+## Reports outside CI
+
+These runs are make targets, outside CI, and each report names the commit and command that
+made it.
+
+- **Wire load** (`make wireload BASE=... BASE_COMMIT=...`, `doc/wireload.rst`): every bench
+  that a row uses, at tt, ss and ff, with the wire load on every local net doubled to 0.3 fF,
+  against CI's figures at 0.15 fF. WIRELOAD_SUMMARY
+- **Crossings** (`make crossings`, `doc/crossings.rst`): every block bench and the loop bench
+  at ss devices at −40 °C, ff devices at 0.665 V and 125 °C, ss devices with R and C 20 % low
+  and ff devices with R and C 20 % high. The loop holds 8.7 to 16.0 MHz and at least 61.7°
+  there. Two rows are missed: `ring_kvco` at ss and −40 °C (5.15 to 5.87 /V against 5) and
+  `modulator_land` at ss with low passives (31 ps against 0.5). Both stay open in
+  `signoff/pending`. The converter's clear devices, the regulator's 800 kΩ bias filters and
+  the node shunts of the ring's top-frequency run came from these runs, and four of the
+  cases are kept as rows of `signoff/telduty.toml` (`pfd_fb_max_cold`, `divider_count_cold`,
+  `regulator_noise_low_rc`, `chargepump_preset_time_high_rc`).
+- **Mismatch** (`make -j2 mismatch`, `doc/data/mismatch_tt.txt`, `doc/data/mismatch_ss.txt`
+  and the converter note): 200 draws of the converter's balance at tt and ss. No draw misses
+  10 ps. The worst draws are 4.82 ps at tt (`pwc-30`) and 4.61 ps at ss (`pwc-62`), with
+  sigmas of 1.03 and 1.24 ps.
+
+## Planted faults
+
+Each `[[fault]]` entry in `signoff/telduty.toml` is a patch in `tests/faults/` that `signoff`
+applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| Entry | Slip | Row that catches it |
+|---|---|---|
+| `ripple_cap` | the filter's ripple capacitor written 8p in place of 0.8p | `phase_margin` (loop bench, 41 to 44°) |
+| `rate_gate` | a pump rate switch gated by `icp0` in place of `icp0_b` | `chargepump_match` (28 to 30 %) |
+| `count_window` | the feedback counter's window closed after 28 reference cycles in place of 32 | `logic_failures` |
+
+The fourth entry, a fault in the logic's layout, waits for the logic's flow.
+
 ## Registers
 
 The logic has a register block on a simple bus, synchronous to the rising reference edge
@@ -139,6 +204,11 @@ installs into `build/venv`.
 | `make lock` | the settling run at tt: prints the lock times, duty error and phase error, and writes `doc/img/lock.png`; the rows that only the transistor run measures (power, transistor_cycles) show as not measured |
 | `make coldstart` | the loop bench at ss, and the plot of its cold start at N = 12 in `doc/img/coldstart.png` |
 | `make halfstep` | the settling run at tt at half its time step (2 ps), to see how its figures move |
+| `make phasenoise` | the noise bench at tt, and the plot of phase noise by source in `doc/img/phase_noise.png` |
+| `make noisecheck` | the ring's noise estimate against a transient with seeded random sources (about 22 CPU minutes) |
+| `make wireload BASE=... BASE_COMMIT=...` | every bench that a row uses at 0.3 fF wire load, against a CI run kept in `BASE`; writes `doc/wireload.rst` |
+| `make crossings` | block benches and the loop bench at the crossings of the corners; writes `doc/crossings.rst` (about 74 CPU minutes) |
+| `make -j2 mismatch` | 200 mismatch draws of the converter's balance at tt and ss (about 66 CPU minutes) |
 | `make test` | the project's own tests, `signoff lock` and the whole `signoff run signoff/telduty.toml` |
 
 `make test` takes about 47 minutes and 160 core-minutes on 8 cores, `make lock` about 45 minutes
