@@ -26,14 +26,19 @@ def main(folder):
             continue
         minutes[(group, bench)][corner] = float(found[-1]) / 60
 
-    # One row per bench, one column per corner
+    # One row per bench, one column per corner and condition, each as wide as its name
     corners = sorted({corner for row in minutes.values() for corner in row})
-    print(f"{'bench':<32}" + "".join(f"{corner:>8}" for corner in corners) + f"{'all':>9}")
+    widths = [max(8, len(corner) + 2) for corner in corners]
+    names = {key: f"{key[0]}/{key[1]}" if key[0] else key[1] for key in minutes}
+    first = max([32] + [len(name) + 2 for name in names.values()])
+    print(f"{'bench':<{first}}" + "".join(f"{corner:>{width}}" for corner, width in zip(corners, widths))
+          + f"{'all':>9}")
     total = 0.0
-    for (group, bench), row in sorted(minutes.items()):
-        name = f"{group}/{bench}" if group else bench
+    for key, row in sorted(minutes.items()):
         total += sum(row.values())
-        print(f"{name:<32}" + "".join(f"{row[c]:8.1f}" if c in row else f"{'':>8}" for c in corners)
+        print(f"{names[key]:<{first}}"
+              + "".join(f"{row[c]:{width}.1f}" if c in row else f"{'':>{width}}"
+                        for c, width in zip(corners, widths))
               + f"{sum(row.values()):9.1f}")
     print(f"benches in all: {total:.1f} core-minutes")
     for log in missing:

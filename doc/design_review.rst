@@ -324,7 +324,9 @@ Review of the first landing
        add 60 to 100 CPU minutes.
      - Costs CI time
      - Each bench prints its CPU time; ``.ci/run`` sums them per bench and
-       prints the whole run's processor time.
+       prints the whole run's processor time. CI on commit 7a04fef cost
+       180.4 core-minutes and 57.2 minutes on 8 cores (see R26). A machine
+       with two cores was not tried.
      - ``.ci/run``.
    * - R21
      - ``signoff run`` ran only benches that some row used, so the regulator,
@@ -400,7 +402,12 @@ Review of the revised budgets
        single-phase runs) and the modulator bench 3.9 to 4.5 (a 2 ps ceiling
        and a shorter sweep) CPU minutes a corner. The whole run cost 159.3
        core-minutes and 46.3 minutes on 8 cores, within 200 only because the
-       closed-loop runs at ff stop at their start. A 5 ps ceiling stops the
+       closed-loop runs at ff stop at their start. With the noise bench (5.2
+       CPU minutes at tt), the three planted faults (10.4 CPU minutes), four
+       crossing rows and the converter's clear devices (993 transistors in
+       the settling run), CI on commit 7a04fef cost 180.4 core-minutes and
+       57.2 minutes on 8 cores; the settling run took 33 to 39 CPU minutes
+       and the transistor run 9.3 to 9.6 a corner. A 5 ps ceiling stops the
        settling run at tt (``doc/notes/loop.rst``); the converter's 20 draws
        of a 398-transistor block and the modulator's 112 sampled periods
        need more than 1.5 CPU minutes a corner (``doc/notes/pwc.rst``,

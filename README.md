@@ -43,10 +43,8 @@ estimate. The review of the plan is in `doc/design_review.rst`.
 ## Results
 
 The figures below come from `signoff run signoff/telduty.toml`, run by `.ci/run` on a clean
-clone of commit 504758a, which cost 159.3 core-minutes of processor time and 46.3 minutes on
-8 cores. The same run on commit 30af7aa (a regulator-bench helper moved into `model/measure.py`
-and the loop script's fit and model comparison shared with `model/replay.py`) gave the same
-figures in every row, for 159.4 core-minutes and 47.7 minutes. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
+clone of commit 7a04fef, which cost 180.4 core-minutes of processor time and 57.2 minutes on
+8 cores (a two-core wire-load run shared the machine for its first 37 minutes). Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
 simulated again at the corner on the schematic, a linear loop model and a behavioural cold
 start); the closed-loop runs (`wholeloop`: the settling run with a fitted oscillator and
 divider and every other block on transistors, and the transistor run with every block on
@@ -56,14 +54,14 @@ gives the worst, or the range.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.4 GHz | 0.105 | 0.170 | 0.059 | ring bench, schematic |
+| range_low | ≤ 2.4 GHz | 0.105 | 0.169 | 0.059 | ring bench, schematic |
 | range_high | ≥ 3.6 GHz | 5.51 | 3.90 | 7.46 | ring bench, schematic |
-| band_overlap | ≥ 5 % | 79.9 | 27.8 | 95.1 | ring bench, schematic |
-| loop_bw | 6 to 24 MHz | 9.74 to 11.25 | 7.46 to 8.81 | 10.82 to 12.63 | loop bench (model), N = 8, 10, 12 |
+| band_overlap | ≥ 5 % | 79.9 | 28.2 | 95.1 | ring bench, schematic |
+| loop_bw | 6 to 24 MHz | 9.75 to 11.25 | 7.46 to 8.80 | 10.82 to 12.63 | loop bench (model), N = 8, 10, 12 |
 | phase_margin | ≥ 50° | 68.6 | 70.2 | 64.4 | loop bench (model), worst of N = 8, 10, 12 |
-| lock_time | ≤ 6 µs | 1.85 | 2.09 | 1.69 | loop bench (model cold start), worst of N = 8, 10, 12 |
-| duty_error | ≤ 4 % | 0.40 | 1.54 | stops at the start | settling run |
-| balance | ≤ 10 ps | 3.75 | 3.94 | 2.22 | converter bench, schematic, worst of 20 draws |
+| lock_time | ≤ 6 µs | 1.87 | 2.09 | 1.69 | loop bench (model cold start), worst of N = 8, 10, 12 |
+| duty_error | ≤ 4 % | 0.38 | 1.52 | stops at the start | settling run |
+| balance | ≤ 10 ps | 3.75 | 3.93 | 2.21 | converter bench, schematic, worst of 20 draws |
 | rise_step | ≤ 2 ps | 0.57 | 0.73 | 1.06 | modulator bench, schematic, worst over codes and phases |
 | jitter | ≤ 5 ps | 2.63 |  |  | noise bench, model estimate from `.noise` and the ring's ISF on the schematic, tt only |
 | power | ≤ 16 mW | 1.92 |  |  | transistor run, analog blocks |
@@ -71,7 +69,7 @@ gives the worst, or the range.
 | typical_lock | = 1 | 1 |  |  | settling run |
 | corner_lock | = 1 | 1 | 1 | stops at the start | settling run |
 | transistor_cycles | = 1 | 1 | 1 | stops at the start | transistor run |
-| model_match | ≤ 20 % | 13.6 | 5.6 | stops at the start | settling run against the model from its start |
+| model_match | ≤ 20 % | 12.8 | 7.0 | stops at the start | settling run against the model from its start |
 | logic_failures | 0 | 0 |  |  | logic bench (no corner) |
 | cal_fail_flag | 1 | 1 |  |  | logic bench (no corner) |
 | reset_unknowns | 0 | 0 |  |  | logic bench (no corner) |
@@ -95,7 +93,7 @@ converter benches (`[[spec]]` rows in `signoff/telduty.toml`) are met at every c
 The loop bench's figures at each rate and the closed-loop runs' lock times, codes, words
 and costs are in `doc/notes/loop.rst`. In the settling runs both lock flags were set
 by 141 ns at tt and ss and held, with the phase error over the last 30 ns at −2.7 ps (tt)
-and −8.9 ps (ss), negative when fb leads.
+and −9.1 ps (ss), negative when fb leads.
 
 ![Settling run at tt](doc/img/lock.png)
 
@@ -211,7 +209,7 @@ installs into `build/venv`.
 | `make -j2 mismatch` | 200 mismatch draws of the converter's balance at tt and ss (about 66 CPU minutes) |
 | `make test` | the project's own tests, `signoff lock` and the whole `signoff run signoff/telduty.toml` |
 
-`make test` takes about 47 minutes and 160 core-minutes on 8 cores, `make lock` about 45 minutes
+`make test` takes about 57 minutes and 180 core-minutes on 8 cores, `make lock` about 45 minutes
 on one core and `make halfstep` about 70.
 To run one bench at one corner while you work, use
 `signoff sim signoff/telduty.toml BENCH --corner tt`.
