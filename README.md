@@ -140,7 +140,13 @@ made it.
 
 - **Wire load** (`make wireload BASE=... BASE_COMMIT=...`, `doc/wireload.rst`): every bench
   that a row uses, at tt, ss and ff, with the wire load on every local net doubled to 0.3 fF,
-  against CI's figures at 0.15 fF. WIRELOAD_SUMMARY
+  against CI's figures at 0.15 fF. At 0.3 fF the modulator's code step (every corner) and
+  code change at ss, the detector's `wide` threshold at ss and the transistor run's first
+  correction at tt fall below their rows, and the converter bench (tt, ss) and the loop and
+  closed-loop runs at ss stop, because the converter's cells slow by a third. The jitter
+  estimate moves from 2.63 to 2.70 ps and the loop bench at tt from 9.74 to 10.57 MHz. The
+  report gives a mend for each miss; none has been tried, and the misses are listed in
+  `signoff/pending`.
 - **Crossings** (`make crossings`, `doc/crossings.rst`): every block bench and the loop bench
   at ss devices at −40 °C, ff devices at 0.665 V and 125 °C, ss devices with R and C 20 % low
   and ff devices with R and C 20 % high. The loop holds 8.7 to 16.0 MHz and at least 61.7°
