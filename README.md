@@ -159,7 +159,8 @@ made it.
 - **Mismatch** (`make -j2 mismatch`, `doc/data/mismatch_tt.txt`, `doc/data/mismatch_ss.txt`
   and the converter note): 200 draws of the converter's balance at tt and ss. No draw misses
   10 ps. The worst draws are 4.82 ps at tt (`pwc-30`) and 4.61 ps at ss (`pwc-62`), with
-  sigmas of 1.03 and 1.24 ps.
+  sigmas of 1.03 and 1.24 ps. The sweep ran on the converter before its clear devices were
+  added, and was not repeated (converter note, Mismatch sweep).
 
 ## Planted faults
 
