@@ -324,8 +324,8 @@ Review of the first landing
        add 60 to 100 CPU minutes.
      - Costs CI time
      - Each bench prints its CPU time; ``.ci/run`` sums them per bench and
-       prints the whole run's processor time. CI on commit 7a04fef cost
-       180.4 core-minutes and 57.2 minutes on 8 cores (see R26). A machine
+       prints the whole run's processor time. CI on commit 0b8eab1 cost
+       193.9 core-minutes and 58.3 minutes on 8 cores (see R26). A machine
        with two cores was not tried.
      - ``.ci/run``.
    * - R21
@@ -405,9 +405,11 @@ Review of the revised budgets
        closed-loop runs at ff stop at their start. With the noise bench (5.2
        CPU minutes at tt), the three planted faults (10.4 CPU minutes), four
        crossing rows and the converter's clear devices (993 transistors in
-       the settling run), CI on commit 7a04fef cost 180.4 core-minutes and
-       57.2 minutes on 8 cores; the settling run took 33 to 39 CPU minutes
-       and the transistor run 9.3 to 9.6 a corner. A 5 ps ceiling stops the
+       the settling run), CI on commit 0b8eab1 cost 193.9 core-minutes and
+       58.3 minutes on 8 cores (180.4 and 57.2 on 7a04fef, with the same
+       figures); on 7a04fef the settling run took 33 to 39 CPU minutes and
+       the transistor run 9.3 to 9.6 a corner. Little room is left for the
+       logic's flow. A 5 ps ceiling stops the
        settling run at tt (``doc/notes/loop.rst``); the converter's 20 draws
        of a 398-transistor block and the modulator's 112 sampled periods
        need more than 1.5 CPU minutes a corner (``doc/notes/pwc.rst``,

@@ -43,8 +43,9 @@ estimate. The review of the plan is in `doc/design_review.rst`.
 ## Results
 
 The figures below come from `signoff run signoff/telduty.toml`, run by `.ci/run` on a clean
-clone of commit 7a04fef, which cost 180.4 core-minutes of processor time and 57.2 minutes on
-8 cores (a two-core wire-load run shared the machine for its first 37 minutes). Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
+clone of commit 0b8eab1, which cost 193.9 core-minutes of processor time and 58.3 minutes on
+8 cores. A run on commit 7a04fef, before a change to the format of CI's cost table, gave the
+same figures in every row, for 180.4 core-minutes and 57.2 minutes. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
 simulated again at the corner on the schematic, a linear loop model and a behavioural cold
 start); the closed-loop runs (`wholeloop`: the settling run with a fitted oscillator and
 divider and every other block on transistors, and the transistor run with every block on
@@ -216,7 +217,7 @@ installs into `build/venv`.
 | `make -j2 mismatch` | 200 mismatch draws of the converter's balance at tt and ss (about 66 CPU minutes) |
 | `make test` | the project's own tests, `signoff lock` and the whole `signoff run signoff/telduty.toml` |
 
-`make test` takes about 57 minutes and 180 core-minutes on 8 cores, `make lock` about 45 minutes
+`make test` takes about 58 minutes and 180 to 195 core-minutes on 8 cores, `make lock` about 45 minutes
 on one core and `make halfstep` about 70.
 To run one bench at one corner while you work, use
 `signoff sim signoff/telduty.toml BENCH --corner tt`.
