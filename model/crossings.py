@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import json
-import math
 import os
 import re
 import shutil
@@ -14,6 +13,9 @@ import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import GarbledLine, head_commit, margin, read_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/telduty.toml"
@@ -48,7 +50,6 @@ CROSSINGS = (
 
 BENCHES = ("ring", "regulator", "pfd", "chargepump", "divider", "converter", "modulator", "loop")
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 BENCH_EXIT = re.compile(r"^\S+ (\S+(?: \w+=\S+)*): the command of bench \S+ exited with (-?\d+)", re.M)
 FOLDER_KEY = re.compile(r"_([a-z]+)_(-?[0-9.]+(?:e[-+]?[0-9]+)?)")
 
@@ -86,14 +87,7 @@ class Row:
 
     def worst(self, values):
         """The value furthest past or nearest to a limit."""
-        def margin(value):
-            margins = []
-            if self.low is not None:
-                margins.append(value - self.low)
-            if self.high is not None:
-                margins.append(self.high - value)
-            return min(margins)
-        return min(values, key=margin)
+        return min(values, key=lambda value: margin(value, self.low, self.high)[0])
 
 
 def load_rows(paths, benches=BENCHES):
@@ -141,28 +135,6 @@ def config_paths(config=CONFIG):
 
 
 # Bench output
-
-def read_figures(text, wanted):
-    """Values printed as 'name = number' for the wanted names, in order.
-
-    A wanted name followed by anything that is not one finite number fails, because
-    the row would otherwise be judged on the figures around it.
-    """
-    figures = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, value = match.groups()
-        try:
-            value = float(value)
-        except ValueError:
-            raise CrossingError(f"line {number} cannot be read: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"line {number} holds no finite value: {line.strip()!r}")
-        figures.setdefault(name, []).append(value)
-    return figures
-
 
 def where_conditions(where):
     """Corner and keys of signoff's 'ss temp=-40.0' form."""
@@ -235,7 +207,7 @@ def judge(rows, status):
     else:
         try:
             figures = read_figures(log, wanted)
-        except CrossingError as error:
+        except GarbledLine as error:
             failures.append(str(error))
             log = None
     for row in rows:
@@ -262,14 +234,10 @@ def run_folder(out, crossing, bench):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        raise CrossingError("git cannot name the commit")
     # only files that a bench reads mark a run as made from changes
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
-                            "blocks", "benches", "model", "signoff", "tests/cases", ":!model/crossings.py"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + ("+changes" if dirty else "")
+    head, dirty = head_commit(("blocks", "benches", "model", "signoff", "tests/cases"),
+                              ("model/crossings.py",))
+    return head + ("+changes" if dirty else "")
 
 
 def bench_log(folder, bench, crossing):

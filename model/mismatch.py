@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import converter  # noqa: E402
+
 LIMIT_PS = 10.0
 
 DRAW = re.compile(r"draw (pwc-\d+)")
@@ -20,11 +23,13 @@ class SweepError(RuntimeError):
 
 
 def draw_range(setting):
-    """Draw names of a range such as 1-200, named as the bench names them."""
-    match = re.fullmatch(r"(\d+)-(\d+)", setting)
-    if not match or not 1 <= int(match.group(1)) <= int(match.group(2)):
-        raise SweepError(f"'{setting}' is not a range of draw numbers such as 1-200")
-    return [f"pwc-{index:02d}" for index in range(int(match.group(1)), int(match.group(2)) + 1)]
+    """Draw names of a range such as 1-200, by the bench's own naming."""
+    try:
+        if "-" not in setting:
+            raise converter.BenchError("a count in place of a range")
+        return converter.draw_names(setting)
+    except converter.BenchError:
+        raise SweepError(f"'{setting}' is not a range of draw numbers such as 1-200") from None
 
 
 def read_log(text, draws, failures):

@@ -16,6 +16,9 @@ import time
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import GarbledLine, head_commit, margin, read_figures  # noqa: E402,F401
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/telduty.toml"
 CWIRE = 0.3e-15
@@ -24,12 +27,6 @@ CWIRE_BASE = 0.15e-15
 # The wholeloop bench runs its settling and transistor runs side by side.
 BENCH_CORES = {"wholeloop": 2}
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-class GarbledLine(ValueError):
-    pass
 
 
 # Configuration
@@ -88,32 +85,6 @@ def source_of(about, bench):
 
 
 # Figures and margins
-
-def read_figures(text, names):
-    """Every value printed as 'name = number' for the names asked for."""
-    figures = {name: [] for name in names}
-    for number, line in enumerate(text.splitlines(), 1):
-        found = FIGURE_LINE.match(line)
-        if not found or found.group(1) not in figures:
-            continue
-        value = found.group(2)
-        if not NUMBER.match(value):
-            raise GarbledLine(f"line {number} does not hold a number: {line.strip()!r}")
-        figures[found.group(1)].append(float(value))
-    return figures
-
-
-def margin(value, low, high):
-    """Distance of a value inside its limits (negative outside) and the limit that binds."""
-    sides = []
-    if low is not None:
-        sides.append((value - low, low))
-    if high is not None:
-        sides.append((high - value, high))
-    if not sides:
-        raise ValueError("a row without min or max has no margin")
-    return min(sides)
-
 
 def worst(values, low, high):
     """The printed value with the least margin, its margin and the limit that binds."""
@@ -499,12 +470,8 @@ def write_report(path, lines, runs, unused, context):
 
 def git_commit(report="doc/wireload.rst"):
     """HEAD, and whether files other than the report itself differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                            f":!{report}"], cwd=ROOT,
-                           capture_output=True, text=True, check=True).stdout.strip()
-    return commit + (" with uncommitted changes" if dirty else "")
+    head, dirty = head_commit(leave_out=(report,))
+    return head + (" with uncommitted changes" if dirty else "")
 
 
 def main():
