@@ -471,12 +471,48 @@ def track_figures(result):
     print(f"track_ns = {worst * 1e9:.2f}")
 
 
+def updn_sigma_pct(up, down):
+    """Root mean square of the UP and DN difference over the draws, % of their mean."""
+    up = _vector(up, "UP currents")
+    down = _vector(down, "DN currents")
+    if up.size != down.size:
+        raise MeasureError("UP and DN draws differ in number")
+    if up.size < 2:
+        raise MeasureError("an estimate needs at least two draws")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasureError("a drawn pump's current is zero or flows the wrong way")
+    match = 200 * np.abs(up - down) / (up + down)
+    return float(np.sqrt(np.mean(match ** 2)))
+
+
+def run_draws(corner, directory):
+    """Operating points of the fixed-seed draws, DRAW_GROUP pumps a deck: their vectors and CPU seconds."""
+    text = corner.netlist.read_text()
+    if not re.search(r"(?im)^\s*\.subckt\s+cp\s", text):
+        text = (ROOT / "blocks" / "cp.sp").read_text()
+    pumps = drawn_pumps(corner, text)
+    vectors, cpu = {}, 0.0
+    for first in range(1, DRAWS + 1, DRAW_GROUP):
+        name = f"cp_draws{first}"
+        result = run(draw_deck(corner, pumps[first - 1:first - 1 + DRAW_GROUP], first, name), name, directory)
+        print(result.report(), flush=True)
+        cpu += result.cpu_s
+        vectors.update(result.vectors)
+    return vectors, cpu
+
+
+def draw_currents(vectors):
+    """UP and DN currents of pump 0 and then of every drawn pump."""
+    up = np.array([currents(vectors, "up", index)[0] for index in range(DRAWS + 1)])
+    down = np.array([currents(vectors, "dn", index)[0] for index in range(DRAWS + 1)])
+    return up, down
+
+
 def draw_figures(vectors):
     vdd = float(np.atleast_1d(vectors["v(vdd)"])[0])
     references = np.array([vdd - float(np.atleast_1d(vectors[f"v(xup{index}.vsense)"])[0])
                            for index in range(DRAWS + 1)])
-    up = np.array([currents(vectors, "up", index)[0] for index in range(DRAWS + 1)])
-    down = np.array([currents(vectors, "dn", index)[0] for index in range(DRAWS + 1)])
+    up, down = draw_currents(vectors)
     if np.any(up <= 0) or np.any(down <= 0):
         raise BenchError("a drawn pump's current flows the wrong way")
     print(f"reference {references[0] * 1e3:.2f} mV without mismatch, "
@@ -486,7 +522,7 @@ def draw_figures(vectors):
     print(f"icp_sigma_pct = {rms_error_pct(icp[1:], icp[0]):.3f}")
     match = 200 * np.abs(up[1:] - down[1:]) / (up[1:] + down[1:])
     print(f"UP and DN under draws at mid-window: worst {np.max(match):.2f} %")
-    print(f"updn_sigma_pct = {np.sqrt(np.mean(match ** 2)):.3f}")
+    print(f"updn_sigma_pct = {updn_sigma_pct(up[1:], down[1:]):.3f}")
 
 
 def main():
@@ -530,17 +566,8 @@ def main():
     track_figures(result)
 
     print(f"threshold draws: {DRAWS} fixed-seed draws of every transistor, sigma sigvt/sqrt(nfin)", flush=True)
-    text = corner.netlist.read_text()
-    if not re.search(r"(?im)^\s*\.subckt\s+cp\s", text):
-        text = (ROOT / "blocks" / "cp.sp").read_text()
-    pumps = drawn_pumps(corner, text)
-    vectors = {}
-    for first in range(1, DRAWS + 1, DRAW_GROUP):
-        name = f"cp_draws{first}"
-        result = run(draw_deck(corner, pumps[first - 1:first - 1 + DRAW_GROUP], first, name), name, directory)
-        print(result.report(), flush=True)
-        total += result.cpu_s
-        vectors.update(result.vectors)
+    vectors, cpu = run_draws(corner, directory)
+    total += cpu
     draw_figures(vectors)
     print(f"ngspice cpu = {total:.1f} s")
     return 0

@@ -7,18 +7,25 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import cp as pump_bench  # noqa: E402
 from model.measure import MeasureError, crossings, first_pulse, high_time  # noqa: E402
 from model.ring_top import top_frequency  # noqa: E402
-from model.spice import Corner, SimError, run  # noqa: E402
+from model.spice import Corner, SimError, run, time_step_collapsed  # noqa: E402
 
 MARGIN = 1.1
 LOWEST_N = 8
 FAST = 1.03
 EDGE = 20e-12
-SMALL, LARGE, FAR, HOLD = 5e-12, 20e-12, 300e-12, 20e-12
+SMALL, LARGE, FAR, HOLD = 8e-12, 35e-12, 300e-12, 35e-12
 ERRORS = [-FAR, -LARGE, -SMALL, 0.0, SMALL, LARGE, FAR]
-LOW, HIGH, STEPS = 2e-12, 26e-12, 5
+LOW, HIGH, STEPS = 2e-12, 45e-12, 6
+
+# Integrated jitter of the noise bench at tt, rms (signoff sim signoff/telduty.toml noise
+# --corner tt on 289abc8). The bench takes it as a fixed figure, because the noise bench
+# runs at tt only and costs about 5 CPU minutes.
+NOISE_JITTER_PS = 2.63
 
 # Integration. The timing runs take fixed 3 ps trapezoidal steps: against
 # 1 ps they read pulse widths 0.5 ps long and delays 0.2 ps long (tt). The
@@ -149,8 +156,8 @@ rusage all
 """
         try:
             result = run(deck, name, corner.directory)
-        except SimError as error:
-            if attempt is FALLBACK or "too small" not in str(error):
+        except SimError:
+            if attempt is FALLBACK or not time_step_collapsed(name, corner.directory):
                 raise
             print(f"{name}: time step too small, rerun on {FALLBACK[1] * 1e12:.0f} ps steps")
             continue
@@ -237,8 +244,8 @@ def case_figures(cases):
 def thresholds(corner, nodes, cases):
     """Bisect the phase error that sets wide, with feedback late and then early in each run.
 
-    The phase cases bracket each threshold: between 5 and 20 ps when the 5 ps
-    case leaves wide clear and the 20 ps case sets it. The flag is up 0.16 ns
+    The phase cases bracket each threshold: between 8 and 35 ps when the 8 ps
+    case leaves wide clear and the 35 ps case sets it. The flag is up 0.16 ns
     after the edges at ss, and it is read 0.3 ns after them. A clr edge at
     0.37 ns clears it before the second pair at 0.47 ns.
     """
@@ -331,6 +338,43 @@ def fastest_feedback(corner, period, fb_max, nodes):
     return ok
 
 
+def _figure(value, name, positive=True):
+    value = float(value)
+    if not np.isfinite(value) or value < 0 or (positive and value == 0):
+        raise MeasureError(f"{name} is {value:g}, which the lock margin cannot use")
+    return value
+
+
+def lock_error(updn_sigma_pct, reset_pulse_ps, jitter_ps):
+    """Static offset and sigma of the phase error in lock, both in ps.
+
+    The offset is the pump's UP and DN difference over the reset pulse, and the
+    random part is the loop's integrated jitter.
+    """
+    updn = _figure(updn_sigma_pct, "the UP and DN sigma", positive=False)
+    pulse = _figure(reset_pulse_ps, "the reset pulse")
+    jitter = _figure(jitter_ps, "the jitter", positive=False)
+    offset = updn / 100 * pulse
+    sigma = float(np.hypot(offset, jitter))
+    if sigma == 0:
+        raise MeasureError("the in-lock phase error has no spread")
+    return offset, sigma
+
+
+def margin_sigma(lag_ps, lead_ps, sigma_ps):
+    """The smaller wide threshold in units of the in-lock error's sigma."""
+    lag = _figure(lag_ps, "the lag threshold")
+    lead = _figure(lead_ps, "the lead threshold")
+    return min(lag, lead) / _figure(sigma_ps, "the in-lock sigma")
+
+
+def wide_ratio(lag_ps, lead_ps, reset_pulse_ps):
+    """The smaller wide threshold over the reset pulse."""
+    lag = _figure(lag_ps, "the lag threshold")
+    lead = _figure(lead_ps, "the lead threshold")
+    return min(lag, lead) / _figure(reset_pulse_ps, "the reset pulse")
+
+
 def main():
     corner = Corner()
     period = 1 / corner.params["fref"]
@@ -365,6 +409,22 @@ def main():
     print(f"running feedback at {fb_max / 1e9:.3f} GHz", flush=True)
     values["fb_max_ok"] = int(fastest_feedback(corner, period, fb_max, nodes))
 
+    # pump mismatch under threshold draws
+    print(f"pump threshold draws: {pump_bench.DRAWS} fixed-seed draws, as in the charge pump bench", flush=True)
+    draws, _ = pump_bench.run_draws(corner, corner.directory)
+    up, down = pump_bench.draw_currents(draws)
+    values["updn_sigma_pct"] = pump_bench.updn_sigma_pct(up[1:], down[1:])
+
+    # lock margin
+    offset, sigma = lock_error(values["updn_sigma_pct"], values["reset_pulse_ps"], NOISE_JITTER_PS)
+    print(f"in-lock error: offset {offset:.3f} ps rms from the pump, jitter {NOISE_JITTER_PS:.2f} ps rms "
+          "from the noise bench at tt (fixed)")
+    values["lock_offset_ps"] = offset
+    values["jitter_ps"] = NOISE_JITTER_PS
+    values["lock_sigma_ps"] = sigma
+    values["margin_sigma"] = margin_sigma(values["wide_lag_ps"], values["wide_lead_ps"], sigma)
+    values["wide_ratio"] = wide_ratio(values["wide_lag_ps"], values["wide_lead_ps"], values["reset_pulse_ps"])
+
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0 if all(value == 1 for name, value in values.items() if name.endswith("_ok")) else 1
@@ -373,6 +433,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimError, MeasureError) as error:
+    except (SimError, MeasureError, pump_bench.BenchError, KeyError) as error:
         print(f"pfd bench failed: {error}")
         sys.exit(1)

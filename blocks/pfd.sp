@@ -50,42 +50,90 @@ Ndn_p dn dn_pass vdd vdd pmos_lvt l=20n nfin=2 $ output inversion
 Ndn_n dn dn_pass vss vss nmos_lvt l=20n nfin=2 $ output inversion
 
 * late reference
-* UP still high at ref_late means it outlasted the reset pulse by about 10 ps.
-* The cells are of the reset path's kind, so the delay follows it over corners.
-Nref_late_1p ref_late_1 ref vdd vdd pmos_lvt l=40n nfin=1 $ delay cell
-Nref_late_1n ref_late_1 ref vss vss nmos_lvt l=40n nfin=1 $ delay cell
-Nref_late_2p ref_late_2 ref_late_1 vdd vdd pmos_lvt l=40n nfin=1 $ delay cell
-Nref_late_2n ref_late_2 ref_late_1 vss vss nmos_lvt l=40n nfin=1 $ delay cell
-Nref_late_3p ref_late_3 ref_late_2 vdd vdd pmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nref_late_3n ref_late_3 ref_late_2 vss vss nmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nref_late_4p ref_late_4 ref_late_3 vdd vdd pmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nref_late_4n ref_late_4 ref_late_3 vss vss nmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nref_late_5p ref_late_5 ref_late_4 vdd vdd pmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nref_late_5n ref_late_5 ref_late_4 vss vss nmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nref_late_6p ref_late_6 ref_late_5 vdd vdd pmos_lvt l=40n nfin=1 $ delay cell
-Nref_late_6n ref_late_6 ref_late_5 vss vss nmos_lvt l=40n nfin=1 $ delay cell
-Nref_late_7p ref_late_7 ref_late_6 vdd vdd pmos_lvt l=60n nfin=1 $ delay cell, trims the threshold
-Nref_late_7n ref_late_7 ref_late_6 vss vss nmos_lvt l=60n nfin=1 $ delay cell, trims the threshold
-Nref_late_8p ref_late ref_late_7 vdd vdd pmos_lvt l=40n nfin=1 $ delay cell
-Nref_late_8n ref_late ref_late_7 vss vss nmos_lvt l=40n nfin=1 $ delay cell
+* A copy of the flop, its reset loop and the sampler's input stage times the
+* sample. Its node ref_copy_raw falls when UP would end at the lag threshold,
+* and one more delay cell and NOR of the reset path's kind set ref_late a
+* fixed fraction of the reset pulse later. Every copied device has the size
+* and load of the one it copies, so the sampling instant follows the reset
+* pulse over corners and wire load.
+Nref_copy_arm_p1 ref_copy_arm_s ref vdd vdd pmos_lvt l=20n nfin=2 $ copies up_arm, same ref load
+Nref_copy_arm_p2 ref_copy_arm ref_copy_reset ref_copy_arm_s vdd pmos_lvt l=20n nfin=2 $ copies up_arm
+Nref_copy_arm_n ref_copy_arm ref_copy_reset vss vss nmos_lvt l=20n nfin=2 $ copies the disarm
+Nref_copy_bar_p ref_copy_bar ref_copy_arm vdd vdd pmos_lvt l=20n nfin=2 $ copies up_bar
+Nref_copy_bar_n1 ref_copy_bar ref ref_copy_bar_s vss nmos_lvt l=20n nfin=2 $ copies up_bar, same ref load
+Nref_copy_bar_n2 ref_copy_bar_s ref_copy_arm vss vss nmos_lvt l=20n nfin=2 $ copies up_bar
+Nref_copy_pre ref_copy_bar ref vdd vdd pmos_lvt l=20n nfin=1 $ precharge while ref is low, so the node never floats
+* DN comes last at the lag threshold, so the copied NOR switches its output-side pmos
+Nref_copy_both_p1 ref_copy_both_s vss vdd vdd pmos_lvt l=20n nfin=2 $ on, as for UP set first
+Nref_copy_both_p2 ref_copy_both ref_copy_bar ref_copy_both_s vdd pmos_lvt l=20n nfin=2 $ copies the NOR, last input
+Nref_copy_both_n1 ref_copy_both ref_copy_bar vss vss nmos_lvt l=20n nfin=1 $ copies the NOR
+Nref_copy_both_n2 ref_copy_both vss vss vss nmos_lvt l=20n nfin=1 $ off, drain load of the NOR
+Nref_copy_reset_1p ref_copy_reset_1 ref_copy_both vdd vdd pmos_lvt l=50n nfin=1 $ copies the reset delay cell
+Nref_copy_reset_1n ref_copy_reset_1 ref_copy_both vss vss nmos_lvt l=50n nfin=1 $ copies the reset delay cell
+Nref_copy_reset_2p ref_copy_reset ref_copy_reset_1 vdd vdd pmos_lvt l=20n nfin=2 $ copies the reset driver
+Nref_copy_reset_2n ref_copy_reset ref_copy_reset_1 vss vss nmos_lvt l=20n nfin=2 $ copies the reset driver
+Nref_copy_spare_p ref_copy_spare ref_copy_reset vdd vdd pmos_lvt l=20n nfin=2 $ load of the DN flop's reset gates
+Nref_copy_spare_n ref_copy_spare ref_copy_reset vss vss nmos_lvt l=20n nfin=2 $ load of the DN flop's reset gates
+Nref_copy_pass_n ref_copy_bar vdd ref_copy_pass vss nmos_lvt l=20n nfin=1 $ load of the UP pass gate
+Nref_copy_pass_p ref_copy_bar vss ref_copy_pass vdd pmos_lvt l=20n nfin=1 $ load of the UP pass gate
+Nref_copy_out_p ref_copy_out ref_copy_pass vdd vdd pmos_lvt l=20n nfin=2 $ load of the UP inverter
+Nref_copy_out_n ref_copy_out ref_copy_pass vss vss nmos_lvt l=20n nfin=2 $ load of the UP inverter
+Nref_copy_raw_p ref_copy_raw ref_copy_bar vdd vdd pmos_lvt l=20n nfin=2 $ copies up_raw
+Nref_copy_raw_n ref_copy_raw ref_copy_bar vss vss nmos_lvt l=20n nfin=2 $ copies up_raw
+Nref_copy_outb_p ref_copy_outb ref_copy_raw vdd vdd pmos_lvt l=20n nfin=2 $ load of the upb inverter
+Nref_copy_outb_n ref_copy_outb ref_copy_raw vss vss nmos_lvt l=20n nfin=2 $ load of the upb inverter
+Nref_copy_open_p1 ref_copy_open_s1 ref_copy_raw vdd vdd pmos_lvt l=20n nfin=2 $ copies up_open
+Nref_copy_open_p2 ref_copy_open_s2 vss ref_copy_open_s1 vdd pmos_lvt l=20n nfin=2 $ on, as for a clear flag
+Nref_copy_open_p3 ref_copy_open vss ref_copy_open_s2 vdd pmos_lvt l=20n nfin=2 $ on, as before the sample
+Nref_copy_open_n1 ref_copy_open ref_copy_raw vss vss nmos_lvt l=20n nfin=1 $ copies up_open
+Nref_copy_open_n2 ref_copy_open vss vss vss nmos_lvt l=20n nfin=1 $ off, drain load of up_open
+Nref_late_1p ref_late_1 ref_copy_open vdd vdd pmos_lvt l=85n nfin=1 $ delay cell, its length sets the fraction
+Nref_late_1n ref_late_1 ref_copy_open vss vss nmos_lvt l=85n nfin=1 $ delay cell, its length sets the fraction
+Nref_late_2p1 ref_late_s ref_copy_arm vdd vdd pmos_lvt l=20n nfin=2 $ NOR of the reset path's kind, open once the copy has reset
+Nref_late_2p2 ref_late ref_late_1 ref_late_s vdd pmos_lvt l=20n nfin=2 $ NOR of the reset path's kind
+Nref_late_2n1 ref_late ref_late_1 vss vss nmos_lvt l=20n nfin=1 $ NOR of the reset path's kind
+Nref_late_2n2 ref_late ref_copy_arm vss vss nmos_lvt l=20n nfin=1 $ NOR of the reset path's kind, holds ref_late low while armed
 
 * late feedback
-Nfb_late_1p fb_late_1 fb vdd vdd pmos_lvt l=40n nfin=1 $ delay cell
-Nfb_late_1n fb_late_1 fb vss vss nmos_lvt l=40n nfin=1 $ delay cell
-Nfb_late_2p fb_late_2 fb_late_1 vdd vdd pmos_lvt l=40n nfin=1 $ delay cell
-Nfb_late_2n fb_late_2 fb_late_1 vss vss nmos_lvt l=40n nfin=1 $ delay cell
-Nfb_late_3p fb_late_3 fb_late_2 vdd vdd pmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nfb_late_3n fb_late_3 fb_late_2 vss vss nmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nfb_late_4p fb_late_4 fb_late_3 vdd vdd pmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nfb_late_4n fb_late_4 fb_late_3 vss vss nmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nfb_late_5p fb_late_5 fb_late_4 vdd vdd pmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nfb_late_5n fb_late_5 fb_late_4 vss vss nmos_lvt l=50n nfin=1 $ delay cell, trims the threshold
-Nfb_late_6p fb_late_6 fb_late_5 vdd vdd pmos_lvt l=40n nfin=1 $ delay cell
-Nfb_late_6n fb_late_6 fb_late_5 vss vss nmos_lvt l=40n nfin=1 $ delay cell
-Nfb_late_7p fb_late_7 fb_late_6 vdd vdd pmos_lvt l=60n nfin=1 $ delay cell, trims the threshold
-Nfb_late_7n fb_late_7 fb_late_6 vss vss nmos_lvt l=60n nfin=1 $ delay cell, trims the threshold
-Nfb_late_8p fb_late fb_late_7 vdd vdd pmos_lvt l=40n nfin=1 $ delay cell
-Nfb_late_8n fb_late fb_late_7 vss vss nmos_lvt l=40n nfin=1 $ delay cell
+* As the late reference, for DN at the lead threshold. The copied NOR switches the
+* same input as the reference's copy: with the supply-side input, as UP arrives at
+* the lead threshold, the lead threshold came 1.7 ps above the lag threshold at ss.
+Nfb_copy_arm_p1 fb_copy_arm_s fb vdd vdd pmos_lvt l=20n nfin=2 $ copies dn_arm, same fb load
+Nfb_copy_arm_p2 fb_copy_arm fb_copy_reset fb_copy_arm_s vdd pmos_lvt l=20n nfin=2 $ copies dn_arm
+Nfb_copy_arm_n fb_copy_arm fb_copy_reset vss vss nmos_lvt l=20n nfin=2 $ copies the disarm
+Nfb_copy_bar_p fb_copy_bar fb_copy_arm vdd vdd pmos_lvt l=20n nfin=2 $ copies dn_bar
+Nfb_copy_bar_n1 fb_copy_bar fb fb_copy_bar_s vss nmos_lvt l=20n nfin=2 $ copies dn_bar, same fb load
+Nfb_copy_bar_n2 fb_copy_bar_s fb_copy_arm vss vss nmos_lvt l=20n nfin=2 $ copies dn_bar
+Nfb_copy_pre fb_copy_bar fb vdd vdd pmos_lvt l=20n nfin=1 $ precharge while fb is low, so the node never floats
+Nfb_copy_both_p1 fb_copy_both_s vss vdd vdd pmos_lvt l=20n nfin=2 $ on, as in the reference's copy
+Nfb_copy_both_p2 fb_copy_both fb_copy_bar fb_copy_both_s vdd pmos_lvt l=20n nfin=2 $ copies the NOR
+Nfb_copy_both_n1 fb_copy_both fb_copy_bar vss vss nmos_lvt l=20n nfin=1 $ copies the NOR
+Nfb_copy_both_n2 fb_copy_both vss vss vss nmos_lvt l=20n nfin=1 $ off, drain load of the NOR
+Nfb_copy_reset_1p fb_copy_reset_1 fb_copy_both vdd vdd pmos_lvt l=50n nfin=1 $ copies the reset delay cell
+Nfb_copy_reset_1n fb_copy_reset_1 fb_copy_both vss vss nmos_lvt l=50n nfin=1 $ copies the reset delay cell
+Nfb_copy_reset_2p fb_copy_reset fb_copy_reset_1 vdd vdd pmos_lvt l=20n nfin=2 $ copies the reset driver
+Nfb_copy_reset_2n fb_copy_reset fb_copy_reset_1 vss vss nmos_lvt l=20n nfin=2 $ copies the reset driver
+Nfb_copy_spare_p fb_copy_spare fb_copy_reset vdd vdd pmos_lvt l=20n nfin=2 $ load of the UP flop's reset gates
+Nfb_copy_spare_n fb_copy_spare fb_copy_reset vss vss nmos_lvt l=20n nfin=2 $ load of the UP flop's reset gates
+Nfb_copy_pass_n fb_copy_bar vdd fb_copy_pass vss nmos_lvt l=20n nfin=1 $ load of the DN pass gate
+Nfb_copy_pass_p fb_copy_bar vss fb_copy_pass vdd pmos_lvt l=20n nfin=1 $ load of the DN pass gate
+Nfb_copy_out_p fb_copy_out fb_copy_pass vdd vdd pmos_lvt l=20n nfin=2 $ load of the DN inverter
+Nfb_copy_out_n fb_copy_out fb_copy_pass vss vss nmos_lvt l=20n nfin=2 $ load of the DN inverter
+Nfb_copy_raw_p fb_copy_raw fb_copy_bar vdd vdd pmos_lvt l=20n nfin=2 $ copies dn_raw
+Nfb_copy_raw_n fb_copy_raw fb_copy_bar vss vss nmos_lvt l=20n nfin=2 $ copies dn_raw
+Nfb_copy_outb_p fb_copy_outb fb_copy_raw vdd vdd pmos_lvt l=20n nfin=2 $ load of the dnb inverter
+Nfb_copy_outb_n fb_copy_outb fb_copy_raw vss vss nmos_lvt l=20n nfin=2 $ load of the dnb inverter
+Nfb_copy_open_p1 fb_copy_open_s1 fb_copy_raw vdd vdd pmos_lvt l=20n nfin=2 $ copies dn_open
+Nfb_copy_open_p2 fb_copy_open_s2 vss fb_copy_open_s1 vdd pmos_lvt l=20n nfin=2 $ on, as for a clear flag
+Nfb_copy_open_p3 fb_copy_open vss fb_copy_open_s2 vdd pmos_lvt l=20n nfin=2 $ on, as before the sample
+Nfb_copy_open_n1 fb_copy_open fb_copy_raw vss vss nmos_lvt l=20n nfin=1 $ copies dn_open
+Nfb_copy_open_n2 fb_copy_open vss vss vss nmos_lvt l=20n nfin=1 $ off, drain load of dn_open
+Nfb_late_1p fb_late_1 fb_copy_open vdd vdd pmos_lvt l=85n nfin=1 $ delay cell, its length sets the fraction
+Nfb_late_1n fb_late_1 fb_copy_open vss vss nmos_lvt l=85n nfin=1 $ delay cell, its length sets the fraction
+Nfb_late_2p1 fb_late_s fb_copy_arm vdd vdd pmos_lvt l=20n nfin=2 $ NOR of the reset path's kind, open once the copy has reset
+Nfb_late_2p2 fb_late fb_late_1 fb_late_s vdd pmos_lvt l=20n nfin=2 $ NOR of the reset path's kind
+Nfb_late_2n1 fb_late fb_late_1 vss vss nmos_lvt l=20n nfin=1 $ NOR of the reset path's kind
+Nfb_late_2n2 fb_late fb_copy_arm vss vss nmos_lvt l=20n nfin=1 $ NOR of the reset path's kind, holds fb_late low while armed
 
 * UP sampler, sticky
 * A flop with D = UP or flag, so a one stays until the clear pulse.
@@ -173,21 +221,43 @@ Cw_up_raw up_raw vss {cwire}
 Cw_up_pass up_pass vss {cwire}
 Cw_dn_raw dn_raw vss {cwire}
 Cw_dn_pass dn_pass vss {cwire}
+Cw_ref_copy_arm_s ref_copy_arm_s vss {cwire}
+Cw_ref_copy_arm ref_copy_arm vss {cwire}
+Cw_ref_copy_bar ref_copy_bar vss {cwire}
+Cw_ref_copy_bar_s ref_copy_bar_s vss {cwire}
+Cw_ref_copy_both_s ref_copy_both_s vss {cwire}
+Cw_ref_copy_both ref_copy_both vss {cwire}
+Cw_ref_copy_reset_1 ref_copy_reset_1 vss {cwire}
+Cw_ref_copy_reset ref_copy_reset vss {cwire}
+Cw_ref_copy_spare ref_copy_spare vss {cwire}
+Cw_ref_copy_pass ref_copy_pass vss {cwire}
+Cw_ref_copy_out ref_copy_out vss {cwire}
+Cw_ref_copy_raw ref_copy_raw vss {cwire}
+Cw_ref_copy_outb ref_copy_outb vss {cwire}
+Cw_ref_copy_open_s1 ref_copy_open_s1 vss {cwire}
+Cw_ref_copy_open_s2 ref_copy_open_s2 vss {cwire}
+Cw_ref_copy_open ref_copy_open vss {cwire}
 Cw_ref_late_1 ref_late_1 vss {cwire}
-Cw_ref_late_2 ref_late_2 vss {cwire}
-Cw_ref_late_3 ref_late_3 vss {cwire}
-Cw_ref_late_4 ref_late_4 vss {cwire}
-Cw_ref_late_5 ref_late_5 vss {cwire}
-Cw_ref_late_6 ref_late_6 vss {cwire}
-Cw_ref_late_7 ref_late_7 vss {cwire}
+Cw_ref_late_s ref_late_s vss {cwire}
 Cw_ref_late ref_late vss {cwire}
+Cw_fb_copy_arm_s fb_copy_arm_s vss {cwire}
+Cw_fb_copy_arm fb_copy_arm vss {cwire}
+Cw_fb_copy_bar fb_copy_bar vss {cwire}
+Cw_fb_copy_bar_s fb_copy_bar_s vss {cwire}
+Cw_fb_copy_both_s fb_copy_both_s vss {cwire}
+Cw_fb_copy_both fb_copy_both vss {cwire}
+Cw_fb_copy_reset_1 fb_copy_reset_1 vss {cwire}
+Cw_fb_copy_reset fb_copy_reset vss {cwire}
+Cw_fb_copy_spare fb_copy_spare vss {cwire}
+Cw_fb_copy_pass fb_copy_pass vss {cwire}
+Cw_fb_copy_out fb_copy_out vss {cwire}
+Cw_fb_copy_raw fb_copy_raw vss {cwire}
+Cw_fb_copy_outb fb_copy_outb vss {cwire}
+Cw_fb_copy_open_s1 fb_copy_open_s1 vss {cwire}
+Cw_fb_copy_open_s2 fb_copy_open_s2 vss {cwire}
+Cw_fb_copy_open fb_copy_open vss {cwire}
 Cw_fb_late_1 fb_late_1 vss {cwire}
-Cw_fb_late_2 fb_late_2 vss {cwire}
-Cw_fb_late_3 fb_late_3 vss {cwire}
-Cw_fb_late_4 fb_late_4 vss {cwire}
-Cw_fb_late_5 fb_late_5 vss {cwire}
-Cw_fb_late_6 fb_late_6 vss {cwire}
-Cw_fb_late_7 fb_late_7 vss {cwire}
+Cw_fb_late_s fb_late_s vss {cwire}
 Cw_fb_late fb_late vss {cwire}
 Cw_up_open_s1 up_open_s1 vss {cwire}
 Cw_up_open_s2 up_open_s2 vss {cwire}
