@@ -51,11 +51,11 @@ Ndn_n dn dn_pass vss vss nmos_lvt l=20n nfin=2 $ output inversion
 
 * late reference
 * A copy of the flop, its reset loop and the sampler's input stage times the
-* sample. Its node ref_copy_raw falls when UP would end at the lag threshold,
-* and one more delay cell and NOR of the reset path's kind set ref_late a
-* fixed fraction of the reset pulse later. Every copied device has the size
-* and load of the one it copies, so the sampling instant follows the reset
-* pulse over corners and wire load.
+* sample: ref_copy_open rises when up_open would for feedback that arrives with
+* the reference. One more delay cell and a NOR of the reset path's kinds raise
+* ref_late a fixed fraction of the reset pulse later. Every copied device has
+* the size and load of the one it copies, so the sampling instant follows the
+* reset pulse over corners and wire load.
 Nref_copy_arm_p1 ref_copy_arm_s ref vdd vdd pmos_lvt l=20n nfin=2 $ copies up_arm, same ref load
 Nref_copy_arm_p2 ref_copy_arm ref_copy_reset ref_copy_arm_s vdd pmos_lvt l=20n nfin=2 $ copies up_arm
 Nref_copy_arm_n ref_copy_arm ref_copy_reset vss vss nmos_lvt l=20n nfin=2 $ copies the disarm
