@@ -31,8 +31,8 @@ module logic_model #(
     int  window_base, window_steps, window_count;
     bit  window_done;
     // sequencer
-    int  state, regulator_steps, acquire_steps;
-    bit  presets_in_use, search_begin, band_from_preset, duty_begin;
+    int  state, regulator_steps, acquire_steps, div_sel;
+    bit  presets_in_use, search_begin, band_from_preset, duty_begin, ldo_en;
     // band search
     int  band, trial_bit, settle_steps;
     bit  searching, counting, search_done;
@@ -43,8 +43,8 @@ module logic_model #(
     int  exact_windows;
     bit  last_window_bad;
     // duty loop
-    int  mode, code, high, sar_bit, duty_seen, pushes, end_pushes;
-    bit  sel, reading_low, last_push, moved, cal_fail;
+    int  mode, code, high, low, sar_bit, duty_seen, pushes, end_pushes;
+    bit  sel, last_push, moved, cal_fail;
     // duty lock
     bit  dlock, held_once, have_direction, direction;
     int  reversals;
@@ -71,6 +71,10 @@ module logic_model #(
   logic [2:0] e_state;
   logic [7:0] e_rdata;
 
+  function automatic int ratio_select(input int value);
+    return value == 0 ? 0 : value == 1 ? 1 : 2;
+  endfunction
+
   function automatic int ones(input logic [47:0] value);
     ones = 0;
     foreach (value[i]) ones += value[i];
@@ -88,6 +92,8 @@ module logic_model #(
     now.trial_bit  = 3;
     now.window_in_flight = 1'b1;
     now.exact_windows    = 2;
+    now.ldo_en  = PRESET_START;
+    now.div_sel = ratio_select(RATE);
     rate = RATE;
     duty = DUTY;
     preset_start = PRESET_START;
@@ -112,9 +118,10 @@ module logic_model #(
                                      input int word_ones);
     state_t n;
     bit preset_now, duty_run, track, freq_run, restart_window;
-    bit begin_run, new_duty, duty_restart, update, lengthen, at_end, off_count, hold;
+    bit begin_run, new_duty, duty_restart, update, lengthen, at_end, off_count, off_half, hold;
+    bit relock, reached;
     bit gain, lose_wide, lose_count, judged;
-    int error, high_term, low_term, sampled;
+    int error, high_term, low_term, push, sampled;
 
     n = s;
 
@@ -149,7 +156,6 @@ module logic_model #(
     end
 
     // Sequencer
-    n.acquire_steps = s.state == ACQUIRE ? (s.acquire_steps + 1) % 256 : 0;
     n.search_begin = 1'b0;
     n.band_from_preset = 1'b0;
     n.duty_begin = 1'b0;
@@ -203,6 +209,13 @@ module logic_model #(
       endcase
     end
 
+    // A restart of acquisition clears the lock, its windows and the time-out; the ratio and
+    // the regulator enable are flops that change at the step
+    relock = n.search_begin || n.band_from_preset;
+    n.acquire_steps = s.state == ACQUIRE && !relock ? (s.acquire_steps + 1) % 256 : 0;
+    if (request) n.div_sel = ratio_select(rate);
+    n.ldo_en = n.state != START;
+
     // Band search
     if (s.state != SEARCH) begin
       n.searching = 1'b0;
@@ -238,7 +251,7 @@ module logic_model #(
     lose_wide = s.wide_used && s.wide_windows == 15;
     judged = s.flock && s.window_done && !s.window_in_flight;
     lose_count = judged && (s.exact_windows > 0 ? error != 0 : error >= 2 && s.last_window_bad);
-    if (!freq_run) begin
+    if (!freq_run || relock) begin
       n.flock = 1'b0;
       n.clear_windows = 0;
       n.wide_windows = 0;
@@ -247,7 +260,7 @@ module logic_model #(
       n.wide_windows  = s.wide_used ? (s.wide_windows < 16 ? s.wide_windows + 1 : 16) : 0;
       n.flock = s.flock ? !(lose_wide || lose_count) : gain;
     end
-    if (!s.flock) begin
+    if (!s.flock || relock) begin
       n.window_in_flight = 1'b1;
       n.exact_windows = 2;
       n.last_window_bad = 1'b0;
@@ -257,25 +270,27 @@ module logic_model #(
       else n.last_window_bad = error >= 2;
     end
 
-    // Duty loop: H*(64 - D) against L*D, a tie lengthening
+    // Duty loop: H*(64 - D) against L*D from the words of the last step, a tie lengthening
     hold = s.dlock;
     high_term = s.high * (64 - duty);
-    low_term  = word_ones * duty;
+    low_term  = s.low * duty;
     lengthen  = high_term <= low_term;
-    off_count = high_term - low_term >= 64 || low_term - high_term >= 64;
+    push      = lengthen ? low_term - high_term : high_term - low_term;
+    off_count = push >= 64;
+    off_half  = push >= 32;
     at_end    = lengthen ? s.code == 63 : s.code == 0;
     begin_run = duty_run && (s.mode == IDLE || s.duty_begin);
     new_duty  = duty_run && s.mode != IDLE && duty != s.duty_seen;
     duty_restart = begin_run || new_duty;
-    update = duty_run && s.mode == TRACK && !s.duty_begin && !new_duty && s.reading_low;
+    update  = duty_run && s.mode == TRACK && !s.duty_begin && !new_duty;
+    reached = update && at_end && !off_half;
+    n.sel   = !duty_run;
 
     n.moved = 1'b0;
     if (!duty_run) begin
       n.mode = IDLE;
       n.code = code_preset;
       n.duty_seen = duty;
-      n.sel = 1'b1;
-      n.reading_low = 1'b0;
       n.pushes = 0;
       n.end_pushes = 0;
       n.cal_fail = 1'b0;
@@ -284,18 +299,10 @@ module logic_model #(
       n.code = (begin_run && track) ? code_preset : 32;
       n.duty_seen = duty;
       n.sar_bit = 5;
-      n.sel = 1'b0;
-      n.reading_low = 1'b0;
       n.pushes = 0;
       n.end_pushes = 0;
       n.cal_fail = 1'b0;
-    end else if (!s.reading_low) begin
-      n.high = word_ones;
-      n.sel = 1'b1;
-      n.reading_low = 1'b1;
     end else begin
-      n.sel = 1'b0;
-      n.reading_low = 1'b0;
       if (s.mode == SAR) begin
         n.code = lengthen ? s.code : s.code & ~(1 << s.sar_bit);
         if (s.sar_bit == 0) n.mode = TRACK;
@@ -304,8 +311,8 @@ module logic_model #(
           n.sar_bit = s.sar_bit - 1;
         end
       end else begin
-        // Pushes against an end: eight in a row fail the calibration
-        if (at_end && (!hold || off_count)) begin
+        // Pushes of half a count or more against an end: eight in a row fail the calibration
+        if (at_end && off_half) begin
           n.end_pushes = s.end_pushes < 15 ? s.end_pushes + 1 : 15;
           if (n.end_pushes >= 8) n.cal_fail = 1'b1;
         end else begin
@@ -352,6 +359,7 @@ module logic_model #(
       n.direction = lengthen;
       n.have_direction = 1'b1;
       n.held_once = 1'b0;
+      if (reached) n.dlock = 1'b1;
       if (s.have_direction && lengthen != s.direction) begin
         n.reversals = s.reversals + 1;
         if (n.reversals == 4) n.dlock = 1'b1;
@@ -367,13 +375,13 @@ module logic_model #(
     e_code      = now.code;
     e_band      = now.band;
     e_cp_preset = now.state == REGULATOR || now.state == SEARCH;
-    e_ldo_en    = now.state != START || preset_start;
+    e_ldo_en    = now.ldo_en;
     e_flock     = now.flock;
     e_dlock     = now.dlock;
     e_cal_fail  = now.cal_fail;
     e_ready     = now.state == READY;
     e_state     = now.state;
-    e_div_sel   = rate == 0 ? 2'b00 : rate == 1 ? 2'b01 : 2'b10;
+    e_div_sel   = now.div_sel;
     e_rdata     = rdata;
   endtask
 
@@ -430,6 +438,14 @@ module logic_model #(
       stepped = now.negedges % 4 == 0;
       now.clk75 = now.negedges % 4 < 2;
       if (stepped) now = advance(now, wide, fb_edges & 255, ones(word));
+
+      // Both words within the step: the high word, sel up, the low word
+      case (now.negedges % 4)
+        1: now.high = ones(word);
+        2: if (now.mode != IDLE) now.sel = 1'b1;
+        3: now.low = ones(word);
+        default: ;
+      endcase
       now.negedges++;
     end
     show();

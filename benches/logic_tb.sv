@@ -189,6 +189,7 @@ module logic_tb;
   // Steps of the control logic since release, and the time of each code move
   integer steps = 0;
   integer first_move_step = -1;
+  real    first_move_time = -1.0;
   integer last_wide_step = -1;
   integer wide_run_start = -1;
   bit     wide_before = 1'b0;
@@ -205,7 +206,10 @@ module logic_tb;
   always @(posedge flock) #1 flock_delay = steps - last_wide_step;
   always @(negedge flock) #1 loss_delay = steps - wide_run_start;
   integer dlock_step = -1;
-  always @(code) #1 if (rst_n && first_move_step < 0 && steps > 0) first_move_step = steps;
+  always @(code) #1 if (rst_n && first_move_step < 0 && steps > 0) begin
+    first_move_step = steps;
+    first_move_time = $realtime - 1.0;
+  end
   always @(posedge dlock) #1 if (dlock_step < 0) dlock_step = steps;
 
   task automatic reset_pulse(input real hold_ns);
@@ -420,11 +424,12 @@ module logic_tb;
 
       wait_both(400.0, at_ns);
       at_ns = ($realtime - release_time) / 1000.0;
-      $display("both flags at %0.1f ns from reset release; first code move at step %0d", at_ns, first_move_step);
+      $display("both flags at %0.1f ns from reset release; first code move at step %0d, %0.2f ns",
+               at_ns, first_move_step, (first_move_time - release_time) / 1000.0);
       check(at_ns <= 170.0, "preset start: both flags within 170 ns");
-      check(first_move_step == 3, "preset start: first code move on the third step");
+      check(first_move_step == 2, "preset start: first code move on the second step");
       check(flock_delay == 6, $sformatf("preset start: frequency lock 6 steps after the last wide sample (%0d)", flock_delay));
-      check(dlock_step == 13, $sformatf("preset start: duty lock on step 13 after four reversals (step %0d)", dlock_step));
+      check(dlock_step == 7, $sformatf("preset start: duty lock on step 7, one move and four reversals (step %0d)", dlock_step));
       hold_check(30.0, held, moves);
       check(held && moves == 0, "preset start: flags and code hold for 30 ns");
 
@@ -470,6 +475,9 @@ module logic_tb;
       for (int i = 0; i < 2; i++) begin
         real fault;
         fault = i == 0 ? 0.03 : -0.01;
+
+        // Past the exact windows after lock, so that wide and not the count loses it
+        #(300 * 1000.0);
         plant.pump_on = 1'b0;
         plant.freq_error = fault;
         start = $realtime;
@@ -558,7 +566,7 @@ module logic_tb;
       steps_to_cal_fail(6'd63, pushes);
       at_ns = cal_fail === 1'b1 ? ($realtime - start) / 1000.0 : -1.0;
       $display("duty code 60: cal_fail after %0.1f ns, %0d steps after the code first reads 63", at_ns, pushes);
-      check(pushes == 18, "cal_fail on the eighth push at the top end (two SAR steps, then 8 comparisons)");
+      check(pushes == 9, "cal_fail on the eighth push at the top end (the last SAR step, then 8 comparisons)");
       check(at_ns > 0.0 && code == 6'd63 && dlock === 1'b0 && ready === 1'b0, "cal_fail at the top end");
       calfail_raised = at_ns > 0.0;
       write_reg(DUTY_ADDR, 8'd4);
@@ -568,7 +576,7 @@ module logic_tb;
       steps_to_cal_fail(6'd0, pushes);
       at_ns = cal_fail === 1'b1 ? ($realtime - start) / 1000.0 : -1.0;
       $display("duty code 4: cal_fail after %0.1f ns, %0d steps after the code first reads 0", at_ns, pushes);
-      check(pushes == 16, "cal_fail on the eighth push at the bottom end (8 comparisons)");
+      check(pushes == 8, "cal_fail on the eighth push at the bottom end (8 comparisons)");
       check(at_ns > 0.0 && code == 6'd0 && dlock === 1'b0 && ready === 1'b0, "cal_fail at the bottom end");
       calfail_raised = calfail_raised && at_ns > 0.0;
       write_reg(DUTY_ADDR, 8'd32);

@@ -5,12 +5,14 @@ module lock_det (
   input  logic       rst_n,
   input  logic       tick,
   input  logic       freq_run,
+  input  logic       relock,
   input  logic       wide_seen,
   input  logic       window_done,
   input  logic [7:0] window_count,
   input  logic       duty_clear,
   input  logic       update,
   input  logic       longer,
+  input  logic       reached,
   input  logic       moved,
   input  logic       moved_up,
   output logic       flock,
@@ -51,7 +53,7 @@ module lock_det (
       strict_windows <= 2'd2;
       count_miss     <= 1'b0;
     end else if (tick) begin
-      if (!freq_run) begin
+      if (!freq_run || relock) begin
         clear_run <= '0;
         wide_run  <= '0;
         flock     <= 1'b0;
@@ -66,7 +68,7 @@ module lock_det (
         flock <= flock ? !(lose_by_wide || lose_by_count) : gain;
       end
 
-      if (!flock) begin
+      if (!flock || relock) begin
         first_window   <= 1'b1;
         strict_windows <= 2'd2;
         count_miss     <= 1'b0;
@@ -77,7 +79,8 @@ module lock_det (
       end
     end
 
-  // Duty lock after 4 reversals in tracking; lost on a new code, a calibration failure or a drift
+  // Duty lock after 4 reversals in tracking, or at an end of the code on a push under half a
+  // count; lost on a new code, a calibration failure or a drift
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       reversals     <= '0;
@@ -105,6 +108,7 @@ module lock_det (
         last_lengthen <= longer;
         have_last     <= 1'b1;
         held_run      <= 1'b0;
+        if (reached) dlock <= 1'b1;
         if (have_last && longer != last_lengthen) begin
           if (reversals == 3'd3) dlock <= 1'b1;
           reversals <= reversals + 3'd1;

@@ -6,6 +6,7 @@ module pwcl #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        tick,
+  input  logic [1:0]  phase,
   input  logic        run,
   input  logic        start,
   input  logic        track_start,
@@ -21,19 +22,22 @@ module pwcl #(
   output logic        longer,
   output logic        moved,
   output logic        moved_up,
+  output logic        reached,
   output logic        cal_fail
 );
   typedef enum logic [1:0] {IDLE, SEARCH, TRACK} mode_t;
 
   mode_t       mode;
-  logic        low_phase;
   logic [5:0]  high_count;
+  logic [5:0]  low_count;
   logic [5:0]  count;
   logic [2:0]  sar_bit;
   logic [5:0]  duty_seen;
   logic [1:0]  push_run;
   logic        last_push;
   logic        off_by_count;
+  logic        off_by_half;
+  logic [11:0] push;
   logic [3:0]  end_run;
   logic [11:0] high_term;
   logic [11:0] low_term;
@@ -49,12 +53,15 @@ module pwcl #(
 
   // Compare H*(64 - D) with L*D; a tie lengthens so the code always dithers
   assign high_term = 12'(high_count) * (12'd64 - 12'(duty));
-  assign low_term  = 12'(count) * 12'(duty);
+  assign low_term  = 12'(low_count) * 12'(duty);
   assign longer    = high_term <= low_term;
+  assign push      = longer ? low_term - high_term : high_term - low_term;
   assign at_end    = longer ? (code == 6'd63) : (code == 6'd0);
 
-  // In hold a comparison pushes only when it is off by a count or more, so the code stays still
-  assign off_by_count = (high_term >= low_term + 12'd64) || (low_term >= high_term + 12'd64);
+  // One count is 64 in these units. In hold a comparison pushes only when it is off by a count
+  // or more, and at an end only a push of half a count or more counts toward cal_fail.
+  assign off_by_count = push >= 12'd64;
+  assign off_by_half  = push >= 12'd32;
 
   assign moved_up = last_push;
   assign active   = mode != IDLE;
@@ -63,15 +70,27 @@ module pwcl #(
   assign begin_run = run && (mode == IDLE || start);
   assign new_duty  = run && mode != IDLE && duty != duty_seen;
   assign restart   = begin_run || new_duty;
-  assign update    = run && mode == TRACK && !start && !new_duty && low_phase;
+  assign update    = run && mode == TRACK && !start && !new_duty;
+  assign reached   = update && at_end && !off_by_half;
+
+  // Both phases within each step: sel falls on the step and rises two reference cycles later.
+  // Each word is taken one reference cycle before the sel edge that clears it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sel        <= 1'b1;
+      high_count <= '0;
+      low_count  <= '0;
+    end else begin
+      if (tick) sel <= !run;
+      else if (phase == 2'b10 && mode != IDLE) sel <= 1'b1;
+      if (phase == 2'b11) high_count <= count;
+      if (phase == 2'b00) low_count  <= count;
+    end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode       <= IDLE;
-      low_phase  <= 1'b0;
-      sel        <= 1'b1;
       code       <= CODE_RESET;
-      high_count <= '0;
       sar_bit    <= 3'd5;
       duty_seen  <= 6'd32;
       push_run   <= '0;
@@ -87,8 +106,6 @@ module pwcl #(
         mode      <= IDLE;
         code      <= code_preset;
         duty_seen <= duty;
-        sel       <= 1'b1;
-        low_phase <= 1'b0;
         push_run  <= '0;
         end_run   <= '0;
         cal_fail  <= 1'b0;
@@ -104,22 +121,11 @@ module pwcl #(
         end
         duty_seen <= duty;
         sar_bit   <= 3'd5;
-        sel       <= 1'b0;
-        low_phase <= 1'b0;
         push_run  <= '0;
         end_run   <= '0;
         cal_fail  <= 1'b0;
 
-      end else if (!low_phase) begin
-        // Read the high phase, then time the low phase
-        high_count <= count;
-        sel        <= 1'b1;
-        low_phase  <= 1'b1;
-
       end else begin
-        sel       <= 1'b0;
-        low_phase <= 1'b0;
-
         if (mode == SEARCH) begin
           // Keep or drop the trial bit, then try the next one
           code[sar_bit] <= longer;
@@ -130,8 +136,8 @@ module pwcl #(
           end
 
         end else begin
-          // Count pushes past either end
-          if (at_end && (!hold || off_by_count)) begin
+          // Count pushes of half a count or more past either end; less counts as reached
+          if (at_end && off_by_half) begin
             if (end_run != 4'd15) end_run <= end_run + 4'd1;
             if (end_run >= 4'd7) cal_fail <= 1'b1;
           end else begin

@@ -17,7 +17,7 @@ module regs #(
   input  logic [6:0] status,
   input  logic [3:0] band,
   input  logic [5:0] code,
-  output logic [1:0] div_sel,
+  output logic [1:0] ratio,
   output logic [5:0] duty,
   output logic       preset_start,
   output logic [3:0] band_preset,
@@ -49,17 +49,13 @@ module regs #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       rate         <= RATE;
-      div_sel      <= select(RATE);
       duty         <= DUTY;
       preset_start <= PRESET_START;
       band_preset  <= BAND_PRESET;
       code_preset  <= CODE_PRESET;
     end else if (write) begin
       case (addr)
-        RATE_ADDR: begin
-          rate    <= wdata[1:0];
-          div_sel <= select(wdata[1:0]);
-        end
+        RATE_ADDR:        rate         <= wdata[1:0];
         DUTY_ADDR:        duty         <= wdata[5:0];
         CONTROL_ADDR:     preset_start <= wdata[0];
         BAND_PRESET_ADDR: band_preset  <= wdata[3:0];
@@ -67,6 +63,9 @@ module regs #(
         default: ;
       endcase
     end
+
+  // The divider takes the ratio at the step that takes the restart
+  assign ratio = select(rate);
 
   // Hold a restart request until the control logic has stepped once with it
   always_ff @(posedge clk or negedge rst_n)

@@ -1,6 +1,8 @@
 // Start-up sequencer
 
-module seq (
+module seq #(
+  parameter logic ENABLE_RESET = 1'b0
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       tick,
@@ -17,6 +19,7 @@ module seq (
   output logic       search_start,
   output logic       band_load,
   output logic       freq_run,
+  output logic       relock,
   output logic       duty_run,
   output logic       duty_start,
   output logic       duty_track
@@ -42,15 +45,16 @@ module seq (
   logic       next_duty;
   logic       preset_now;
 
-  // A preset start leaves reset with the regulator on and the duty loop already tracking.
-  // The regulator enable decodes START alone, which the state leaves once, so it cannot glitch.
+  // A preset start leaves reset with the regulator on and the duty loop already tracking
   assign preset_now = state == START && preset_start;
 
-  assign ldo_en     = state != START || preset_start;
   assign search_run = state == SEARCH;
   assign freq_run   = state == ACQUIRE || state == DUTY || state == READY;
   assign duty_run   = preset_now || (state == ACQUIRE && from_presets) || state == DUTY || state == READY;
   assign duty_track = preset_now || from_presets;
+
+  // Every restart of acquisition clears frequency lock, its windows and the time-out
+  assign relock = tick && (next_search || next_load);
 
   // Next state
   always_comb begin
@@ -129,16 +133,18 @@ module seq (
       band_load     <= 1'b0;
       duty_start    <= 1'b0;
       cp_preset     <= 1'b0;
+      ldo_en        <= ENABLE_RESET;
       ready         <= 1'b0;
     end else if (tick) begin
       state         <= next_state;
       wait_count    <= state == REGULATOR ? wait_count + 4'd1 : 4'd0;
-      acquire_count <= state == ACQUIRE ? acquire_count + 8'd1 : 8'd0;
+      acquire_count <= state == ACQUIRE && !relock ? acquire_count + 8'd1 : 8'd0;
       from_presets  <= next_presets;
       search_start  <= next_search;
       band_load     <= next_load;
       duty_start    <= next_duty;
       cp_preset     <= next_state == REGULATOR || next_state == SEARCH;
+      ldo_en        <= next_state != START;
       ready         <= next_state == READY;
     end
 endmodule

@@ -35,6 +35,8 @@ module telduty_logic #(
   logic       step_clk;
   logic       tick;
   logic       stepped;
+  logic [1:0] phase;
+  logic [1:0] ratio;
   logic       wide_meta;
   logic       wide_seen;
   logic [5:0] duty;
@@ -48,6 +50,7 @@ module telduty_logic #(
   logic       band_load;
   logic       band_done;
   logic       freq_run;
+  logic       relock;
   logic       duty_run;
   logic       duty_start;
   logic       duty_track;
@@ -58,6 +61,7 @@ module telduty_logic #(
   logic       duty_restart;
   logic       update;
   logic       longer;
+  logic       reached;
   logic       moved;
   logic       moved_up;
 
@@ -77,7 +81,8 @@ module telduty_logic #(
     .rst_n   (ref_rst_n),
     .clk75   (clk75),
     .tick    (tick),
-    .stepped (stepped)
+    .stepped (stepped),
+    .phase   (phase)
   );
 
   // Toggle clr once a window, halfway between rising reference edges
@@ -112,7 +117,7 @@ module telduty_logic #(
     .status       ({state, ready, cal_fail, dlock, flock}),
     .band         (band),
     .code         (code),
-    .div_sel      (div_sel),
+    .ratio        (ratio),
     .duty         (duty),
     .preset_start (preset_start),
     .band_preset  (band_preset),
@@ -120,7 +125,14 @@ module telduty_logic #(
     .restart      (restart)
   );
 
-  seq sequencer (
+  // Apply a new ratio at the step that takes the restart, with the lock flags cleared on it
+  always_ff @(posedge step_clk or negedge ref_rst_n)
+    if (!ref_rst_n)          div_sel <= RATE == 2'd0 ? 2'b00 : RATE == 2'd1 ? 2'b01 : 2'b10;
+    else if (tick && restart) div_sel <= ratio;
+
+  seq #(
+    .ENABLE_RESET (PRESET_START)
+  ) sequencer (
     .clk          (step_clk),
     .rst_n        (ref_rst_n),
     .tick         (tick),
@@ -137,6 +149,7 @@ module telduty_logic #(
     .search_start (search_start),
     .band_load    (band_load),
     .freq_run     (freq_run),
+    .relock       (relock),
     .duty_run     (duty_run),
     .duty_start   (duty_start),
     .duty_track   (duty_track)
@@ -175,6 +188,7 @@ module telduty_logic #(
     .clk         (step_clk),
     .rst_n       (ref_rst_n),
     .tick        (tick),
+    .phase       (phase),
     .run         (duty_run),
     .start       (duty_start),
     .track_start (duty_track),
@@ -190,6 +204,7 @@ module telduty_logic #(
     .longer      (longer),
     .moved       (moved),
     .moved_up    (moved_up),
+    .reached     (reached),
     .cal_fail    (cal_fail)
   );
 
@@ -198,20 +213,22 @@ module telduty_logic #(
     .rst_n        (ref_rst_n),
     .tick         (tick),
     .freq_run     (freq_run),
+    .relock       (relock),
     .wide_seen    (wide_seen),
     .window_done  (window_done),
     .window_count (window_count),
     .duty_clear   (duty_restart || cal_fail || !duty_active),
     .update       (update),
     .longer       (longer),
+    .reached      (reached),
     .moved        (moved),
     .moved_up     (moved_up),
     .flock        (flock),
     .dlock        (dlock)
   );
 
-  // The charge pump runs at its nominal code at every rate, and the divider follows the reset
-  // pin, so fb runs as soon as the ring does
+  // No logic on these two: the pump runs at its nominal code at every rate, and the divider's
+  // reset is the reset pin itself, so fb runs as soon as the ring does
   assign icp       = 2'b01;
   assign div_rst_n = rst_n;
 endmodule
