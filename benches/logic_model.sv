@@ -212,6 +212,10 @@ module logic_model #(
     // A restart of acquisition clears the lock, its windows and the time-out; the ratio and
     // the regulator enable are flops that change at the step
     relock = n.search_begin || n.band_from_preset;
+    if (relock) begin
+      n.wide_first = 1'b1;
+      n.wide_used  = 1'b1;
+    end
     n.acquire_steps = s.state == ACQUIRE && !relock ? (s.acquire_steps + 1) % 256 : 0;
     if (request) n.div_sel = ratio_select(rate);
     n.ldo_en = n.state != START;

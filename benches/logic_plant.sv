@@ -2,7 +2,8 @@
 `timescale 1ps/100fs
 
 module logic_plant #(
-  parameter real REF_PERIOD = 3334.0
+  parameter real REF_PERIOD = 3334.0,
+  parameter real THRESHOLD  = 19.5
 ) (
   input  logic        ref_clk,
   input  logic        clr,
@@ -23,9 +24,9 @@ module logic_plant #(
   localparam real KVCO       = 4.0;
   localparam real V_PRESET   = 0.475;
 
-  // Detector: reset pulse, sampler delay past it, and the clear as the detector sees clr
+  // Detector: reset pulse and the clear as the detector sees clr; the wide threshold, the
+  // sampler's delay past the reset pulse, is a variable that a case may set
   localparam real RESET_PULSE = 25.0;
-  localparam real SAMPLE_LATE = 10.0;
   localparam real CLEAR_DELAY = 30.0;
   localparam real CLEAR_WIDTH = 70.0;
 
@@ -48,6 +49,15 @@ module logic_plant #(
   real    offset = 0.0;
   integer hidden_ref_samples = 0;
   integer pump_events = 0;
+  integer wide_flags = 0;
+  integer ref_samples = 0;
+
+  // In-lock phase error: the pump's static offset (the loop settles with fb this much late) and
+  // a seeded random error on every fb edge, not accumulated
+  real    threshold = THRESHOLD;
+  real    phase_offset = 0.0;
+  real    jitter_rms = 0.0;
+  integer jitter_seed = 1;
 
   bit  up = 1'b0;
   bit  dn = 1'b0;
@@ -94,9 +104,15 @@ module logic_plant #(
     return $floor(t) + 0.5;
   endfunction
 
+  // Random error of one fb edge, whole picoseconds so the edge stays off the grid
+  function automatic real edge_jitter();
+    if (jitter_rms == 0.0) return 0.0;
+    return $floor(jitter_rms * $dist_normal(jitter_seed, 0, 1000) / 1000.0 + 0.5);
+  endfunction
+
   // Divided ring: each fb period follows vctrl at its start
   initial begin
-    real next_rise, period;
+    real next_rise, rise, period;
     fb = 1'b0;
     forever begin
       if (!(ldo_en === 1'b1 && div_rst_n === 1'b1)) begin
@@ -104,7 +120,8 @@ module logic_plant #(
         @(ldo_en or div_rst_n);
         next_rise = first_rise > $realtime ? off_grid(first_rise) : off_grid($realtime + 200.0);
       end else begin
-        #(next_rise - $realtime);
+        rise = next_rise + edge_jitter();
+        #((rise > $realtime ? rise : $realtime) - $realtime);
         if (ldo_en === 1'b1 && div_rst_n === 1'b1) begin
           fb = 1'b1;
           period = ratio() * 1.0e12 / ring_frequency();
@@ -118,9 +135,10 @@ module logic_plant #(
   end
 
   // Pump charge for each pair of edges, then the detector resets
+  real pair_error;
+
   task automatic pair_done();
-    real error;
-    error = dn_time - up_time;
+    pair_error = dn_time - up_time - phase_offset;
     fork
       begin
         #(RESET_PULSE);
@@ -131,25 +149,39 @@ module logic_plant #(
           vint  = V_PRESET;
           vprop = 0.0;
         end else if (pump_on) begin
-          vint  = vint + INTEGRAL * error;
-          vprop = PROPORTIONAL * error;
+          vint  = vint + INTEGRAL * pair_error;
+          vprop = PROPORTIONAL * pair_error;
         end
       end
     join_none
   endtask
 
-  // Samplers: set wide when UP or DN is still high 10 ps past the reset pulse
-  task automatic sample(input bit from_ref);
+  // Samplers: set wide when UP or DN is still high the threshold past the reset pulse. Each
+  // side has its own task without arguments, because Icarus lets a forked thread of an automatic
+  // task read the arguments of a later call.
+  task automatic sample_ref();
     fork
       begin
-        #(RESET_PULSE + SAMPLE_LATE);
+        #(RESET_PULSE + threshold);
+        ref_samples++;
+        if (up && !wide_stuck) wide_flags++;
         if (clearing) begin
-          if (from_ref) begin
-            hidden_ref_samples++;
-            if (hidden_ref_samples <= 5) $display("reference sample inside a clear at %0.3f ns", $realtime / 1000.0);
-          end
-        end else if ((from_ref ? up : dn) && !wide_stuck) begin
+          hidden_ref_samples++;
+          if (hidden_ref_samples <= 5) $display("reference sample inside a clear at %0.3f ns", $realtime / 1000.0);
+        end else if (up && !wide_stuck) begin
           wide = 1'b1;
+        end
+      end
+    join_none
+  endtask
+
+  task automatic sample_fb();
+    fork
+      begin
+        #(RESET_PULSE + threshold);
+        if (dn && !wide_stuck) begin
+          wide_flags++;
+          if (!clearing) wide = 1'b1;
         end
       end
     join_none
@@ -168,7 +200,7 @@ module logic_plant #(
       up_time = $realtime;
       if (dn) pair_done();
     end
-    sample(1'b1);
+    sample_ref();
   end
 
   always @(posedge fb) begin
@@ -177,7 +209,7 @@ module logic_plant #(
       dn_time = $realtime;
       if (up) pair_done();
     end
-    sample(1'b0);
+    sample_fb();
   end
 
   // Clear: the flag drops and both samplers are blind while the pulse lasts. The first

@@ -9,6 +9,35 @@ module logic_tb;
   parameter int BAND_PRESET  = 8;
   parameter int CODE_PRESET  = 32;
 
+  // Detector by corner (ff, tt, ss): wide threshold, the pump's UP and DN mismatch (1 sigma)
+  // and the reset pulse; the random phase error in lock
+  parameter real THRESHOLD_FF = 15.0;
+  parameter real THRESHOLD_TT = 19.5;
+  parameter real THRESHOLD_SS = 26.0;
+  parameter real MISMATCH_FF  = 0.097;
+  parameter real MISMATCH_TT  = 0.084;
+  parameter real MISMATCH_SS  = 0.070;
+  parameter real PULSE_FF     = 27.1;
+  parameter real PULSE_TT     = 35.2;
+  parameter real PULSE_SS     = 47.8;
+  parameter real JITTER_RMS   = 2.6;
+
+  function automatic real threshold(input int corner);
+    return corner == 0 ? THRESHOLD_FF : corner == 1 ? THRESHOLD_TT : THRESHOLD_SS;
+  endfunction
+
+  function automatic real mismatch(input int corner);
+    return corner == 0 ? MISMATCH_FF : corner == 1 ? MISMATCH_TT : MISMATCH_SS;
+  endfunction
+
+  function automatic real reset_pulse_ps(input int corner);
+    return corner == 0 ? PULSE_FF : corner == 1 ? PULSE_TT : PULSE_SS;
+  endfunction
+
+  function automatic string corner_name(input int corner);
+    return corner == 0 ? "ff" : corner == 1 ? "tt" : "ss";
+  endfunction
+
   localparam real REF_PERIOD = 3334.0;
   localparam real STEP_NS    = 4.0 * REF_PERIOD / 1000.0;
 
@@ -43,6 +72,8 @@ module logic_tb;
   wire  [2:0]  state;
   wire         logic_rst_n;
   wire  [1:0]  duty_mode;
+  wire         duty_update;
+  wire         duty_restart;
 
   integer failures = 0;
   integer checks = 0;
@@ -51,6 +82,8 @@ module logic_tb;
   integer unknown_outputs = 0;
   integer calfail_raised = 0;
   real    lock_ns_max = 0.0;
+  integer duty_lock_updates = -1;
+  real    duty_lock_ns = -1.0;
   real    release_time = 0.0;
 
   generate
@@ -76,6 +109,8 @@ module logic_tb;
       assign state = dut.logic_core.sequencer.state;
       assign logic_rst_n = dut.rst_n;
       assign duty_mode = dut.logic_core.duty_loop.mode;
+      assign duty_update = dut.logic_core.duty_loop.update;
+      assign duty_restart = dut.logic_core.duty_loop.restart;
     end else begin : direct
       telduty_logic #(
         .RATE         (2'(RATE)),
@@ -88,10 +123,12 @@ module logic_tb;
       assign state = dut.sequencer.state;
       assign logic_rst_n = rst_n;
       assign duty_mode = dut.duty_loop.mode;
+      assign duty_update = dut.duty_loop.update;
+      assign duty_restart = dut.duty_loop.restart;
     end
   endgenerate
 
-  logic_plant #(.REF_PERIOD(REF_PERIOD)) plant (.*);
+  logic_plant #(.REF_PERIOD(REF_PERIOD), .THRESHOLD(THRESHOLD_TT)) plant (.*);
 
   logic_model #(
     .RATE         (RATE),
@@ -355,6 +392,31 @@ module logic_tb;
     end
   endtask
 
+  // Tracking updates from a restart of the duty loop to duty lock, and the time from the
+  // restart's step
+  task automatic updates_to_duty_lock(output integer updates, output real ns);
+    real begun;
+    updates = 0;
+    ns = -1.0;
+    begun = -1.0;
+    repeat (400) begin
+      @(negedge clk75);
+      if (duty_restart === 1'b1) begin
+        @(posedge clk75);
+        begun = $realtime;
+        updates = 0;
+      end else if (begun >= 0.0 && duty_update === 1'b1) begin
+        updates++;
+        @(posedge clk75);
+        #200;
+        if (dlock === 1'b1) begin
+          ns = ($realtime - 200.0 - begun) / 1000.0;
+          return;
+        end
+      end
+    end
+  endtask
+
   task automatic clear_faults();
     plant.freq_error = 0.0;
     plant.pump_on = 1'b1;
@@ -401,9 +463,9 @@ module logic_tb;
   endtask
 
   initial begin
-    real at_ns, start, worst;
+    real at_ns, start, worst, moves_ns;
     bit held;
-    integer moves, flip, pushes;
+    integer moves, flip, pushes, updates;
     logic [7:0] value;
 
     if (COSIM) begin
@@ -635,6 +697,188 @@ module logic_tb;
       end
       check(dlock === 1'b0 && flock === 1'b1, "duty lock clears on a steady drift");
 
+      // Duty lock from a preset start at the balance's upper code and one code above it
+      clear_faults();
+      plant.offset = -11.5;
+      plant.cell_delay = 9.0;
+      wait_both(2000.0, at_ns);
+      flip = plant.flip_code();
+      write_reg(BAND_PRESET_ADDR, {4'd0, band});
+      for (int k = 0; k < 2; k++) begin
+        write_reg(CODE_PRESET_ADDR, 8'(flip + k));
+        write_reg(CONTROL_ADDR, 8'd1);
+        updates_to_duty_lock(updates, at_ns);
+        $display("preset code %0d, %0d above the balance's lower code: duty lock after %0d updates, %0.1f ns",
+                 flip + k, k + 1, updates, at_ns);
+        if (k == 0) begin
+          duty_lock_updates = updates;
+          duty_lock_ns = at_ns;
+        end
+        check(updates == 5 + k && at_ns > 0.0 && at_ns < (5.5 + k) * STEP_NS,
+              $sformatf("duty lock %0d updates after a preset %0d code%s above the balance's lower code",
+                        5 + k, k + 1, k ? "s" : ""));
+        wait_both(2000.0, at_ns);
+      end
+
+      // Targets about one cell past each end: a push of 53 against 64 for a count fails the
+      // calibration on the eighth update at the end
+      for (int side = 0; side < 2; side++) begin
+        plant.cell_delay = 8.8;
+        plant.offset = side == 0 ? -6.9 : 8.4;
+        write_reg(DUTY_ADDR, side == 0 ? 8'd43 : 8'd21);
+        steps_to_cal_fail(side == 0 ? 6'd63 : 6'd0, pushes);
+        $display("duty code %0d, one cell past the %s end: cal_fail %0d steps after the code first reads %0d",
+                 side == 0 ? 43 : 21, side == 0 ? "top" : "bottom", pushes, side == 0 ? 63 : 0);
+        check(pushes == (side == 0 ? 9 : 8) && cal_fail === 1'b1 && dlock === 1'b0 && ready === 1'b0,
+              $sformatf("a target one cell past the %s end raises cal_fail on the eighth update",
+                        side == 0 ? "top" : "bottom"));
+      end
+
+      // A region of pushes under half a count across each end reaches the target there
+      for (int side = 0; side < 2; side++) begin
+        plant.cell_delay = plant.out_period() / 47.0;
+        plant.offset = side == 0 ? -45.0 : 39.5;
+        if (side == 0) begin
+          write_reg(DUTY_ADDR, 8'd32);
+          write_reg(CODE_PRESET_ADDR, 8'd56);
+          write_reg(CONTROL_ADDR, 8'd1);
+        end else begin
+          write_reg(DUTY_ADDR, 8'd30);
+        end
+        wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+        wait_both(2000.0, at_ns);
+        hold_check(200.0, held, moves);
+        $display("tie region across code %0d: both flags after %0.1f ns at code %0d, cal_fail %b",
+                 side == 0 ? 63 : 0, at_ns, code, cal_fail);
+        check(at_ns > 0.0 && held && moves == 0 && cal_fail === 1'b0 && code == (side == 0 ? 6'd63 : 6'd0),
+              $sformatf("duty lock at code %0d with the tie region across it", side == 0 ? 63 : 0));
+      end
+      plant.cell_delay = 9.0;
+      plant.offset = -11.5;
+      write_reg(DUTY_ADDR, 8'd32);
+      wait_both(2000.0, at_ns);
+
+      // Preset restart from READY to the band of N = 8 at N = 8, the ring 3 % fast
+      write_reg(BAND_PRESET_ADDR, 8'(plant.expected_band(8)));
+      plant.freq_error = 0.03;
+      reg_addr = STATUS_ADDR;
+      @(posedge ref_clk);
+      #300;
+      reg_write = 1'b1;
+      reg_addr = RATE_ADDR;
+      reg_wdata = 8'd0;
+      @(posedge ref_clk);
+      #300;
+      reg_write = 1'b0;
+      wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      check(at_ns >= 0.0 && state === ACQUIRE && div_sel === 2'b00 && ready === 1'b0,
+            "preset restart from READY: flock and ready clear at N = 8");
+      start = $realtime;
+      wait_state(DUTY_LOOP, 3000.0, at_ns);
+      $display("preset restart to band %0d at N = 8, ring 3 %% fast: frequency lock %0.1f ns later, %0d steps after the last wide sample",
+               band, at_ns, flock_delay);
+      check(at_ns > 6 * STEP_NS && flock_delay == 6 && band == plant.expected_band(8),
+            "preset restart from READY: acquisition locks again from clear windows after the restart");
+      wait_both(2000.0, at_ns);
+      check(at_ns > 0.0, "preset restart from READY: both flags at N = 8 with the ring 3 % fast");
+      clear_faults();
+
+      // Rate write read back through STATUS on the following reference edges
+      write_reg(CONTROL_ADDR, 8'd0);
+      wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      wait_both(4000.0, at_ns);
+      #(300 * 1000.0);
+
+      // The write lands on the rising edge just after a step, so the step that takes it comes
+      // 3.5 reference cycles later
+      @(posedge clk75);
+      #300;
+      reg_write = 1'b1;
+      reg_addr = RATE_ADDR;
+      reg_wdata = 8'd2;
+      @(posedge ref_clk);
+      #300;
+      reg_write = 1'b0;
+      reg_addr = STATUS_ADDR;
+      begin
+        integer stale, changed_at;
+        stale = 0;
+        changed_at = -1;
+        for (int edge_index = 0; edge_index < 12; edge_index++) begin
+          @(posedge ref_clk);
+          #300;
+          if (div_sel === 2'b10 && changed_at < 0) changed_at = edge_index;
+          if (div_sel === 2'b10 && (reg_rdata[0] !== 1'b0 || reg_rdata[3] !== 1'b0)) stale++;
+          if (div_sel === 2'b00 && (reg_rdata[0] !== 1'b1 || reg_rdata[3] !== 1'b1)) stale++;
+        end
+        $display("rate write: div_sel reads the new ratio %0d reference edges after the write, %0d edges read a status that disagrees",
+                 changed_at + 1, stale);
+        check(changed_at == 3 && stale == 0,
+              "rate write: STATUS reads flock and ready clear from the edge at which the ratio changes");
+      end
+      wait_both(4000.0, at_ns);
+      check(at_ns > 0.0 && band == plant.expected_band(12), "locks again at N = 12 after the read-back");
+
+      // A restart from ACQUIRE back to ACQUIRE starts the 2 us time-out again
+      write_reg(BAND_PRESET_ADDR, {4'd0, band});
+      plant.pump_on = 1'b0;
+      plant.freq_error = 0.05;
+      write_reg(CONTROL_ADDR, 8'd1);
+      wait_state(ACQUIRE, 3 * STEP_NS, at_ns);
+      #(1900 * 1000.0);
+      check(state === ACQUIRE, "still acquiring 1.9 us after a preset restart");
+      write_reg(CONTROL_ADDR, 8'd1);
+      start = $realtime;
+      wait_state(SEARCH, 3000.0, at_ns);
+      $display("restart from ACQUIRE to ACQUIRE: acquisition gives up %0.1f ns after the second restart", at_ns);
+      check(at_ns > 1990.0 && at_ns < 2020.0, "a restart from ACQUIRE to ACQUIRE clears the acquisition timer");
+      clear_faults();
+      wait_both(4000.0, at_ns);
+
+      // In-lock phase error of a part 2 sigma off at each corner, with that corner's threshold
+      for (int corner = 0; corner < 3; corner++) begin
+        real offset_ps, margin;
+        integer flags_before, samples_before;
+        offset_ps = 2.0 * mismatch(corner) * reset_pulse_ps(corner);
+        plant.threshold = threshold(corner);
+        plant.phase_offset = offset_ps;
+        plant.jitter_rms = JITTER_RMS;
+        plant.jitter_seed = 11 + corner;
+        margin = (threshold(corner) - offset_ps) / JITTER_RMS;
+        write_reg(BAND_PRESET_ADDR, {4'd0, band});
+        write_reg(CONTROL_ADDR, 8'd1);
+        wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
+        wait_flag(FLOCK, 1'b1, 2000.0, at_ns);
+        flags_before = plant.wide_flags;
+        samples_before = plant.ref_samples;
+        start = $realtime;
+        wait_flag(FLOCK, 1'b0, 2000.0, moves_ns);
+        $display("%s: threshold %0.1f ps, offset %0.2f ps, random %0.1f ps rms, margin %0.2f sigma of the random error; lock after %0.1f ns, %0d of %0d cycles flagged in lock, %s",
+                 corner_name(corner), threshold(corner), offset_ps, JITTER_RMS, margin, at_ns,
+                 plant.wide_flags - flags_before, plant.ref_samples - samples_before,
+                 moves_ns < 0.0 ? "held for 2 us" : "lost");
+        check(at_ns > 0.0 && moves_ns < 0.0,
+              $sformatf("%s: locks and holds 2 us with a 2 sigma offset and random phase error", corner_name(corner)));
+
+        // The ring 1 % off with the pump off must lose lock within one loss window
+        for (int sign = 0; sign < 2; sign++) begin
+          plant.pump_on = 1'b0;
+          plant.freq_error = sign ? -0.01 : 0.01;
+          start = $realtime;
+          wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
+          $display("%s: ring %0d %% off, frequency lock lost after %0.1f ns, %0d steps after wide was first sampled",
+                   corner_name(corner), sign ? -1 : 1, at_ns, loss_delay);
+          check(at_ns > 0.0 && at_ns <= 18 * STEP_NS && loss_delay == 17,
+                $sformatf("%s: ring %0d %% off loses lock within one loss window", corner_name(corner), sign ? -1 : 1));
+          clear_faults();
+          wait_both(4000.0, at_ns);
+          #(300 * 1000.0);
+        end
+      end
+      plant.threshold = threshold(1);
+      plant.phase_offset = 0.0;
+      plant.jitter_rms = 0.0;
+
       // Reset asserted between edges acts at once
       @(negedge ref_clk);
       #700;
@@ -656,6 +900,8 @@ module logic_tb;
     if (!COSIM) begin
       $display("calfail_raised = %0d", calfail_raised);
       $display("lock_ns_max = %0.1f", lock_ns_max);
+      $display("duty_lock_updates = %0d", duty_lock_updates);
+      $display("duty_lock_ns = %0.1f", duty_lock_ns);
     end
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -90,9 +90,13 @@ module telduty_logic #(
     if (!ref_rst_n) clr <= 1'b0;
     else if (tick)  clr <= ~clr;
 
-  // Sample wide as its window closes, then resolve it for a whole step
+  // Sample wide as its window closes, then resolve it for a whole step. A restart of
+  // acquisition fills both flops as flagged, so that every clear window it counts is later.
   always_ff @(posedge step_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
+      wide_meta <= 1'b1;
+      wide_seen <= 1'b1;
+    end else if (relock) begin
       wide_meta <= 1'b1;
       wide_seen <= 1'b1;
     end else if (tick) begin

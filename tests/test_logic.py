@@ -109,14 +109,75 @@ class Figures(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.parse(LOG.replace("FAIL two\n", ""), ["failures"], 2)
 
-    def test_combine_adds_counts_of_both_runs(self):
-        main = {"failures": 0, "unknown_outputs": 2, "calfail_raised": 1, "lock_ns_max": 1700.0, "checks": 5}
+    def test_combine_adds_counts_of_all_runs(self):
+        main = {"failures": 0, "unknown_outputs": 2, "calfail_raised": 1, "lock_ns_max": 1700.0,
+                "duty_lock_updates": 5, "duty_lock_ns": 66.7, "checks": 5}
         cosim = {"failures": 3, "unknown_outputs": 1, "checks": 4}
-        total = bench.combine({"logic": main, "cosim": cosim})
-        self.assertEqual(total["failures"], 3)
+        gates = {"failures": 2, "checks": 7}
+        total = bench.combine({"logic": main, "cosim": cosim, "gates": gates})
+        self.assertEqual(total["failures"], 5)
         self.assertEqual(total["unknown_outputs"], 3)
         self.assertEqual(total["calfail_raised"], 1)
-        self.assertEqual(total["checks"], 9)
+        self.assertEqual(total["duty_lock_updates"], 5)
+        self.assertEqual(total["checks"], 16)
+
+
+def netlist(changes=None):
+    """A synthesised top as Yosys writes it, every output on a flop but the constant and the pin."""
+    ports = {"rst_n": {"direction": "input", "bits": [2]}, "ref_clk": {"direction": "input", "bits": [3]}}
+    cells = {}
+    bit = 10
+    for name in bench.OUTPUTS:
+        width = {"reg_rdata": 8, "code": 6, "band": 4, "icp": 2, "div_sel": 2}.get(name, 1)
+        if name == "icp":
+            ports[name] = {"direction": "output", "bits": ["1", "0"]}
+        elif name == "div_rst_n":
+            ports[name] = {"direction": "output", "bits": [2]}
+        else:
+            bits = list(range(bit, bit + width))
+            ports[name] = {"direction": "output", "bits": bits}
+            for b in bits:
+                cells[f"flop{b}"] = {"type": "$_DFFE_NN0P_", "port_directions": {"Q": "output", "D": "input"},
+                                     "connections": {"Q": [b], "D": [b + 100]}}
+            bit += width
+    module = {"ports": ports, "cells": cells}
+    for change in changes or []:
+        change(module)
+    return {"modules": {"telduty_logic": module}}
+
+
+def failed(found):
+    return [line for line in bench.structure(found) if line.startswith("FAIL")]
+
+
+class Structure(unittest.TestCase):
+    def test_flops_constant_and_pin_pass(self):
+        self.assertEqual(failed(bench.drivers(netlist())), [])
+
+    def test_decoded_enable_fails(self):
+        def decode(module):
+            bit = module["ports"]["ldo_en"]["bits"][0]
+            module["cells"][f"flop{bit}"]["type"] = "$_OR_"
+        self.assertEqual(len(failed(bench.drivers(netlist([decode])))), 1)
+
+    def test_swapped_pump_code_fails(self):
+        def swap(module):
+            module["ports"]["icp"]["bits"] = ["0", "1"]
+        self.assertEqual(len(failed(bench.drivers(netlist([swap])))), 1)
+
+    def test_divider_reset_through_a_gate_fails(self):
+        def gate(module):
+            module["ports"]["div_rst_n"]["bits"] = [99]
+            module["cells"]["inverter"] = {"type": "$_NOT_", "port_directions": {"Y": "output", "A": "input"},
+                                           "connections": {"Y": [99], "A": [2]}}
+        self.assertEqual(len(failed(bench.drivers(netlist([gate])))), 1)
+
+    def test_missing_port_or_module_fails(self):
+        def drop(module):
+            del module["ports"]["ready"]
+        self.assertEqual(len(failed(bench.drivers(netlist([drop])))), 2)
+        with self.assertRaises(bench.BenchError):
+            bench.drivers({"modules": {}})
 
 
 if __name__ == "__main__":
