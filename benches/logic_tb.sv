@@ -240,7 +240,11 @@ module logic_tb;
     end
     wide_before = wide === 1'b1;
   end
-  always @(posedge flock) #1 flock_delay = steps - last_wide_step;
+  real    flock_time = -1.0;
+  always @(posedge flock) begin
+    flock_time = $realtime;
+    #1 flock_delay = steps - last_wide_step;
+  end
   always @(negedge flock) #1 loss_delay = steps - wide_run_start;
   integer dlock_step = -1;
   always @(code) #1 if (rst_n && first_move_step < 0 && steps > 0) begin
@@ -486,8 +490,8 @@ module logic_tb;
 
       wait_both(400.0, at_ns);
       at_ns = ($realtime - release_time) / 1000.0;
-      $display("both flags at %0.1f ns from reset release; first code move at step %0d, %0.2f ns",
-               at_ns, first_move_step, (first_move_time - release_time) / 1000.0);
+      $display("both flags at %0.1f ns from reset release, flock at %0.1f ns; first code move at step %0d, %0.2f ns",
+               at_ns, (flock_time - release_time) / 1000.0, first_move_step, (first_move_time - release_time) / 1000.0);
       check(at_ns <= 170.0, "preset start: both flags within 170 ns");
       check(first_move_step == 2, "preset start: first code move on the second step");
       check(flock_delay == 6, $sformatf("preset start: frequency lock 6 steps after the last wide sample (%0d)", flock_delay));
