@@ -42,7 +42,7 @@ FLOP = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|DFFSR|DFFSRE|ALDFF|ALDFFE)_"
 # co-simulation top started from presets as the closed-loop runs start it (band 9 is the
 # plant's band at N = 12, and code 44 one above the plant's flip)
 RUNS = {
-    "logic": {"parameters": {}, "checks": 93,
+    "logic": {"parameters": {}, "checks": 95,
               "figures": ["failures", "calfail_raised", "unknown_outputs", "lock_ns_max",
                           "duty_lock_updates", "duty_lock_ns"]},
     "cosim": {"parameters": {"COSIM": 1, "PRESET_START": 1, "BAND_PRESET": 9, "CODE_PRESET": 44},

@@ -264,7 +264,7 @@ module logic_model #(
       n.wide_windows  = s.wide_used ? (s.wide_windows < 16 ? s.wide_windows + 1 : 16) : 0;
       n.flock = s.flock ? !(lose_wide || lose_count) : gain;
     end
-    if (!s.flock || relock) begin
+    if (!s.flock) begin
       n.window_in_flight = 1'b1;
       n.exact_windows = 2;
       n.last_window_bad = 1'b0;

@@ -421,6 +421,15 @@ module logic_tb;
     end
   endtask
 
+  // Pump off with the ring exactly the given fraction off the rate, so each count window holds
+  // a whole number of fb edges more or fewer
+  task automatic open_loop(input real error);
+    plant.pump_on = 1'b0;
+    plant.vprop = 0.0;
+    plant.vint = plant.lock_voltage(band, plant.ratio());
+    plant.freq_error = error;
+  endtask
+
   task automatic clear_faults();
     plant.freq_error = 0.0;
     plant.pump_on = 1'b1;
@@ -561,8 +570,7 @@ module logic_tb;
 
       // Loss by count with wide stuck clear: an error of 2 fails, an error of 1 holds
       plant.wide_stuck = 1'b1;
-      plant.pump_on = 1'b0;
-      plant.freq_error = 2.0 / 32.0;
+      open_loop(2.0 / 32.0);
       wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
       $display("ring 6.25 %% off, wide stuck clear: frequency lock lost after %0.1f ns", at_ns);
       check(at_ns > 0.0 && at_ns < 450.0, "loss of frequency lock by count, error of 2 in two windows");
@@ -571,8 +579,7 @@ module logic_tb;
       check(at_ns > 0.0, "locks again after the loss by count");
       #(400 * 1000.0);
       plant.wide_stuck = 1'b1;
-      plant.pump_on = 1'b0;
-      plant.freq_error = 0.02;
+      open_loop(0.02);
       wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
       check(at_ns < 0.0, "frequency lock holds with a count error of 1 after the first windows");
 
@@ -582,8 +589,7 @@ module logic_tb;
       wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
       wait_flag(FLOCK, 1'b1, 4000.0, at_ns);
       plant.wide_stuck = 1'b1;
-      plant.pump_on = 1'b0;
-      plant.freq_error = 0.02;
+      open_loop(0.02);
       wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
       $display("ring 2 %% off from lock: frequency lock lost after %0.1f ns", at_ns);
       check(at_ns > 0.0 && at_ns < 400.0, "loss of frequency lock by a count error of 1 in the first windows");
@@ -757,6 +763,24 @@ module logic_tb;
         check(at_ns > 0.0 && held && moves == 0 && cal_fail === 1'b0 && code == (side == 0 ? 6'd63 : 6'd0),
               $sformatf("duty lock at code %0d with the tie region across it", side == 0 ? 63 : 0));
       end
+
+      // From duty lock at code 63 on a tie, a push of exactly half a count at the end raises
+      // cal_fail on the eighth update
+      plant.cell_delay = plant.out_period() / 46.5;
+      plant.offset = -45.0;
+      write_reg(DUTY_ADDR, 8'd32);
+      write_reg(CODE_PRESET_ADDR, 8'd56);
+      write_reg(CONTROL_ADDR, 8'd1);
+      wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      wait_both(2000.0, at_ns);
+      $display("cell of a 46.5th of the period: both flags after %0.1f ns at code %0d", at_ns, code);
+      check(at_ns > 0.0 && code == 6'd63, "duty lock at code 63 on a tie");
+      plant.offset = -49.4;
+      start = $realtime;
+      wait_flag(CAL_FAIL, 1'b1, 400.0, at_ns);
+      $display("a push of half a count at code 63 in duty lock: cal_fail after %0.1f ns", at_ns);
+      check(at_ns > 7 * STEP_NS && at_ns <= 9 * STEP_NS && code == 6'd63,
+            "a push of half a count at the top end in duty lock raises cal_fail on the eighth update");
       plant.cell_delay = 9.0;
       plant.offset = -11.5;
       write_reg(DUTY_ADDR, 8'd32);

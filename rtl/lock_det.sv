@@ -68,7 +68,7 @@ module lock_det (
         flock <= flock ? !(lose_by_wide || lose_by_count) : gain;
       end
 
-      if (!flock || relock) begin
+      if (!flock) begin
         first_window   <= 1'b1;
         strict_windows <= 2'd2;
         count_miss     <= 1'b0;

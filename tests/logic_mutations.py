@@ -66,16 +66,75 @@ MUTATIONS = [
     ("seq.sv", "ACQUIRE_STEPS   = 8'd150;", "ACQUIRE_STEPS   = 8'd100;", "acquisition gives up after 1.3 us"),
     ("lock_det.sv", "if (held_run && moved_up == last_lengthen) begin", "if (1'b0) begin",
      "held moves never clear duty lock"),
+
+    # End rules: the half count, the count in hold, and duty lock at an end
+    ("pwcl.sv", "assign off_by_half  = push >= 12'd32;", "assign off_by_half  = push >= 12'd64;",
+     "an end needs a whole count to push"),
+    ("pwcl.sv", "assign off_by_half  = push >= 12'd32;", "assign off_by_half  = push >= 12'd16;",
+     "an end pushes from a quarter count"),
+    ("pwcl.sv", "assign off_by_half  = push >= 12'd32;", "assign off_by_half  = push >= 12'd33;",
+     "an end pushes from just over half a count"),
+    ("pwcl.sv", "assign off_by_count = push >= 12'd64;", "assign off_by_count = push >= 12'd32;",
+     "a held code pushes from half a count"),
+    ("lock_det.sv", "        if (reached) dlock <= 1'b1;\n", "",
+     "reaching the target at an end does not set duty lock"),
+    ("pwcl.sv", "assign reached   = update && at_end && !off_by_half;", "assign reached   = update && at_end;",
+     "every update at an end sets duty lock"),
+    ("pwcl.sv", "assign reached   = update && at_end && !off_by_half;",
+     "assign reached   = update && at_end && push == 12'd0;",
+     "only a tie at an end sets duty lock"),
+    ("pwcl.sv", "if (at_end && off_by_half) begin", "if (at_end && (!hold || off_by_count)) begin",
+     "any push at an end counts toward cal_fail, as before"),
+    ("pwcl.sv", "if (end_run >= 4'd7) cal_fail <= 1'b1;", "if (end_run >= 4'd6) cal_fail <= 1'b1;",
+     "cal_fail after 7 pushes"),
+    ("pwcl.sv", "if (end_run >= 4'd7) cal_fail <= 1'b1;", "if (end_run >= 4'd8) cal_fail <= 1'b1;",
+     "cal_fail after 9 pushes"),
+
+    # Both phases in each step
+    ("pwcl.sv", "else if (phase == 2'b10 && mode != IDLE) sel <= 1'b1;",
+     "else if (phase == 2'b11 && mode != IDLE) sel <= 1'b1;", "sel rises one reference cycle early"),
+    ("pwcl.sv", "else if (phase == 2'b10 && mode != IDLE) sel <= 1'b1;",
+     "else if (phase == 2'b00 && mode != IDLE) sel <= 1'b1;", "sel rises one reference cycle late"),
+    ("pwcl.sv", "else if (phase == 2'b10 && mode != IDLE) sel <= 1'b1;", "else if (1'b0) sel <= 1'b1;",
+     "sel never rises within a step"),
+    ("pwcl.sv", "if (phase == 2'b11) high_count <= count;", "if (phase == 2'b10) high_count <= count;",
+     "the high word is taken on the sel edge that clears it"),
+    ("pwcl.sv", "if (phase == 2'b11) high_count <= count;", "if (phase == 2'b01) high_count <= count;",
+     "the high word is taken on the step"),
+    ("pwcl.sv", "if (phase == 2'b00) low_count  <= count;", "if (phase == 2'b11) low_count  <= count;",
+     "the low word is taken in the high phase"),
+    ("pwcl.sv", "assign low_term  = 12'(low_count) * 12'(duty);", "assign low_term  = 12'(count) * 12'(duty);",
+     "the low word is read live on the step"),
+
+    # Restarts
+    ("lock_det.sv", "if (!freq_run || relock) begin\n        clear_run", "if (!freq_run) begin\n        clear_run",
+     "a restart keeps frequency lock"),
+    ("seq.sv", "state == ACQUIRE && !relock ? acquire_count", "state == ACQUIRE ? acquire_count",
+     "a restart keeps the acquisition timer"),
+    ("seq.sv", "assign relock = tick && (next_search || next_load);", "assign relock = tick && next_search;",
+     "a preset start is no restart of acquisition"),
+    ("telduty_logic.sv", "end else if (relock) begin\n      wide_meta", "end else if (1'b0) begin\n      wide_meta",
+     "a restart keeps the wide samples"),
+    ("telduty_logic.sv", "else if (tick && restart) div_sel <= ratio;", "else div_sel <= ratio;",
+     "the divider takes a new ratio before the restart"),
+
+    # Outputs to the analog blocks
+    ("seq.sv", [("      ldo_en        <= ENABLE_RESET;\n", ""), ("      ldo_en        <= next_state != START;\n", ""),
+                ("  assign search_run", "  assign ldo_en     = state != START || preset_start;\n  assign search_run")],
+     None, "the regulator enable decodes the state"),
 ]
 
 
 def apply(source, folder, name, old, new, about):
+    """Copy the RTL and make one bug; old is a text and its replacement, or a list of pairs."""
     shutil.copytree(source, folder)
     path = Path(folder) / name
     text = path.read_text()
-    if text.count(old) != 1:
-        raise SystemExit(f"the text for '{about}' is found {text.count(old)} times in {name}")
-    path.write_text(f"// Deliberate test bug: {about}\n" + text.replace(old, new))
+    for before, after in (old if isinstance(old, list) else [(old, new)]):
+        if text.count(before) != 1:
+            raise SystemExit(f"the text for '{about}' is found {text.count(before)} times in {name}")
+        text = text.replace(before, after)
+    path.write_text(f"// Deliberate test bug: {about}\n" + text)
 
 
 def caught(output, returncode):
