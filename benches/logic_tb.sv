@@ -568,7 +568,9 @@ module logic_tb;
         check(at_ns > 0.0, "locks again after the loss");
       end
 
-      // Loss by count with wide stuck clear: an error of 2 fails, an error of 1 holds
+      // Loss by count with wide stuck clear, past the exact windows: an error of 2 fails, an
+      // error of 1 holds
+      #(300 * 1000.0);
       plant.wide_stuck = 1'b1;
       open_loop(2.0 / 32.0);
       wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
