@@ -727,23 +727,25 @@ module logic_tb;
           duty_lock_ns = at_ns;
         end
         check(updates == 5 + k && at_ns > 0.0 && at_ns < (5.5 + k) * STEP_NS,
-              $sformatf("duty lock %0d updates after a preset %0d code%s above the balance's lower code",
-                        5 + k, k + 1, k ? "s" : ""));
+              $sformatf("duty lock %0d updates after a preset %0d above the balance's lower code",
+                        5 + k, k + 1));
         wait_both(2000.0, at_ns);
       end
 
       // Targets about one cell past each end: a push of 53 against 64 for a count fails the
       // calibration on the eighth update at the end
       for (int side = 0; side < 2; side++) begin
+        string end_name;
+        end_name = "top";
+        if (side) end_name = "bottom";
         plant.cell_delay = 8.8;
         plant.offset = side == 0 ? -6.9 : 8.4;
         write_reg(DUTY_ADDR, side == 0 ? 8'd43 : 8'd21);
         steps_to_cal_fail(side == 0 ? 6'd63 : 6'd0, pushes);
         $display("duty code %0d, one cell past the %s end: cal_fail %0d steps after the code first reads %0d",
-                 side == 0 ? 43 : 21, side == 0 ? "top" : "bottom", pushes, side == 0 ? 63 : 0);
+                 side == 0 ? 43 : 21, end_name, pushes, side == 0 ? 63 : 0);
         check(pushes == (side == 0 ? 9 : 8) && cal_fail === 1'b1 && dlock === 1'b0 && ready === 1'b0,
-              $sformatf("a target one cell past the %s end raises cal_fail on the eighth update",
-                        side == 0 ? "top" : "bottom"));
+              $sformatf("a target one cell past the %s end raises cal_fail on the eighth update", end_name));
       end
 
       // A region of pushes under half a count across each end reaches the target there
