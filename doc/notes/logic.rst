@@ -6,16 +6,18 @@ duty lock, and closes the pulsewidth loop around the converter and modulator.
 It runs from the 300 MHz reference alone. The control logic takes one step
 every four reference cycles, on the falling reference edge at which clk75
 rises (75 MHz, 13.3 ns a step), so the whole design has one clock and uses
-both of its edges. The register block works on the rising edge, and the
-feedback counter counts on fb itself.
+both of its edges. The duty loop also acts on the three falling edges
+between steps, where it moves ``sel`` and takes the converter's words. The
+register block works on the rising edge, and the feedback counter counts on
+fb itself.
 
 =================  ==========================================================
 Module             Function
 =================  ==========================================================
 ``telduty_logic``  top: reset release, ``clr`` and the ``wide`` sampler
 ``reset_sync``     asserts reset at once and releases it on the second edge
-``clock_div``      Gray-coded ÷4 on the falling edge: clk75 and the step
-                   enable
+``clock_div``      Gray-coded ÷4 on the falling edge: clk75, the step
+                   enable and the phase within the step
 ``regs``           register block on the bus
 ``seq``            start-up sequencer
 ``band_search``    binary search over the 16 bands
@@ -47,7 +49,8 @@ Port                Direction  Function
 ``code[5:0]``       out        modulator code M
 ``band[3:0]``       out        ring band, 15 is the fastest
 ``icp[1:0]``        out        pump code, 01 at every rate
-``div_sel[1:0]``    out        divider ratio: 00 N = 8, 01 N = 10, 10 N = 12
+``div_sel[1:0]``    out        divider ratio: 00 N = 8, 01 N = 10, 10 N = 12,
+                               changed at the step that takes a restart
 ``cp_preset``       out        holds vctrl at its preset
 ``ldo_en``          out        regulator enable
 ``div_rst_n``       out        divider reset, follows ``rst_n``
@@ -57,9 +60,15 @@ Port                Direction  Function
 ``ready``           out        both locks, sequence done
 ==================  =========  ================================================
 
-Every output but ``div_rst_n``, ``icp`` and ``ldo_en`` comes straight from a
-flop. ``ldo_en`` decodes the start state alone, which the sequencer leaves
-once, so it cannot glitch.
+Every output comes straight from a flop, with two exceptions that have no
+logic at all: ``icp`` is the constant 01, and ``div_rst_n`` is the ``rst_n``
+pin itself. The regulator enable has a flop of its own, whose reset value is
+the preset start, and is never decoded from the state. ACQUIRE → DUTY
+(011 → 100) and READY → SEARCH (101 → 010) change every state bit, so a
+decode of the state can read START for the skew between the bits and pull
+the regulator's pass gate up on every lock and every loss. The testbench
+checks each output's driver in the synthesised netlist and runs the netlist
+with unequal rise and fall delays to look for glitches (see Testbench).
 
 Clock and reset
 ---------------
@@ -94,17 +103,17 @@ START (0)          regulator off, or on for a       on the first step
 REGULATOR (1)      ``ldo_en``, ``cp_preset``        after 15 steps (200 ns)
 SEARCH (2)         ``ldo_en``, ``cp_preset``,       when the search ends,
                    band search                      62 steps (827 ns)
-ACQUIRE (3)        ``ldo_en``, the loop acquires    at ``flock`` (307 to
-                                                    387 ns); after 150 steps
+ACQUIRE (3)        ``ldo_en``, the loop acquires    at ``flock`` (267 to
+                                                    373 ns); after 150 steps
                                                     (2 µs) without it, back to
                                                     SEARCH
-DUTY (4)           the duty loop runs: SAR, then    at ``dlock`` (307 ns) to
+DUTY (4)           the duty loop runs: SAR, then    at ``dlock`` (160 ns) to
                    tracking                         READY
 READY (5)          ``ready``                        to DUTY when ``dlock``
                                                     clears
 =================  ===============================  =========================
 
-A cold start reaches both flags 1.65 µs (N = 12) to 1.73 µs (N = 8) after
+A cold start reaches both flags 1.46 µs (N = 12) to 1.57 µs (N = 10) after
 the release, against the 4.2 µs of the cold-start budget. A loss of frequency
 lock in DUTY or READY returns to SEARCH with the regulator on, and the duty
 loop stops with the code at the code preset.
@@ -118,13 +127,26 @@ next step takes:
 * with preset start set, it goes from any state to ACQUIRE, loads the band
   preset and starts the duty loop tracking from the code preset.
 
+The divider takes the ratio of the rate register on the step that takes the
+request, not at the write, and ``ready`` and ``flock`` clear on that same
+step, so the status never shows a lock on a clock whose ratio has changed.
+
+Every restart of acquisition (a rate or control write, a preset start, a
+loss of frequency lock and an acquisition time-out) clears ``flock`` on the
+step that takes it, clears the counts of clear and flagged windows and the
+acquisition timer, and fills both ``wide`` sample flops as flagged. The four
+clear windows that set ``flock`` again therefore all lie after the restart,
+and lock comes 6 steps (80 ns) after it at the earliest. The exact-count
+windows re-arm on the next step, as after any loss of lock. A restart from
+ACQUIRE back to ACQUIRE gives the new acquisition its whole 2 µs.
+
 A preset start from reset goes to ACQUIRE in the same way on the first step.
-The regulator is
-on from reset, the band preset is on ``band`` from reset, and the code preset
-on ``code``, so the closed-loop runs start without bus cycles. The first
-comparison reads the high phase on the second step and moves the code on the
-third. Frequency lock is found as in a cold start, and a later loss of it runs
-an ordinary search and SAR.
+The regulator is on from reset, the band preset is on ``band`` from reset,
+and the code preset on ``code``, so the closed-loop runs start without bus
+cycles. The duty loop starts tracking on the first step, where ``sel``
+falls, and moves the code on the second step, four reference cycles later.
+Frequency lock is found as in a cold start, and a later loss of it runs an
+ordinary search and SAR.
 
 A search restarted on the step on which it ends still reports the old
 result on the next step, so the sequencer ignores the end of a search on the
@@ -151,8 +173,9 @@ Lock detectors
 --------------
 
 ``flock`` sets after 4 windows in a row with ``wide`` clear (16 reference
-cycles) and clears after 16 windows in a row with ``wide`` set. The count
-gives a second loss test on free-running windows of 32 reference cycles:
+cycles) and clears after 16 windows in a row with ``wide`` set, or at a
+restart. The count gives a second loss test on free-running windows of 32
+reference cycles:
 
 * the window in flight when ``flock`` sets is not judged;
 * the next two windows must count exactly 32, and an error of 1 clears
@@ -163,27 +186,68 @@ gives a second loss test on free-running windows of 32 reference cycles:
 Frequency lock is detected in ACQUIRE, DUTY and READY and held clear in the
 other states.
 
-``dlock`` sets after 4 reversals of the comparison's direction in tracking.
-The SAR's comparisons never count. ``dlock`` clears, and the search restarts,
-when the duty code changes. It also clears while ``cal_fail`` is set and
-after two held moves in the same direction.
+``dlock`` sets after 4 reversals of the comparison's direction in tracking,
+or on one tracking update that reaches the target at an end of the code (see
+below). The SAR's comparisons never count. ``dlock`` clears, and the search
+restarts, when the duty code changes. It also clears while ``cal_fail`` is
+set and after two held moves in the same direction.
 
 Pulsewidth loop
 ---------------
 
 The converter times the high phase of ``clk_out`` while ``sel`` is 0 and the
-low phase while it is 1. ``pwcl`` reads the high count H on one step and the
-low count L on the next, so one comparison takes two steps (26.7 ns). It
-compares H·(64 − D) with L·D, where D is the duty code. When the high side is
-not larger the code lengthens the high phase, so a tie counts as lengthen and
-the code always dithers over two values.
+low phase while it is 1, and clears its word on every ``sel`` edge. Both
+phases are caught within each step, on the falling reference edges below
+(n0 is the step, at which clk75 rises).
 
-A cold start searches M bit by bit from 32 (SAR, six comparisons) and then
-tracks by single steps. Once duty lock is set the code holds, and a comparison
-pushes only when it is off by one count or more (H·(64 − D) and L·D differ
-by 64 or more). The fourth push in a row in one direction moves the code.
-``cal_fail`` is raised when eight tracking comparisons in a row push beyond
-code 0 or 63, and clears on the first comparison that does not.
+=====  ==========================================================
+Edge   Action
+=====  ==========================================================
+n0     the code moves; ``sel`` falls, and the high phase is timed
+n1     the high count H is taken, one reference cycle before the
+       ``sel`` edge that clears it
+n2     ``sel`` rises (clk75 falls), and the low phase is timed
+n3     the low count L is taken
+n4     the next step: H·(64 − D) is compared with L·D, D the duty
+       code, and the code moves
+=====  ==========================================================
+
+While the loop is idle ``sel`` stays 1, so the first step of a run opens the
+high phase with a falling edge. Each comparison takes one step (13.3 ns), in
+the SAR and in tracking. A cold start searches M bit by bit from 32 (SAR,
+six comparisons) and then tracks by single steps.
+
+The loop delay is one step: the code moves at n0, and both words of the same
+step, taken at n1 and n3, already see it. Every comparison therefore judges
+the code that the one before it chose, so its direction is a function of the
+code alone (lengthen below the balance, shorten at and above it) and the
+tracking code settles into a two-code dither that reverses on every update.
+It cannot cycle over three codes, as it would if a comparison mixed a word of
+the new code with one of the old. From inside the dither, duty lock takes 5
+updates (66.7 ns): the first gives a direction and the next four reverse it.
+
+When the high side is not larger the code lengthens the high phase, so a tie
+counts as lengthen. Once duty lock is set the code holds, and a comparison
+pushes only when it is off by one count or more (H·(64 − D) and L·D differ by
+64 or more; one count is one cell moved from one phase to the other). The
+fourth push in a row in one direction moves the code.
+
+At an end of the code (code 63 while the comparison lengthens, 0 while it
+shortens) the rule depends on the size of the push, the difference of the two
+terms:
+
+* under half a count (less than 32), a tie included, the target counts as
+  reached, and duty lock sets on that update;
+* half a count or more counts toward ``cal_fail``, which is raised by the
+  eighth such update in a row and cleared by the first update that is not
+  one. This holds in duty lock too.
+
+A tie holds over about one cell, several codes, so without the first rule a
+balance within a cell of code 63 would pin the code there and raise
+``cal_fail`` with the duty within a count of its target. Without the second,
+a target a little past the reach (D = 43 at ss: H = 20 and L = 11 at code 63,
+a push of 53) would neither reverse nor raise ``cal_fail``, and ``ready``
+would never come.
 
 Registers
 ---------
@@ -200,7 +264,8 @@ Address  Name         Bits    Reset  Access  Function
 =======  ===========  ======  =====  ======  ===================================
 0        RATE         [1:0]   2      RW      divider ratio: 0 N = 8, 1 N = 10,
                                              2 and 3 N = 12; a write restarts
-                                             the search
+                                             the search, and the divider takes
+                                             the ratio at that step
 1        DUTY         [5:0]   32     RW      duty code D, duty D/64
 2        CONTROL      [0]     0      RW      preset start; a write restarts the
                                              sequencer
@@ -247,9 +312,11 @@ Testbench
 ``benches/logic.py`` builds one testbench (``benches/logic_tb.sv``) twice with
 Icarus and runs both: once around ``telduty_logic`` with the silicon reset
 values, and once around ``telduty_cosim`` compiled with a preset start (band
-9, code 44), as the closed-loop runs start it. It prints each check, then the
-figures of both runs together. It exits non-zero when a run does not build or
-finish, or when a figure or a check is missing.
+9, code 44), as the closed-loop runs start it. It then synthesises the logic
+with Yosys and checks the netlist (see Outputs to the analog blocks). It
+prints each check, then the figures of all runs together. It exits non-zero
+when a run does not build or finish, when Yosys or Icarus is missing, or when
+a figure or a check is missing.
 
 The testbench closes the logic's loops around a behavioural plant
 (``benches/logic_plant.sv``):
@@ -258,24 +325,45 @@ The testbench closes the logic's loops around a behavioural plant
   with Kvco/f of 4 /V about it. Bands 2, 6 and 9 lie 0.7 to 1.7 % below the
   rates of N = 8, 10 and 12, and the next band up at least 3.9 % above;
 * a tri-state detector with a 25 ps reset pulse, which sets ``wide`` when UP
-  or DN is still high 10 ps past it. Its samplers are blind during a clear,
-  which starts 30 ps after a ``clr`` edge and lasts 70 ps;
+  or DN is still high a threshold past it. The threshold is the plant's
+  parameter ``THRESHOLD`` (19.5 ps, the value at tt) and a variable that a
+  case may set. Its samplers are blind during a clear, which starts 30 ps
+  after a ``clr`` edge and lasts 70 ps;
 * a pump and filter that move vctrl by a proportional and an integral step
-  for each pair of edges (loop gains of 0.15 and 0.006 per reference cycle);
-* a modulator with 1.5 ps steps and a converter with a quantised cell (9 ps,
-  6 ps in the tie case) whose word follows ``sel`` and the code 0.7 ns later.
+  for each pair of edges (loop gains of 0.15 and 0.006 per reference cycle).
+  A static offset makes the loop settle with fb late by that much, as the
+  pump's UP and DN mismatch does, and a seeded random error moves every fb
+  edge by a normal draw in whole picoseconds, not accumulated;
+* a modulator with 1.5 ps steps and a converter with a quantised cell (9 ps
+  unless a case sets it) whose word follows ``sel`` and the code 0.7 ns
+  later.
 
 The reference edges fall on whole picoseconds and every event of the plant
 half a picosecond off them, so no sample races an input.
 
+The detector's values by corner are given to the testbench by
+``benches/logic.py``. They are those of the lock-test budget, with the
+threshold a fixed fraction of the reset pulse:
+
+======  =========  ===========================  ===========  ===============
+Corner  Threshold  UP and DN mismatch, 1 sigma  Reset pulse  Offset (2 sigma)
+======  =========  ===========================  ===========  ===============
+ff      15.0 ps    9.7 %                        27.1 ps      5.26 ps
+tt      19.5 ps    8.4 %                        35.2 ps      5.91 ps
+ss      26.0 ps    7.0 %                        47.8 ps      6.69 ps
+======  =========  ===========================  ===========  ===============
+
+The random error is 2.6 ps rms at every corner.
+
 A reference model (``benches/logic_model.sv``) steps the logic from the rules
 above. It is a next-state function on one record, written apart from the RTL,
-and the testbench compares the state, band, code, flags, ``sel``, ``clr``,
-clk75, ``cp_preset``, ``ldo_en``, ``div_sel``, ``icp``, ``div_rst_n`` and the
-read data with it 100 ps after every reference edge, and 1 ps after ``rst_n``
-falls. Every edge that differs adds to ``failures``. The testbench also counts
-the unknown output bits at every edge from the release on, and in reset from
-the second reference edge on (``unknown_outputs``).
+with the duty loop's three edges between steps, and the testbench compares
+the state, band, code, flags, ``sel``, ``clr``, clk75, ``cp_preset``,
+``ldo_en``, ``div_sel``, ``icp``, ``div_rst_n`` and the read data with it
+100 ps after every reference edge, and 1 ps after ``rst_n`` falls. Every edge
+that differs adds to ``failures``. The testbench also counts the unknown
+output bits at every edge from the release on, and in reset from the second
+reference edge on (``unknown_outputs``).
 
 The cases, in the order they run:
 
@@ -290,12 +378,13 @@ The cases, in the order they run:
 * a rate write in lock: frequency lock clears within three steps, and the
   logic searches and locks again;
 * loss of frequency lock by ``wide`` with the pump off and the ring 3 % fast
-  and 1 % slow, exactly 17 steps after the first step that sampled ``wide``
-  set (16 windows and the synchroniser), each followed by a new search and
-  lock;
-* loss by count with ``wide`` stuck clear: the ring 6.25 % fast (an error of
-  2) loses lock, 2 % fast (an error of 1) keeps it, and 2 % fast from the
-  moment of lock loses it in the first windows;
+  and 1 % slow, 300 ns after lock, exactly 17 steps after the first step that
+  sampled ``wide`` set (16 windows and the synchroniser), each followed by a
+  new search and lock;
+* loss by count with ``wide`` stuck clear and the pump off, the ring exactly
+  the given fraction off the rate: 6.25 % fast (an error of 2) loses lock,
+  2 % fast (an error of 1) keeps it, both 300 ns after lock, and 2 % fast from
+  the moment of lock loses it in the first windows;
 * acquisition with the pump off gives up after 2 µs;
 * a rate write in each of the last five steps of a search;
 * a new duty code (36), and duty codes beyond reach at both ends (60 and 4):
@@ -307,66 +396,132 @@ The cases, in the order they run:
   9.5 ps;
 * a tie at the balance code, and a steady drift of the duty that clears duty
   lock;
+* duty lock from a preset start at the flip code (the dither's upper code)
+  and one code above it: 5 and 6 updates, within 5.5 and 6.5 steps of the
+  step that starts tracking;
+* targets about one cell past each end (cell 8.8 ps; D = 43 with H = 20 and
+  L = 11 at code 63, and D = 21 with H = 11 and L = 20 at code 0, a push of
+  53 each): ``cal_fail`` on the eighth update at the end, with ``dlock`` and
+  ``ready`` clear;
+* a region of pushes under half a count across each end (cell one 47th of
+  the period): ties at codes 61 to 63 with D = 32, and pushes of 28 at codes
+  0 to 3 with D = 30. Both flags must set with the code at the end and hold
+  200 ns with no move and no ``cal_fail``;
+* duty lock at code 63 on a tie (cell one 46.5th of the period), then the
+  duty moved so that code 63 pushes by exactly half a count: ``cal_fail`` on
+  the eighth update;
+* a preset restart from READY to the band of N = 8 and to N = 8 with the ring
+  3 % fast: ``flock`` and ``ready`` clear, and acquisition locks again from
+  clear windows that all follow the restart;
+* a rate write that lands just after a step, with STATUS read on each of the
+  next 12 rising edges: the ratio changes on the fourth edge, and no edge
+  reads ``flock`` or ``ready`` set with the new ratio, or clear with the old;
+* a preset restart from ACQUIRE back to ACQUIRE, 1.9 µs into an acquisition
+  that cannot lock: the time-out comes 2 µs after the second restart;
+* at each corner's threshold, offset and random error, a preset restart in
+  lock: frequency lock, held for 2 µs. The margin of the threshold over the
+  offset, in sigma of the random error, and the flagged cycles are printed.
+  Then the ring 1 % fast and 1 % slow with the pump off: lock is lost within
+  one loss window (17 steps after ``wide`` was first sampled, and within
+  18 steps of the fault);
 * ``rst_n`` asserted between edges, which must act before the next edge.
 
 The co-simulation run starts as the closed-loop decks do: ``rst_n`` rises at
 60 ps, the first reference edge comes at 1.02 ns and fb leads it by 20 ps,
 with the code one above the flip. Both flags must be set within 170 ns of the
-release, the first code move must come on the third step, which the
-transistor run relies on, and duty lock on the thirteenth, after four
-reversals. The run then holds reset for 100 ns with the
-reference running and locks again.
+release, the first code move must come on the second step, which the
+transistor run relies on, and duty lock on the seventh, after one move and
+four reversals. The run then holds reset for 100 ns with the reference
+running and locks again.
 
-=====================  ======  =========================================
+Outputs to the analog blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Yosys reads ``rtl/`` with ``read_slang``, synthesises ``telduty_logic`` to
+generic cells and writes the netlist. For every output port the bench finds
+the cell that drives each bit. Each bit must come from a flop, except ``icp``
+(the constant 01), ``div_rst_n`` (the ``rst_n`` pin) and the read data (a
+flop, or 0 for the bits that read 0). The netlist then runs in Icarus around
+the same plant, with every flop's output rising 30 ps and falling 10 ps after
+its clock, so that bits that change together cross at different times, as a
+decode of them would see on silicon. The run goes through a cold start to
+``ready``, a rate write from READY and a second lock, and the enable must
+change exactly once (its rise on the first step) and no output to an analog
+block may pulse for less than 1 ns.
+
+=====================  ======  ===============================================
 Figure                 Result  Meaning
-=====================  ======  =========================================
-``failures``           0       failed checks and model mismatches
+=====================  ======  ===============================================
+``failures``           0       failed checks and model mismatches, all runs
 ``calfail_raised``     1       ``cal_fail`` at both ends
 ``unknown_outputs``    0       unknown output bits
-``lock_ns_max``        1728.4  slowest cold start to both flags (N = 8), ns
-``checks``             84      checks in both runs
-=====================  ======  =========================================
+``lock_ns_max``        1568.3  slowest cold start to both flags (N = 10), ns
+``duty_lock_updates``  5       updates from a preset at the flip code to
+                               ``dlock``
+``duty_lock_ns``       66.7    the same, from the step that starts tracking, ns
+``checks``             129     95 logic, 13 co-simulation, 16 structure and
+                               5 gate-level
+=====================  ======  ===============================================
 
-In the co-simulation run ``flock`` sets at 99 ns and ``dlock`` at 166 ns. The
-bench takes about 5 s.
+These come from ``signoff sim signoff/telduty.toml logic`` on commit 8974e61
+(rows ``logic_failures`` 0, ``cal_fail_flag`` 1 and ``reset_unknowns`` 0, all
+met). In that run the co-simulation run's ``flock`` sets at 86.0 ns and
+``dlock`` at 86.2 ns, and its first code move comes 19.3 ns after the release,
+5.5 reference cycles after the first reference edge. At ff the margin is
+3.75 sigma of the random error and no cycle of 600 was flagged in lock; at tt
+and ss 5.23 and 7.43. In the gate-level run the shortest pulse on an analog output
+is 6.65 ns (``sel``). The bench takes about 6 s.
 
 ``tests/logic_mutations.py`` applies deliberate bugs, one at a time, to a copy
-of ``rtl/`` and runs the testbench on each. Each copy's first line says that
-it holds a deliberate test bug. All 28 were caught. The model comparison
-failed for every one of them, and the table gives the other checks that
-failed.
+of ``rtl/`` and runs the bench on each. Each copy's first line says that it
+holds a deliberate test bug. On commit 7b2a7ce, 49 of the 51 were caught.
+The table gives the checks other than the model comparison that failed for
+the bugs of the new rules. The model comparison failed for every caught bug
+but the decoded enable.
 
-=================================================  ===============================
-Bug                                                Other checks that failed
-=================================================  ===============================
-frequency lock after 3 or 5 clear windows          lock 6 steps after ``wide``
-loss by ``wide`` after 8 or 12 set windows         loss after 16 set windows
-duty lock after 2 or 3 reversals                   duty lock on step 13
-``cal_fail`` after 4 or 12 pushes                  ``cal_fail`` on the eighth push
-``cal_fail`` does not clear ``dlock``              ``cal_fail`` from duty lock
-reversals counted in the SAR                       duty lock only in tracking
-``clr`` on the rising reference edge               no sample in a clear, lock and
-                                                   loss times
-band search keeps a bit at a count of 33           band against the plant
-loss by count needs an error of 3                  loss by an error of 2
-no exact windows after lock                        loss by an error of 1 at lock
-loss by count after one window                     none
-regulator wait one step short                      regulator wait
-a rate write does not restart the search           rate write in lock
-reset released after one flop                      none
-clk75 one reference cycle later                    none
-a tie shortens                                     flip at code 63, 170 ns start
-a held code moves after 3 pushes                   none
-a new duty code does not clear ``dlock``           new duty code
-count window of 28 reference cycles                band against the plant
-band search settles two steps less                 none
-``wide`` taken through one flop                    lock and loss times
-a search restarted on its last step ends at once   rate write into a search
-acquisition gives up after 1.3 µs                  acquisition time-out
-held moves never clear ``dlock``                   drift case
-=================================================  ===============================
+===================================================  ================================
+Bug                                                  Other checks that failed
+===================================================  ================================
+an end needs a whole count to push                   targets one cell past each end,
+                                                     half a count from duty lock
+an end pushes from a quarter count                   pushes under half a count at 0
+an end pushes from just over half a count            half a count from duty lock
+a held code pushes from half a count                 none
+reaching the target at an end does not set dlock     both regions across an end
+every update at an end sets duty lock                ``cal_fail`` at both ends
+only a tie at an end sets duty lock                  pushes under half a count at 0
+any push at an end counts toward ``cal_fail``, as    half a count from duty lock
+before
+``cal_fail`` after 7 or 9 pushes                     ``cal_fail`` on the eighth push
+``sel`` rises one reference cycle early              none
+``sel`` rises one reference cycle late, or never     new duty code, cell sweep and
+                                                     others
+the high word is taken on the step                   new duty code, cell sweep
+the low word is taken in the high phase              new duty code, cell sweep
+a restart keeps frequency lock                       preset restart from READY,
+                                                     rate read-back, ring 1 % off
+a restart keeps the acquisition timer                ACQUIRE to ACQUIRE
+a preset start is no restart of acquisition          preset restart from READY,
+                                                     ACQUIRE to ACQUIRE
+a restart keeps the wide samples                     none
+the divider takes a new ratio before the restart     rate read-back
+the regulator enable decodes the state               ``ldo_en`` driver, enable edges,
+                                                     shortest pulse
+the high word is taken on the ``sel`` edge that      missed
+clears it
+the low word is read live on the step                missed
+===================================================  ================================
 
-The script takes about 2.5 minutes and is not part of the unit tests.
+The two misses take a word on the same edge as the ``sel`` edge that clears
+it. In a zero-delay simulation a flop samples before anything that edge
+moves, so both are the same design as the RTL there. On silicon they are a
+hold race between the flop and the converter's clear, which starts about
+30 ps after a ``sel`` edge, and the RTL takes each word a whole reference
+cycle before it. The 28 bugs of the earlier rules were caught as before,
+``loss by count after one window``, ``reset released after one flop``,
+``clk75 starts one reference cycle later``, ``a held code moves after 3
+pushes`` and ``band search settles two steps less`` by the model comparison
+alone. The script takes about 4.5 minutes and is not part of the unit tests.
 
 One of these bugs is also a ``[[fault]]`` entry of ``signoff/telduty.toml``,
 so that sign-off itself sees the testbench catch it.
@@ -427,3 +582,42 @@ Testbench blind to counts and thresholds
   checked outcomes with wide margins and started every case from presets. The
   reference model, compared at every edge, and the cases above catch each of
   them.
+
+A decoded regulator enable
+  ``ldo_en`` was ``state != START || preset_start``, and the note said that
+  it could not glitch because the sequencer leaves START once. The decode
+  also reads START whenever all three state bits cross, which ACQUIRE → DUTY
+  and READY → SEARCH do. In the gate-level run, on a copy with the decode
+  back, the enable changed 9 times after the release and its shortest pulse
+  was 20 ps, and Yosys found it driven by an ``$_OR_`` cell. The enable is now
+  a flop of its own.
+
+Acquisition left on an old lock
+  A preset restart from ACQUIRE, DUTY or READY kept frequency lock running,
+  so ``flock`` and its windows carried over and ACQUIRE left on its first
+  step. Clearing ``flock`` at the restart was not enough on its own: the two
+  ``wide`` sample flops still held windows from before it, and lock came
+  4 steps after the restart with only two clear windows after it. A restart
+  now clears ``flock`` and its counts and fills both flops as flagged, so
+  lock comes 6 steps after it at the earliest.
+
+Samplers of the detector model
+  Each sampler of the plant's detector took its side, reference or fb, from an
+  argument of an automatic task, in a thread forked to wait out the reset
+  pulse. Icarus let that thread read the argument of a later call, so with
+  fb within 35 ps of the reference edge the reference sampler ran as the fb
+  sampler and a late fb was not flagged. A 2 µs hold in lock counted 26
+  reference samples instead of 600. Each side now has a task without
+  arguments, and the pump's error is kept outside the thread for the same
+  reason. The acquisition times of the cold starts moved from 307 to 387 ns
+  to 267 to 373 ns with the fix.
+
+Cases that started inside the exact windows
+  With duty lock twice as fast, the loss cases began while the first two
+  windows after lock still had to count exactly 32. The ring 3 % fast then
+  lost lock by count after 7 steps instead of by ``wide`` after 17, and the
+  count cases lost lock by the exact-window rule, so ``loss by count needs an
+  error of 3`` and ``loss by count after one window`` went uncaught. With the
+  pump switched off the ring also kept the last proportional step, so a
+  window held 33 to 35 edges instead of 34. The loss cases now start 300 ns
+  after lock, and the count cases set the ring exactly off the rate.
