@@ -187,7 +187,7 @@ sequence that the writes start.
 
 | Address | Name | Bits | Reset | Access | Function |
 |---|---|---|---|---|---|
-| 0 | RATE | [1:0] | 2 | RW | divider ratio: 0 N = 8, 1 N = 10, 2 and 3 N = 12; a write starts a new band search |
+| 0 | RATE | [1:0] | 2 | RW | divider ratio: 0 N = 8, 1 N = 10, 2 and 3 N = 12; a write starts a new band search, and the divider takes the ratio at the step that starts it |
 | 1 | DUTY | [5:0] | 32 | RW | duty code D, duty D/64 |
 | 2 | CONTROL | [0] | 0 | RW | preset start; a write restarts the sequencer, from the presets when the bit is set |
 | 3 | BAND_PRESET | [3:0] | 8 | RW | band of a preset start |
