@@ -19,13 +19,16 @@ RTL = ["telduty_cosim.sv", "telduty_logic.sv", "regs.sv", "seq.sv", "band_search
        "lock_det.sv", "pwcl.sv", "clock_div.sv", "reset_sync.sv"]
 SYNTHESIS = [name for name in RTL if name != "telduty_cosim.sv"]
 
-# Detector by corner: the wide threshold as a fixed fraction of the reset pulse (ps), the pump's
-# UP and DN mismatch (1 sigma) and the reset pulse (ps), from the lock-test budget of the
-# architecture. The testbench applies twice the mismatch times the pulse as the static offset.
-DETECTOR = {"FF": (15.0, 0.097, 27.1), "TT": (19.5, 0.084, 35.2), "SS": (26.0, 0.070, 47.8)}
+# Detector by corner: the wide thresholds with fb late and early and the reset pulse (ps), as the
+# detector bench measured them on the detector whose threshold is a fixed fraction of the reset
+# pulse (wide_lag_ps, wide_lead_ps, reset_pulse_ps, commit a4187ac), and the pump's UP and DN
+# mismatch (1 sigma) of the lock-test budget. The testbench applies twice the mismatch times
+# the pulse as the static offset, toward the smaller threshold.
+DETECTOR = {"FF": (15.80, 15.80, 0.097, 26.44), "TT": (20.87, 19.60, 0.084, 34.06),
+            "SS": (28.46, 26.77, 0.070, 46.56)}
 DETECTOR_PARAMETERS = {}
-for corner, (threshold, mismatch, pulse) in DETECTOR.items():
-    DETECTOR_PARAMETERS.update({f"THRESHOLD_{corner}": threshold, f"MISMATCH_{corner}": mismatch,
+for corner, (lag, lead, mismatch, pulse) in DETECTOR.items():
+    DETECTOR_PARAMETERS.update({f"LAG_{corner}": lag, f"LEAD_{corner}": lead, f"MISMATCH_{corner}": mismatch,
                                 f"PULSE_{corner}": pulse})
 
 # Output ports of telduty_logic and what may drive each: a flop, except the pump code, which is

@@ -2,8 +2,9 @@
 `timescale 1ps/100fs
 
 module logic_plant #(
-  parameter real REF_PERIOD = 3334.0,
-  parameter real THRESHOLD  = 19.5
+  parameter real REF_PERIOD     = 3334.0,
+  parameter real THRESHOLD_LAG  = 20.87,
+  parameter real THRESHOLD_LEAD = 19.60
 ) (
   input  logic        ref_clk,
   input  logic        clr,
@@ -24,8 +25,9 @@ module logic_plant #(
   localparam real KVCO       = 4.0;
   localparam real V_PRESET   = 0.475;
 
-  // Detector: reset pulse and the clear as the detector sees clr; the wide threshold, the
-  // sampler's delay past the reset pulse, is a variable that a case may set
+  // Detector: reset pulse and the clear as the detector sees clr; the wide thresholds, the
+  // samplers' delays past the reset pulse with fb late (lag) and early (lead), are variables
+  // that a case may set
   localparam real RESET_PULSE = 25.0;
   localparam real CLEAR_DELAY = 30.0;
   localparam real CLEAR_WIDTH = 70.0;
@@ -50,11 +52,13 @@ module logic_plant #(
   integer hidden_ref_samples = 0;
   integer pump_events = 0;
   integer wide_flags = 0;
+  real    first_flag = -1.0;
   integer ref_samples = 0;
 
   // In-lock phase error: the pump's static offset (the loop settles with fb this much late) and
   // a seeded random error on every fb edge, not accumulated
-  real    threshold = THRESHOLD;
+  real    threshold_lag = THRESHOLD_LAG;
+  real    threshold_lead = THRESHOLD_LEAD;
   real    phase_offset = 0.0;
   real    jitter_rms = 0.0;
   integer jitter_seed = 1;
@@ -156,15 +160,18 @@ module logic_plant #(
     join_none
   endtask
 
-  // Samplers: set wide when UP or DN is still high the threshold past the reset pulse. Each
+  // Samplers: set wide when UP or DN is still high its threshold past the reset pulse. Each
   // side has its own task without arguments, because Icarus lets a forked thread of an automatic
   // task read the arguments of a later call.
   task automatic sample_ref();
     fork
       begin
-        #(RESET_PULSE + threshold);
+        #(RESET_PULSE + threshold_lag);
         ref_samples++;
-        if (up && !wide_stuck) wide_flags++;
+        if (up && !wide_stuck) begin
+          wide_flags++;
+          if (first_flag < 0.0) first_flag = $realtime;
+        end
         if (clearing) begin
           hidden_ref_samples++;
           if (hidden_ref_samples <= 5) $display("reference sample inside a clear at %0.3f ns", $realtime / 1000.0);
@@ -178,9 +185,10 @@ module logic_plant #(
   task automatic sample_fb();
     fork
       begin
-        #(RESET_PULSE + threshold);
+        #(RESET_PULSE + threshold_lead);
         if (dn && !wide_stuck) begin
           wide_flags++;
+          if (first_flag < 0.0) first_flag = $realtime;
           if (!clearing) wide = 1'b1;
         end
       end

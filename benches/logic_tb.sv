@@ -9,11 +9,14 @@ module logic_tb;
   parameter int BAND_PRESET  = 8;
   parameter int CODE_PRESET  = 32;
 
-  // Detector by corner (ff, tt, ss): wide threshold, the pump's UP and DN mismatch (1 sigma)
-  // and the reset pulse; the random phase error in lock
-  parameter real THRESHOLD_FF = 15.0;
-  parameter real THRESHOLD_TT = 19.5;
-  parameter real THRESHOLD_SS = 26.0;
+  // Detector by corner (ff, tt, ss): wide thresholds with fb late and early, the pump's UP and
+  // DN mismatch (1 sigma) and the reset pulse; the random phase error in lock
+  parameter real LAG_FF       = 15.0;
+  parameter real LAG_TT       = 19.5;
+  parameter real LAG_SS       = 26.0;
+  parameter real LEAD_FF      = 15.0;
+  parameter real LEAD_TT      = 19.5;
+  parameter real LEAD_SS      = 26.0;
   parameter real MISMATCH_FF  = 0.097;
   parameter real MISMATCH_TT  = 0.084;
   parameter real MISMATCH_SS  = 0.070;
@@ -22,8 +25,12 @@ module logic_tb;
   parameter real PULSE_SS     = 47.8;
   parameter real JITTER_RMS   = 2.6;
 
-  function automatic real threshold(input int corner);
-    return corner == 0 ? THRESHOLD_FF : corner == 1 ? THRESHOLD_TT : THRESHOLD_SS;
+  function automatic real lag(input int corner);
+    return corner == 0 ? LAG_FF : corner == 1 ? LAG_TT : LAG_SS;
+  endfunction
+
+  function automatic real lead(input int corner);
+    return corner == 0 ? LEAD_FF : corner == 1 ? LEAD_TT : LEAD_SS;
   endfunction
 
   function automatic real mismatch(input int corner);
@@ -128,7 +135,7 @@ module logic_tb;
     end
   endgenerate
 
-  logic_plant #(.REF_PERIOD(REF_PERIOD), .THRESHOLD(THRESHOLD_TT)) plant (.*);
+  logic_plant #(.REF_PERIOD(REF_PERIOD), .THRESHOLD_LAG(LAG_TT), .THRESHOLD_LEAD(LEAD_TT)) plant (.*);
 
   logic_model #(
     .RATE         (RATE),
@@ -231,6 +238,7 @@ module logic_tb;
   integer wide_run_start = -1;
   bit     wide_before = 1'b0;
   integer flock_delay = -1;
+  integer flock_step = -1;
   integer loss_delay = -1;
   always @(posedge clk75) begin
     steps++;
@@ -244,6 +252,7 @@ module logic_tb;
   always @(posedge flock) begin
     flock_time = $realtime;
     #1 flock_delay = steps - last_wide_step;
+    flock_step = steps;
   end
   always @(negedge flock) #1 loss_delay = steps - wide_run_start;
   integer dlock_step = -1;
@@ -503,7 +512,11 @@ module logic_tb;
                at_ns, (flock_time - release_time) / 1000.0, first_move_step, (first_move_time - release_time) / 1000.0);
       check(at_ns <= 170.0, "preset start: both flags within 170 ns");
       check(first_move_step == 2, "preset start: first code move on the second step");
-      check(flock_delay == 6, $sformatf("preset start: frequency lock 6 steps after the last wide sample (%0d)", flock_delay));
+      // The preset start restarts acquisition on the first step, so lock comes 6 steps after
+      // that step or after the last wide sample, whichever is later
+      $display("preset start: frequency lock on step %0d, last wide sample on step %0d", flock_step, last_wide_step);
+      check(flock_step - (last_wide_step > 1 ? last_wide_step : 1) == 6,
+            "preset start: frequency lock 6 steps after the restart or the last wide sample");
       check(dlock_step == 7, $sformatf("preset start: duty lock on step 7, one move and four reversals (step %0d)", dlock_step));
       hold_check(30.0, held, moves);
       check(held && moves == 0, "preset start: flags and code hold for 30 ns");
@@ -867,16 +880,23 @@ module logic_tb;
       clear_faults();
       wait_both(4000.0, at_ns);
 
-      // In-lock phase error of a part 2 sigma off at each corner, with that corner's threshold
+      // In-lock phase error of a part 2 sigma off at each corner, with that corner's thresholds
+      // and the offset toward the smaller one
       for (int corner = 0; corner < 3; corner++) begin
-        real offset_ps, margin;
+        real offset_ps, margin, nearer;
         integer flags_before, samples_before;
         offset_ps = 2.0 * mismatch(corner) * reset_pulse_ps(corner);
-        plant.threshold = threshold(corner);
+        nearer = lag(corner);
+        if (lead(corner) < lag(corner)) begin
+          offset_ps = -offset_ps;
+          nearer = lead(corner);
+        end
+        plant.threshold_lag = lag(corner);
+        plant.threshold_lead = lead(corner);
         plant.phase_offset = offset_ps;
         plant.jitter_rms = JITTER_RMS;
         plant.jitter_seed = 11 + corner;
-        margin = (threshold(corner) - offset_ps) / JITTER_RMS;
+        margin = (nearer - (offset_ps < 0.0 ? -offset_ps : offset_ps)) / JITTER_RMS;
         write_reg(BAND_PRESET_ADDR, {4'd0, band});
         write_reg(CONTROL_ADDR, 8'd1);
         wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
@@ -885,29 +905,34 @@ module logic_tb;
         samples_before = plant.ref_samples;
         start = $realtime;
         wait_flag(FLOCK, 1'b0, 2000.0, moves_ns);
-        $display("%s: threshold %0.1f ps, offset %0.2f ps, random %0.1f ps rms, margin %0.2f sigma of the random error; lock after %0.1f ns, %0d of %0d cycles flagged in lock, %s",
-                 corner_name(corner), threshold(corner), offset_ps, JITTER_RMS, margin, at_ns,
+        $display("%s: thresholds %0.2f ps late and %0.2f ps early, offset %0.2f ps, random %0.1f ps rms, margin %0.2f sigma of the random error; lock after %0.1f ns, %0d of %0d cycles flagged in lock, %s",
+                 corner_name(corner), lag(corner), lead(corner), offset_ps, JITTER_RMS, margin, at_ns,
                  plant.wide_flags - flags_before, plant.ref_samples - samples_before,
                  moves_ns < 0.0 ? "held for 2 us" : "lost");
         check(at_ns > 0.0 && moves_ns < 0.0,
               $sformatf("%s: locks and holds 2 us with a 2 sigma offset and random phase error", corner_name(corner)));
 
-        // The ring 1 % off with the pump off must lose lock within one loss window
+        // The ring 1 % off with the pump off: the detector must flag it within one window
+        // (4 reference cycles) of the fault, and lock is lost 16 windows later
         for (int sign = 0; sign < 2; sign++) begin
+          real cycles;
           plant.pump_on = 1'b0;
           plant.freq_error = sign ? -0.01 : 0.01;
+          plant.first_flag = -1.0;
           start = $realtime;
           wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
-          $display("%s: ring %0d %% off, frequency lock lost after %0.1f ns, %0d steps after wide was first sampled",
-                   corner_name(corner), sign ? -1 : 1, at_ns, loss_delay);
-          check(at_ns > 0.0 && at_ns <= 18 * STEP_NS && loss_delay == 17,
-                $sformatf("%s: ring %0d %% off loses lock within one loss window", corner_name(corner), sign ? -1 : 1));
+          cycles = plant.first_flag < 0.0 ? -1.0 : (plant.first_flag - start) / REF_PERIOD;
+          $display("%s: ring %0d %% off, first flag %0.2f reference cycles after the fault, frequency lock lost after %0.1f ns, %0d steps after wide was first sampled",
+                   corner_name(corner), sign ? -1 : 1, cycles, at_ns, loss_delay);
+          check(at_ns > 0.0 && cycles > 0.0 && cycles <= 4.0 && loss_delay == 17,
+                $sformatf("%s: ring %0d %% off is flagged within one window and loses lock", corner_name(corner), sign ? -1 : 1));
           clear_faults();
           wait_both(4000.0, at_ns);
           #(300 * 1000.0);
         end
       end
-      plant.threshold = threshold(1);
+      plant.threshold_lag = lag(1);
+      plant.threshold_lead = lead(1);
       plant.phase_offset = 0.0;
       plant.jitter_rms = 0.0;
 
