@@ -325,10 +325,11 @@ The testbench closes the logic's loops around a behavioural plant
   with Kvco/f of 4 /V about it. Bands 2, 6 and 9 lie 0.7 to 1.7 % below the
   rates of N = 8, 10 and 12, and the next band up at least 3.9 % above;
 * a tri-state detector with a 25 ps reset pulse, which sets ``wide`` when UP
-  or DN is still high a threshold past it. The threshold is the plant's
-  parameter ``THRESHOLD`` (19.5 ps, the value at tt) and a variable that a
-  case may set. Its samplers are blind during a clear, which starts 30 ps
-  after a ``clr`` edge and lasts 70 ps;
+  (fb late) or DN (fb early) is still high a threshold past it. The two
+  thresholds are the plant's parameters ``THRESHOLD_LAG`` and
+  ``THRESHOLD_LEAD`` (20.87 and 19.60 ps, the values at tt) and variables
+  that a case may set. Its samplers are blind during a clear, which starts
+  30 ps after a ``clr`` edge and lasts 70 ps;
 * a pump and filter that move vctrl by a proportional and an integral step
   for each pair of edges (loop gains of 0.15 and 0.006 per reference cycle).
   A static offset makes the loop settle with fb late by that much, as the
@@ -342,18 +343,23 @@ The reference edges fall on whole picoseconds and every event of the plant
 half a picosecond off them, so no sample races an input.
 
 The detector's values by corner are given to the testbench by
-``benches/logic.py``. They are those of the lock-test budget, with the
-threshold a fixed fraction of the reset pulse:
+``benches/logic.py``. The thresholds and reset pulses are those that the
+detector bench measured on the detector whose threshold is a fixed fraction
+of its reset pulse (``wide_lag_ps``, ``wide_lead_ps`` and ``reset_pulse_ps``
+on commit a4187ac), and the mismatch is that of the lock-test budget. The
+static offset is twice the mismatch times the reset pulse, toward the smaller
+threshold, and the random error is 2.6 ps rms at every corner.
 
-======  =========  ===========================  ===========  ===============
-Corner  Threshold  UP and DN mismatch, 1 sigma  Reset pulse  Offset (2 sigma)
-======  =========  ===========================  ===========  ===============
-ff      15.0 ps    9.7 %                        27.1 ps      5.26 ps
-tt      19.5 ps    8.4 %                        35.2 ps      5.91 ps
-ss      26.0 ps    7.0 %                        47.8 ps      6.69 ps
-======  =========  ===========================  ===========  ===============
+======  ==========  ==========  ===========  ===========  ========
+Corner  fb late     fb early    UP and DN    Reset pulse  Offset
+                                mismatch
+======  ==========  ==========  ===========  ===========  ========
+ff      15.80 ps    15.80 ps    9.7 %        26.44 ps     5.13 ps
+tt      20.87 ps    19.60 ps    8.4 %        34.06 ps     −5.72 ps
+ss      28.46 ps    26.77 ps    7.0 %        46.56 ps     −6.52 ps
+======  ==========  ==========  ===========  ===========  ========
 
-The random error is 2.6 ps rms at every corner.
+A negative offset puts fb early.
 
 A reference model (``benches/logic_model.sv``) steps the logic from the rules
 above. It is a next-state function on one record, written apart from the RTL,
@@ -418,12 +424,12 @@ The cases, in the order they run:
   reads ``flock`` or ``ready`` set with the new ratio, or clear with the old;
 * a preset restart from ACQUIRE back to ACQUIRE, 1.9 µs into an acquisition
   that cannot lock: the time-out comes 2 µs after the second restart;
-* at each corner's threshold, offset and random error, a preset restart in
-  lock: frequency lock, held for 2 µs. The margin of the threshold over the
-  offset, in sigma of the random error, and the flagged cycles are printed.
-  Then the ring 1 % fast and 1 % slow with the pump off: lock is lost within
-  one loss window (17 steps after ``wide`` was first sampled, and within
-  18 steps of the fault);
+* at each corner's thresholds, offset and random error, a preset restart in
+  lock: frequency lock, held for 2 µs. The margin of the nearer threshold
+  over the offset, in sigma of the random error, and the flagged cycles are
+  printed. Then the ring 1 % fast and 1 % slow with the pump off: the
+  detector flags it within one window (4 reference cycles) of the fault, and
+  lock is lost 17 steps after ``wide`` was first sampled;
 * ``rst_n`` asserted between edges, which must act before the next edge.
 
 The co-simulation run starts as the closed-loop decks do: ``rst_n`` rises at
@@ -431,7 +437,9 @@ The co-simulation run starts as the closed-loop decks do: ``rst_n`` rises at
 with the code one above the flip. Both flags must be set within 170 ns of the
 release, the first code move must come on the second step, which the
 transistor run relies on, and duty lock on the seventh, after one move and
-four reversals. The run then holds reset for 100 ns with the reference
+four reversals. The preset start is a restart of acquisition on the first
+step, so frequency lock must come exactly 6 steps after that step or after
+the last ``wide`` sample, whichever is later. The run then holds reset for 100 ns with the reference
 running and locks again.
 
 Outputs to the analog blocks
@@ -463,13 +471,15 @@ Figure                 Result  Meaning
                                5 gate-level
 =====================  ======  ===============================================
 
-These come from ``signoff sim signoff/telduty.toml logic`` on commit 8974e61
+These come from ``signoff sim signoff/telduty.toml logic`` on commit 425b44e
 (rows ``logic_failures`` 0, ``cal_fail_flag`` 1 and ``reset_unknowns`` 0, all
-met). In that run the co-simulation run's ``flock`` sets at 86.0 ns and
-``dlock`` at 86.2 ns, and its first code move comes 19.3 ns after the release,
-5.5 reference cycles after the first reference edge. At ff the margin is
-3.75 sigma of the random error and no cycle of 600 was flagged in lock; at tt
-and ss 5.23 and 7.43. In the gate-level run the shortest pulse on an analog output
+met). In that run the co-simulation run's ``flock`` sets at 86.0 ns (step 7,
+with no ``wide`` sample after the release) and ``dlock`` at 86.2 ns, and its
+first code move comes 19.3 ns after the release, 5.5 reference cycles after
+the first reference edge. The margins are 4.10, 5.34 and 7.79 sigma of the
+random error at ff, tt and ss, and no cycle of 600 was flagged in lock at any
+corner. At 1 % off the first flag came 1.44 to 2.47 reference cycles after
+the fault. In the gate-level run the shortest pulse on an analog output
 is 6.65 ns (``sel``). The bench takes about 6 s.
 
 ``tests/logic_mutations.py`` applies deliberate bugs, one at a time, to a copy
