@@ -500,8 +500,7 @@ a held code pushes from half a count                 none
 reaching the target at an end does not set dlock     both regions across an end
 every update at an end sets duty lock                ``cal_fail`` at both ends
 only a tie at an end sets duty lock                  pushes under half a count at 0
-any push at an end counts toward ``cal_fail``, as    half a count from duty lock
-before
+any push at an end counts, as before                 half a count from duty lock
 ``cal_fail`` after 7 or 9 pushes                     ``cal_fail`` on the eighth push
 ``sel`` rises one reference cycle early              none
 ``sel`` rises one reference cycle late, or never     new duty code, cell sweep and
@@ -517,8 +516,7 @@ a restart keeps the wide samples                     none
 the divider takes a new ratio before the restart     rate read-back
 the regulator enable decodes the state               ``ldo_en`` driver, enable edges,
                                                      shortest pulse
-the high word is taken on the ``sel`` edge that      missed
-clears it
+the high word is taken on the clearing ``sel`` edge  missed
 the low word is read live on the step                missed
 ===================================================  ================================
 
