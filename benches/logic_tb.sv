@@ -9,6 +9,42 @@ module logic_tb;
   parameter int BAND_PRESET  = 8;
   parameter int CODE_PRESET  = 32;
 
+  // Detector by corner (ff, tt, ss): wide thresholds with fb late and early, the pump's UP and
+  // DN mismatch (1 sigma) and the reset pulse; the random phase error in lock
+  parameter real LAG_FF       = 15.0;
+  parameter real LAG_TT       = 19.5;
+  parameter real LAG_SS       = 26.0;
+  parameter real LEAD_FF      = 15.0;
+  parameter real LEAD_TT      = 19.5;
+  parameter real LEAD_SS      = 26.0;
+  parameter real MISMATCH_FF  = 0.097;
+  parameter real MISMATCH_TT  = 0.084;
+  parameter real MISMATCH_SS  = 0.070;
+  parameter real PULSE_FF     = 27.1;
+  parameter real PULSE_TT     = 35.2;
+  parameter real PULSE_SS     = 47.8;
+  parameter real JITTER_RMS   = 2.6;
+
+  function automatic real lag(input int corner);
+    return corner == 0 ? LAG_FF : corner == 1 ? LAG_TT : LAG_SS;
+  endfunction
+
+  function automatic real lead(input int corner);
+    return corner == 0 ? LEAD_FF : corner == 1 ? LEAD_TT : LEAD_SS;
+  endfunction
+
+  function automatic real mismatch(input int corner);
+    return corner == 0 ? MISMATCH_FF : corner == 1 ? MISMATCH_TT : MISMATCH_SS;
+  endfunction
+
+  function automatic real reset_pulse_ps(input int corner);
+    return corner == 0 ? PULSE_FF : corner == 1 ? PULSE_TT : PULSE_SS;
+  endfunction
+
+  function automatic string corner_name(input int corner);
+    return corner == 0 ? "ff" : corner == 1 ? "tt" : "ss";
+  endfunction
+
   localparam real REF_PERIOD = 3334.0;
   localparam real STEP_NS    = 4.0 * REF_PERIOD / 1000.0;
 
@@ -43,6 +79,8 @@ module logic_tb;
   wire  [2:0]  state;
   wire         logic_rst_n;
   wire  [1:0]  duty_mode;
+  wire         duty_update;
+  wire         duty_restart;
 
   integer failures = 0;
   integer checks = 0;
@@ -51,6 +89,8 @@ module logic_tb;
   integer unknown_outputs = 0;
   integer calfail_raised = 0;
   real    lock_ns_max = 0.0;
+  integer duty_lock_updates = -1;
+  real    duty_lock_ns = -1.0;
   real    release_time = 0.0;
 
   generate
@@ -76,6 +116,8 @@ module logic_tb;
       assign state = dut.logic_core.sequencer.state;
       assign logic_rst_n = dut.rst_n;
       assign duty_mode = dut.logic_core.duty_loop.mode;
+      assign duty_update = dut.logic_core.duty_loop.update;
+      assign duty_restart = dut.logic_core.duty_loop.restart;
     end else begin : direct
       telduty_logic #(
         .RATE         (2'(RATE)),
@@ -88,10 +130,12 @@ module logic_tb;
       assign state = dut.sequencer.state;
       assign logic_rst_n = rst_n;
       assign duty_mode = dut.duty_loop.mode;
+      assign duty_update = dut.duty_loop.update;
+      assign duty_restart = dut.duty_loop.restart;
     end
   endgenerate
 
-  logic_plant #(.REF_PERIOD(REF_PERIOD)) plant (.*);
+  logic_plant #(.REF_PERIOD(REF_PERIOD), .THRESHOLD_LAG(LAG_TT), .THRESHOLD_LEAD(LEAD_TT)) plant (.*);
 
   logic_model #(
     .RATE         (RATE),
@@ -189,10 +233,12 @@ module logic_tb;
   // Steps of the control logic since release, and the time of each code move
   integer steps = 0;
   integer first_move_step = -1;
+  real    first_move_time = -1.0;
   integer last_wide_step = -1;
   integer wide_run_start = -1;
   bit     wide_before = 1'b0;
   integer flock_delay = -1;
+  integer flock_step = -1;
   integer loss_delay = -1;
   always @(posedge clk75) begin
     steps++;
@@ -202,10 +248,18 @@ module logic_tb;
     end
     wide_before = wide === 1'b1;
   end
-  always @(posedge flock) #1 flock_delay = steps - last_wide_step;
+  real    flock_time = -1.0;
+  always @(posedge flock) begin
+    flock_time = $realtime;
+    #1 flock_delay = steps - last_wide_step;
+    flock_step = steps;
+  end
   always @(negedge flock) #1 loss_delay = steps - wide_run_start;
   integer dlock_step = -1;
-  always @(code) #1 if (rst_n && first_move_step < 0 && steps > 0) first_move_step = steps;
+  always @(code) #1 if (rst_n && first_move_step < 0 && steps > 0) begin
+    first_move_step = steps;
+    first_move_time = $realtime - 1.0;
+  end
   always @(posedge dlock) #1 if (dlock_step < 0) dlock_step = steps;
 
   task automatic reset_pulse(input real hold_ns);
@@ -351,6 +405,40 @@ module logic_tb;
     end
   endtask
 
+  // Tracking updates from a restart of the duty loop to duty lock, and the time from the
+  // restart's step
+  task automatic updates_to_duty_lock(output integer updates, output real ns);
+    real begun;
+    updates = 0;
+    ns = -1.0;
+    begun = -1.0;
+    repeat (400) begin
+      @(negedge clk75);
+      if (duty_restart === 1'b1) begin
+        @(posedge clk75);
+        begun = $realtime;
+        updates = 0;
+      end else if (begun >= 0.0 && duty_update === 1'b1) begin
+        updates++;
+        @(posedge clk75);
+        #200;
+        if (dlock === 1'b1) begin
+          ns = ($realtime - 200.0 - begun) / 1000.0;
+          return;
+        end
+      end
+    end
+  endtask
+
+  // Pump off with the ring exactly the given fraction off the rate, so each count window holds
+  // a whole number of fb edges more or fewer
+  task automatic open_loop(input real error);
+    plant.pump_on = 1'b0;
+    plant.vprop = 0.0;
+    plant.vint = plant.lock_voltage(band, plant.ratio());
+    plant.freq_error = error;
+  endtask
+
   task automatic clear_faults();
     plant.freq_error = 0.0;
     plant.pump_on = 1'b1;
@@ -397,9 +485,9 @@ module logic_tb;
   endtask
 
   initial begin
-    real at_ns, start, worst;
+    real at_ns, start, worst, moves_ns;
     bit held;
-    integer moves, flip, pushes;
+    integer moves, flip, pushes, updates;
     logic [7:0] value;
 
     if (COSIM) begin
@@ -420,11 +508,16 @@ module logic_tb;
 
       wait_both(400.0, at_ns);
       at_ns = ($realtime - release_time) / 1000.0;
-      $display("both flags at %0.1f ns from reset release; first code move at step %0d", at_ns, first_move_step);
+      $display("both flags at %0.1f ns from reset release, flock at %0.1f ns; first code move at step %0d, %0.2f ns",
+               at_ns, (flock_time - release_time) / 1000.0, first_move_step, (first_move_time - release_time) / 1000.0);
       check(at_ns <= 170.0, "preset start: both flags within 170 ns");
-      check(first_move_step == 3, "preset start: first code move on the third step");
-      check(flock_delay == 6, $sformatf("preset start: frequency lock 6 steps after the last wide sample (%0d)", flock_delay));
-      check(dlock_step == 13, $sformatf("preset start: duty lock on step 13 after four reversals (step %0d)", dlock_step));
+      check(first_move_step == 2, "preset start: first code move on the second step");
+      // The preset start restarts acquisition on the first step, so lock comes 6 steps after
+      // that step or after the last wide sample, whichever is later
+      $display("preset start: frequency lock on step %0d, last wide sample on step %0d", flock_step, last_wide_step);
+      check(flock_step - (last_wide_step > 1 ? last_wide_step : 1) == 6,
+            "preset start: frequency lock 6 steps after the restart or the last wide sample");
+      check(dlock_step == 7, $sformatf("preset start: duty lock on step 7, one move and four reversals (step %0d)", dlock_step));
       hold_check(30.0, held, moves);
       check(held && moves == 0, "preset start: flags and code hold for 30 ns");
 
@@ -470,6 +563,9 @@ module logic_tb;
       for (int i = 0; i < 2; i++) begin
         real fault;
         fault = i == 0 ? 0.03 : -0.01;
+
+        // Past the exact windows after lock, so that wide and not the count loses it
+        #(300 * 1000.0);
         plant.pump_on = 1'b0;
         plant.freq_error = fault;
         start = $realtime;
@@ -485,10 +581,11 @@ module logic_tb;
         check(at_ns > 0.0, "locks again after the loss");
       end
 
-      // Loss by count with wide stuck clear: an error of 2 fails, an error of 1 holds
+      // Loss by count with wide stuck clear, past the exact windows: an error of 2 fails, an
+      // error of 1 holds
+      #(300 * 1000.0);
       plant.wide_stuck = 1'b1;
-      plant.pump_on = 1'b0;
-      plant.freq_error = 2.0 / 32.0;
+      open_loop(2.0 / 32.0);
       wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
       $display("ring 6.25 %% off, wide stuck clear: frequency lock lost after %0.1f ns", at_ns);
       check(at_ns > 0.0 && at_ns < 450.0, "loss of frequency lock by count, error of 2 in two windows");
@@ -497,8 +594,7 @@ module logic_tb;
       check(at_ns > 0.0, "locks again after the loss by count");
       #(400 * 1000.0);
       plant.wide_stuck = 1'b1;
-      plant.pump_on = 1'b0;
-      plant.freq_error = 0.02;
+      open_loop(0.02);
       wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
       check(at_ns < 0.0, "frequency lock holds with a count error of 1 after the first windows");
 
@@ -508,8 +604,7 @@ module logic_tb;
       wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
       wait_flag(FLOCK, 1'b1, 4000.0, at_ns);
       plant.wide_stuck = 1'b1;
-      plant.pump_on = 1'b0;
-      plant.freq_error = 0.02;
+      open_loop(0.02);
       wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
       $display("ring 2 %% off from lock: frequency lock lost after %0.1f ns", at_ns);
       check(at_ns > 0.0 && at_ns < 400.0, "loss of frequency lock by a count error of 1 in the first windows");
@@ -558,7 +653,7 @@ module logic_tb;
       steps_to_cal_fail(6'd63, pushes);
       at_ns = cal_fail === 1'b1 ? ($realtime - start) / 1000.0 : -1.0;
       $display("duty code 60: cal_fail after %0.1f ns, %0d steps after the code first reads 63", at_ns, pushes);
-      check(pushes == 18, "cal_fail on the eighth push at the top end (two SAR steps, then 8 comparisons)");
+      check(pushes == 9, "cal_fail on the eighth push at the top end (the last SAR step, then 8 comparisons)");
       check(at_ns > 0.0 && code == 6'd63 && dlock === 1'b0 && ready === 1'b0, "cal_fail at the top end");
       calfail_raised = at_ns > 0.0;
       write_reg(DUTY_ADDR, 8'd4);
@@ -568,7 +663,7 @@ module logic_tb;
       steps_to_cal_fail(6'd0, pushes);
       at_ns = cal_fail === 1'b1 ? ($realtime - start) / 1000.0 : -1.0;
       $display("duty code 4: cal_fail after %0.1f ns, %0d steps after the code first reads 0", at_ns, pushes);
-      check(pushes == 16, "cal_fail on the eighth push at the bottom end (8 comparisons)");
+      check(pushes == 8, "cal_fail on the eighth push at the bottom end (8 comparisons)");
       check(at_ns > 0.0 && code == 6'd0 && dlock === 1'b0 && ready === 1'b0, "cal_fail at the bottom end");
       calfail_raised = calfail_raised && at_ns > 0.0;
       write_reg(DUTY_ADDR, 8'd32);
@@ -627,6 +722,220 @@ module logic_tb;
       end
       check(dlock === 1'b0 && flock === 1'b1, "duty lock clears on a steady drift");
 
+      // Duty lock from a preset start at the balance's upper code and one code above it
+      clear_faults();
+      plant.offset = -11.5;
+      plant.cell_delay = 9.0;
+      wait_both(2000.0, at_ns);
+      flip = plant.flip_code();
+      write_reg(BAND_PRESET_ADDR, {4'd0, band});
+      for (int k = 0; k < 2; k++) begin
+        write_reg(CODE_PRESET_ADDR, 8'(flip + k));
+        write_reg(CONTROL_ADDR, 8'd1);
+        updates_to_duty_lock(updates, at_ns);
+        $display("preset code %0d, %0d above the balance's lower code: duty lock after %0d updates, %0.1f ns",
+                 flip + k, k + 1, updates, at_ns);
+        if (k == 0) begin
+          duty_lock_updates = updates;
+          duty_lock_ns = at_ns;
+        end
+        check(updates == 5 + k && at_ns > 0.0 && at_ns < (5.5 + k) * STEP_NS,
+              $sformatf("duty lock %0d updates after a preset %0d above the balance's lower code",
+                        5 + k, k + 1));
+        wait_both(2000.0, at_ns);
+      end
+
+      // Targets about one cell past each end: a push of 53 against 64 for a count fails the
+      // calibration on the eighth update at the end
+      for (int side = 0; side < 2; side++) begin
+        string end_name;
+        end_name = "top";
+        if (side) end_name = "bottom";
+        plant.cell_delay = 8.8;
+        plant.offset = side == 0 ? -6.9 : 8.4;
+        write_reg(DUTY_ADDR, side == 0 ? 8'd43 : 8'd21);
+        steps_to_cal_fail(side == 0 ? 6'd63 : 6'd0, pushes);
+        $display("duty code %0d, one cell past the %s end: cal_fail %0d steps after the code first reads %0d",
+                 side == 0 ? 43 : 21, end_name, pushes, side == 0 ? 63 : 0);
+        check(pushes == (side == 0 ? 9 : 8) && cal_fail === 1'b1 && dlock === 1'b0 && ready === 1'b0,
+              $sformatf("a target one cell past the %s end raises cal_fail on the eighth update", end_name));
+      end
+
+      // A region of pushes under half a count across each end reaches the target there
+      for (int side = 0; side < 2; side++) begin
+        plant.cell_delay = plant.out_period() / 47.0;
+        plant.offset = side == 0 ? -45.0 : 39.5;
+        if (side == 0) begin
+          write_reg(DUTY_ADDR, 8'd32);
+          write_reg(CODE_PRESET_ADDR, 8'd56);
+          write_reg(CONTROL_ADDR, 8'd1);
+        end else begin
+          write_reg(DUTY_ADDR, 8'd30);
+        end
+        wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+        wait_both(2000.0, at_ns);
+        hold_check(200.0, held, moves);
+        $display("tie region across code %0d: both flags after %0.1f ns at code %0d, cal_fail %b",
+                 side == 0 ? 63 : 0, at_ns, code, cal_fail);
+        check(at_ns > 0.0 && held && moves == 0 && cal_fail === 1'b0 && code == (side == 0 ? 6'd63 : 6'd0),
+              $sformatf("duty lock at code %0d with the tie region across it", side == 0 ? 63 : 0));
+      end
+
+      // From duty lock at code 63 on a tie, a push of exactly half a count at the end raises
+      // cal_fail on the eighth update
+      plant.cell_delay = plant.out_period() / 46.5;
+      plant.offset = -45.0;
+      write_reg(DUTY_ADDR, 8'd32);
+      write_reg(CODE_PRESET_ADDR, 8'd56);
+      write_reg(CONTROL_ADDR, 8'd1);
+      wait_flag(DLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      wait_both(2000.0, at_ns);
+      $display("cell of a 46.5th of the period: both flags after %0.1f ns at code %0d", at_ns, code);
+      check(at_ns > 0.0 && code == 6'd63, "duty lock at code 63 on a tie");
+      plant.offset = -49.4;
+      start = $realtime;
+      wait_flag(CAL_FAIL, 1'b1, 400.0, at_ns);
+      $display("a push of half a count at code 63 in duty lock: cal_fail after %0.1f ns", at_ns);
+      check(at_ns > 7 * STEP_NS && at_ns <= 9 * STEP_NS && code == 6'd63,
+            "a push of half a count at the top end in duty lock raises cal_fail on the eighth update");
+      plant.cell_delay = 9.0;
+      plant.offset = -11.5;
+      write_reg(DUTY_ADDR, 8'd32);
+      wait_both(2000.0, at_ns);
+
+      // Preset restart from READY to the band of N = 8 at N = 8, the ring 3 % fast
+      write_reg(BAND_PRESET_ADDR, 8'(plant.expected_band(8)));
+      plant.freq_error = 0.03;
+      reg_addr = STATUS_ADDR;
+      @(posedge ref_clk);
+      #300;
+      reg_write = 1'b1;
+      reg_addr = RATE_ADDR;
+      reg_wdata = 8'd0;
+      @(posedge ref_clk);
+      #300;
+      reg_write = 1'b0;
+      wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      check(at_ns >= 0.0 && state === ACQUIRE && div_sel === 2'b00 && ready === 1'b0,
+            "preset restart from READY: flock and ready clear at N = 8");
+      start = $realtime;
+      wait_state(DUTY_LOOP, 3000.0, at_ns);
+      $display("preset restart to band %0d at N = 8, ring 3 %% fast: frequency lock %0.1f ns later, %0d steps after the last wide sample",
+               band, at_ns, flock_delay);
+      check(at_ns > 6 * STEP_NS && flock_delay == 6 && band == plant.expected_band(8),
+            "preset restart from READY: acquisition locks again from clear windows after the restart");
+      wait_both(2000.0, at_ns);
+      check(at_ns > 0.0, "preset restart from READY: both flags at N = 8 with the ring 3 % fast");
+      clear_faults();
+
+      // Rate write read back through STATUS on the following reference edges
+      write_reg(CONTROL_ADDR, 8'd0);
+      wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
+      wait_both(4000.0, at_ns);
+      #(300 * 1000.0);
+
+      // The write lands on the rising edge just after a step, so the step that takes it comes
+      // 3.5 reference cycles later
+      @(posedge clk75);
+      #300;
+      reg_write = 1'b1;
+      reg_addr = RATE_ADDR;
+      reg_wdata = 8'd2;
+      @(posedge ref_clk);
+      #300;
+      reg_write = 1'b0;
+      reg_addr = STATUS_ADDR;
+      begin
+        integer stale, changed_at;
+        stale = 0;
+        changed_at = -1;
+        for (int edge_index = 0; edge_index < 12; edge_index++) begin
+          @(posedge ref_clk);
+          #300;
+          if (div_sel === 2'b10 && changed_at < 0) changed_at = edge_index;
+          if (div_sel === 2'b10 && (reg_rdata[0] !== 1'b0 || reg_rdata[3] !== 1'b0)) stale++;
+          if (div_sel === 2'b00 && (reg_rdata[0] !== 1'b1 || reg_rdata[3] !== 1'b1)) stale++;
+        end
+        $display("rate write: div_sel reads the new ratio %0d reference edges after the write, %0d edges read a status that disagrees",
+                 changed_at + 1, stale);
+        check(changed_at == 3 && stale == 0,
+              "rate write: STATUS reads flock and ready clear from the edge at which the ratio changes");
+      end
+      wait_both(4000.0, at_ns);
+      check(at_ns > 0.0 && band == plant.expected_band(12), "locks again at N = 12 after the read-back");
+
+      // A restart from ACQUIRE back to ACQUIRE starts the 2 us time-out again
+      write_reg(BAND_PRESET_ADDR, {4'd0, band});
+      plant.pump_on = 1'b0;
+      plant.freq_error = 0.05;
+      write_reg(CONTROL_ADDR, 8'd1);
+      wait_state(ACQUIRE, 3 * STEP_NS, at_ns);
+      #(1900 * 1000.0);
+      check(state === ACQUIRE, "still acquiring 1.9 us after a preset restart");
+      write_reg(CONTROL_ADDR, 8'd1);
+      start = $realtime;
+      wait_state(SEARCH, 3000.0, at_ns);
+      $display("restart from ACQUIRE to ACQUIRE: acquisition gives up %0.1f ns after the second restart", at_ns);
+      check(at_ns > 1990.0 && at_ns < 2020.0, "a restart from ACQUIRE to ACQUIRE clears the acquisition timer");
+      clear_faults();
+      wait_both(4000.0, at_ns);
+
+      // In-lock phase error of a part 2 sigma off at each corner, with that corner's thresholds
+      // and the offset toward the smaller one
+      for (int corner = 0; corner < 3; corner++) begin
+        real offset_ps, margin, nearer;
+        integer flags_before, samples_before;
+        offset_ps = 2.0 * mismatch(corner) * reset_pulse_ps(corner);
+        nearer = lag(corner);
+        if (lead(corner) < lag(corner)) begin
+          offset_ps = -offset_ps;
+          nearer = lead(corner);
+        end
+        plant.threshold_lag = lag(corner);
+        plant.threshold_lead = lead(corner);
+        plant.phase_offset = offset_ps;
+        plant.jitter_rms = JITTER_RMS;
+        plant.jitter_seed = 11 + corner;
+        margin = (nearer - (offset_ps < 0.0 ? -offset_ps : offset_ps)) / JITTER_RMS;
+        write_reg(BAND_PRESET_ADDR, {4'd0, band});
+        write_reg(CONTROL_ADDR, 8'd1);
+        wait_flag(FLOCK, 1'b0, 3 * STEP_NS, at_ns);
+        wait_flag(FLOCK, 1'b1, 2000.0, at_ns);
+        flags_before = plant.wide_flags;
+        samples_before = plant.ref_samples;
+        start = $realtime;
+        wait_flag(FLOCK, 1'b0, 2000.0, moves_ns);
+        $display("%s: thresholds %0.2f ps late and %0.2f ps early, offset %0.2f ps, random %0.1f ps rms, margin %0.2f sigma of the random error; lock after %0.1f ns, %0d of %0d cycles flagged in lock, %s",
+                 corner_name(corner), lag(corner), lead(corner), offset_ps, JITTER_RMS, margin, at_ns,
+                 plant.wide_flags - flags_before, plant.ref_samples - samples_before,
+                 moves_ns < 0.0 ? "held for 2 us" : "lost");
+        check(at_ns > 0.0 && moves_ns < 0.0,
+              $sformatf("%s: locks and holds 2 us with a 2 sigma offset and random phase error", corner_name(corner)));
+
+        // The ring 1 % off with the pump off: the detector must flag it within one window
+        // (4 reference cycles) of the fault, and lock is lost 16 windows later
+        for (int sign = 0; sign < 2; sign++) begin
+          real cycles;
+          plant.pump_on = 1'b0;
+          plant.freq_error = sign ? -0.01 : 0.01;
+          plant.first_flag = -1.0;
+          start = $realtime;
+          wait_flag(FLOCK, 1'b0, 1000.0, at_ns);
+          cycles = plant.first_flag < 0.0 ? -1.0 : (plant.first_flag - start) / REF_PERIOD;
+          $display("%s: ring %0d %% off, first flag %0.2f reference cycles after the fault, frequency lock lost after %0.1f ns, %0d steps after wide was first sampled",
+                   corner_name(corner), sign ? -1 : 1, cycles, at_ns, loss_delay);
+          check(at_ns > 0.0 && cycles > 0.0 && cycles <= 4.0 && loss_delay == 17,
+                $sformatf("%s: ring %0d %% off is flagged within one window and loses lock", corner_name(corner), sign ? -1 : 1));
+          clear_faults();
+          wait_both(4000.0, at_ns);
+          #(300 * 1000.0);
+        end
+      end
+      plant.threshold_lag = lag(1);
+      plant.threshold_lead = lead(1);
+      plant.phase_offset = 0.0;
+      plant.jitter_rms = 0.0;
+
       // Reset asserted between edges acts at once
       @(negedge ref_clk);
       #700;
@@ -648,6 +957,8 @@ module logic_tb;
     if (!COSIM) begin
       $display("calfail_raised = %0d", calfail_raised);
       $display("lock_ns_max = %0.1f", lock_ns_max);
+      $display("duty_lock_updates = %0d", duty_lock_updates);
+      $display("duty_lock_ns = %0.1f", duty_lock_ns);
     end
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
