@@ -484,7 +484,7 @@ is 6.65 ns (``sel``). The bench takes about 6 s.
 
 ``tests/logic_mutations.py`` applies deliberate bugs, one at a time, to a copy
 of ``rtl/`` and runs the bench on each. Each copy's first line says that it
-holds a deliberate test bug. On commit 7b2a7ce, 49 of the 51 were caught.
+holds a deliberate test bug. On commit 425b44e, 49 of the 51 were caught.
 The table gives the checks other than the model comparison that failed for
 the bugs of the new rules. The model comparison failed for every caught bug
 but the decoded enable.
@@ -508,11 +508,13 @@ any push at an end counts, as before                 half a count from duty lock
 the high word is taken on the step                   new duty code, cell sweep
 the low word is taken in the high phase              new duty code, cell sweep
 a restart keeps frequency lock                       preset restart from READY,
-                                                     rate read-back, ring 1 % off
+                                                     rate read-back
 a restart keeps the acquisition timer                ACQUIRE to ACQUIRE
 a preset start is no restart of acquisition          preset restart from READY,
-                                                     ACQUIRE to ACQUIRE
-a restart keeps the wide samples                     none
+                                                     ACQUIRE to ACQUIRE, lock after
+                                                     the co-simulation's start
+a restart keeps the wide samples                     lock after the co-simulation's
+                                                     start
 the divider takes a new ratio before the restart     rate read-back
 the regulator enable decodes the state               ``ldo_en`` driver, enable edges,
                                                      shortest pulse
