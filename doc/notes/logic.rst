@@ -218,7 +218,10 @@ the SAR and in tracking. A cold start searches M bit by bit from 32 (SAR,
 six comparisons) and then tracks by single steps.
 
 The loop delay is one step: the code moves at n0, and both words of the same
-step, taken at n1 and n3, already see it. Every comparison therefore judges
+step, taken at n1 and n3, already see it. This needs the new code on
+``clk_out`` and the high phase caught within one reference cycle of n0 (the
+testbench's converter settles 0.7 ns after a code or ``sel`` edge). Every
+comparison therefore judges
 the code that the one before it chose, so its direction is a function of the
 code alone (lengthen below the balance, shorten at and above it) and the
 tracking code settles into a two-code dither that reverses on every update.
