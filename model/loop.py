@@ -42,7 +42,9 @@ FLIP_OFFSET = 3
 KICK_SETTLE = 150e-12
 BIAS_PERIODS = 15
 STEP = os.environ.get("WHOLELOOP_STEP", "4p")
-TRANSISTOR_STEP = "3p"
+# The transistor run's step ceiling by corner. At ff and -40 C the kit's model stops Newton at
+# 3 ps and above, so ff takes the largest ceiling that went through there (doc/notes/loop.rst).
+TRANSISTOR_STEPS = {"tt": "3p", "ss": "3p", "ff": "2.5p"}
 # The model run's step ceiling: the detector sees fb's edge at the first time point past it
 MODEL_STEP = "1p"
 CELLS = list(spice.CELL_NAMES)
@@ -543,6 +545,7 @@ def transistor_deck(setup, ring, code, image, starts):
     halves of the pump act. Each move falls while the reference is low.
     """
     vdd = setup.vdd
+    step = transistor_step(setup.corner.name)
     period = 1 / setup.fref
     width = period / 2 - 10e-12
     # A pulse's 50 % point lies half its 10 ps edge after its delay
@@ -563,7 +566,7 @@ alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 10p 10p {width:.6g} {period:.6g} ]""")
 .control
 save {TRANSISTOR_SAVES}
 stop when v(fb) > {setup.half}
-tran {TRANSISTOR_STEP} {T_HOLD + TRANSISTOR_RUN:.6g} 0 {TRANSISTOR_STEP} uic
+tran {step} {T_HOLD + TRANSISTOR_RUN:.6g} 0 {step} uic
 let first = time[length(time) - 1]
 echo "fb first rises at $&first s"
 delete all
@@ -576,6 +579,16 @@ write transistor.raw {TRANSISTOR_SAVES}
 .endc
 .end
 """
+
+
+def transistor_step(corner):
+    """The transistor run's step ceiling at a corner; TRANSISTOR_STEP overrides it for a trial."""
+    step = os.environ.get("TRANSISTOR_STEP") or TRANSISTOR_STEPS.get(corner)
+    if step is None:
+        raise SimError(f"no transistor-run step ceiling for corner {corner}")
+    if not re.fullmatch(r"\d+(\.\d+)?p", step):
+        raise SimError(f"transistor-run step ceiling {step!r} is not a number of picoseconds")
+    return step
 
 
 def settle(setup, ring, code):
@@ -591,6 +604,7 @@ def transistors(setup, ring, code):
     netlist = lambda stubs: transistor_netlist(setup, ring, code, image, stubs)
     starts = start_state(setup, netlist, (), "transistor")
     starts += "\n" + filter_start(setup, netlist, starts, (), "transistor", "xtop.xcore.", ring["vctrl_lock"])
+    print(f"transistor run: step ceiling {transistor_step(setup.corner.name)} at {setup.corner.name}")
     print(f"transistor run: held in reset until {T_HOLD * 1e9:.1f} ns, code {code}, the detector's "
           f"reference {TRANSISTOR_ERROR * 1e12:.0f} ps ahead of fb, then as far behind")
     return spice.run(transistor_deck(setup, ring, code, image, starts), "transistor", setup.directory)
