@@ -18,6 +18,19 @@ SOURCES = (["model/sv/telduty_model.sv", "model/sv/pfd_model.sv", "model/sv/duty
 RATE_BITS = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 RATE_CODES = {8: 0, 10: 1, 12: 2}
 
+# The wide threshold as a fraction of the detector's reset pulse
+WIDE_RATIO = 0.55
+
+# rms UP and DN difference of the pump over its 16 threshold draws at mid-window, by corner
+# (Charge pump bench, Figures: updn_sigma_pct)
+UPDN_SIGMA = {"tt": 0.084, "ss": 0.070, "ff": 0.097}
+
+# The in-lock errors applied: the static offset at this many sigma of the pump's draws, and a
+# per-cycle error of the integrated jitter (Noise bench, jitter at tt), with a fixed seed
+OFFSET_SIGMAS = 2.0
+JITTER = 2.6e-12
+PHASE_SEED = 1
+
 
 def compile_model(directory, name, parameters):
     """Build the logic and its behavioural surroundings with the run's parameters."""
@@ -34,6 +47,28 @@ def compile_model(directory, name, parameters):
     if proc.returncode != 0 or not target.is_file():
         raise SimError("iverilog failed on the model:\n" + proc.stdout)
     return target
+
+
+def lock_errors(corner, reset, up, down):
+    """Threshold, static offset and per-cycle error that the model's detector judges, in seconds.
+
+    The pump balances its charge in lock where fb lags by (DN - UP)/UP of the reset pulse. The
+    offset takes the measured difference and adds the draws' sigma times OFFSET_SIGMAS on the
+    same side.
+    """
+    if corner not in UPDN_SIGMA:
+        raise SimError(f"no pump UP and DN sigma for corner {corner}")
+    values = np.array([reset, up, down], dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise SimError(f"reset pulse {reset!r}, UP {up!r} and DN {down!r} must be positive numbers")
+    if reset > 200e-12 or not 0.5 < up / down < 2:
+        raise SimError(f"reset pulse {reset * 1e12:.1f} ps or UP/DN {up / down:.3f} is out of range")
+    measured = (down - up) / up
+    side = 1.0 if measured >= 0 else -1.0
+    offset = (measured + side * OFFSET_SIGMAS * UPDN_SIGMA[corner]) * reset
+    threshold = WIDE_RATIO * reset
+    return {"threshold": threshold, "offset": offset, "jitter": JITTER, "measured": measured,
+            "sigma": UPDN_SIGMA[corner], "margin": (threshold - abs(offset)) / JITTER}
 
 
 # The behavioural regulator's output resistance: vring sits this times the ring's current below vctrl
@@ -90,7 +125,7 @@ Aboth_out [d_both] [both] model_out
 .options method=trap"""
 
 
-SAVES = ("v(vctrl) v(vring) v(fb) v(ref) v(flock) v(dlock) v(both) v(en) v(preset) v(b3) v(b2) v(b1) "
+SAVES = ("v(up) v(dn) v(vctrl) v(vring) v(fb) v(ref) v(flock) v(dlock) v(both) v(en) v(preset) v(b3) v(b2) v(b1) "
          "v(b0) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(clk75) v(wide)")
 
 

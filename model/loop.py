@@ -867,11 +867,19 @@ def block_figures(setup, rates, prefix="loop_ring"):
             "divider": divider, "filter": (r, c1, c2), "delay": delay, "rates": list(rates)}
 
 
+def pump_index(pump, vctrl):
+    """Index of a control voltage in the pump run, whose points come sorted by voltage."""
+    distance = np.abs(np.asarray(pump["vctrl"], dtype=float) - vctrl)
+    if distance.size == 0 or distance.min() > 1e-6:
+        raise SimError(f"the pump run holds no point at vctrl {vctrl:.4f} V")
+    return int(np.argmin(distance))
+
+
 def rate_model(setup, figures, ratio, rate):
     """The linear loop at one rate, with the regulator's pole measured on the ring in its band."""
     lock = figures["locks"][rate]
     pole = blocks.regulator_pole(setup, lock["band"], lock["vctrl"], f"pole_n{ratio}")
-    icp = float(figures["pump"]["icp"][figures["rates"].index(rate)])
+    icp = float(figures["pump"]["icp"][pump_index(figures["pump"], lock["vctrl"])])
     kvco = lock["kvco_per_v"] * rate
     r, c1, c2 = figures["filter"]
     model = pll.Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=ratio, fref=setup.fref,
@@ -903,20 +911,35 @@ def loop_figures(setup):
         print(f"resistor_jitter_ps = "
               f"{model.resistor_jitter(rate, corner.temp + 273.15) * 1e12:.3f}")
 
-    # Cold start of the behavioural loop, one rate at a time
-    for index, (ratio, rate) in enumerate(RATES.items()):
+    # Cold start of the behavioural loop, one rate at a time, with the in-lock errors at the detector
+    unlocked = []
+    for ratio, rate in RATES.items():
         lock = locks[rate]
         fit = fit_oscillator(lock, tuning["at_preset"])
-        figures = {"icp": float(pump["icp"][index]), "v_preset": pump["v_preset"],
-                   "r_preset": pump["r_preset"], "reg_pole": poles[ratio], "fnom": rate,
-                   "first_fb": 0.0, "delay": detector}
+        at = pump_index(pump, lock["vctrl"])
+        errors = coldstart.lock_errors(corner.name, figures["reset"], float(pump["up"][at]),
+                                       float(pump["down"][at]))
+        print(f"  cold start N = {ratio}: wide threshold {errors['threshold'] * 1e12:.2f} ps "
+              f"({coldstart.WIDE_RATIO:g} of the {figures['reset'] * 1e12:.1f} ps reset pulse); static offset "
+              f"{errors['offset'] * 1e12:+.2f} ps (pump DN/UP - 1 {errors['measured'] * 100:+.2f} % measured, "
+              f"{coldstart.OFFSET_SIGMAS:g} x {errors['sigma'] * 100:.1f} % rms of the pump's draws); "
+              f"per-cycle error {errors['jitter'] * 1e12:.1f} ps rms, seed {coldstart.PHASE_SEED}; "
+              f"margin {errors['margin']:.2f} sigma of the per-cycle error", flush=True)
+        print(f"wide_margin_sigma = {errors['margin']:.3f}")
+        behaviour = {"icp": float(pump["icp"][at]), "v_preset": pump["v_preset"],
+                     "r_preset": pump["r_preset"], "reg_pole": poles[ratio], "fnom": rate,
+                     "first_fb": 0.0, "delay": detector}
         image = coldstart.compile_model(setup.directory, f"cold_n{ratio}",
                                         {"RATE": coldstart.RATE_CODES[ratio], "CELL_PS": cell * 1e12,
-                                         "MOD_STEP_PS": step * 1e12, "OFFSET_PS": offset * 1e12})
+                                         "MOD_STEP_PS": step * 1e12, "OFFSET_PS": offset * 1e12,
+                                         "WIDE_PS": errors["threshold"] * 1e12,
+                                         "PHASE_OFFSET_PS": errors["offset"] * 1e12,
+                                         "PHASE_JITTER_PS": errors["jitter"] * 1e12,
+                                         "PHASE_SEED": coldstart.PHASE_SEED})
         period = 1 / setup.fref
         reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 10p 10p {period / 2 - 10e-12:.6g} {period:.6g})"
         tag = f"cold_n{ratio}"
-        deck = (coldstart.netlist(setup, fit, figures, image, reference, title=f"cold start N={ratio}")
+        deck = (coldstart.netlist(setup, fit, behaviour, image, reference, title=f"cold start N={ratio}")
                 + "\n" + hold_control(setup.half, coldstart.SAVES, tag,
                                        [setup.osdi[name] for name in ("osc", "cp", "ldo")],
                                        COLD_LIMIT, "10p", "40p"))
@@ -925,6 +948,7 @@ def loop_figures(setup):
         print(f"  cold start N = {ratio}: {result.report()}")
         if locked_at is None:
             print(f"  cold start N = {ratio}: both flags did not hold within {COLD_LIMIT * 1e6:.1f} us")
+            unlocked.append(ratio)
             continue
         t = result["time"]
         marks = [(name, measure.crossings(t, result[name], setup.half, edge))
@@ -936,6 +960,8 @@ def loop_figures(setup):
         print(f"lock_us = {locked_at * 1e6:.4f}")
         if os.environ.get("LOOP_PLOT") and corner.name == "ss" and ratio == 12:
             coldstart.plot(setup, result, os.environ["LOOP_PLOT"])
+    if unlocked:
+        raise SimError(f"the cold start did not lock at N = {', '.join(map(str, unlocked))}")
 
 
 def first_vring(setup, result):

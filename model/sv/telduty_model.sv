@@ -3,6 +3,9 @@
 
 module telduty_model #(
   parameter real WIDE_PS = 10.0,
+  parameter real PHASE_OFFSET_PS = 0.0,
+  parameter real PHASE_JITTER_PS = 0.0,
+  parameter integer PHASE_SEED = 1,
   parameter real CELL_PS = 6.4,
   parameter real MOD_STEP_PS = 1.54,
   parameter real OFFSET_PS = 0.0,
@@ -25,7 +28,8 @@ module telduty_model #(
 
   assign {ref_clk, rst_n, fb} = inputs;
 
-  pfd_model #(.WIDE_PS(WIDE_PS)) detector (
+  pfd_model #(.WIDE_PS(WIDE_PS), .OFFSET_PS(PHASE_OFFSET_PS), .JITTER_PS(PHASE_JITTER_PS),
+              .SEED(PHASE_SEED)) detector (
     .ref_clk(ref_clk), .fb(fb), .clr(clr), .up(up), .dn(dn), .wide(wide));
 
   duty_model #(.CELL_PS(CELL_PS), .STEP_PS(MOD_STEP_PS), .OFFSET_PS(OFFSET_PS)) duty_path (
