@@ -129,6 +129,31 @@ SAVES = ("v(up) v(dn) v(vctrl) v(vring) v(fb) v(ref) v(flock) v(dlock) v(both) v
          "v(b0) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(clk75) v(wide)")
 
 
+def reading_errors(t, ref, fb, level, start):
+    """How much later the model's detector judges fb against ref than the waveforms' crossings.
+
+    The bridge into the co-simulation sees an edge at the first time point past its crossing,
+    so each edge is read late by up to one time step. The result is, for each reference edge
+    after start, the lateness of its fb edge less the lateness of the reference edge.
+    """
+    t = np.asarray(t, dtype=float)
+
+    def late(v):
+        edges = measure.crossings(t, v, level, "rise")
+        points = np.searchsorted(t, edges, side="right")
+        if np.any(points >= t.size):
+            raise measure.MeasureError("an edge crosses at the last time point")
+        return edges, t[points] - edges
+
+    ref_edges, ref_late = late(ref)
+    fb_edges, fb_late = late(fb)
+    chosen = ref_edges >= start
+    if not np.any(chosen) or fb_edges.size == 0:
+        raise measure.MeasureError(f"no reference and fb edges after {start:g} s")
+    nearest = np.abs(fb_edges[None, :] - ref_edges[chosen][:, None]).argmin(axis=1)
+    return fb_late[nearest] - ref_late[chosen]
+
+
 def lock_time(setup, result, hold):
     """Time at which both flags rise for the last time, provided that they then hold to the end."""
     t = result["time"]

@@ -957,6 +957,12 @@ def loop_figures(setup):
             f"{name} {'falls' if name == 'preset' else 'rises'} at {edges[0] * 1e6:.3f} us"
             for name, edges in marks if edges.size))
         print(f"  cold start N = {ratio}: both flags set at {locked_at * 1e6:.3f} us and held")
+        flock_at = marks[1][1]
+        reading = coldstart.reading_errors(t, result["ref"], result["fb"], setup.half,
+                                           flock_at[0] if flock_at.size else locked_at)
+        print(f"  cold start N = {ratio}: the model's detector reads fb against ref late by "
+              f"{np.mean(reading) * 1e12:+.2f} ps on average, {np.std(reading) * 1e12:.2f} ps rms, "
+              f"{np.max(np.abs(reading)) * 1e12:.2f} ps at worst, over {reading.size} cycles from frequency lock")
         print(f"lock_us = {locked_at * 1e6:.4f}")
         if os.environ.get("LOOP_PLOT") and corner.name == "ss" and ratio == 12:
             coldstart.plot(setup, result, os.environ["LOOP_PLOT"])

@@ -359,3 +359,21 @@ def first_pulse(t, v, level, start, stop, high=True):
     if ends.size == 0:
         raise MeasureError(f"the pulse at {begins[0]:g} s does not end")
     return float(begins[0]), float(ends[0])
+
+
+def longest_phase(t, v, level, start, stop, high=True):
+    """Longest whole phase above level (below, with high False) that lies inside [start, stop]."""
+    t, v = _waveform(t, v)
+    if not (np.isfinite(start) and np.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    begin_edge, end_edge = ("rise", "fall") if high else ("fall", "rise")
+    begins = crossings(t, v, level, begin_edge)
+    ends = crossings(t, v, level, end_edge)
+    widths = []
+    for begin in begins[(begins >= start) & (begins < stop)]:
+        later = ends[ends > begin]
+        if later.size and later[0] <= stop:
+            widths.append(later[0] - begin)
+    if not widths:
+        raise MeasureError(f"no whole {'high' if high else 'low'} phase between {start:g} and {stop:g} s")
+    return float(max(widths))

@@ -320,5 +320,47 @@ class Windows(unittest.TestCase):
             measure.moving_average(t, t, 20e-9)
 
 
+def pulses(widths, period=280e-12, edge=5e-12, step=0.5e-12):
+    """High pulses of the given widths, one a period, on a fine grid."""
+    t = np.arange(0.0, period * (len(widths) + 1), step)
+    v = np.zeros_like(t)
+    for index, width in enumerate(widths):
+        begin = (index + 0.5) * period
+        rise = np.clip((t - begin + edge / 2) / edge, 0, 1)
+        fall = np.clip((begin + width + edge / 2 - t) / edge, 0, 1)
+        v = np.maximum(v, np.minimum(rise, fall))
+    return t, v
+
+
+class LongestPhase(unittest.TestCase):
+    def test_longest_high_in_either_order(self):
+        for widths in ([120e-12, 140e-12, 130e-12], [140e-12, 130e-12, 120e-12], [120e-12, 130e-12, 140e-12]):
+            with self.subTest(widths=widths):
+                t, v = pulses(widths)
+                self.assertAlmostEqual(measure.longest_phase(t, v, 0.5, 0.0, t[-1]), 140e-12, delta=0.05e-12)
+
+    def test_low_phase_is_the_complement(self):
+        t, v = pulses([120e-12, 140e-12, 130e-12])
+        # Low phases between pulses: 280 - 120 and 280 - 140; the leading and trailing ones are not whole
+        self.assertAlmostEqual(measure.longest_phase(t, v, 0.5, 0.0, t[-1], high=False), 160e-12, delta=0.05e-12)
+        self.assertAlmostEqual(measure.longest_phase(t, 1 - v, 0.5, 0.0, t[-1]), 160e-12, delta=0.05e-12)
+
+    def test_window_keeps_only_whole_phases(self):
+        t, v = pulses([120e-12, 140e-12, 130e-12])
+        # The 140 ps pulse begins at 420 ps and ends at 560 ps
+        self.assertAlmostEqual(measure.longest_phase(t, v, 0.5, 430e-12, t[-1]), 130e-12, delta=0.05e-12)
+        self.assertAlmostEqual(measure.longest_phase(t, v, 0.5, 0.0, 550e-12), 120e-12, delta=0.05e-12)
+
+    def test_no_phase_or_a_bad_window_fails(self):
+        t, v = pulses([120e-12, 140e-12])
+        for start, stop in ((430e-12, 550e-12), (500e-12, 400e-12), (-1e-9, 500e-12), (0.0, 1.0), (0.0, float("nan"))):
+            with self.subTest(start=start, stop=stop), self.assertRaises(measure.MeasureError):
+                measure.longest_phase(t, v, 0.5, start, stop)
+        with self.assertRaises(measure.MeasureError):
+            measure.longest_phase(t, np.zeros_like(t), 0.5, 0.0, t[-1])
+        with self.assertRaises(measure.MeasureError):
+            measure.longest_phase(t, v[:-1], 0.5, 0.0, t[-2])
+
+
 if __name__ == "__main__":
     unittest.main()
