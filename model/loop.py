@@ -38,8 +38,13 @@ T_HOLD = 0.3e-9
 FIRST_LAG = 5e-12
 TRANSISTOR_RUN = 33e-9
 WIDE = 10e-12
-FLIP_OFFSET = 3
+FLIP_OFFSET = 1
 KICK_SETTLE = 150e-12
+# The converter's clear after a sel edge, the word read before its latching edge, and the code's
+# settling after the update edge
+CLEAR_SETTLE = 300e-12
+WORD_MARGIN = 20e-12
+CODE_SETTLE = 300e-12
 BIAS_PERIODS = 15
 STEP = os.environ.get("WHOLELOOP_STEP", "4p")
 # The transistor run's step ceiling by corner. At ff and -40 C the kit's model stops Newton at
@@ -531,7 +536,7 @@ Cload clk_out 0 {{cload}}
 {detector_reset(setup, 'xtop.xcore.')}"""
 
 
-TRANSISTOR_SAVES = ("v(ref) v(fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.xcore.xlf.zero) "
+TRANSISTOR_SAVES = ("v(ref) v(ref_logic) v(fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.xcore.xlf.zero) "
                     "v(xtop.vring) v(clk75) v(sel) " + " ".join(f"v({b})" for b in CODE_BITS) + " "
                     + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
 
@@ -589,6 +594,20 @@ def transistor_step(corner):
     if not re.fullmatch(r"\d+(\.\d+)?p", step):
         raise SimError(f"transistor-run step ceiling {step!r} is not a number of picoseconds")
     return step
+
+
+def transistor_preset(flip, cell, step):
+    """The transistor run's code: more than one converter cell above the flip, so the first step is -1.
+
+    The words count whole cells, so a code less than a cell from the flip can read the flip's
+    words and step either way.
+    """
+    if not (cell > 0 and step > 0):
+        raise SimError(f"cell delay {cell!r} and modulator step {step!r} must be positive")
+    code = flip + int(np.ceil(cell / step)) + FLIP_OFFSET
+    if code > 63:
+        raise SimError(f"the transistor run's preset {code} lies past the code range (flip {flip})")
+    return code
 
 
 def settle(setup, ring, code):
@@ -694,6 +713,11 @@ def filter_capacitors():
     return c1, c2
 
 
+def word_at(result, moment, half):
+    """Ones in the converter's word at a moment."""
+    return sum(int(np.interp(moment, result["time"], result[q]) > half) for q in QBITS)
+
+
 def transistor_figures(setup, result, cell, code, target):
     t = result["time"]
     half = setup.half
@@ -738,34 +762,38 @@ def transistor_figures(setup, result, cell, code, target):
               f"at nominal capacitors")
     pump_ok = checked[1] >= 2 and checked[-1] >= 2 and wrong == 0
 
-    # Converter words against the high and low times on the pin, and the code step's known sign
-    clocks = rises(result, "clk75", half)
-    period = 1 / setup.fout
-    words, phases = [], []
-    for previous, edge in zip(clocks[:-1], clocks[1:]):
-        words.append(sum(int(np.interp(edge - 20e-12, t, result[q]) > half) for q in QBITS))
-        phases.append(int(np.interp(edge - 1e-9, t, result["sel"]) > half))
-    print(f"  logic clock edges at {[round(c * 1e9, 2) for c in clocks]} ns, words read {words}, "
-          f"sel in each window {phases}")
-    converter_ok = step_ok = False
-    if 0 in phases and 1 in phases:
-        high = words[phases.index(0)]
-        low = words[phases.index(1)]
-        _, duties = measure.duty_cycles(t, result["clk_out"], half, clocks[0])
-        high_time = float(np.mean(duties)) * period
-        converter_ok = response.words_agree(high, low, high_time, period - high_time, cell)
-        print(f"  high count {high}, low count {low}; on the pin {high_time * 1e12:.1f} ps high and "
-              f"{(period - high_time) * 1e12:.1f} ps low, {cell * 1e12:.2f} ps a cell")
-        update = clocks[1 + max(phases.index(0), phases.index(1))]
-        before = int(code_at(result, update - 20e-12, half)[0])
-        after = int(code_at(result, min(update + 300e-12, t[-1]), half)[0])
-        step_ok = before == code and after == code - 1
-        print(f"  code {before} -> {after} at {update * 1e9:.2f} ns; the preset {code} lies above the "
-              f"converter's flip, so the step must be -1")
-        figures["code_step_ns"] = update * 1e9
-        figures["code_step"] = after - before
-    else:
-        print("  no high and low window in the run: no duty update")
+    # Converter words at the instants the logic latches them, against the pin's phases since the clear
+    logic_falls = measure.crossings(t, result["ref_logic"], half, "fall")
+    sel_falls = measure.crossings(t, result["sel"], half, "fall")
+    sel_rises = measure.crossings(t, result["sel"], half, "rise")
+    steps = response.duty_steps(sel_falls, sel_rises, logic_falls, t[-1] - CODE_SETTLE)
+    print(f"  sel falls at {[round(edge * 1e9, 2) for edge in sel_falls]} ns, rises at "
+          f"{[round(edge * 1e9, 2) for edge in sel_rises]} ns; {len(steps)} whole duty update(s) in the run")
+    converter_ok = step_ok = bool(steps)
+    for index, instants in enumerate(steps):
+        high = word_at(result, instants["high_latch"] - WORD_MARGIN, half)
+        low = word_at(result, instants["low_latch"] - WORD_MARGIN, half)
+        high_time = measure.longest_phase(t, result["clk_out"], half, instants["sel_fall"] + CLEAR_SETTLE,
+                                          instants["high_latch"] - WORD_MARGIN, high=True)
+        low_time = measure.longest_phase(t, result["clk_out"], half, instants["sel_rise"] + CLEAR_SETTLE,
+                                         instants["low_latch"] - WORD_MARGIN, high=False)
+        agree = response.words_agree(high, low, high_time, low_time, cell)
+        converter_ok = converter_ok and agree
+        print(f"  update {index + 1}: high word {high} latched at {instants['high_latch'] * 1e9:.2f} ns against "
+              f"{high_time * 1e12:.1f} ps high on the pin, low word {low} at {instants['low_latch'] * 1e9:.2f} ns "
+              f"against {low_time * 1e12:.1f} ps low, {cell * 1e12:.2f} ps a cell: {'agree' if agree else 'wrong'}")
+        update = instants["update"]
+        before = int(code_at(result, update - WORD_MARGIN, half)[0])
+        after = int(code_at(result, update + CODE_SETTLE, half)[0])
+        print(f"  update {index + 1}: code {before} -> {after} at {update * 1e9:.2f} ns")
+        if index == 0:
+            step_ok = before == code and after == code - 1
+            print(f"  the preset {code} lies above the converter's flip, so the first step must be -1: "
+                  f"{'yes' if step_ok else 'no'}")
+            figures["code_step_ns"] = update * 1e9
+            figures["code_step"] = after - before
+    if not steps:
+        print("  no whole duty update in the run")
 
     start = 1e-9
     power = -measure.mean(t, result["i(vdd)"], start, t[-1]) * setup.vdd * 1e3
@@ -937,7 +965,9 @@ def loop_figures(setup):
                                          "PHASE_JITTER_PS": errors["jitter"] * 1e12,
                                          "PHASE_SEED": coldstart.PHASE_SEED})
         period = 1 / setup.fref
-        reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 10p 10p {period / 2 - 10e-12:.6g} {period:.6g})"
+        # The bridge reads the reference at the breakpoint that ends its rise, so a short rise keeps
+        # that reading within 1 ps of the crossing
+        reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 2p 2p {period / 2 - 2e-12:.6g} {period:.6g})"
         tag = f"cold_n{ratio}"
         deck = (coldstart.netlist(setup, fit, behaviour, image, reference, title=f"cold start N={ratio}")
                 + "\n" + hold_control(setup.half, coldstart.SAVES, tag,
@@ -1052,7 +1082,7 @@ def wholeloop(runs):
     # The short runs place the flip within a code either way of the closed loop's, so the
     # settling run starts at the flip itself, inside the loop's dither either way
     settle_code = flip
-    transistor_code = min(flip + FLIP_OFFSET, 63)
+    transistor_code = transistor_preset(flip, cell, step)
     print(f"  the short runs put the dither at codes {flip - 1} and {flip}; the settling run starts at {settle_code}, "
           f"the transistor run at {transistor_code}")
 

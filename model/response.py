@@ -81,3 +81,36 @@ def words_agree(high_count, low_count, high_time, low_time, cell, slack=1.0, max
     if abs(high_time - low_time) > 2 * cell:
         return (high_count > low_count) == (high_time > low_time)
     return True
+
+
+def duty_steps(sel_falls, sel_rises, logic_falls, stop):
+    """Instants of each whole duty update, from the sel edges and the logic's falling reference edges.
+
+    sel falls on a step (n0) and rises two reference cycles later (n2). The high word is latched
+    on the first falling reference edge after sel falls (n1), the low word on the first after sel
+    rises (n3), and the code moves on the next one (n4). Steps whose n4 comes after stop are left
+    out. A sel that stays low for other than two reference cycles, or falls again before the update,
+    raises.
+    """
+    sel_falls, sel_rises, logic_falls = (np.sort(np.asarray(edges, dtype=float))
+                                         for edges in (sel_falls, sel_rises, logic_falls))
+    steps = []
+    for fall in sel_falls:
+        rises = sel_rises[sel_rises > fall]
+        high_latch = logic_falls[logic_falls > fall]
+        if rises.size == 0 or high_latch.size == 0:
+            break
+        rise = rises[0]
+        between = np.count_nonzero((logic_falls > fall) & (logic_falls < rise))
+        if between != 2:
+            raise MeasureError(f"sel falls at {fall:g} s and rises {between} reference cycles later, not 2")
+        later = logic_falls[logic_falls > rise]
+        if later.size < 2:
+            break
+        if sel_falls[(sel_falls > rise) & (sel_falls < later[1])].size:
+            raise MeasureError(f"sel falls again before the update after {rise:g} s")
+        if later[1] > stop:
+            break
+        steps.append({"sel_fall": float(fall), "high_latch": float(high_latch[0]), "sel_rise": float(rise),
+                      "low_latch": float(later[0]), "update": float(later[1])})
+    return steps

@@ -101,6 +101,20 @@ class TransistorStep(unittest.TestCase):
             loop.transistor_step("fs")
 
 
+class TransistorPreset(unittest.TestCase):
+    def test_more_than_a_cell_above_the_flip(self):
+        # 6.49 ps cells and 1.17 ps steps: six codes make a cell, one more clears it
+        self.assertEqual(loop.transistor_preset(28, 6.49e-12, 1.17e-12), 35)
+        self.assertEqual(loop.transistor_preset(28, 4.94e-12, 1.12e-12), 34)
+        self.assertEqual(loop.transistor_preset(28, 2.34e-12, 1.17e-12), 31)
+
+    def test_out_of_range_or_bad_figures_raise(self):
+        for args in ((60, 6.49e-12, 1.17e-12), (28, 0.0, 1.17e-12), (28, 6.49e-12, -1e-12),
+                     (28, float("nan"), 1e-12)):
+            with self.subTest(args=args), self.assertRaises(SimError):
+                loop.transistor_preset(*args)
+
+
 class PumpIndex(unittest.TestCase):
     def test_points_found_in_sorted_order(self):
         pump = {"vctrl": [0.45, 0.50, 0.55]}

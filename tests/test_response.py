@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import measure  # noqa: E402
 import response  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 PERIOD = 1 / 300e6
 
@@ -104,6 +105,41 @@ class WordsAgree(unittest.TestCase):
     def test_bad_input_fails(self):
         with self.assertRaises(measure.MeasureError):
             response.words_agree(24, 19, 155e-12, 123e-12, 0.0)
+
+
+class DutySteps(unittest.TestCase):
+    # Falling reference edges every period from 2 ns; steps on edges 1, 5, 9 (sel falls 30 ps later)
+    falls = 2e-9 + PERIOD * np.arange(14)
+
+    def test_instants_of_each_step(self):
+        sel_falls = self.falls[[1, 5, 9]] + 30e-12
+        sel_rises = self.falls[[3, 7, 11]] + 30e-12
+        steps = response.duty_steps(sel_falls, sel_rises, self.falls, self.falls[-1])
+        self.assertEqual(len(steps), 3)
+        first = steps[0]
+        self.assertAlmostEqual(first["high_latch"], self.falls[2], places=15)
+        self.assertAlmostEqual(first["sel_rise"], self.falls[3] + 30e-12, places=15)
+        self.assertAlmostEqual(first["low_latch"], self.falls[4], places=15)
+        self.assertAlmostEqual(first["update"], self.falls[5], places=15)
+        self.assertLess(first["high_latch"], first["sel_rise"])
+
+    def test_a_step_past_the_stop_is_left_out(self):
+        sel_falls = self.falls[[1, 5, 9]] + 30e-12
+        sel_rises = self.falls[[3, 7, 11]] + 30e-12
+        self.assertEqual(len(response.duty_steps(sel_falls, sel_rises, self.falls, self.falls[12])), 2)
+        self.assertEqual(len(response.duty_steps(sel_falls, sel_rises, self.falls, self.falls[4])), 0)
+
+    def test_old_schedule_and_an_early_fall_raise(self):
+        # sel for one whole clk75 cycle each phase, toggled on every step: no high word before the rise
+        with self.assertRaises(MeasureError):
+            response.duty_steps(self.falls[[1, 9]] + 30e-12, self.falls[[5]] + 30e-12 - PERIOD, self.falls,
+                                self.falls[-1])
+        # sel falling again one cycle after the low word, before the update
+        with self.assertRaises(MeasureError):
+            response.duty_steps(self.falls[[1, 4]] + 30e-12, self.falls[[3]] + 30e-12, self.falls, self.falls[-1])
+
+    def test_no_sel_edges_give_no_step(self):
+        self.assertEqual(response.duty_steps([], [], self.falls, self.falls[-1]), [])
 
 
 if __name__ == "__main__":
