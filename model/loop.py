@@ -939,65 +939,81 @@ def loop_figures(setup):
         print(f"resistor_jitter_ps = "
               f"{model.resistor_jitter(rate, corner.temp + 273.15) * 1e12:.3f}")
 
-    # Cold start of the behavioural loop, one rate at a time, with the in-lock errors at the detector
+    # Cold start of the behavioural loop, one rate at a time, with the in-lock errors at the detector.
+    # A part's offset can lie on either side, so each rate runs with fb lagging and with fb leading.
     unlocked = []
     for ratio, rate in RATES.items():
         lock = locks[rate]
-        fit = fit_oscillator(lock, tuning["at_preset"])
         at = pump_index(pump, lock["vctrl"])
         errors = coldstart.lock_errors(corner.name, figures["reset"], float(pump["up"][at]),
                                        float(pump["down"][at]))
         print(f"  cold start N = {ratio}: wide threshold {errors['threshold'] * 1e12:.2f} ps "
               f"({coldstart.WIDE_RATIO:g} of the {figures['reset'] * 1e12:.1f} ps reset pulse); static offset "
-              f"{errors['offset'] * 1e12:+.2f} ps (pump DN/UP - 1 {errors['measured'] * 100:+.2f} % measured, "
-              f"{coldstart.OFFSET_SIGMAS:g} x {errors['sigma'] * 100:.1f} % rms of the pump's draws); "
+              f"{abs(errors['offset']) * 1e12:.2f} ps either way (pump DN/UP - 1 {errors['measured'] * 100:+.2f} % "
+              f"measured, {coldstart.OFFSET_SIGMAS:g} x {errors['sigma'] * 100:.1f} % rms of the pump's draws); "
               f"per-cycle error {errors['jitter'] * 1e12:.1f} ps rms, seed {coldstart.PHASE_SEED}; "
               f"margin {errors['margin']:.2f} sigma of the per-cycle error", flush=True)
         print(f"wide_margin_sigma = {errors['margin']:.3f}")
         behaviour = {"icp": float(pump["icp"][at]), "v_preset": pump["v_preset"],
                      "r_preset": pump["r_preset"], "reg_pole": poles[ratio], "fnom": rate,
                      "first_fb": 0.0, "delay": detector}
-        image = coldstart.compile_model(setup.directory, f"cold_n{ratio}",
-                                        {"RATE": coldstart.RATE_CODES[ratio], "CELL_PS": cell * 1e12,
-                                         "MOD_STEP_PS": step * 1e12, "OFFSET_PS": offset * 1e12,
-                                         "WIDE_PS": errors["threshold"] * 1e12,
-                                         "PHASE_OFFSET_PS": errors["offset"] * 1e12,
-                                         "PHASE_JITTER_PS": errors["jitter"] * 1e12,
-                                         "PHASE_SEED": coldstart.PHASE_SEED})
-        period = 1 / setup.fref
-        # The bridge reads the reference at the breakpoint that ends its rise, so a short rise keeps
-        # that reading within 1 ps of the crossing
-        reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 2p 2p {period / 2 - 2e-12:.6g} {period:.6g})"
-        tag = f"cold_n{ratio}"
-        deck = (coldstart.netlist(setup, fit, behaviour, image, reference, title=f"cold start N={ratio}")
-                + "\n" + hold_control(setup.half, coldstart.SAVES, tag,
-                                       [setup.osdi[name] for name in ("osc", "cp", "ldo")],
-                                       COLD_LIMIT, "10p", "40p"))
-        result = spice.run(deck, tag, setup.directory)
-        locked_at = coldstart.lock_time(setup, result, HOLD)
-        print(f"  cold start N = {ratio}: {result.report()}")
-        if locked_at is None:
-            print(f"  cold start N = {ratio}: both flags did not hold within {COLD_LIMIT * 1e6:.1f} us")
-            unlocked.append(ratio)
-            continue
-        t = result["time"]
-        marks = [(name, measure.crossings(t, result[name], setup.half, edge))
-                 for name, edge in (("preset", "fall"), ("flock", "rise"), ("dlock", "rise"))]
-        print(f"  cold start N = {ratio}: " + ", ".join(
-            f"{name} {'falls' if name == 'preset' else 'rises'} at {edges[0] * 1e6:.3f} us"
-            for name, edges in marks if edges.size))
-        print(f"  cold start N = {ratio}: both flags set at {locked_at * 1e6:.3f} us and held")
-        flock_at = marks[1][1]
-        reading = coldstart.reading_errors(t, result["ref"], result["fb"], setup.half,
-                                           flock_at[0] if flock_at.size else locked_at)
-        print(f"  cold start N = {ratio}: the model's detector reads fb against ref late by "
-              f"{np.mean(reading) * 1e12:+.2f} ps on average, {np.std(reading) * 1e12:.2f} ps rms, "
-              f"{np.max(np.abs(reading)) * 1e12:.2f} ps at worst, over {reading.size} cycles from frequency lock")
-        print(f"lock_us = {locked_at * 1e6:.4f}")
-        if os.environ.get("LOOP_PLOT") and corner.name == "ss" and ratio == 12:
-            coldstart.plot(setup, result, os.environ["LOOP_PLOT"])
+        fit = fit_oscillator(lock, tuning["at_preset"])
+        for side, name in ((1, "lag"), (-1, "lead")):
+            applied = dict(errors, offset=side * abs(errors["offset"]))
+            label = f"N = {ratio}, fb {name}ging by {abs(errors['offset']) * 1e12:.2f} ps"
+            locked_at = cold_start(setup, fit, behaviour, applied, (cell, step, offset), ratio,
+                                   f"cold_n{ratio}_{name}", label, plot=side == 1)
+            if locked_at is None:
+                unlocked.append(label)
     if unlocked:
-        raise SimError(f"the cold start did not lock at N = {', '.join(map(str, unlocked))}")
+        raise SimError(f"the cold start did not lock at {'; '.join(unlocked)}")
+
+
+def cold_start(setup, fit, behaviour, errors, duty_path, ratio, tag, label, plot=False):
+    """One cold start of the behavioural loop; prints its lock time, or returns None if it never held."""
+    cell, step, offset = duty_path
+    image = coldstart.compile_model(setup.directory, tag,
+                                    {"RATE": coldstart.RATE_CODES[ratio], "CELL_PS": cell * 1e12,
+                                     "MOD_STEP_PS": step * 1e12, "OFFSET_PS": offset * 1e12,
+                                     "WIDE_PS": errors["threshold"] * 1e12,
+                                     "PHASE_OFFSET_PS": errors["offset"] * 1e12,
+                                     "PHASE_JITTER_PS": errors["jitter"] * 1e12,
+                                     "PHASE_SEED": coldstart.PHASE_SEED})
+    period = 1 / setup.fref
+    # The bridge reads the reference at the breakpoint that ends its rise, so a short rise keeps
+    # that reading within 1 ps of the crossing
+    reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 2p 2p {period / 2 - 2e-12:.6g} {period:.6g})"
+    deck = (coldstart.netlist(setup, fit, behaviour, image, reference, title=f"cold start {label}")
+            + "\n" + hold_control(setup.half, coldstart.SAVES, tag,
+                                   [setup.osdi[name] for name in ("osc", "cp", "ldo")],
+                                   COLD_LIMIT, "10p", "40p"))
+    result = spice.run(deck, tag, setup.directory)
+    locked_at = coldstart.lock_time(setup, result, HOLD)
+    print(f"  cold start {label}: {result.report()}")
+    if locked_at is None:
+        print(f"  cold start {label}: both flags did not hold within {COLD_LIMIT * 1e6:.1f} us")
+        return None
+    t = result["time"]
+    marks = {name: measure.crossings(t, result[name], setup.half, edge)
+             for name, edge in (("preset", "fall"), ("flock", "rise"), ("dlock", "rise"))}
+    print(f"  cold start {label}: " + ", ".join(
+        f"{name} {'falls' if name == 'preset' else 'rises'} at {edges[0] * 1e6:.3f} us"
+        for name, edges in marks.items() if edges.size))
+    print(f"  cold start {label}: both flags set at {locked_at * 1e6:.3f} us and held")
+
+    # The model's own phase error from frequency lock on, and how late its detector reads it
+    since = marks["flock"][-1] if marks["flock"].size else locked_at
+    _, phase = measure.phase_errors(t, result["ref"], result["fb"], setup.half, since)
+    reading = coldstart.reading_errors(t, result["ref"], result["fb"], setup.half, since)
+    print(f"  cold start {label}: from frequency lock, fb lags ref by {np.mean(phase) * 1e12:+.2f} ps on "
+          f"average ({np.min(phase) * 1e12:+.2f} to {np.max(phase) * 1e12:+.2f}), so the detector judges "
+          f"{(np.mean(phase) + errors['offset']) * 1e12:+.2f} ps plus the per-cycle error; it reads fb "
+          f"against ref late by {np.mean(reading) * 1e12:+.2f} ps on average and "
+          f"{np.max(np.abs(reading)) * 1e12:.2f} ps at worst, over {reading.size} cycles")
+    print(f"lock_us = {locked_at * 1e6:.4f}")
+    if plot and os.environ.get("LOOP_PLOT") and setup.corner.name == "ss" and ratio == 12:
+        coldstart.plot(setup, result, os.environ["LOOP_PLOT"])
+    return locked_at
 
 
 def first_vring(setup, result):
