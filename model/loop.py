@@ -960,7 +960,7 @@ def loop_figures(setup):
         fit = fit_oscillator(lock, tuning["at_preset"])
         for side, name in ((1, "lag"), (-1, "lead")):
             applied = dict(errors, offset=side * abs(errors["offset"]))
-            label = f"N = {ratio}, fb {name}ging by {abs(errors['offset']) * 1e12:.2f} ps"
+            label = f"N = {ratio}, fb {'lagging' if side > 0 else 'leading'} by {abs(errors['offset']) * 1e12:.2f} ps"
             locked_at = cold_start(setup, fit, behaviour, applied, (cell, step, offset), ratio,
                                    f"cold_n{ratio}_{name}", label, plot=side == 1)
             if locked_at is None:
