@@ -781,7 +781,8 @@ def transistor_figures(setup, result, cell, code, target):
         converter_ok = converter_ok and agree
         print(f"  update {index + 1}: high word {high} latched at {instants['high_latch'] * 1e9:.2f} ns against "
               f"{high_time * 1e12:.1f} ps high on the pin, low word {low} at {instants['low_latch'] * 1e9:.2f} ns "
-              f"against {low_time * 1e12:.1f} ps low, {cell * 1e12:.2f} ps a cell: {'agree' if agree else 'wrong'}")
+              f"against {low_time * 1e12:.1f} ps low, {cell * 1e12:.2f} ps a cell: "
+              f"{'agree' if agree else 'wrong'}")
         update = instants["update"]
         before = int(code_at(result, update - WORD_MARGIN, half)[0])
         after = int(code_at(result, update + CODE_SETTLE, half)[0])
@@ -949,8 +950,8 @@ def loop_figures(setup):
                                        float(pump["down"][at]))
         print(f"  cold start N = {ratio}: wide threshold {errors['threshold'] * 1e12:.2f} ps "
               f"({coldstart.WIDE_RATIO:g} of the {figures['reset'] * 1e12:.1f} ps reset pulse); static offset "
-              f"{abs(errors['offset']) * 1e12:.2f} ps either way (pump DN/UP - 1 {errors['measured'] * 100:+.2f} % "
-              f"measured, {coldstart.OFFSET_SIGMAS:g} x {errors['sigma'] * 100:.1f} % rms of the pump's draws); "
+              f"{abs(errors['offset']) * 1e12:.2f} ps either way (pump DN/UP - 1 "
+              f"{errors['measured'] * 100:+.2f} % measured, {coldstart.OFFSET_SIGMAS:g} x {errors['sigma'] * 100:.1f} % rms of the pump's draws); "
               f"per-cycle error {errors['jitter'] * 1e12:.1f} ps rms, seed {coldstart.PHASE_SEED}; "
               f"margin {errors['margin']:.2f} sigma of the per-cycle error", flush=True)
         print(f"wide_margin_sigma = {errors['margin']:.3f}")
@@ -960,7 +961,8 @@ def loop_figures(setup):
         fit = fit_oscillator(lock, tuning["at_preset"])
         for side, name in ((1, "lag"), (-1, "lead")):
             applied = dict(errors, offset=side * abs(errors["offset"]))
-            label = f"N = {ratio}, fb {'lagging' if side > 0 else 'leading'} by {abs(errors['offset']) * 1e12:.2f} ps"
+            label = (f"N = {ratio}, fb {'lagging' if side > 0 else 'leading'} by "
+                     f"{abs(errors['offset']) * 1e12:.2f} ps")
             locked_at = cold_start(setup, fit, behaviour, applied, (cell, step, offset), ratio,
                                    f"cold_n{ratio}_{name}", label, plot=side == 1)
             if locked_at is None:
