@@ -154,6 +154,51 @@ def reading_errors(t, ref, fb, level, start):
     return fb_late[nearest] - ref_late[chosen]
 
 
+def control(half, saves, tag, osdi, limit, hold):
+    """Run until both flags have held for hold, giving up at limit."""
+    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    return f""".control
+{loads}
+save {saves}
+stop when v(both) > {half}
+tran 10p {limit:.6g} 0 40p uic
+let done = 0
+let tries = 0
+while done = 0
+  let tries = tries + 1
+  let tnow = time[length(time) - 1]
+  let bnow = v(both)[length(time) - 1]
+  echo "stopped at $&tnow s with both at $&bnow V"
+  delete all
+  if tnow > {limit * 0.999:.6g}
+    let done = 1
+  else
+    if bnow > {half}
+      let thold = tnow + {hold:.6g}
+      stop when time > $&thold
+      stop when v(both) < {half}
+      resume
+      let tend = time[length(time) - 1]
+      delete all
+      if tend >= thold
+        let done = 1
+      end
+    else
+      stop when v(both) > {half}
+      resume
+    end
+  end
+  if tries > 40
+    let done = 1
+  end
+end
+rusage all
+write {tag}.raw {saves}
+.endc
+.end
+"""
+
+
 def lock_time(setup, result, hold):
     """Time at which both flags rise for the last time, provided that they then hold to the end."""
     t = result["time"]

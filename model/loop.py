@@ -840,6 +840,9 @@ def plot_lock(setup, result, path, model=None):
 
 RATES = {8: 2.4e9, 10: 3.0e9, 12: 3.6e9}
 COLD_LIMIT = 7e-6
+# The cold start holds both flags for longer than the 16 set windows (213 ns) that lose lock by
+# wide, so a lock that the in-lock errors cannot keep does not count
+COLD_HOLD = 0.5e-6
 
 
 def filter_values():
@@ -986,14 +989,15 @@ def cold_start(setup, fit, behaviour, errors, duty_path, ratio, tag, label, plot
     # that reading within 1 ps of the crossing
     reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 2p 2p {period / 2 - 2e-12:.6g} {period:.6g})"
     deck = (coldstart.netlist(setup, fit, behaviour, image, reference, title=f"cold start {label}")
-            + "\n" + hold_control(setup.half, coldstart.SAVES, tag,
-                                   [setup.osdi[name] for name in ("osc", "cp", "ldo")],
-                                   COLD_LIMIT, "10p", "40p"))
+            + "\n" + coldstart.control(setup.half, coldstart.SAVES, tag,
+                                        [setup.osdi[name] for name in ("osc", "cp", "ldo")],
+                                        COLD_LIMIT, COLD_HOLD))
     result = spice.run(deck, tag, setup.directory)
-    locked_at = coldstart.lock_time(setup, result, HOLD)
+    locked_at = coldstart.lock_time(setup, result, COLD_HOLD)
     print(f"  cold start {label}: {result.report()}")
     if locked_at is None:
-        print(f"  cold start {label}: both flags did not hold within {COLD_LIMIT * 1e6:.1f} us")
+        print(f"  cold start {label}: both flags did not hold for {COLD_HOLD * 1e9:.0f} ns "
+              f"within {COLD_LIMIT * 1e6:.1f} us")
         return None
     t = result["time"]
     marks = {name: measure.crossings(t, result[name], setup.half, edge)
@@ -1001,7 +1005,8 @@ def cold_start(setup, fit, behaviour, errors, duty_path, ratio, tag, label, plot
     print(f"  cold start {label}: " + ", ".join(
         f"{name} {'falls' if name == 'preset' else 'rises'} at {edges[0] * 1e6:.3f} us"
         for name, edges in marks.items() if edges.size))
-    print(f"  cold start {label}: both flags set at {locked_at * 1e6:.3f} us and held")
+    print(f"  cold start {label}: both flags set at {locked_at * 1e6:.3f} us and held for "
+          f"{COLD_HOLD * 1e9:.0f} ns")
 
     # The model's own phase error from frequency lock on, and how late its detector reads it
     since = marks["flock"][-1] if marks["flock"].size else locked_at
