@@ -81,15 +81,16 @@ def vctrl_for_vring(fit, vring):
     return vring + REGULATOR_ROUT * (i0 + i1 * vring + i2 * vring * vring)
 
 
-def oscillator_line(fit, fnom, first_fb, fb_start=-1):
-    """The fitted oscillator's model card."""
+def oscillator_line(fit, fnom, first_fb, fb_start=-1, fb_step=0.0):
+    """The fitted oscillator's model card; fb_step places a time point that close after each fb edge."""
     f0, f1, f2 = fit["f_fit"]
     i0, i1, i2 = fit["i_fit"]
     scales = " ".join(f"scale{band}={value:.6g}" for band, value in enumerate(fit["scales"]))
     return (f".model ring_model ring_osc f0={f0:.6g} f1={f1:.6g} f2={f2:.6g} "
             f"i0={i0:.6g} i1={i1:.6g} i2={i2:.6g} v_low={fit['v_low']:.4f} {scales} "
             f"fnom={fnom:.6g} duty={fit['duty']:.4f} edge_time={fit['edge']:.4g} "
-            f"fb_edge_time={fit['edge']:.4g} first_fb={first_fb:.6g} fb_start={fb_start:.6g}")
+            f"fb_edge_time={fit['edge']:.4g} first_fb={first_fb:.6g} fb_start={fb_start:.6g}"
+            + (f" fb_step={fb_step:.4g}" if fb_step > 0 else ""))
 
 
 def netlist(setup, fit, figures, image, reference, start=None, title="behavioural loop"):
@@ -98,6 +99,8 @@ def netlist(setup, fit, figures, image, reference, start=None, title="behavioura
     nets = " ".join(OUTPUTS)
     digital = " ".join(f"d_{name}" for name in OUTPUTS)
     vctrl, zero = start if start else (0.0, 0.0)
+    oscillator = oscillator_line(fit, figures["fnom"], figures["first_fb"], figures.get("fb_start", -1),
+                                 figures.get("fb_step", 0.0))
     return f"""* {title}
 .include {setup.corner.header}
 {setup.corner.cells(['lf'])}
@@ -108,7 +111,7 @@ Npump up dn preset vctrl vdd 0 pump_model
 Nreg vctrl en vring vdd 0 regulator_model
 .model regulator_model regulator pole={figures['reg_pole']:.5g} rout={REGULATOR_ROUT}
 Nosc vring vdd 0 b3 b2 b1 b0 s1 s0 outp outn fb ring_model
-{oscillator_line(fit, figures['fnom'], figures['first_fb'], figures.get('fb_start', -1))}
+{oscillator}
 Cfb fb 0 2f
 {reference}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})

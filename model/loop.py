@@ -843,6 +843,9 @@ COLD_LIMIT = 7e-6
 # The cold start holds both flags for longer than the 16 set windows (213 ns) that lose lock by
 # wide, so a lock that the in-lock errors cannot keep does not count
 COLD_HOLD = 0.5e-6
+# A time point within this of each fb edge: at the cold start's 40 ps ceiling the bridge into the
+# model's detector otherwise read fb up to 15 ps late
+COLD_FB_STEP = 1e-12
 
 
 def filter_values():
@@ -960,7 +963,7 @@ def loop_figures(setup):
         print(f"wide_margin_sigma = {errors['margin']:.3f}")
         behaviour = {"icp": float(pump["icp"][at]), "v_preset": pump["v_preset"],
                      "r_preset": pump["r_preset"], "reg_pole": poles[ratio], "fnom": rate,
-                     "first_fb": 0.0, "delay": detector}
+                     "first_fb": 0.0, "delay": detector, "fb_step": COLD_FB_STEP}
         fit = fit_oscillator(lock, tuning["at_preset"])
         for side, name in ((1, "lag"), (-1, "lead")):
             applied = dict(errors, offset=side * abs(errors["offset"]))

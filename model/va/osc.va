@@ -47,9 +47,10 @@ module ring_osc(vring, vdd, vss, b3, b2, b1, b0, s1, s0, outp, outn, fb);
   parameter real first_fb = 1e-9;
   parameter real fb_start = -1 from [-1:inf);
   parameter real rout = 100 from (0:inf);
+  parameter real fb_step = 0 from [0:inf);
 
   real v, f, cycles, slope, offset, ring, divided, level, current, scale, ratio;
-  real x0, x1, x2, x3, running;
+  real x0, x1, x2, x3, running, past, ahead, remaining;
 
   analog begin
     v = V(vring, vss);
@@ -89,6 +90,15 @@ module ring_osc(vring, vdd, vss, b3, b2, b1, b0, s1, s0, outp, outn, fb);
     if ($abstime < fb_start)
       divided = -1;
     I(fb, vss) <+ (V(fb, vss) - 0.5*level*(1 + divided))/rout;
+
+    // With fb_step set, the steps close in on a point just past each rising fb edge, so that a
+    // bridge that reads fb at time points sees the edge within fb_step of its crossing
+    if (fb_step > 0) begin
+      past = cycles/ratio - floor(cycles/ratio);
+      ahead = 0.5*fb_step*f/ratio;
+      remaining = ((past < ahead) ? ahead - past : 1 - past + ahead)*ratio/f;
+      $bound_step(max(0.5*remaining, 0.25*fb_step));
+    end
 
     // Supply current of ring and level shifter; below the fitted range it falls to zero with v
     if (v > v_low)
