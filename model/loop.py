@@ -767,8 +767,8 @@ def transistor_figures(setup, result, cell, code, target):
     sel_falls = measure.crossings(t, result["sel"], half, "fall")
     sel_rises = measure.crossings(t, result["sel"], half, "rise")
     steps = response.duty_steps(sel_falls, sel_rises, logic_falls, t[-1] - CODE_SETTLE)
-    print(f"  sel falls at {[round(edge * 1e9, 2) for edge in sel_falls]} ns, rises at "
-          f"{[round(edge * 1e9, 2) for edge in sel_rises]} ns; {len(steps)} whole duty update(s) in the run")
+    print(f"  sel falls at {', '.join(f'{edge * 1e9:.2f}' for edge in sel_falls)} ns, rises at "
+          f"{', '.join(f'{edge * 1e9:.2f}' for edge in sel_rises)} ns; {len(steps)} whole duty update(s) in the run")
     converter_ok = step_ok = bool(steps)
     for index, instants in enumerate(steps):
         high = word_at(result, instants["high_latch"] - WORD_MARGIN, half)
