@@ -46,8 +46,11 @@ through C1/(C1 + C2 + sRC1C2) and the output through the closed loop, from 1 to
 gates nothing; the noise bench is not built yet.
 
 The cold start runs the behavioural loop in ngspice from power-up until both
-lock flags have held for 30 ns, once for each rate (``lock_us``, the time at
-which both flags rise for the last time). It holds:
+lock flags have held for 0.5 µs, twice for each rate (``lock_us``, the time at
+which both flags rise for the last time). The two runs of a rate differ only in
+the side of the detector's static offset (see the next section). The hold is
+longer than the 16 windows with ``wide`` set (213 ns) that lose frequency lock,
+so a lock that the in-lock errors cannot keep does not count. It holds:
 
 * the fitted oscillator (``model/va/osc.va``): the chosen band's frequency and
   ring current as quadratics in vring, each band a copy scaled by its measured
@@ -60,6 +63,13 @@ which both flags rise for the last time). It holds:
   co-simulated in Icarus (``model/sv/``). The detector acts only on its input
   edges and the duty path's word follows sel and the code at once, so the
   co-simulation never wakes up on its own (see the design failures).
+
+The run's step ceiling is 40 ps. The bridge into the co-simulation sees an
+edge at the first time point past its crossing, so the reference rises in
+2 ps between two breakpoints, and the oscillator model bounds its steps so that
+a time point falls within 1 ps after each rising fb edge (``fb_step``, off by
+default and off in the settling run's model). Each run prints how late the
+detector reads fb against the reference from frequency lock on.
 
 .. list-table:: Loop bench, ``signoff run`` by ``.ci/run`` on commit 504758a (model, from block runs on the schematic)
    :header-rows: 1
@@ -117,6 +127,41 @@ frequency lock sets at 1.73 µs and duty lock at 2.05 µs. The phase-error panel
 clips at ±400 ps; during band search fb runs at another frequency, and the
 error settles once the loop pulls in after it.
 
+Cold start with the in-lock errors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In lock the circuit's detector sees a static offset and a random error on top
+of the loop's own phase (Architecture, Lock test against the in-lock phase
+error). The model's detector adds both to the pulse that it judges against the
+``wide`` threshold, and not to UP and DN. In the circuit the pump's own UP and
+DN difference is what holds the static offset, so the pump's net charge in lock
+is that of a balanced pump at zero phase, and the random error is the closed
+loop's jitter, which is already the loop's output. Each judged pulse takes
+one draw of ``$dist_normal`` from a fixed seed.
+
+.. list-table:: In-lock errors of the cold start
+   :header-rows: 1
+
+   * - Error
+     - Value
+     - Source
+   * - ``wide`` threshold
+     - 0.55 of the reset pulse
+     - the reset pulse is the DN pulse of the bench's own detector run
+   * - Static offset
+     - (DN/UP − 1 + 2σ) of the reset pulse, on each side in turn
+     - DN/UP at the rate's lock vctrl from the bench's pump run; σ the rms UP
+       and DN difference of the pump bench's 16 draws (8.4, 7.0 and 9.7 % at
+       tt, ss and ff)
+   * - Per-cycle error
+     - 2.6 ps rms, seed 1
+     - the jitter of the noise bench at tt
+
+The bench prints the threshold, the offset and ``wide_margin_sigma``, the
+threshold less the offset in units of the per-cycle error. Each run also
+prints the model's own phase error from frequency lock on, which adds to the
+offset on the side where fb lags.
+
 Closed-loop runs
 ----------------
 
@@ -158,22 +203,65 @@ two responses (fb minus ref at each reference edge, each relative to its own
 mean over the 10 ns before the step) over the 120 ns after the step, in % of
 the step.
 
-The transistor run has every block on transistors, in reset until 0.3 ns.
-When fb first rises, the control script places the detector's reference
-5 ps after it, so that the detector's DN pulse ends at once, then moves it to
-lead fb by 30 ps, and half-way through the run to lag fb by 30 ps. The logic
-gets the reference on its own grid from the start. The code starts three
-codes above the converter's flip, so the duty update must shorten. The run
-checks the divider's count, that the filter's charge follows the phase error
-in both directions, that the high and low words fit the times measured on
-``clk_out`` over the cell delay, and that the code steps by −1
-(``cycles_ok``), and gives the power of every analog block. The two words
-come from one chain, so they share one offset: the window's latency and its
-last partial stage, which the converter's testbench fits at 10 to 37 ps over
-its corners. The check fits that offset from the two words, needs it between
-0 and 6 cells, and needs each word within one count of its time over the cell
-delay less the offset, and the larger word on the longer phase when the
-phases differ by more than two cells.
+The transistor run has every block on transistors, in reset until 0.3 ns,
+and lasts ten reference cycles (33.3 ns after the reset). When fb first
+rises, the control script places the detector's reference 5 ps after it, so
+that the detector's DN pulse ends at once, then moves it to lead fb by 30 ps,
+and half-way through the run to lag fb by 30 ps. The logic gets the reference
+on its own grid from the start. Its step ceiling is set by corner: 3 ps at tt
+and ss, 2.5 ps at ff, where the kit's model stops Newton at 3 ps (see the ff
+attempts below). ``TRANSISTOR_STEP`` overrides it for a trial.
+
+The logic starts from its presets (preset start, the band, the code, N = 12,
+D = 32) with ``sel`` high. The duty loop catches both phases within each
+logic step, so the first update comes on the second step after the release,
+with no further preset. The run names the logic's falling reference edges of
+one update as follows.
+
+.. list-table:: One duty update (edges are the logic's falling reference edges)
+   :header-rows: 1
+
+   * - Edge
+     - What happens
+     - What the run reads
+   * - n0 (clk75 rises)
+     - ``sel`` falls, the code takes the last update
+     - the high phase's window opens after the converter's clear
+   * - n1
+     - the high word is latched
+     - q47 to q0 20 ps before n1
+   * - n2 (clk75 falls)
+     - ``sel`` rises
+     - the low phase's window opens after the clear
+   * - n3
+     - the low word is latched
+     - q47 to q0 20 ps before n3
+   * - n4 (clk75 rises)
+     - the code moves on the comparison of the two words
+     - the code 20 ps before and 300 ps after n4
+
+The run finds n0 and n2 from the ``sel`` edges and needs exactly two falling
+edges of the logic's reference between them, so a logic that still times each
+phase for a whole logic step fails here. Each latched word is a latch's
+farthest stage since its clear, so it is checked against the longest whole
+phase of its kind on ``clk_out`` that begins at least 300 ps after the ``sel``
+edge and ends before the latching edge. The two words come from one chain, so
+they share one offset: the window's latency and its last partial stage, which
+the converter's testbench fits at 10 to 37 ps over its corners. The check fits
+that offset from the two words, needs it between 0 and 6 cells, and needs each
+word within one count of its time over the cell delay less the offset, and the
+larger word on the longer phase when the phases differ by more than two cells.
+Every whole update in the run is checked this way.
+
+The code starts more than one converter cell above the flip that the short
+runs found: the cell delay over the modulator's step, rounded up, plus one
+code. The words count whole cells, so a code nearer the flip can read the
+flip's words and step either way, as the run at twice the wire load did (see
+the design failures). The first update must then step the code by −1. The
+run checks the divider's count, that the filter's charge follows the phase
+error in both directions, the words of every update and the first code step
+(``cycles_ok``), prints the time and sign of each code step, and gives the
+power of every analog block.
 
 The pump check fails on a dead DN path. A copy of the project with
 ``tests/cases/dead_dn.patch`` applied (a deliberate test bug: the DN steering
