@@ -18,8 +18,9 @@ SOURCES = (["model/sv/telduty_model.sv", "model/sv/pfd_model.sv", "model/sv/duty
 RATE_BITS = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 RATE_CODES = {8: 0, 10: 1, 12: 2}
 
-# The wide threshold as a fraction of the detector's reset pulse
-WIDE_RATIO = 0.55
+# The wide threshold over the detector's reset pulse, the smaller of lag and lead, by corner
+# (Detector bench, wide_ratio on the schematic)
+WIDE_RATIO = {"tt": 0.575, "ss": 0.575, "ff": 0.598}
 
 # rms UP and DN difference of the pump over its 16 threshold draws at mid-window, by corner
 # (Charge pump bench, Figures: updn_sigma_pct)
@@ -28,7 +29,7 @@ UPDN_SIGMA = {"tt": 0.084, "ss": 0.070, "ff": 0.097}
 # The in-lock errors applied: the static offset at this many sigma of the pump's draws, and a
 # per-cycle error of the integrated jitter (Noise bench, jitter at tt), with a fixed seed
 OFFSET_SIGMAS = 2.0
-JITTER = 2.6e-12
+JITTER = 2.63e-12
 PHASE_SEED = 1
 
 
@@ -56,8 +57,8 @@ def lock_errors(corner, reset, up, down):
     offset takes the measured difference and adds the draws' sigma times OFFSET_SIGMAS on the
     same side.
     """
-    if corner not in UPDN_SIGMA:
-        raise SimError(f"no pump UP and DN sigma for corner {corner}")
+    if corner not in UPDN_SIGMA or corner not in WIDE_RATIO:
+        raise SimError(f"no pump UP and DN sigma or wide ratio for corner {corner}")
     values = np.array([reset, up, down], dtype=float)
     if values.shape != (3,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise SimError(f"reset pulse {reset!r}, UP {up!r} and DN {down!r} must be positive numbers")
@@ -66,9 +67,9 @@ def lock_errors(corner, reset, up, down):
     measured = (down - up) / up
     side = 1.0 if measured >= 0 else -1.0
     offset = (measured + side * OFFSET_SIGMAS * UPDN_SIGMA[corner]) * reset
-    threshold = WIDE_RATIO * reset
-    return {"threshold": threshold, "offset": offset, "jitter": JITTER, "measured": measured,
-            "sigma": UPDN_SIGMA[corner], "margin": (threshold - abs(offset)) / JITTER}
+    threshold = WIDE_RATIO[corner] * reset
+    return {"threshold": threshold, "ratio": WIDE_RATIO[corner], "offset": offset, "jitter": JITTER,
+            "measured": measured, "sigma": UPDN_SIGMA[corner], "margin": (threshold - abs(offset)) / JITTER}
 
 
 # The behavioural regulator's output resistance: vring sits this times the ring's current below vctrl

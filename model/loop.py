@@ -955,10 +955,10 @@ def loop_figures(setup):
         errors = coldstart.lock_errors(corner.name, figures["reset"], float(pump["up"][at]),
                                        float(pump["down"][at]))
         print(f"  cold start N = {ratio}: wide threshold {errors['threshold'] * 1e12:.2f} ps "
-              f"({coldstart.WIDE_RATIO:g} of the {figures['reset'] * 1e12:.1f} ps reset pulse); static offset "
+              f"({errors['ratio']:g} of the {figures['reset'] * 1e12:.1f} ps reset pulse); static offset "
               f"{abs(errors['offset']) * 1e12:.2f} ps either way (pump DN/UP - 1 "
               f"{errors['measured'] * 100:+.2f} % measured, {coldstart.OFFSET_SIGMAS:g} x {errors['sigma'] * 100:.1f} % rms of the pump's draws); "
-              f"per-cycle error {errors['jitter'] * 1e12:.1f} ps rms, seed {coldstart.PHASE_SEED}; "
+              f"per-cycle error {errors['jitter'] * 1e12:.2f} ps rms, seed {coldstart.PHASE_SEED}; "
               f"margin {errors['margin']:.2f} sigma of the per-cycle error", flush=True)
         print(f"wide_margin_sigma = {errors['margin']:.3f}")
         behaviour = {"icp": float(pump["icp"][at]), "v_preset": pump["v_preset"],

@@ -19,8 +19,8 @@ class LockErrors(unittest.TestCase):
     def test_offset_at_ff_with_a_balanced_pump(self):
         errors = coldstart.lock_errors("ff", 27.1e-12, 24e-6, 24e-6)
         self.assertAlmostEqual(errors["offset"] * 1e12, 2 * 0.097 * 27.1, places=6)
-        self.assertAlmostEqual(errors["threshold"] * 1e12, coldstart.WIDE_RATIO * 27.1, places=6)
-        self.assertAlmostEqual(errors["jitter"], 2.6e-12)
+        self.assertAlmostEqual(errors["threshold"] * 1e12, 0.598 * 27.1, places=6)
+        self.assertAlmostEqual(errors["jitter"], 2.63e-12)
 
     def test_each_corner_takes_its_own_sigma(self):
         for corner, reset, expected in (("tt", 35.2e-12, 5.91), ("ss", 47.8e-12, 6.69), ("ff", 27.1e-12, 5.26)):
@@ -39,8 +39,13 @@ class LockErrors(unittest.TestCase):
     def test_margin_uses_the_offset_size(self):
         lag = coldstart.lock_errors("tt", 40e-12, 20e-6, 21e-6)
         lead = coldstart.lock_errors("tt", 40e-12, 21e-6, 20e-6)
-        self.assertAlmostEqual(lag["margin"], (22e-12 - abs(lag["offset"])) / 2.6e-12, places=6)
-        self.assertAlmostEqual(lead["margin"], (22e-12 - abs(lead["offset"])) / 2.6e-12, places=6)
+        self.assertAlmostEqual(lag["margin"], (23e-12 - abs(lag["offset"])) / 2.63e-12, places=6)
+        self.assertAlmostEqual(lead["margin"], (23e-12 - abs(lead["offset"])) / 2.63e-12, places=6)
+
+    def test_threshold_by_corner(self):
+        for corner, ratio in (("tt", 0.575), ("ss", 0.575), ("ff", 0.598)):
+            errors = coldstart.lock_errors(corner, 40e-12, 1e-5, 1e-5)
+            self.assertAlmostEqual(errors["threshold"] * 1e12, ratio * 40, places=6)
 
     def test_bad_inputs_raise(self):
         for args in (("fs", 30e-12, 1e-5, 1e-5), ("tt", 0.0, 1e-5, 1e-5), ("tt", float("nan"), 1e-5, 1e-5),
