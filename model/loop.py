@@ -48,7 +48,8 @@ CODE_SETTLE = 300e-12
 BIAS_PERIODS = 15
 STEP = os.environ.get("WHOLELOOP_STEP", "4p")
 # The transistor run's step ceiling by corner. At ff and -40 C the kit's model stops Newton at
-# 3 ps and above, so ff takes the largest ceiling that went through there (doc/notes/loop.rst).
+# 3 ps, so ff takes the largest ceiling that went through there (Loop bench and closed-loop runs,
+# Transistor run at ff).
 TRANSISTOR_STEPS = {"tt": "3p", "ss": "3p", "ff": "2.75p"}
 # The model run's step ceiling: the detector sees fb's edge at the first time point past it
 MODEL_STEP = "1p"
