@@ -559,7 +559,8 @@ fb before the reference in the transistor run
 
 Transistor run at a 4 ps step
   At a 4 ps ceiling the transistor run stopped at 1.6 ns with a time step too
-  small. It runs at 3 ps.
+  small. It runs at 3 ps at tt and ss, and at 2.75 ps at ff, where 3 ps stops
+  it at 0.74 ns (see Transistor run at ff).
 
 Ring shape from a window without whole cycles
   At ss and ff the tuning window nearest the lock held no whole output cycle,
@@ -576,14 +577,47 @@ Divider run at twice the wire load (open)
   (Wire-load report, Analysis). The divider run needs the retry at half the
   ceiling that the converter-words runs already have.
 
-First correction at twice the wire load (open)
+First correction at twice the wire load
   With 0.3 fF on every local net the settling run at tt locked (duty error
   1.17 %), but the transistor run read equal words (13 and 13) at its preset
   code 28 and stepped the code up, where the check expected a step down, so
-  ``cycles_ok`` was 0. The preset lies 3 codes (about 3.4 ps) from the flip,
-  less than one converter cell (8.71 ps at 0.3 fF, 6.49 ps at 0.15 fF). A
-  preset more than one cell from the flip would fix the sign of the first
-  step (Wire-load report, Analysis).
+  ``cycles_ok`` was 0. The preset lay 3 codes (about 3.4 ps) from the flip,
+  less than one converter cell (8.71 ps at 0.3 fF, 6.49 ps at 0.15 fF). The
+  preset now lies the cell delay over the modulator's step, rounded up, plus
+  one code above the flip (7 to 8 codes at 0.15 fF). The transistor run has
+  not been rerun at 0.3 fF since.
+
+A lock that the in-lock errors cannot keep
+  With the static offset and the per-cycle error in the model's detector,
+  the first cold starts held both flags for 30 ns, as the settling run does.
+  With the first gate-delay threshold at ff (5.7 ps) and fb lagging, that run
+  locked at 2.9 to 5.0 µs, although the detector then judged a pulse past
+  its threshold on most cycles: a hold of 30 ns ends long before the 16
+  windows with ``wide`` set that lose lock. The cold start now holds both
+  flags for 0.5 µs.
+
+Model's detector reading the edges late
+  The bridge into the co-simulation sees an edge at the first time point past
+  its crossing. The reference's 10 ps rise lay between two breakpoints, so
+  the reference was read up to 5 ps late, and the detector read fb against it
+  1.0 to 1.3 ps early on average (cold start at ff on commit 39e36b7). At the
+  40 ps ceiling fb's edge was at times crossed in one step of about 25 ps.
+  The detector then read fb up to 15 ps late during pull-in, and in one cold
+  start with the 5.7 ps threshold 3.5 ps late on average from frequency lock
+  on (7.7 ps at worst), so the loop settled with fb 4.9 ps ahead, which
+  cancelled the applied offset and let that run lock. The reference now
+  rises in 2 ps, and the oscillator model places a time point within 1 ps
+  after each rising fb edge (``fb_step``). From frequency lock on, the
+  detector now reads fb against the reference within 0.4 ps (cold start at
+  ff on commit 4dab2bd), and the 5.7 ps threshold with fb lagging no longer
+  locks.
+
+Pump figures by position
+  The pump run returns its points sorted by control voltage, and the model
+  took each rate's Icp by the rate's position. At tt the lock vctrl of N = 10
+  lies below that of N = 8, so the two rates swapped Icp (18.31 and 18.32 µA,
+  no visible change to the figures). The model now takes each rate's point by
+  its voltage.
 
 Closed-loop runs at ff stop at the start (open, three attempts)
   First attempt: with MOS capacitors whose source and drain are one net in
