@@ -641,7 +641,9 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   e64fdba at 70 ps and 0.44 ns, on commit 504758a at 70 ps and 0.74 ns). Running the whole
   settling run at 2 ps would double its cost, already above its cap. The
   rows ``corner_lock``, ``duty_error``, ``transistor_cycles`` and
-  ``model_match`` stay open at ff in ``signoff/pending``.
+  ``model_match`` stay open at ff in ``signoff/pending``. The transistor run
+  has since gone through at ff at a 2.75 ps ceiling, with 1.1 times the
+  accepted steps of tt's run at 3 ps (see Transistor run at ff).
 
   The cause lies in the kit's device model at −40 °C, not in a block.
   ``tests/cases/kit_chain.sp`` holds six kit inverters and nothing of the IP,
@@ -658,5 +660,5 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   variants run at a 1 or 1.5 ps ceiling and mostly, but not always, at 2 ps.
   So at −40 °C Newton at a large step lands in a non-physical region of the
   kit's gate-current model. The project keeps the kit's model as it is, so
-  the ff closed-loop runs need a ceiling near 1.5 ps, about three times the
-  cost of the tt run, which CI cannot hold.
+  the ff closed-loop runs need a smaller ceiling than tt's: the transistor
+  run goes through at 2.75 ps.
