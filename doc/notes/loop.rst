@@ -162,6 +162,103 @@ threshold less the offset in units of the per-cycle error. Each run also
 prints the model's own phase error from frequency lock on, which adds to the
 offset on the side where fb lags.
 
+.. list-table:: Cold start with the in-lock errors, ``signoff sim signoff/telduty.toml loop --corner CORNER`` on commit d23f4cc (model, from block runs on the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Reset pulse (bench's detector run), ps
+     - 32.8
+     - 44.7
+     - 25.2
+   * - ``wide`` threshold, ps (ratio)
+     - 18.84 (0.575)
+     - 25.68 (0.575)
+     - 15.05 (0.598)
+   * - Pump DN/UP − 1 at the lock vctrl, %
+     - −0.02 to −0.03
+     - −1.28 to −1.33
+     - +0.01
+   * - Static offset applied, ps
+     - ±5.51
+     - ±6.82 to ±6.85
+     - ±4.88 to ±4.89
+   * - ``wide_margin_sigma``
+     - 5.07
+     - 7.16
+     - 3.86
+   * - Model's own phase from frequency lock, mean, ps
+     - −2.40 to +3.09
+     - +2.84 to +4.13
+     - +1.65 to +2.26
+   * - Largest judged mean (model's phase plus offset), ps
+     - +8.24
+     - +10.35
+     - +7.15
+   * - Detector's reading of fb against ref, worst, ps
+     - 0.94
+     - 0.38
+     - 0.40
+   * - ``lock_us``, N = 8, fb lagging and leading
+     - 1.699, 1.633
+     - 1.673, 1.606
+     - 1.526, 1.499
+   * - ``lock_us``, N = 10
+     - 1.499, 1.566
+     - 1.899, 1.819
+     - 1.486, 1.459
+   * - ``lock_us``, N = 12
+     - 1.646, 1.593
+     - 1.859, 1.793
+     - 1.526, 1.499
+   * - Bench CPU, s
+     - 105
+     - 106
+     - 124
+
+Every run held both flags for 0.5 µs. The model's own phase error in lock
+moves between rates by a few picoseconds on either side, so the worst judged
+pulse is the model's phase plus the offset on the side where both add, and it
+lies at least 3.0 per-cycle sigmas inside the threshold at ff (4.0 at tt, 5.8
+at ss). The threshold uses the detector bench's ratio of the smaller threshold
+to its reset pulse, 0.575 at tt and ss and 0.598 at ff (Detector note), times
+the reset pulse of the loop bench's own detector run, which is measured from
+DN's rise to its fall with fb 50 ps late and reads 1.2 to 1.9 ps shorter
+than the detector bench's.
+
+The lock test fails on a narrow threshold. Copies of the tree on commit
+d23f4cc with the threshold fixed in ``model/coldstart.py`` ran the loop bench
+at ff (``signoff sim signoff/telduty.toml loop --corner ff``):
+
+.. list-table:: Cold start at ff with a fixed threshold (model)
+   :header-rows: 1
+
+   * - Threshold
+     - fb lagging by 4.88 ps
+     - fb leading by 4.88 ps
+     - Bench
+   * - 15.05 ps (0.598 of the reset pulse, as built)
+     - 1.526, 1.486, 1.526 µs
+     - 1.499, 1.459, 1.499 µs
+     - passes
+   * - 10 ps (the first fixed threshold)
+     - 1.686, 1.806, 1.713 µs
+     - 1.513, 1.486, 1.513 µs
+     - passes, locking up to 0.32 µs later
+   * - 5.7 ps (the first gate-delay threshold at ff)
+     - no frequency lock in 7 µs at N = 8, 10 and 12
+     - 1.526, 1.486, 1.526 µs
+     - fails: ``error: the cold start did not lock``
+
+With 5.7 ps and fb lagging, ``wide`` was set in 94 % of the logic's windows
+after 1.5 µs and ``flock`` never rose. A 10 ps threshold holds the applied
+errors at 1.9 per-cycle sigmas, which this seed passes on every rate with a
+later lock, so the bench catches a threshold near the error's size but not
+one that merely lacks the 4σ margin; the detector bench's lock margin row
+covers that.
+
 Closed-loop runs
 ----------------
 
