@@ -468,6 +468,90 @@ the model differed from it by 13.5 % of the step.
 
 .. image:: ../img/lock.png
 
+Transistor run on the new duty schedule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor rows of the table above predate the logic that catches both
+phases within each logic step. The runs below are ``WHOLELOOP_RUNS=transistor
+signoff sim signoff/telduty.toml wholeloop --corner CORNER`` on commit
+8681356 (every block on transistors, the logic co-simulated).
+
+.. list-table:: Transistor run on commit 8681356 (every block on transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Step ceiling
+     - 3 ps
+     - 3 ps
+     - 2.75 ps
+   * - Cell delay (ps), modulator step (ps)
+     - 6.49, 1.17
+     - SS_CELL
+     - 4.94, 1.12
+   * - Dither of the short runs; preset code
+     - 28 and 29; 36
+     - SS_DITHER
+     - 28 and 29; 35
+   * - Update 1: words (high, low) against the pin (ps)
+     - 19, 16; 149.1, 129.7
+     - SS_W1
+     - 26, 23; 147.0, 131.9
+   * - Update 2: words against the pin (ps)
+     - 19, 17; 148.5, 131.6
+     - SS_W2
+     - 26, 23; 146.6, 133.4
+   * - Code steps (ns)
+     - 36 to 35 at 18.73, 35 to 34 at 32.07
+     - SS_STEPS
+     - 35 to 34 at 18.73, 34 to 33 at 32.07
+   * - Pump cycles up, down, wrong
+     - 3, 5, 0
+     - SS_PUMP
+     - 3, 5, 0
+   * - ``cycles_ok``
+     - 1
+     - SS_OK
+     - 1
+   * - ``power_mw`` (analog blocks)
+     - 1.92
+     - SS_POWER
+     - 2.26
+   * - Transistors, accepted steps, CPU s (ten-cycle run)
+     - 1,277, 11,395, 253
+     - SS_COST
+     - 1,277, 12,613, 340
+   * - Bench CPU, s (fits, short runs and the ten-cycle run)
+     - 360
+     - SS_BENCH
+     - 477
+
+In every run the divider counted 12 in every fb cycle, the filter's charge
+moved the way the phase asked in every checked cycle, every word agreed with
+the pin, and the first update stepped the code by −1 at 18.73 ns, 5.5
+reference cycles after the logic's first reference edge. The ten-cycle run
+costs at most 5.7 CPU minutes at ff, against a cap of 16, and the whole bench
+with only the transistor run 6 to 8 minutes. CPU seconds move by up to a
+third with the load of the machine: the same ff run at 2.75 ps took 442 s on
+commit 0002450 with 12,616 steps. At twice the wire load
+(``--at cwire=0.3e-15`` at tt, same commit) the short runs put the dither at
+24 and 25, the run started at 34, read 14 and 12 against 149.5 and 129.0 ps
+(8.71 ps cells), stepped the code to 33 at 18.73 ns and gave ``cycles_ok`` 1
+and 1.91 mW.
+
+Transistor run at ff
+~~~~~~~~~~~~~~~~~~~~
+
+At ff and −40 °C the kit's model stops Newton at a 3 ps ceiling, as it stops
+the kit chain (see the design failures). The attempts below are each the
+transistor run alone at ff (``TRANSISTOR_STEP=CEILING WHOLELOOP_RUNS=transistor
+signoff sim signoff/telduty.toml wholeloop --corner ff``); CPU is ngspice's
+own for the ten-cycle run.
+
+FF_TABLE
+
 Half the time step
 ~~~~~~~~~~~~~~~~~~
 
