@@ -550,7 +550,58 @@ transistor run alone at ff (``TRANSISTOR_STEP=CEILING WHOLELOOP_RUNS=transistor
 signoff sim signoff/telduty.toml wholeloop --corner ff``); CPU is ngspice's
 own for the ten-cycle run.
 
-FF_TABLE
+.. list-table:: Transistor run at ff by step ceiling
+   :header-rows: 1
+
+   * - Ceiling
+     - Commit
+     - How far
+     - Accepted steps
+     - CPU s
+   * - 3 ps
+     - 504758a (CI; earlier logic and detector)
+     - stopped at 0.74 ns
+     -
+     -
+   * - 2.5 ps
+     - 277532c (earlier logic and detector)
+     - through, ``cycles_ok`` 1
+     - 13,753
+     - 334
+   * - 2.5 ps
+     - a26a885 (new duty schedule, earlier detector)
+     - through, ``cycles_ok`` 1
+     - 13,744
+     - 383
+   * - 3 ps
+     - 0002450 (earlier detector)
+     - stopped at 0.735 ns, time step 3.75e-24 s
+     - 325
+     - 9.6 elapsed
+   * - 2.75 ps
+     - 0002450 (earlier detector)
+     - through, ``cycles_ok`` 1
+     - 12,616
+     - 442
+   * - 2.75 ps
+     - 8681356 (as built)
+     - through, ``cycles_ok`` 1
+     - 12,613
+     - 340
+   * - 3 ps
+     - 8681356
+     - stopped at 0.735 ns, time step 3.75e-24 s
+     - 323
+     - 8.8 elapsed
+
+At 3 ps the run stops on its first step after the control script pauses at
+fb's first edge (0.735 ns) to place the detector's reference, as it did in
+CI. The tt run at 3 ps on commit 8681356 took 11,395 steps, so ff at
+2.75 ps costs 1.11 times tt's steps and 2.5 ps 1.21 times. The ceiling of the
+short converter-words runs is not changed here: they stop at 4 ps at ff and
+rerun at 2 ps, as before. ``chgtol`` and ``cshunt`` were not tried on this run,
+because on the startup deck and the kit chain the first costs as much as a
+1.5 ps ceiling and the second needs more than the wire load.
 
 Half the time step
 ~~~~~~~~~~~~~~~~~~
