@@ -48,7 +48,8 @@ gates nothing; the noise bench is not built yet.
 The cold start runs the behavioural loop in ngspice from power-up until both
 lock flags have held for 0.5 µs, twice for each rate (``lock_us``, the time at
 which both flags rise for the last time). The two runs of a rate differ only in
-the side of the detector's static offset (see the next section). The hold is
+the side of the detector's static offset (see Cold start with the in-lock
+errors). The hold is
 longer than the 16 windows with ``wide`` set (213 ns) that lose frequency lock,
 so a lock that the in-lock errors cannot keep does not count. It holds:
 
@@ -115,8 +116,10 @@ detector reads fb against the reference from frequency lock on.
      - 167
      - 167
 
-Each cold start prints when the preset ends (band search done), when
-frequency lock sets and when duty lock sets. ``make coldstart`` writes the
+The table's ``lock_us`` predates the in-lock errors, the 0.5 µs hold and the
+logic that catches both phases within each step (see Cold start with the
+in-lock errors for the figures now). Each cold start prints when the preset
+ends (band search done), when frequency lock sets and when duty lock sets. ``make coldstart`` writes the
 plot of the cold start at ss and N = 12.
 
 .. image:: ../img/coldstart.png
@@ -146,15 +149,16 @@ one draw of ``$dist_normal`` from a fixed seed.
      - Value
      - Source
    * - ``wide`` threshold
-     - 0.55 of the reset pulse
-     - the reset pulse is the DN pulse of the bench's own detector run
+     - 0.575 (tt, ss) or 0.598 (ff) of the reset pulse
+     - the detector bench's ``wide_ratio``; the reset pulse is the DN pulse of
+       the loop bench's own detector run
    * - Static offset
      - (DN/UP − 1 + 2σ) of the reset pulse, on each side in turn
      - DN/UP at the rate's lock vctrl from the bench's pump run; σ the rms UP
        and DN difference of the pump bench's 16 draws (8.4, 7.0 and 9.7 % at
        tt, ss and ff)
    * - Per-cycle error
-     - 2.6 ps rms, seed 1
+     - 2.63 ps rms, seed 1
      - the jitter of the noise bench at tt
 
 The bench prints the threshold, the offset and ``wide_margin_sigma``, the
