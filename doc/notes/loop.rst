@@ -493,43 +493,43 @@ signoff sim signoff/telduty.toml wholeloop --corner CORNER`` on commit
      - 2.75 ps
    * - Cell delay (ps), modulator step (ps)
      - 6.49, 1.17
-     - SS_CELL
+     - 8.79, 1.29
      - 4.94, 1.12
    * - Dither of the short runs; preset code
      - 28 and 29; 36
-     - SS_DITHER
+     - 28 and 29; 37
      - 28 and 29; 35
    * - Update 1: words (high, low) against the pin (ps)
      - 19, 16; 149.1, 129.7
-     - SS_W1
+     - 13, 10; 152.3, 126.1
      - 26, 23; 147.0, 131.9
    * - Update 2: words against the pin (ps)
      - 19, 17; 148.5, 131.6
-     - SS_W2
+     - 13, 11; 151.4, 127.7
      - 26, 23; 146.6, 133.4
    * - Code steps (ns)
      - 36 to 35 at 18.73, 35 to 34 at 32.07
-     - SS_STEPS
+     - 37 to 36 at 18.73, 36 to 35 at 32.07
      - 35 to 34 at 18.73, 34 to 33 at 32.07
    * - Pump cycles up, down, wrong
      - 3, 5, 0
-     - SS_PUMP
+     - 2, 6, 0
      - 3, 5, 0
    * - ``cycles_ok``
      - 1
-     - SS_OK
+     - 1
      - 1
    * - ``power_mw`` (analog blocks)
      - 1.92
-     - SS_POWER
+     - 1.82
      - 2.26
    * - Transistors, accepted steps, CPU s (ten-cycle run)
      - 1,277, 11,395, 253
-     - SS_COST
+     - 1,277, 11,295, 262
      - 1,277, 12,613, 340
    * - Bench CPU, s (fits, short runs and the ten-cycle run)
      - 360
-     - SS_BENCH
+     - 350
      - 477
 
 In every run the divider counted 12 in every fb cycle, the filter's charge
