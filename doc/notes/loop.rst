@@ -668,7 +668,10 @@ settling run took 35.3 (ss) and 39.4 (tt) CPU minutes against 25, because
 duty lock needs four reversals, one update in 26.7 ns, which puts the end of
 the run near 171 ns at 4 ps steps, and its netlist holds 945 transistors; and
 the transistor run took 10.1 to 10.9 against 10, because the logic's first
-duty update lands 32 ns after reset. The whole bench cost 55.8 (tt) and 50.0
+duty update lands 32 ns after reset. On commit 8681356, with the first update
+at 18.7 ns but the same ten cycles, the transistor run took 4.2 (tt), 4.4 (ss)
+and 5.7 (ff) CPU minutes, with 11,395, 11,295 and 12,613 steps against the
+11,295 to 11,395 of the CI run above, on a machine shared with other runs. The whole bench cost 55.8 (tt) and 50.0
 (ss) core-minutes and 6.4 at ff, where both runs stop at their start. CI in
 all cost 159.3 core-minutes and 46.3 minutes on 8 cores. With ff running as
 the others do at the ceiling it needs (near 1.5 ps), the ff settling run
