@@ -46,7 +46,7 @@ through C1/(C1 + C2 + sRC1C2) and the output through the closed loop, from 1 to
 gates nothing; the noise bench is not built yet.
 
 The cold start runs the behavioural loop in ngspice from power-up until both
-lock flags have held for 0.5 µs, twice for each rate (``lock_us``, the time at
+lock flags have held for at least 0.5 µs, twice for each rate (``lock_us``, the time at
 which both flags rise for the last time). The two runs of a rate differ only in
 the side of the detector's static offset (see Cold start with the in-lock
 errors). The hold is
@@ -124,9 +124,10 @@ plot of the cold start at ss and N = 12.
 
 .. image:: ../img/coldstart.png
 
-The plot above is from ``make coldstart`` on commit cc808de (model, from
-block runs on the schematic at ss). Band search ends at 1.03 µs in band 15,
-frequency lock sets at 1.73 µs and duty lock at 2.05 µs. The phase-error panel
+The plot above is from ``make coldstart`` on commit af15ea8 (model, from
+block runs on the schematic at ss, with fb lagging by the 6.85 ps offset).
+Band search ends at 1.03 µs in band 15, frequency lock sets at 1.69 µs and
+duty lock at 1.86 µs. The phase-error panel
 clips at ±400 ps; during band search fb runs at another frequency, and the
 error settles once the loop pulls in after it.
 
@@ -670,8 +671,8 @@ the run near 171 ns at 4 ps steps, and its netlist holds 945 transistors; and
 the transistor run took 10.1 to 10.9 against 10, because the logic's first
 duty update lands 32 ns after reset. On commit 8681356, with the first update
 at 18.7 ns but the same ten cycles, the transistor run took 4.2 (tt), 4.4 (ss)
-and 5.7 (ff) CPU minutes, with 11,395, 11,295 and 12,613 steps against the
-11,295 to 11,395 of the CI run above, on a machine shared with other runs. The whole bench cost 55.8 (tt) and 50.0
+and 5.7 (ff) CPU minutes (11,395, 11,295 and 12,613 accepted steps) on a
+machine shared with other runs. The whole bench cost 55.8 (tt) and 50.0
 (ss) core-minutes and 6.4 at ff, where both runs stop at their start. CI in
 all cost 159.3 core-minutes and 46.3 minutes on 8 cores. With ff running as
 the others do at the ceiling it needs (near 1.5 ps), the ff settling run
