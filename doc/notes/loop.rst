@@ -311,8 +311,8 @@ rises, the control script places the detector's reference 5 ps after it, so
 that the detector's DN pulse ends at once, then moves it to lead fb by 30 ps,
 and half-way through the run to lag fb by 30 ps. The logic gets the reference
 on its own grid from the start. Its step ceiling is set by corner: 3 ps at tt
-and ss, 2.5 ps at ff, where the kit's model stops Newton at 3 ps (see the ff
-attempts below). ``TRANSISTOR_STEP`` overrides it for a trial.
+and ss, 2.75 ps at ff, where the kit's model stops Newton at 3 ps (see
+Transistor run at ff). ``TRANSISTOR_STEP`` overrides it for a trial.
 
 The logic starts from its presets (preset start, the band, the code, N = 12,
 D = 32) with ``sel`` high. The duty loop catches both phases within each
