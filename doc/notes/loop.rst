@@ -386,9 +386,20 @@ figures as in CI below, 2,292 CPU seconds) gave 13.36 % in its own run and
 13.36 % again through ``python3 model/replay.py RUN NETLIST 30 DIR`` on commit
 8a11838. A copy with ``tests/cases/model_half_pump.patch`` applied (a
 deliberate test bug: the model's pump current is half the measured one) gave
-82.32 % against the same run, far above the limit of 20 %. The words check
-has unit tests only (``tests/test_response.py``); no run of a broken
-converter has been made for it.
+82.32 % against the same run, far above the limit of 20 %.
+
+The words and code-step checks fail on swapped phases. A copy of commit
+8681356 with ``tests/cases/swapped_sel.patch`` applied (a deliberate test
+bug: a kit inverter between the logic's ``sel`` and the converter) ran the
+transistor run alone at tt (``WHOLELOOP_RUNS=transistor signoff sim
+signoff/telduty.toml wholeloop --corner tt``, 285 CPU seconds for the run).
+The high word read 16 against 149.1 ps high and the low word 19 against
+129.7 ps low, so both updates printed ``wrong``, the code stepped from 36 to
+37 and 38, and ``cycles_ok`` was 0 with the divider and pump checks passing.
+The same checks replayed in Python on the saved ff run at 2.5 ps with the
+logic before the new duty schedule (``sel`` low for four reference cycles)
+raised ``sel falls at 5.44e-09 s and rises 4 reference cycles later, not 2``,
+which fails the run.
 
 Results
 -------
