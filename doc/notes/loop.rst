@@ -398,7 +398,7 @@ The high word read 16 against 149.1 ps high and the low word 19 against
 37 and 38, and ``cycles_ok`` was 0 with the divider and pump checks passing.
 The same checks replayed in Python on the saved ff run at 2.5 ps with the
 logic before the new duty schedule (``sel`` low for four reference cycles)
-raised ``sel falls at 5.44e-09 s and rises 4 reference cycles later, not 2``,
+raised ``sel falls at 5.43975e-09 s and rises 4 reference cycles later, not 2``,
 which fails the run.
 
 Results
