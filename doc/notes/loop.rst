@@ -46,12 +46,12 @@ through C1/(C1 + C2 + sRC1C2) and the output through the closed loop, from 1 to
 gates nothing; the noise bench is not built yet.
 
 The cold start runs the behavioural loop in ngspice from power-up until both
-lock flags have held for at least 0.5 µs, twice for each rate (``lock_us``, the time at
-which both flags rise for the last time). The two runs of a rate differ only in
-the side of the detector's static offset (see Cold start with the in-lock
-errors). The hold is
-longer than the 16 windows with ``wide`` set (213 ns) that lose frequency lock,
-so a lock that the in-lock errors cannot keep does not count. It holds:
+lock flags have held for at least 0.5 µs, twice for each rate (``lock_us``,
+the time at which both flags rise for the last time). The two runs of a rate
+differ only in the side of the detector's static offset (see Cold start with
+the in-lock errors). The hold is longer than the 16 windows with ``wide`` set
+(213 ns) that lose frequency lock, so a lock that the in-lock errors cannot
+keep does not count. It holds:
 
 * the fitted oscillator (``model/va/osc.va``): the chosen band's frequency and
   ring current as quadratics in vring, each band a copy scaled by its measured
@@ -398,8 +398,8 @@ The high word read 16 against 149.1 ps high and the low word 19 against
 37 and 38, and ``cycles_ok`` was 0 with the divider and pump checks passing.
 The same checks replayed in Python on the saved ff run at 2.5 ps with the
 logic before the new duty schedule (``sel`` low for four reference cycles)
-raised ``sel falls at 5.43975e-09 s and rises 4 reference cycles later, not 2``,
-which fails the run.
+raised ``sel falls at 5.43975e-09 s and rises 4 reference cycles later, not
+2``, which fails the run.
 
 Results
 -------
