@@ -19,15 +19,16 @@ RATE_BITS = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 RATE_CODES = {8: 0, 10: 1, 12: 2}
 
 # The wide threshold over the detector's reset pulse, the smaller of lag and lead, by corner
-# (Detector bench, wide_ratio on the schematic)
+# (Phase-frequency detector note, Figures: wide_ratio)
 WIDE_RATIO = {"tt": 0.575, "ss": 0.575, "ff": 0.598}
 
 # rms UP and DN difference of the pump over its 16 threshold draws at mid-window, by corner
-# (Charge pump bench, Figures: updn_sigma_pct)
+# (Charge pump and loop filter note, Figures: updn_sigma_pct)
 UPDN_SIGMA = {"tt": 0.084, "ss": 0.070, "ff": 0.097}
 
 # The in-lock errors applied: the static offset at this many sigma of the pump's draws, and a
-# per-cycle error of the integrated jitter (Noise bench, jitter at tt), with a fixed seed
+# per-cycle error of the integrated jitter (Noise bench and jitter estimate note, Results:
+# jitter_ps at tt), with a fixed seed
 OFFSET_SIGMAS = 2.0
 JITTER = 2.63e-12
 PHASE_SEED = 1
@@ -129,7 +130,7 @@ Aboth_out [d_both] [both] model_out
 .options method=trap"""
 
 
-SAVES = ("v(up) v(dn) v(vctrl) v(vring) v(fb) v(ref) v(flock) v(dlock) v(both) v(en) v(preset) v(b3) v(b2) v(b1) "
+SAVES = ("v(vctrl) v(vring) v(fb) v(ref) v(flock) v(dlock) v(both) v(en) v(preset) v(b3) v(b2) v(b1) "
          "v(b0) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(clk75) v(wide)")
 
 
