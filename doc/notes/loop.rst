@@ -223,18 +223,17 @@ offset on the side where fb lags.
      - 106
      - 124
 
-Every run held both flags for 0.5 µs. The model's own phase error in lock
-moves between rates by a few picoseconds on either side, so the worst judged
-pulse is the model's phase plus the offset on the side where both add, and it
-lies at least 3.0 per-cycle sigmas inside the threshold at ff (4.0 at tt, 5.8
-at ss). The threshold uses the detector bench's ratio of the smaller threshold
-to its reset pulse, 0.575 at tt and ss and 0.598 at ff (Phase-frequency
-detector, Figures), times
-the reset pulse of the loop bench's own detector run, which is measured from
-DN's rise to its fall with fb 50 ps late and reads 1.2 to 1.9 ps shorter
-than the detector bench's. A copy with seed 2 at ff (commit 8fe1f48 plus the
-seed) gave ``lock_us`` 1.473 to 1.539 µs, against 1.459 to 1.526 µs with
-seed 1.
+Every run held both flags for at least 0.5 µs. The model's own phase error in
+lock moves between rates by a few picoseconds on either side, so the worst
+judged pulse is the model's phase plus the offset on the side where both add,
+and it lies at least 3.0 per-cycle sigmas inside the threshold at ff (4.0 at
+tt, 5.8 at ss). The threshold uses the detector bench's ratio of the smaller
+threshold to its reset pulse, 0.575 at tt and ss and 0.598 at ff
+(Phase-frequency detector, Figures), times the reset pulse of the loop bench's
+own detector run, which is measured from DN's rise to its fall with fb 50 ps
+late and reads 1.2 to 1.9 ps shorter than the detector bench's. A copy with
+seed 2 at ff (commit 8fe1f48 plus the seed) gave ``lock_us`` 1.473 to
+1.539 µs, against 1.459 to 1.526 µs with seed 1.
 
 The lock test fails on a narrow threshold. Copies of the tree on commit
 d23f4cc with the threshold fixed in ``model/coldstart.py`` ran the loop bench
