@@ -18,6 +18,21 @@ SOURCES = (["model/sv/telduty_model.sv", "model/sv/pfd_model.sv", "model/sv/duty
 RATE_BITS = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 RATE_CODES = {8: 0, 10: 1, 12: 2}
 
+# The wide threshold over the detector's reset pulse, the smaller of lag and lead, by corner
+# (Phase-frequency detector note, Figures: wide_ratio)
+WIDE_RATIO = {"tt": 0.575, "ss": 0.575, "ff": 0.598}
+
+# rms UP and DN difference of the pump over its 16 threshold draws at mid-window, by corner
+# (Charge pump and loop filter note, Figures: updn_sigma_pct)
+UPDN_SIGMA = {"tt": 0.084, "ss": 0.070, "ff": 0.097}
+
+# The in-lock errors applied: the static offset at this many sigma of the pump's draws, and a
+# per-cycle error of the integrated jitter (Noise bench and jitter estimate note, Results:
+# jitter_ps at tt), with a fixed seed
+OFFSET_SIGMAS = 2.0
+JITTER = 2.63e-12
+PHASE_SEED = 1
+
 
 def compile_model(directory, name, parameters):
     """Build the logic and its behavioural surroundings with the run's parameters."""
@@ -36,6 +51,28 @@ def compile_model(directory, name, parameters):
     return target
 
 
+def lock_errors(corner, reset, up, down):
+    """Threshold, static offset and per-cycle error that the model's detector judges, in seconds.
+
+    The pump balances its charge in lock where fb lags by (DN - UP)/UP of the reset pulse. The
+    offset takes the measured difference and adds the draws' sigma times OFFSET_SIGMAS on the
+    same side.
+    """
+    if corner not in UPDN_SIGMA or corner not in WIDE_RATIO:
+        raise SimError(f"no pump UP and DN sigma or wide ratio for corner {corner}")
+    values = np.array([reset, up, down], dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise SimError(f"reset pulse {reset!r}, UP {up!r} and DN {down!r} must be positive numbers")
+    if reset > 200e-12 or not 0.5 < up / down < 2:
+        raise SimError(f"reset pulse {reset * 1e12:.1f} ps or UP/DN {up / down:.3f} is out of range")
+    measured = (down - up) / up
+    side = 1.0 if measured >= 0 else -1.0
+    offset = (measured + side * OFFSET_SIGMAS * UPDN_SIGMA[corner]) * reset
+    threshold = WIDE_RATIO[corner] * reset
+    return {"threshold": threshold, "ratio": WIDE_RATIO[corner], "offset": offset, "jitter": JITTER,
+            "measured": measured, "sigma": UPDN_SIGMA[corner], "margin": (threshold - abs(offset)) / JITTER}
+
+
 # The behavioural regulator's output resistance: vring sits this times the ring's current below vctrl
 REGULATOR_ROUT = 5
 
@@ -46,15 +83,16 @@ def vctrl_for_vring(fit, vring):
     return vring + REGULATOR_ROUT * (i0 + i1 * vring + i2 * vring * vring)
 
 
-def oscillator_line(fit, fnom, first_fb, fb_start=-1):
-    """The fitted oscillator's model card."""
+def oscillator_line(fit, fnom, first_fb, fb_start=-1, fb_step=0.0):
+    """The fitted oscillator's model card; fb_step places a time point that close after each fb edge."""
     f0, f1, f2 = fit["f_fit"]
     i0, i1, i2 = fit["i_fit"]
     scales = " ".join(f"scale{band}={value:.6g}" for band, value in enumerate(fit["scales"]))
     return (f".model ring_model ring_osc f0={f0:.6g} f1={f1:.6g} f2={f2:.6g} "
             f"i0={i0:.6g} i1={i1:.6g} i2={i2:.6g} v_low={fit['v_low']:.4f} {scales} "
             f"fnom={fnom:.6g} duty={fit['duty']:.4f} edge_time={fit['edge']:.4g} "
-            f"fb_edge_time={fit['edge']:.4g} first_fb={first_fb:.6g} fb_start={fb_start:.6g}")
+            f"fb_edge_time={fit['edge']:.4g} first_fb={first_fb:.6g} fb_start={fb_start:.6g}"
+            + (f" fb_step={fb_step:.4g}" if fb_step > 0 else ""))
 
 
 def netlist(setup, fit, figures, image, reference, start=None, title="behavioural loop"):
@@ -63,6 +101,8 @@ def netlist(setup, fit, figures, image, reference, start=None, title="behavioura
     nets = " ".join(OUTPUTS)
     digital = " ".join(f"d_{name}" for name in OUTPUTS)
     vctrl, zero = start if start else (0.0, 0.0)
+    oscillator = oscillator_line(fit, figures["fnom"], figures["first_fb"], figures.get("fb_start", -1),
+                                 figures.get("fb_step", 0.0))
     return f"""* {title}
 .include {setup.corner.header}
 {setup.corner.cells(['lf'])}
@@ -73,7 +113,7 @@ Npump up dn preset vctrl vdd 0 pump_model
 Nreg vctrl en vring vdd 0 regulator_model
 .model regulator_model regulator pole={figures['reg_pole']:.5g} rout={REGULATOR_ROUT}
 Nosc vring vdd 0 b3 b2 b1 b0 s1 s0 outp outn fb ring_model
-{oscillator_line(fit, figures['fnom'], figures['first_fb'], figures.get('fb_start', -1))}
+{oscillator}
 Cfb fb 0 2f
 {reference}
 Vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
@@ -92,6 +132,76 @@ Aboth_out [d_both] [both] model_out
 
 SAVES = ("v(vctrl) v(vring) v(fb) v(ref) v(flock) v(dlock) v(both) v(en) v(preset) v(b3) v(b2) v(b1) "
          "v(b0) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0) v(clk75) v(wide)")
+
+
+def reading_errors(t, ref, fb, level, start):
+    """How much later the model's detector judges fb against ref than the waveforms' crossings.
+
+    The bridge into the co-simulation sees an edge at the first time point past its crossing,
+    so each edge is read late by up to one time step. The result is, for each reference edge
+    after start, the lateness of its fb edge less the lateness of the reference edge.
+    """
+    t = np.asarray(t, dtype=float)
+
+    def late(v):
+        edges = measure.crossings(t, v, level, "rise")
+        points = np.searchsorted(t, edges, side="right")
+        if np.any(points >= t.size):
+            raise measure.MeasureError("an edge crosses at the last time point")
+        return edges, t[points] - edges
+
+    ref_edges, ref_late = late(ref)
+    fb_edges, fb_late = late(fb)
+    chosen = ref_edges >= start
+    if not np.any(chosen) or fb_edges.size == 0:
+        raise measure.MeasureError(f"no reference and fb edges after {start:g} s")
+    nearest = np.abs(fb_edges[None, :] - ref_edges[chosen][:, None]).argmin(axis=1)
+    return fb_late[nearest] - ref_late[chosen]
+
+
+def control(half, saves, tag, osdi, limit, hold):
+    """Run until both flags have held for hold, giving up at limit."""
+    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    return f""".control
+{loads}
+save {saves}
+stop when v(both) > {half}
+tran 10p {limit:.6g} 0 40p uic
+let done = 0
+let tries = 0
+while done = 0
+  let tries = tries + 1
+  let tnow = time[length(time) - 1]
+  let bnow = v(both)[length(time) - 1]
+  echo "stopped at $&tnow s with both at $&bnow V"
+  delete all
+  if tnow > {limit * 0.999:.6g}
+    let done = 1
+  else
+    if bnow > {half}
+      let thold = tnow + {hold:.6g}
+      stop when time > $&thold
+      stop when v(both) < {half}
+      resume
+      let tend = time[length(time) - 1]
+      delete all
+      if tend >= thold
+        let done = 1
+      end
+    else
+      stop when v(both) > {half}
+      resume
+    end
+  end
+  if tries > 40
+    let done = 1
+  end
+end
+rusage all
+write {tag}.raw {saves}
+.endc
+.end
+"""
 
 
 def lock_time(setup, result, hold):

@@ -38,11 +38,19 @@ T_HOLD = 0.3e-9
 FIRST_LAG = 5e-12
 TRANSISTOR_RUN = 33e-9
 WIDE = 10e-12
-FLIP_OFFSET = 3
+FLIP_OFFSET = 1
 KICK_SETTLE = 150e-12
+# The converter's clear after a sel edge, the word read before its latching edge, and the code's
+# settling after the update edge
+CLEAR_SETTLE = 300e-12
+WORD_MARGIN = 20e-12
+CODE_SETTLE = 300e-12
 BIAS_PERIODS = 15
 STEP = os.environ.get("WHOLELOOP_STEP", "4p")
-TRANSISTOR_STEP = "3p"
+# The transistor run's step ceiling by corner. At ff and -40 C the kit's model stops Newton at
+# 3 ps, so ff takes the largest ceiling that went through there (Loop bench and closed-loop runs,
+# Transistor run at ff).
+TRANSISTOR_STEPS = {"tt": "3p", "ss": "3p", "ff": "2.75p"}
 # The model run's step ceiling: the detector sees fb's edge at the first time point past it
 MODEL_STEP = "1p"
 CELLS = list(spice.CELL_NAMES)
@@ -529,7 +537,7 @@ Cload clk_out 0 {{cload}}
 {detector_reset(setup, 'xtop.xcore.')}"""
 
 
-TRANSISTOR_SAVES = ("v(ref) v(fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.xcore.xlf.zero) "
+TRANSISTOR_SAVES = ("v(ref) v(ref_logic) v(fb) v(xtop.outp) v(clk_out) v(xtop.xcore.vctrl) v(xtop.xcore.xlf.zero) "
                     "v(xtop.vring) v(clk75) v(sel) " + " ".join(f"v({b})" for b in CODE_BITS) + " "
                     + " ".join(f"v({q})" for q in QBITS) + " i(vdd)")
 
@@ -543,6 +551,7 @@ def transistor_deck(setup, ring, code, image, starts):
     halves of the pump act. Each move falls while the reference is low.
     """
     vdd = setup.vdd
+    step = transistor_step(setup.corner.name)
     period = 1 / setup.fref
     width = period / 2 - 10e-12
     # A pulse's 50 % point lies half its 10 ps edge after its delay
@@ -563,7 +572,7 @@ alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 10p 10p {width:.6g} {period:.6g} ]""")
 .control
 save {TRANSISTOR_SAVES}
 stop when v(fb) > {setup.half}
-tran {TRANSISTOR_STEP} {T_HOLD + TRANSISTOR_RUN:.6g} 0 {TRANSISTOR_STEP} uic
+tran {step} {T_HOLD + TRANSISTOR_RUN:.6g} 0 {step} uic
 let first = time[length(time) - 1]
 echo "fb first rises at $&first s"
 delete all
@@ -576,6 +585,30 @@ write transistor.raw {TRANSISTOR_SAVES}
 .endc
 .end
 """
+
+
+def transistor_step(corner):
+    """The transistor run's step ceiling at a corner; TRANSISTOR_STEP overrides it for a trial."""
+    step = os.environ.get("TRANSISTOR_STEP") or TRANSISTOR_STEPS.get(corner)
+    if step is None:
+        raise SimError(f"no transistor-run step ceiling for corner {corner}")
+    if not re.fullmatch(r"\d+(\.\d+)?p", step):
+        raise SimError(f"transistor-run step ceiling {step!r} is not a number of picoseconds")
+    return step
+
+
+def transistor_preset(flip, cell, step):
+    """The transistor run's code: more than one converter cell above the flip, so the first step is -1.
+
+    The words count whole cells, so a code less than a cell from the flip can read the flip's
+    words and step either way.
+    """
+    if not (cell > 0 and step > 0):
+        raise SimError(f"cell delay {cell!r} and modulator step {step!r} must be positive")
+    code = flip + int(np.ceil(cell / step)) + FLIP_OFFSET
+    if code > 63:
+        raise SimError(f"the transistor run's preset {code} lies past the code range (flip {flip})")
+    return code
 
 
 def settle(setup, ring, code):
@@ -591,6 +624,7 @@ def transistors(setup, ring, code):
     netlist = lambda stubs: transistor_netlist(setup, ring, code, image, stubs)
     starts = start_state(setup, netlist, (), "transistor")
     starts += "\n" + filter_start(setup, netlist, starts, (), "transistor", "xtop.xcore.", ring["vctrl_lock"])
+    print(f"transistor run: step ceiling {transistor_step(setup.corner.name)} at {setup.corner.name}")
     print(f"transistor run: held in reset until {T_HOLD * 1e9:.1f} ns, code {code}, the detector's "
           f"reference {TRANSISTOR_ERROR * 1e12:.0f} ps ahead of fb, then as far behind")
     return spice.run(transistor_deck(setup, ring, code, image, starts), "transistor", setup.directory)
@@ -680,6 +714,11 @@ def filter_capacitors():
     return c1, c2
 
 
+def word_at(result, moment, half):
+    """Ones in the converter's word at a moment."""
+    return sum(int(np.interp(moment, result["time"], result[q]) > half) for q in QBITS)
+
+
 def transistor_figures(setup, result, cell, code, target):
     t = result["time"]
     half = setup.half
@@ -724,34 +763,39 @@ def transistor_figures(setup, result, cell, code, target):
               f"at nominal capacitors")
     pump_ok = checked[1] >= 2 and checked[-1] >= 2 and wrong == 0
 
-    # Converter words against the high and low times on the pin, and the code step's known sign
-    clocks = rises(result, "clk75", half)
-    period = 1 / setup.fout
-    words, phases = [], []
-    for previous, edge in zip(clocks[:-1], clocks[1:]):
-        words.append(sum(int(np.interp(edge - 20e-12, t, result[q]) > half) for q in QBITS))
-        phases.append(int(np.interp(edge - 1e-9, t, result["sel"]) > half))
-    print(f"  logic clock edges at {[round(c * 1e9, 2) for c in clocks]} ns, words read {words}, "
-          f"sel in each window {phases}")
-    converter_ok = step_ok = False
-    if 0 in phases and 1 in phases:
-        high = words[phases.index(0)]
-        low = words[phases.index(1)]
-        _, duties = measure.duty_cycles(t, result["clk_out"], half, clocks[0])
-        high_time = float(np.mean(duties)) * period
-        converter_ok = response.words_agree(high, low, high_time, period - high_time, cell)
-        print(f"  high count {high}, low count {low}; on the pin {high_time * 1e12:.1f} ps high and "
-              f"{(period - high_time) * 1e12:.1f} ps low, {cell * 1e12:.2f} ps a cell")
-        update = clocks[1 + max(phases.index(0), phases.index(1))]
-        before = int(code_at(result, update - 20e-12, half)[0])
-        after = int(code_at(result, min(update + 300e-12, t[-1]), half)[0])
-        step_ok = before == code and after == code - 1
-        print(f"  code {before} -> {after} at {update * 1e9:.2f} ns; the preset {code} lies above the "
-              f"converter's flip, so the step must be -1")
-        figures["code_step_ns"] = update * 1e9
-        figures["code_step"] = after - before
-    else:
-        print("  no high and low window in the run: no duty update")
+    # Converter words at the instants the logic latches them, against the pin's phases since the clear
+    logic_falls = measure.crossings(t, result["ref_logic"], half, "fall")
+    sel_falls = measure.crossings(t, result["sel"], half, "fall")
+    sel_rises = measure.crossings(t, result["sel"], half, "rise")
+    steps = response.duty_steps(sel_falls, sel_rises, logic_falls, t[-1] - CODE_SETTLE)
+    print(f"  sel falls at {', '.join(f'{edge * 1e9:.2f}' for edge in sel_falls)} ns, rises at "
+          f"{', '.join(f'{edge * 1e9:.2f}' for edge in sel_rises)} ns; {len(steps)} whole duty update(s) in the run")
+    converter_ok = step_ok = bool(steps)
+    for index, instants in enumerate(steps):
+        high = word_at(result, instants["high_latch"] - WORD_MARGIN, half)
+        low = word_at(result, instants["low_latch"] - WORD_MARGIN, half)
+        high_time = measure.longest_phase(t, result["clk_out"], half, instants["sel_fall"] + CLEAR_SETTLE,
+                                          instants["high_latch"] - WORD_MARGIN, high=True)
+        low_time = measure.longest_phase(t, result["clk_out"], half, instants["sel_rise"] + CLEAR_SETTLE,
+                                         instants["low_latch"] - WORD_MARGIN, high=False)
+        agree = response.words_agree(high, low, high_time, low_time, cell)
+        converter_ok = converter_ok and agree
+        print(f"  update {index + 1}: high word {high} latched at {instants['high_latch'] * 1e9:.2f} ns against "
+              f"{high_time * 1e12:.1f} ps high on the pin, low word {low} at {instants['low_latch'] * 1e9:.2f} ns "
+              f"against {low_time * 1e12:.1f} ps low, {cell * 1e12:.2f} ps a cell: "
+              f"{'agree' if agree else 'wrong'}")
+        update = instants["update"]
+        before = int(code_at(result, update - WORD_MARGIN, half)[0])
+        after = int(code_at(result, update + CODE_SETTLE, half)[0])
+        print(f"  update {index + 1}: code {before} -> {after} at {update * 1e9:.2f} ns")
+        if index == 0:
+            step_ok = before == code and after == code - 1
+            print(f"  the preset {code} lies above the converter's flip, so the first step must be -1: "
+                  f"{'yes' if step_ok else 'no'}")
+            figures["code_step_ns"] = update * 1e9
+            figures["code_step"] = after - before
+    if not steps:
+        print("  no whole duty update in the run")
 
     start = 1e-9
     power = -measure.mean(t, result["i(vdd)"], start, t[-1]) * setup.vdd * 1e3
@@ -797,6 +841,12 @@ def plot_lock(setup, result, path, model=None):
 
 RATES = {8: 2.4e9, 10: 3.0e9, 12: 3.6e9}
 COLD_LIMIT = 7e-6
+# The cold start holds both flags for longer than the 16 set windows (213 ns) that lose lock by
+# wide, so a lock that the in-lock errors cannot keep does not count
+COLD_HOLD = 0.5e-6
+# A time point within this of each fb edge: at the cold start's 40 ps ceiling the bridge into the
+# model's detector otherwise read fb up to 15 ps late
+COLD_FB_STEP = 1e-12
 
 
 def filter_values():
@@ -853,11 +903,19 @@ def block_figures(setup, rates, prefix="loop_ring"):
             "divider": divider, "filter": (r, c1, c2), "delay": delay, "rates": list(rates)}
 
 
+def pump_index(pump, vctrl):
+    """Index of a control voltage in the pump run, whose points come sorted by voltage."""
+    distance = np.abs(np.asarray(pump["vctrl"], dtype=float) - vctrl)
+    if distance.size == 0 or distance.min() > 1e-6:
+        raise SimError(f"the pump run holds no point at vctrl {vctrl:.4f} V")
+    return int(np.argmin(distance))
+
+
 def rate_model(setup, figures, ratio, rate):
     """The linear loop at one rate, with the regulator's pole measured on the ring in its band."""
     lock = figures["locks"][rate]
     pole = blocks.regulator_pole(setup, lock["band"], lock["vctrl"], f"pole_n{ratio}")
-    icp = float(figures["pump"]["icp"][figures["rates"].index(rate)])
+    icp = float(figures["pump"]["icp"][pump_index(figures["pump"], lock["vctrl"])])
     kvco = lock["kvco_per_v"] * rate
     r, c1, c2 = figures["filter"]
     model = pll.Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=kvco, n=ratio, fref=setup.fref,
@@ -889,39 +947,84 @@ def loop_figures(setup):
         print(f"resistor_jitter_ps = "
               f"{model.resistor_jitter(rate, corner.temp + 273.15) * 1e12:.3f}")
 
-    # Cold start of the behavioural loop, one rate at a time
-    for index, (ratio, rate) in enumerate(RATES.items()):
+    # Cold start of the behavioural loop, one rate at a time, with the in-lock errors at the detector.
+    # A part's offset can lie on either side, so each rate runs with fb lagging and with fb leading.
+    unlocked = []
+    for ratio, rate in RATES.items():
         lock = locks[rate]
+        at = pump_index(pump, lock["vctrl"])
+        errors = coldstart.lock_errors(corner.name, figures["reset"], float(pump["up"][at]),
+                                       float(pump["down"][at]))
+        print(f"  cold start N = {ratio}: wide threshold {errors['threshold'] * 1e12:.2f} ps "
+              f"({errors['ratio']:g} of the {figures['reset'] * 1e12:.1f} ps reset pulse); static offset "
+              f"{abs(errors['offset']) * 1e12:.2f} ps either way (pump DN/UP - 1 "
+              f"{errors['measured'] * 100:+.2f} % measured, {coldstart.OFFSET_SIGMAS:g} x {errors['sigma'] * 100:.1f} % rms of the pump's draws); "
+              f"per-cycle error {errors['jitter'] * 1e12:.2f} ps rms, seed {coldstart.PHASE_SEED}; "
+              f"margin {errors['margin']:.2f} sigma of the per-cycle error", flush=True)
+        print(f"wide_margin_sigma = {errors['margin']:.3f}")
+        behaviour = {"icp": float(pump["icp"][at]), "v_preset": pump["v_preset"],
+                     "r_preset": pump["r_preset"], "reg_pole": poles[ratio], "fnom": rate,
+                     "first_fb": 0.0, "delay": detector, "fb_step": COLD_FB_STEP}
         fit = fit_oscillator(lock, tuning["at_preset"])
-        figures = {"icp": float(pump["icp"][index]), "v_preset": pump["v_preset"],
-                   "r_preset": pump["r_preset"], "reg_pole": poles[ratio], "fnom": rate,
-                   "first_fb": 0.0, "delay": detector}
-        image = coldstart.compile_model(setup.directory, f"cold_n{ratio}",
-                                        {"RATE": coldstart.RATE_CODES[ratio], "CELL_PS": cell * 1e12,
-                                         "MOD_STEP_PS": step * 1e12, "OFFSET_PS": offset * 1e12})
-        period = 1 / setup.fref
-        reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 10p 10p {period / 2 - 10e-12:.6g} {period:.6g})"
-        tag = f"cold_n{ratio}"
-        deck = (coldstart.netlist(setup, fit, figures, image, reference, title=f"cold start N={ratio}")
-                + "\n" + hold_control(setup.half, coldstart.SAVES, tag,
-                                       [setup.osdi[name] for name in ("osc", "cp", "ldo")],
-                                       COLD_LIMIT, "10p", "40p"))
-        result = spice.run(deck, tag, setup.directory)
-        locked_at = coldstart.lock_time(setup, result, HOLD)
-        print(f"  cold start N = {ratio}: {result.report()}")
-        if locked_at is None:
-            print(f"  cold start N = {ratio}: both flags did not hold within {COLD_LIMIT * 1e6:.1f} us")
-            continue
-        t = result["time"]
-        marks = [(name, measure.crossings(t, result[name], setup.half, edge))
-                 for name, edge in (("preset", "fall"), ("flock", "rise"), ("dlock", "rise"))]
-        print(f"  cold start N = {ratio}: " + ", ".join(
-            f"{name} {'falls' if name == 'preset' else 'rises'} at {edges[0] * 1e6:.3f} us"
-            for name, edges in marks if edges.size))
-        print(f"  cold start N = {ratio}: both flags set at {locked_at * 1e6:.3f} us and held")
-        print(f"lock_us = {locked_at * 1e6:.4f}")
-        if os.environ.get("LOOP_PLOT") and corner.name == "ss" and ratio == 12:
-            coldstart.plot(setup, result, os.environ["LOOP_PLOT"])
+        for side, name in ((1, "lag"), (-1, "lead")):
+            applied = dict(errors, offset=side * abs(errors["offset"]))
+            label = (f"N = {ratio}, fb {'lagging' if side > 0 else 'leading'} by "
+                     f"{abs(errors['offset']) * 1e12:.2f} ps")
+            locked_at = cold_start(setup, fit, behaviour, applied, (cell, step, offset), ratio,
+                                   f"cold_n{ratio}_{name}", label, plot=side == 1)
+            if locked_at is None:
+                unlocked.append(label)
+    if unlocked:
+        raise SimError(f"the cold start did not lock at {'; '.join(unlocked)}")
+
+
+def cold_start(setup, fit, behaviour, errors, duty_path, ratio, tag, label, plot=False):
+    """One cold start of the behavioural loop; prints its lock time, or returns None if it never held."""
+    cell, step, offset = duty_path
+    image = coldstart.compile_model(setup.directory, tag,
+                                    {"RATE": coldstart.RATE_CODES[ratio], "CELL_PS": cell * 1e12,
+                                     "MOD_STEP_PS": step * 1e12, "OFFSET_PS": offset * 1e12,
+                                     "WIDE_PS": errors["threshold"] * 1e12,
+                                     "PHASE_OFFSET_PS": errors["offset"] * 1e12,
+                                     "PHASE_JITTER_PS": errors["jitter"] * 1e12,
+                                     "PHASE_SEED": coldstart.PHASE_SEED})
+    period = 1 / setup.fref
+    # The bridge reads the reference at the breakpoint that ends its rise, so a short rise keeps
+    # that reading within 1 ps of the crossing
+    reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 2p 2p {period / 2 - 2e-12:.6g} {period:.6g})"
+    deck = (coldstart.netlist(setup, fit, behaviour, image, reference, title=f"cold start {label}")
+            + "\n" + coldstart.control(setup.half, coldstart.SAVES, tag,
+                                        [setup.osdi[name] for name in ("osc", "cp", "ldo")],
+                                        COLD_LIMIT, COLD_HOLD))
+    result = spice.run(deck, tag, setup.directory)
+    locked_at = coldstart.lock_time(setup, result, COLD_HOLD)
+    print(f"  cold start {label}: {result.report()}")
+    if locked_at is None:
+        print(f"  cold start {label}: both flags did not hold for {COLD_HOLD * 1e9:.0f} ns "
+              f"within {COLD_LIMIT * 1e6:.1f} us")
+        return None
+    t = result["time"]
+    marks = {name: measure.crossings(t, result[name], setup.half, edge)
+             for name, edge in (("preset", "fall"), ("flock", "rise"), ("dlock", "rise"))}
+    print(f"  cold start {label}: " + ", ".join(
+        f"{name} {'falls' if name == 'preset' else 'rises'} at {edges[0] * 1e6:.3f} us"
+        for name, edges in marks.items() if edges.size))
+    print(f"  cold start {label}: both flags set at {locked_at * 1e6:.3f} us and held for "
+          f"{COLD_HOLD * 1e9:.0f} ns")
+
+    # The model's own phase error from frequency lock on, and how late its detector reads it
+    since = marks["flock"][-1] if marks["flock"].size else locked_at
+    _, phase = measure.phase_errors(t, result["ref"], result["fb"], setup.half, since)
+    reading = coldstart.reading_errors(t, result["ref"], result["fb"], setup.half, since)
+    print(f"  cold start {label}: from frequency lock, fb lags ref by {np.mean(phase) * 1e12:+.2f} ps on "
+          f"average ({np.min(phase) * 1e12:+.2f} to {np.max(phase) * 1e12:+.2f}), so the detector judges "
+          f"{(np.mean(phase) + errors['offset']) * 1e12:+.2f} ps plus the per-cycle error; it reads fb "
+          f"against ref late by {np.mean(reading) * 1e12:+.2f} ps on average and "
+          f"{np.max(np.abs(reading)) * 1e12:.2f} ps at worst, over {reading.size} cycles")
+    print(f"lock_us = {locked_at * 1e6:.4f}")
+    if plot and os.environ.get("LOOP_PLOT") and setup.corner.name == "ss" and ratio == 12:
+        coldstart.plot(setup, result, os.environ["LOOP_PLOT"])
+    return locked_at
 
 
 def first_vring(setup, result):
@@ -1006,7 +1109,7 @@ def wholeloop(runs):
     # The short runs place the flip within a code either way of the closed loop's, so the
     # settling run starts at the flip itself, inside the loop's dither either way
     settle_code = flip
-    transistor_code = min(flip + FLIP_OFFSET, 63)
+    transistor_code = transistor_preset(flip, cell, step)
     print(f"  the short runs put the dither at codes {flip - 1} and {flip}; the settling run starts at {settle_code}, "
           f"the transistor run at {transistor_code}")
 

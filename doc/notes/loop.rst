@@ -46,8 +46,12 @@ through C1/(C1 + C2 + sRC1C2) and the output through the closed loop, from 1 to
 gates nothing; the noise bench is not built yet.
 
 The cold start runs the behavioural loop in ngspice from power-up until both
-lock flags have held for 30 ns, once for each rate (``lock_us``, the time at
-which both flags rise for the last time). It holds:
+lock flags have held for at least 0.5 µs, twice for each rate (``lock_us``,
+the time at which both flags rise for the last time). The two runs of a rate
+differ only in the side of the detector's static offset (see Cold start with
+the in-lock errors). The hold is longer than the 16 windows with ``wide`` set
+(213 ns) that lose frequency lock, so a lock that the in-lock errors cannot
+keep does not count. It holds:
 
 * the fitted oscillator (``model/va/osc.va``): the chosen band's frequency and
   ring current as quadratics in vring, each band a copy scaled by its measured
@@ -60,6 +64,13 @@ which both flags rise for the last time). It holds:
   co-simulated in Icarus (``model/sv/``). The detector acts only on its input
   edges and the duty path's word follows sel and the code at once, so the
   co-simulation never wakes up on its own (see the design failures).
+
+The run's step ceiling is 40 ps. The bridge into the co-simulation sees an
+edge at the first time point past its crossing, so the reference rises in
+2 ps between two breakpoints, and the oscillator model bounds its steps so that
+a time point falls within 1 ps after each rising fb edge (``fb_step``, off by
+default and off in the settling run's model). Each run prints how late the
+detector reads fb against the reference from frequency lock on.
 
 .. list-table:: Loop bench, ``signoff run`` by ``.ci/run`` on commit 504758a (model, from block runs on the schematic)
    :header-rows: 1
@@ -105,17 +116,155 @@ which both flags rise for the last time). It holds:
      - 167
      - 167
 
-Each cold start prints when the preset ends (band search done), when
-frequency lock sets and when duty lock sets. ``make coldstart`` writes the
+The table's ``lock_us`` predates the in-lock errors, the 0.5 µs hold and the
+logic that catches both phases within each step (see Cold start with the
+in-lock errors for the figures now). Each cold start prints when the preset
+ends (band search done), when frequency lock sets and when duty lock sets. ``make coldstart`` writes the
 plot of the cold start at ss and N = 12.
 
 .. image:: ../img/coldstart.png
 
-The plot above is from ``make coldstart`` on commit cc808de (model, from
-block runs on the schematic at ss). Band search ends at 1.03 µs in band 15,
-frequency lock sets at 1.73 µs and duty lock at 2.05 µs. The phase-error panel
+The plot above is from ``make coldstart`` on commit af15ea8 (model, from
+block runs on the schematic at ss, with fb lagging by the 6.85 ps offset).
+Band search ends at 1.03 µs in band 15, frequency lock sets at 1.69 µs and
+duty lock at 1.86 µs. The phase-error panel
 clips at ±400 ps; during band search fb runs at another frequency, and the
 error settles once the loop pulls in after it.
+
+Cold start with the in-lock errors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In lock the circuit's detector sees a static offset and a random error on top
+of the loop's own phase (Architecture, Lock test against the in-lock phase
+error). The model's detector adds both to the pulse that it judges against the
+``wide`` threshold, and not to UP and DN. In the circuit the pump's own UP and
+DN difference is what holds the static offset, so the pump's net charge in lock
+is that of a balanced pump at zero phase, and the random error is the closed
+loop's jitter, which is already the loop's output. Each judged pulse takes
+one draw of ``$dist_normal`` from a fixed seed.
+
+.. list-table:: In-lock errors of the cold start
+   :header-rows: 1
+
+   * - Error
+     - Value
+     - Source
+   * - ``wide`` threshold
+     - 0.575 (tt, ss) or 0.598 (ff) of the reset pulse
+     - the detector bench's ``wide_ratio``; the reset pulse is the DN pulse of
+       the loop bench's own detector run
+   * - Static offset
+     - (DN/UP − 1 + 2σ) of the reset pulse, on each side in turn
+     - DN/UP at the rate's lock vctrl from the bench's pump run; σ the rms UP
+       and DN difference of the pump bench's 16 draws (8.4, 7.0 and 9.7 % at
+       tt, ss and ff)
+   * - Per-cycle error
+     - 2.63 ps rms, seed 1
+     - the jitter of the noise bench at tt
+
+The bench prints the threshold, the offset and ``wide_margin_sigma``, the
+threshold less the offset in units of the per-cycle error. Each run also
+prints the model's own phase error from frequency lock on, which adds to the
+offset on the side where fb lags.
+
+.. list-table:: Cold start with the in-lock errors, ``signoff sim signoff/telduty.toml loop --corner CORNER`` on commit d23f4cc (model, from block runs on the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Reset pulse (bench's detector run), ps
+     - 32.8
+     - 44.7
+     - 25.2
+   * - ``wide`` threshold, ps (ratio)
+     - 18.84 (0.575)
+     - 25.68 (0.575)
+     - 15.05 (0.598)
+   * - Pump DN/UP − 1 at the lock vctrl, %
+     - −0.02 to −0.03
+     - −1.28 to −1.33
+     - +0.01
+   * - Static offset applied, ps
+     - ±5.51
+     - ±6.82 to ±6.85
+     - ±4.88 to ±4.89
+   * - ``wide_margin_sigma``
+     - 5.07
+     - 7.16
+     - 3.86
+   * - Model's own phase from frequency lock, mean, ps
+     - −2.40 to +3.09
+     - +2.84 to +4.13
+     - +1.65 to +2.26
+   * - Largest judged mean (model's phase plus offset), ps
+     - +8.24
+     - +10.35
+     - +7.15
+   * - Detector's reading of fb against ref, worst, ps
+     - 0.94
+     - 0.38
+     - 0.40
+   * - ``lock_us``, N = 8, fb lagging and leading
+     - 1.699, 1.633
+     - 1.673, 1.606
+     - 1.526, 1.499
+   * - ``lock_us``, N = 10
+     - 1.499, 1.566
+     - 1.899, 1.819
+     - 1.486, 1.459
+   * - ``lock_us``, N = 12
+     - 1.646, 1.593
+     - 1.859, 1.793
+     - 1.526, 1.499
+   * - Bench CPU, s
+     - 105
+     - 106
+     - 124
+
+Every run held both flags for at least 0.5 µs. The model's own phase error in
+lock moves between rates by a few picoseconds on either side, so the worst
+judged pulse is the model's phase plus the offset on the side where both add,
+and it lies at least 3.0 per-cycle sigmas inside the threshold at ff (4.0 at
+tt, 5.8 at ss). The threshold uses the detector bench's ratio of the smaller
+threshold to its reset pulse, 0.575 at tt and ss and 0.598 at ff
+(Phase-frequency detector, Figures), times the reset pulse of the loop bench's
+own detector run, which is measured from DN's rise to its fall with fb 50 ps
+late and reads 1.2 to 1.9 ps shorter than the detector bench's. A copy with
+seed 2 at ff (commit 8fe1f48 plus the seed) gave ``lock_us`` 1.473 to
+1.539 µs, against 1.459 to 1.526 µs with seed 1.
+
+The lock test fails on a narrow threshold. Copies of the tree on commit
+d23f4cc with the threshold fixed in ``model/coldstart.py`` ran the loop bench
+at ff (``signoff sim signoff/telduty.toml loop --corner ff``):
+
+.. list-table:: Cold start at ff with a fixed threshold (model)
+   :header-rows: 1
+
+   * - Threshold
+     - fb lagging by 4.88 ps
+     - fb leading by 4.88 ps
+     - Bench
+   * - 15.05 ps (0.598 of the reset pulse, as built)
+     - 1.526, 1.486, 1.526 µs
+     - 1.499, 1.459, 1.499 µs
+     - passes
+   * - 10 ps (the first fixed threshold)
+     - 1.686, 1.806, 1.713 µs
+     - 1.513, 1.486, 1.513 µs
+     - passes, locking up to 0.32 µs later
+   * - 5.7 ps (the first gate-delay threshold at ff)
+     - no frequency lock in 7 µs at N = 8, 10 and 12
+     - 1.526, 1.486, 1.526 µs
+     - fails: ``error: the cold start did not lock``
+
+With 5.7 ps and fb lagging, ``wide`` was set in 94 % of the logic's windows
+after 1.5 µs and ``flock`` never rose. A 10 ps threshold holds the applied
+errors at 1.9 per-cycle sigmas, which this seed passes on every rate with a
+later lock, so the bench catches a threshold near the error's size but not
+one that merely lacks the 4σ margin; the detector bench's lock margin row
+covers that.
 
 Closed-loop runs
 ----------------
@@ -158,22 +307,65 @@ two responses (fb minus ref at each reference edge, each relative to its own
 mean over the 10 ns before the step) over the 120 ns after the step, in % of
 the step.
 
-The transistor run has every block on transistors, in reset until 0.3 ns.
-When fb first rises, the control script places the detector's reference
-5 ps after it, so that the detector's DN pulse ends at once, then moves it to
-lead fb by 30 ps, and half-way through the run to lag fb by 30 ps. The logic
-gets the reference on its own grid from the start. The code starts three
-codes above the converter's flip, so the duty update must shorten. The run
-checks the divider's count, that the filter's charge follows the phase error
-in both directions, that the high and low words fit the times measured on
-``clk_out`` over the cell delay, and that the code steps by −1
-(``cycles_ok``), and gives the power of every analog block. The two words
-come from one chain, so they share one offset: the window's latency and its
-last partial stage, which the converter's testbench fits at 10 to 37 ps over
-its corners. The check fits that offset from the two words, needs it between
-0 and 6 cells, and needs each word within one count of its time over the cell
-delay less the offset, and the larger word on the longer phase when the
-phases differ by more than two cells.
+The transistor run has every block on transistors, in reset until 0.3 ns,
+and lasts ten reference cycles (33.3 ns after the reset). When fb first
+rises, the control script places the detector's reference 5 ps after it, so
+that the detector's DN pulse ends at once, then moves it to lead fb by 30 ps,
+and half-way through the run to lag fb by 30 ps. The logic gets the reference
+on its own grid from the start. Its step ceiling is set by corner: 3 ps at tt
+and ss, 2.75 ps at ff, where the kit's model stops Newton at 3 ps (see
+Transistor run at ff). ``TRANSISTOR_STEP`` overrides it for a trial.
+
+The logic starts from its presets (preset start, the band, the code, N = 12,
+D = 32) with ``sel`` high. The duty loop catches both phases within each
+logic step, so the first update comes on the second step after the release,
+with no further preset. The run names the logic's falling reference edges of
+one update as follows.
+
+.. list-table:: One duty update (edges are the logic's falling reference edges)
+   :header-rows: 1
+
+   * - Edge
+     - What happens
+     - What the run reads
+   * - n0 (clk75 rises)
+     - ``sel`` falls, the code takes the last update
+     - the high phase's window opens after the converter's clear
+   * - n1
+     - the high word is latched
+     - q47 to q0 20 ps before n1
+   * - n2 (clk75 falls)
+     - ``sel`` rises
+     - the low phase's window opens after the clear
+   * - n3
+     - the low word is latched
+     - q47 to q0 20 ps before n3
+   * - n4 (clk75 rises)
+     - the code moves on the comparison of the two words
+     - the code 20 ps before and 300 ps after n4
+
+The run finds n0 and n2 from the ``sel`` edges and needs exactly two falling
+edges of the logic's reference between them, so a logic that still times each
+phase for a whole logic step fails here. Each latched word is a latch's
+farthest stage since its clear, so it is checked against the longest whole
+phase of its kind on ``clk_out`` that begins at least 300 ps after the ``sel``
+edge and ends before the latching edge. The two words come from one chain, so
+they share one offset: the window's latency and its last partial stage, which
+the converter's testbench fits at 10 to 37 ps over its corners. The check fits
+that offset from the two words, needs it between 0 and 6 cells, and needs each
+word within one count of its time over the cell delay less the offset, and the
+larger word on the longer phase when the phases differ by more than two cells.
+Every whole update in the run is checked this way.
+
+The code starts more than one converter cell above the flip that the short
+runs found: the cell delay over the modulator's step, rounded up, plus one
+code. The words count whole cells, so a code nearer the flip can read the
+flip's words and step either way, as the run at twice the wire load did (see
+the design failures). The first update must then step the code by −1. The
+run checks the divider's count, that the filter's charge follows the phase
+error in both directions, the words of every update and the first code step
+(``cycles_ok``), prints the time and sign of each code step, and gives the
+power of every analog block.
 
 The pump check fails on a dead DN path. A copy of the project with
 ``tests/cases/dead_dn.patch`` applied (a deliberate test bug: the DN steering
@@ -194,9 +386,20 @@ figures as in CI below, 2,292 CPU seconds) gave 13.36 % in its own run and
 13.36 % again through ``python3 model/replay.py RUN NETLIST 30 DIR`` on commit
 8a11838. A copy with ``tests/cases/model_half_pump.patch`` applied (a
 deliberate test bug: the model's pump current is half the measured one) gave
-82.32 % against the same run, far above the limit of 20 %. The words check
-has unit tests only (``tests/test_response.py``); no run of a broken
-converter has been made for it.
+82.32 % against the same run, far above the limit of 20 %.
+
+The words and code-step checks fail on swapped phases. A copy of commit
+8681356 with ``tests/cases/swapped_sel.patch`` applied (a deliberate test
+bug: a kit inverter between the logic's ``sel`` and the converter) ran the
+transistor run alone at tt (``WHOLELOOP_RUNS=transistor signoff sim
+signoff/telduty.toml wholeloop --corner tt``, 285 CPU seconds for the run).
+The high word read 16 against 149.1 ps high and the low word 19 against
+129.7 ps low, so both updates printed ``wrong``, the code stepped from 36 to
+37 and 38, and ``cycles_ok`` was 0 with the divider and pump checks passing.
+The same checks replayed in Python on the saved ff run at 2.5 ps with the
+logic before the new duty schedule (``sel`` low for four reference cycles)
+raised ``sel falls at 5.43975e-09 s and rises 4 reference cycles later, not
+2``, which fails the run.
 
 Results
 -------
@@ -283,6 +486,141 @@ the model differed from it by 13.5 % of the step.
 
 .. image:: ../img/lock.png
 
+Transistor run on the new duty schedule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor rows of the table above predate the logic that catches both
+phases within each logic step. The runs below are ``WHOLELOOP_RUNS=transistor
+signoff sim signoff/telduty.toml wholeloop --corner CORNER`` on commit
+8681356 (every block on transistors, the logic co-simulated).
+
+.. list-table:: Transistor run on commit 8681356 (every block on transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Step ceiling
+     - 3 ps
+     - 3 ps
+     - 2.75 ps
+   * - Cell delay (ps), modulator step (ps)
+     - 6.49, 1.17
+     - 8.79, 1.29
+     - 4.94, 1.12
+   * - Dither of the short runs; preset code
+     - 28 and 29; 36
+     - 28 and 29; 37
+     - 28 and 29; 35
+   * - Update 1: words (high, low) against the pin (ps)
+     - 19, 16; 149.1, 129.7
+     - 13, 10; 152.3, 126.1
+     - 26, 23; 147.0, 131.9
+   * - Update 2: words against the pin (ps)
+     - 19, 17; 148.5, 131.6
+     - 13, 11; 151.4, 127.7
+     - 26, 23; 146.6, 133.4
+   * - Code steps (ns)
+     - 36 to 35 at 18.73, 35 to 34 at 32.07
+     - 37 to 36 at 18.73, 36 to 35 at 32.07
+     - 35 to 34 at 18.73, 34 to 33 at 32.07
+   * - Pump cycles up, down, wrong
+     - 3, 5, 0
+     - 2, 6, 0
+     - 3, 5, 0
+   * - ``cycles_ok``
+     - 1
+     - 1
+     - 1
+   * - ``power_mw`` (analog blocks)
+     - 1.92
+     - 1.82
+     - 2.26
+   * - Transistors, accepted steps, CPU s (ten-cycle run)
+     - 1,277, 11,395, 253
+     - 1,277, 11,295, 262
+     - 1,277, 12,613, 340
+   * - Bench CPU, s (fits, short runs and the ten-cycle run)
+     - 360
+     - 350
+     - 477
+
+In every run the divider counted 12 in every fb cycle, the filter's charge
+moved the way the phase asked in every checked cycle, every word agreed with
+the pin, and the first update stepped the code by −1 at 18.73 ns, 5.5
+reference cycles after the logic's first reference edge. The ten-cycle run
+costs at most 5.7 CPU minutes at ff, against a cap of 16, and the whole bench
+with only the transistor run 6 to 8 minutes. CPU seconds move by up to a
+third with the load of the machine: the same ff run at 2.75 ps took 442 s on
+commit 0002450 with 12,616 steps. At twice the wire load
+(``--at cwire=0.3e-15`` at tt, same commit) the short runs put the dither at
+24 and 25, the run started at 34, read 14 and 12 against 149.5 and 129.0 ps
+(8.71 ps cells), stepped the code to 33 at 18.73 ns and gave ``cycles_ok`` 1
+and 1.91 mW.
+
+Transistor run at ff
+~~~~~~~~~~~~~~~~~~~~
+
+At ff and −40 °C the kit's model stops Newton at a 3 ps ceiling, as it stops
+the kit chain (see the design failures). The attempts below are each the
+transistor run alone at ff (``TRANSISTOR_STEP=CEILING WHOLELOOP_RUNS=transistor
+signoff sim signoff/telduty.toml wholeloop --corner ff``); CPU is ngspice's
+own for the ten-cycle run.
+
+.. list-table:: Transistor run at ff by step ceiling
+   :header-rows: 1
+
+   * - Ceiling
+     - Commit
+     - How far
+     - Accepted steps
+     - CPU s
+   * - 3 ps
+     - 504758a (CI; earlier logic and detector)
+     - stopped at 0.74 ns
+     -
+     -
+   * - 2.5 ps
+     - 277532c (earlier logic and detector)
+     - through, ``cycles_ok`` 1
+     - 13,753
+     - 334
+   * - 2.5 ps
+     - a26a885 (new duty schedule, earlier detector)
+     - through, ``cycles_ok`` 1
+     - 13,744
+     - 383
+   * - 3 ps
+     - 0002450 (earlier detector)
+     - stopped at 0.735 ns, time step 3.75e-24 s
+     - 325
+     - 9.6 elapsed
+   * - 2.75 ps
+     - 0002450 (earlier detector)
+     - through, ``cycles_ok`` 1
+     - 12,616
+     - 442
+   * - 2.75 ps
+     - 8681356 (as built)
+     - through, ``cycles_ok`` 1
+     - 12,613
+     - 340
+   * - 3 ps
+     - 8681356
+     - stopped at 0.735 ns, time step 3.75e-24 s
+     - 323
+     - 8.8 elapsed
+
+At 3 ps the run stops on its first step after the control script pauses at
+fb's first edge (0.735 ns) to place the detector's reference, as it did in
+CI. The tt run at 3 ps on commit 8681356 took 11,395 steps, so ff at
+2.75 ps costs 1.11 times tt's steps and 2.5 ps 1.21 times. The ceiling of the
+short converter-words runs is not changed here: they stop at 4 ps at ff and
+rerun at 2 ps, as before. ``chgtol`` and ``cshunt`` were not tried on this run,
+because on the startup deck and the kit chain the first costs as much as a
+1.5 ps ceiling and the second needs more than the wire load.
+
 Half the time step
 ~~~~~~~~~~~~~~~~~~
 
@@ -344,7 +682,10 @@ settling run took 35.3 (ss) and 39.4 (tt) CPU minutes against 25, because
 duty lock needs four reversals, one update in 26.7 ns, which puts the end of
 the run near 171 ns at 4 ps steps, and its netlist holds 945 transistors; and
 the transistor run took 10.1 to 10.9 against 10, because the logic's first
-duty update lands 32 ns after reset. The whole bench cost 55.8 (tt) and 50.0
+duty update lands 32 ns after reset. On commit 8681356, with the first update
+at 18.7 ns but the same ten cycles, the transistor run took 4.2 (tt), 4.4 (ss)
+and 5.7 (ff) CPU minutes (11,395, 11,295 and 12,613 accepted steps) on a
+machine shared with other runs. The whole bench cost 55.8 (tt) and 50.0
 (ss) core-minutes and 6.4 at ff, where both runs stop at their start. CI in
 all cost 159.3 core-minutes and 46.3 minutes on 8 cores. With ff running as
 the others do at the ceiling it needs (near 1.5 ps), the ff settling run
@@ -471,7 +812,8 @@ fb before the reference in the transistor run
 
 Transistor run at a 4 ps step
   At a 4 ps ceiling the transistor run stopped at 1.6 ns with a time step too
-  small. It runs at 3 ps.
+  small. It runs at 3 ps at tt and ss, and at 2.75 ps at ff, where 3 ps stops
+  it at 0.74 ns (see Transistor run at ff).
 
 Ring shape from a window without whole cycles
   At ss and ff the tuning window nearest the lock held no whole output cycle,
@@ -488,14 +830,47 @@ Divider run at twice the wire load (open)
   (Wire-load report, Analysis). The divider run needs the retry at half the
   ceiling that the converter-words runs already have.
 
-First correction at twice the wire load (open)
+First correction at twice the wire load
   With 0.3 fF on every local net the settling run at tt locked (duty error
   1.17 %), but the transistor run read equal words (13 and 13) at its preset
   code 28 and stepped the code up, where the check expected a step down, so
-  ``cycles_ok`` was 0. The preset lies 3 codes (about 3.4 ps) from the flip,
-  less than one converter cell (8.71 ps at 0.3 fF, 6.49 ps at 0.15 fF). A
-  preset more than one cell from the flip would fix the sign of the first
-  step (Wire-load report, Analysis).
+  ``cycles_ok`` was 0. The preset lay 3 codes (about 3.4 ps) from the flip,
+  less than one converter cell (8.71 ps at 0.3 fF, 6.49 ps at 0.15 fF). The
+  preset now lies the cell delay over the modulator's step, rounded up, plus
+  one code above the flip (7 to 8 codes at 0.15 fF). The transistor run has
+  not been rerun at 0.3 fF since.
+
+A lock that the in-lock errors cannot keep
+  With the static offset and the per-cycle error in the model's detector,
+  the first cold starts held both flags for 30 ns, as the settling run does.
+  With the first gate-delay threshold at ff (5.7 ps) and fb lagging, that run
+  locked at 2.9 to 5.0 µs, although the detector then judged a pulse past
+  its threshold on most cycles: a hold of 30 ns ends long before the 16
+  windows with ``wide`` set that lose lock. The cold start now holds both
+  flags for 0.5 µs.
+
+Model's detector reading the edges late
+  The bridge into the co-simulation sees an edge at the first time point past
+  its crossing. The reference's 10 ps rise lay between two breakpoints, so
+  the reference was read up to 5 ps late, and the detector read fb against it
+  1.0 to 1.3 ps early on average (cold start at ff on commit 39e36b7). At the
+  40 ps ceiling fb's edge was at times crossed in one step of about 25 ps.
+  The detector then read fb up to 15 ps late during pull-in, and in one cold
+  start with the 5.7 ps threshold 3.5 ps late on average from frequency lock
+  on (7.7 ps at worst), so the loop settled with fb 4.9 ps ahead, which
+  cancelled the applied offset and let that run lock. The reference now
+  rises in 2 ps, and the oscillator model places a time point within 1 ps
+  after each rising fb edge (``fb_step``). From frequency lock on, the
+  detector now reads fb against the reference within 0.4 ps (cold start at
+  ff on commit 4dab2bd), and the 5.7 ps threshold with fb lagging no longer
+  locks.
+
+Pump figures by position
+  The pump run returns its points sorted by control voltage, and the model
+  took each rate's Icp by the rate's position. At tt the lock vctrl of N = 10
+  lies below that of N = 8, so the two rates swapped Icp (18.31 and 18.32 µA,
+  no visible change to the figures). The model now takes each rate's point by
+  its voltage.
 
 Closed-loop runs at ff stop at the start (open, three attempts)
   First attempt: with MOS capacitors whose source and drain are one net in
@@ -519,7 +894,9 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   e64fdba at 70 ps and 0.44 ns, on commit 504758a at 70 ps and 0.74 ns). Running the whole
   settling run at 2 ps would double its cost, already above its cap. The
   rows ``corner_lock``, ``duty_error``, ``transistor_cycles`` and
-  ``model_match`` stay open at ff in ``signoff/pending``.
+  ``model_match`` stay open at ff in ``signoff/pending``. The transistor run
+  has since gone through at ff at a 2.75 ps ceiling, with 1.1 times the
+  accepted steps of tt's run at 3 ps (see Transistor run at ff).
 
   The cause lies in the kit's device model at −40 °C, not in a block.
   ``tests/cases/kit_chain.sp`` holds six kit inverters and nothing of the IP,
@@ -536,5 +913,5 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   variants run at a 1 or 1.5 ps ceiling and mostly, but not always, at 2 ps.
   So at −40 °C Newton at a large step lands in a non-physical region of the
   kit's gate-current model. The project keeps the kit's model as it is, so
-  the ff closed-loop runs need a ceiling near 1.5 ps, about three times the
-  cost of the tt run, which CI cannot hold.
+  the ff closed-loop runs need a smaller ceiling than tt's: the transistor
+  run goes through at 2.75 ps.
