@@ -602,7 +602,7 @@ remaining stop is in the modulator and is not the converter's.
 Bench cost (open)
 ~~~~~~~~~~~~~~~~~
 
-A block bench may take 90 s of CPU time a corner. The old block took 537 to
+A block bench may take 2 CPU minutes a corner in CI. The old block took 537 to
 674 s and the present one 346 to 437 s with a pair run for every step of the
 search (commit a415c7f, tt 346 s, ss 437 s, ff 354 s). Every run takes about
 18 ms of CPU time a step, nearly all of it in the device models, and nearly
@@ -629,6 +629,68 @@ spread (1.0, 0.6 and 0.8 ps), against the bisection's 0.75 ps, so the bench
 keeps the bisection. The remaining levers are the pair run itself (321 steps at
 3 ps, 449 at 2 ps, of which about 130 ps is power-up and clear) and the step at
 ff.
+
+The table gives the cost at commit c38704c (``signoff sim signoff/telduty.toml
+converter --corner CORNER``, schematic), run beside the modulator bench on the
+shared machine with five or six of its eight cores busy. In CI on commit
+504758a, before the clear devices (398 transistors against 446 now), the bench
+took 3.3 to 4.0 CPU minutes a corner (design review, R26).
+The time of one iteration grows with the machine's load, and in these runs
+alone the pair runs of 321 steps at tt took 2.0 to 5.0 s each.
+
+.. list-table:: Cost of the bench at commit c38704c
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+   * - Runs: pair (known answer and draws), high phase, low phase
+     - 22, 21, 17
+     - 22, 29, 22
+     - 22, 20, 12
+   * - Accepted steps
+     - 13,024
+     - 15,090
+     - 16,741
+   * - Steps of the pair runs
+     - 7,168 (55 %)
+     - 7,208 (48 %)
+     - 10,028 (60 %)
+   * - Newton iterations
+     - 47,042
+     - 53,607
+     - 58,359
+   * - CPU time of the bench
+     - 121.9 s
+     - 120.2 s
+     - 106.5 s
+
+To take 2 CPU minutes in CI the bench would need about half of these
+iterations. The pair runs alone take 48 to 60 % of the steps, and each draw
+needs its own pair run, for the skews that bound its search and for the states
+that its single-phase runs resume from. The pair run leaves a bracket of 1.3 to
+4.3 ps, and the search times at least one phase after it. With exactly one
+single-phase run a draw, the bench would take 79 %, 68 % and 85 % of today's steps at tt, ss and
+ff. The single-phase runs have little slack. At ss a word is
+read at least 31.6 ps after ``x`` falls (27.9 ps after its last bit settles),
+against the 20 ps that the bench requires, and the clear before each phase is
+what washes out the device-internal nodes, which restart at zero. About a fifth
+of the steps follow the breakpoints of ``src`` and ``sel``, because ngspice
+restarts with a short step after every corner of a PWL or pulse source. Written
+as behavioural PWL sources, which set no breakpoints, the sources of one
+high-phase run at tt (``pwc-01``) took 153 steps and 1,670 iterations against 148
+and 547, so the bench keeps its voltage sources.
+
+Two changes were measured that leave every figure within 0.011 ps, on the bench
+of c38704c (not committed). The search timed the low phase first at each new
+high time, and the draws' pair runs opened their low phase 120 ps after ``sel``
+rises, as the low-phase runs do, instead of a period later. Every pair run and
+every count at a high time that both searches timed came out the same. The
+iterations fell to 42,565 at tt (60 to 53 runs, 9.5 % fewer), 51,621 at ss (73
+to 71 runs, 3.7 %) and 57,368 at ff (54 runs, 1.7 %), because the phase that
+settles a step on its own differs from corner to corner. The bench would still
+need at least 1.5 times the iterations that fit 2 CPU minutes in CI.
 
 Operating point
 ~~~~~~~~~~~~~~~

@@ -176,11 +176,53 @@ At ff, straight sources, the earlier squared sine, Gear integration, ``xmu`` fro
 1e-17 let the truncation error set the step and ran at a 4 ps ceiling, but took 344 and 421
 points a period, more than a 1 ps ceiling (281).
 
-The bench does not meet the 90 s a corner that CI allows. It needs 64 sampled periods for the
+Bench cost
+~~~~~~~~~~
+
+A block bench may take 2 CPU minutes a corner in CI. The bench needs 64 sampled periods for the
 codes and, with two changes a period, 48 for the phase sweep, and a step of 2 ps or less to
-keep the steps within a tenth of a picosecond. At about 10 ms a time point for the
-deck's 298 transistors, that is 220 to 280 s. Only a step of 4 ps or more would reach 90 s, and there
-the edges are off by up to 1 ps.
+keep the steps within a tenth of a picosecond. The table gives its cost at commit c38704c
+(``signoff sim signoff/telduty.toml modulator --corner CORNER``, schematic), run beside the
+converter bench on the shared machine with five or six of its eight cores busy.
+
+.. list-table:: Cost of the bench at commit c38704c
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+   * - Accepted steps
+     - 22,598
+     - 22,598
+     - 22,598
+   * - Newton iterations
+     - 83,419
+     - 78,428
+     - 86,250
+   * - CPU time of the bench
+     - 123.9 s
+     - 96.4 s
+     - 101.2 s
+
+Every corner takes the same steps, because the ceiling and the sources' breakpoints set all of
+them. A period takes 139 steps at the 2 ps ceiling, about 11 more for the four corners of the
+clock and about 7 more for each code change, since ngspice restarts with a short step after
+every breakpoint. The 10 periods before the sweep take 1,513 steps, the code sweep's 64 periods
+10,041, the phase sweep's 66 periods 10,592 and the last 3 periods 451. Nearly all of the time is
+spent in the kit model (112 of 124 s at tt), at about 4 to 5 µs for one transistor in one
+iteration. In CI on commit 504758a, whose modulator bench is the same, it took 3.9 to 4.5 CPU
+minutes a corner (design review, R26), so an iteration there took about twice as long.
+
+To take 2 CPU minutes in CI the bench would need about half of these iterations, and the
+schedule cannot give that. With the settling periods and the held periods before each pair
+the run cannot be much shorter than 130 periods, some 20,500 steps at 2 ps, 9 % fewer than
+today. The ceiling cannot be raised. A 2.5 ps ceiling (the bench of c38704c with only ``STEP``
+changed, not committed) took 18,682 steps and 71,739 iterations at tt, 14 % fewer, but moved
+single falling edges of the code sweep by up to 0.44 ps, ``step_ps_min`` from 0.90 to 0.81 ps,
+``step_ps_max`` from 1.55 to 1.62 ps and ``delay_ps`` by 0.3 ps. At ff it stopped at 24.2 ns
+with "timestep too small" at ``srcrc``. Behavioural sources, which set no breakpoints, cost
+more in the converter's runs (see the converter's note, Bench cost).
 
 Cold start
 ----------
@@ -462,8 +504,9 @@ The kit model may not change. With the sources through an RC of 10 ps and the pr
 to the ceiling, the bench runs through at ff at 2 ps, and stops at 3 and 4 ps (also at tt at 6
 ps). The options that were tried are listed under Testbench.
 
-The bench at a 1 ps ceiling cost 373 to 460 s of CPU time a corner. It now costs 220 to 280 s,
-still above the 90 s that a block bench may take (see Testbench).
+The bench at a 1 ps ceiling cost 373 to 460 s of CPU time a corner. At 2 ps it costs 220 to 280 s
+in CI, and 96 to 124 s on a machine with fewer busy cores, still above the 2 CPU minutes that a
+block bench may take in CI (see Bench cost).
 
 Bench phase sweep out of order
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
