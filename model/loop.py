@@ -28,20 +28,23 @@ RATIO = 12
 DUTY_CODE = 32
 PHASE_STEP = 20e-12
 RELEASE = 3e-9
-STEP_AT = 15e-9
-RESPONSE = 120e-9
 HOLD = 30e-9
-SETTLE_LIMIT = 260e-9
+# The lock rules end the settling run near 130 ns; a run that reaches the limit has not locked
+SETTLE_LIMIT = 180e-9
+SETTLE_EVENTS = 40
 TRANSISTOR_CYCLES = 8
 TRANSISTOR_ERROR = 30e-12
 T_HOLD = 0.3e-9
 FIRST_LAG = 5e-12
 TRANSISTOR_RUN = 33e-9
-WIDE = 10e-12
+# The detector's wide threshold over its reset pulse, by design
+WIDE_FRACTION = 0.55
 FLIP_OFFSET = 3
 KICK_SETTLE = 150e-12
 BIAS_PERIODS = 15
-STEP = os.environ.get("WHOLELOOP_STEP", "4p")
+# The settling run's step ceiling by corner. At ff and -40 C the kit's model stops Newton at
+# 4 ps, so ff takes the largest ceiling that went through there (doc/notes/loop.rst).
+SETTLING_STEPS = {"tt": "4p", "ss": "4p", "ff": "3p"}
 TRANSISTOR_STEP = "3p"
 # The model run's step ceiling: the detector sees fb's edge at the first time point past it
 MODEL_STEP = "1p"
@@ -146,13 +149,15 @@ def ring_fit(setup):
 
 
 # Converter words with the fitted ring driving the modulator: where does the comparison flip?
-def converter_words(setup, ring, code, step=STEP):
+def converter_words(setup, ring, code, step=None):
     """High and low counts of one window each at a fixed code.
 
     A run whose time step collapses is run once more at half the ceiling, and says so.
     """
     vdd = setup.vdd
-    tag = f"words_m{code}" if step == STEP else f"words_m{code}_fine"
+    ceiling = settling_step(setup.corner.name)
+    step = step or ceiling
+    tag = f"words_m{code}" if step == ceiling else f"words_m{code}_fine"
     # Power up from zero, as the converter's own bench does: ngspice finds no operating point
     # for converter and modulator at ff. The windows wait until the modulator's bias pump,
     # which its input clocks, has settled (about 13 periods). The step ceiling is the settling
@@ -185,7 +190,7 @@ write {tag}.raw v(clk_out) {' '.join(f'v({q})' for q in QBITS)}
         result = spice.run(deck, tag, setup.directory)
     except SimError as error:
         log = Path(setup.directory) / f"{tag}.log"
-        if step != STEP or not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+        if step != ceiling or not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
             raise
         finer = f"{float(step.rstrip('p')) / 2:g}p"
         print(f"  code {code:2d}: the run's time step collapsed at a {step} ceiling ({error}); again at {finer}")
@@ -401,9 +406,20 @@ write refbuf.raw v(in) v(out)
 
 
 # Run until both flags, read from the logic, have held for HOLD, and at least to min_stop; give
-# up at the limit
-def hold_control(half, saves, tag, osdi, limit, step, max_step, min_stop=0.0):
+# up at the limit. Nodes in quiet must stay low and nodes in steady keep their level over the
+# hold: a quiet node that rises or a steady node that moves starts the hold again.
+def hold_control(half, saves, tag, osdi, limit, step, max_step, min_stop=0.0, quiet=(), steady=(),
+                 events=12):
     loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    watched = list(quiet) + list(steady)
+    levels = "".join(f"\n  let level{index} = {node}[length(time) - 1]" for index, node in enumerate(watched))
+    levels += "".join(f"\n  if level{index} > {half}\n    let qnow = 1\n  end" for index in range(len(quiet)))
+    falls = "".join(f"\n        if level{index} > {half}\n          stop when {node} < {half}\n        end"
+                    for index, node in enumerate(quiet))
+    moves = "".join(f"\n        stop when {node} > {half}" for node in quiet)
+    moves += "".join(f"\n        if level{index} > {half}\n          stop when {node} < {half}\n        else"
+                     f"\n          stop when {node} > {half}\n        end"
+                     for index, node in enumerate(steady, start=len(quiet)))
     return f""".control
 {loads}
 save {saves}
@@ -415,27 +431,33 @@ while done = 0
   let tries = tries + 1
   let tnow = time[length(time) - 1]
   let bnow = v(both)[length(time) - 1]
+  let qnow = 0{levels}
   echo "stopped at $&tnow s with both at $&bnow V"
   delete all
   if tnow > {limit * 0.999:.6g}
     let done = 1
   else
     if bnow > {half}
-      let thold = tnow + {HOLD}
-      stop when time > $&thold
-      stop when v(both) < {half}
-      resume
-      let tend = time[length(time) - 1]
-      delete all
-      if tend >= thold
-        let done = 1
+      if qnow > 0
+        stop when v(both) < {half}{falls}
+        resume
+      else
+        let thold = tnow + {HOLD}
+        stop when time > $&thold
+        stop when v(both) < {half}{moves}
+        resume
+        let tend = time[length(time) - 1]
+        delete all
+        if tend >= thold
+          let done = 1
+        end
       end
     else
       stop when v(both) > {half}
       resume
     end
   end
-  if tries > 12
+  if tries > {events}
     let done = 1
   end
 end
@@ -464,13 +486,23 @@ Rboth both 0 1meg"""
 
 
 def settling_edges(setup, stop):
-    """Reference edges at the detector: aligned with fb from RELEASE on, PHASE_STEP later from STEP_AT."""
+    """Reference edges at the detector from RELEASE on, PHASE_STEP behind fb's from the first."""
     first = RELEASE - setup.ref_delay
-    return response.reference_edges(first, 1 / setup.fref, stop, STEP_AT - setup.ref_delay, PHASE_STEP)
+    return response.reference_edges(first, 1 / setup.fref, stop, first, PHASE_STEP)
+
+
+def settling_step(corner):
+    """The settling run's step ceiling at a corner; WHOLELOOP_STEP overrides it for a trial."""
+    step = os.environ.get("WHOLELOOP_STEP") or SETTLING_STEPS.get(corner)
+    if step is None:
+        raise SimError(f"no settling-run step ceiling for corner {corner}")
+    if not re.fullmatch(r"\d+(\.\d+)?p", step):
+        raise SimError(f"settling-run step ceiling {step!r} is not a number of picoseconds")
+    return step
 
 
 def settling_netlist(setup, ring, code, image, stubs=()):
-    """Fitted ring and divider, every other block on transistors, preset at the flip, then a phase step."""
+    """Fitted ring and divider, every other block on transistors, preset at the flip, a phase error at release."""
     vdd = setup.vdd
     vctrl = ring["vctrl_model"]
     period = 1 / setup.fout
@@ -499,11 +531,12 @@ def settling_deck(setup, ring, code, image):
     netlist = lambda stubs: settling_netlist(setup, ring, code, image, stubs)
     starts = start_state(setup, netlist, osdi, "settling")
     starts += "\n" + filter_start(setup, netlist, starts, osdi, "settling", "xcore.", ring["vctrl_model"])
+    step = settling_step(setup.corner.name)
     return f"""{settling_netlist(setup, ring, code, image)}
 {starts}
 .options method=trap klu
-{hold_control(setup.half, SETTLING_SAVES, "settling", osdi, SETTLE_LIMIT, STEP, STEP,
-              STEP_AT + RESPONSE)}"""
+{hold_control(setup.half, SETTLING_SAVES, "settling", osdi, SETTLE_LIMIT, step, step,
+              quiet=["v(wide)"], steady=[f"v({bit})" for bit in CODE_BITS], events=SETTLE_EVENTS)}"""
 
 
 def transistor_netlist(setup, ring, code, image, stubs=()):
@@ -580,8 +613,9 @@ write transistor.raw {TRANSISTOR_SAVES}
 
 def settle(setup, ring, code):
     image = logic.compile_rtl(setup.directory, logic_presets(ring["band"], code), name="settling")
-    print(f"settling run: band {ring['band']}, code {code}, detector released at {RELEASE * 1e9:.1f} ns, "
-          f"reference {PHASE_STEP * 1e12:.0f} ps later from {STEP_AT * 1e9:.1f} ns")
+    print(f"settling run: band {ring['band']}, code {code}, detector released at {RELEASE * 1e9:.1f} ns "
+          f"with the reference {PHASE_STEP * 1e12:.0f} ps behind fb, step ceiling "
+          f"{settling_step(setup.corner.name)} at {setup.corner.name}, limit {SETTLE_LIMIT * 1e9:.0f} ns")
     return spice.run(settling_deck(setup, ring, code, image), "settling", setup.directory)
 
 
@@ -611,11 +645,11 @@ def rises(result, name, half):
     return measure.crossings(result["time"], result[name], half, "rise")
 
 
-def settling_figures(setup, result, target):
+def settling_figures(setup, result, target, threshold):
     t = result["time"]
     half = setup.half
     end = t[-1]
-    print(f"settling run ended at {end * 1e9:.1f} ns")
+    print(f"settling run ended at {end * 1e9:.1f} ns (limit {SETTLE_LIMIT * 1e9:.0f} ns)")
     print("  " + result.report())
     figures = {}
 
@@ -635,13 +669,14 @@ def settling_figures(setup, result, target):
         else:
             print(f"  {name} never rises")
 
-    # Phase error at the detector, the step's response, and the last HOLD
+    # Phase error at the detector from the release, and the detector's last flag
     edges, errors = measure.phase_errors(t, result["ref"], result["fb"], half)
-    before = errors[(edges > STEP_AT - 10e-9) & (edges < STEP_AT)]
-    after = errors[edges >= STEP_AT][:3]
-    if before.size and after.size:
-        print(f"  phase error before the step {np.mean(before) * 1e12:.1f} ps, "
-              f"after it {np.min(after) * 1e12:.1f} ps (negative: fb leads)")
+    first = errors[edges >= RELEASE][:3]
+    if first.size:
+        print(f"  phase error at the first edges after the release {', '.join(f'{e * 1e12:.1f}' for e in first)} ps "
+              f"(negative: fb leads)")
+    flagged = measure.crossings(t, result["wide"], half, "rise")
+    print(f"  wide rises {flagged.size} time(s)" + (f", last at {flagged[-1] * 1e9:.1f} ns" if flagged.size else ""))
     tail = edges >= end - HOLD
     if np.any(tail):
         figures["phase_err_ps"] = float(np.mean(errors[tail]) * 1e12)
@@ -654,16 +689,11 @@ def settling_figures(setup, result, target):
         after = codes[clocks > dlock_rises[0]]
         figures["code_moves_after_lock"] = int(np.count_nonzero(np.diff(after))) if after.size > 1 else 0
 
-    # Held: both flags, wide low, the phase inside the wide threshold and the code still, over the last HOLD
-    window = t >= end - HOLD
-    last_codes = codes[clocks >= end - HOLD]
-    checks = {
-        "the run stopped before its limit": end < SETTLE_LIMIT * 0.999,
-        "both flags set": bool(np.all(result["both"][window] > half)),
-        "wide low": bool(np.all(result["wide"][window] < half)),
-        "phase inside the wide threshold": bool(np.any(tail)) and bool(np.all(np.abs(errors[tail]) < WIDE)),
-        "code still": last_codes.size > 0 and bool(np.all(last_codes == last_codes[0])),
-    }
+    # End rule over the last HOLD
+    checks = response.hold_checks(t, result["both"], result["wide"], clocks, codes, edges, errors,
+                                  HOLD, SETTLE_LIMIT, threshold, half)
+    print(f"  wide threshold {threshold * 1e12:.1f} ps; largest phase error over the last "
+          f"{HOLD * 1e9:.0f} ns {np.max(np.abs(errors[tail])) * 1e12 if np.any(tail) else float('nan'):.1f} ps")
     for name, ok in checks.items():
         print(f"  over the last {HOLD * 1e9:.0f} ns, {name}: {'yes' if ok else 'no'}")
     held = all(checks.values())
@@ -935,15 +965,28 @@ def first_vring(setup, result):
     return float(np.trapezoid(result["vring"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def model_step(setup, ring, code, duty_path, vring_start):
-    """The behavioural loop from the settling run's start, with the same reference and phase step.
+def detector_figures(setup):
+    """The detector's delay and reset pulse at the corner, from one run of its own."""
+    if getattr(setup, "detector", None) is None:
+        setup.detector = blocks.detector_delay(setup)
+    return setup.detector
+
+
+def settling_threshold(setup):
+    """The wide threshold that the detector is designed to at this corner."""
+    _, reset = detector_figures(setup)
+    return response.wide_threshold(reset, WIDE_FRACTION)
+
+
+def model_step(setup, ring, code, duty_path, vring_start, stop):
+    """The behavioural loop from the settling run's start, with the same reference and phase error.
 
     The model starts at the vring that the settling run had over its first fb period, so both
-    oscillators start with the same frequency error and the comparison sees the step alone.
+    oscillators start with the same frequency error and the comparison sees the phase error alone.
     """
     lock = ring["vctrl_lock"]
     pump = blocks.pump(setup, [lock])
-    detector, _ = blocks.detector_delay(setup)
+    detector, _ = detector_figures(setup)
     pole = blocks.regulator_pole(setup, ring["band"], lock, "pole_lock")
     figures = {"icp": float(pump["icp"][0]), "v_preset": pump["v_preset"], "r_preset": pump["r_preset"],
                "reg_pole": pole, "fnom": setup.fout, "first_fb": RELEASE, "delay": detector,
@@ -953,7 +996,6 @@ def model_step(setup, ring, code, duty_path, vring_start):
                   "CODE_PRESET": code, "CELL_PS": cell * 1e12, "MOD_STEP_PS": step * 1e12,
                   "OFFSET_PS": offset * 1e12}
     image = coldstart.compile_model(setup.directory, "model_step", parameters)
-    stop = STEP_AT + RESPONSE + 10e-9
     edges = settling_edges(setup, stop) + setup.ref_delay
     reference = response.pwl_clock("Vref", "ref", edges, 1 / setup.fref, setup.vdd)
     vctrl = coldstart.vctrl_for_vring(ring, vring_start)
@@ -989,10 +1031,11 @@ def fit_corner(setup):
 
 def against_model(setup, ring, code, duty_path, result, steps):
     """The model's response from the settling run's start, and its largest difference in % of the step."""
-    model = model_step(setup, ring, code, duty_path, first_vring(setup, result))
-    difference = response.step_difference(steps, model, STEP_AT, PHASE_STEP, RESPONSE)
-    print(f"  model against the settling run over {RESPONSE * 1e9:.0f} ns after the step: "
-          f"largest difference {difference:.1f} % of the step")
+    end = float(result["time"][-1])
+    model = model_step(setup, ring, code, duty_path, first_vring(setup, result), end + 5e-9)
+    difference = response.step_difference(steps, model, RELEASE, PHASE_STEP, end - RELEASE, HOLD)
+    print(f"  model against the settling run from the release to {end * 1e9:.1f} ns, each from its level "
+          f"over the last {HOLD * 1e9:.0f} ns: largest difference {difference:.1f} % of the step")
     return model, difference
 
 
@@ -1024,7 +1067,7 @@ def wholeloop(runs):
         try:
             result = job.result()
             if name == "settling":
-                found, steps = settling_figures(setup, result, ring["vctrl_model"])
+                found, steps = settling_figures(setup, result, ring["vctrl_model"], settling_threshold(setup))
                 figures.update(found)
                 model, figures["step_diff_pct"] = against_model(setup, ring, settle_code, duty_path, result, steps)
                 if os.environ.get("WHOLELOOP_PLOT"):

@@ -46,7 +46,7 @@ def main():
 
     # Compare the model with the saved response
     result = spice.Result("settling", "", spice.read_raw(args.run / "settling.raw"), 0.0, 0, 0)
-    _, steps = loop.settling_figures(setup, result, ring["vctrl_model"])
+    _, steps = loop.settling_figures(setup, result, ring["vctrl_model"], loop.settling_threshold(setup))
     _, difference = loop.against_model(setup, ring, args.code, duty_path, result, steps)
     print(f"step_diff_pct = {difference:.2f}")
 

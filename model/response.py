@@ -1,4 +1,4 @@
-"""Reference clocks with a phase step, and the comparison of two step responses"""
+"""Reference clocks, step responses and the settling run's end rule"""
 
 import numpy as np
 
@@ -28,36 +28,92 @@ def pwl_clock(name, node, edges, period, high, edge_time=10e-12):
     return f"{name} {node} 0 pwl({text})"
 
 
-def step_difference(first, second, step_at, step, window, baseline=10e-9):
-    """Largest difference of two phase-step responses over a window after the step, % of the step.
+def step_difference(first, second, start, step, window, settled=10e-9):
+    """Largest difference of two phase-step responses over a window from the step, % of the step.
 
-    Each response is (reference edge times, fb minus ref at those edges). Each is taken relative
-    to its own mean over the baseline before the step, so a static offset between the two runs
-    does not count.
-    Edges of the two runs are paired by the nearest time.
+    Each response is (reference edge times, fb minus ref at those edges), with the step applied
+    at start. Each is taken from its own settled level, the mean over the last `settled` of the
+    window, and scaled by its own step, from its first edge to that level. A static offset
+    between the two runs then counts neither in the level nor in the size of the step. Edges of
+    the two runs are paired by the nearest time, and both must start at the same edge.
     """
     if step == 0:
         raise MeasureError("a zero step has no response to compare")
+    if not 0 < settled < window:
+        raise MeasureError("the settled part must be shorter than the window")
     responses = []
     for times, errors in (first, second):
         times = np.asarray(times, dtype=float)
         errors = np.asarray(errors, dtype=float)
         if times.size != errors.size or times.size == 0:
             raise MeasureError("a response needs one phase error for each reference edge")
-        before = errors[(times < step_at) & (times >= step_at - baseline)]
-        if before.size < 3:
-            raise MeasureError("fewer than three reference edges before the step")
-        after = (times >= step_at) & (times <= step_at + window)
-        if np.count_nonzero(after) < 3:
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+            raise MeasureError("a response holds a value that is not finite")
+        inside = (times >= start) & (times <= start + window)
+        if np.count_nonzero(inside) < 3:
             raise MeasureError("fewer than three reference edges after the step")
-        responses.append((times[after], errors[after] - np.mean(before)))
+        times, errors = times[inside], errors[inside]
+        tail = times >= start + window - settled
+        if np.count_nonzero(tail) < 3:
+            raise MeasureError("fewer than three reference edges in the settled part of the window")
+        level = float(np.mean(errors[tail]))
+        own = level - errors[0]
+        if own * step <= 0 or abs(own) < abs(step) / 2:
+            raise MeasureError(f"the response recovers {own * 1e12:.1f} ps from its first edge to its "
+                               f"settled level, against a step of {step * 1e12:.1f} ps")
+        responses.append((times, (errors - level) / own))
     (times_a, errors_a), (times_b, errors_b) = responses
+    spacing = np.min(np.diff(times_a))
+    if abs(times_a[0] - times_b[0]) > 0.25 * spacing:
+        raise MeasureError("the two responses start at different reference edges")
     nearest = np.abs(times_b[None, :] - times_a[:, None]).argmin(axis=1)
-    paired = np.abs(times_b[nearest] - times_a) < 0.25 * np.min(np.diff(times_a))
+    paired = np.abs(times_b[nearest] - times_a) < 0.25 * spacing
     if np.count_nonzero(paired) < 3:
         raise MeasureError("the two responses share fewer than three reference edges")
     difference = np.abs(errors_a[paired] - errors_b[nearest[paired]])
-    return float(np.max(difference) / abs(step) * 100)
+    return float(np.max(difference) * 100)
+
+
+def wide_threshold(reset, fraction):
+    """The detector's wide threshold, a fixed fraction of its reset pulse."""
+    if not (np.isfinite(reset) and 0 < reset < 200e-12):
+        raise MeasureError(f"a reset pulse of {reset * 1e12:.1f} ps gives no threshold")
+    if not 0 < fraction < 1:
+        raise MeasureError(f"a threshold of {fraction} reset pulses is not a fraction")
+    return fraction * reset
+
+
+def hold_checks(t, both, wide, clocks, codes, edges, errors, hold, limit, threshold, half):
+    """The end rule over a run's last hold: what held, by name.
+
+    The run must have stopped before its limit, and over the hold both flags must be set, wide
+    low, every phase error inside the threshold and the code the same at every logic clock.
+    """
+    t = np.asarray(t, dtype=float)
+    both = np.asarray(both, dtype=float)
+    wide = np.asarray(wide, dtype=float)
+    clocks, codes = np.asarray(clocks, dtype=float), np.asarray(codes)
+    edges, errors = np.asarray(edges, dtype=float), np.asarray(errors, dtype=float)
+    if t.size < 2 or both.size != t.size or wide.size != t.size:
+        raise MeasureError("the flags need one value at each time point")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("the run's time points go backwards")
+    if clocks.size != codes.size or edges.size != errors.size:
+        raise MeasureError("codes and phase errors need one value for each clock and edge")
+    if not (hold > 0 and limit > 0 and threshold > 0):
+        raise MeasureError("the hold, the limit and the threshold must be positive")
+    end = t[-1]
+    window = t >= end - hold
+    tail = edges >= end - hold
+    last_codes = codes[clocks >= end - hold]
+    return {
+        "the run stopped before its limit": bool(end < limit * 0.999),
+        "the run lasted the hold": bool(end - t[0] >= hold),
+        "both flags set": bool(np.all(both[window] > half)),
+        "wide low": bool(np.all(wide[window] < half)),
+        "phase inside the wide threshold": bool(np.any(tail) and np.all(np.abs(errors[tail]) < threshold)),
+        "code still": bool(last_codes.size > 1 and np.all(last_codes == last_codes[0])),
+    }
 
 
 def words_agree(high_count, low_count, high_time, low_time, cell, slack=1.0, max_offset=6.0):

@@ -13,11 +13,15 @@ import response  # noqa: E402
 PERIOD = 1 / 300e6
 
 
-def decay(times, step_at, step, tau, offset=0.0):
-    """fb minus ref of a loop that recovers from a reference step with one time constant."""
+def decay(times, start, step, tau, offset=0.0):
+    """fb minus ref of a loop that recovers with one time constant from a reference step at start.
+
+    Every run starts -step from the reference, whatever its static offset, as the settling run
+    and the model do when the reference is placed behind fb at release.
+    """
     errors = np.full(times.size, offset)
-    after = times >= step_at
-    errors[after] += -step * np.exp(-(times[after] - step_at) / tau)
+    after = times >= start
+    errors[after] += (-step - offset) * np.exp(-(times[after] - start) / tau)
     return errors
 
 
@@ -47,37 +51,129 @@ class ReferenceEdges(unittest.TestCase):
 
 class StepDifference(unittest.TestCase):
     def setUp(self):
-        self.times = response.reference_edges(1e-9, PERIOD, 200e-9)
+        self.times = response.reference_edges(3.02e-9, PERIOD, 420e-9)
+
+    def difference(self, first, second, window=400e-9):
+        return response.step_difference(first, second, 3e-9, 20e-12, window, 30e-9)
 
     def test_same_response_with_another_offset_is_zero(self):
-        first = (self.times, decay(self.times, 20e-9, 20e-12, 30e-9, offset=-2e-12))
-        second = (self.times, decay(self.times, 20e-9, 20e-12, 30e-9, offset=3e-12))
-        self.assertAlmostEqual(response.step_difference(first, second, 20e-9, 20e-12, 150e-9), 0.0)
+        first = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9, offset=-4e-12))
+        second = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9, offset=3e-12))
+        self.assertAlmostEqual(self.difference(first, second), 0.0, places=6)
 
     def test_slower_response_gives_its_difference(self):
-        first = (self.times, decay(self.times, 20e-9, 20e-12, 30e-9))
-        second = (self.times, decay(self.times, 20e-9, 20e-12, 60e-9))
-        grid = self.times[(self.times >= 20e-9) & (self.times <= 170e-9)] - 20e-9
-        expected = np.max(np.abs(np.exp(-grid / 30e-9) - np.exp(-grid / 60e-9))) * 100
+        # The largest of a - a^2 with a = exp(-t / 40 ns) is 1/4, sampled here at 26.7 ns
+        first = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
+        second = (self.times, decay(self.times, 3e-9, 20e-12, 40e-9, offset=-3e-12))
         for a, b in ((first, second), (second, first)):
-            self.assertAlmostEqual(response.step_difference(a, b, 20e-9, 20e-12, 150e-9), expected, places=6)
+            self.assertAlmostEqual(self.difference(a, b), 24.98, delta=0.05)
 
-    def test_wrong_sign_counts_double(self):
-        first = (self.times, decay(self.times, 20e-9, 20e-12, 30e-9))
-        second = (self.times, decay(self.times, 20e-9, -20e-12, 30e-9))
-        first_edge = self.times[self.times >= 20e-9][0] - 20e-9
-        expected = 200.0 * np.exp(-first_edge / 30e-9)
-        self.assertAlmostEqual(response.step_difference(first, second, 20e-9, 20e-12, 150e-9), expected, places=6)
+    def test_response_twice_as_fast_differs(self):
+        first = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
+        second = (self.times, decay(self.times, 3e-9, 20e-12, 10e-9))
+        self.assertGreater(self.difference(first, second), 20.0)
+
+    def test_response_the_wrong_way_fails(self):
+        good = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
+        for wrong in ((self.times, decay(self.times, 3e-9, -20e-12, 20e-9)),
+                      (self.times, decay(self.times, 3e-9, 20e-12, 20e-9, offset=-15e-12))):
+            for a, b in ((good, wrong), (wrong, good)):
+                with self.assertRaises(measure.MeasureError):
+                    self.difference(a, b)
+
+    def test_responses_from_other_edges_fail(self):
+        good = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
+        late = self.times[1:]
+        with self.assertRaises(measure.MeasureError):
+            self.difference(good, (late, decay(late, late[0], 20e-12, 20e-9)))
 
     def test_missing_data_fails(self):
-        good = (self.times, decay(self.times, 20e-9, 20e-12, 30e-9))
-        late = self.times[self.times > 25e-9]
+        good = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
+        short = self.times[self.times < 300e-9]
+        garbled = decay(self.times, 3e-9, 20e-12, 20e-9)
+        garbled[40] = np.nan
+        for other in ((short, decay(short, 3e-9, 20e-12, 20e-9)), (self.times, np.zeros(3)),
+                      (self.times, garbled)):
+            with self.assertRaises(measure.MeasureError):
+                self.difference(good, other)
         with self.assertRaises(measure.MeasureError):
-            response.step_difference(good, (late, np.zeros(late.size)), 20e-9, 20e-12, 150e-9)
+            response.step_difference(good, good, 3e-9, 0.0, 400e-9, 30e-9)
         with self.assertRaises(measure.MeasureError):
-            response.step_difference(good, (self.times, np.zeros(3)), 20e-9, 20e-12, 150e-9)
+            response.step_difference(good, good, 3e-9, 20e-12, 20e-9, 30e-9)
+
+
+class WideThreshold(unittest.TestCase):
+    def test_fraction_of_the_reset_pulse(self):
+        self.assertAlmostEqual(response.wide_threshold(27.1e-12, 0.55), 14.905e-12, delta=1e-15)
+        self.assertAlmostEqual(response.wide_threshold(47.7e-12, 0.55), 26.235e-12, delta=1e-15)
+
+    def test_bad_input_fails(self):
+        for reset, fraction in ((0.0, 0.55), (np.nan, 0.55), (-27e-12, 0.55), (27e-12, 0.0), (27e-12, 1.5)):
+            with self.assertRaises(measure.MeasureError):
+                response.wide_threshold(reset, fraction)
+
+
+class HoldChecks(unittest.TestCase):
+    """A run that ends 30 ns after both flags rise at 100 ns, with clean signals unless a case plants a fault."""
+
+    def setUp(self):
+        self.t = np.linspace(0, 130e-9, 13001)
+        self.both = np.where(self.t >= 100e-9, 0.7, 0.0)
+        self.wide = np.where((self.t > 20e-9) & (self.t < 30e-9), 0.7, 0.0)
+        self.clocks = np.arange(1e-9, 130e-9, 4 * PERIOD)
+        self.codes = np.where(self.clocks < 60e-9, 29, 28)
+        self.edges = response.reference_edges(3.02e-9, PERIOD, 129e-9)
+        self.errors = np.where(self.edges < 60e-9, -20e-12, -3e-12)
+
+    def checks(self, threshold=15e-12, limit=180e-9, **planted):
+        values = {"t": self.t, "both": self.both, "wide": self.wide, "clocks": self.clocks,
+                  "codes": self.codes, "edges": self.edges, "errors": self.errors}
+        values.update(planted)
+        return response.hold_checks(values["t"], values["both"], values["wide"], values["clocks"],
+                                    values["codes"], values["edges"], values["errors"], 30e-9, limit,
+                                    threshold, 0.35)
+
+    def failed(self, checks):
+        return [name for name, ok in checks.items() if not ok]
+
+    def test_clean_run_holds(self):
+        self.assertEqual(self.failed(self.checks()), [])
+
+    def test_run_at_its_limit_fails(self):
+        self.assertEqual(self.failed(self.checks(limit=130e-9)), ["the run stopped before its limit"])
+
+    def test_flag_drop_in_the_hold_fails(self):
+        both = self.both.copy()
+        both[(self.t > 115e-9) & (self.t < 116e-9)] = 0.0
+        self.assertEqual(self.failed(self.checks(both=both)), ["both flags set"])
+
+    def test_wide_in_the_hold_fails(self):
+        wide = np.where((self.t > 120e-9) & (self.t < 121e-9), 0.7, 0.0)
+        self.assertEqual(self.failed(self.checks(wide=wide)), ["wide low"])
+
+    def test_phase_outside_the_threshold_fails_either_way(self):
+        for sign in (1, -1):
+            errors = self.errors.copy()
+            errors[-3] = sign * 16e-12
+            self.assertEqual(self.failed(self.checks(errors=errors)), ["phase inside the wide threshold"])
+            self.assertEqual(self.failed(self.checks(errors=errors, threshold=32e-12)), [])
+
+    def test_code_move_in_the_hold_fails(self):
+        codes = np.where(self.clocks < 110e-9, 29, 28)
+        self.assertEqual(self.failed(self.checks(codes=codes)), ["code still"])
+
+    def test_run_shorter_than_the_hold_fails(self):
+        short = self.t < 20e-9
+        checks = self.checks(t=self.t[short], both=np.full(short.sum(), 0.7), wide=np.zeros(short.sum()))
+        self.assertIn("the run lasted the hold", self.failed(checks))
+
+    def test_garbled_input_fails(self):
+        for planted in ({"both": self.both[:-1]}, {"t": self.t[::-1]}, {"codes": self.codes[:-1]},
+                        {"errors": self.errors[:-2]}):
+            with self.assertRaises(measure.MeasureError):
+                self.checks(**planted)
         with self.assertRaises(measure.MeasureError):
-            response.step_difference(good, good, 20e-9, 0.0, 150e-9)
+            self.checks(threshold=0.0)
 
 
 class WordsAgree(unittest.TestCase):
