@@ -37,8 +37,8 @@ TRANSISTOR_ERROR = 30e-12
 T_HOLD = 0.3e-9
 FIRST_LAG = 5e-12
 TRANSISTOR_RUN = 33e-9
-# The detector's wide threshold over its reset pulse, by design
-WIDE_FRACTION = 0.55
+# The detector's wide threshold over its reset pulse, by design (0.575 at tt and ss, 0.598 at ff)
+WIDE_FRACTION = 0.575
 FLIP_OFFSET = 3
 KICK_SETTLE = 150e-12
 BIAS_PERIODS = 15
@@ -448,7 +448,7 @@ while done = 0
         resume
         let tend = time[length(time) - 1]
         delete all
-        if tend >= thold
+        if tend > thold - {HOLD * 1e-3:.6g}
           let done = 1
         end
       end
@@ -955,13 +955,15 @@ def loop_figures(setup):
 
 
 def first_vring(setup, result):
-    """The settling run's mean vring over its first fb period after the release, which sets its frequency."""
+    """The settling run's mean vring over the last nanosecond before the release, which sets its frequency.
+
+    The first pump pulse comes 20 ps after the release, so a mean over the first fb period
+    would hold its kick as well.
+    """
     t = result["time"]
-    fb = measure.crossings(t, result["fb"], setup.half, "rise")
-    fb = fb[fb >= RELEASE - 0.1 / setup.fref]
-    if fb.size < 2:
-        raise measure.MeasureError("the settling run has fewer than two fb edges after the release")
-    inside = (t >= fb[0]) & (t <= fb[1])
+    inside = (t >= RELEASE - 1e-9) & (t <= RELEASE)
+    if np.count_nonzero(inside) < 3 or t[0] > RELEASE - 1e-9:
+        raise measure.MeasureError("the settling run has no vring over the nanosecond before the release")
     return float(np.trapezoid(result["vring"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
@@ -981,8 +983,8 @@ def settling_threshold(setup):
 def model_step(setup, ring, code, duty_path, vring_start, stop):
     """The behavioural loop from the settling run's start, with the same reference and phase error.
 
-    The model starts at the vring that the settling run had over its first fb period, so both
-    oscillators start with the same frequency error and the comparison sees the phase error alone.
+    The model starts at the vring that the settling run had just before the release, so both
+    oscillators start with the same frequency error.
     """
     lock = ring["vctrl_lock"]
     pump = blocks.pump(setup, [lock])
@@ -998,22 +1000,34 @@ def model_step(setup, ring, code, duty_path, vring_start, stop):
     image = coldstart.compile_model(setup.directory, "model_step", parameters)
     edges = settling_edges(setup, stop) + setup.ref_delay
     reference = response.pwl_clock("Vref", "ref", edges, 1 / setup.fref, setup.vdd)
-    vctrl = coldstart.vctrl_for_vring(ring, vring_start)
-    print(f"  model starts at vring {vring_start:.5f} V (the settling run's first fb period), vctrl {vctrl:.5f} V")
-    start = (vctrl, vctrl)
-    deck = (coldstart.netlist(setup, ring, figures, image, reference, start=start, title="model step")
-            + f"""
+    loads = "\n".join(f"pre_osdi {setup.osdi[name]}" for name in ("osc", "cp", "ldo"))
+
+    def deck(vctrl, tag, end):
+        return (coldstart.netlist(setup, ring, figures, image, reference, start=(vctrl, vctrl), title="model step")
+                + f"""
 .control
-{chr(10).join(f"pre_osdi {setup.osdi[name]}" for name in ("osc", "cp", "ldo"))}
-save v(ref) v(fb) v(vctrl)
-tran 1p {stop:.6g} 0 {MODEL_STEP} uic
+{loads}
+save v(ref) v(fb) v(vctrl) v(vring)
+tran 1p {end:.6g} 0 {MODEL_STEP} uic
 rusage all
-write model_step.raw v(ref) v(fb) v(vctrl)
+write {tag}.raw v(ref) v(fb) v(vctrl) v(vring)
 .endc
 .end
 """)
-    result = spice.run(deck, "model_step", setup.directory)
-    print(f"  model from the settling run's start: {result.report()}")
+
+    # Start vctrl where the model's own vring matches the settling run's before the release,
+    # since the behavioural regulator does not settle exactly where its closed form puts it
+    vctrl = coldstart.vctrl_for_vring(ring, vring_start)
+    for attempt in range(2):
+        result = spice.run(deck(vctrl, f"model_start{attempt}", RELEASE), f"model_start{attempt}", setup.directory)
+        t = result["time"]
+        inside = t >= RELEASE - 1e-9
+        landed = float(np.trapezoid(result["vring"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+        print(f"  model: vctrl {vctrl:.5f} V gives vring {landed:.5f} V before the release, the settling run's "
+              f"{vring_start:.5f} V; {result.report()}")
+        vctrl += vring_start - landed
+    result = spice.run(deck(vctrl, "model_step", stop), "model_step", setup.directory)
+    print(f"  model from the settling run's start at vctrl {vctrl:.5f} V: {result.report()}")
     return measure.phase_errors(result["time"], result["ref"], result["fb"], setup.half)
 
 

@@ -140,23 +140,43 @@ between 150 ps and the detector's first edge). The detector sees no reference
 edge and no fb edge before 3 ns: fb is held low and the oscillator's phase is
 not integrated until then, while the logic already runs on the reference. The
 code starts at the flip that the short runs found, which lies in the closed
-loop's dither or one code beside it. At
-15 ns the reference moves 20 ps later. The run lasts at least 135 ns and until
-both flags have held for 30 ns, up to 260 ns. It is held when, over its last
-30 ns, both flags are set, ``wide`` is low, every phase error lies inside
-10 ps and the code is still. The duty error is the worst single cycle over
-those 30 ns.
+loop's dither or one code beside it.
+
+The specification's phase error is applied at the release. The reference's
+first edge at the detector comes 20 ps after fb's first edge, and every later
+edge keeps that offset, so the loop's response to the error starts at once and
+no separate step is needed later. The run then ends by the lock rules as it
+goes. The logic raises ``flock`` once ``wide`` has been clear for four windows
+(16 reference cycles) after the last cycle that the detector flags, plus the
+step of its synchroniser, and ``dlock`` after four reversals of the duty
+comparison. The control script then waits 30 ns and starts that wait again
+whenever either flag falls, ``wide`` rises or a code bit moves. A run that
+reaches its limit of 180 ns has not locked and reports ``locked`` = 0.
+
+The run is held when, over its last 30 ns, it stopped before the limit, both
+flags are set, ``wide`` is low, every phase error lies inside the detector's
+``wide`` threshold at the corner and the code is the same at every logic
+clock. The threshold is 0.55 of the detector's reset pulse, the fraction to
+which the detector is designed, with the reset pulse measured by the loop's
+own detector run at the corner (about 15 ps at ff, 19.5 ps at tt and 26 ps at
+ss). The duty error is the worst single cycle over those 30 ns.
 
 The behavioural loop of the loop bench, fitted to the same corner, runs from
-the same state: the same band, code and reference with its step, and the
-vring that the settling run had over its first fb period after the release,
-so that both oscillators start with the same frequency error. Its vctrl is
-that vring plus the fitted ring's current times the behavioural regulator's
-5 Ω output resistance. It runs at a 1 ps step ceiling, because the
-co-simulated detector sees fb's edge only at the first time point past it. ``step_diff_pct`` is the largest difference of the
-two responses (fb minus ref at each reference edge, each relative to its own
-mean over the 10 ns before the step) over the 120 ns after the step, in % of
-the step.
+the same state: the same band, code and reference with its phase error, and
+the vring that the settling run had over its first fb period after the
+release, so that both oscillators start with the same frequency error. Its
+vctrl is that vring plus the fitted ring's current times the behavioural
+regulator's 5 Ω output resistance. It runs to 5 ns past the settling run's
+end at a 1 ps step ceiling, because the co-simulated detector sees fb's edge
+only at the first time point past it. ``step_diff_pct`` is the largest
+difference of the two responses (fb minus ref at each reference edge) from the
+release to the settling run's end. Each response is taken from its own mean
+over the last 30 ns and divided by its own step, from its first edge to that
+mean, and the difference is given in % of the step. Both runs start with fb
+20 ps ahead, so a static phase offset of the transistor loop (−2 to −5 ps)
+would otherwise count as a difference of up to a quarter of the step. The
+comparison fails when a response recovers by less than half the phase error
+or the wrong way, or when the two responses do not start at the same edge.
 
 The transistor run has every block on transistors, in reset until 0.3 ns.
 When fb first rises, the control script places the detector's reference
