@@ -212,6 +212,10 @@ module logic_model #(
     // A restart of acquisition clears the lock, its windows and the time-out; the ratio and
     // the regulator enable are flops that change at the step
     relock = n.search_begin || n.band_from_preset;
+    if (relock) begin
+      n.wide_first = 1'b1;
+      n.wide_used  = 1'b1;
+    end
     n.acquire_steps = s.state == ACQUIRE && !relock ? (s.acquire_steps + 1) % 256 : 0;
     if (request) n.div_sel = ratio_select(rate);
     n.ldo_en = n.state != START;
@@ -260,7 +264,7 @@ module logic_model #(
       n.wide_windows  = s.wide_used ? (s.wide_windows < 16 ? s.wide_windows + 1 : 16) : 0;
       n.flock = s.flock ? !(lose_wide || lose_count) : gain;
     end
-    if (!s.flock || relock) begin
+    if (!s.flock) begin
       n.window_in_flight = 1'b1;
       n.exact_windows = 2;
       n.last_window_bad = 1'b0;
