@@ -27,7 +27,9 @@ import ring as ring_bench  # noqa: E402
 RATIO = 12
 DUTY_CODE = 32
 PHASE_STEP = 20e-12
-RELEASE = 3e-9
+# The regulator's offset settles within about 3.5 ns of the uic start, before the detector's first edge
+RELEASE = 6e-9
+VRING_SPAN = 0.5e-9
 HOLD = 30e-9
 # The lock rules end the settling run near 130 ns; a run that reaches the limit has not locked
 SETTLE_LIMIT = 180e-9
@@ -955,15 +957,15 @@ def loop_figures(setup):
 
 
 def first_vring(setup, result):
-    """The settling run's mean vring over the last nanosecond before the release, which sets its frequency.
+    """The settling run's mean vring over the last VRING_SPAN before the release, which sets its frequency.
 
     The first pump pulse comes 20 ps after the release, so a mean over the first fb period
     would hold its kick as well.
     """
     t = result["time"]
-    inside = (t >= RELEASE - 1e-9) & (t <= RELEASE)
-    if np.count_nonzero(inside) < 3 or t[0] > RELEASE - 1e-9:
-        raise measure.MeasureError("the settling run has no vring over the nanosecond before the release")
+    inside = (t >= RELEASE - VRING_SPAN) & (t <= RELEASE)
+    if np.count_nonzero(inside) < 3 or t[0] > RELEASE - VRING_SPAN:
+        raise measure.MeasureError("the settling run has no vring just before the release")
     return float(np.trapezoid(result["vring"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
@@ -1021,7 +1023,7 @@ write {tag}.raw v(ref) v(fb) v(vctrl) v(vring)
     for attempt in range(2):
         result = spice.run(deck(vctrl, f"model_start{attempt}", RELEASE), f"model_start{attempt}", setup.directory)
         t = result["time"]
-        inside = t >= RELEASE - 1e-9
+        inside = t >= RELEASE - VRING_SPAN
         landed = float(np.trapezoid(result["vring"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
         print(f"  model: vctrl {vctrl:.5f} V gives vring {landed:.5f} V before the release, the settling run's "
               f"{vring_start:.5f} V; {result.report()}")
