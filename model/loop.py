@@ -1049,9 +1049,9 @@ def against_model(setup, ring, code, duty_path, result, steps):
     """The model's response from the settling run's start, and its largest difference in % of the step."""
     end = float(result["time"][-1])
     model = model_step(setup, ring, code, duty_path, first_vring(setup, result), end + 5e-9)
-    difference = response.step_difference(steps, model, RELEASE, PHASE_STEP, end - RELEASE, HOLD)
-    print(f"  model against the settling run from the release to {end * 1e9:.1f} ns, each from its level "
-          f"over the last {HOLD * 1e9:.0f} ns: largest difference {difference:.1f} % of the step")
+    difference = response.step_difference(steps, model, RELEASE, PHASE_STEP, end - RELEASE)
+    print(f"  model against the settling run from the release to {end * 1e9:.1f} ns: largest difference "
+          f"{difference:.1f} % of the step")
     return model, difference
 
 

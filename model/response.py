@@ -28,19 +28,19 @@ def pwl_clock(name, node, edges, period, high, edge_time=10e-12):
     return f"{name} {node} 0 pwl({text})"
 
 
-def step_difference(first, second, start, step, window, settled=10e-9):
+def step_difference(first, second, start, step, window):
     """Largest difference of two phase-step responses over a window from the step, % of the step.
 
-    Each response is (reference edge times, fb minus ref at those edges), with the step applied
-    at start. Each is taken from its own settled level, the mean over the last `settled` of the
-    window, and scaled by its own step, from its first edge to that level. A static offset
-    between the two runs then counts neither in the level nor in the size of the step. Edges of
-    the two runs are paired by the nearest time, and both must start at the same edge.
+    Each response is (reference edge times, fb minus ref at those edges), both runs starting from
+    the same state with the reference moved by step at start, so that each begins near -step.
+    The responses are compared as they are, so a difference in static phase offset counts too.
+    Edges of the two runs are paired by the nearest time, and both must start at the same edge
+    and last the whole window.
     """
     if step == 0:
         raise MeasureError("a zero step has no response to compare")
-    if not 0 < settled < window:
-        raise MeasureError("the settled part must be shorter than the window")
+    if not window > 0:
+        raise MeasureError("the window must be positive")
     responses = []
     for times, errors in (first, second):
         times = np.asarray(times, dtype=float)
@@ -53,15 +53,13 @@ def step_difference(first, second, start, step, window, settled=10e-9):
         if np.count_nonzero(inside) < 3:
             raise MeasureError("fewer than three reference edges after the step")
         times, errors = times[inside], errors[inside]
-        tail = times >= start + window - settled
-        if np.count_nonzero(tail) < 3:
-            raise MeasureError("fewer than three reference edges in the settled part of the window")
-        level = float(np.mean(errors[tail]))
-        own = level - errors[0]
-        if own * step <= 0 or abs(own) < abs(step) / 2:
-            raise MeasureError(f"the response recovers {own * 1e12:.1f} ps from its first edge to its "
-                               f"settled level, against a step of {step * 1e12:.1f} ps")
-        responses.append((times, (errors - level) / own))
+        spacing = np.min(np.diff(times))
+        if times[-1] < start + window - 1.5 * spacing:
+            raise MeasureError(f"a response ends {(start + window - times[-1]) * 1e9:.1f} ns before the window")
+        if abs(errors[0] + step) > 0.25 * abs(step):
+            raise MeasureError(f"a response starts at {errors[0] * 1e12:.1f} ps, where the step puts it at "
+                               f"{-step * 1e12:.1f} ps")
+        responses.append((times, errors))
     (times_a, errors_a), (times_b, errors_b) = responses
     spacing = np.min(np.diff(times_a))
     if abs(times_a[0] - times_b[0]) > 0.25 * spacing:
@@ -71,7 +69,7 @@ def step_difference(first, second, start, step, window, settled=10e-9):
     if np.count_nonzero(paired) < 3:
         raise MeasureError("the two responses share fewer than three reference edges")
     difference = np.abs(errors_a[paired] - errors_b[nearest[paired]])
-    return float(np.max(difference) * 100)
+    return float(np.max(difference) / abs(step) * 100)
 
 
 def wide_threshold(reset, fraction):

@@ -16,8 +16,8 @@ PERIOD = 1 / 300e6
 def decay(times, start, step, tau, offset=0.0):
     """fb minus ref of a loop that recovers with one time constant from a reference step at start.
 
-    Every run starts -step from the reference, whatever its static offset, as the settling run
-    and the model do when the reference is placed behind fb at release.
+    Every run starts at -step, whatever its static offset, as the settling run and the model do
+    when the reference is placed behind fb at release.
     """
     errors = np.full(times.size, offset)
     after = times >= start
@@ -51,55 +51,56 @@ class ReferenceEdges(unittest.TestCase):
 
 class StepDifference(unittest.TestCase):
     def setUp(self):
-        self.times = response.reference_edges(3.02e-9, PERIOD, 420e-9)
+        self.times = response.reference_edges(6.02e-9, PERIOD, 130e-9)
 
-    def difference(self, first, second, window=400e-9):
-        return response.step_difference(first, second, 3e-9, 20e-12, window, 30e-9)
+    def difference(self, first, second, window=110e-9):
+        return response.step_difference(first, second, 6e-9, 20e-12, window)
 
-    def test_same_response_with_another_offset_is_zero(self):
-        first = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9, offset=-4e-12))
-        second = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9, offset=3e-12))
-        self.assertAlmostEqual(self.difference(first, second), 0.0, places=6)
+    def recovery(self, tau, offset=0.0, step=20e-12, times=None):
+        times = self.times if times is None else times
+        return times, decay(times, 6e-9, step, tau, offset)
+
+    def test_same_response_is_zero(self):
+        self.assertAlmostEqual(self.difference(self.recovery(20e-9, -3e-12), self.recovery(20e-9, -3e-12)), 0.0)
+
+    def test_static_offset_counts(self):
+        # 2 ps apart once settled, 10 % of the step
+        for a, b in ((self.recovery(10e-9, -3e-12), self.recovery(10e-9, -1e-12)),
+                     (self.recovery(10e-9, -1e-12), self.recovery(10e-9, -3e-12))):
+            self.assertAlmostEqual(self.difference(a, b), 10.0, delta=0.01)
 
     def test_slower_response_gives_its_difference(self):
         # The largest of a - a^2 with a = exp(-t / 40 ns) is 1/4, sampled here at 26.7 ns
-        first = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
-        second = (self.times, decay(self.times, 3e-9, 20e-12, 40e-9, offset=-3e-12))
-        for a, b in ((first, second), (second, first)):
+        for a, b in ((self.recovery(20e-9), self.recovery(40e-9)), (self.recovery(40e-9), self.recovery(20e-9))):
             self.assertAlmostEqual(self.difference(a, b), 24.98, delta=0.05)
 
     def test_response_twice_as_fast_differs(self):
-        first = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
-        second = (self.times, decay(self.times, 3e-9, 20e-12, 10e-9))
-        self.assertGreater(self.difference(first, second), 20.0)
+        self.assertGreater(self.difference(self.recovery(20e-9), self.recovery(10e-9)), 20.0)
 
-    def test_response_the_wrong_way_fails(self):
-        good = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
-        for wrong in ((self.times, decay(self.times, 3e-9, -20e-12, 20e-9)),
-                      (self.times, decay(self.times, 3e-9, 20e-12, 20e-9, offset=-15e-12))):
+    def test_response_from_the_wrong_step_fails(self):
+        good = self.recovery(20e-9)
+        for wrong in (self.recovery(20e-9, step=-20e-12), self.recovery(20e-9, step=10e-12)):
             for a, b in ((good, wrong), (wrong, good)):
                 with self.assertRaises(measure.MeasureError):
                     self.difference(a, b)
 
     def test_responses_from_other_edges_fail(self):
-        good = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
         late = self.times[1:]
         with self.assertRaises(measure.MeasureError):
-            self.difference(good, (late, decay(late, late[0], 20e-12, 20e-9)))
+            self.difference(self.recovery(20e-9), (late, decay(late, late[0], 20e-12, 20e-9)))
 
     def test_missing_data_fails(self):
-        good = (self.times, decay(self.times, 3e-9, 20e-12, 20e-9))
-        short = self.times[self.times < 300e-9]
-        garbled = decay(self.times, 3e-9, 20e-12, 20e-9)
-        garbled[40] = np.nan
-        for other in ((short, decay(short, 3e-9, 20e-12, 20e-9)), (self.times, np.zeros(3)),
-                      (self.times, garbled)):
+        good = self.recovery(20e-9)
+        short = self.times[self.times < 90e-9]
+        garbled = decay(self.times, 6e-9, 20e-12, 20e-9)
+        garbled[10] = np.nan
+        for other in (self.recovery(20e-9, times=short), (self.times, np.zeros(3)), (self.times, garbled)):
             with self.assertRaises(measure.MeasureError):
                 self.difference(good, other)
         with self.assertRaises(measure.MeasureError):
-            response.step_difference(good, good, 3e-9, 0.0, 400e-9, 30e-9)
+            response.step_difference(good, good, 6e-9, 0.0, 110e-9)
         with self.assertRaises(measure.MeasureError):
-            response.step_difference(good, good, 3e-9, 20e-12, 20e-9, 30e-9)
+            response.step_difference(good, good, 6e-9, 20e-12, 0.0)
 
 
 class WideThreshold(unittest.TestCase):

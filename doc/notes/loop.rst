@@ -137,8 +137,11 @@ about 20 mV. A short run of the same netlist, with the logic held, measures
 that lift, and the run starts vctrl lower by as much, so that it lands on the
 filter's zero node (``quiet_mv``, the largest distance of vctrl from its target
 between 150 ps and the detector's first edge). The detector sees no reference
-edge and no fb edge before 3 ns: fb is held low and the oscillator's phase is
+edge and no fb edge before 6 ns: fb is held low and the oscillator's phase is
 not integrated until then, while the logic already runs on the reference. The
+regulator's offset from vctrl to vring settles from the ``uic`` start within
+about 3.5 ns (at ss it rises by 0.2 mV over the first 3 ns), so the release
+waits until it has. The
 code starts at the flip that the short runs found, which lies in the closed
 loop's dither or one code beside it.
 
@@ -156,17 +159,20 @@ reaches its limit of 180 ns has not locked and reports ``locked`` = 0.
 The run is held when, over its last 30 ns, it stopped before the limit, both
 flags are set, ``wide`` is low, every phase error lies inside the detector's
 ``wide`` threshold at the corner and the code is the same at every logic
-clock. The threshold is 0.55 of the detector's reset pulse, the fraction to
-which the detector is designed, with the reset pulse measured by the loop's
-own detector run at the corner (about 15 ps at ff, 19.5 ps at tt and 26 ps at
-ss). The duty error is the worst single cycle over those 30 ns.
+clock. The threshold is 0.575 of the detector's reset pulse, the fraction to
+which the detector is designed (its bench measures 0.575 at tt and ss and 0.598
+at ff), with the reset pulse measured by the loop's own detector run at the
+corner. The duty error is the worst single cycle over those 30 ns.
 
 The behavioural loop of the loop bench, fitted to the same corner, runs from
 the same state: the same band, code and reference with its phase error, and
-the vring that the settling run had over its first fb period after the
-release, so that both oscillators start with the same frequency error. Its
-vctrl is that vring plus the fitted ring's current times the behavioural
-regulator's 5 Ω output resistance. It runs to 5 ns past the settling run's
+the vring that the settling run had over the last 0.5 ns before the release,
+so that both oscillators start with the same frequency error. A mean over the
+first fb period, as the run took before, holds the first pump pulse as well.
+The model's vctrl starts at that vring plus the fitted ring's current times
+the behavioural regulator's 5 Ω output resistance, and two short model runs to
+the release correct it until the model's own vring lands within 10 µV of the
+settling run's. It runs to 5 ns past the settling run's
 end at a 1 ps step ceiling, because the co-simulated detector sees fb's edge
 only at the first time point past it. ``step_diff_pct`` is the largest
 difference of the two responses (fb minus ref at each reference edge) from the
