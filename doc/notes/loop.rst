@@ -140,10 +140,9 @@ between 150 ps and the detector's first edge). The detector sees no reference
 edge and no fb edge before 6 ns: fb is held low and the oscillator's phase is
 not integrated until then, while the logic already runs on the reference. The
 regulator's offset from vctrl to vring settles from the ``uic`` start within
-about 3.5 ns (at ss it rises by 0.2 mV over the first 3 ns), so the release
-waits until it has. The
-code starts at the flip that the short runs found, which lies in the closed
-loop's dither or one code beside it.
+about 3.5 ns (at ss vring still rose 0.15 mV from 2 to 3 ns), so the release
+waits until it has. The code starts at the flip that the short runs found,
+which lies in the closed loop's dither or one code beside it.
 
 The specification's phase error is applied at the release. The reference's
 first edge at the detector comes 20 ps after fb's first edge, and every later
@@ -172,17 +171,17 @@ first fb period, as the run took before, holds the first pump pulse as well.
 The model's vctrl starts at that vring plus the fitted ring's current times
 the behavioural regulator's 5 Ω output resistance, and two short model runs to
 the release correct it until the model's own vring lands within 10 µV of the
-settling run's. It runs to 5 ns past the settling run's
-end at a 1 ps step ceiling, because the co-simulated detector sees fb's edge
-only at the first time point past it. ``step_diff_pct`` is the largest
+settling run's. It runs to 5 ns past the settling run's end at a 1 ps step
+ceiling, because the co-simulated detector sees fb's edge only at the first
+time point past it. ``step_diff_pct`` is the largest
 difference of the two responses (fb minus ref at each reference edge) from the
-release to the settling run's end. Each response is taken from its own mean
-over the last 30 ns and divided by its own step, from its first edge to that
-mean, and the difference is given in % of the step. Both runs start with fb
-20 ps ahead, so a static phase offset of the transistor loop (−2 to −5 ps)
-would otherwise count as a difference of up to a quarter of the step. The
-comparison fails when a response recovers by less than half the phase error
-or the wrong way, or when the two responses do not start at the same edge.
+release to the settling run's end, in % of the 20 ps phase error. Both runs
+start from the same state with fb 20 ps ahead, so the responses are compared
+as they are, and a difference in static phase offset counts as well. At ss
+the loop is slow enough that neither response has settled when the lock rules
+end the run, so no settled level is subtracted. The comparison fails when a
+response does not start within a quarter of the phase error of −20 ps, when
+the two do not start at the same edge, or when one ends before the window.
 
 The transistor run has every block on transistors, in reset until 0.3 ns.
 When fb first rises, the control script places the detector's reference
@@ -214,15 +213,18 @@ on the converter's latency (see the design failures).
 
 The model comparison fails on a wrong model. ``model/replay.py`` reruns the
 fit and the model step of one corner against a saved settling run and prints
-``step_diff_pct``. The settling run at tt of ``WHOLELOOP_RUNS=settling signoff
-sim signoff/telduty.toml wholeloop --corner tt`` on commit a415c7f (the same
-figures as in CI below, 2,292 CPU seconds) gave 13.36 % in its own run and
-13.36 % again through ``python3 model/replay.py RUN NETLIST 30 DIR`` on commit
-8a11838. A copy with ``tests/cases/model_half_pump.patch`` applied (a
+``step_diff_pct``. Against the settling run at tt on commit fbfdb39 (3.5 % in
+its own run), a copy with ``tests/cases/model_half_pump.patch`` applied (a
 deliberate test bug: the model's pump current is half the measured one) gave
-82.32 % against the same run, far above the limit of 20 %. The words check
-has unit tests only (``tests/test_response.py``); no run of a broken
-converter has been made for it.
+47.1 % through ``python3 model/replay.py RUN NETLIST 29 DIR``, above the limit
+of 20 %. The phase check fails on a phase outside the threshold: a copy with
+``tests/cases/phase_threshold_tight.patch`` (a deliberate test bug: the check
+takes a hundredth of the reset pulse, 0.3 ps at tt) replayed against the same
+run printed ``phase inside the wide threshold: no``, so ``locked`` is 0. The
+end rule, the stop rule of the control script, the threshold's link to the
+measured reset pulse and the comparison have unit tests with planted inputs
+(``tests/test_response.py``, ``tests/test_hold_rule.py``). The words check has
+unit tests only; no run of a broken converter has been made for it.
 
 Results
 -------
@@ -309,6 +311,141 @@ the model differed from it by 13.5 % of the step.
 
 .. image:: ../img/lock.png
 
+Settling run with the phase error at release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run was run alone at each corner with ``WHOLELOOP_RUNS=settling
+signoff sim signoff/telduty.toml wholeloop --corner C`` on commit fbfdb39,
+which holds the logic that catches both converter phases in each step and the
+detector whose threshold is a fixed fraction of its reset pulse. These figures
+come from the settling run (fitted oscillator and divider, every other block
+on transistors); the transistor run was not part of these runs.
+
+.. list-table:: Settling run on fbfdb39 (fitted oscillator and divider, every other block on transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Step ceiling
+     - 4 ps
+     - 4 ps
+     - 3 ps
+   * - Lock band, Kvco/f at the fitted lock (/V)
+     - 11, 3.55
+     - 15, 2.87
+     - 5, 3.57
+   * - Dither of the short runs; starting code
+     - 28 and 29; 29
+     - 28 and 29; 29
+     - 27 and 28; 28
+   * - ``quiet_mv``
+     - 0.24
+     - 0.09
+     - 0.20
+   * - Detector's reset pulse; ``wide`` threshold (ps)
+     - 32.8; 18.8
+     - 44.7; 25.7
+     - 25.2; 14.5
+   * - Phase error at the first three edges (ps)
+     - −20.3, −19.5, −18.4
+     - −20.5, −21.2, −21.3
+     - −20.2, −18.5, −16.7
+   * - ``wide`` flagged after the release
+     - never
+     - never
+     - twice, last at 9.4 ns
+   * - ``dlock_ns``, ``flock_ns``, end of the run (ns)
+     - 74.4, 87.7, 117.7
+     - 74.4, 87.7, 117.7
+     - 74.4, 101.1, 131.1
+   * - Codes at each logic clock
+     - 29, 28 in turn, then 28
+     - 29, 28 in turn, then 28
+     - 28, 27 in turn, then 27
+   * - ``code_moves_after_lock``
+     - 0
+     - 0
+     - 0
+   * - ``phase_err_ps`` (mean over the last 30 ns); largest error there
+     - −3.60; 4.2
+     - −12.96; 14.0
+     - −1.14; 1.3
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+   * - ``duty_err_pct`` (limit 4)
+     - 0.14
+     - 1.25
+     - 0.42
+   * - ``step_diff_pct`` (limit 20)
+     - 3.5
+     - 14.4
+     - 4.9
+   * - Transistors, accepted steps, CPU s (settling run)
+     - 1,033, 31,803, 681
+     - 1,033, 31,195, 580
+     - 1,033, 46,387, 979
+   * - Whole ``wholeloop`` mode with the settling run alone, CPU s
+     - 794
+     - 677
+     - 1,117
+
+Duty lock sets on the fifth update, 66.7 ns after the first step. At tt and
+ss the 20 ps phase error lies inside the detector's threshold, so ``wide`` is
+never flagged and frequency lock sets after the logic's first clear windows
+and its synchroniser. At ss the loop is slow enough that the phase is still
+recovering when the run ends (−12 ps, inside the 25.7 ps threshold); the
+model follows it to within 2.9 ps. At ff the threshold is 14.5 ps, the first
+two cycles are flagged, and frequency lock follows one window later.
+
+Step ceiling at ff
+~~~~~~~~~~~~~~~~~~
+
+At ff and −40 °C the kit's model stops Newton at a 4 ps ceiling (see the
+design failures), so the settling run and its short converter-words runs take
+their ceiling by corner from ``SETTLING_STEPS`` in ``model/loop.py``: 4 ps at
+tt and ss, 3 ps at ff. ``WHOLELOOP_STEP`` overrides it for a trial. The
+ceilings tried at ff, each with ``WHOLELOOP_RUNS=settling signoff sim
+signoff/telduty.toml wholeloop --corner ff``:
+
+.. list-table:: Settling run at ff by step ceiling
+   :header-rows: 1
+
+   * - Ceiling
+     - Commit
+     - How far the run got
+     - Accepted steps
+     - CPU s (settling run)
+   * - 4 ps
+     - cc808de, 504758a
+     - Stopped 70 ps after its start at the regulator's tail node
+     - (stopped)
+     - (stopped)
+   * - 3 ps
+     - 9a93d15
+     - Went through, short runs included; locked at 144.7 ns
+     - 51,241
+     - 1,165
+   * - 3.5 ps
+     - 9a93d15
+     - Both converter-words runs stopped and went through only at 1.75 ps;
+       the settling run stopped at 2.99 ns at the detector's reset node
+     - 965
+     - (stopped)
+   * - 3 ps
+     - 47f903b
+     - Went through with the release at 6 ns; locked at 131.1 ns
+     - 46,387
+     - 920
+
+3 ps is therefore the largest ceiling that goes through at ff. It takes 1.32
+times tt's accepted steps for the same simulated time (51,241 against 38,828
+for 144.7 ns on 9a93d15), close to the startup deck's 1.28 at the same
+ceiling.
+
 Half the time step
 ~~~~~~~~~~~~~~~~~~
 
@@ -381,9 +518,16 @@ commit a415c7f) both converter-words runs stopped with the time step too
 small and went through only at 2.5 ps, and the settling run stopped 3.8 ns
 after its start, so 4 ps is the largest ceiling at which the runs go
 through at tt, the same kit-model effect as at ff (see the design failures).
-The settling run's length is set by the logic (four reversals and the 30 ns
-hold), and its 864 transistors are the product's, so the settling run stays
-over its cap.
+
+With the phase error at release and the end taken from the lock rules, the
+settling run on fbfdb39 took 11.4 (tt), 9.7 (ss) and 16.3 (ff) CPU minutes,
+within its caps of 30 at tt and ss and 50 at ff, and the whole bench with the
+settling run alone 13.2, 11.3 and 18.6. It ends at 118 to 131 ns, against
+171 ns before. Its accepted steps per simulated nanosecond are those of the
+CI run on 504758a (270 at tt), while the CPU time per step on this machine
+was 21 ms against 51 ms there, so on a machine like the CI run's the same run
+would take about 27 CPU minutes at tt and 39 at ff. A run that reaches its
+180 ns limit costs at most about 1.5 times as much.
 
 Design failures
 ---------------
@@ -523,6 +667,42 @@ First correction at twice the wire load (open)
   preset more than one cell from the flip would fix the sign of the first
   step (Wire-load report, Analysis).
 
+Model started from a kicked vring
+  With the phase error at the release, the model took its start vring from
+  the settling run's first fb period after the release, which holds the first
+  pump pulse. At tt the model then started about 0.2 mV of vring below the
+  settling run, with no frequency error where the run had 8.6e-4, and the two
+  responses differed by 27.4 % (tt) and 56.2 % (ss) on 9a93d15. The start
+  vring is now the run's mean just before the release (17.8 % at tt through
+  ``model/replay.py``), and two short model runs to the release correct the
+  model's vctrl until its own vring lands on that value, because the
+  behavioural regulator settles some 40 µV away from its closed form (6.3 %
+  at tt).
+
+Release before the regulator had settled
+  Under ``uic`` the regulator's offset from vctrl to vring settles from the
+  start for about 3.5 ns (at ss vring rose from 479.85 mV at 2 ns to 480.01 mV
+  at 3 ns with vctrl still). With the release at 3 ns the settling run
+  carried that drift into its first cycles and the model did not, and the
+  responses at ss differed by 37.6 to 54.5 %. The release is now at 6 ns.
+
+Hold lost to a rounded end time
+  The control script printed the hold's end with six digits. At ss on
+  9a93d15 the time point that met it fell short of the unrounded end, so the
+  hold started again and the run reached its 180 ns limit (``locked`` = 0)
+  although every check held over its last 30 ns. The hold now counts as done
+  within a thousandth of its length.
+
+A settled level that the run never reaches
+  The comparison first took each response from its own mean over the last
+  30 ns and divided it by its own step. At ss the detector's threshold
+  (25.7 ps) lies above the 20 ps phase error, so ``wide`` is never flagged,
+  frequency lock sets after its first windows and the run ends at 117.7 ns
+  with the phase still recovering (−12 ps against about −3 ps at tt), and the
+  comparison refused a response that had recovered only 7.6 ps (47f903b).
+  Both runs start from the same state, so the responses are now compared as
+  they are (14.4 % at ss and 3.5 % at tt on the same runs).
+
 Closed-loop runs at ff stop at the start (open, three attempts)
   First attempt: with MOS capacitors whose source and drain are one net in
   the modulator's loads and the converter's dummy, the settling run stopped
@@ -564,3 +744,7 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   kit's gate-current model. The project keeps the kit's model as it is, so
   the ff closed-loop runs need a ceiling near 1.5 ps, about three times the
   cost of the tt run, which CI cannot hold.
+
+  The settling run now goes through at ff at a 3 ps ceiling, its short runs
+  included, at 1.32 times tt's accepted steps; at 3.5 ps it stops before the
+  release (see the step ceiling at ff above).
