@@ -45,7 +45,8 @@ FLIP_OFFSET = 3
 KICK_SETTLE = 150e-12
 BIAS_PERIODS = 15
 # The settling run's step ceiling by corner. At ff and -40 C the kit's model stops Newton at
-# 4 ps, so ff takes the largest ceiling that went through there (doc/notes/loop.rst).
+# 4 ps and at 3.5 ps, so ff takes 3 ps, the largest that went through there (loop note, step
+# ceiling at ff).
 SETTLING_STEPS = {"tt": "4p", "ss": "4p", "ff": "3p"}
 TRANSISTOR_STEP = "3p"
 # The model run's step ceiling: the detector sees fb's edge at the first time point past it
