@@ -304,10 +304,10 @@ Results
 In both transistor runs the divider counted 12 in every fb cycle and the code
 stepped from 32 to 31 at 32.1 ns, the known sign. The settling runs held
 both flags, ``wide`` low, the phase inside 10 ps and the code still over their
-last 30 ns. The lock plot below is from ``make lock`` on commit cc808de, whose
-settling run at tt started one code above the flip (see the design failures):
-its code walked from 31 to 28 before the dither, duty lock set at 195 ns and
-the model differed from it by 13.5 % of the step.
+last 30 ns. The lock plot below is from the settling run at tt on commit
+cf1bf9b (the run of ``make lock``, with the phase error at release): duty lock
+set at 74.4 ns, frequency lock at 87.7 ns, and the model differed from the
+run by 3.5 % of the step.
 
 .. image:: ../img/lock.png
 

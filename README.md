@@ -98,10 +98,10 @@ and −9.1 ps (ss), negative when fb leads.
 
 ![Settling run at tt](doc/img/lock.png)
 
-The lock transient above is a settling run at tt, written by `make lock` on commit cc808de,
-which started one code above the flip and so walked from code 31 to 28 before its dither:
-the transistor loop (dots) against the behavioural model from the same start (line) after
-the 20 ps reference step at 15 ns, and the code and lock flags. The cold start of the
+The lock transient above is the settling run at tt on commit cf1bf9b, written with
+`WHOLELOOP_PLOT` as `make lock` does: the transistor loop (dots) against the behavioural model
+from the same start (line) after the 20 ps reference phase error applied at the release, and
+the code and lock flags. The cold start of the
 behavioural loop at ss is in `doc/img/coldstart.png`.
 
 ## Jitter
