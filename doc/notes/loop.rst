@@ -223,8 +223,12 @@ takes a hundredth of the reset pulse, 0.3 ps at tt) replayed against the same
 run printed ``phase inside the wide threshold: no``, so ``locked`` is 0. The
 end rule, the stop rule of the control script, the threshold's link to the
 measured reset pulse and the comparison have unit tests with planted inputs
-(``tests/test_response.py``, ``tests/test_hold_rule.py``). The words check has
-unit tests only; no run of a broken converter has been made for it.
+(``tests/test_response.py``, ``tests/test_hold_rule.py``). The settling run of
+a copy with ``tests/cases/dead_dn.patch`` at tt (on fbfdb39, 1,066 CPU
+seconds) reached its 180 ns limit with frequency lock never set, ``wide``
+flagged 13 times, the phase 462 ps off over the last 30 ns and ``locked`` = 0;
+its ``step_diff_pct`` read 2,550 %. The words check has unit tests only; no run
+of a broken converter has been made for it.
 
 Results
 -------
@@ -449,52 +453,47 @@ ceiling.
 Half the time step
 ~~~~~~~~~~~~~~~~~~
 
-``make halfstep`` ran the settling run at tt at a 2 ps ceiling
-(``WHOLELOOP_STEP=2p``; the short converter-words runs also at 2 ps) on
-commit 41c599c, outside CI: 87,072 steps and 3,662 CPU seconds. The
-comparison is the 4 ps settling run of CI on commit ad79906, which has the
-same blocks, logic and loop script. The CI run on e64fdba put a 1 GOhm node
-shunt in the ring's tuning runs, which moved the fit slightly (there
-frequency lock set at 128.1 ns, the duty error was 0.81 % and the model
-differed by 13.4 %), and the CI run above, on 504758a, also has the
-modulator's checked code bank.
+The settling run at tt was run again at a 2 ps ceiling on commit fbfdb39
+(``WHOLELOOP_STEP=2p``, the short converter-words runs also at 2 ps, as
+``make halfstep`` runs it), outside CI: 59,870 steps and 1,060 CPU seconds.
 
-.. list-table:: Settling run at tt at 4 ps (CI on ad79906) and 2 ps (``make halfstep``)
+.. list-table:: Settling run at tt on fbfdb39 at 4 ps and 2 ps
    :header-rows: 1
 
    * - Figure
      - 4 ps
      - 2 ps
-   * - Short runs at codes 30 and 29 (high, low counts)
-     - 18, 17 and 17, 17
-     - 18, 17 and 18, 18
+   * - Short runs at codes 30, 29 and 28 (high, low counts)
+     - 18, 17; 18, 17; 17, 17
+     - 18, 17; 18, 17; 18, 18
    * - ``quiet_mv``
-     - 0.241
-     - 0.237
-   * - Frequency lock, duty lock (ns)
-     - 141.4, 141.4
-     - 128.1, 141.4
-   * - Phase error before and after the step (ps)
-     - −4.5, −26.9
-     - −4.4, −26.9
+     - 0.238
+     - 0.238
+   * - Phase error at the first three edges (ps)
+     - −20.3, −19.5, −18.4
+     - −20.4, −19.6, −18.5
+   * - ``dlock_ns``, ``flock_ns``, end (ns)
+     - 74.4, 87.7, 117.7
+     - 74.4, 87.7, 117.7
    * - Codes at each logic clock
-     - same
-     - same
-   * - Phase error over the last 30 ns (ps)
-     - −2.58
-     - −2.63
+     - 29, 28 in turn, then 28
+     - 29, 30 in turn, then 30
+   * - ``phase_err_ps``
+     - −3.60
+     - −4.33
    * - ``duty_err_pct``
-     - 0.81
-     - 0.52
+     - 0.14
+     - 0.83
    * - ``step_diff_pct``
-     - 13.2
-     - 12.9
+     - 3.5
+     - 6.2
 
-The flip, the codes and duty lock do not move. Frequency lock sets one
-logic window (13.3 ns) earlier at 2 ps, where ``wide`` stayed low one window
-sooner, as it did at 4 ps in the run on e64fdba. The duty error falls from 0.81 % to 0.52 % (0.8 ps of the period), so the 4 ps
-figure reads high by about that much, and the model's difference moves by
-0.3 % of the step.
+The flip of the short runs, the lock times and the run's end do not move. The
+closed loop dithers two codes higher at 2 ps, which moves the duty error by
+0.7 % of the period (about two code steps), still far inside the 4 % limit,
+and the model's difference moves by 2.7 % of the step. An earlier comparison,
+with the step at 15 ns on commit 41c599c, moved the duty error from 0.81 % to
+0.52 % and the model's difference from 13.2 % to 12.9 %.
 
 Costs
 -----
