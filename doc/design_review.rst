@@ -5,8 +5,10 @@ The plan was reviewed twice before and during the first build, by reading it
 against the specification and working concrete cases through it by hand, and
 twice more after the first landing, once against the landed netlists, benches
 and logic, and once against the revised budgets with a small continuous-time
-loop model. The tables keep each fault that held, how severe it is, what was
-changed, and the test or run in this project that covers it. Where the part
+loop model. The third landing was read again as a whole, and the plan revised
+from it went through one more reading. The tables keep each fault that held,
+how severe it is, what was changed, and the test or run in this project that
+covers it. Where the part
 that carries the fix is not built yet, or the fix does not hold yet, the row
 says so and names the open item in ``signoff/pending``.
 
@@ -34,7 +36,8 @@ First review
        both flags have held 30 ns.
      - The settling run of the ``wholeloop`` bench prints ``flock_ns``,
        ``dlock_ns`` and ``locked`` (1 only when both flags held 30 ns). The
-       logic bench raises both flags from the same preset by 165 ns.
+       logic bench's co-simulation run, from the same preset, sets frequency
+       lock at 86.0 ns and duty lock on its seventh step.
    * - R2
      - At ss the filter's R·C moves the zero to 1.25 MHz while R lifts the
        bandwidth, leaving 48.5° of phase margin. At ff devices with high
@@ -307,18 +310,18 @@ Review of the first landing
      - Blocks model_match
      - A short run of the same netlist measures the ``uic`` kick on vctrl,
        and the run starts vctrl that much lower; the detector sees no edge
-       until fb runs. A reference phase step of 20 ps at 15 ns; the
-       behavioural loop runs from the same state with the same reference.
+       until fb runs. The reference is 20 ps behind fb from the release
+       (R41), and the behavioural loop runs from the same state with the
+       same reference.
      - ``wholeloop`` prints ``quiet_mv`` and ``step_diff_pct`` at every
-       corner (row ``model_match``, 13.6 % at tt and 5.6 % at ss in CI on 504758a; open
-       at ff). The model starts at the settling run's first-period vring and
-       runs at a 1 ps ceiling (``doc/notes/loop.rst``). At half the time step (``make
-       halfstep``, tt) the duty error moved from 0.81 % to 0.52 % and
-       ``step_diff_pct`` from 13.2 % to 12.9 %, and lock held the same.
-       With the model's pump current halved
-       (``tests/cases/model_half_pump.patch``, replayed by
-       ``model/replay.py`` against a tt settling run) ``step_diff_pct`` read
-       82.3 % against 13.4 %.
+       corner (row ``model_match``). The model starts at the settling run's
+       vring over the 0.5 ns before the release and runs at a 1 ps ceiling
+       (``doc/notes/loop.rst``). At half the time step (``WHOLELOOP_STEP=2p``,
+       tt, fbfdb39) the lock times did not move, the duty error moved from
+       0.14 % to 0.83 % and ``step_diff_pct`` from 3.5 % to 6.2 %. With the
+       model's pump current halved (``tests/cases/model_half_pump.patch``,
+       replayed by ``model/replay.py`` against the tt settling run of
+       fbfdb39) ``step_diff_pct`` read 47.1 % against 3.5 %.
    * - R20
      - CI took 33 minutes and 127 CPU minutes on 8 cores, and the new benches
        add 60 to 100 CPU minutes.
@@ -415,3 +418,194 @@ Review of the revised budgets
        need more than 1.5 CPU minutes a corner (``doc/notes/pwc.rst``,
        ``doc/notes/pwm.rst``).
      - ``.ci/run`` prints the core-minutes of each bench and in all.
+
+Review of the third landing
+---------------------------
+
+The landed design was read again as a whole, the blocks and notes by one
+reader and the logic, loop model, noise budget and faults by another, with
+short Icarus runs on copies of the logic. The revised plan then went through
+one further reading with three small models (a sampled charge-pump loop, the
+duty comparison over every balance position, and the rate at which ``wide``
+is flagged). Rows R28, R33 to R35, R37 and R39 are open and are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The ``wide`` threshold was eight gate delays, 5.7 ps at ff. In lock the
+       detector sees the pump's UP and DN difference (9.7 % rms at ff) times
+       the 27 ps reset pulse, about 2.6 ps rms of static offset, and about
+       2.6 ps rms of jitter. The threshold held 1.5σ, so a part 2σ off set
+       ``wide`` on 43 % of cycles and never saw 16 clear ones.
+     - Blocks corner_lock and lock_time at ff for a share of parts
+     - The late samples are timed by a copy of the detector's own flop, reset
+       loop and sampler input stage, followed by one delay cell and one NOR
+       of the reset path's kinds. The threshold is 0.58 to 0.60 of the reset
+       pulse: 15.8 ps at ff, 19.6 at tt and 26.8 at ss (the smaller of lag
+       and lead).
+     - Detector bench: ``margin_sigma`` from the pump's own 16 threshold
+       draws and the noise bench's jitter, row ``pfd_lock_margin`` (at least
+       4). A copy with the old chain gave 1.62 at ff. Logic bench case with
+       a 2σ static offset and seeded 2.6 ps rms jitter at each corner's
+       thresholds (locks and holds 2 µs). The loop bench's cold start with
+       the same errors at every corner (row ``lock_time``).
+   * - R28
+     - Both converter words are short by the window's latency, which cancels
+       only at D = 32.
+     - Breaks the programmed duty off 50 %
+     - Not mended yet.
+     - Open item ``duty-at-every-code``.
+   * - R29
+     - A preset restart from ACQUIRE, DUTY or READY kept ``flock`` and its
+       windows, so ACQUIRE left on its first step. Clearing ``flock`` alone
+       still let lock come 4 steps after the restart, on ``wide`` samples
+       taken before it.
+     - Breaks acquisition after a preset restart
+     - Every restart clears ``flock``, its counts and the acquisition timer,
+       and sets both ``wide`` sample flops to flagged. The exact-count
+       windows re-arm on the next step.
+     - Logic bench: preset restart from READY to band 2 and N = 8 with the
+       ring 3 % fast (relocks 373 ns later), and three restart mutations.
+   * - R30
+     - ``ldo_en`` decoded three state flops and could glitch when several
+       state bits changed.
+     - Risks a regulator drop on every lock and loss
+     - The enable and ``div_sel`` are flops. ``icp`` is a constant and
+       ``div_rst_n`` is the reset pin with no logic.
+     - Logic bench: a Yosys check that every analog-facing output bit is
+       driven by a flop, and a gate-level run of the synthesised netlist that
+       checks the enable changes once. A copy with the old decode failed
+       both.
+   * - R31
+     - A tie at code 63 counted as a push past the end, so a tie region
+       reaching 63 raised ``cal_fail`` with the duty within a count.
+     - False ``cal_fail`` near the top code
+     - At an end, a tie or a push of less than half a count sets duty lock.
+     - Logic bench: ties at codes 61 to 63 and pushes of 28 at codes 0 to 3,
+       and three mutations.
+   * - R32
+     - A RATE write changed ``div_sel`` at the write while ``ready`` and
+       ``flock`` cleared up to 25 ns later, and a restart from ACQUIRE to
+       ACQUIRE kept the time-out's count.
+     - ``ready`` high on an unlocked clock
+     - ``div_sel`` is loaded at the step that takes the restart, where the
+       flags clear, and every restart clears the timer.
+     - Logic bench: a rate write read back through STATUS on the next
+       reference edges, and the ACQUIRE-to-ACQUIRE time-out (2002 ns after
+       the second restart).
+   * - R33
+     - The loop model read the filter from the subcircuit's defaults, so an
+       instance override was not seen.
+     - The model can miss a filter fault
+     - Not mended yet.
+     - Open item ``loop-model-filter``.
+   * - R34
+     - At ff the regulator crosses over near the ring's own frequency, where
+       its loop-gain test is not valid.
+     - The regulator's ff margin is not established
+     - Not mended yet.
+     - Open item ``regulator-ff-margin``.
+   * - R35
+     - ``modulator_step`` bounds only the largest positive step, and
+       ``band_overlap`` divides by band 0's span.
+     - Two rows cannot catch what they claim
+     - Not mended yet.
+     - Open item ``weak-rows``.
+   * - R36
+     - At ff and −40 °C the kit's model stops Newton at a 4 ps ceiling. The
+       settling run stopped 70 ps after its start and the transistor run at
+       0.74 ns, so ``corner_lock``, ``duty_error``, ``transistor_cycles`` and
+       ``model_match`` had no figure at ff.
+     - Blocks corner_lock, duty_error, transistor_cycles and model_match at
+       ff; costs CI time
+     - The closed-loop runs take their step ceiling by corner, the largest
+       that went through at ff by measurement: the settling run and its
+       short runs 4 ps at tt and ss and 3 ps at ff (3.5 ps stopped), the
+       transistor run 3 ps at tt and ss and 2.75 ps at ff (3 ps stopped at
+       0.735 ns). At ff the settling run takes 1.32 times tt's accepted
+       steps and the transistor run 1.11 times. With the faster duty lock
+       of R40 and the end of R41, the settling run took 11.4, 9.7 and 16.3
+       CPU minutes at tt, ss and ff on fbfdb39, and the ten-cycle run 4.2,
+       4.4 and 5.7 on 8681356, against caps of 30, 30 and 50 and of 10, 10
+       and 16. The converter and modulator benches stay over their 2 CPU
+       minutes a corner in CI (Pulsewidth modulator and Pulsewidth
+       converter notes, bench cost).
+     - ``wholeloop`` at every corner in CI, with the four rows measured at
+       ff; the ceilings tried are in the loop note. ``.ci/run`` prints the
+       core-minutes of each bench and in all.
+   * - R37
+     - At 0.3 fF on every local net the converter bench and the ss
+       closed-loop runs stop and several rows fall below their limits.
+     - The layout step's margins are negative
+     - Not mended yet.
+     - Open item ``wire-load-margins``.
+   * - R38
+     - With 2.6 to 3.4 ps of offset and 2.6 ps of jitter, 4σ is 14.8 to
+       16.9 ps. A tolerant count does not rescue a gate-delay threshold, and
+       a gate-delay threshold wide enough at ff would be 43 ps at ss.
+     - The first fix of R27 fails at every corner
+     - The threshold is a fixed fraction of the reset pulse (``wide_ratio``
+       0.575 at tt and ss, 0.598 at ff), so the smaller threshold spreads
+       1.69 from ff to ss. The detector's rows follow the design: a margin
+       of at least 4σ, and thresholds of at most 30 ps, so that a cycle slip
+       or a 1 % frequency error is seen within one window.
+     - Detector bench at every corner: rows ``pfd_lock_margin``,
+       ``pfd_wide_lag`` and ``pfd_wide_lead`` (at most 30 ps), clear cases
+       at 0 and ±8 ps and set cases at ±35 and ±300 ps. A copy with a 50 nm
+       cell added to the copy path missed ``pfd_lock_margin`` alone (3.50 at
+       ff). Logic bench: the ring 1 % off is flagged within one window and
+       loses lock.
+   * - R39
+     - D = 20 and 44 lie outside the modulator's reach, and the latency
+       cannot be measured on chip.
+     - Duty ±4 % at D = 20 and 44 is out of reach
+     - Not mended yet.
+     - Open item ``duty-at-every-code``.
+   * - R40
+     - Comparing each new word with the other phase's latest mixed two codes,
+       so the code cycled over three codes and four reversals took 9 to 10
+       logic clock cycles.
+     - One update a logic clock cycle did not halve duty lock
+     - ``sel`` falls at each step and rises two reference cycles later. The
+       high word is latched one reference cycle before the rising ``sel``
+       and the low word one cycle before the next step, so each update
+       compares two words of the current code. The loop delay is one step
+       and the code dithers over two codes.
+     - Logic bench: duty lock in 5 updates (66.7 ns) from a preset at the
+       flip. The settling run's ``dlock_ns`` at every corner.
+   * - R41
+     - Frequency lock came at 128 and 141 ns with a step at 15 ns, so a
+       settling run that applies the error as a later step cannot end near
+       110 ns with its figures held, and at 13.8 CPU seconds a simulated
+       nanosecond it costs too much.
+     - Costs CI time, risks corner_lock and model_match
+     - The reference is 20 ps behind fb from the release at 6 ns. The run
+       ends 30 ns after both flags rise, and the wait starts again when a
+       flag falls, ``wide`` rises or a code bit moves. A run that reaches
+       its 180 ns limit reports ``locked`` = 0. The phase is held inside
+       0.575 of the reset pulse measured at the corner. The model starts at
+       the run's vring before the release and is compared with the run's
+       response from the release to its end.
+     - ``wholeloop`` at every corner: on fbfdb39 the runs ended at 117.7,
+       117.7 and 131.1 ns at tt, ss and ff with ``step_diff_pct`` 3.5, 14.4
+       and 4.9. Unit tests of the end rule, the stop rule in ngspice, the
+       threshold and the comparison. A copy with the model's pump current
+       halved gave 47.1 %, and a copy with a dead DN path reached the limit
+       with ``locked`` = 0.
+   * - R42
+     - With a tie at an end counted as reaching the target, a target 3 to 4 %
+       past the reach (D = 43 at ss, a push of 53 against 64 for a count)
+       neither raised ``cal_fail`` nor reversed.
+     - Silent hang just past the code's reach
+     - At an end a push of half a count or more counts toward ``cal_fail``
+       (8 updates), in duty lock too.
+     - Logic bench: targets one cell past each end, and half a count at code
+       63 from duty lock (``cal_fail`` after 106.7 ns); five mutations.
