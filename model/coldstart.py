@@ -159,41 +159,59 @@ def reading_errors(t, ref, fb, level, start):
     return fb_late[nearest] - ref_late[chosen]
 
 
-def control(half, saves, tag, osdi, limit, hold):
-    """Run until both flags have held for hold, giving up at limit."""
+# Run until both flags, read from the logic, have held for hold, and at least to min_stop; give
+# up at the limit. Nodes in quiet must stay low and nodes in steady keep their level over the
+# hold: a quiet node that rises or a steady node that moves starts the hold again.
+def hold_control(half, saves, tag, osdi, limit, step, max_step, hold, min_stop=0.0, quiet=(), steady=(),
+                 events=12):
     loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    watched = list(quiet) + list(steady)
+    levels = "".join(f"\n  let level{index} = {node}[length(time) - 1]" for index, node in enumerate(watched))
+    levels += "".join(f"\n  if level{index} > {half}\n    let qnow = 1\n  end" for index in range(len(quiet)))
+    falls = "".join(f"\n        if level{index} > {half}\n          stop when {node} < {half}\n        end"
+                    for index, node in enumerate(quiet))
+    moves = "".join(f"\n        stop when {node} > {half}" for node in quiet)
+    moves += "".join(f"\n        if level{index} > {half}\n          stop when {node} < {half}\n        else"
+                     f"\n          stop when {node} > {half}\n        end"
+                     for index, node in enumerate(steady, start=len(quiet)))
     return f""".control
 {loads}
 save {saves}
-stop when v(both) > {half}
-tran 10p {limit:.6g} 0 40p uic
+stop when time > {max(min_stop, 1e-12):.6g}
+tran {step} {limit:.6g} 0 {max_step} uic
 let done = 0
 let tries = 0
 while done = 0
   let tries = tries + 1
   let tnow = time[length(time) - 1]
   let bnow = v(both)[length(time) - 1]
+  let qnow = 0{levels}
   echo "stopped at $&tnow s with both at $&bnow V"
   delete all
   if tnow > {limit * 0.999:.6g}
     let done = 1
   else
     if bnow > {half}
-      let thold = tnow + {hold:.6g}
-      stop when time > $&thold
-      stop when v(both) < {half}
-      resume
-      let tend = time[length(time) - 1]
-      delete all
-      if tend >= thold
-        let done = 1
+      if qnow > 0
+        stop when v(both) < {half}{falls}
+        resume
+      else
+        let thold = tnow + {hold:.6g}
+        stop when time > $&thold
+        stop when v(both) < {half}{moves}
+        resume
+        let tend = time[length(time) - 1]
+        delete all
+        if tend > thold - {hold * 1e-3:.6g}
+          let done = 1
+        end
       end
     else
       stop when v(both) > {half}
       resume
     end
   end
-  if tries > 40
+  if tries > {events}
     let done = 1
   end
 end

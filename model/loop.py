@@ -413,69 +413,6 @@ write refbuf.raw v(in) v(out)
                  - measure.crossings(t, result["in"], setup.half)[0])
 
 
-# Run until both flags, read from the logic, have held for HOLD, and at least to min_stop; give
-# up at the limit. Nodes in quiet must stay low and nodes in steady keep their level over the
-# hold: a quiet node that rises or a steady node that moves starts the hold again.
-def hold_control(half, saves, tag, osdi, limit, step, max_step, min_stop=0.0, quiet=(), steady=(),
-                 events=12):
-    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
-    watched = list(quiet) + list(steady)
-    levels = "".join(f"\n  let level{index} = {node}[length(time) - 1]" for index, node in enumerate(watched))
-    levels += "".join(f"\n  if level{index} > {half}\n    let qnow = 1\n  end" for index in range(len(quiet)))
-    falls = "".join(f"\n        if level{index} > {half}\n          stop when {node} < {half}\n        end"
-                    for index, node in enumerate(quiet))
-    moves = "".join(f"\n        stop when {node} > {half}" for node in quiet)
-    moves += "".join(f"\n        if level{index} > {half}\n          stop when {node} < {half}\n        else"
-                     f"\n          stop when {node} > {half}\n        end"
-                     for index, node in enumerate(steady, start=len(quiet)))
-    return f""".control
-{loads}
-save {saves}
-stop when time > {max(min_stop, 1e-12):.6g}
-tran {step} {limit:.6g} 0 {max_step} uic
-let done = 0
-let tries = 0
-while done = 0
-  let tries = tries + 1
-  let tnow = time[length(time) - 1]
-  let bnow = v(both)[length(time) - 1]
-  let qnow = 0{levels}
-  echo "stopped at $&tnow s with both at $&bnow V"
-  delete all
-  if tnow > {limit * 0.999:.6g}
-    let done = 1
-  else
-    if bnow > {half}
-      if qnow > 0
-        stop when v(both) < {half}{falls}
-        resume
-      else
-        let thold = tnow + {HOLD}
-        stop when time > $&thold
-        stop when v(both) < {half}{moves}
-        resume
-        let tend = time[length(time) - 1]
-        delete all
-        if tend > thold - {HOLD * 1e-3:.6g}
-          let done = 1
-        end
-      end
-    else
-      stop when v(both) > {half}
-      resume
-    end
-  end
-  if tries > {events}
-    let done = 1
-  end
-end
-rusage all
-write {tag}.raw {saves}
-.endc
-.end
-"""
-
-
 def logic_or_held(setup, ring, image, stubs):
     """The co-simulated logic, or, for a partial operating point (stubs given), its start values.
 
@@ -547,8 +484,8 @@ def settling_deck(setup, ring, code, image):
     return f"""{settling_netlist(setup, ring, code, image)}
 {starts}
 .options method=trap klu
-{hold_control(setup.half, SETTLING_SAVES, "settling", osdi, SETTLE_LIMIT, step, step,
-              quiet=["v(wide)"], steady=[f"v({bit})" for bit in CODE_BITS], events=SETTLE_EVENTS)}"""
+{coldstart.hold_control(setup.half, SETTLING_SAVES, "settling", osdi, SETTLE_LIMIT, step, step, HOLD,
+                        quiet=["v(wide)"], steady=[f"v({bit})" for bit in CODE_BITS], events=SETTLE_EVENTS)}"""
 
 
 def transistor_netlist(setup, ring, code, image, stubs=()):
@@ -1021,9 +958,9 @@ def cold_start(setup, fit, behaviour, errors, duty_path, ratio, tag, label, plot
     # that reading within 1 ps of the crossing
     reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 2p 2p {period / 2 - 2e-12:.6g} {period:.6g})"
     deck = (coldstart.netlist(setup, fit, behaviour, image, reference, title=f"cold start {label}")
-            + "\n" + coldstart.control(setup.half, coldstart.SAVES, tag,
-                                        [setup.osdi[name] for name in ("osc", "cp", "ldo")],
-                                        COLD_LIMIT, COLD_HOLD))
+            + "\n" + coldstart.hold_control(setup.half, coldstart.SAVES, tag,
+                                             [setup.osdi[name] for name in ("osc", "cp", "ldo")],
+                                             COLD_LIMIT, "10p", "40p", COLD_HOLD, events=40))
     result = spice.run(deck, tag, setup.directory)
     locked_at = coldstart.lock_time(setup, result, COLD_HOLD)
     print(f"  cold start {label}: {result.report()}")

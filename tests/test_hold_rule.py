@@ -7,6 +7,7 @@ from pathlib import Path
 from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import coldstart  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -36,8 +37,9 @@ class HoldRule(unittest.TestCase):
     def end(self, both, wide=((0, 0),), code=((0, 0.7),)):
         """Where the rule stops a run with these flags and one code bit."""
         deck = "\n".join(["* hold rule", source("both", both), source("wide", wide), source("m0", code),
-                          loop.hold_control(0.35, "v(both) v(wide) v(m0)", "hold", [], LIMIT, "0.1n", "0.1n",
-                                            quiet=["v(wide)"], steady=["v(m0)"], events=loop.SETTLE_EVENTS)])
+                          coldstart.hold_control(0.35, "v(both) v(wide) v(m0)", "hold", [], LIMIT, "0.1n", "0.1n",
+                                                 loop.HOLD, quiet=["v(wide)"], steady=["v(m0)"],
+                                                 events=loop.SETTLE_EVENTS)])
         result = spice.run(deck, "hold", self.folder.name)
         end = float(result["time"][-1])
         print(f"  stopped at {end * 1e9:.2f} ns")
