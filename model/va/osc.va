@@ -92,13 +92,16 @@ module ring_osc(vring, vdd, vss, b3, b2, b1, b0, s1, s0, outp, outn, fb);
     I(fb, vss) <+ (V(fb, vss) - 0.5*level*(1 + divided))/rout;
 
     // With fb_step set, the steps close in on a point just past each rising fb edge, so that a
-    // bridge that reads fb at time points sees the edge within fb_step of its crossing
+    // bridge that reads fb at time points sees the edge within fb_step of its crossing. Without
+    // it the bound is still set, to a second: a bound left unset on some evaluations stopped the
+    // settling run at 57.7 ns (tt) with the time step collapsed.
     if (fb_step > 0) begin
       past = cycles/ratio - floor(cycles/ratio);
       ahead = 0.5*fb_step*f/ratio;
       remaining = ((past < ahead) ? ahead - past : 1 - past + ahead)*ratio/f;
       $bound_step(max(0.5*remaining, 0.25*fb_step));
-    end
+    end else
+      $bound_step(1.0);
 
     // Supply current of ring and level shifter; below the fitted range it falls to zero with v
     if (v > v_low)
