@@ -161,7 +161,9 @@ def reading_errors(t, ref, fb, level, start):
 
 # Run until both flags, read from the logic, have held for hold, and at least to min_stop; give
 # up at the limit. Nodes in quiet must stay low and nodes in steady keep their level over the
-# hold: a quiet node that rises or a steady node that moves starts the hold again.
+# hold: a quiet node that rises or a steady node that moves starts the hold again. The wait runs a
+# thousandth past the hold, because the flags' interpolated rise can lie a step after the time
+# point that stopped the run.
 def hold_control(half, saves, tag, osdi, limit, step, max_step, hold, min_stop=0.0, quiet=(), steady=(),
                  events=12):
     loads = "\n".join(f"pre_osdi {path}" for path in osdi)
@@ -196,7 +198,7 @@ while done = 0
         stop when v(both) < {half}{falls}
         resume
       else
-        let thold = tnow + {hold:.6g}
+        let thold = tnow + {hold * (1 + 1e-3):.6g}
         stop when time > $&thold
         stop when v(both) < {half}{moves}
         resume
