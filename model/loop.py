@@ -75,6 +75,9 @@ class Setup:
         self.osdi = {}
         for name in ("osc", "cp", "ldo"):
             self.osdi[name] = compile_va(ROOT / "model" / "va" / f"{name}.va", self.directory)
+        # Cold start's oscillator, with the step bound at fb edges
+        self.osdi["osc_stepped"] = compile_va(ROOT / "model" / "va" / "osc.va", self.directory,
+                                              defines=("FB_STEP",), name="osc_stepped")
 
     def head(self, title, stubs=()):
         """Deck header; cells named in stubs are replaced by empty subcircuits."""
@@ -95,10 +98,11 @@ class Setup:
         raise SimError(f"no subcircuit {cell} to stub")
 
 
-def compile_va(source, directory):
-    target = Path(directory) / (source.stem + ".osdi")
+def compile_va(source, directory, defines=(), name=None):
+    target = Path(directory) / ((name or source.stem) + ".osdi")
     try:
-        proc = subprocess.run(["openvaf", str(source), "-o", str(target)],
+        command = ["openvaf"] + [f"-D{macro}" for macro in defines] + [str(source), "-o", str(target)]
+        proc = subprocess.run(command,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise SimError("openvaf is not installed") from None
@@ -959,7 +963,7 @@ def cold_start(setup, fit, behaviour, errors, duty_path, ratio, tag, label, plot
     reference = f"Vref ref 0 pulse(0 {setup.vdd} 1n 2p 2p {period / 2 - 2e-12:.6g} {period:.6g})"
     deck = (coldstart.netlist(setup, fit, behaviour, image, reference, title=f"cold start {label}")
             + "\n" + coldstart.hold_control(setup.half, coldstart.SAVES, tag,
-                                             [setup.osdi[name] for name in ("osc", "cp", "ldo")],
+                                             [setup.osdi[name] for name in ("osc_stepped", "cp", "ldo")],
                                              COLD_LIMIT, "10p", "40p", COLD_HOLD, events=40))
     result = spice.run(deck, tag, setup.directory)
     locked_at = coldstart.lock_time(setup, result, COLD_HOLD)

@@ -38,7 +38,7 @@ def lateness(fb_step):
     """How long after each rising fb crossing the next time point comes, for one setting."""
     with tempfile.TemporaryDirectory() as work:
         osdi = Path(work) / "osc.osdi"
-        build = subprocess.run(["openvaf", str(ROOT / "model" / "va" / "osc.va"), "-o", str(osdi)],
+        build = subprocess.run(["openvaf", "-DFB_STEP", str(ROOT / "model" / "va" / "osc.va"), "-o", str(osdi)],
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         if build.returncode != 0:
             raise RuntimeError(build.stdout)

@@ -47,10 +47,15 @@ module ring_osc(vring, vdd, vss, b3, b2, b1, b0, s1, s0, outp, outn, fb);
   parameter real first_fb = 1e-9;
   parameter real fb_start = -1 from [-1:inf);
   parameter real rout = 100 from (0:inf);
+`ifdef FB_STEP
   parameter real fb_step = 0 from [0:inf);
+`endif
 
   real v, f, cycles, slope, offset, ring, divided, level, current, scale, ratio;
-  real x0, x1, x2, x3, running, past, ahead, remaining;
+  real x0, x1, x2, x3, running;
+`ifdef FB_STEP
+  real past, ahead, remaining;
+`endif
 
   analog begin
     v = V(vring, vss);
@@ -91,17 +96,18 @@ module ring_osc(vring, vdd, vss, b3, b2, b1, b0, s1, s0, outp, outn, fb);
       divided = -1;
     I(fb, vss) <+ (V(fb, vss) - 0.5*level*(1 + divided))/rout;
 
+`ifdef FB_STEP
     // With fb_step set, the steps close in on a point just past each rising fb edge, so that a
-    // bridge that reads fb at time points sees the edge within fb_step of its crossing. Without
-    // it the bound is still set, to a second: a bound left unset on some evaluations stopped the
-    // settling run at 57.7 ns (tt) with the time step collapsed.
+    // bridge that reads fb at time points sees the edge within fb_step of its crossing. Only the
+    // cold start's image has it: with the bound in the image, even unset, the settling run's
+    // time step collapsed at 57.7 ns (tt) and 46.1 ns (ff).
     if (fb_step > 0) begin
       past = cycles/ratio - floor(cycles/ratio);
       ahead = 0.5*fb_step*f/ratio;
       remaining = ((past < ahead) ? ahead - past : 1 - past + ahead)*ratio/f;
       $bound_step(max(0.5*remaining, 0.25*fb_step));
-    end else
-      $bound_step(1.0);
+    end
+`endif
 
     // Supply current of ring and level shifter; below the fitted range it falls to zero with v
     if (v > v_low)
