@@ -1125,3 +1125,21 @@ Closed-loop runs at ff stop at the start (open, three attempts)
   The settling run now goes through at ff at a 3 ps ceiling, its short runs
   included, at 1.32 times tt's accepted steps; at 3.5 ps it stops before the
   release (see the step ceiling at ff above).
+
+Settling run stopped by the cold start's step bound
+  Once the fitted oscillator carried the cold start's optional step bound at
+  fb edges (off by default), the settling run of the merged tree stopped with
+  the time step collapsed at 57.7 ns at tt (node ``ref``) and at 46.1 ns at ff
+  (``xcore.xpwm.cbo``), on identical time points up to that instant
+  (``wholeloop`` on commit 3f68008). Setting the bound to a second when it is
+  off gave the same stops (commit 419d06c). The bound is now compiled only into
+  the cold start's image (``osc_stepped``, with ``FB_STEP`` defined), and the
+  settling run's image compiles to the same file as before the bound.
+
+Cold start's hold cut short by a step
+  With the settling run's hold rule shared by the cold start, the run stopped
+  exactly one hold after the time point that saw both flags, while the check
+  measures the hold from the interpolated rise, which lay up to a step later.
+  Two of six cold starts at tt read 0.49999999 µs of hold against 0.5 and
+  failed the bench (commit ca54156). The rule now waits a thousandth past the
+  hold.
