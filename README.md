@@ -25,7 +25,7 @@ pin, so the output buffer's own duty error is inside the loop.
 
 | Block | File | Circuit |
 |---|---|---|
-| Phase-frequency detector | `blocks/pfd.sp` | tri-state, with the `wide` phase-error flag |
+| Phase-frequency detector | `blocks/pfd.sp` | tri-state, with the `wide` phase-error flag at a fixed fraction of the reset pulse |
 | Charge pump | `blocks/cp.sp` | current steering, Icp = V/(5R) on the filter's resistor type |
 | Loop filter | `blocks/lf.sp` | second-order passive, R shorted during preset |
 | Regulator | `blocks/ldo.sp` | two-stage amplifier, PMOS pass device |
