@@ -535,12 +535,15 @@ is flagged). Rows R28, R33 to R35, R37 and R39 are open and are listed in
        of R40 and the end of R41, the settling run took 11.4, 9.7 and 16.3
        CPU minutes at tt, ss and ff on fbfdb39, and the ten-cycle run 4.2,
        4.4 and 5.7 on 8681356, against caps of 30, 30 and 50 and of 10, 10
-       and 16. The converter and modulator benches stay over their 2 CPU
-       minutes a corner in CI (Pulsewidth modulator and Pulsewidth
-       converter notes, bench cost).
-     - ``wholeloop`` at every corner in CI, with the four rows measured at
-       ff; the ceilings tried are in the loop note. ``.ci/run`` prints the
-       core-minutes of each bench and in all.
+       and 16. In CI on 96d618e the settling run took 13.0, 11.2 and 19.3
+       CPU minutes and the ten-cycle run 5.4, 5.1 and 6.8, and every block
+       bench 2.0 CPU minutes a corner or less (the converter and modulator
+       benches 1.7 to 2.0, on a quiet machine; they have taken up to 4.5
+       on a loaded one, Pulsewidth modulator and Pulsewidth converter
+       notes, bench cost).
+     - ``wholeloop`` at every corner in CI, with the four rows met at ff.
+       The ceilings tried are in the loop note. ``.ci/run`` on 96d618e
+       cost 105.0 core-minutes and 28.1 minutes on 8 cores.
    * - R37
      - At 0.3 fF on every local net the converter bench and the ss
        closed-loop runs stop and several rows fall below their limits.

@@ -43,9 +43,9 @@ estimate. The review of the plan is in `doc/design_review.rst`.
 ## Results
 
 The figures below come from `signoff run signoff/telduty.toml`, run by `.ci/run` on a clean
-clone of commit 0b8eab1, which cost 193.9 core-minutes of processor time and 58.3 minutes on
-8 cores. A run on commit 7a04fef, before a change to the format of CI's cost table, gave the
-same figures in every row, for 180.4 core-minutes and 57.2 minutes. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
+clone of commit 96d618e with an empty HOME, which cost 105.0 core-minutes of processor time
+and 28.1 minutes on 8 cores, the ff closed-loop runs (29.0 CPU minutes) being the critical
+path. Each row names the run that made it: a block bench on the schematic; the loop bench (a model: the blocks
 simulated again at the corner on the schematic, a linear loop model and a behavioural cold
 start); the closed-loop runs (`wholeloop`: the settling run with a fitted oscillator and
 divider and every other block on transistors, and the transistor run with every block on
@@ -60,17 +60,17 @@ gives the worst, or the range.
 | band_overlap | ≥ 5 % | 79.9 | 28.2 | 95.1 | ring bench, schematic |
 | loop_bw | 6 to 24 MHz | 9.75 to 11.25 | 7.46 to 8.80 | 10.82 to 12.63 | loop bench (model), N = 8, 10, 12 |
 | phase_margin | ≥ 50° | 68.6 | 70.2 | 64.4 | loop bench (model), worst of N = 8, 10, 12 |
-| lock_time | ≤ 6 µs | 1.87 | 2.09 | 1.69 | loop bench (model cold start), worst of N = 8, 10, 12 |
-| duty_error | ≤ 4 % | 0.38 | 1.52 | stops at the start | settling run |
-| balance | ≤ 10 ps | 3.75 | 3.93 | 2.21 | converter bench, schematic, worst of 20 draws |
+| lock_time | ≤ 6 µs | 1.70 | 1.90 | 1.53 | loop bench (model cold start with the in-lock errors), worst of N = 8, 10, 12, fb lagging and leading |
+| duty_error | ≤ 4 % | 0.14 | 1.25 | 0.42 | settling run |
+| balance | ≤ 10 ps | 3.76 | 3.93 | 2.21 | converter bench, schematic, worst of 20 draws |
 | rise_step | ≤ 2 ps | 0.57 | 0.73 | 1.06 | modulator bench, schematic, worst over codes and phases |
 | jitter | ≤ 5 ps | 2.63 |  |  | noise bench, model estimate from `.noise` and the ring's ISF on the schematic, tt only |
-| power | ≤ 16 mW | 1.92 |  |  | transistor run, analog blocks |
+| power | ≤ 16 mW | 1.92 | (1.82) | (2.26) | transistor run, analog blocks; ss and ff printed, not judged |
 | logic_power | ≤ 16 mW |  |  |  | logic flow, not built |
 | typical_lock | = 1 | 1 |  |  | settling run |
-| corner_lock | = 1 | 1 | 1 | stops at the start | settling run |
-| transistor_cycles | = 1 | 1 | 1 | stops at the start | transistor run |
-| model_match | ≤ 20 % | 12.8 | 7.0 | stops at the start | settling run against the model from its start |
+| corner_lock | = 1 | 1 | 1 | 1 | settling run |
+| transistor_cycles | = 1 | 1 | 1 | 1 | transistor run |
+| model_match | ≤ 20 % | 3.5 | 14.4 | 4.9 | settling run against the model from its start |
 | logic_failures | 0 | 0 |  |  | logic bench (no corner) |
 | cal_fail_flag | 1 | 1 |  |  | logic bench (no corner) |
 | reset_unknowns | 0 | 0 |  |  | logic bench (no corner) |
@@ -79,12 +79,11 @@ gives the worst, or the range.
 | duty_range_high (stretch) | ≥ 65 % | 62.8 | 63.4 | 63.7 | modulator bench, schematic |
 | code_step (stretch) | ≤ 2.5 % | 0.60 |  |  | modulator bench, schematic |
 
-The closed-loop runs at ff stop at their start (the settling run 70 ps in, the transistor
-run at 0.74 ns, with the time step too small), so `corner_lock`, `duty_error`,
-`transistor_cycles` and `model_match` have no figure at ff. They are open in
-`signoff/pending` with three recorded attempts, and the cause lies in the kit's device model
-at −40 °C: six kit inverters alone (`tests/cases/kit_chain.sp`) stop the same way at ff
-(`doc/notes/loop.rst`). Power is the analog blocks' share of the 16 mW budget, and the
+The closed-loop runs go through at every corner. At ff and −40 °C the kit's device model
+stops Newton at large time steps (six kit inverters alone, `tests/cases/kit_chain.sp`, stop
+the same way), so each run takes the largest step ceiling that went through there by
+measurement: 3 ps for the settling run (4 ps at tt and ss) and 2.75 ps for the transistor run
+(3 ps at tt and ss). Power is the analog blocks' share of the 16 mW budget, and the
 logic's share will come from its flow. The logic's slack, routing and power wait for its
 flow. The stretch row `duty_range_high` is missed at every
 corner and `duty_range_low` at tt and ff (a `note:` in the report, not a failure). The
@@ -92,9 +91,21 @@ project's own rows of the charge pump, regulator, detector, divider, ring, modul
 converter benches (`[[spec]]` rows in `signoff/telduty.toml`) are met at every corner.
 
 The loop bench's figures at each rate and the closed-loop runs' lock times, codes, words
-and costs are in `doc/notes/loop.rst`. In the settling runs both lock flags were set
-by 141 ns at tt and ss and held, with the phase error over the last 30 ns at −2.7 ps (tt)
-and −9.1 ps (ss), negative when fb leads.
+and costs are in `doc/notes/loop.rst`. The settling run applies the 20 ps phase error at the
+release (6 ns) and ends by the lock rules, 30 ns after both flags have risen and held. In CI
+duty lock was set at 74.4 ns at every corner and frequency lock at 87.7 ns (tt, ss) and
+101.1 ns (ff), and the runs ended at 117.8, 117.8 and 131.1 ns, with the phase error over the
+last 30 ns at −3.6 ps (tt), −13.0 ps (ss) and −1.1 ps (ff), negative when fb leads. At ss the
+phase error lies inside the detector's threshold from the release on, so frequency lock sets
+after the first clear windows while the phase is still recovering. The settling run took
+13.0, 11.2 and 19.3 CPU minutes at tt, ss and ff, and the ten-cycle run 5.4, 5.1 and 6.8.
+
+The detector's `wide` threshold is a fixed fraction (0.575 to 0.60) of its own reset pulse:
+15.8 ps at ff, 19.6 at tt and 26.8 at ss (the smaller of lag and lead), so it holds 4.30σ,
+5.04σ and 6.40σ of the in-lock phase error (the pump's UP and DN difference over its
+threshold draws times the reset pulse, with the noise bench's 2.63 ps of jitter), against a
+row of 4σ (`pfd_lock_margin`, detector bench in CI). The logic catches both converter phases
+in each logic step, so duty lock takes 5 updates (66.7 ns) from the flip (logic bench).
 
 ![Settling run at tt](doc/img/lock.png)
 
@@ -113,8 +124,8 @@ sensitivity from 40 charge kicks on the schematic, the device noise from `.noise
 points across a cycle, and the regulator, pump, filter resistor, detector, divider and output
 path from their own `.noise` runs. It carries each source through the loop model at the
 corner, and integrates the rising-edge jitter at 3.6 GHz from 1 to 150 MHz. The terms at tt,
-from `signoff sim signoff/telduty.toml noise --corner tt` on commit 289abc8 (the CI run gives
-the same), are:
+from the noise bench in the CI run on commit 96d618e, with the detector whose threshold
+follows its reset pulse, are:
 
 | Source | Jitter, ps rms | Share of the budget, ps |
 |---|---|---|
@@ -122,7 +133,7 @@ the same), are:
 | Filter resistor | 1.70 | 2 |
 | Regulator | 0.67 | 1.5 |
 | Charge pump | 0.25 | 1, with the detector and divider |
-| Detector | 0.10 | |
+| Detector | 0.12 | |
 | Divider | 0.05 | |
 | Level shifter, modulator and buffer | 0.27 | 1 |
 | Root sum of squares (row `jitter`) | 2.63 | 3.5, against the specification's 5 |
@@ -217,7 +228,7 @@ installs into `build/venv`.
 | `make -j2 mismatch` | 200 mismatch draws of the converter's balance at tt and ss (about 66 CPU minutes) |
 | `make test` | the project's own tests, `signoff lock` and the whole `signoff run signoff/telduty.toml` |
 
-`make test` takes about 58 minutes and 180 to 195 core-minutes on 8 cores, `make lock` about 45 minutes
-on one core and `make halfstep` about 70.
+`make test` takes about 28 minutes and 105 core-minutes on 8 cores, `make lock` about 20 CPU
+minutes and `make halfstep` about 25.
 To run one bench at one corner while you work, use
 `signoff sim signoff/telduty.toml BENCH --corner tt`.
