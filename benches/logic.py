@@ -159,8 +159,8 @@ def gates(rtl, work):
 
     image = folder / "gates.vvp"
     print("compiling the gate-level run")
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "logic_gates_tb", "-o", str(image)]
-                              + [str(ROOT / s) for s in GATE_BENCH] + [str(folder / "gates.v")],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", "logic_gates_tb",
+                               "-o", str(image)] + [str(ROOT / s) for s in GATE_BENCH] + [str(folder / "gates.v")],
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on the gate-level run:\n{compiled.stdout}")
@@ -185,7 +185,8 @@ def run(name, setup, rtl, work):
     parameters = {**DETECTOR_PARAMETERS, **setup["parameters"]}
     options = [f"-Plogic_tb.{key}={value}" for key, value in parameters.items()]
     print(f"compiling the {name} run")
-    build = subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-o", str(image)] + options + sources,
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", "logic_tb", "-o", str(image)]
+                           + options + sources,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed on the {name} run:\n{build.stdout}")

@@ -36,14 +36,7 @@ module logic_gates_tb;
     end
   end
 
-  task automatic check(input bit ok, input string name);
-    checks++;
-    if (ok) $display("PASS %s", name);
-    else begin
-      failures++;
-      $display("FAIL %s", name);
-    end
-  endtask
+  `include "logic_check.svh"
 
   // Outputs to the analog blocks, bit by bit: the shortest time between two edges of each after
   // the release, and the enable's edges

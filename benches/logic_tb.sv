@@ -25,20 +25,25 @@ module logic_tb;
   parameter real PULSE_SS     = 47.8;
   parameter real JITTER_RMS   = 2.6;
 
+  // Pick the figure of a corner: 0 ff, 1 tt, 2 ss
+  function automatic real by_corner(input int corner, input real ff, input real tt, input real ss);
+    return corner == 0 ? ff : corner == 1 ? tt : ss;
+  endfunction
+
   function automatic real lag(input int corner);
-    return corner == 0 ? LAG_FF : corner == 1 ? LAG_TT : LAG_SS;
+    return by_corner(corner, LAG_FF, LAG_TT, LAG_SS);
   endfunction
 
   function automatic real lead(input int corner);
-    return corner == 0 ? LEAD_FF : corner == 1 ? LEAD_TT : LEAD_SS;
+    return by_corner(corner, LEAD_FF, LEAD_TT, LEAD_SS);
   endfunction
 
   function automatic real mismatch(input int corner);
-    return corner == 0 ? MISMATCH_FF : corner == 1 ? MISMATCH_TT : MISMATCH_SS;
+    return by_corner(corner, MISMATCH_FF, MISMATCH_TT, MISMATCH_SS);
   endfunction
 
   function automatic real reset_pulse_ps(input int corner);
-    return corner == 0 ? PULSE_FF : corner == 1 ? PULSE_TT : PULSE_SS;
+    return by_corner(corner, PULSE_FF, PULSE_TT, PULSE_SS);
   endfunction
 
   function automatic string corner_name(input int corner);
@@ -159,14 +164,7 @@ module logic_tb;
     end
   end
 
-  task automatic check(input bit ok, input string name);
-    checks++;
-    if (ok) $display("PASS %s", name);
-    else begin
-      failures++;
-      $display("FAIL %s", name);
-    end
-  endtask
+  `include "logic_check.svh"
 
   // Compare the design with the model after every reference edge
   task automatic compare(input string when);
