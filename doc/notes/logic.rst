@@ -118,9 +118,8 @@ the release, against the 4.2 µs of the cold-start budget. A loss of frequency
 lock in DUTY or READY returns to SEARCH with the regulator on, and the duty
 loop stops with the code at the code preset. The band is chosen at the die
 temperature of the search. A later change of temperature across much of the
-−40 to 125 °C range can take the lock point out of the control window
-(0.25 V to ``vdd`` − 0.15 V), which loses frequency lock, clears ``ready``
-and starts a new search.
+−40 to 125 °C range can take the lock point out of the control window,
+which loses frequency lock, clears ``ready`` and starts a new search.
 
 A write to the rate or control register raises a restart request, which the
 next step takes:
